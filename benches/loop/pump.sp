@@ -1,0 +1,45 @@
+* pump bench of the loop script: the pump's up and down currents at the lock point's control voltage,
+* from the bias block's own i_cp (bias, cpump and lpf as transistors), each switch pair held static.
+* Filled in by benches/pll.py: @HEADER@ @NETLIST@ @VCTRL@ @VDD@
+.include @HEADER@
+.include @NETLIST@
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Xbias vdda 0 vddd i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar bias
+* the other bias outputs into their receivers' stand-ins (diodes), so the reference runs as in the loop
+Xrv i_vco i_vco vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrh i_div_hi i_div_hi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrb i_buf i_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vpre preset 0 0
+Vt2 t2 0 {vdd}
+Vt1 t1 0 0
+Vt0 t0 0 0
+Xcp vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl cpump
+Vctl vctrl 0 @VCTRL@
+.control
+op
+let i_off = i(Vctl)
+alter Vup dc = @VDD@
+alter Vupb dc = 0
+op
+let i_up = i(Vctl)
+alter Vup dc = 0
+alter Vupb dc = @VDD@
+alter Vdn dc = @VDD@
+alter Vdnb dc = 0
+op
+let i_dn = i(Vctl)
+* current into vctrl: the source's branch current is positive from + to - inside it
+let icp_up_a = i_up - i_off
+let icp_dn_a = i_off - i_dn
+echo "pump_icp_up_a = $&icp_up_a"
+echo "pump_icp_dn_a = $&icp_dn_a"
+echo "pump_i_off_a = $&i_off"
+.endc
+.end

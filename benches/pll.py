@@ -1,0 +1,412 @@
+#!/usr/bin/env python3
+"""ebepll's model and loop benches: one script (design review R10).
+
+    python3 benches/pll.py model    block benches at the corner, then the model
+    python3 benches/pll.py loop     the same, then the whole transistor deck and the comparison
+
+Run by the sign-off tool as a command bench: it reads $SIGNOFF_HEADER (the corner's models,
+temperature and parameters) and $SIGNOFF_NETLIST (every cell), works in $SIGNOFF_DIR, and prints
+its figures as "name = number" lines, each followed by a line naming the run that made it. Every
+simulation it starts must end with its outputs present and parsed; anything else exits non-zero.
+
+Order (architecture: "the transistor loop"):
+ 1. tuning: the stack's frequency f(code, vctrl) on the code nearest 5.00 GHz at vpreset, in
+    50 mV steps around the lock point (benches/loop/tune.sp); the local slope there is Kvco (R3);
+ 2. pump: up and down currents at the lock point (benches/loop/pump.sp); detector reset time
+    (benches/loop/pfd_reset.sp); filter R1, C1, C2 from its admittance (benches/loop/lpf_ac.sp);
+ 3. model: the loop from a 200 ps phase step at the lock point: settling time to 20 ppm,
+    bandwidth and phase margin at the lock point (the model bench stops here);
+ 4. loop, first pass: the transistor deck held with pfd_en low for 0.2 us, giving the free-running
+    frequency and the feedback phase at the release; the reference's delay is then set so that the
+    release is a phase step of 200 ps, and tstop = release + 3 x the model's settling time from that
+    state + ten reference cycles;
+ 5. loop, second pass: the same deck to tstop (or, if its time would exceed 30 minutes, the
+    two-run form, which this script refuses for now with a plain error: it is not built);
+ 6. figures at tstop, whatever the loop did: freq_err_ppm over the last ten reference cycles,
+    power_mw over the same cycles, model_error_pct over the first microsecond after the release.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, clock, compare, power, read_wrdata, tuning  # noqa: E402
+from measure.filter import rc_from_admittance  # noqa: E402
+from model import LoopParams, LoopState, ModelError, bandwidth_margin, phase_error_track  # noqa: E402
+from model import settling_time, simulate  # noqa: E402
+
+DECKS = ROOT / "benches" / "loop"
+N_DIV = 32
+F_REF = 156.25e6             # the reference that gives 5.00 GHz
+F_TARGET = N_DIV * F_REF
+V_PRESET = 0.85              # the control voltage at which the search compares codes
+V_WINDOW = (0.35, 1.35)      # the pump's compliance window
+STEP_V = 0.05                # tuning sweep step (R3: <= 50 mV)
+T_RELEASE = 200e-9           # pfd_en held low until here
+STEP_TARGET = 200e-12        # the phase step at the release (feedback late)
+MATCH_WINDOW = 1e-6          # model_match compares the first microsecond after the release
+MAX_MINUTES = 30.0           # above this the two-run form would be chosen
+TUNE_TSTOP, TUNE_TSTART = 40e-9, 28e-9
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not run, or an output that is missing or garbled."""
+
+
+class Run:
+    """One corner's run: the sign-off tool's environment and the run folder."""
+
+    def __init__(self) -> None:
+        env = os.environ
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not env.get(k)]
+        if missing:
+            raise BenchError("not run by the sign-off tool: missing " + ", ".join(missing))
+        self.header = Path(env["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        for p in (self.header, self.netlist):
+            if not p.is_file():
+                raise BenchError(f"missing {p}")
+        self.dir = Path(env["SIGNOFF_DIR"]).resolve()
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.corner = env.get("SIGNOFF_CORNER", "?")
+        (self.dir / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            "set ngbehavior=hsa\n"
+            f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        self.log = open(self.dir / "pll.log", "a")
+
+    def note(self, text: str) -> None:
+        self.log.write(text + "\n")
+        self.log.flush()
+
+    def deck(self, template: str, name: str, **subs) -> Path:
+        text = (DECKS / template).read_text()
+        subs = {"HEADER": str(self.header), "NETLIST": str(self.netlist), "VDD": repr(self.vdd), **subs}
+        for key, val in subs.items():
+            text = text.replace(f"@{key}@", str(val))
+        left = re.findall(r"@[A-Z0-9]+@", "\n".join(l for l in text.splitlines() if not l.startswith("*")))
+        if left:
+            raise BenchError(f"{template}: unfilled {sorted(set(left))}")
+        path = self.dir / name
+        path.write_text(text)
+        return path
+
+    def ngspice(self, deck: Path, minutes: float = 20) -> str:
+        """Run a deck in the run folder; its log must be free of errors."""
+        t0 = time.time()
+        try:
+            res = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True,
+                                 text=True, timeout=minutes * 60)
+        except subprocess.TimeoutExpired as err:
+            raise BenchError(f"{deck.name}: ngspice timed out after {minutes} min") from err
+        out = res.stdout + res.stderr
+        (self.dir / (deck.stem + ".log")).write_text(out)
+        self.note(f"{deck.name}: {time.time() - t0:.1f} s")
+        bad = [l for l in out.splitlines()
+               if re.search(r"\berror\b|no such vector|not available|out of interval|doAnalyses|"
+                            r"simulation\(s\) aborted|timestep too small", l, re.I)]
+        if res.returncode != 0 or bad:
+            raise BenchError(f"{deck.name}: ngspice failed (exit {res.returncode}): "
+                             + "; ".join(bad[:3]))
+        return out
+
+
+def echoed(out: str, name: str) -> float:
+    """A value the deck echoed as 'name = number'."""
+    m = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", out, re.M)
+    if len(m) != 1:
+        raise BenchError(f"the deck printed {name} {len(m)} times")
+    try:
+        val = float(m[0])
+    except ValueError as err:
+        raise BenchError(f"{name} = {m[0]!r} is not a number") from err
+    if not math.isfinite(val):
+        raise BenchError(f"{name} is not finite")
+    return val
+
+
+def bits(code: int) -> dict:
+    return {f"B{i}": (code >> i) & 1 for i in range(4)}
+
+
+# ---------------------------------------------------------------- block benches at the corner
+
+def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
+    """Oscillator frequency (Hz) of `code` at each control voltage of vlist, and the divider's ratio."""
+    prefix = f"tune_{tag}_c{code}_"
+    deck = run.deck("tune.sp", f"tune_{tag}_c{code}.sp", VLIST=" ".join(f"{v:.4f}" for v in vlist),
+                    TSTOP=f"{TUNE_TSTOP:.3e}", TSTART=f"{TUNE_TSTART:.3e}", PREFIX=prefix, **bits(code))
+    run.ngspice(deck, minutes=30)
+    freqs = []
+    for k, v in enumerate(vlist):
+        w = read_wrdata(run.dir / f"{prefix}{k}.txt", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
+        t = w["time"]
+        vd = w["v(tank_p)"] - w["v(tank_n)"]
+        f = clock.frequency(t, vd, 0.0, t[0], t[-1])
+        fd = clock.frequency(t, w["v(div_ip)"] - w["v(div_in)"], 0.0, t[0], t[-1])
+        ratio = f / fd
+        if abs(ratio - 2.0) > 0.01:
+            raise BenchError(f"code {code}, vctrl {v:.3f} V: the ILFD divides by {ratio:.3f}, not 2")
+        swing = np.ptp(vd) / 2
+        run.note(f"tune code {code} vctrl {v:.3f}: {f / 1e9:.5f} GHz, ratio {ratio:.4f}, {swing:.3f} V peak")
+        freqs.append(f)
+    return np.array(freqs)
+
+
+def find_lock_point(run: Run) -> dict:
+    """The code whose frequency at vpreset is nearest 5.00 GHz, and its fine sweep around the lock."""
+    # frequency falls as the code rises (a set bit adds bank capacitance): walk from code 8 toward
+    # 5.00 GHz until the frequency at vpreset crosses it
+    seen: dict[int, float] = {}
+
+    def f_at(c: int) -> float:
+        if c not in seen:
+            seen[c] = float(tune(run, c, [V_PRESET], "pre")[0])
+        return seen[c]
+
+    code = 8
+    f = f_at(code)
+    step = 1 if f > F_TARGET else -1
+    while 0 <= code + step <= 15:
+        f2 = f_at(code + step)
+        code += step
+        if (f2 - F_TARGET) * (f - F_TARGET) <= 0:
+            break
+        f = f2
+    best = min(seen, key=lambda c: abs(seen[c] - F_TARGET))
+    if abs(seen[best] - F_TARGET) > 0.1 * F_TARGET:
+        raise BenchError(f"no code reaches 5.00 GHz near vpreset: nearest {seen[best] / 1e9:.3f} GHz")
+    # fine sweep, 50 mV steps, around the predicted lock point until 5.00 GHz is bracketed by >= 3 points
+    v0 = V_PRESET
+    vlist = [round(v0 + k * STEP_V, 4) for k in range(-3, 4)]
+    vlist = [v for v in vlist if V_WINDOW[0] - 1e-9 <= v <= V_WINDOW[1] + 1e-9]
+    f = tune(run, best, vlist, "fine")
+    v, fr = list(vlist), list(f)
+    for _ in range(12):
+        if min(fr) < F_TARGET < max(fr):
+            i = int(np.argmin(np.abs(np.array(fr) - F_TARGET)))
+            if 2 <= i <= len(fr) - 3:
+                break
+        lo, hi = min(v), max(v)
+        grow_up = fr[int(np.argmax(v))] < F_TARGET or (max(fr) - F_TARGET) < (F_TARGET - min(fr))
+        nv = round(hi + STEP_V, 4) if grow_up else round(lo - STEP_V, 4)
+        if not V_WINDOW[0] - 1e-9 <= nv <= V_WINDOW[1] + 1e-9:
+            break
+        v.append(nv)
+        fr.append(tune(run, best, [nv], f"fine{len(v)}")[0])
+    order = np.argsort(v)
+    v_tab, f_tab = np.array(v)[order], np.array(fr)[order]
+    try:
+        v_lock = tuning.interp_v_for_f(v_tab, f_tab, F_TARGET)
+        kvco = tuning.local_slope(v_tab, f_tab, v_lock)
+    except MeasureError as err:
+        raise BenchError(f"code {best}: no lock point in the sweep ({err})") from err
+    return dict(code=best, f_pre=seen, v_tab=v_tab, f_tab=f_tab, v_lock=v_lock, kvco=kvco)
+
+
+def pump(run: Run, v_lock: float) -> tuple[float, float]:
+    out = run.ngspice(run.deck("pump.sp", "pump.sp", VCTRL=f"{v_lock:.4f}"), minutes=10)
+    up, dn = echoed(out, "pump_icp_up_a"), echoed(out, "pump_icp_dn_a")
+    if not (10e-6 < up < 1e-3 and 10e-6 < dn < 1e-3):
+        raise BenchError(f"pump currents out of any sense: up {up:.3e} A, down {dn:.3e} A")
+    return up, dn
+
+
+def reset_time(run: Run) -> float:
+    out_file = run.dir / "pfd_reset.txt"
+    run.ngspice(run.deck("pfd_reset.sp", "pfd_reset.sp", FREF=repr(F_REF), OUT=out_file.name), minutes=10)
+    w = read_wrdata(out_file, ["v(up)", "v(dn)"])
+    t, up, dn = w["time"], w["v(up)"], w["v(dn)"]
+    both = np.minimum(up, dn)
+    half = run.vdd / 2
+    r = clock.crossings(t, both, half, "rise")
+    f = clock.crossings(t, both, half, "fall")
+    r = r[r > 1e-9 + 1 / F_REF]          # skip the first cycle
+    widths = [f[f > x][0] - x for x in r if np.any(f > x)]
+    if len(widths) < 2:
+        raise BenchError("the detector's reset pulse was not seen")
+    return float(np.mean(widths))
+
+
+def filter_elements(run: Run) -> tuple[float, float, float]:
+    out = run.ngspice(run.deck("lpf_ac.sp", "lpf_ac.sp"), minutes=5)
+    names = ["1e3", "1e6", "4e6", "20e6"]          # as lpf_ac.sp's foreach writes them
+    y = [complex(echoed(out, f"lpf_y_re_{n}"), echoed(out, f"lpf_y_im_{n}")) for n in names]
+    return rc_from_admittance([float(n) for n in names], y)
+
+
+# ---------------------------------------------------------------- the transistor loop
+
+def loop_deck(run: Run, lp: dict, name: str, ref_delay: float, tstop: float) -> Path:
+    return run.deck("loop.sp", name + ".sp", VCTRL0=f"{lp['v_lock']:.5f}", FREF=repr(F_REF),
+                    REFDELAY=f"{ref_delay:.6e}", TREL=f"{T_RELEASE:.6e}", TSTOP=f"{tstop:.6e}",
+                    OUT=name + ".txt", **bits(lp["code"]))
+
+
+def run_loop_deck(run: Run, lp: dict, name: str, ref_delay: float, tstop: float, minutes: float) -> dict:
+    deck = loop_deck(run, lp, name, ref_delay, tstop)
+    t0 = time.time()
+    out = run.ngspice(deck, minutes=minutes)
+    wall = time.time() - t0
+    w = read_wrdata(run.dir / (name + ".txt"), ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xtop.xlpf.nz)",
+                                                "v(lk)", "i(vdda)", "i(vddd)"])
+    w["wall_s"] = wall
+    m = re.search(r"Accepted timepoints\s*=\s*(\d+)", out)
+    w["steps"] = int(m.group(1)) if m else None
+    return w
+
+
+def edges(w: dict, name: str, half: float) -> np.ndarray:
+    e = clock.crossings(w["time"], w[name], half, "rise")
+    if e.size < 3:
+        raise BenchError(f"{name}: fewer than three rising edges")
+    return e
+
+
+def release_state(w: dict, half: float) -> dict:
+    """The free-running feedback before the release and the loop's state at it."""
+    fb = edges(w, "v(fb)", half)
+    before = fb[(fb > T_RELEASE - 120e-9) & (fb <= T_RELEASE)]
+    if before.size < 5:
+        raise BenchError("too few feedback edges before the release (did the oscillator start?)")
+    t_fb = float(np.mean(np.diff(before)))
+    t = w["time"]
+    vc = float(np.interp(T_RELEASE, t, w["v(vctrl)"]))
+    v1 = float(np.interp(T_RELEASE, t, w["v(xtop.xlpf.nz)"]))
+    return dict(t_fb=t_fb, f_free=N_DIV / t_fb, last_fb=float(before[-1]), vc=vc, v1=v1)
+
+
+def model_from_release(p: LoopParams, st: dict, first_ref: float, t_end: float):
+    phi = (T_RELEASE - st["last_fb"]) / st["t_fb"] * N_DIV
+    if not 0 <= phi < N_DIV:
+        raise BenchError(f"feedback phase at the release out of range: {phi}")
+    p.f_offset = 0.0
+    p.f_offset = st["f_free"] - p.f_vco(st["vc"])
+    s0 = LoopState(t=T_RELEASE, vc=st["vc"], v1=st["v1"], phi=phi)
+    return simulate(p, s0, first_ref, t_end)
+
+
+def main(mode: str) -> int:
+    run = Run()
+    figures: list[tuple[str, float, str]] = []
+
+    def fig(name: str, value: float, source: str) -> None:
+        figures.append((name, value, source))
+
+    sch = f"schematic, corner {run.corner}"
+    lp = find_lock_point(run)
+    fig("code_5g", lp["code"], f"tuning sweep tune_fine_c{lp['code']}.sp ({sch})")
+    fig("vctrl_5g_v", lp["v_lock"], f"tuning sweep tune_fine_c{lp['code']}.sp ({sch})")
+    fig("kvco_mhz_per_v", lp["kvco"] / 1e6, f"local slope of the 50 mV sweep, tune_fine_c{lp['code']}.sp ({sch})")
+    icp_up, icp_dn = pump(run, lp["v_lock"])
+    fig("icp_up_ua", icp_up * 1e6, f"pump.sp ({sch})")
+    fig("icp_dn_ua", icp_dn * 1e6, f"pump.sp ({sch})")
+    t_rst = reset_time(run)
+    fig("t_rst_ps", t_rst * 1e12, f"pfd_reset.sp ({sch})")
+    r1, c1, c2 = filter_elements(run)
+    fig("r1_kohm", r1 / 1e3, f"lpf_ac.sp ({sch})")
+    fig("c1_pf", c1 * 1e12, f"lpf_ac.sp ({sch})")
+    fig("c2_pf", c2 * 1e12, f"lpf_ac.sp ({sch})")
+    fig("icp_r1_v", 0.5 * (icp_up + icp_dn) * r1, f"pump.sp and lpf_ac.sp ({sch})")
+
+    p = LoopParams(f_ref=F_REF, n_div=N_DIV, icp_up=icp_up, icp_dn=icp_dn, t_rst=t_rst, r1=r1, c1=c1,
+                   c2=c2, v_table=lp["v_tab"], f_table=lp["f_tab"])
+    fc, pm = bandwidth_margin(p, lp["v_lock"])
+    fig("bw_5g_mhz", fc / 1e6, "model (continuous-time G(s) at the 5.00 GHz lock point of this run)")
+    fig("pm_5g_deg", pm, "model (continuous-time G(s) at the 5.00 GHz lock point of this run)")
+    # settling of the model from a 200 ps step at the lock point, feedback late
+    first = 1e-9
+    s0 = LoopState(t=0.0, vc=lp["v_lock"], v1=lp["v_lock"], phi=N_DIV - (first + STEP_TARGET) * F_TARGET)
+    tr = simulate(p, s0, first, 20e-6)
+    fig("settle_200ps_us", settling_time(tr.ref_edges, tr.fb_edges, 0.0) * 1e6,
+        "model (sampled loop, 200 ps step at the 5.00 GHz lock point, to 20 ppm)")
+
+    if mode == "loop":
+        loop_figures(run, lp, p, fig)
+
+    for name, value, source in figures:
+        print(f"{name} = {value:.6g}")
+        print(f"  made by: {source}")
+    return 0
+
+
+def loop_figures(run: Run, lp: dict, p: LoopParams, fig) -> None:
+    half = run.vdd / 2
+    sch = f"schematic, corner {run.corner}"
+    tref = 1 / F_REF
+    # first pass: held until the release, a little past it
+    w1 = run_loop_deck(run, lp, "loop_hold", 0.0, T_RELEASE + 2e-9, minutes=30)
+    st = release_state(w1, half)
+    run.note(f"hold pass: {w1['wall_s']:.0f} s, {w1['steps']} steps; free-running {st['f_free'] / 1e9:.6f} GHz")
+    # the reference delay that makes the release a 200 ps step (feedback late)
+    fb_next = st["last_fb"] + st["t_fb"] * np.ceil((T_RELEASE + 1e-9 + STEP_TARGET - st["last_fb"]) / st["t_fb"])
+    first_ref = fb_next - STEP_TARGET
+    ref_delay = first_ref - tref * np.floor(first_ref / tref)
+    # the model from that state sets tstop
+    tr = model_from_release(p, st, first_ref, T_RELEASE + 20e-6)
+    t_s = settling_time(tr.ref_edges, tr.fb_edges, T_RELEASE)
+    tstop = T_RELEASE + 3 * t_s + 10 * tref
+    est_min = w1["wall_s"] / (T_RELEASE + 2e-9) * tstop / 60
+    run.note(f"model settling {t_s * 1e6:.3f} us; tstop {tstop * 1e6:.3f} us; estimated {est_min:.1f} min")
+    fig("tstop_us", tstop * 1e6, "set before the run: release + 3 x model settling to 20 ppm + 10 reference cycles")
+    if est_min > MAX_MINUTES:
+        raise BenchError(f"the transistor loop would take ~{est_min:.0f} min (> {MAX_MINUTES:.0f}); "
+                         "the two-run form is not built")
+    w = run_loop_deck(run, lp, "loop_main", ref_delay, tstop, minutes=max(45.0, 2.5 * est_min))
+    run.note(f"main pass: {w['wall_s']:.0f} s, {w['steps']} steps")
+    t = w["time"]
+    ref = edges(w, "v(ref_in)", half)
+    fb = edges(w, "v(fb)", half)
+    # every figure at tstop, whatever the loop did
+    try:
+        ppm = clock.freq_err_ppm(ref, fb, N_DIV, cycles=10)
+    except MeasureError as err:
+        # a stopped or missing feedback: the loop did not hold; print a failing figure, not a silence
+        run.note(f"freq_err_ppm: {err}")
+        ppm = 1e6
+    fig("freq_err_ppm", ppm, f"transistor loop loop_main.sp, last ten reference cycles ({sch})")
+    t_to = ref[ref <= t[-1]][-1]
+    t_from = t_to - 10 * tref
+    i_tot = -(w["i(vdda)"] + w["i(vddd)"])
+    fig("power_mw", power.average_power_mw(t, i_tot, run.vdd, t_from, t_to),
+        f"transistor loop loop_main.sp, vdda + vddd over the last ten reference cycles ({sch})")
+    # the state at the release, measured again on this pass, and the model from it
+    st2 = release_state(w, half)
+    r_after = ref[ref > T_RELEASE]
+    tr = model_from_release(p, st2, float(r_after[0]), T_RELEASE + MATCH_WINDOW + 5 * tref)
+    rt, et = phase_error_track(ref, fb)
+    rm, em = phase_error_track(tr.ref_edges, tr.fb_edges)
+    keep = rt > T_RELEASE
+    rt, et = rt[keep], et[keep]
+    step = float(et[0])
+    fig("release_step_ps", step * 1e12, f"transistor loop loop_main.sp, first reference edge after the release ({sch})")
+    fig("f_free_ghz", st2["f_free"] / 1e9, f"transistor loop loop_main.sp, feedback before the release x 32 ({sch})")
+    err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), float(rm[0]) + MATCH_WINDOW)
+    fig("model_error_pct", err, f"model from loop_main.sp's state at the release against loop_main.sp ({sch})")
+    lk = w["v(lk)"][(t >= t_from) & (t <= t_to)]
+    fig("lk_high_pct", 100.0 * float(np.mean(lk > half)), f"transistor loop loop_main.sp, lk over the last ten reference cycles ({sch})")
+    np.savez(run.dir / "tracks.npz", rt=rt, et=et, rm=rm, em=em, t=t[::50], vc=w["v(vctrl)"][::50],
+             tm=np.asarray(tr.t), vm=np.asarray(tr.vc), step=step, t_rel=T_RELEASE)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        sys.exit(__doc__)
+    try:
+        sys.exit(main(sys.argv[1]))
+    except (BenchError, MeasureError, ModelError) as err:
+        print(f"bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,261 @@
+"""Sampled model of the ebepll charge-pump loop.
+
+The loop is advanced from event to event (reference edge, feedback edge, PFD reset), which is the
+z-domain loop of a charge-pump PLL evaluated exactly between its sampling instants rather than
+linearised (the parent thesis, *Design and Implementation of Low-Power Frequency Synthesizer for
+5-GHz Wireless Communication System*, chapter 2: open loop G(s), filter F(s)):
+
+  pump        i(t) = +Icp_up while UP, -Icp_dn while DN (both on for the reset time t_rst)
+  filter      C2 dvc/dt = i - (vc - v1)/R1,   C1 dv1/dt = (vc - v1)/R1
+  oscillator  dphi/dt = f_vco(vc)  (cycles), from the measured tuning table of the code in use
+  divider     a feedback edge each time phi has advanced by N cycles
+  detector    tri-state: the reference edge sets UP, the feedback edge sets DN, both set -> both
+              cleared t_rst later
+
+Between events the current is constant, so the filter's state follows exactly from the matrix
+exponential of its linear system; the oscillator's phase integrates f_vco at the mean control
+voltage of each piece (pieces <= h_max), which is second-order exact in the tuning curve.
+
+Continuous-time view for bandwidth and margin (same parameters):
+
+  Z(s)  = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
+  G(s)  = Icp / (2 pi) * Z(s) * 2 pi Kvco / s / N       (phase in radians, Kvco in Hz/V)
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.linalg import expm
+
+from measure.clock import edge_offsets
+
+
+class ModelError(ValueError):
+    """The model was given parameters or a state it cannot use."""
+
+
+@dataclass
+class LoopParams:
+    """Measured block parameters at one corner (SI units)."""
+
+    f_ref: float            # reference frequency, Hz
+    n_div: int              # feedback division ratio
+    icp_up: float           # pump up current, A
+    icp_dn: float           # pump down current, A
+    t_rst: float            # PFD reset time (UP and DN both on), s
+    r1: float               # filter series resistor, ohm
+    c1: float               # filter series capacitor, F
+    c2: float               # filter shunt capacitor, F
+    v_table: np.ndarray     # control voltages of the tuning table, V (increasing)
+    f_table: np.ndarray     # oscillator frequency at each, Hz
+    f_offset: float = 0.0   # added to the table: the measured free-running frequency minus the table's
+
+    def __post_init__(self) -> None:
+        self.v_table = np.asarray(self.v_table, dtype=float)
+        self.f_table = np.asarray(self.f_table, dtype=float)
+        for name in ("f_ref", "icp_up", "icp_dn", "r1", "c1", "c2"):
+            val = getattr(self, name)
+            if not np.isfinite(val) or val <= 0:
+                raise ModelError(f"{name} must be positive and finite, got {val!r}")
+        if self.t_rst < 0 or not np.isfinite(self.t_rst):
+            raise ModelError(f"t_rst must be >= 0, got {self.t_rst!r}")
+        if self.n_div < 1:
+            raise ModelError("n_div must be >= 1")
+        if self.v_table.ndim != 1 or self.v_table.size < 2 or self.v_table.size != self.f_table.size:
+            raise ModelError("tuning table needs >= 2 matching points")
+        if np.any(np.diff(self.v_table) <= 0):
+            raise ModelError("tuning table voltages must increase")
+        if not (np.all(np.isfinite(self.f_table)) and np.all(self.f_table > 0)):
+            raise ModelError("tuning table frequencies must be positive and finite")
+
+    @property
+    def icp(self) -> float:
+        return 0.5 * (self.icp_up + self.icp_dn)
+
+    def f_vco(self, v: float) -> float:
+        """Oscillator frequency at control voltage v (clamped to the table's range: the pump's window)."""
+        v = min(max(v, self.v_table[0]), self.v_table[-1])
+        return float(np.interp(v, self.v_table, self.f_table)) + self.f_offset
+
+    def kvco(self, v: float) -> float:
+        """Local slope df/dv (Hz/V) of the table at v: a quadratic through the nearest five points."""
+        idx = np.argsort(np.abs(self.v_table - v))[: min(5, self.v_table.size)]
+        deg = min(2, idx.size - 1)
+        p = np.polyfit(self.v_table[idx] - v, self.f_table[idx], deg)
+        return float(p[-2])
+
+
+@dataclass
+class LoopState:
+    """The loop's state at a time t: filter voltages, oscillator phase since the last feedback edge,
+    and the detector's outputs."""
+
+    t: float
+    vc: float               # control voltage (on C2), V
+    v1: float               # voltage on C1, V
+    phi: float              # oscillator cycles since the last feedback edge, 0 <= phi < N
+    up: bool = False
+    dn: bool = False
+    t_reset: float | None = None   # pending reset of the detector
+
+
+@dataclass
+class Track:
+    """Edges and control voltage produced by a model run."""
+
+    ref_edges: list = field(default_factory=list)
+    fb_edges: list = field(default_factory=list)
+    t: list = field(default_factory=list)
+    vc: list = field(default_factory=list)
+
+
+class Filter:
+    """Exact propagation of the filter state x = [vc, v1, integral of vc dt] under a constant current."""
+
+    def __init__(self, p: LoopParams):
+        # dx/dt = A x + B i
+        g = 1.0 / p.r1
+        self.a = np.array([
+            [-g / p.c2, g / p.c2, 0.0],
+            [g / p.c1, -g / p.c1, 0.0],
+            [1.0, 0.0, 0.0],
+        ])
+        self.b = np.array([1.0 / p.c2, 0.0, 0.0])
+        self._cache: dict = {}
+
+    def step(self, x: np.ndarray, i: float, h: float) -> np.ndarray:
+        """State after h seconds with constant current i (Van Loan's augmented exponential)."""
+        m = self._cache.get(h)
+        if m is None:
+            aug = np.zeros((4, 4))
+            aug[:3, :3] = self.a * h
+            aug[:3, 3] = self.b * h
+            m = expm(aug)
+            if len(self._cache) < 64:
+                self._cache[h] = m
+        return m[:3, :3] @ x + m[:3, 3] * i
+
+
+def simulate(p: LoopParams, s0: LoopState, t_first_ref: float, t_end: float,
+             h_max: float = 50e-12) -> Track:
+    """Run the loop from state s0 to t_end. Reference edges fall at t_first_ref + k / f_ref."""
+    if t_end <= s0.t:
+        raise ModelError("t_end must follow the start time")
+    if not (0.0 <= s0.phi < p.n_div):
+        raise ModelError(f"phase must lie in [0, N), got {s0.phi}")
+    flt = Filter(p)
+    tref = 1.0 / p.f_ref
+    k_ref = int(np.ceil((s0.t - t_first_ref) / tref - 1e-12))
+    next_ref = t_first_ref + max(k_ref, 0) * tref
+    st = LoopState(**vars(s0))
+    x = np.array([st.vc, st.v1, 0.0])
+    tr = Track()
+    tr.t.append(st.t)
+    tr.vc.append(st.vc)
+
+    def current() -> float:
+        return (p.icp_up if st.up else 0.0) - (p.icp_dn if st.dn else 0.0)
+
+    def advance(x0: np.ndarray, phi0: float, h: float) -> tuple[np.ndarray, float]:
+        x1 = flt.step(np.array([x0[0], x0[1], 0.0]), current(), h)
+        vmean = x1[2] / h if h > 0 else x0[0]
+        return x1, phi0 + p.f_vco(vmean) * h
+
+    while st.t < t_end:
+        t_evt = min(next_ref, st.t_reset if st.t_reset is not None else np.inf, t_end)
+        # propagate in pieces until the next scheduled event, watching for a feedback edge
+        fb_hit = None
+        while st.t < t_evt:
+            h = min(h_max, t_evt - st.t)
+            x1, phi1 = advance(x, st.phi, h)
+            if phi1 >= p.n_div:
+                lo, hi = 0.0, h
+                for _ in range(60):
+                    mid = 0.5 * (lo + hi)
+                    _, ph = advance(x, st.phi, mid)
+                    if ph >= p.n_div:
+                        hi = mid
+                    else:
+                        lo = mid
+                    if hi - lo < 1e-16:
+                        break
+                x1, phi1 = advance(x, st.phi, hi)
+                x, st.phi, st.t = x1, phi1 - p.n_div, st.t + hi
+                fb_hit = st.t
+                break
+            x, st.phi, st.t = x1, phi1, st.t + h
+        st.vc, st.v1 = float(x[0]), float(x[1])
+        tr.t.append(st.t)
+        tr.vc.append(st.vc)
+        if fb_hit is not None:
+            tr.fb_edges.append(fb_hit)
+            st.dn = True
+            if st.up and st.t_reset is None:
+                st.t_reset = st.t + p.t_rst
+            continue
+        if st.t >= t_end:
+            break
+        if st.t_reset is not None and st.t >= st.t_reset - 1e-18 and st.t_reset <= next_ref:
+            st.up = st.dn = False
+            st.t_reset = None
+            continue
+        if st.t >= next_ref - 1e-18:
+            tr.ref_edges.append(next_ref)
+            st.up = True
+            if st.dn and st.t_reset is None:
+                st.t_reset = st.t + p.t_rst
+            next_ref += tref
+    return tr
+
+
+def phase_error_track(ref_edges, fb_edges) -> tuple[np.ndarray, np.ndarray]:
+    """e_k = t_fb - t_ref for each reference edge and its nearest feedback edge (positive: feedback
+    late); the same pairing as the transistor benches use (measure.clock.edge_offsets)."""
+    return edge_offsets(ref_edges, fb_edges)
+
+
+def settling_time(ref_edges, fb_edges, t0: float, ppm: float = 20.0, cycles: int = 10) -> float:
+    """Time from t0 after which the feedback frequency, averaged over `cycles` reference cycles,
+    stays within `ppm` of the reference for the rest of the track."""
+    r = np.asarray(ref_edges, dtype=float)
+    f = np.asarray(fb_edges, dtype=float)
+    r = r[r >= t0]
+    f = f[f >= t0]
+    n = min(r.size, f.size)
+    if n <= cycles + 1:
+        raise ModelError("track too short to judge settling")
+    r, f = r[:n], f[:n]
+    err = ((r[cycles:] - r[:-cycles]) / (f[cycles:] - f[:-cycles]) - 1.0) * 1e6
+    bad = np.nonzero(np.abs(err) > ppm)[0]
+    if bad.size == 0:
+        return float(f[cycles] - t0)
+    last = bad[-1]
+    if last >= err.size - 3 * cycles:
+        raise ModelError("the model does not settle within the track")
+    return float(f[last + cycles + 1] - t0)
+
+
+def open_loop(p: LoopParams, v_lock: float, f: np.ndarray) -> np.ndarray:
+    """G(j 2 pi f) at the lock point v_lock (phase in, phase out, radians)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    c = p.c1 + p.c2
+    z = (1 + s * p.r1 * p.c1) / (s * c * (1 + s * p.r1 * p.c1 * p.c2 / c))
+    return p.icp / (2 * np.pi) * z * 2 * np.pi * p.kvco(v_lock) / s / p.n_div
+
+
+def bandwidth_margin(p: LoopParams, v_lock: float) -> tuple[float, float]:
+    """Unity-gain frequency (Hz) of G and the phase margin there (degrees)."""
+    f = np.logspace(4, 9, 20001)
+    g = open_loop(p, v_lock, f)
+    mag = np.abs(g)
+    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if k.size != 1:
+        raise ModelError("open loop does not cross unity gain exactly once in 10 kHz-1 GHz")
+    i = k[0]
+    # interpolate in log-frequency
+    lf = np.log(f[i]) + (np.log(f[i + 1]) - np.log(f[i])) * np.log(mag[i]) / (np.log(mag[i]) - np.log(mag[i + 1]))
+    fc = float(np.exp(lf))
+    pm = 180.0 + float(np.degrees(np.angle(open_loop(p, v_lock, np.array([fc]))[0])))
+    return fc, pm

@@ -1,0 +1,107 @@
+"""Known-answer cases for the loop model (model/loop.py)."""
+
+import numpy as np
+import pytest
+
+from model import (LoopParams, LoopState, ModelError, bandwidth_margin, phase_error_track,
+                   settling_time, simulate)
+from model.loop import Filter
+
+F_REF = 156.25e6
+T_REF = 1 / F_REF
+
+
+def params(**kw):
+    v = np.arange(0.35, 1.3501, 0.05)
+    base = dict(f_ref=F_REF, n_div=32, icp_up=100e-6, icp_dn=100e-6, t_rst=0.2e-9, r1=26.4e3,
+                c1=9.95e-12, c2=0.67e-12, v_table=v, f_table=5.0e9 + 200e6 * (v - 0.85))
+    base.update(kw)
+    return LoopParams(**base)
+
+
+def test_filter_conserves_charge():
+    p = params()
+    flt = Filter(p)
+    x = np.array([0.5, 0.5, 0.0])
+    i, t = 10e-6, 2e-6          # 20 pC into C1 + C2 = 10.62 pF: +1.8832 V once settled
+    for _ in range(200):
+        x = flt.step(x, i, t / 200)
+    # the series resistor carries the current into C1: vc - v1 = i R1 C1/(C1+C2) in steady state
+    total = p.c2 * (x[0] - 0.5) + p.c1 * (x[1] - 0.5)
+    assert total == pytest.approx(i * t, rel=1e-9)
+    assert x[0] - x[1] == pytest.approx(i * p.r1 * p.c1 / (p.c1 + p.c2), rel=1e-6)
+
+
+def test_bandwidth_and_margin_of_gamma_4_loop():
+    # zero at fc/4 and pole at 4 fc: the margin is atan(4) - atan(1/4) = 61.93 deg
+    fc, gamma = 2.45e6, 4.0
+    wc = 2 * np.pi * fc
+    c1 = 10e-12
+    c2 = c1 / (gamma ** 2 - 1)
+    r1 = gamma / (wc * c1)
+    kv = 200e6
+    # |G(j wc)| = 1 sets Icp
+    s = 1j * wc
+    c = c1 + c2
+    z = (1 + s * r1 * c1) / (s * c * (1 + s * r1 * c1 * c2 / c))
+    icp = 1 / abs(z / (2 * np.pi) * 2 * np.pi * kv / s / 32)
+    v = np.arange(0.35, 1.3501, 0.05)
+    p = params(icp_up=icp, icp_dn=icp, r1=r1, c1=c1, c2=c2, v_table=v, f_table=5e9 + kv * (v - 0.85))
+    f, pm = bandwidth_margin(p, 0.85)
+    assert f == pytest.approx(fc, rel=0.005)
+    assert pm == pytest.approx(np.degrees(np.arctan(4) - np.arctan(0.25)), abs=0.2)
+    # half the pump current: about half the bandwidth, not the same
+    p2 = params(icp_up=icp / 2, icp_dn=icp / 2, r1=r1, c1=c1, c2=c2, v_table=v, f_table=5e9 + kv * (v - 0.85))
+    f2, _ = bandwidth_margin(p2, 0.85)
+    assert 0.4 * fc < f2 < 0.75 * fc
+
+
+def _start(p, offset):
+    """A state at 5.00 GHz whose first feedback edge lags the first reference edge by offset."""
+    first_ref = 1e-9
+    phi = 32 - (first_ref + offset) * 5.0e9
+    return LoopState(t=0.0, vc=0.85, v1=0.85, phi=phi), first_ref
+
+
+@pytest.mark.parametrize("offset", [200e-12, -200e-12])
+def test_phase_step_pulls_the_right_way(offset):
+    p = params()
+    s0, first = _start(p, offset)
+    tr = simulate(p, s0, first, 3e-6)
+    _, e = phase_error_track(tr.ref_edges, tr.fb_edges)
+    # the pairing keeps reference edges inside the feedback train: the first is the step itself or,
+    # when the feedback lags, the next cycle's
+    assert np.sign(e[0]) == np.sign(offset) and abs(e[0]) <= abs(offset) + 1e-12
+    assert abs(e[0]) > 0.9 * abs(offset)
+    vc = np.asarray(tr.vc)
+    # feedback late -> pump up -> control voltage rises first; early -> falls
+    assert np.sign(vc[1:40].mean() - 0.85) == np.sign(offset)
+    assert abs(e[5]) < abs(e[0])
+    assert abs(e[-1]) < 1e-12
+
+
+def test_settling_time_finds_the_last_excursion():
+    ref = np.arange(400) * T_REF
+    fb = ref.copy()
+    fb[150:] += 147e-12            # a phase step of 147 ps at edge 150, then steady
+    t_s = settling_time(ref, fb, 0.0, ppm=20, cycles=10)
+    assert ref[150] < t_s < ref[170]
+    # edges that never settle
+    drift = ref * (1 + 100e-6)
+    with pytest.raises(ModelError):
+        settling_time(ref, drift, 0.0)
+
+
+def test_phase_error_pairs_nearest_edge_both_signs():
+    ref = np.arange(5) * T_REF
+    r, e = phase_error_track(ref, ref + 100e-12)
+    assert np.allclose(e, 100e-12)
+    r, e = phase_error_track(ref, ref - 100e-12)
+    assert np.allclose(e, -100e-12)
+
+
+@pytest.mark.parametrize("bad", [dict(r1=-1.0), dict(c2=0.0), dict(t_rst=-1e-12),
+                                 dict(v_table=np.array([1.0, 0.5]), f_table=np.array([5e9, 5.1e9]))])
+def test_bad_parameters_are_refused(bad):
+    with pytest.raises(ModelError):
+        params(**bad)

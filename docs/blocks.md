@@ -1,0 +1,89 @@
+# ebepll blocks: interfaces between the cells
+
+This page fixes what one cell may expect of its neighbours: supplies, signal levels, bias currents and
+loads. Port names and order are the cells' own (see the table in the README); each cell is one file in
+`design/`, a hand-written SPICE subcircuit. Figures here are design targets at typical (tt, 1.8 V,
+27 °C) until a bench names a measured value.
+
+## Supplies and units
+
+- `vdda` (stack, cpump, bias, outbuf) and `vddd` (dividers, pfd, lockdet) are both at `{vdd}`:
+  1.8 V at tt, 1.71 V at slow (ss, 125 °C), 1.89 V at fast (ff, −40 °C). `vss` is 0 V.
+- Every transistor carries junction areas and perimeters. For total width W (µm) in nf fingers
+  (the kit's layout convention, as the kit's schematic symbols compute it):
+  `ad = int((nf+1)/2)*W/nf*0.29`, `as = int((nf+2)/2)*W/nf*0.29`,
+  `pd = 2*int((nf+1)/2)*(W/nf+0.29)`, `ps = 2*int((nf+2)/2)*(W/nf+0.29)`; write the numbers out.
+- Long nets inside a cell carry a wire load `cw_<net> <net> vss <C>` with its estimated route length
+  in a comment (≈ 0.15 fF/µm on metal 1–3). Inter-block wires are in `design/pll_top.spice`.
+- Parallel copies of a fet or a MIM take `m=`: the kit's subcircuits under ngspice ignore `mult=` (a
+  fet with mult=2 carried one device's current, a MIM with mult=4 one plate's charge:
+  docs/notes/kit-mult-ignored.md). A res_high_po takes neither reliably (`m=4` on a 2p85 or 1p41
+  resistor read as one copy: docs/notes/outbuf-res-m-ignored.md): parallel resistors are separate
+  instances, or one wider resistor.
+- Kit devices only: `sky130_fd_pr__nfet_01v8`, `__pfet_01v8`, `__nfet_01v8_lvt`, `__pfet_01v8_lvt`
+  (L ≥ 0.35 µm), `__cap_var_lvt`, `__cap_mim_m3_1` (≈ 2 fF/µm²), `__res_high_po_0p35`/`_0p69`/`_1p41`/…
+  (≈ 320 Ω/□), `__pnp_05v5_W3p40L3p40`, and sky130_fd_sc_hd cells. No ideal source, switch, delay or
+  amplifier in or between cells; `cw_*` wire loads are the only plain capacitors.
+
+## Bias currents (from `bias`)
+
+Every current output of `bias` is 25 µA nominal (but `i_div_lo`, 12.5 µA, so that one `cml_div2` cell
+serves both dividers), ratiometric to res_high_po (I = V_bg / R).
+
+| net | direction | receiving device in the block | block current |
+|---|---|---|---|
+| `i_vco` | bias **sinks** 25 µA from the stack | PMOS diode (vdda to `i_vco`) in `stack` | 4.0 mA tail (×160) |
+| `i_div_hi` | bias **sources** 25 µA into the block | NMOS diode (`ibias` to vss) in `cml_div2` | 1.2 mA (×48) |
+| `i_div_lo` | sources 12.5 µA | NMOS diode in the second `cml_div2` (same cell) | 0.6 mA (×48) |
+| `i_c2c` | sources 25 µA | NMOS diode in `cml2cmos` | 0.3 mA |
+| `i_buf` | sources 25 µA | NMOS diode in `outbuf` | ≤ 5 mA |
+| `i_cp` | sources 25 µA | NMOS diode in `cpump` | Icp = 100 µA up and down |
+
+Compliance: an NMOS diode input sits at 0.5–1.0 V, a PMOS diode input at vdd − (0.6…1.1 V). `bias`
+also gives two voltages: `vpreset` (0.85 V nominal, the control voltage at which the search presets the
+loop: the middle of the 0.35–1.35 V window) and `vvar` (the varactors' gate bias, 0.90 V nominal;
+the stack's designer may ask for another value). `en` high enables `bias`; low turns every current off.
+
+## Signals
+
+| net | from → to | level |
+|---|---|---|
+| `tank_p/n` | stack → outbuf (AC-coupled inside outbuf), stack's ILFD | 4.8–5.0 GHz, DC ≈ V(ctap), ≥ 0.3 V peak each side |
+| `div_ip/in` | stack → cml_div2 hi `ckp/ckn` (AC-coupled inside cml_div2) | 2.4–2.5 GHz, DC ≈ 0.4–0.7 V |
+| `div_qp/qn` | stack → dummy cml_div2 input (`ibias` at vss: same load, no current) | as above |
+| `qp/qn` hi | cml_div2 hi → cml_div2 lo `ckp/ckn` | 1.2–1.25 GHz CML, ≈ 0.4 V single-ended swing below vddd |
+| `qp/qn` lo | cml_div2 lo → cml2cmos `inp/inn` | 0.6–0.625 GHz CML |
+| `out` | cml2cmos → tspc_div2 `clk` | rail to rail, duty 50 ± 5 % |
+| `q` | tspc_div2 → next tspc_div2 `clk`; the last is `fb` | rail to rail, toggles on the rising clk edge |
+| `ref_in` | a sky130_fd_sc_hd buffer (bench) → pfd `ref`, lockdet `ref`, tspc_div2 (clk_ref2) | 150–156.25 MHz, rail to rail |
+| `fb` | last tspc_div2 → pfd `fb`, lockdet `fb`, tspc_div2 (fb_div2) | rail to rail |
+| `up/upb/dn/dnb` | pfd → cpump, lockdet | rail to rail; both pulse 150–300 ps per cycle in lock |
+| `vctrl` | cpump ↔ lpf ↔ stack (varactor wells) | 0.35–1.35 V window |
+| static bits `b3..b0`, `t2..t0`, `preset`, `pfd_en`, `en` | logic → blocks | 0 / vdd through sky130_fd_sc_hd__buf_2 |
+
+The PFD and the dividers act on rising edges. `pfd` with `en` low holds its reset (up = dn = 0).
+`cpump` with `preset` high ties `vctrl` to `vpreset` through a switch and steers the pump's current
+to its dump node. Trim `t2..t0` = 100 (4) is the nominal, balanced setting.
+
+`lockdet` has ports `vddd vss ref fb up dn lk`: `up` is sampled at `ref` delayed by about 1 ns, and
+`dn` at `fb` delayed by about 1 ns, each by a kit flip-flop; `lk` is high only when both samples are
+low. Sampling both outputs at the reference alone cannot see a feedback edge that leads the
+reference: the reset that follows the reference edge clears `dn` before the sample (see
+`docs/design-review.md`, case S1).
+
+## Loads in block benches
+
+A block bench loads each output with the next stage (the real cell once it exists; until then a
+capacitor of the next stage's estimated input, named so in the deck) and drives each input through a
+real source: the previous stage or a kit buffer, never an ideal edge straight onto a gate.
+
+| output | next stage and load |
+|---|---|
+| `tank_p/n` | outbuf input + the ILFD (inside) + `cw_tank` 30 µm |
+| `div_ip/in`, `div_qp/qn` | one cml_div2 input each + 80 µm of wire |
+| cml_div2 hi `qp/qn` | cml_div2 lo input |
+| cml_div2 lo `qp/qn` | cml2cmos input |
+| cml2cmos `out` | tspc_div2 `clk` |
+| tspc_div2 `q` (fb) | pfd `fb` + lockdet `fb` + tspc_div2 `clk` + 150 µm of wire |
+| outbuf `outp/outn` | 200 fF across outp–outn (the converter's differential clock input) |
+| cpump `vctrl` | lpf + the stack's varactor wells |
