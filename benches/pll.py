@@ -115,9 +115,17 @@ class Run:
         out = res.stdout + res.stderr
         (self.dir / (deck.stem + ".log")).write_text(out)
         self.note(f"{deck.name}: {time.time() - t0:.1f} s")
+        # A model's behavioural source leaving its function's range on one Newton iterate of an
+        # operating-point search (the kit's varactor: "out of range for cosh") is retried by ngspice
+        # and is not a failure; every other error line is.
+        excursion = re.compile(r"^Error: \S+ out of range for (cosh|sinh|exp|log)$")
         bad = [l for l in out.splitlines()
                if re.search(r"\berror\b|no such vector|not available|out of interval|doAnalyses|"
-                            r"simulation\(s\) aborted|timestep too small", l, re.I)]
+                            r"simulation\(s\) aborted|timestep too small", l, re.I)
+               and not excursion.match(l.strip())]
+        for l in out.splitlines():
+            if excursion.match(l.strip()):
+                self.note(f"{deck.name}: {l.strip()} (a Newton iterate; retried by ngspice)")
         if res.returncode != 0 or bad:
             raise BenchError(f"{deck.name}: ngspice failed (exit {res.returncode}): "
                              + "; ".join(bad[:3]))
@@ -152,7 +160,7 @@ def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
     run.ngspice(deck, minutes=30)
     freqs = []
     for k, v in enumerate(vlist):
-        w = read_wrdata(run.dir / f"{prefix}{k}.txt", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
+        w = read_wrdata(run.dir / f"{prefix}{k}", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
         t = w["time"]
         vd = w["v(tank_p)"] - w["v(tank_n)"]
         f = clock.frequency(t, vd, 0.0, t[0], t[-1])

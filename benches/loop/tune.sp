@@ -57,7 +57,7 @@ let k = 0
 foreach v @VLIST@
   alter Vctl dc = $v
   tran 4p @TSTOP@ @TSTART@ 4p
-  wrdata @PREFIX@$&k.txt v(tank_p) v(tank_n) v(div_ip) v(div_in)
+  wrdata @PREFIX@$&k v(tank_p) v(tank_n) v(div_ip) v(div_in)
   echo "tune_point $&k $v"
   let k = k + 1
 end

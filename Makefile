@@ -1,0 +1,44 @@
+# ebepll: make targets. Two for a fresh machine:
+#   make lock    the main job: the typical-corner transistor lock and its plot
+#   make check   the tests: pytest, then `signoff run` on each configuration in signoff/
+# Every target installs the Python packages it imports first (requirements.txt).
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM     := build/signoff/ebepll.sim
+
+.PHONY: deps test check lock model headroom probes plots clean
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# signoff's last line is the verdict; only SIGNOFF PASS is signed off. OPEN (exit 0) means every
+# failure stands in signoff/pending; FAIL or ERROR exits non-zero and fails this target.
+check: test
+	@for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@echo "== signoff/pending (figures not yet met, parts not yet built)"; cat signoff/pending
+
+# the typical-corner transistor loop (bench loop at tt), then the lock-transient plot
+lock: deps
+	$(SIGNOFF) sim signoff/ebepll.toml loop --corner tt
+	$(PYTHON) benches/plot_lock.py $(SIM).loop/spec/loop/tt docs/img/lock_tt.png
+
+# the model bench alone (block benches and the model) at one corner: make model CORNER=slow
+CORNER ?= tt
+model: deps
+	$(SIGNOFF) sim signoff/ebepll.toml model --corner $(CORNER)
+
+# bias currents, Icp*R1 and the stack's node voltages at typical (design review R2, R8)
+headroom: deps
+	$(SIGNOFF) sim signoff/ebepll.toml headroom --corner tt
+
+# probe decks of kit facts (docs/notes/kit-mult-ignored.md, lockdet's delay cells)
+probes:
+	@for d in benches/probes/*.sp; do echo "== $$d"; $(SIGNOFF) sim signoff/ebepll.toml probe_$$(basename $$d .sp) --corner tt || exit 1; done
+
+clean:
+	rm -rf build
