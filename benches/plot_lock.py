@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Lock-transient plot of a loop bench run: vctrl and the reference-to-feedback phase error against
+time, transistors (loop_main.sp) and the model started from the same release state.
+
+    python3 benches/plot_lock.py RUN_DIR OUT.png
+
+RUN_DIR is the loop bench's run folder (the sign-off tool's SIGNOFF_DIR for bench loop), which holds
+tracks.npz written by benches/pll.py. The figure names the run that made it.
+"""
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+def main(run_dir: str, out: str) -> int:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    d = Path(run_dir)
+    tr = np.load(d / "tracks.npz")
+    corner = d.name
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7.0, 5.2), sharex=True)
+    a1.plot(tr["t"] * 1e6, tr["vc"], lw=0.8, label="transistors (loop_main.sp)")
+    a1.plot(tr["tm"] * 1e6, tr["vm"], lw=0.8, ls="--", label="model from the release state")
+    a1.axvline(float(tr["t_rel"]) * 1e6, color="grey", lw=0.6)
+    a1.set_ylabel("vctrl (V)")
+    a1.legend(fontsize=8, loc="best")
+    a2.plot(tr["rt"] * 1e6, tr["et"] * 1e12, ".", ms=2, label="transistors")
+    a2.plot(tr["rm"] * 1e6, tr["em"] * 1e12, lw=0.8, label="model")
+    a2.axvline(float(tr["t_rel"]) * 1e6, color="grey", lw=0.6)
+    a2.set_ylabel("t_fb - t_ref (ps)")
+    a2.set_xlabel("time (us)")
+    a2.legend(fontsize=8, loc="best")
+    fig.suptitle(f"ebepll lock transient, corner {corner}: schematic transistors "
+                 f"(bench loop, benches/pll.py) and model", fontsize=9)
+    fig.tight_layout()
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    sys.exit(main(sys.argv[1], sys.argv[2]))
