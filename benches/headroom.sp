@@ -59,19 +59,23 @@ Ikick tank_n tank_p pulse(0 20u 0.2n 10p 10p 50p 1)
 Ikickr div_in div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
 .options method=trap
 .control
+* each analysis is its own plot: carry values across them as strings
 op
 let vddv = v(vlogic)
-let i_off = i(Vcpo)
-alter Vup dc = $&vddv
+let ioff = i(Vcpo)
+set vdd_s = "$&vddv"
+set ioff_s = "$&ioff"
+alter Vup dc = $vdd_s
 alter Vupb dc = 0
 op
-let icp_up_ua = (i(Vcpo) - i_off)*1e6
+let icp_up_ua = (i(Vcpo) - $ioff_s)*1e6
+set icp_s = "$&icp_up_ua"
+echo "icp_up_ua = $&icp_up_ua"
 alter Vup dc = 0
-alter Vupb dc = $&vddv
+alter Vupb dc = $vdd_s
 ac lin 1 1e9 1e9
 let r1_kohm = 1e-3/real(-i(Vr1))
-let icp_r1_v = icp_up_ua*1e-6*r1_kohm*1e3
-echo "icp_up_ua = $&icp_up_ua"
+let icp_r1_v = $icp_s*1e-6*r1_kohm*1e3
 echo "r1_kohm = $&r1_kohm"
 echo "icp_r1_v = $&icp_r1_v"
 tran 4p 60n 0 4p
@@ -98,7 +102,7 @@ let i_div_lo_ma = -i_divlo*1e3
 let i_c2c_ma = -i_c2c*1e3
 let i_cpump_ma = -i_cp*1e3
 let i_bias_ma = -i_bias*1e3
-let vds_tail_v = v(vstack)[0] - v_tail
+let vds_tail_v = $vdd_s - v_tail
 let swing_tank_vpk = (tp_max - tp_min)/2
 echo "i_stack_ma = $&i_stack_ma"
 echo "i_outbuf_ma = $&i_outbuf_ma"

@@ -153,14 +153,18 @@ def bits(code: int) -> dict:
 # ---------------------------------------------------------------- block benches at the corner
 
 def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
-    """Oscillator frequency (Hz) of `code` at each control voltage of vlist, and the divider's ratio."""
-    prefix = f"tune_{tag}_c{code}_"
-    deck = run.deck("tune.sp", f"tune_{tag}_c{code}.sp", VLIST=" ".join(f"{v:.4f}" for v in vlist),
-                    TSTOP=f"{TUNE_TSTOP:.3e}", TSTART=f"{TUNE_TSTART:.3e}", PREFIX=prefix, **bits(code))
-    run.ngspice(deck, minutes=30)
+    """Oscillator frequency (Hz) of `code` at each control voltage of vlist; the ILFD must divide by 2.
+
+    Each point is a fresh ngspice process: a second operating point in one session starts from the
+    previous transient's state and can land on another solution (docs/notes/loop-tune-fresh-op.md).
+    """
     freqs = []
-    for k, v in enumerate(vlist):
-        w = read_wrdata(run.dir / f"{prefix}{k}", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
+    for v in vlist:
+        name = f"tune_{tag}_c{code}_v{v:.3f}"
+        deck = run.deck("tune.sp", name + ".sp", VLIST=f"{v:.4f}", TSTOP=f"{TUNE_TSTOP:.3e}",
+                        TSTART=f"{TUNE_TSTART:.3e}", PREFIX=name + "_", **bits(code))
+        run.ngspice(deck, minutes=10)
+        w = read_wrdata(run.dir / f"{name}_0", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
         t = w["time"]
         vd = w["v(tank_p)"] - w["v(tank_n)"]
         f = clock.frequency(t, vd, 0.0, t[0], t[-1])
@@ -197,24 +201,35 @@ def find_lock_point(run: Run) -> dict:
     best = min(seen, key=lambda c: abs(seen[c] - F_TARGET))
     if abs(seen[best] - F_TARGET) > 0.1 * F_TARGET:
         raise BenchError(f"no code reaches 5.00 GHz near vpreset: nearest {seen[best] / 1e9:.3f} GHz")
-    # fine sweep, 50 mV steps, around the predicted lock point until 5.00 GHz is bracketed by >= 3 points
-    v0 = V_PRESET
-    vlist = [round(v0 + k * STEP_V, 4) for k in range(-3, 4)]
-    vlist = [v for v in vlist if V_WINDOW[0] - 1e-9 <= v <= V_WINDOW[1] + 1e-9]
-    f = tune(run, best, vlist, "fine")
-    v, fr = list(vlist), list(f)
-    for _ in range(12):
-        if min(fr) < F_TARGET < max(fr):
-            i = int(np.argmin(np.abs(np.array(fr) - F_TARGET)))
-            if 2 <= i <= len(fr) - 3:
-                break
-        lo, hi = min(v), max(v)
-        grow_up = fr[int(np.argmax(v))] < F_TARGET or (max(fr) - F_TARGET) < (F_TARGET - min(fr))
-        nv = round(hi + STEP_V, 4) if grow_up else round(lo - STEP_V, 4)
-        if not V_WINDOW[0] - 1e-9 <= nv <= V_WINDOW[1] + 1e-9:
+    # fine sweep in 50 mV steps: three points either side of the lock point estimated from the
+    # frequency at vpreset and a nominal 200 MHz/V, extended one point at a time until 5.00 GHz lies
+    # inside with two points beyond it on each side (or the window ends)
+    v_est = V_PRESET + (F_TARGET - seen[best]) / 200e6
+    v_est = min(max(v_est, V_WINDOW[0]), V_WINDOW[1])
+    k0 = round((v_est - V_WINDOW[0]) / STEP_V)
+    grid = [round(V_WINDOW[0] + k * STEP_V, 4) for k in range(int(round((V_WINDOW[1] - V_WINDOW[0]) / STEP_V)) + 1)]
+    pts = {grid[k]: None for k in range(max(0, k0 - 3), min(len(grid), k0 + 4))}
+    if V_PRESET in pts:
+        pts[V_PRESET] = seen[best]          # the same deck and point as the code's first run
+    todo = [vv for vv in pts if pts[vv] is None]
+    for vv, ff in zip(todo, tune(run, best, todo, "fine")):
+        pts[vv] = float(ff)
+    for _ in range(len(grid)):
+        vs = sorted(pts)
+        below = [vv for vv in vs if pts[vv] < F_TARGET]
+        above = [vv for vv in vs if pts[vv] > F_TARGET]
+        if len(below) >= 2 and len(above) >= 2:
             break
-        v.append(nv)
-        fr.append(tune(run, best, [nv], f"fine{len(v)}")[0])
+        nv = None
+        if len(above) < 2 and vs[-1] < grid[-1]:
+            nv = grid[grid.index(vs[-1]) + 1]
+        elif len(below) < 2 and vs[0] > grid[0]:
+            nv = grid[grid.index(vs[0]) - 1]
+        if nv is None:
+            break
+        pts[nv] = float(tune(run, best, [nv], "fine")[0])
+    v = sorted(pts)
+    fr = [pts[vv] for vv in v]
     order = np.argsort(v)
     v_tab, f_tab = np.array(v)[order], np.array(fr)[order]
     try:
@@ -227,7 +242,9 @@ def find_lock_point(run: Run) -> dict:
 
 def pump(run: Run, v_lock: float) -> tuple[float, float]:
     out = run.ngspice(run.deck("pump.sp", "pump.sp", VCTRL=f"{v_lock:.4f}"), minutes=10)
-    up, dn = echoed(out, "pump_icp_up_a"), echoed(out, "pump_icp_dn_a")
+    off = echoed(out, "pump_i_off_a")
+    up = echoed(out, "pump_i_upon_a") - off
+    dn = off - echoed(out, "pump_i_dnon_a")
     if not (10e-6 < up < 1e-3 and 10e-6 < dn < 1e-3):
         raise BenchError(f"pump currents out of any sense: up {up:.3e} A, down {dn:.3e} A")
     return up, dn

@@ -8,7 +8,7 @@
 * Unit current u = Ib/3 ~ 3.2 uA: PMOS unit pfet_01v8_lvt w=4 l=4 (m = number of units; l 4 rather
 * than 2 halves the mirror's mismatch in the kit's tt_mm runs), NMOS unit nfet_01v8 w=2.4 l=2.
 * Outputs: i_div_hi, i_c2c, i_buf, i_cp source 8u (~25 uA) into NMOS diodes; i_div_lo sources 4u;
-* i_vco sinks 8u from a PMOS diode. vvar (0.90 V) and vpreset (0.85 V) are I*R taps on a res_high_po
+* i_vco sinks 8u from a PMOS diode. vvar and vpreset (both 0.85 V) are I*R taps on a res_high_po
 * string fed by 4u, each buffered by a unity-gain OTA; vvar is then low-passed (~18 kHz).
 * Start-up: a comparator releases the start-up pull-down on the mirror gate only once the string top
 * ns (= 0.9 Ib Ra) exceeds V(na): true on the wanted point (ns 1.12 V > VBE <= 0.83 V), false at zero
@@ -83,19 +83,21 @@ XNv i_vco nd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38
 
 * ---- voltage taps: 4 units into a res_high_po string (same width as Ra, so V = 4/3 Ib R is flat) ----
 XMs ns pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* string: vss - 2 x l55 - l31.8 (vpreset tap, 0.85 V) - l7.8 (vvar tap, 0.90 V) - l38.5 (ns, 1.12 V)
+* string: vss - 2 x l55 - l31.8 (vpreset and vvar tap, 0.85 V) - l7.8 (0.90 V, spare tap) - l38.5 (ns, 1.12 V)
+* vvar takes the 0.85 V tap: the stack's group-B varactor gates are centred for 0.85 V
 XRs1 s1 vss vss sky130_fd_pr__res_high_po_0p69 l=55
 XRs2 s2 s1 vss sky130_fd_pr__res_high_po_0p69 l=55
 XRs3 vpt s2 vss sky130_fd_pr__res_high_po_0p69 l=31.8
 XRs4 vvt vpt vss sky130_fd_pr__res_high_po_0p69 l=7.8
 XRs5 ns vvt vss sky130_fd_pr__res_high_po_0p69 l=38.5
 
-* vvar: the string tap carries ~200 nV/rtHz at 1 MHz (mirror and core noise times ~70 kOhm), which the
-* varactors would turn into phase noise. vvt is buffered (unity-gain OTA as for vpreset) and low-passed by
+* vvar: the string tap (vpt, shared with vpreset's buffer) carries ~200 nV/rtHz at 1 MHz (mirror and
+* core noise times ~70 kOhm), which the
+* varactors would turn into phase noise. The tap is buffered (unity-gain OTA as for vpreset) and low-passed by
 * 1.25 MOhm of res_high_po into 7.2 pF of MIM (~18 kHz). vvar drives only gates through resistors, so the
 * series R costs no accuracy. A bypass switch shorts the R for ~2.5 us after start-up so that vvar
 * settles with the rest of the block, long before the band search.
-XMv1 vd vvt vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMv1 vd vpt vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMv2 vvb vvb vt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XPv1 vd vd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPv2 vvb vd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

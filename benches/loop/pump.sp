@@ -1,5 +1,7 @@
 * pump bench of the loop script: the pump's up and down currents at the lock point's control voltage,
-* from the bias block's own i_cp (bias, cpump and lpf as transistors), each switch pair held static.
+* from the bias block's own i_cp (bias and cpump as transistors), each switch pair held static. The
+* current into vctrl is the branch current of the source holding it (positive from + to - inside it):
+* up = i_upon - i_off, down = i_off - i_dnon.
 * Filled in by benches/pll.py: @HEADER@ @NETLIST@ @VCTRL@ @VDD@
 .include @HEADER@
 .include @NETLIST@
@@ -23,23 +25,21 @@ Vt0 t0 0 0
 Xcp vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl cpump
 Vctl vctrl 0 @VCTRL@
 .control
+* each operating point is its own plot: echo its current at once (a vector does not outlive its plot)
 op
 let i_off = i(Vctl)
+echo "pump_i_off_a = $&i_off"
 alter Vup dc = @VDD@
 alter Vupb dc = 0
 op
 let i_up = i(Vctl)
+echo "pump_i_upon_a = $&i_up"
 alter Vup dc = 0
 alter Vupb dc = @VDD@
 alter Vdn dc = @VDD@
 alter Vdnb dc = 0
 op
 let i_dn = i(Vctl)
-* current into vctrl: the source's branch current is positive from + to - inside it
-let icp_up_a = i_up - i_off
-let icp_dn_a = i_off - i_dn
-echo "pump_icp_up_a = $&icp_up_a"
-echo "pump_icp_dn_a = $&icp_dn_a"
-echo "pump_i_off_a = $&i_off"
+echo "pump_i_dnon_a = $&i_dn"
 .endc
 .end

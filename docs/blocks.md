@@ -41,8 +41,7 @@ serves both dividers), ratiometric to res_high_po (I = V_bg / R).
 
 Compliance: an NMOS diode input sits at 0.5–1.0 V, a PMOS diode input at vdd − (0.6…1.1 V). `bias`
 also gives two voltages: `vpreset` (0.85 V nominal, the control voltage at which the search presets the
-loop: the middle of the 0.35–1.35 V window) and `vvar` (the varactors' gate bias, 0.90 V nominal;
-the stack's designer may ask for another value). `en` high enables `bias`; low turns every current off.
+loop: the middle of the 0.35–1.35 V window) and `vvar` (the varactors' gate bias for the stack's group-B varactors, 0.85 V nominal, the same tap). `en` high enables `bias`; low turns every current off.
 
 ## Signals
 
