@@ -1,0 +1,212 @@
+* stack: current-reuse core of ebepll. PMOS LC oscillator on top, two-stage ring divide-by-2 (ILFD,
+* quadrature outputs) below, both on one current.
+*
+*   vdda -> PMOS tail (1:160 mirror of i_vco) -> vt -> cross-coupled pfet_01v8_lvt pair -> tank_p/tank_n
+*   -> coil (outside the cell: design/coil.spice) -> centre tap ctap -> ring loads -> ring pairs
+*   -> tail switches (gates AC-coupled to tank_p / tank_n) -> vss
+*
+* Tuning: varactors AC-coupled to the tank, gates biased (vvar, and va = 0.83 x vdda), wells on vctrl:
+* higher vctrl, higher frequency. Bank: 4-bit binary cap_mim_m3_1 bank, one differential
+* nfet_01v8_lvt switch a bit.
+* Code sense: a bit at 1 closes its switch and adds capacitance, so code 0 (b3..b0 = 0000) is the
+* HIGHEST frequency and code 15 the lowest; the frequency falls as the code rises.
+* The ring's loads carry a scaled copy of the bank on the same bits, so its centre follows the code.
+* b3..b0 are 0/vdda logic levels; each bit has a small inverter whose output biases that bit's switch
+* drains (high when the switch is open, low when it is closed), in both banks.
+*
+* Ports: vdda vss i_vco vctrl vvar b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
+*   i_vco  : the bias block sinks 25 uA from the PMOS diode here (diode at ~0.70 V below vdda, tt)
+*   vctrl  : 0.35-1.35 V window, varactor wells (plus ~1 fF/unit of well to substrate)
+*   vvar   : 0.85 V, varactor gates of group B through resistors only: no DC current
+*   ctap   : coil centre tap, ~0.72 V at tt; settles where the ring sinks the oscillator's current
+*   div_ip/in (stage 1, I) and div_qp/qn (stage 2, Q): 2.2-2.8 GHz, DC ~0.43 V at tt, ~0.87 Vppd
+.subckt stack vdda vss i_vco vctrl vvar b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
+
+*** tail current: PMOS mirror, 1 : 160
+* diode: 25 uA at 0.70 V source-gate at tt (lvt, inside the bias block's 0.6-1.1 V compliance)
+XPD i_vco i_vco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* RC on the tail gate: 28.8 kOhm (res_high_po 0.69 x 60 um) into 1.27 pF of MIM plus the tail's ~12 pF
+* of gate: the bias block's noise is cut above ~0.4 MHz
+XRF i_vco tg vss sky130_fd_pr__res_high_po_0p69 l=60
+XCF tg vdda sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* tail: 160 copies of the 16/1 um diode -> 3.94 mA at tt; W/L = 16 for a low saturation voltage
+* (~0.25 V), L = 1 um for its output resistance (0.5 um lost 8 % of the current at Vds = 0.46 V)
+XPT vt tg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=160
+
+*** oscillator core: cross-coupled pfet_01v8_lvt, bodies on the common source (no body effect on headroom)
+* W = 310 um at L = 0.35 um (6 uA/um): gm ~12.5 mS at 1.9 mA (tt); -gm/2 ~1.6x the tank's loss at tt
+* (coil Q = 11), ~1.2x at 125 C; each 100 um more adds ~0.2 pF a side, taken from the bank's range
+XM1 tank_p tank_n vt vt sky130_fd_pr__pfet_01v8_lvt w=310 l=0.35 nf=31 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XM2 tank_n tank_p vt vt sky130_fd_pr__pfet_01v8_lvt w=310 l=0.35 nf=31 ad=46.4 as=46.4 pd=329.28 ps=329.28
+
+*** varactors: two groups, each AC-coupled to the tank through MIM, gates biased through res_high_po,
+* wells on vctrl (R3). Group B's gates sit at vvar (0.85 V from the bias block), group A's at va =
+* 0.83 x vdda (1.49 V at tt) from a filtered divider: their C-V steps fall near vctrl = 0.55 V and 1.2 V,
+* so Kvco stays within ~1.3:1 across the 0.35-1.35 V window. vvar carries no DC current (gates only).
+* coupling: 20 x 20 um MIM (0.81 pF), ~4x the group's largest C
+XCVAP tank_p gap sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCVAN tank_n gan sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCVBP tank_p gbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCVBN tank_n gbn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 36 units of w = 3, l = 0.18 um a group and side: short gates for Q (~6 mid-step); ~77-207 fF each
+XVAP gap vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
+XVAN gan vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
+XVBP gbp vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
+XVBN gbn vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
+* gate bias: 8.1 kOhm (settles in ~10 ns), ~14 kOhm of loss a side seen from the tank
+XRVAP gap va vss sky130_fd_pr__res_high_po_0p69 l=16
+XRVAN gan va vss sky130_fd_pr__res_high_po_0p69 l=16
+XRVBP gbp vvar vss sky130_fd_pr__res_high_po_0p69 l=16
+XRVBN gbn vvar vss sky130_fd_pr__res_high_po_0p69 l=16
+* va: res_high_po divider 42 k / 207 k from vdda (7 uA), ratio 0.83 whatever the resistor corner
+XRA1 vdda va vss sky130_fd_pr__res_high_po_0p35 l=41.6
+XRA2 va vss vss sky130_fd_pr__res_high_po_0p35 l=207.2
+* va decoupling: 4.8 pF, corner ~0.95 MHz with the divider's 35 kOhm (supply ripple and resistor noise)
+XCDA va vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=3
+* vvar decoupling inside the cell: 1.6 pF against the gates' 2f kick-back
+XCDB vvar vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+*** bit inverters: bbN = not bN, biases the switch drains of bit N in both banks (static, minimum size)
+XIP0 bb0 b0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN0 bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIP1 bb1 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN1 bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIP2 bb2 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN2 bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XIP3 bb3 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+*** oscillator bank: per bit, MIM - differential switch - MIM across the tank; m = 2^N copies of the unit
+* unit MIM 4.9 x 4.9 um (51 fF a side): ~62 MHz a step near 5 GHz (15 steps, with the varactors'
+* +-100 MHz, cover 4.5-5.6 GHz at tt)
+XCB0P tank_p d0p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+XCB0N tank_n d0n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
+* unit switch 20 um: Ron ~37 Ohm, Q ~34 at 5 GHz when closed (~20 at ss, 125 C); off, ~9 fF a side remain
+XSB0 d0p b0 d0n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XCB1P tank_p d1p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 m=2
+XCB1N tank_n d1n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 m=2
+XSB1 d1p b1 d1n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 m=2
+XCB2P tank_p d2p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 m=4
+XCB2N tank_n d2n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 m=4
+XSB2 d2p b2 d2n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 m=4
+XCB3P tank_p d3p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 m=8
+XCB3N tank_n d3n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 m=8
+XSB3 d3p b3 d3n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 m=8
+* drain bias: 28.8 kOhm to the bit's inverse (open: drains high, junctions reverse-biased, Vgs = -vdda;
+* closed: drains at 0 V, Vgs = vdda); high enough to cost the tank < 1 % of its Q
+XRB0P d0p bb0 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRB0N d0n bb0 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRB1P d1p bb1 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRB1N d1n bb1 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRB2P d2p bb2 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRB2N d2n bb2 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRB3P d3p bb3 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRB3N d3n bb3 vss sky130_fd_pr__res_high_po_0p69 l=60
+
+*** centre tap: 2.5 pF of MIM to vss holds ctap quiet against the ring's 2f current
+XCT ctap vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2
+
+*** ring ILFD: two clocked latches in a ring (stage 1 = I, stage 2 = Q; Q -> I crossed: the one inversion).
+* Each stage has an input pair on a tail switch driven by one tank side and a cross-coupled pair on a
+* switch driven by the other side (stage 1 tracks on tank_p, stage 2 on tank_n), so one stage tracks
+* while the other holds: tail injection that keeps the ring's state through the whole cycle (the stack
+* divides at every corner wherever the tank swings more than ~0.16 V a side). Tails go to vss; ctap feeds
+* the loads.
+* tail switches: 70 um each, Vds ~0.08 V at 2 mA when on; gates AC-coupled to the tank, biased at ctap
+XT1 s1 t1g vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XT1B s1b t2g vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XT2 s2 t2g vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XT2B s2b t1g vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* stage 1 input pair (tail on tank_p): 50 um, ~10 uA/um at Vgs ~0.65 V (R8: gates biased at ctap)
+XI1A div_in g1p s1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XI1B div_ip g1n s1 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+* stage 1 cross-coupled pair (tail on tank_n): 60 um, loop gain > 1 with the 300 Ohm loads down to
+* ff, 125 C (50/50 um fell below 1 there)
+XL1A div_in g2p s1b vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XL1B div_ip g2n s1b vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* stage 2: the same sizes, input pair on tank_n, cross-coupled pair on tank_p
+XI2A div_qn g2p s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XI2B div_qp g2n s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XL2A div_qn g1n s2b vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XL2B div_qp g1p s2b vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* loads to ctap: 300 Ohm (res_high_po 5.73 x 4 um), ~0.29 V drop at ~1 mA a side; ~0.87 Vppd out at tt
+XRL1P ctap div_ip vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL1N ctap div_in vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL2P ctap div_qp vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL2N ctap div_qn vss sky130_fd_pr__res_high_po_5p73 l=4
+*** injection: 20 x 20 um MIM (0.81 pF) from each tank node to its two tail gates (~0.12 pF): ~85 % of the swing
+XCI1 tank_p t1g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCI2 tank_n t2g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* tail-gate bias at ctap: 8.1 kOhm (time constant ~8 ns), ~11 kOhm of loss a side seen from the tank
+XRI1 t1g ctap vss sky130_fd_pr__res_high_po_0p69 l=16
+XRI2 t2g ctap vss sky130_fd_pr__res_high_po_0p69 l=16
+*** stage-to-stage AC coupling: 20 x 20 um MIM (0.81 pF) into ~0.14 pF of gates keeps ~85 % of the swing
+* (12 x 12 um kept 63 % and the ring would not oscillate)
+XCC1 div_ip g2p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCC2 div_in g2n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCC3 div_qn g1p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCC4 div_qp g1n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* ring gate bias at ctap (R8: Vgs ~ ctap - 0.08 V): 8.1 kOhm, 27x the 300 Ohm loads; settles in ~8 ns
+XRG1P g1p ctap vss sky130_fd_pr__res_high_po_0p69 l=16
+XRG1N g1n ctap vss sky130_fd_pr__res_high_po_0p69 l=16
+XRG2P g2p ctap vss sky130_fd_pr__res_high_po_0p69 l=16
+XRG2N g2n ctap vss sky130_fd_pr__res_high_po_0p69 l=16
+
+*** ILFD bank copy: per stage and bit, MIM - differential switch - MIM across the stage's outputs
+* unit MIM 1.5 x 1.5 um (5.4 fF a side) and a 1 um switch; m = 2^N as in the oscillator's bank: the
+* ring's self-oscillation (no clock, tt) falls 2.66 -> 2.08 GHz from code 0 to 15 as the oscillator
+* falls 5.52 -> 4.57 GHz, its centre ~5-9 % below half the oscillator's frequency
+XCR10P div_ip r10p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCR10N div_in r10n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XSR10 r10p b0 r10n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCR11P div_ip r11p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+XCR11N div_in r11n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+XSR11 r11p b1 r11n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XCR12P div_ip r12p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+XCR12N div_in r12n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+XSR12 r12p b2 r12n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XCR13P div_ip r13p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
+XCR13N div_in r13n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
+XSR13 r13p b3 r13n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XCR20P div_qp r20p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XCR20N div_qn r20n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XSR20 r20p b0 r20n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCR21P div_qp r21p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+XCR21N div_qn r21n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2
+XSR21 r21p b1 r21n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XCR22P div_qp r22p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+XCR22N div_qn r22n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4
+XSR22 r22p b2 r22n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XCR23P div_qp r23p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
+XCR23N div_qn r23n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=8
+XSR23 r23p b3 r23n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+* drain bias of the copy's switches, as in the oscillator's bank (28.8 kOhm to the bit's inverse)
+XRR10P r10p bb0 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR10N r10n bb0 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR11P r11p bb1 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR11N r11n bb1 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR12P r12p bb2 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR12N r12n bb2 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR13P r13p bb3 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR13N r13n bb3 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR20P r20p bb0 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR20N r20n bb0 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR21P r21p bb1 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR21N r21n bb1 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR22P r22p bb2 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR22N r22n bb2 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR23P r23p bb3 vss sky130_fd_pr__res_high_po_0p69 l=60
+XRR23N r23n bb3 vss sky130_fd_pr__res_high_po_0p69 l=60
+
+*** wire loads inside the cell (0.15 fF/um, metal 1-3)
+* tank bus across the bank, varactors and injection capacitors, ~60 um a side
+cw_tank_p tank_p vss 9f
+cw_tank_n tank_n vss 9f
+* ctap from the coil's centre-tap pin to the ring's loads, ~40 um
+cw_ctap ctap vss 6f
+* ring outputs across the ILFD and its bank copy, ~30 um each
+cw_div_ip div_ip vss 4.5f
+cw_div_in div_in vss 4.5f
+cw_div_qp div_qp vss 4.5f
+cw_div_qn div_qn vss 4.5f
+.ends stack

@@ -21,7 +21,7 @@ loads. Port names and order are the cells' own (see the table in the README); ea
   resistor read as one copy: docs/notes/outbuf-res-m-ignored.md): parallel resistors are separate
   instances, or one wider resistor.
 - Kit devices only: `sky130_fd_pr__nfet_01v8`, `__pfet_01v8`, `__nfet_01v8_lvt`, `__pfet_01v8_lvt`
-  (L ≥ 0.35 µm), `__cap_var_lvt`, `__cap_mim_m3_1` (≈ 2 fF/µm²), `__res_high_po_0p35`/`_0p69`/`_1p41`/…
+  (the pfet_01v8_lvt only from L = 0.35 µm; the nfet_01v8_lvt from 0.15 µm), `__cap_var_lvt` (three terminals: gate, well, substrate), `__cap_mim_m3_1` (≈ 2 fF/µm²), `__res_high_po_0p35`/`_0p69`/`_1p41`/…
   (≈ 320 Ω/□), `__pnp_05v5_W3p40L3p40`, and sky130_fd_sc_hd cells. No ideal source, switch, delay or
   amplifier in or between cells; `cw_*` wire loads are the only plain capacitors.
 
