@@ -1,7 +1,7 @@
 * pll_top: the level above the cells of ebepll. It instantiates every cell, the coil's model and the
 * inter-block wire loads. It is .include'd by decks and never listed as a cell.
 * Static control inputs (en, band b3..b0, preset, pfd_en, trim t2..t0) arrive through
-* sky130_fd_sc_hd__buf_2 cells, as the synthesized logic drives them.
+* sky130_fd_sc_hd__buf_1 cells, as the synthesized logic drives them.
 * Wire loads cw_*: estimated route length from the floor plan at ~0.15 fF/um (metal 1-3):
 *   coil 250 x 250 um at the east edge, stack beside it (tank nets <= 30 um), outbuf north of the
 *   stack (<= 60 um), CML dividers west of the stack (<= 80 um), pfd, lockdet, cpump, lpf and bias
@@ -12,16 +12,16 @@
 + fb fb_div2 clk_ref2 lk vctrl
 
 * ---- control inputs through kit buffers (the logic's output drivers) ----
-Xben en vss vss vddd vddd en_b sky130_fd_sc_hd__buf_2
-Xbb3 b3 vss vss vddd vddd b3_b sky130_fd_sc_hd__buf_2
-Xbb2 b2 vss vss vddd vddd b2_b sky130_fd_sc_hd__buf_2
-Xbb1 b1 vss vss vddd vddd b1_b sky130_fd_sc_hd__buf_2
-Xbb0 b0 vss vss vddd vddd b0_b sky130_fd_sc_hd__buf_2
-Xbpr preset vss vss vddd vddd preset_b sky130_fd_sc_hd__buf_2
-Xbpe pfd_en vss vss vddd vddd pfd_en_b sky130_fd_sc_hd__buf_2
-Xbt2 t2 vss vss vddd vddd t2_b sky130_fd_sc_hd__buf_2
-Xbt1 t1 vss vss vddd vddd t1_b sky130_fd_sc_hd__buf_2
-Xbt0 t0 vss vss vddd vddd t0_b sky130_fd_sc_hd__buf_2
+Xben en vss vss vddd vddd en_b sky130_fd_sc_hd__buf_1
+Xbb3 b3 vss vss vddd vddd b3_b sky130_fd_sc_hd__buf_1
+Xbb2 b2 vss vss vddd vddd b2_b sky130_fd_sc_hd__buf_1
+Xbb1 b1 vss vss vddd vddd b1_b sky130_fd_sc_hd__buf_1
+Xbb0 b0 vss vss vddd vddd b0_b sky130_fd_sc_hd__buf_1
+Xbpr preset vss vss vddd vddd preset_b sky130_fd_sc_hd__buf_1
+Xbpe pfd_en vss vss vddd vddd pfd_en_b sky130_fd_sc_hd__buf_1
+Xbt2 t2 vss vss vddd vddd t2_b sky130_fd_sc_hd__buf_1
+Xbt1 t1 vss vss vddd vddd t1_b sky130_fd_sc_hd__buf_1
+Xbt0 t0 vss vss vddd vddd t0_b sky130_fd_sc_hd__buf_1
 * logic at the west end: band bits run ~450 um to the stack, the others ~300 um to the pump row
 cw_b3 b3_b vss 68f
 cw_b2 b2_b vss 68f
