@@ -11,19 +11,25 @@ simulation it starts must end with its outputs present and parsed; anything else
 
 Order (architecture: "the transistor loop"):
  1. tuning: the stack's frequency f(code, vctrl) on the code nearest 5.00 GHz at vpreset, in
-    50 mV steps around the lock point (benches/loop/tune.sp); the local slope there is Kvco (R3);
- 2. pump: up and down currents at the lock point (benches/loop/pump.sp); detector reset time
-    (benches/loop/pfd_reset.sp); filter R1, C1, C2 from its admittance (benches/loop/lpf_ac.sp);
- 3. model: the loop from a 200 ps phase step at the lock point: settling time to 20 ppm,
-    bandwidth and phase margin at the lock point (the model bench stops here);
- 4. loop, first pass: the transistor deck held with pfd_en low for 0.2 us, giving the free-running
-    frequency and the feedback phase at the release; the reference's delay is then set so that the
-    release is a phase step of 200 ps, and tstop = release + 3 x the model's settling time from that
-    state + ten reference cycles;
- 5. loop, second pass: the same deck to tstop (or, if its time would exceed 30 minutes, the
-    two-run form, which this script refuses for now with a plain error: it is not built);
- 6. figures at tstop, whatever the loop did: freq_err_ppm over the last ten reference cycles,
-    power_mw over the same cycles, model_error_pct over the first microsecond after the release.
+    50 mV steps around the lock point (benches/loop/tune.sp), with the stack's capacitance on vctrl;
+    the local slope at the lock point is Kvco (R3);
+ 2. pump: up and down currents, leakage and output capacitance at the lock point
+    (benches/loop/pump.sp); detector reset time (benches/loop/pfd_reset.sp); filter R1, C1, C2 from
+    its admittance (benches/loop/lpf_ac.sp);
+ 3. model: bandwidth and phase margin at the lock point, settling to 20 ppm from a 200 ps step
+    (the model bench stops here);
+ 4. loop, hold pass: the transistor deck with pfd_en low past 0.2 us. The release is set 1 ns after
+    the first feedback edge from 0.2 us - 1 ns on, and the reference's delay so that the release is a
+    phase step of 100 ps (feedback late). The model, started from the measured state at the release,
+    gives the settling time t_s; the full form's tstop is release + 3 t_s + ten reference cycles;
+ 5. loop, main pass: the transistor deck to tstop if its time (from the hold pass's time a
+    simulated ns) stays within 30 minutes; otherwise the two-run form: the transistor deck to the
+    release + 1 us + ten reference cycles (what model_match compares; its last ten cycles give the
+    count, the correction's sign and the frequency error on transistors), and the settling run with the
+    behavioural oscillator and dividers fitted to this run (benches/loop/settle.sp) to the full tstop;
+ 6. figures, whatever the loop did: freq_err_ppm and power_mw over the last ten reference cycles of
+    the transistor deck, model_error_pct over the first microsecond after the release, and each
+    figure's run.
 """
 
 from __future__ import annotations
@@ -53,8 +59,8 @@ F_TARGET = N_DIV * F_REF
 V_PRESET = 0.85              # the control voltage at which the search compares codes
 V_WINDOW = (0.35, 1.35)      # the pump's compliance window
 STEP_V = 0.05                # tuning sweep step (R3: <= 50 mV)
-T_RELEASE = 200e-9           # pfd_en held low until here
-STEP_TARGET = 200e-12        # the phase step at the release (feedback late)
+T_HOLD = 200e-9              # pfd_en held low at least this long
+STEP_TARGET = 100e-12        # the phase step at the release (feedback late)
 MATCH_WINDOW = 1e-6          # model_match compares the first microsecond after the release
 MAX_MINUTES = 30.0           # above this the two-run form would be chosen
 TUNE_TSTOP, TUNE_TSTART = 40e-9, 28e-9
@@ -87,6 +93,7 @@ class Run:
             "set ngbehavior=hsa\n"
             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
         self.log = open(self.dir / "pll.log", "a")
+        self.c_vctrl: dict = {}     # the stack's capacitance on vctrl at each tuning point
 
     def note(self, text: str) -> None:
         self.log.write(text + "\n")
@@ -163,7 +170,8 @@ def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
         name = f"tune_{tag}_c{code}_v{v:.3f}"
         deck = run.deck("tune.sp", name + ".sp", VLIST=f"{v:.4f}", TSTOP=f"{TUNE_TSTOP:.3e}",
                         TSTART=f"{TUNE_TSTART:.3e}", PREFIX=name + "_", **bits(code))
-        run.ngspice(deck, minutes=10)
+        out = run.ngspice(deck, minutes=10)
+        c_vctrl = echoed(out, "tune_c_vctrl_0")
         w = read_wrdata(run.dir / f"{name}_0", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
         t = w["time"]
         vd = w["v(tank_p)"] - w["v(tank_n)"]
@@ -173,8 +181,10 @@ def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
         if abs(ratio - 2.0) > 0.01:
             raise BenchError(f"code {code}, vctrl {v:.3f} V: the ILFD divides by {ratio:.3f}, not 2")
         swing = np.ptp(vd) / 2
-        run.note(f"tune code {code} vctrl {v:.3f}: {f / 1e9:.5f} GHz, ratio {ratio:.4f}, {swing:.3f} V peak")
+        run.note(f"tune code {code} vctrl {v:.3f}: {f / 1e9:.5f} GHz, ratio {ratio:.4f}, {swing:.3f} V peak, "
+                 f"{c_vctrl * 1e15:.1f} fF on vctrl")
         freqs.append(f)
+        run.c_vctrl[(code, round(v, 4))] = c_vctrl
     return np.array(freqs)
 
 
@@ -237,17 +247,21 @@ def find_lock_point(run: Run) -> dict:
         kvco = tuning.local_slope(v_tab, f_tab, v_lock)
     except MeasureError as err:
         raise BenchError(f"code {best}: no lock point in the sweep ({err})") from err
-    return dict(code=best, f_pre=seen, v_tab=v_tab, f_tab=f_tab, v_lock=v_lock, kvco=kvco)
+    near = min(v, key=lambda vv: abs(vv - v_lock))
+    return dict(code=best, f_pre=seen, v_tab=v_tab, f_tab=f_tab, v_lock=v_lock, kvco=kvco,
+                c_stack=run.c_vctrl[(best, round(near, 4))])
 
 
-def pump(run: Run, v_lock: float) -> tuple[float, float]:
+def pump(run: Run, v_lock: float) -> dict:
+    """Pump currents at the lock point: up, down, leakage into vctrl with both off (A), and the
+    pump's capacitance on vctrl (F)."""
     out = run.ngspice(run.deck("pump.sp", "pump.sp", VCTRL=f"{v_lock:.4f}"), minutes=10)
     off = echoed(out, "pump_i_off_a")
     up = echoed(out, "pump_i_upon_a") - off
     dn = off - echoed(out, "pump_i_dnon_a")
     if not (10e-6 < up < 1e-3 and 10e-6 < dn < 1e-3):
         raise BenchError(f"pump currents out of any sense: up {up:.3e} A, down {dn:.3e} A")
-    return up, dn
+    return dict(up=up, dn=dn, leak=off, c_out=echoed(out, "pump_c_out_f"))
 
 
 def reset_time(run: Run) -> float:
@@ -275,22 +289,25 @@ def filter_elements(run: Run) -> tuple[float, float, float]:
 
 # ---------------------------------------------------------------- the transistor loop
 
-def loop_deck(run: Run, lp: dict, name: str, ref_delay: float, tstop: float) -> Path:
+def loop_deck(run: Run, lp: dict, name: str, ref_delay: float, t_rel: float, tstop: float) -> Path:
     return run.deck("loop.sp", name + ".sp", VCTRL0=f"{lp['v_lock']:.5f}", FREF=repr(F_REF),
-                    REFDELAY=f"{ref_delay:.6e}", TREL=f"{T_RELEASE:.6e}", TSTOP=f"{tstop:.6e}",
+                    REFDELAY=f"{ref_delay:.6e}", TREL=f"{t_rel:.6e}", TSTOP=f"{tstop:.6e}",
                     OUT=name + ".txt", **bits(lp["code"]))
 
 
-def run_loop_deck(run: Run, lp: dict, name: str, ref_delay: float, tstop: float, minutes: float) -> dict:
-    deck = loop_deck(run, lp, name, ref_delay, tstop)
+LOOP_VECTORS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xtop.xlpf.nz)", "v(lk)", "i(vdda)", "i(vddd)"]
+
+
+def run_deck_timed(run: Run, deck: Path, out_name: str, vectors: list[str], minutes: float) -> dict:
     t0 = time.time()
     out = run.ngspice(deck, minutes=minutes)
     wall = time.time() - t0
-    w = read_wrdata(run.dir / (name + ".txt"), ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xtop.xlpf.nz)",
-                                                "v(lk)", "i(vdda)", "i(vddd)"])
+    w = read_wrdata(run.dir / out_name, vectors)
     w["wall_s"] = wall
     m = re.search(r"Accepted timepoints\s*=\s*(\d+)", out)
-    w["steps"] = int(m.group(1)) if m else None
+    if not m:
+        raise BenchError(f"{deck.name}: no step count in its log")
+    w["steps"] = int(m.group(1))
     return w
 
 
@@ -301,27 +318,137 @@ def edges(w: dict, name: str, half: float) -> np.ndarray:
     return e
 
 
-def release_state(w: dict, half: float) -> dict:
-    """The free-running feedback before the release and the loop's state at it."""
+def state_at(w: dict, half: float, t_rel: float, v1_name: str = "v(xtop.xlpf.nz)") -> dict:
+    """The free-running feedback before t_rel and the filter's state at it."""
     fb = edges(w, "v(fb)", half)
-    before = fb[(fb > T_RELEASE - 120e-9) & (fb <= T_RELEASE)]
+    before = fb[(fb > t_rel - 120e-9) & (fb <= t_rel)]
     if before.size < 5:
         raise BenchError("too few feedback edges before the release (did the oscillator start?)")
     t_fb = float(np.mean(np.diff(before)))
     t = w["time"]
-    vc = float(np.interp(T_RELEASE, t, w["v(vctrl)"]))
-    v1 = float(np.interp(T_RELEASE, t, w["v(xtop.xlpf.nz)"]))
-    return dict(t_fb=t_fb, f_free=N_DIV / t_fb, last_fb=float(before[-1]), vc=vc, v1=v1)
+    return dict(t_fb=t_fb, f_free=N_DIV / t_fb, last_fb=float(before[-1]),
+                vc=float(np.interp(t_rel, t, w["v(vctrl)"])), v1=float(np.interp(t_rel, t, w[v1_name])))
 
 
-def model_from_release(p: LoopParams, st: dict, first_ref: float, t_end: float):
-    phi = (T_RELEASE - st["last_fb"]) / st["t_fb"] * N_DIV
+def model_from(p: LoopParams, st: dict, t_rel: float, first_ref: float, t_end: float):
+    """The model started from a measured state: filter voltages, the feedback's phase, and the
+    oscillator's frequency at that control voltage (the table offset to the measured frequency)."""
+    phi = (t_rel - st["last_fb"]) / st["t_fb"] * N_DIV
     if not 0 <= phi < N_DIV:
         raise BenchError(f"feedback phase at the release out of range: {phi}")
     p.f_offset = 0.0
     p.f_offset = st["f_free"] - p.f_vco(st["vc"])
-    s0 = LoopState(t=T_RELEASE, vc=st["vc"], v1=st["v1"], phi=phi)
+    s0 = LoopState(t=t_rel, vc=st["vc"], v1=st["v1"], phi=phi)
     return simulate(p, s0, first_ref, t_end)
+
+
+def settle_run(run: Run, lp: dict, p: LoopParams, st: dict, t_rel: float, ref_delay: float,
+               tstop: float) -> dict:
+    """The two-run form's settling run: behavioural oscillator and dividers, fitted to the tuning
+    sweep (a quadratic about the lock point) and to the transistor loop's free-running frequency."""
+    v, f = lp["v_tab"], lp["f_tab"]
+    c2, c1, c0 = np.polyfit(v - lp["v_lock"], f, 2)
+    f0 = c0 + (st["f_free"] - (c0 + c1 * (st["vc"] - lp["v_lock"]) + c2 * (st["vc"] - lp["v_lock"]) ** 2))
+    # the divided phase at t = 0 that puts its edges on the transistor loop's before the release
+    theta0 = -2 * np.pi * ((st["last_fb"] / st["t_fb"]) % 1.0)
+    deck = run.deck("settle.sp", "loop_settle.sp", F0=f"{f0:.6e}", V0=f"{lp['v_lock']:.5f}",
+                    KV=f"{c1:.6e}", KV2=f"{c2:.6e}", VMIN=f"{v[0]:.4f}", VMAX=f"{v[-1]:.4f}",
+                    VC=f"{st['vc']:.6f}", V1=f"{st['v1']:.6f}", X0=f"{np.cos(theta0):.9f}",
+                    Y0=f"{np.sin(theta0):.9f}", FREF=repr(F_REF), REFDELAY=f"{ref_delay:.6e}",
+                    TREL=f"{t_rel:.6e}", TSTOP=f"{tstop:.6e}", OUT="loop_settle.txt")
+    return run_deck_timed(run, deck, "loop_settle.txt",
+                          ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.nz)", "v(lk)"], minutes=60)
+
+
+def loop_figures(run: Run, lp: dict, p: LoopParams, fig) -> None:
+    half = run.vdd / 2
+    sch = f"schematic, corner {run.corner}"
+    tref = 1 / F_REF
+    # hold pass: pfd_en low throughout, a reference cycle past the hold
+    t_hold_end = T_HOLD + 8e-9
+    deck = loop_deck(run, lp, "loop_hold", 0.0, 1.0, t_hold_end)
+    w1 = run_deck_timed(run, deck, "loop_hold.txt", LOOP_VECTORS, minutes=60)
+    fb1 = edges(w1, "v(fb)", half)
+    after = fb1[fb1 >= T_HOLD - 1e-9]
+    if after.size < 2:
+        raise BenchError("the feedback stopped during the hold")
+    t_rel = float(after[0]) + 1e-9
+    st = state_at(w1, half, t_rel)
+    fb_next = st["last_fb"] + st["t_fb"]                 # the first feedback edge after the release
+    first_ref = fb_next - STEP_TARGET
+    ref_delay = first_ref - tref * np.floor(first_ref / tref)
+    per_s = w1["wall_s"] / t_hold_end                     # wall seconds a simulated second
+    run.note(f"hold pass: {w1['wall_s']:.0f} s, {w1['steps']} steps; free-running {st['f_free'] / 1e9:.6f} GHz;"
+             f" release {t_rel * 1e9:.3f} ns at vctrl {st['vc']:.5f} V")
+    # the model from that state sets the full form's tstop
+    tr = model_from(p, st, t_rel, first_ref, t_rel + 20e-6)
+    t_s = settling_time(tr.ref_edges, tr.fb_edges, t_rel)
+    tstop_full = t_rel + 3 * t_s + 10 * tref
+    t_match_end = t_rel + MATCH_WINDOW + 10 * tref
+    full_min = per_s * max(tstop_full, t_match_end) / 60
+    two_run = full_min > MAX_MINUTES
+    tstop = t_match_end if two_run else max(tstop_full, t_match_end)
+    run.note(f"model settling {t_s * 1e6:.3f} us; full tstop {tstop_full * 1e6:.3f} us ({full_min:.0f} min); "
+             f"{'two-run form' if two_run else 'full form'}; transistor tstop {tstop * 1e6:.3f} us")
+    fig("tstop_full_us", tstop_full * 1e6, "set before the run: release + 3 x the model's settling to 20 ppm"
+        " + ten reference cycles")
+    fig("two_run_form", 1.0 if two_run else 0.0, f"chosen before the run: the full form would take"
+        f" {full_min:.0f} min by the hold pass's {per_s * 1e-9 / 60:.2f} min a simulated ns (limit {MAX_MINUTES:.0f})")
+    # main transistor pass
+    deck = loop_deck(run, lp, "loop_main", ref_delay, t_rel, tstop)
+    w = run_deck_timed(run, deck, "loop_main.txt", LOOP_VECTORS, minutes=max(45.0, 2.0 * per_s * tstop / 60))
+    run.note(f"main pass: {w['wall_s']:.0f} s, {w['steps']} steps")
+    tran = f"transistor loop loop_main.sp ({sch})"
+    t = w["time"]
+    ref = edges(w, "v(ref_in)", half)
+    fb = edges(w, "v(fb)", half)
+    # every figure at tstop, whatever the loop did
+    try:
+        ppm = clock.freq_err_ppm(ref, fb, N_DIV, cycles=10)
+    except MeasureError as err:
+        run.note(f"freq_err_ppm: {err}")        # a stopped feedback: print a failing figure
+        ppm = 1e6
+    fig("freq_err_ppm", ppm, f"{tran}, last ten reference cycles")
+    t_to = ref[ref <= t[-1]][-1]
+    t_from = t_to - 10 * tref
+    fig("fb_edges_last10", float(np.count_nonzero((fb > t_from) & (fb <= t_to))),
+        f"{tran}, feedback edges in the last ten reference cycles (10 is the right count)")
+    i_tot = -(w["i(vdda)"] + w["i(vddd)"])
+    fig("power_mw", power.average_power_mw(t, i_tot, run.vdd, t_from, t_to),
+        f"{tran}, vdda + vddd over the last ten reference cycles")
+    # the release: the state measured again on this pass, the model from it, and the comparison
+    st2 = state_at(w, half, t_rel)
+    r_after = ref[ref > t_rel]
+    tr = model_from(p, st2, t_rel, float(r_after[0]), t_rel + MATCH_WINDOW + 5 * tref)
+    rt, et = phase_error_track(ref, fb)
+    rm, em = phase_error_track(tr.ref_edges, tr.fb_edges)
+    keep = rt > t_rel
+    rt, et = rt[keep], et[keep]
+    step = float(et[0])
+    fig("release_step_ps", step * 1e12, f"{tran}, first reference edge after the release")
+    fig("f_free_ghz", st2["f_free"] / 1e9, f"{tran}, feedback before the release x 32")
+    # the correction's sign: feedback late (step > 0) must push vctrl up over the next cycles
+    dv = float(np.interp(t_rel + 5 * tref, t, w["v(vctrl)"]) - st2["vc"])
+    fig("correction_sign_ok", 1.0 if np.sign(dv) == np.sign(step) else 0.0,
+        f"{tran}, vctrl's move over five cycles after the release against the step's sign")
+    err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), float(rm[0]) + MATCH_WINDOW)
+    fig("model_error_pct", err, f"model from loop_main.sp's state at the release against {tran}")
+    lk = w["v(lk)"][(t >= t_from) & (t <= t_to)]
+    fig("lk_high_pct", 100.0 * float(np.mean(lk > half)), f"{tran}, lk over the last ten reference cycles")
+    np.savez(run.dir / "tracks.npz", rt=rt, et=et, rm=rm, em=em, t=t[::50], vc=w["v(vctrl)"][::50],
+             tm=np.asarray(tr.t), vm=np.asarray(tr.vc), step=step, t_rel=t_rel)
+    if two_run:
+        ws = settle_run(run, lp, p, st2, t_rel, ref_delay, tstop_full)
+        run.note(f"settling run: {ws['wall_s']:.0f} s, {ws['steps']} steps")
+        rs = edges(ws, "v(ref_in)", half)
+        fs = edges(ws, "v(fb)", half)
+        try:
+            ppm_s = clock.freq_err_ppm(rs, fs, N_DIV, cycles=10)
+        except MeasureError as err:
+            run.note(f"settling run freq_err_ppm: {err}")
+            ppm_s = 1e6
+        fig("settle_freq_err_ppm", ppm_s, "settling run loop_settle.sp (behavioural oscillator and dividers"
+            f" fitted to this run, transistor pfd, lockdet, cpump, lpf, bias; {sch}), last ten reference cycles")
 
 
 def main(mode: str) -> int:
@@ -336,9 +463,11 @@ def main(mode: str) -> int:
     fig("code_5g", lp["code"], f"tuning sweep tune_fine_c{lp['code']}.sp ({sch})")
     fig("vctrl_5g_v", lp["v_lock"], f"tuning sweep tune_fine_c{lp['code']}.sp ({sch})")
     fig("kvco_mhz_per_v", lp["kvco"] / 1e6, f"local slope of the 50 mV sweep, tune_fine_c{lp['code']}.sp ({sch})")
-    icp_up, icp_dn = pump(run, lp["v_lock"])
+    pm_ = pump(run, lp["v_lock"])
+    icp_up, icp_dn = pm_["up"], pm_["dn"]
     fig("icp_up_ua", icp_up * 1e6, f"pump.sp ({sch})")
     fig("icp_dn_ua", icp_dn * 1e6, f"pump.sp ({sch})")
+    fig("i_leak_na", pm_["leak"] * 1e9, f"pump.sp, current into vctrl with up and down off ({sch})")
     t_rst = reset_time(run)
     fig("t_rst_ps", t_rst * 1e12, f"pfd_reset.sp ({sch})")
     r1, c1, c2 = filter_elements(run)
@@ -346,15 +475,18 @@ def main(mode: str) -> int:
     fig("c1_pf", c1 * 1e12, f"lpf_ac.sp ({sch})")
     fig("c2_pf", c2 * 1e12, f"lpf_ac.sp ({sch})")
     fig("icp_r1_v", 0.5 * (icp_up + icp_dn) * r1, f"pump.sp and lpf_ac.sp ({sch})")
+    # the control node also carries the stack's wells and wiring and the pump's output
+    c_node = c2 + lp["c_stack"] + pm_["c_out"]
+    fig("c_vctrl_pf", c_node * 1e12, f"lpf_ac.sp C2 + the stack's load (tune) + the pump's output (pump.sp) ({sch})")
 
     p = LoopParams(f_ref=F_REF, n_div=N_DIV, icp_up=icp_up, icp_dn=icp_dn, t_rst=t_rst, r1=r1, c1=c1,
-                   c2=c2, v_table=lp["v_tab"], f_table=lp["f_tab"])
+                   c2=c_node, v_table=lp["v_tab"], f_table=lp["f_tab"], i_leak=pm_["leak"])
     fc, pm = bandwidth_margin(p, lp["v_lock"])
     fig("bw_5g_mhz", fc / 1e6, "model (continuous-time G(s) at the 5.00 GHz lock point of this run)")
     fig("pm_5g_deg", pm, "model (continuous-time G(s) at the 5.00 GHz lock point of this run)")
     # settling of the model from a 200 ps step at the lock point, feedback late
     first = 1e-9
-    s0 = LoopState(t=0.0, vc=lp["v_lock"], v1=lp["v_lock"], phi=N_DIV - (first + STEP_TARGET) * F_TARGET)
+    s0 = LoopState(t=0.0, vc=lp["v_lock"], v1=lp["v_lock"], phi=N_DIV - (first + 200e-12) * F_TARGET)
     tr = simulate(p, s0, first, 20e-6)
     fig("settle_200ps_us", settling_time(tr.ref_edges, tr.fb_edges, 0.0) * 1e6,
         "model (sampled loop, 200 ps step at the 5.00 GHz lock point, to 20 ppm)")
@@ -366,65 +498,6 @@ def main(mode: str) -> int:
         print(f"{name} = {value:.6g}")
         print(f"  made by: {source}")
     return 0
-
-
-def loop_figures(run: Run, lp: dict, p: LoopParams, fig) -> None:
-    half = run.vdd / 2
-    sch = f"schematic, corner {run.corner}"
-    tref = 1 / F_REF
-    # first pass: held until the release, a little past it
-    w1 = run_loop_deck(run, lp, "loop_hold", 0.0, T_RELEASE + 2e-9, minutes=30)
-    st = release_state(w1, half)
-    run.note(f"hold pass: {w1['wall_s']:.0f} s, {w1['steps']} steps; free-running {st['f_free'] / 1e9:.6f} GHz")
-    # the reference delay that makes the release a 200 ps step (feedback late)
-    fb_next = st["last_fb"] + st["t_fb"] * np.ceil((T_RELEASE + 1e-9 + STEP_TARGET - st["last_fb"]) / st["t_fb"])
-    first_ref = fb_next - STEP_TARGET
-    ref_delay = first_ref - tref * np.floor(first_ref / tref)
-    # the model from that state sets tstop
-    tr = model_from_release(p, st, first_ref, T_RELEASE + 20e-6)
-    t_s = settling_time(tr.ref_edges, tr.fb_edges, T_RELEASE)
-    tstop = T_RELEASE + 3 * t_s + 10 * tref
-    est_min = w1["wall_s"] / (T_RELEASE + 2e-9) * tstop / 60
-    run.note(f"model settling {t_s * 1e6:.3f} us; tstop {tstop * 1e6:.3f} us; estimated {est_min:.1f} min")
-    fig("tstop_us", tstop * 1e6, "set before the run: release + 3 x model settling to 20 ppm + 10 reference cycles")
-    if est_min > MAX_MINUTES:
-        raise BenchError(f"the transistor loop would take ~{est_min:.0f} min (> {MAX_MINUTES:.0f}); "
-                         "the two-run form is not built")
-    w = run_loop_deck(run, lp, "loop_main", ref_delay, tstop, minutes=max(45.0, 2.5 * est_min))
-    run.note(f"main pass: {w['wall_s']:.0f} s, {w['steps']} steps")
-    t = w["time"]
-    ref = edges(w, "v(ref_in)", half)
-    fb = edges(w, "v(fb)", half)
-    # every figure at tstop, whatever the loop did
-    try:
-        ppm = clock.freq_err_ppm(ref, fb, N_DIV, cycles=10)
-    except MeasureError as err:
-        # a stopped or missing feedback: the loop did not hold; print a failing figure, not a silence
-        run.note(f"freq_err_ppm: {err}")
-        ppm = 1e6
-    fig("freq_err_ppm", ppm, f"transistor loop loop_main.sp, last ten reference cycles ({sch})")
-    t_to = ref[ref <= t[-1]][-1]
-    t_from = t_to - 10 * tref
-    i_tot = -(w["i(vdda)"] + w["i(vddd)"])
-    fig("power_mw", power.average_power_mw(t, i_tot, run.vdd, t_from, t_to),
-        f"transistor loop loop_main.sp, vdda + vddd over the last ten reference cycles ({sch})")
-    # the state at the release, measured again on this pass, and the model from it
-    st2 = release_state(w, half)
-    r_after = ref[ref > T_RELEASE]
-    tr = model_from_release(p, st2, float(r_after[0]), T_RELEASE + MATCH_WINDOW + 5 * tref)
-    rt, et = phase_error_track(ref, fb)
-    rm, em = phase_error_track(tr.ref_edges, tr.fb_edges)
-    keep = rt > T_RELEASE
-    rt, et = rt[keep], et[keep]
-    step = float(et[0])
-    fig("release_step_ps", step * 1e12, f"transistor loop loop_main.sp, first reference edge after the release ({sch})")
-    fig("f_free_ghz", st2["f_free"] / 1e9, f"transistor loop loop_main.sp, feedback before the release x 32 ({sch})")
-    err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), float(rm[0]) + MATCH_WINDOW)
-    fig("model_error_pct", err, f"model from loop_main.sp's state at the release against loop_main.sp ({sch})")
-    lk = w["v(lk)"][(t >= t_from) & (t <= t_to)]
-    fig("lk_high_pct", 100.0 * float(np.mean(lk > half)), f"transistor loop loop_main.sp, lk over the last ten reference cycles ({sch})")
-    np.savez(run.dir / "tracks.npz", rt=rt, et=et, rm=rm, em=em, t=t[::50], vc=w["v(vctrl)"][::50],
-             tm=np.asarray(tr.t), vm=np.asarray(tr.vc), step=step, t_rel=T_RELEASE)
 
 
 if __name__ == "__main__":

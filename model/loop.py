@@ -5,7 +5,8 @@ z-domain loop of a charge-pump PLL evaluated exactly between its sampling instan
 linearised (the parent thesis, *Design and Implementation of Low-Power Frequency Synthesizer for
 5-GHz Wireless Communication System*, chapter 2: open loop G(s), filter F(s)):
 
-  pump        i(t) = +Icp_up while UP, -Icp_dn while DN (both on for the reset time t_rst)
+  pump        i(t) = +Icp_up while UP, -Icp_dn while DN (both on for the reset time t_rst), plus the
+              pump's leakage i_leak into the control node at all times
   filter      C2 dvc/dt = i - (vc - v1)/R1,   C1 dv1/dt = (vc - v1)/R1
   oscillator  dphi/dt = f_vco(vc)  (cycles), from the measured tuning table of the code in use
   divider     a feedback edge each time phi has advanced by N cycles
@@ -51,6 +52,7 @@ class LoopParams:
     v_table: np.ndarray     # control voltages of the tuning table, V (increasing)
     f_table: np.ndarray     # oscillator frequency at each, Hz
     f_offset: float = 0.0   # added to the table: the measured free-running frequency minus the table's
+    i_leak: float = 0.0     # current into the control node with both pump outputs off, A
 
     def __post_init__(self) -> None:
         self.v_table = np.asarray(self.v_table, dtype=float)
@@ -156,7 +158,7 @@ def simulate(p: LoopParams, s0: LoopState, t_first_ref: float, t_end: float,
     tr.vc.append(st.vc)
 
     def current() -> float:
-        return (p.icp_up if st.up else 0.0) - (p.icp_dn if st.dn else 0.0)
+        return (p.icp_up if st.up else 0.0) - (p.icp_dn if st.dn else 0.0) + p.i_leak
 
     def advance(x0: np.ndarray, phi0: float, h: float) -> tuple[np.ndarray, float]:
         x1 = flt.step(np.array([x0[0], x0[1], 0.0]), current(), h)

@@ -23,12 +23,16 @@ Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 0
 Xcp vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl cpump
-Vctl vctrl 0 @VCTRL@
+Vctl vctrl 0 dc @VCTRL@ ac 1
 .control
 * each operating point is its own plot: echo its current at once (a vector does not outlive its plot)
 op
 let i_off = i(Vctl)
 echo "pump_i_off_a = $&i_off"
+* the pump's own capacitance on vctrl, switches off
+ac lin 1 1e6 1e6
+let c_out = imag(-i(Vctl))/(2*pi*1e6)
+echo "pump_c_out_f = $&c_out"
 alter Vup dc = @VDD@
 alter Vupb dc = 0
 op

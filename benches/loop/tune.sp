@@ -8,7 +8,7 @@
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Ven en 0 {vdd}
-Xben en 0 0 vddd vddd en_b sky130_fd_sc_hd__buf_2
+Xben en 0 0 vddd vddd en_b sky130_fd_sc_hd__buf_1
 Xbias vdda 0 en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar bias
 * bias outputs whose blocks are not in this bench go into stand-ins of their receivers (diodes)
 Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -19,10 +19,10 @@ Vb3 b3 0 {@B3@*vdd}
 Vb2 b2 0 {@B2@*vdd}
 Vb1 b1 0 {@B1@*vdd}
 Vb0 b0 0 {@B0@*vdd}
-Xbb3 b3 0 0 vddd vddd b3_b sky130_fd_sc_hd__buf_2
-Xbb2 b2 0 0 vddd vddd b2_b sky130_fd_sc_hd__buf_2
-Xbb1 b1 0 0 vddd vddd b1_b sky130_fd_sc_hd__buf_2
-Xbb0 b0 0 0 vddd vddd b0_b sky130_fd_sc_hd__buf_2
+Xbb3 b3 0 0 vddd vddd b3_b sky130_fd_sc_hd__buf_1
+Xbb2 b2 0 0 vddd vddd b2_b sky130_fd_sc_hd__buf_1
+Xbb1 b1 0 0 vddd vddd b1_b sky130_fd_sc_hd__buf_1
+Xbb0 b0 0 0 vddd vddd b0_b sky130_fd_sc_hd__buf_1
 cw_b3 b3_b 0 68f
 cw_b2 b2_b 0 68f
 cw_b1 b1_b 0 68f
@@ -30,7 +30,7 @@ cw_b0 b0_b 0 68f
 cw_i_vco i_vco 0 45f
 cw_vvar vvar 0 45f
 * control voltage held by the bench at each point of the list, through the filter's C2 node
-Vctl vctrl 0 0.85
+Vctl vctrl 0 dc 0.85 ac 1
 cw_vctrl vctrl 0 22.5f
 Xstack vdda 0 i_vco vctrl vvar b3_b b2_b b1_b b0_b tank_p tank_n ctap div_ip div_in div_qp div_qn stack
 Xcoil tank_p tank_n ctap coil
@@ -49,13 +49,17 @@ cw_hq_n hq_n 0 3f
 * start-up kick: 1 fC into the tank and into the ring (in silicon, noise and mismatch start them)
 Ikick tank_n tank_p pulse(0 20u 0.2n 10p 10p 50p 1)
 Ikickr div_in div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
-.options method=trap
+.options method=trap klu rshunt=1e9
 .control
 set wr_vecnames
 set wr_singlescale
 let k = 0
 foreach v @VLIST@
   alter Vctl dc = $v
+* the stack's load on vctrl (varactor wells) at the operating point, before the oscillation starts
+  ac lin 1 1e6 1e6
+  let c_vctrl = imag(-i(Vctl))/(2*pi*1e6)
+  echo "tune_c_vctrl_$&k = $&c_vctrl"
   tran 4p @TSTOP@ @TSTART@ 4p
   wrdata @PREFIX@$&k v(tank_p) v(tank_n) v(div_ip) v(div_in)
   echo "tune_point $&k $v"
