@@ -93,7 +93,6 @@ class Run:
             "set ngbehavior=hsa\n"
             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
         self.log = open(self.dir / "pll.log", "a")
-        self.c_vctrl: dict = {}     # the stack's capacitance on vctrl at each tuning point
 
     def note(self, text: str) -> None:
         self.log.write(text + "\n")
@@ -159,20 +158,24 @@ def bits(code: int) -> dict:
 
 # ---------------------------------------------------------------- block benches at the corner
 
+def stack_bench(run: Run, code: int, v: float) -> Path:
+    """The stack's bench circuit (benches/loop/stack_bench.inc) filled in for a code and a vctrl."""
+    return run.deck("stack_bench.inc", f"stack_bench_c{code}_v{v:.3f}.inc", VCTRL=f"{v:.4f}", **bits(code))
+
+
 def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
     """Oscillator frequency (Hz) of `code` at each control voltage of vlist; the ILFD must divide by 2.
 
     Each point is a fresh ngspice process: a second operating point in one session starts from the
-    previous transient's state and can land on another solution (docs/notes/loop-tune-fresh-op.md).
+    previous analysis's state and can land on another solution (docs/notes/loop-tune-fresh-op.md).
     """
     freqs = []
     for v in vlist:
         name = f"tune_{tag}_c{code}_v{v:.3f}"
-        deck = run.deck("tune.sp", name + ".sp", VLIST=f"{v:.4f}", TSTOP=f"{TUNE_TSTOP:.3e}",
-                        TSTART=f"{TUNE_TSTART:.3e}", PREFIX=name + "_", **bits(code))
-        out = run.ngspice(deck, minutes=10)
-        c_vctrl = echoed(out, "tune_c_vctrl_0")
-        w = read_wrdata(run.dir / f"{name}_0", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
+        deck = run.deck("tune.sp", name + ".sp", BENCH=str(stack_bench(run, code, v)),
+                        TSTOP=f"{TUNE_TSTOP:.3e}", TSTART=f"{TUNE_TSTART:.3e}", OUT=name + ".txt")
+        run.ngspice(deck, minutes=10)
+        w = read_wrdata(run.dir / f"{name}.txt", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
         t = w["time"]
         vd = w["v(tank_p)"] - w["v(tank_n)"]
         f = clock.frequency(t, vd, 0.0, t[0], t[-1])
@@ -181,11 +184,15 @@ def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
         if abs(ratio - 2.0) > 0.01:
             raise BenchError(f"code {code}, vctrl {v:.3f} V: the ILFD divides by {ratio:.3f}, not 2")
         swing = np.ptp(vd) / 2
-        run.note(f"tune code {code} vctrl {v:.3f}: {f / 1e9:.5f} GHz, ratio {ratio:.4f}, {swing:.3f} V peak, "
-                 f"{c_vctrl * 1e15:.1f} fF on vctrl")
+        run.note(f"tune code {code} vctrl {v:.3f}: {f / 1e9:.5f} GHz, ratio {ratio:.4f}, {swing:.3f} V peak")
         freqs.append(f)
-        run.c_vctrl[(code, round(v, 4))] = c_vctrl
     return np.array(freqs)
+
+
+def stack_load(run: Run, code: int, v: float) -> float:
+    """The stack's capacitance on vctrl (F) at the operating point of a code and vctrl."""
+    deck = run.deck("stack_cv.sp", f"stack_cv_c{code}.sp", BENCH=str(stack_bench(run, code, v)))
+    return echoed(run.ngspice(deck, minutes=5), "stack_c_vctrl_f")
 
 
 def find_lock_point(run: Run) -> dict:
@@ -247,9 +254,8 @@ def find_lock_point(run: Run) -> dict:
         kvco = tuning.local_slope(v_tab, f_tab, v_lock)
     except MeasureError as err:
         raise BenchError(f"code {best}: no lock point in the sweep ({err})") from err
-    near = min(v, key=lambda vv: abs(vv - v_lock))
     return dict(code=best, f_pre=seen, v_tab=v_tab, f_tab=f_tab, v_lock=v_lock, kvco=kvco,
-                c_stack=run.c_vctrl[(best, round(near, 4))])
+                c_stack=stack_load(run, best, round(v_lock, 4)))
 
 
 def pump(run: Run, v_lock: float) -> dict:
@@ -477,7 +483,7 @@ def main(mode: str) -> int:
     fig("icp_r1_v", 0.5 * (icp_up + icp_dn) * r1, f"pump.sp and lpf_ac.sp ({sch})")
     # the control node also carries the stack's wells and wiring and the pump's output
     c_node = c2 + lp["c_stack"] + pm_["c_out"]
-    fig("c_vctrl_pf", c_node * 1e12, f"lpf_ac.sp C2 + the stack's load (tune) + the pump's output (pump.sp) ({sch})")
+    fig("c_vctrl_pf", c_node * 1e12, f"lpf_ac.sp C2 + the stack's load (stack_cv.sp) + the pump's output (pump.sp) ({sch})")
 
     p = LoopParams(f_ref=F_REF, n_div=N_DIV, icp_up=icp_up, icp_dn=icp_dn, t_rst=t_rst, r1=r1, c1=c1,
                    c2=c_node, v_table=lp["v_tab"], f_table=lp["f_tab"], i_leak=pm_["leak"])
