@@ -44,6 +44,3 @@ cw_div_qp div_qp 0 12f
 cw_div_qn div_qn 0 12f
 cw_hq_p hq_p 0 3f
 cw_hq_n hq_n 0 3f
-* start-up kick: 1 fC into the tank and into the ring (in silicon, noise and mismatch start them)
-Ikick tank_n tank_p pulse(0 20u 0.2n 10p 10p 50p 1)
-Ikickr div_in div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
