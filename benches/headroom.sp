@@ -57,7 +57,7 @@ Vr1 r1p 0 dc 0.85 ac 1
 Xlpf r1p 0 lpf
 Ikick tank_n tank_p pulse(0 20u 0.2n 10p 10p 50p 1)
 Ikickr div_in div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
-.options method=trap klu rshunt=1e9
+.options method=trap klu
 .control
 * each analysis is its own plot: carry values across them as strings
 op
