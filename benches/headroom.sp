@@ -57,27 +57,10 @@ Vr1 r1p 0 dc 0.85 ac 1
 Xlpf r1p 0 lpf
 Ikick tank_n tank_p pulse(0 20u 0.2n 10p 10p 50p 1)
 Ikickr div_in div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
-.options method=trap klu
+.options method=trap
 .control
-* each analysis is its own plot: carry values across them as strings
-op
-let vddv = v(vlogic)
-let ioff = i(Vcpo)
-set vdd_s = "$&vddv"
-set ioff_s = "$&ioff"
-alter Vup dc = $vdd_s
-alter Vupb dc = 0
-op
-let icp_up_ua = (i(Vcpo) - $ioff_s)*1e6
-set icp_s = "$&icp_up_ua"
-echo "icp_up_ua = $&icp_up_ua"
-alter Vup dc = 0
-alter Vupb dc = $vdd_s
-ac lin 1 1e9 1e9
-let r1_kohm = 1e-3/real(-i(Vr1))
-let icp_r1_v = $icp_s*1e-6*r1_kohm*1e3
-echo "r1_kohm = $&r1_kohm"
-echo "icp_r1_v = $&icp_r1_v"
+* the transient first, from a fresh operating point (a later one starts from the previous
+* analysis's state: docs/notes/loop-tune-fresh-op.md); then the pump's and the filter's points
 tran 4p 60n 0 4p
 meas tran i_stack avg i(Vstack) from=40n to=60n
 meas tran i_obuf avg i(Vobuf) from=40n to=60n
@@ -102,7 +85,7 @@ let i_div_lo_ma = -i_divlo*1e3
 let i_c2c_ma = -i_c2c*1e3
 let i_cpump_ma = -i_cp*1e3
 let i_bias_ma = -i_bias*1e3
-let vds_tail_v = $vdd_s - v_tail
+let vds_tail_v = v(vstack)[0] - v_tail
 let swing_tank_vpk = (tp_max - tp_min)/2
 echo "i_stack_ma = $&i_stack_ma"
 echo "i_outbuf_ma = $&i_outbuf_ma"
@@ -119,5 +102,24 @@ echo "v_ring_src1_v = $&v_s1"
 echo "v_ring_src2_v = $&v_s2"
 echo "v_div_ip_dc_v = $&v_dip"
 echo "swing_tank_vpk = $&swing_tank_vpk"
+* each analysis is its own plot: carry values across them as strings
+op
+let vddv = v(vlogic)
+let ioff = i(Vcpo)
+set vdd_s = "$&vddv"
+set ioff_s = "$&ioff"
+alter Vup dc = $vdd_s
+alter Vupb dc = 0
+op
+let icp_up_ua = (i(Vcpo) - $ioff_s)*1e6
+set icp_s = "$&icp_up_ua"
+echo "icp_up_ua = $&icp_up_ua"
+alter Vup dc = 0
+alter Vupb dc = $vdd_s
+ac lin 1 1e9 1e9
+let r1_kohm = 1e-3/real(-i(Vr1))
+let icp_r1_v = $icp_s*1e-6*r1_kohm*1e3
+echo "r1_kohm = $&r1_kohm"
+echo "icp_r1_v = $&icp_r1_v"
 .endc
 .end

@@ -38,7 +38,7 @@ Ikick xtop.tank_n xtop.tank_p pulse(0 20u 0.2n 10p 10p 50p 1)
 Ikickr xtop.div_in xtop.div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
 * the filter starts charged to the control voltage for 5.00 GHz (both capacitors)
 .ic v(vctrl)=@VCTRL0@ v(xtop.xlpf.nz)=@VCTRL0@
-.options method=trap klu
+.options method=trap
 .tran 4p @TSTOP@ 0 4p
 .control
 set wr_vecnames

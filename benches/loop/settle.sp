@@ -50,7 +50,7 @@ cw_vctrl vctrl 0 22.5f
 * the varactor wells' capacitance on vctrl, which the transistor loop has in the stack (estimate)
 c_varactor_wells vctrl 0 0.5p
 .ic v(vctrl)=@VC@ v(xlpf.nz)=@V1@ v(xosc.x)=@X0@ v(xosc.y)=@Y0@
-.options method=trap klu
+.options method=trap
 .tran 10p @TSTOP@ 0 20p
 .control
 set wr_vecnames

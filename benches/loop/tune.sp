@@ -8,7 +8,7 @@
 * start-up kick: 1 fC into the tank and into the ring (in silicon, noise and mismatch start them)
 Ikick tank_n tank_p pulse(0 20u 0.2n 10p 10p 50p 1)
 Ikickr div_in div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
-.options method=trap klu
+.options method=trap
 .control
 set wr_vecnames
 set wr_singlescale

@@ -14,6 +14,8 @@ reference cycle; the pump's ~89 devices all see the control voltage's ripple fro
 
 **Fix:** the lock detector's delay is an inverter, an RC of res_high_po and MIM, and an inverter, 4
 transistors a path (1.12 / 1.16 / 0.97 ns at tt / slow / fast, `benches/lockdet.sp`); the static control
-inputs go through sky130_fd_sc_hd__buf_1 (4 transistors) instead of buf_2 (6); the loop decks use KLU
-(`.options klu`, ~20 % faster here). The pump's second cut, with about half its devices, is in work
+inputs go through sky130_fd_sc_hd__buf_1 (4 transistors) instead of buf_2 (6). KLU
+(`.options klu`) was ~20 % faster but failed the first time step of the tuning deck ("timestep too
+small" at the varactor's internal node, where the default solver goes on), so the decks keep the
+default solver. The pump's second cut, with about half its devices, is in work
 (notes `cpump-*`).
