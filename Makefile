@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/ebepll.sim
 
-.PHONY: deps test check lock model headroom probes plots clean
+.PHONY: deps test check lock model headroom probes tuning clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -36,9 +36,16 @@ model: deps
 headroom: deps
 	$(SIGNOFF) sim signoff/ebepll.toml headroom --corner tt
 
-# probe decks of kit facts (docs/notes/kit-mult-ignored.md, lockdet's delay cells)
+# probe decks of kit facts (docs/notes/kit-mult-ignored.md, lockdet's delay choice), run as they are
+# at tt with the kit's combined library
 probes:
-	@for d in benches/probes/*.sp; do echo "== $$d"; $(SIGNOFF) sim signoff/ebepll.toml probe_$$(basename $$d .sp) --corner tt || exit 1; done
+	@mkdir -p build/probes && printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/probes/.spiceinit
+	@for d in benches/probes/*.sp; do echo "== $$d"; (cd build/probes && ngspice -b ../../$$d 2>&1 | grep -E '^[a-z0-9_]+ += ') || exit 1; done
 
 clean:
 	rm -rf build
+
+# tuning curves of the stack, all 16 codes, at tt (outside the sign-off tool; about half an hour)
+tuning: deps
+	$(PYTHON) benches/tuning.py build/tuning_tt tt
+	cp build/tuning_tt/tuning.png docs/img/tuning_tt.png

@@ -5,7 +5,6 @@
 .include @NETLIST@
 .include design/coil.spice
 .include @BENCH@
-.options
 .control
 ac lin 1 1e6 1e6
 let c_vctrl = imag(-i(Vctl))/(2*pi*1e6)
