@@ -1,5 +1,6 @@
-* cpump bench: pump currents over the vctrl window, trim step, residual charge into the lpf,
-* preset settling and supply current (schematic, junction areas, wire loads from the cell).
+* cpump bench: pump currents over the vctrl window, leakage with both pumps off, trim step, residual
+* charge into the lpf, preset settling and supply current (schematic, junction areas, wire loads from
+* the cell).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include design/cpump.spice
@@ -72,14 +73,19 @@ echo "i_cpump_idle_ma = $&wv"
 let wv = v(i_cp)
 echo "v_icp_v = $&wv"
 
-* ---- 2. the dump buffer and the replica loop follow vctrl across the window (at rest) ----
+* ---- 2. at rest (up and dn off): the dump buffer follows vctrl across the window, and the pump's
+* leakage into vctrl (i_leak_na, positive out of the pump) at 0.35, 0.85 and 1.35 V, vpreset 0.85 V ----
 dc vhold 0.35 1.35 0.05
 let dump_off = (v(xdut.dump) - v(vl))*1e3
-let rx_off = (v(xdut.rx) - v(vl))*1e3
 let wv = vecmax(abs(dump_off))
 echo "dump_offset_mv_max = $&wv"
-let wv = vecmax(abs(rx_off))
-echo "replica_offset_mv_max = $&wv"
+let ileak = i(vam)*1e9
+let wv = ileak[0]
+echo "i_leak_na_0p35 = $&wv"
+let wv = ileak[10]
+echo "i_leak_na_0p85 = $&wv"
+let wv = ileak[20]
+echo "i_leak_na_1p35 = $&wv"
 
 * ---- 3. static up and down currents over the window, code 4 ----
 alter vcup dc = 1

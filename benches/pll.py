@@ -361,7 +361,8 @@ def settle_run(run: Run, lp: dict, p: LoopParams, st: dict, t_rel: float, ref_de
                     KV=f"{c1:.6e}", KV2=f"{c2:.6e}", VMIN=f"{v[0]:.4f}", VMAX=f"{v[-1]:.4f}",
                     VC=f"{st['vc']:.6f}", V1=f"{st['v1']:.6f}", X0=f"{np.cos(theta0):.9f}",
                     Y0=f"{np.sin(theta0):.9f}", FREF=repr(F_REF), REFDELAY=f"{ref_delay:.6e}",
-                    TREL=f"{t_rel:.6e}", TSTOP=f"{tstop:.6e}", OUT="loop_settle.txt")
+                    TREL=f"{t_rel:.6e}", TSTOP=f"{tstop:.6e}", OUT="loop_settle.txt",
+                    CSTACK=f"{lp['c_stack']:.6e}")
     return run_deck_timed(run, deck, "loop_settle.txt",
                           ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.nz)", "v(lk)"], minutes=60)
 
@@ -382,10 +383,13 @@ def loop_figures(run: Run, lp: dict, p: LoopParams, fig) -> None:
     st = state_at(w1, half, t_rel)
     fb_next = st["last_fb"] + st["t_fb"]                 # the first feedback edge after the release
     first_ref = fb_next - STEP_TARGET
-    ref_delay = first_ref - tref * np.floor(first_ref / tref)
+    # the reference buffer's delay: the hold pass's reference edges lie at k T + d_buf
+    r1 = edges(w1, "v(ref_in)", half)
+    d_buf = float(np.median(r1 - tref * np.round(r1 / tref)))
+    ref_delay = (first_ref - d_buf) - tref * np.floor((first_ref - d_buf) / tref)
     per_s = w1["wall_s"] / t_hold_end                     # wall seconds a simulated second
     run.note(f"hold pass: {w1['wall_s']:.0f} s, {w1['steps']} steps; free-running {st['f_free'] / 1e9:.6f} GHz;"
-             f" release {t_rel * 1e9:.3f} ns at vctrl {st['vc']:.5f} V")
+             f" release {t_rel * 1e9:.3f} ns at vctrl {st['vc']:.5f} V; reference buffer {d_buf * 1e12:.1f} ps")
     # the model from that state sets the full form's tstop
     tr = model_from(p, st, t_rel, first_ref, t_rel + 20e-6)
     t_s = settling_time(tr.ref_edges, tr.fb_edges, t_rel)

@@ -5,7 +5,7 @@
 * transistor cells, wired as in design/pll_top.spice. It starts from the transistor loop's state at
 * the release (filter voltages, feedback phase) and runs to the tstop of the full form.
 * Filled in by benches/pll.py: @HEADER@ @NETLIST@ @F0@ @V0@ @KV@ @KV2@ @VMIN@ @VMAX@ @VC@ @V1@
-* @X0@ @Y0@ @FREF@ @REFDELAY@ @TREL@ @TSTOP@ @OUT@
+* @X0@ @Y0@ @FREF@ @REFDELAY@ @TREL@ @TSTOP@ @OUT@ @CSTACK@
 .include @HEADER@
 .include @NETLIST@
 .include design/behavioural/vcodiv_beh.spice
@@ -46,9 +46,9 @@ cw_upb upb 0 4.5f
 cw_dn dn 0 4.5f
 cw_dnb dnb 0 4.5f
 Xlpf vctrl 0 lpf
-cw_vctrl vctrl 0 22.5f
-* the varactor wells' capacitance on vctrl, which the transistor loop has in the stack (estimate)
-c_varactor_wells vctrl 0 0.5p
+* the stack's capacitance on vctrl (varactor wells, the 150 um route), measured by the same run at the lock
+* point (benches/loop/stack_cv.sp): the behavioural oscillator has none of its own
+c_stack_load vctrl 0 @CSTACK@
 .ic v(vctrl)=@VC@ v(xlpf.nz)=@V1@ v(xosc.x)=@X0@ v(xosc.y)=@Y0@
 .options method=trap
 .tran 10p @TSTOP@ 0 20p
