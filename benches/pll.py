@@ -14,8 +14,9 @@ Order (architecture: "the transistor loop"):
     50 mV steps around the lock point (benches/loop/tune.sp), with the stack's capacitance on vctrl;
     the local slope at the lock point is Kvco (R3);
  2. pump: up and down currents, leakage and output capacitance at the lock point
-    (benches/loop/pump.sp); detector reset time (benches/loop/pfd_reset.sp); filter R1, C1, C2 from
-    its admittance (benches/loop/lpf_ac.sp);
+    (benches/loop/pump.sp); detector reset time (benches/loop/pfd_reset.sp); the edge offset at
+    which detector and pump deliver no charge, the loop's static phase error
+    (benches/loop/pfd_offset.sp); filter R1, C1, C2 from its admittance (benches/loop/lpf_ac.sp);
  3. model: bandwidth and phase margin at the lock point, settling to 20 ppm from a 200 ps step
     (the model bench stops here);
  4. loop, hold pass: the transistor deck with pfd_en low past 0.2 us. The release is set 1 ns after
@@ -63,7 +64,11 @@ T_HOLD = 200e-9              # pfd_en held low at least this long
 STEP_TARGET = 100e-12        # the phase step at the release (feedback late)
 MATCH_WINDOW = 1e-6          # model_match compares the first microsecond after the release
 MAX_MINUTES = 30.0           # above this the two-run form would be chosen
-TUNE_TSTOP, TUNE_TSTART = 40e-9, 28e-9
+TUNE_TSTOP, TUNE_WINDOW = 40e-9, 12e-9   # first tuning run's end, and the window measured before it
+TUNE_GROWTH = 0.02           # a swing that grows by more than this over the window is not settled
+OFFSET_TRIES = 3             # runs of the static-offset deck at most
+OFFSET_CYCLES = 16           # reference cycles in each (10 ps apart)
+TUNE_TRIES = 3               # runs of 40, 80, 160 ns at most
 
 
 class BenchError(RuntimeError):
@@ -168,23 +173,37 @@ def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
 
     Each point is a fresh ngspice process: a second operating point in one session starts from the
     previous analysis's state and can land on another solution (docs/notes/loop-tune-fresh-op.md).
+    The last 12 ns are measured once the tank's swing has stopped growing: a point whose swing still
+    grows over that window is run again twice as long, at most TUNE_TRIES times (at the slow corner
+    the oscillator takes ~50 ns from its kick; docs/notes/loop-tune-slow-start.md).
     """
     freqs = []
     for v in vlist:
-        name = f"tune_{tag}_c{code}_v{v:.3f}"
-        deck = run.deck("tune.sp", name + ".sp", BENCH=str(stack_bench(run, code, v)),
-                        TSTOP=f"{TUNE_TSTOP:.3e}", TSTART=f"{TUNE_TSTART:.3e}", OUT=name + ".txt")
-        run.ngspice(deck, minutes=10)
-        w = read_wrdata(run.dir / f"{name}.txt", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
-        t = w["time"]
-        vd = w["v(tank_p)"] - w["v(tank_n)"]
-        f = clock.frequency(t, vd, 0.0, t[0], t[-1])
-        fd = clock.frequency(t, w["v(div_ip)"] - w["v(div_in)"], 0.0, t[0], t[-1])
-        ratio = f / fd
+        tstop = TUNE_TSTOP
+        for attempt in range(TUNE_TRIES):
+            name = f"tune_{tag}_c{code}_v{v:.3f}" + (f"_{attempt + 1}" if attempt else "")
+            deck = run.deck("tune.sp", name + ".sp", BENCH=str(stack_bench(run, code, v)),
+                            TSTOP=f"{tstop:.3e}", TSTART=f"{tstop - TUNE_WINDOW:.3e}", OUT=name + ".txt")
+            run.ngspice(deck, minutes=10)
+            w = read_wrdata(run.dir / f"{name}.txt", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
+            t = w["time"]
+            vd = w["v(tank_p)"] - w["v(tank_n)"]
+            quarter = t.size // 4
+            a_first, a_last = np.ptp(vd[:quarter]) / 2, np.ptp(vd[-quarter:]) / 2
+            growing = a_last > (1 + TUNE_GROWTH) * a_first
+            f = clock.frequency(t, vd, 0.0, t[0], t[-1])
+            fd = clock.frequency(t, w["v(div_ip)"] - w["v(div_in)"], 0.0, t[0], t[-1])
+            ratio = f / fd
+            run.note(f"tune code {code} vctrl {v:.3f} to {tstop * 1e9:.0f} ns: {f / 1e9:.5f} GHz, ratio "
+                     f"{ratio:.4f}, {a_last:.3f} V peak ({a_first:.3f} V a window's quarter earlier)")
+            if not growing:
+                break
+            tstop *= 2
+        else:
+            raise BenchError(f"code {code}, vctrl {v:.3f} V: the tank's swing still grows at "
+                             f"{tstop / 2 * 1e9:.0f} ns ({a_first:.3f} to {a_last:.3f} V peak)")
         if abs(ratio - 2.0) > 0.01:
             raise BenchError(f"code {code}, vctrl {v:.3f} V: the ILFD divides by {ratio:.3f}, not 2")
-        swing = np.ptp(vd) / 2
-        run.note(f"tune code {code} vctrl {v:.3f}: {f / 1e9:.5f} GHz, ratio {ratio:.4f}, {swing:.3f} V peak")
         freqs.append(f)
     return np.array(freqs)
 
@@ -286,6 +305,55 @@ def reset_time(run: Run) -> float:
     return float(np.mean(widths))
 
 
+def static_offset(run: Run, v_lock: float) -> tuple[float, float]:
+    """The feedback-minus-reference edge offset (s) at which the detector and pump deliver no charge
+    in a cycle, with vctrl held at the lock point: the loop's phase error in lock. Also the slope of
+    the charge against the offset (A), which should read as Icp. benches/loop/pfd_offset.sp moves
+    the feedback 10 ps a cycle; the feedback comes from a tspc_div2, whose starting state and delay
+    are not known before the run, so the start is corrected and the deck run again (at most
+    OFFSET_TRIES runs) until the offsets span -30..+30 ps."""
+    half = run.vdd / 2
+    tref = 1 / F_REF
+    start = -190e-12           # the divider and buffers put fb ~100 ps after its clock source (tt)
+    for attempt in range(OFFSET_TRIES):
+        name = f"pfd_offset_{attempt + 1}"
+        run.ngspice(run.deck("pfd_offset.sp", name + ".sp", FREF=repr(F_REF), VCTRL=f"{v_lock:.4f}",
+                             FBSTART=f"{start:.4e}", NCYC=str(OFFSET_CYCLES), OUT=name + ".txt"), minutes=10)
+        w = read_wrdata(run.dir / f"{name}.txt", ["v(ref)", "v(fb)", "i(vctl)"])
+        t, i = w["time"], w["i(vctl)"]
+        r = clock.crossings(t, w["v(ref)"], half, "rise")
+        f = clock.crossings(t, w["v(fb)"], half, "rise")
+        q_cum = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+        taus, qs = [], []
+        for tr_ in r:
+            near = f[np.abs(f - tr_) < tref / 4]
+            lo, hi = tr_ - tref / 2, tr_ + tref / 2
+            if near.size != 1 or lo < t[0] or hi > t[-1]:
+                continue
+            taus.append(float(near[0] - tr_))
+            qs.append(float(np.interp(hi, t, q_cum) - np.interp(lo, t, q_cum)))
+        taus, qs = np.array(taus), np.array(qs)
+        if taus.size < 4:
+            # the divider started on the other clock edge: its edges lie half a cycle away
+            run.note(f"{name}: feedback edges half a cycle from the reference's; start moved by tref / 2")
+            start += tref / 2
+            continue
+        if taus.min() <= -30e-12 and taus.max() >= 30e-12:
+            break
+        run.note(f"{name}: offsets {taus.min() * 1e12:+.1f} to {taus.max() * 1e12:+.1f} ps; start corrected")
+        start -= taus.min() + 60e-12
+    else:
+        raise BenchError(f"pfd_offset.sp: no run in {OFFSET_TRIES} spanned -30..+30 ps")
+    for a, b in zip(taus, qs):
+        run.note(f"{name}: fb - ref {a * 1e12:+.1f} ps: {b * 1e15:+.3f} fC")
+    # a line through the cycles within +-30 ps (the pump is linear there); its zero is the offset
+    sel = np.abs(taus) <= 30e-12
+    slope, q0 = np.polyfit(taus[sel], qs[sel], 1)
+    if not 0.5 * 100e-6 < slope < 2 * 100e-6:
+        raise BenchError(f"{name}: charge slope {slope:.3e} A is not a pump's current")
+    return float(-q0 / slope), float(slope)
+
+
 def filter_elements(run: Run) -> tuple[float, float, float]:
     out = run.ngspice(run.deck("lpf_ac.sp", "lpf_ac.sp"), minutes=5)
     names = ["1e3", "1e6", "4e6", "20e6"]          # as lpf_ac.sp's foreach writes them
@@ -325,15 +393,25 @@ def edges(w: dict, name: str, half: float) -> np.ndarray:
 
 
 def state_at(w: dict, half: float, t_rel: float, v1_name: str = "v(xtop.xlpf.nz)") -> dict:
-    """The free-running feedback before t_rel and the filter's state at it."""
+    """The free-running feedback before t_rel and the filter's state at it. vctrl carries the tank's
+    5 GHz through the varactor wells (~25 mV peak to peak), so the filter's voltages are their means
+    over the last feedback period before t_rel, not the values at one instant (a single sample left
+    the model's tuning offset 2.6 MHz off: docs/notes/loop-model-start.md)."""
     fb = edges(w, "v(fb)", half)
     before = fb[(fb > t_rel - 120e-9) & (fb <= t_rel)]
     if before.size < 5:
         raise BenchError("too few feedback edges before the release (did the oscillator start?)")
     t_fb = float(np.mean(np.diff(before)))
     t = w["time"]
+    m = (t >= t_rel - t_fb) & (t <= t_rel)
+    if np.count_nonzero(m) < 10:
+        raise BenchError("too few time points in the feedback period before the release")
+
+    def mean(x: np.ndarray) -> float:
+        return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
+
     return dict(t_fb=t_fb, f_free=N_DIV / t_fb, last_fb=float(before[-1]),
-                vc=float(np.interp(t_rel, t, w["v(vctrl)"])), v1=float(np.interp(t_rel, t, w[v1_name])))
+                vc=mean(w["v(vctrl)"]), v1=mean(w[v1_name]))
 
 
 def model_from(p: LoopParams, st: dict, t_rel: float, first_ref: float, t_end: float):
@@ -485,12 +563,15 @@ def main(mode: str) -> int:
     fig("c1_pf", c1 * 1e12, f"lpf_ac.sp ({sch})")
     fig("c2_pf", c2 * 1e12, f"lpf_ac.sp ({sch})")
     fig("icp_r1_v", 0.5 * (icp_up + icp_dn) * r1, f"pump.sp and lpf_ac.sp ({sch})")
+    t_os, q_slope = static_offset(run, lp["v_lock"])
+    fig("t_offset_ps", t_os * 1e12, f"pfd_offset.sp, fb - ref at zero pump charge a cycle ({sch})")
+    fig("q_slope_ua", q_slope * 1e6, f"pfd_offset.sp, pump charge a cycle against the edge offset ({sch})")
     # the control node also carries the stack's wells and wiring and the pump's output
     c_node = c2 + lp["c_stack"] + pm_["c_out"]
     fig("c_vctrl_pf", c_node * 1e12, f"lpf_ac.sp C2 + the stack's load (stack_cv.sp) + the pump's output (pump.sp) ({sch})")
 
     p = LoopParams(f_ref=F_REF, n_div=N_DIV, icp_up=icp_up, icp_dn=icp_dn, t_rst=t_rst, r1=r1, c1=c1,
-                   c2=c_node, v_table=lp["v_tab"], f_table=lp["f_tab"], i_leak=pm_["leak"])
+                   c2=c_node, v_table=lp["v_tab"], f_table=lp["f_tab"], i_leak=pm_["leak"], t_offset=t_os)
     fc, pm = bandwidth_margin(p, lp["v_lock"])
     fig("bw_5g_mhz", fc / 1e6, "model (continuous-time G(s) at the 5.00 GHz lock point of this run)")
     fig("pm_5g_deg", pm, "model (continuous-time G(s) at the 5.00 GHz lock point of this run)")

@@ -5,7 +5,9 @@ time, transistors (loop_main.sp) and the model started from the same release sta
     python3 benches/plot_lock.py RUN_DIR OUT.png
 
 RUN_DIR is the loop bench's run folder (the sign-off tool's SIGNOFF_DIR for bench loop), which holds
-tracks.npz written by benches/pll.py. The figure names the run that made it.
+tracks.npz written by benches/pll.py and the transistor deck's waveform loop_main.txt. vctrl carries
+the tank's 5 GHz through the varactor wells (tens of mV), so the transistors' vctrl is drawn as its
+mean over each 1 ns, from the full waveform. The figure names the run that made it.
 """
 
 from __future__ import annotations
@@ -14,6 +16,21 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import read_wrdata  # noqa: E402
+
+BIN = 1e-9          # vctrl is averaged over this
+
+
+def binned_mean(t: np.ndarray, v: np.ndarray, width: float) -> tuple[np.ndarray, np.ndarray]:
+    """Time-weighted mean of v over consecutive bins of `width` (trapezoidal integral)."""
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    edges = np.arange(t[0], t[-1], width)
+    a = np.interp(edges, t, area)
+    return 0.5 * (edges[1:] + edges[:-1]), np.diff(a) / width
 
 
 def main(run_dir: str, out: str) -> int:
@@ -25,7 +42,9 @@ def main(run_dir: str, out: str) -> int:
     tr = np.load(d / "tracks.npz")
     corner = d.name
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7.0, 5.2), sharex=True)
-    a1.plot(tr["t"] * 1e6, tr["vc"], lw=0.8, label="transistors (loop_main.sp)")
+    w = read_wrdata(d / "loop_main.txt", ["v(vctrl)"])
+    tb, vb = binned_mean(w["time"], w["v(vctrl)"], BIN)
+    a1.plot(tb * 1e6, vb, lw=0.8, label="transistors (loop_main.sp), 1 ns mean")
     a1.plot(tr["tm"] * 1e6, tr["vm"], lw=0.8, ls="--", label="model from the release state")
     a1.axvline(float(tr["t_rel"]) * 1e6, color="grey", lw=0.6)
     a1.set_ylabel("vctrl (V)")

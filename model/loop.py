@@ -11,7 +11,9 @@ linearised (the parent thesis, *Design and Implementation of Low-Power Frequency
   oscillator  dphi/dt = f_vco(vc)  (cycles), from the measured tuning table of the code in use
   divider     a feedback edge each time phi has advanced by N cycles
   detector    tri-state: the reference edge sets UP, the feedback edge sets DN, both set -> both
-              cleared t_rst later
+              cleared t_rst later; the reference acts t_offset after its edge, so that in lock the
+              feedback edge sits t_offset after the reference's (t_offset: the measured edge offset
+              at which the detector and pump deliver no net charge in a cycle)
 
 Between events the current is constant, so the filter's state follows exactly from the matrix
 exponential of its linear system; the oscillator's phase integrates f_vco at the mean control
@@ -53,6 +55,7 @@ class LoopParams:
     f_table: np.ndarray     # oscillator frequency at each, Hz
     f_offset: float = 0.0   # added to the table: the measured free-running frequency minus the table's
     i_leak: float = 0.0     # current into the control node with both pump outputs off, A
+    t_offset: float = 0.0   # feedback-minus-reference edge offset at zero net pump charge, s
 
     def __post_init__(self) -> None:
         self.v_table = np.asarray(self.v_table, dtype=float)
@@ -63,6 +66,8 @@ class LoopParams:
                 raise ModelError(f"{name} must be positive and finite, got {val!r}")
         if self.t_rst < 0 or not np.isfinite(self.t_rst):
             raise ModelError(f"t_rst must be >= 0, got {self.t_rst!r}")
+        if not np.isfinite(self.t_offset) or abs(self.t_offset) >= 0.25 / self.f_ref:
+            raise ModelError(f"t_offset must lie within a quarter reference cycle, got {self.t_offset!r}")
         if self.n_div < 1:
             raise ModelError("n_div must be >= 1")
         if self.v_table.ndim != 1 or self.v_table.size < 2 or self.v_table.size != self.f_table.size:
@@ -142,15 +147,16 @@ class Filter:
 
 def simulate(p: LoopParams, s0: LoopState, t_first_ref: float, t_end: float,
              h_max: float = 50e-12) -> Track:
-    """Run the loop from state s0 to t_end. Reference edges fall at t_first_ref + k / f_ref."""
+    """Run the loop from state s0 to t_end. Reference edges fall at t_first_ref + k / f_ref (the first
+    one whose detector event, t_offset later, is not before s0.t)."""
     if t_end <= s0.t:
         raise ModelError("t_end must follow the start time")
     if not (0.0 <= s0.phi < p.n_div):
         raise ModelError(f"phase must lie in [0, N), got {s0.phi}")
     flt = Filter(p)
     tref = 1.0 / p.f_ref
-    k_ref = int(np.ceil((s0.t - t_first_ref) / tref - 1e-12))
-    next_ref = t_first_ref + max(k_ref, 0) * tref
+    k_ref = int(np.ceil((s0.t - p.t_offset - t_first_ref) / tref - 1e-12))
+    next_ref = t_first_ref + max(k_ref, 0) * tref      # the reference edge; it acts at next_ref + t_offset
     st = LoopState(**vars(s0))
     x = np.array([st.vc, st.v1, 0.0])
     tr = Track()
@@ -166,7 +172,7 @@ def simulate(p: LoopParams, s0: LoopState, t_first_ref: float, t_end: float,
         return x1, phi0 + p.f_vco(vmean) * h
 
     while st.t < t_end:
-        t_evt = min(next_ref, st.t_reset if st.t_reset is not None else np.inf, t_end)
+        t_evt = min(next_ref + p.t_offset, st.t_reset if st.t_reset is not None else np.inf, t_end)
         # propagate in pieces until the next scheduled event, watching for a feedback edge
         fb_hit = None
         while st.t < t_evt:
@@ -199,11 +205,11 @@ def simulate(p: LoopParams, s0: LoopState, t_first_ref: float, t_end: float,
             continue
         if st.t >= t_end:
             break
-        if st.t_reset is not None and st.t >= st.t_reset - 1e-18 and st.t_reset <= next_ref:
+        if st.t_reset is not None and st.t >= st.t_reset - 1e-18 and st.t_reset <= next_ref + p.t_offset:
             st.up = st.dn = False
             st.t_reset = None
             continue
-        if st.t >= next_ref - 1e-18:
+        if st.t >= next_ref + p.t_offset - 1e-18:
             tr.ref_edges.append(next_ref)
             st.up = True
             if st.dn and st.t_reset is None:

@@ -80,6 +80,20 @@ def test_phase_step_pulls_the_right_way(offset):
     assert abs(e[-1]) < 1e-12
 
 
+@pytest.mark.parametrize("t_off", [-15e-12, 25e-12])
+def test_static_offset_is_the_lock_phase_error(t_off):
+    # the detector acts on the reference t_offset late: in lock the feedback edge sits t_offset after
+    # the reference's, whatever the start (a dropped or reversed offset reads 0 or -t_offset)
+    p = params(t_offset=t_off)
+    s0, first = _start(p, 100e-12)
+    tr = simulate(p, s0, first, 4e-6)
+    r, e = phase_error_track(tr.ref_edges, tr.fb_edges)
+    # reference edges are recorded where they fall, not where the detector acts on them
+    k = (r - first) / T_REF
+    assert np.allclose(k, np.round(k), atol=1e-6)
+    assert e[-1] == pytest.approx(t_off, abs=0.2e-12)
+
+
 def test_settling_time_finds_the_last_excursion():
     ref = np.arange(400) * T_REF
     fb = ref.copy()
@@ -101,7 +115,8 @@ def test_phase_error_pairs_nearest_edge_both_signs():
 
 
 @pytest.mark.parametrize("bad", [dict(r1=-1.0), dict(c2=0.0), dict(t_rst=-1e-12),
-                                 dict(v_table=np.array([1.0, 0.5]), f_table=np.array([5e9, 5.1e9]))])
+                                 dict(v_table=np.array([1.0, 0.5]), f_table=np.array([5e9, 5.1e9])),
+                                 dict(t_offset=2e-9), dict(t_offset=float("nan"))])
 def test_bad_parameters_are_refused(bad):
     with pytest.raises(ModelError):
         params(**bad)
