@@ -58,11 +58,14 @@ loop: the middle of the 0.35–1.35 V window) and `vvar` (the varactors' gate bi
 | `fb` | last tspc_div2 → pfd `fb`, lockdet `fb`, tspc_div2 (fb_div2) | rail to rail |
 | `up/upb/dn/dnb` | pfd → cpump, lockdet | rail to rail; both pulse 150–300 ps per cycle in lock |
 | `vctrl` | cpump ↔ lpf ↔ stack (varactor wells) | 0.35–1.35 V window |
-| static bits `b3..b0`, `t2..t0`, `preset`, `pfd_en`, `en` | logic → blocks | 0 / vdd through sky130_fd_sc_hd__buf_2 |
+| static bits `b3..b0`, `t2..t0`, `preset`, `pfd_en`, `en` | logic → blocks | 0 / vdd through sky130_fd_sc_hd__buf_1 (in `pll_top`) |
 
 The PFD and the dividers act on rising edges. `pfd` with `en` low holds its reset (up = dn = 0).
 `cpump` with `preset` high ties `vctrl` to `vpreset` through a switch and steers the pump's current
-to its dump node. Trim `t2..t0` = 100 (4) is the nominal, balanced setting.
+to its dump node. Trim `t2..t0` = 100 (4) is the nominal, balanced setting. In lock the feedback
+edge sits a little ahead of the reference, where `pfd` and `cpump` deliver no net charge in a cycle
+(−15.2 ps at tt in `make lock` of commit 7ea6911, schematic; the loop bench measures it at each
+corner as `t_offset_ps`).
 
 `lockdet` has ports `vddd vss ref fb up dn lk`: `up` is sampled at `ref` delayed by about 1 ns, and
 `dn` at `fb` delayed by about 1 ns, each by a kit flip-flop; `lk` is high only when both samples are

@@ -16,6 +16,6 @@ at the named corner only; "to come" means nothing has been run for it yet.
 | R7 | Start-up was timed, not observed, and every bench started from .ic. Fix: START leaves on a counted window; a power-up bench (osc_start). | To come, with the logic and the startup bench. The loop bench's oscillator starts from a 1 fC kick, not from a large .ic. |
 | R8 | No headroom for the ILFD at ss, 1.71 V, −40 °C. Fix: ring gates AC-coupled and biased at ctap. | `design/stack.spice` (AC-coupled ring gates biased at ctap); `make headroom` prints the stack's node voltages at tt. The slow corner at −40 °C comes with the corner work. |
 | R9 | The ILFD's centre follows the code, not the corner; its bench could pass on one good code. Fix: every code whose band touches 4.70–5.10 GHz, across its window, both temperatures. | Partly: every point of the loop bench's tuning sweep checks a division by exactly 2 (the run fails otherwise). The ilfd bench as defined comes with the vco and ilfd benches. |
-| R10 | The loop bench only stopped on success, and model_match compared different starts. Fix: tstop fixed before the run, figures at tstop, the release state measured and given to the model. | `benches/pll.py` (tstop = release + 3 × the model's settling time + ten reference cycles, set before the run; every figure printed at tstop; the model started from the measured release state); `tests/test_measure_compare.py` reads a known 30 % difference as over 20 %. The planted fault whose loop does not lock comes with the faults. |
+| R10 | The loop bench only stopped on success, and model_match compared different starts. Fix: tstop fixed before the run, figures at tstop, the release state measured and given to the model. | `benches/pll.py` (tstop = release + 3 × the model's settling time + ten reference cycles, set before the run; every figure printed at tstop; the model started from the measured release state: the filter's voltages as means over the last feedback period, the oscillator's frequency and the feedback's phase, and the loop's static offset from `benches/loop/pfd_offset.sp`, `docs/notes/loop-model-start.md`); `tests/test_measure_compare.py` reads a known 30 % difference as over 20 %. model_match at tt, slow and fast: README. The planted fault whose loop does not lock comes with the faults. |
 | S1 | `lockdet` sampled up OR dn at the reference only: a feedback edge that leads the reference is cleared by the reset that follows the reference, so a loop railed fast (vctrl at its low rail, 140 MHz reference) read clean in ~89 % of its beat and asserted lock. Fix: `fb` is a port of `lockdet`; up is sampled at the delayed reference, dn at the delayed feedback, lk only when both are low. | `design/lockdet.spice`; `benches/lockdet.sp`: a feedback edge 1.5 ns early reads unclean (`lk_fb_early_1500ps` ≈ 0) at tt, slow and fast, and the project's own row `lockdet_fb_leads` holds it. The cocotb bench's model of the two samples comes with the logic. |
 | S2 | After a lost reference returns, the sequencer was still in LOCKED: the first synchronised clock cleared the watchdog and `lock` rose with the oscillator far off, before any reacquisition. Fix: the watchdog clears the lock qualification asynchronously too, and a returning clock leaves LOCKED for reacquisition and 64 new clean cycles. | Not built yet: the rule is in the logic's description (`docs/blocks.md`, "Logic to come"), and the case stands in `signoff/pending` for the logic bench. |

@@ -9,6 +9,9 @@ microsecond after the release (R10). Attempts at tt, schematic, bench `loop`:
 | 2 (`signoff sim … loop --corner tt`, 2026-12-20 20:40) | 13.8 | second-cut pump, C2 sized for the wells, reference buffer delay in the step placement |
 | 2 re-read offline (same waveform, `loop_main.txt`) | 19.7 | the start state as filter means (below) |
 | 2 re-read offline (same waveform) | 4.3 | and the static offset from `pfd_offset.sp` (below) |
+| 3 (`make lock`, 2026-12-20 21:50, commit 7ea6911) | 4.2 | both fixes; t_offset −15.2 ps |
+| fast, run 2's script (`--corner fast`, 2026-12-20 20:42) | 38.3 | — |
+| fast, re-read offline (same waveform) | 6.9 | both fixes (offset −11.3 ps at fast) |
 
 **Seen (run 2):** the transistors' mean vctrl settled at 0.691 V, the model's at 0.681 V; and the
 transistors' phase error settled at about −13 ps while the model's went to 0, which alone is 13 % of
@@ -31,5 +34,5 @@ shape matters); the zero of the charge per cycle is the model's `t_offset` (−1
 it (`model/loop.py`; `tests/test_model.py` checks that a model with an offset locks at it, both
 signs). With 2 ps steps that deck stopped on a clock edge ("timestep too small"); it runs at 1 ps.
 
-The offline figures above re-read run 2's waveform with the same script functions; the figure of
-record is the next run's (README).
+The offline figures above re-read run 2's waveform with the same script functions; run 3 is a full
+run of the bench with both fixes.
