@@ -1,7 +1,7 @@
 # Design review: findings and what closes them
 
 The plan of ebepll was reviewed before any circuit was drawn (findings R1–R10), and read a second
-time against the specification (cases S1–S2). Each row gives the finding in a line and the test, bench
+time against the specification (cases S1–S2, also told at more length in `doc/design_review.rst`). Each row gives the finding in a line and the test, bench
 or run that shows it closed, or the part it comes with. A row closed here was closed by the named run
 at the named corner only; "to come" means nothing has been run for it yet.
 
