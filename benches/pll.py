@@ -48,7 +48,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, clock, compare, power, read_wrdata, tuning  # noqa: E402
+from measure import MeasureError, clock, compare, power, read_wrdata, tuning, waveform  # noqa: E402
 from measure.filter import rc_from_admittance  # noqa: E402
 from model import LoopParams, LoopState, ModelError, bandwidth_margin, phase_error_track  # noqa: E402
 from model import settling_time, simulate  # noqa: E402
@@ -65,7 +65,7 @@ STEP_TARGET = 100e-12        # the phase step at the release (feedback late)
 MATCH_WINDOW = 1e-6          # model_match compares the first microsecond after the release
 MAX_MINUTES = 30.0           # above this the two-run form would be chosen
 TUNE_TSTOP, TUNE_WINDOW = 40e-9, 12e-9   # first tuning run's end, and the window measured before it
-TUNE_GROWTH = 0.02           # a swing that grows by more than this over the window is not settled
+TUNE_GROWTH = 0.02           # a swing that moves by more than this over the window is not settled
 OFFSET_TRIES = 3             # runs of the static-offset deck at most
 OFFSET_CYCLES = 16           # reference cycles in each (10 ps apart)
 TUNE_TRIES = 3               # runs of 40, 80, 160 ns at most
@@ -173,9 +173,10 @@ def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
 
     Each point is a fresh ngspice process: a second operating point in one session starts from the
     previous analysis's state and can land on another solution (docs/notes/loop-tune-fresh-op.md).
-    The last 12 ns are measured once the tank's swing has stopped growing: a point whose swing still
-    grows over that window is run again twice as long, at most TUNE_TRIES times (at the slow corner
-    the oscillator takes ~50 ns from its kick; docs/notes/loop-tune-slow-start.md).
+    The last 12 ns are measured once the tank's swing has settled: a point whose swing still grows or
+    decays by more than TUNE_GROWTH over that window is run again twice as long, at most TUNE_TRIES
+    times, and then fails (at the slow corner the oscillator takes ~50 ns from its kick:
+    docs/notes/loop-tune-slow-start.md; a tank that does not oscillate only rings down).
     """
     freqs = []
     for v in vlist:
@@ -190,17 +191,17 @@ def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
             vd = w["v(tank_p)"] - w["v(tank_n)"]
             quarter = t.size // 4
             a_first, a_last = np.ptp(vd[:quarter]) / 2, np.ptp(vd[-quarter:]) / 2
-            growing = a_last > (1 + TUNE_GROWTH) * a_first
+            unsettled = abs(a_last - a_first) > TUNE_GROWTH * a_first
             f = clock.frequency(t, vd, 0.0, t[0], t[-1])
             fd = clock.frequency(t, w["v(div_ip)"] - w["v(div_in)"], 0.0, t[0], t[-1])
             ratio = f / fd
             run.note(f"tune code {code} vctrl {v:.3f} to {tstop * 1e9:.0f} ns: {f / 1e9:.5f} GHz, ratio "
                      f"{ratio:.4f}, {a_last:.3f} V peak ({a_first:.3f} V a window's quarter earlier)")
-            if not growing:
+            if not unsettled:
                 break
             tstop *= 2
         else:
-            raise BenchError(f"code {code}, vctrl {v:.3f} V: the tank's swing still grows at "
+            raise BenchError(f"code {code}, vctrl {v:.3f} V: the tank's swing still moves at "
                              f"{tstop / 2 * 1e9:.0f} ns ({a_first:.3f} to {a_last:.3f} V peak)")
         if abs(ratio - 2.0) > 0.01:
             raise BenchError(f"code {code}, vctrl {v:.3f} V: the ILFD divides by {ratio:.3f}, not 2")
@@ -305,10 +306,11 @@ def reset_time(run: Run) -> float:
     return float(np.mean(widths))
 
 
-def static_offset(run: Run, v_lock: float) -> tuple[float, float]:
+def static_offset(run: Run, v_lock: float, icp: float) -> tuple[float, float]:
     """The feedback-minus-reference edge offset (s) at which the detector and pump deliver no charge
     in a cycle, with vctrl held at the lock point: the loop's phase error in lock. Also the slope of
-    the charge against the offset (A), which should read as Icp. benches/loop/pfd_offset.sp moves
+    the charge against the offset (A), which must read as the measured icp within a factor of 2.
+    benches/loop/pfd_offset.sp moves
     the feedback 10 ps a cycle; the feedback comes from a tspc_div2, whose starting state and delay
     are not known before the run, so the start is corrected and the deck run again (at most
     OFFSET_TRIES runs) until the offsets span -30..+30 ps."""
@@ -323,7 +325,6 @@ def static_offset(run: Run, v_lock: float) -> tuple[float, float]:
         t, i = w["time"], w["i(vctl)"]
         r = clock.crossings(t, w["v(ref)"], half, "rise")
         f = clock.crossings(t, w["v(fb)"], half, "rise")
-        q_cum = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
         taus, qs = [], []
         for tr_ in r:
             near = f[np.abs(f - tr_) < tref / 4]
@@ -331,7 +332,7 @@ def static_offset(run: Run, v_lock: float) -> tuple[float, float]:
             if near.size != 1 or lo < t[0] or hi > t[-1]:
                 continue
             taus.append(float(near[0] - tr_))
-            qs.append(float(np.interp(hi, t, q_cum) - np.interp(lo, t, q_cum)))
+            qs.append(waveform.integral(t, i, lo, hi))
         taus, qs = np.array(taus), np.array(qs)
         if taus.size < 4:
             # the divider started on the other clock edge: its edges lie half a cycle away
@@ -349,8 +350,8 @@ def static_offset(run: Run, v_lock: float) -> tuple[float, float]:
     # a line through the cycles within +-30 ps (the pump is linear there); its zero is the offset
     sel = np.abs(taus) <= 30e-12
     slope, q0 = np.polyfit(taus[sel], qs[sel], 1)
-    if not 0.5 * 100e-6 < slope < 2 * 100e-6:
-        raise BenchError(f"{name}: charge slope {slope:.3e} A is not a pump's current")
+    if not 0.5 * icp < slope < 2 * icp:
+        raise BenchError(f"{name}: charge slope {slope:.3e} A is not the pump's current ({icp:.3e} A)")
     return float(-q0 / slope), float(slope)
 
 
@@ -403,15 +404,9 @@ def state_at(w: dict, half: float, t_rel: float, v1_name: str = "v(xtop.xlpf.nz)
         raise BenchError("too few feedback edges before the release (did the oscillator start?)")
     t_fb = float(np.mean(np.diff(before)))
     t = w["time"]
-    m = (t >= t_rel - t_fb) & (t <= t_rel)
-    if np.count_nonzero(m) < 10:
-        raise BenchError("too few time points in the feedback period before the release")
-
-    def mean(x: np.ndarray) -> float:
-        return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
-
     return dict(t_fb=t_fb, f_free=N_DIV / t_fb, last_fb=float(before[-1]),
-                vc=mean(w["v(vctrl)"]), v1=mean(w[v1_name]))
+                vc=waveform.time_average(t, w["v(vctrl)"], t_rel - t_fb, t_rel),
+                v1=waveform.time_average(t, w[v1_name], t_rel - t_fb, t_rel))
 
 
 def model_from(p: LoopParams, st: dict, t_rel: float, first_ref: float, t_end: float):
@@ -563,7 +558,7 @@ def main(mode: str) -> int:
     fig("c1_pf", c1 * 1e12, f"lpf_ac.sp ({sch})")
     fig("c2_pf", c2 * 1e12, f"lpf_ac.sp ({sch})")
     fig("icp_r1_v", 0.5 * (icp_up + icp_dn) * r1, f"pump.sp and lpf_ac.sp ({sch})")
-    t_os, q_slope = static_offset(run, lp["v_lock"])
+    t_os, q_slope = static_offset(run, lp["v_lock"], 0.5 * (icp_up + icp_dn))
     fig("t_offset_ps", t_os * 1e12, f"pfd_offset.sp, fb - ref at zero pump charge a cycle ({sch})")
     fig("q_slope_ua", q_slope * 1e6, f"pfd_offset.sp, pump charge a cycle against the edge offset ({sch})")
     # the control node also carries the stack's wells and wiring and the pump's output

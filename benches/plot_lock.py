@@ -20,17 +20,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import read_wrdata  # noqa: E402
+from measure import read_wrdata, waveform  # noqa: E402
 
 BIN = 1e-9          # vctrl is averaged over this
 
 
 def binned_mean(t: np.ndarray, v: np.ndarray, width: float) -> tuple[np.ndarray, np.ndarray]:
-    """Time-weighted mean of v over consecutive bins of `width` (trapezoidal integral)."""
-    area = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    """Time-weighted mean of v over consecutive bins of `width`, at each bin's centre."""
     edges = np.arange(t[0], t[-1], width)
-    a = np.interp(edges, t, area)
-    return 0.5 * (edges[1:] + edges[:-1]), np.diff(a) / width
+    means = [waveform.time_average(t, v, a, b) for a, b in zip(edges[:-1], edges[1:])]
+    return 0.5 * (edges[1:] + edges[:-1]), np.array(means)
 
 
 def main(run_dir: str, out: str) -> int:

@@ -4,15 +4,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from .waveform import MeasureError, as_track, check_window
-
-
-def _window_trapezoid(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
-    """Integral of the piecewise-linear y(t) from a to b (ends interpolated, uneven steps)."""
-    inner = (t > a) & (t < b)
-    tw = np.concatenate(([a], t[inner], [b]))
-    yw = np.concatenate(([np.interp(a, t, y)], y[inner], [np.interp(b, t, y)]))
-    return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)))
+from .waveform import MeasureError, as_track, check_window, integral
 
 
 def average_power_mw(t, i_supply, v_supply, t_from, t_to) -> float:
@@ -37,7 +29,7 @@ def average_power_mw(t, i_supply, v_supply, t_from, t_to) -> float:
     else:
         _, vv = as_track(tt, v_supply, "supply voltage")
     a, b = check_window(tt, t_from, t_to)
-    p_w = _window_trapezoid(tt, vv * ii, a, b) / (b - a)
+    p_w = integral(tt, vv * ii, a, b) / (b - a)
     if p_w < 0:
         raise MeasureError(
             f"average power {p_w * 1e3:.6g} mW is negative: the supply is charged "

@@ -180,3 +180,19 @@ def peak_to_peak(t, v, t_from, t_to) -> float:
         raise MeasureError(f"window [{a}, {b}] holds fewer than 2 samples")
     w = vv[sel]
     return float(w.max() - w.min())
+
+
+def integral(t, y, t_from, t_to) -> float:
+    """Integral of the piecewise-linear y(t) over [t_from, t_to] (trapezoid rule over the uneven
+    samples, y interpolated at the window's two ends). Units: those of y times seconds."""
+    tt, yy = as_track(t, y)
+    a, b = check_window(tt, t_from, t_to)
+    inner = (tt > a) & (tt < b)
+    tw = np.concatenate(([a], tt[inner], [b]))
+    yw = np.concatenate(([np.interp(a, tt, yy)], yy[inner], [np.interp(b, tt, yy)]))
+    return float(np.sum(0.5 * (yw[1:] + yw[:-1]) * np.diff(tw)))
+
+
+def time_average(t, y, t_from, t_to) -> float:
+    """Time-weighted mean of y over [t_from, t_to]: integral / (t_to - t_from)."""
+    return integral(t, y, t_from, t_to) / (float(t_to) - float(t_from))

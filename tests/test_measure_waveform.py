@@ -7,7 +7,7 @@ import pytest
 
 import measure
 from measure import MeasureError
-from measure.waveform import peak_to_peak, read_wrdata
+from measure.waveform import integral, peak_to_peak, read_wrdata, time_average
 
 CASES = Path(__file__).parent / "cases" / "measure"
 RC = CASES / "wrdata_rc.txt"          # written by ngspice-45 from wrdata_rc.sp beside it
@@ -150,3 +150,38 @@ def test_peak_to_peak_window():
     assert peak_to_peak(t, v, 5.0e-9, 10e-9) == pytest.approx(1.0, rel=1e-3)
     with pytest.raises(MeasureError, match="outside"):
         peak_to_peak(t, v, 5e-9, 11e-9)
+
+
+def test_integral_of_a_ramp_on_uneven_steps_window_between_samples():
+    # y = 2 t on uneven samples; from 0.15 to 0.85: t^2 = 0.7225 - 0.0225 = 0.7 (exact for a line)
+    t = np.array([0.0, 0.1, 0.13, 0.5, 0.52, 0.9, 1.0])
+    y = 2 * t
+    assert integral(t, y, 0.15, 0.85) == pytest.approx(0.7, rel=1e-12)
+    assert time_average(t, y, 0.15, 0.85) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_time_average_weights_time_not_samples():
+    # 1 for the first 10 % of the window on 100 dense samples, 0 for the rest on 3 samples
+    t = np.concatenate((np.linspace(0.0, 0.1, 100), [0.1 + 1e-9, 0.5, 1.0]))
+    y = np.concatenate((np.ones(100), [0.0, 0.0, 0.0]))
+    assert time_average(t, y, 0.0, 1.0) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_a_ripple_averages_to_its_offset_over_whole_periods():
+    t = np.linspace(0.0, 10e-9, 4001)
+    y = 0.7 + 0.0125 * np.sin(2 * np.pi * 5e9 * t)
+    assert time_average(t, y, 1e-9, 7e-9) == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("t_from, t_to", [(-1.0, 0.5), (0.5, 2.0), (0.6, 0.4)])
+def test_integral_window_outside_or_reversed_raises(t_from, t_to):
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasureError):
+        integral(t, t, t_from, t_to)
+
+
+def test_integral_of_garbled_input_raises():
+    with pytest.raises(MeasureError):
+        integral([0.0, 1.0, 2.0], [0.0, np.nan, 1.0], 0.0, 2.0)
+    with pytest.raises(MeasureError):
+        integral([0.0, 1.0, 2.0], [0.0, 1.0], 0.0, 2.0)
