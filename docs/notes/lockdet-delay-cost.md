@@ -17,5 +17,5 @@ transistors a path (1.12 / 1.16 / 0.97 ns at tt / slow / fast, `benches/lockdet.
 inputs go through sky130_fd_sc_hd__buf_1 (4 transistors) instead of buf_2 (6). KLU
 (`.options klu`) was ~20 % faster but failed the first time step of the tuning deck ("timestep too
 small" at the varactor's internal node, where the default solver goes on), so the decks keep the
-default solver. The pump's second cut, with about half its devices, is in work
-(notes `cpump-*`).
+default solver. The pump's second cut, 37 MOSFETs against the first cut's ~89, replaced the
+first (notes `cpump-*`).
