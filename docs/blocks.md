@@ -40,8 +40,20 @@ serves both dividers), ratiometric to res_high_po (I = V_bg / R).
 | `i_cp` | sources 25 µA | NMOS diode in `cpump` | Icp = 100 µA up and down |
 
 Compliance: an NMOS diode input sits at 0.5–1.0 V, a PMOS diode input at vdd − (0.6…1.1 V). `bias`
-also gives two voltages: `vpreset` (0.85 V nominal, the control voltage at which the search presets the
+also gives three voltages and a start-up flag (`va` and `stup` below); two voltages: `vpreset` (0.85 V nominal, the control voltage at which the search presets the
 loop: the middle of the 0.35–1.35 V window) and `vvar` (the varactors' gate bias for the stack's group-B varactors, 0.85 V nominal, the same tap). `en` high enables `bias`; low turns every current off.
+
+Ports of `bias`, in order: `vdda vss en i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup`.
+
+- `va`: the gate bias of the stack's group-A varactors (design review R13). It comes from the bias
+  block's reference, buffered and filtered as `vvar` is, with at most 5 nV/√Hz at 1 MHz, and drives
+  only gates through resistors; no tuning node follows vdda. Its level is the stack's choice.
+- `stup`: a rail-level flag, high from `en` until the bias block's start-up timer ends (the timer that
+  also bypasses `vvar`'s filter) and low afterwards. The stack bypasses its tail filter while it is
+  high, so that the tail's current, and the tank's swing, arrive within `osc_start` (R11).
+
+Ports of `stack`, in order: `vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip
+div_in div_qp div_qn`.
 
 ## Signals
 
@@ -73,6 +85,24 @@ low. Sampling both outputs at the reference alone cannot see a feedback edge tha
 reference: the reset that follows the reference edge clears `dn` before the sample (see
 `docs/design-review.md`, case S1).
 
+## Control-voltage window comparator (`vwin`)
+
+Temperature drift at the lock point (design review R12, about −2.3 MHz/K at typical on the first
+stack) is tracked while locked: the controller steps the band code when the control voltage nears an
+end of its window. `vwin` tells it where vctrl is.
+
+- Ports, in order: `vdda vss en vctrl vhi vlo`.
+- `vhi` is high while vctrl > 1.20 V, `vlo` while vctrl < 0.50 V (thresholds within ±5 % over
+  corners, a few mV of hysteresis); rail-level outputs to the logic through `pll_top`. With `en` low
+  both are low and the block draws no current.
+- Its input is gates only (no DC current from vctrl, a few fF) and ignores the tank's ripple on vctrl.
+- Why these thresholds: a code step moves the frequency by about one band step (≈ 60 MHz), which
+  the loop takes up by moving vctrl 0.2–0.43 V (Kvco 140–290 MHz/V); 0.70 V between the thresholds
+  lands the loop well inside the window after a step, with no step back.
+
+`pll_top` ports, in order: `vdda vddd vss ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 clk_out_p
+clk_out_n fb fb_div2 clk_ref2 lk vctrl vhi vlo`.
+
 ## Loads in block benches
 
 A block bench loads each output with the next stage (the real cell once it exists; until then a
@@ -102,3 +132,10 @@ Not built yet. Its rules, besides the plan's sequencer, search, counter and regi
   returns, the sequencer leaves LOCKED for reacquisition, and `lock` rises only after 64 new clean
   cycles. The cocotb bench runs this sequence: lock, stop the reference, let vctrl fall, restart it,
   and checks that `lock` stays low until the new 64 clean cycles.
+- Ports: `clk` (clk_ref2), `rst_n`, `fb_clk` (fb_div2), `lk`, `vhi`, `vlo`, `reg_addr[3:0]`,
+  `reg_wdata[7:0]`, `reg_we`, `reg_rdata[7:0]` (synchronous to `clk`), `en`, `band[3:0]`, `preset`,
+  `pfd_en`, `cp_trim[2:0]`, `lock`, `cal_fail`. Inputs from the analog side (`lk`, `vhi`, `vlo`) are
+  synchronised; every output leaves through a flop.
+- Drift tracking (R12): in LOCKED, `vhi` held for a number of clock cycles steps the code down by
+  one (a higher band: the frequency falls as the code rises), `vlo` steps it up; the next step waits
+  until the loop has settled. The phase hit of a step is measured in the model.
