@@ -19,10 +19,28 @@ Between events the current is constant, so the filter's state follows exactly fr
 exponential of its linear system; the oscillator's phase integrates f_vco at the mean control
 voltage of each piece (pieces <= h_max), which is second-order exact in the tuning curve.
 
-Continuous-time view for bandwidth and margin (same parameters):
+Continuous-time view (same parameters), the chapter's G(s) and F(s):
 
   Z(s)  = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
   G(s)  = Icp / (2 pi) * Z(s) * 2 pi Kvco / s / N       (phase in radians, Kvco in Hz/V)
+
+Sampled view, from which bandwidth and phase margin are taken (design review R14). The detector
+compares edges once a reference period T, and each comparison turns into a charge q_n = Icp e_n
+(e_n = t_fb - t_ref) that reaches the filter t_loop after the edges: t_loop is the divider chain's
+delay from a tank edge to the feedback edge plus the detector and pump's turn-on. With the filter
+and oscillator in state space, x = [vc, v1, p], p = integral of vc dt,
+
+  dx/dt = A x,   A = [[-1/(R1 C2), 1/(R1 C2), 0], [1/(R1 C1), -1/(R1 C1), 0], [1, 0, 0]],
+  a charge q adds q b, b = [1/C2, 0, 0], and the feedback edge moves by -T Kvco / N * p,
+
+the open loop from one comparison to the next is, exactly (m0 = floor(t_loop / T),
+r = t_loop - m0 T, Phi = exp(A T)),
+
+  L(z)  = Icp T Kvco / N * z^-m0 * c (z I - Phi)^-1 exp(A (T - r)) b,    c = [0, 0, 1]
+
+the impulse-invariant transform of G(s) e^(-s t_loop): at low frequency L(e^(j w T)) -> G(j w)
+e^(-j w t_loop), and near the crossover the zero's term lags by about w T / 2 more. The bandwidth
+is the frequency below f_ref / 2 where |L| = 1, the margin 180 deg + arg L there.
 """
 
 from __future__ import annotations
@@ -56,6 +74,7 @@ class LoopParams:
     f_offset: float = 0.0   # added to the table: the measured free-running frequency minus the table's
     i_leak: float = 0.0     # current into the control node with both pump outputs off, A
     t_offset: float = 0.0   # feedback-minus-reference edge offset at zero net pump charge, s
+    t_loop: float = 0.0     # loop delay: tank edge to feedback edge, plus detector and pump turn-on, s
 
     def __post_init__(self) -> None:
         self.v_table = np.asarray(self.v_table, dtype=float)
@@ -68,6 +87,8 @@ class LoopParams:
             raise ModelError(f"t_rst must be >= 0, got {self.t_rst!r}")
         if not np.isfinite(self.t_offset) or abs(self.t_offset) >= 0.25 / self.f_ref:
             raise ModelError(f"t_offset must lie within a quarter reference cycle, got {self.t_offset!r}")
+        if not np.isfinite(self.t_loop) or self.t_loop < 0:
+            raise ModelError(f"t_loop must be >= 0, got {self.t_loop!r}")
         if self.n_div < 1:
             raise ModelError("n_div must be >= 1")
         if self.v_table.ndim != 1 or self.v_table.size < 2 or self.v_table.size != self.f_table.size:
@@ -253,17 +274,64 @@ def open_loop(p: LoopParams, v_lock: float, f: np.ndarray) -> np.ndarray:
     return p.icp / (2 * np.pi) * z * 2 * np.pi * p.kvco(v_lock) / s / p.n_div
 
 
-def bandwidth_margin(p: LoopParams, v_lock: float) -> tuple[float, float]:
-    """Unity-gain frequency (Hz) of G and the phase margin there (degrees)."""
-    f = np.logspace(4, 9, 20001)
-    g = open_loop(p, v_lock, f)
-    mag = np.abs(g)
+def _unity_crossing(f: np.ndarray, mag: np.ndarray, what: str) -> float:
     k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
-    if k.size != 1:
-        raise ModelError("open loop does not cross unity gain exactly once in 10 kHz-1 GHz")
+    if k.size != 1 or np.any((mag[:-1] < 1) & (mag[1:] >= 1)):
+        raise ModelError(f"{what} does not cross unity gain exactly once between "
+                         f"{f[0]:.3g} and {f[-1]:.3g} Hz")
     i = k[0]
     # interpolate in log-frequency
     lf = np.log(f[i]) + (np.log(f[i + 1]) - np.log(f[i])) * np.log(mag[i]) / (np.log(mag[i]) - np.log(mag[i + 1]))
-    fc = float(np.exp(lf))
+    return float(np.exp(lf))
+
+
+def continuous_bandwidth_margin(p: LoopParams, v_lock: float) -> tuple[float, float]:
+    """Unity-gain frequency (Hz) of the continuous G(s) and the phase margin there (degrees): the
+    chapter's figure, with no sampling and no loop delay (for comparison; the benches print the
+    sampled figures of bandwidth_margin)."""
+    f = np.logspace(4, 9, 20001)
+    fc = _unity_crossing(f, np.abs(open_loop(p, v_lock, f)), "G(s)")
     pm = 180.0 + float(np.degrees(np.angle(open_loop(p, v_lock, np.array([fc]))[0])))
+    return fc, pm
+
+
+def sampled_open_loop(p: LoopParams, kvco: float, f) -> np.ndarray:
+    """L(e^(j 2 pi f T)) of the sampled loop (module docstring) at frequencies f (Hz), for an
+    oscillator gain kvco (Hz/V) and the loop delay p.t_loop."""
+    if not np.isfinite(kvco) or kvco <= 0:
+        raise ModelError(f"kvco must be positive, got {kvco!r}")
+    tref = 1.0 / p.f_ref
+    flt = Filter(p)
+    a = flt.a
+    b = flt.b
+    m0 = int(np.floor(p.t_loop / tref))
+    r = p.t_loop - m0 * tref
+    phi = expm(a * tref)
+    u = expm(a * (tref - r)) @ b                 # state one sample after the charge, per coulomb
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) * tref)
+    eye = np.eye(3)
+    out = np.empty(z.shape, dtype=complex)
+    for k, zk in enumerate(z.flat):
+        x = np.linalg.solve(zk * eye - phi, u)
+        out.flat[k] = x[2] * zk ** (-m0)
+    return p.icp * tref * kvco / p.n_div * out
+
+
+def bandwidth_margin(p: LoopParams, v_lock: float) -> tuple[float, float]:
+    """Unity-gain frequency (Hz) and phase margin (degrees) of the sampled loop L(z) at the lock
+    point v_lock (Kvco the local slope of the table there), with the loop delay p.t_loop: the
+    crossing is searched between 10 kHz and f_ref / 2."""
+    kv = p.kvco(v_lock)
+    f = np.logspace(4, np.log10(0.5 * p.f_ref), 4001)
+    fc = _unity_crossing(f, np.abs(sampled_open_loop(p, kv, f)), "the sampled loop")
+    # refine the crossing on the exact curve (bisection in log-frequency)
+    lo, hi = fc / 1.01, fc * 1.01
+    for _ in range(60):
+        mid = np.sqrt(lo * hi)
+        if abs(sampled_open_loop(p, kv, np.array([mid]))[0]) >= 1:
+            lo = mid
+        else:
+            hi = mid
+    fc = float(np.sqrt(lo * hi))
+    pm = 180.0 + float(np.degrees(np.angle(sampled_open_loop(p, kv, np.array([fc]))[0])))
     return fc, pm

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from model import (LoopParams, LoopState, ModelError, bandwidth_margin, phase_error_track,
-                   settling_time, simulate)
+from model import (LoopParams, LoopState, ModelError, bandwidth_margin, continuous_bandwidth_margin,
+                   open_loop, phase_error_track, sampled_open_loop, settling_time, simulate)
 from model.loop import Filter
 
 F_REF = 156.25e6
@@ -47,12 +47,12 @@ def test_bandwidth_and_margin_of_gamma_4_loop():
     icp = 1 / abs(z / (2 * np.pi) * 2 * np.pi * kv / s / 32)
     v = np.arange(0.35, 1.3501, 0.05)
     p = params(icp_up=icp, icp_dn=icp, r1=r1, c1=c1, c2=c2, v_table=v, f_table=5e9 + kv * (v - 0.85))
-    f, pm = bandwidth_margin(p, 0.85)
+    f, pm = continuous_bandwidth_margin(p, 0.85)
     assert f == pytest.approx(fc, rel=0.005)
     assert pm == pytest.approx(np.degrees(np.arctan(4) - np.arctan(0.25)), abs=0.2)
     # half the pump current: about half the bandwidth, not the same
     p2 = params(icp_up=icp / 2, icp_dn=icp / 2, r1=r1, c1=c1, c2=c2, v_table=v, f_table=5e9 + kv * (v - 0.85))
-    f2, _ = bandwidth_margin(p2, 0.85)
+    f2, _ = continuous_bandwidth_margin(p2, 0.85)
     assert 0.4 * fc < f2 < 0.75 * fc
 
 
@@ -120,3 +120,82 @@ def test_phase_error_pairs_nearest_edge_both_signs():
 def test_bad_parameters_are_refused(bad):
     with pytest.raises(ModelError):
         params(**bad)
+
+
+# ---- the sampled loop (design review R14)
+
+def _second_order(t_loop=0.0, kv=200e6, fc_target=2.5e6):
+    """A charge-pump loop with R1 and C1 only (C2 a vanishing 1e-18 F): its sampled open loop has a
+    closed form. A charge q at r = t_loop - m0 T after a comparison moves the feedback edge m
+    comparisons later by -K T (m T - t_loop + R1 C1) per unit of Icp e_n, K = Icp Kvco / (N C1), so
+
+        L(z) = K T z^-m0 [ T z / (z - 1)^2 + (R1 C1 - r) / (z - 1) ]
+
+    (sum over m >= m0 + 1). Icp is set so that the continuous loop crosses unity near fc_target with
+    its zero at a quarter of it."""
+    wc = 2 * np.pi * fc_target
+    c1 = 10e-12
+    r1 = 4.0 / (wc * c1)
+    s = 1j * wc
+    g_per_icp = abs(kv / 32 * (1 + s * r1 * c1) / (s * s * c1))
+    icp = 1 / g_per_icp
+    v = np.arange(0.35, 1.3501, 0.05)
+    p = params(icp_up=icp, icp_dn=icp, r1=r1, c1=c1, c2=1e-18, v_table=v, f_table=5e9 + kv * (v - 0.85),
+               t_loop=t_loop)
+    tref = 1 / F_REF
+    k = icp * kv / (32 * c1)
+    m0 = int(np.floor(t_loop / tref))
+    r = t_loop - m0 * tref
+
+    def closed(f):
+        z = np.exp(2j * np.pi * np.asarray(f) * tref)
+        return k * tref * z ** (-m0) * (tref * z / (z - 1) ** 2 + (r1 * c1 - r) / (z - 1))
+    return p, closed
+
+
+def _crossing(fun):
+    lo, hi = 1e5, 0.5 * F_REF
+    for _ in range(200):
+        mid = np.sqrt(lo * hi)
+        if abs(fun(mid)) >= 1:
+            lo = mid
+        else:
+            hi = mid
+    return lo, 180 + np.degrees(np.angle(fun(lo)))
+
+
+@pytest.mark.parametrize("t_loop", [0.0, 0.7e-9, T_REF + 0.3e-9])
+def test_sampled_second_order_loop_known_answer(t_loop):
+    p, closed = _second_order(t_loop)
+    f_exp, pm_exp = _crossing(closed)
+    fc, pm = bandwidth_margin(p, 0.85)
+    assert fc == pytest.approx(f_exp, rel=1e-3)
+    assert pm == pytest.approx(pm_exp, abs=0.05)
+    # the known answer lies ~3 deg (w T / 2 on the zero's term) and more below the continuous
+    # loop's: the extraction must see it
+    _, pm_cont = continuous_bandwidth_margin(p, 0.85)
+    assert pm_cont - pm > 2.5
+
+
+def test_sampled_loop_is_g_at_low_frequency():
+    # with the filter's C2 (gamma = 4 sizes) and a delay, L(e^jwT) -> G(jw) e^(-jw t_loop) as w T -> 0
+    p = params(t_loop=0.5e-9)
+    f = np.array([1e4, 3e4])
+    ratio = sampled_open_loop(p, p.kvco(0.85), f) / (open_loop(p, 0.85, f) * np.exp(-2j * np.pi * f * p.t_loop))
+    assert np.allclose(ratio, 1.0, atol=2e-4)
+
+
+def test_sampled_loop_bandwidth_follows_gain():
+    p = params()
+    fc, _ = bandwidth_margin(p, 0.85)
+    fc2, _ = bandwidth_margin(params(icp_up=50e-6, icp_dn=50e-6), 0.85)
+    assert 0.4 * fc < fc2 < 0.75 * fc
+
+
+def test_sampled_loop_refuses_no_crossing_and_bad_delay():
+    with pytest.raises(ModelError):
+        bandwidth_margin(params(icp_up=1e-12, icp_dn=1e-12), 0.85)
+    with pytest.raises(ModelError):
+        params(t_loop=-1e-12)
+    with pytest.raises(ModelError):
+        params(t_loop=float("nan"))
