@@ -1,44 +1,50 @@
 #!/usr/bin/env python3
 """ebepll's model and loop benches: one script (design review R10).
 
-    python3 benches/pll.py model    block benches at the corner, then the model
-    python3 benches/pll.py loop     the same, then the whole transistor deck and the comparison
+    python3 benches/pll.py model    block benches at the corner, then the model over every lock point
+    python3 benches/pll.py loop     what the loop needs, then the whole transistor deck and the comparison
 
 Run by the sign-off tool as a command bench: it reads $SIGNOFF_HEADER (the corner's models,
 temperature and parameters) and $SIGNOFF_NETLIST (every cell), works in $SIGNOFF_DIR, and prints
 its figures as "name = number" lines, each followed by a line naming the run that made it. Every
 simulation it starts must end with its outputs present and parsed; anything else exits non-zero.
+The block measurements are benches/corner.py's (`Run`, `echoed` and `BenchError` live there and are
+importable from here too).
 
-Order (architecture: "the transistor loop"):
- 1. tuning: the stack's frequency f(code, vctrl) on the code nearest 5.00 GHz at vpreset, in
-    50 mV steps around the lock point (benches/loop/tune.sp), with the stack's capacitance on vctrl;
-    the local slope at the lock point is Kvco (R3);
- 2. pump: up and down currents, leakage and output capacitance at the lock point
-    (benches/loop/pump.sp); detector reset time (benches/loop/pfd_reset.sp); the edge offset at
-    which detector and pump deliver no charge, the loop's static phase error
-    (benches/loop/pfd_offset.sp); filter R1, C1, C2 from its admittance (benches/loop/lpf_ac.sp);
- 3. model: bandwidth and phase margin at the lock point, settling to 20 ppm from a 200 ps step
-    (the model bench stops here);
- 4. loop, hold pass: the transistor deck with pfd_en low past 0.2 us. The release is set 1 ns after
-    the first feedback edge from 0.2 us - 1 ns on, and the reference's delay so that the release is a
-    phase step of 100 ps (feedback late). The model, started from the measured state at the release,
-    gives the settling time t_s; the full form's tstop is release + 3 t_s + ten reference cycles;
- 5. loop, main pass: the transistor deck to tstop if its time (from the hold pass's time a
-    simulated ns) stays within 30 minutes; otherwise the two-run form: the transistor deck to the
-    release + 1 us + ten reference cycles (what model_match compares; its last ten cycles give the
-    count, the correction's sign and the frequency error on transistors), and the settling run with the
-    behavioural oscillator and dividers fitted to this run (benches/loop/settle.sp) to the full tstop;
- 6. figures, whatever the loop did: freq_err_ppm and power_mw over the last ten reference cycles of
-    the transistor deck, model_error_pct over the first microsecond after the release, and each
-    figure's run.
+Bench loop (architecture: "the transistor loop"):
+ 1. tuning: the code nearest 5.00 GHz at vpreset (one transient, the code stepped), then that code
+    with vctrl stepped in 50 mV steps around the lock point (one transient), the plateau nearest the
+    lock long enough for R15's division check; Kvco is the local slope at the lock point (R3) and the
+    capacitance on vctrl the charge the vctrl source delivers on the steps, the tank oscillating;
+ 2. pump currents, leakage and output capacitance at the lock point; the detector's reset time and
+    the static offset (the edge offset at zero pump charge); the filter's R1, C1, C2;
+ 3. before the transistor pass, from the model started at the lock point with the 100 ps step:
+    the settling time t_s to 20 ppm and the comparison window t_m (the phase error within 10 % of
+    the step of its final value from then on; model_match's limit is 20 %). The full form runs the
+    transistors to release + 3 t_s + ten reference cycles; it is chosen only if its steps (4 ps at
+    most) at the tuning transient's cost a step (a lower bound: the same stack with fewer blocks,
+    measured in this run) fit PASS_MINUTES; otherwise the two-run form: the transistors to
+    release + t_m + ten reference cycles, and the settling run (behavioural oscillator and dividers
+    fitted to this run, benches/loop/settle.sp) from the release to the full form's end;
+ 4. one transistor pass (benches/loop/loop.sp): pfd_en low for the hold (its end from the tuning's
+    start-up), the release placed in the same run on the feedback's measured phase (release_control),
+    then the main stretch;
+ 5. figures, whatever the loop did: model_error_pct over the window, the count and the correction's
+    sign over the last ten reference cycles on transistors, power there, freq_err_ppm from the
+    settled run (the transistors in the full form, the settling run in the two-run form), each with
+    its run.
+
+Bench model: every code's frequency at vpreset (one transient, the code stepped); at each lock point
+of both references (a code whose band reaches the target with vctrl inside the tracking window
+0.50-1.20 V, at the vctrl where it does) a 50 mV sweep with its capacitance on vctrl, the pump
+there; detector, offset, filter and the divider chain's delay; then the sampled loop's bandwidth and
+margin at every lock point (R14), and the tables of model/plant.py's PlantTables (the cold start and
+the temperature hold run the controller's RTL around that plant once its API is in).
 """
 
 from __future__ import annotations
 
 import math
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -46,344 +52,183 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+for _p in (str(ROOT), str(ROOT / "benches")):
+    if _p not in sys.path:
+        sys.path.insert(0, _p)
 
-from measure import MeasureError, clock, compare, power, read_wrdata, tuning, waveform  # noqa: E402
-from measure.filter import rc_from_admittance  # noqa: E402
+import corner  # noqa: E402
+from corner import BenchError, Run, bits, echoed  # noqa: E402,F401  (importable from here)
+from measure import MeasureError, clock, compare, power, read_wrdata, waveform  # noqa: E402
 from model import LoopParams, LoopState, ModelError, bandwidth_margin, phase_error_track  # noqa: E402
-from model import settling_time, simulate  # noqa: E402
+from model import continuous_bandwidth_margin, settling_time, simulate  # noqa: E402
 
-DECKS = ROOT / "benches" / "loop"
-N_DIV = 32
+N_DIV = corner.N_DIV
 F_REF = 156.25e6             # the reference that gives 5.00 GHz
 F_TARGET = N_DIV * F_REF
-V_PRESET = 0.85              # the control voltage at which the search compares codes
-V_WINDOW = (0.35, 1.35)      # the pump's compliance window
-STEP_V = 0.05                # tuning sweep step (R3: <= 50 mV)
-T_HOLD = 200e-9              # pfd_en held low at least this long
+V_PRESET = corner.V_PRESET
 STEP_TARGET = 100e-12        # the phase step at the release (feedback late)
-MATCH_WINDOW = 1e-6          # model_match compares the first microsecond after the release
-MAX_MINUTES = 30.0           # above this the two-run form would be chosen
-TUNE_TSTOP, TUNE_WINDOW = 40e-9, 12e-9   # first tuning run's end, and the window measured before it
-TUNE_GROWTH = 0.02           # a swing that moves by more than this over the window is not settled
-OFFSET_TRIES = 3             # runs of the static-offset deck at most
-OFFSET_CYCLES = 16           # reference cycles in each (10 ps apart)
-TUNE_TRIES = 3               # runs of 40, 80, 160 ns at most
+MATCH_BAND = 0.10            # the comparison window ends when the model stays within this share of the step
+HOLD_MIN = 100e-9            # the hold lasts at least this, and 60 ns past the tuning's start-up
+PASS_MINUTES = 10.0          # the full form is chosen only if its transistor pass fits this (lower bound)
+KV_NOMINAL = 200e6           # Hz/V, to place a fine sweep before it is measured
 
 
-class BenchError(RuntimeError):
-    """A simulation that did not run, or an output that is missing or garbled."""
+def gray(n: int = 16) -> list[int]:
+    """Codes in Gray order: each step changes one band bit."""
+    return [g ^ (g >> 1) for g in range(n)]
 
 
-class Run:
-    """One corner's run: the sign-off tool's environment and the run folder."""
+# ---------------------------------------------------------------- the transistor pass's control
 
-    def __init__(self) -> None:
-        env = os.environ
-        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not env.get(k)]
-        if missing:
-            raise BenchError("not run by the sign-off tool: missing " + ", ".join(missing))
-        self.header = Path(env["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-        for p in (self.header, self.netlist):
-            if not p.is_file():
-                raise BenchError(f"missing {p}")
-        self.dir = Path(env["SIGNOFF_DIR"]).resolve()
-        self.dir.mkdir(parents=True, exist_ok=True)
-        self.vdd = float(env["SIGNOFF_VDD"])
-        self.corner = env.get("SIGNOFF_CORNER", "?")
-        (self.dir / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-            "set ngbehavior=hsa\n"
-            f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-        self.log = open(self.dir / "pll.log", "a")
-
-    def note(self, text: str) -> None:
-        self.log.write(text + "\n")
-        self.log.flush()
-
-    def deck(self, template: str, name: str, **subs) -> Path:
-        text = (DECKS / template).read_text()
-        subs = {"HEADER": str(self.header), "NETLIST": str(self.netlist), "VDD": repr(self.vdd), **subs}
-        for key, val in subs.items():
-            text = text.replace(f"@{key}@", str(val))
-        left = re.findall(r"@[A-Z0-9]+@", "\n".join(l for l in text.splitlines() if not l.startswith("*")))
-        if left:
-            raise BenchError(f"{template}: unfilled {sorted(set(left))}")
-        path = self.dir / name
-        path.write_text(text)
-        return path
-
-    def ngspice(self, deck: Path, minutes: float = 20) -> str:
-        """Run a deck in the run folder; its log must be free of errors."""
-        t0 = time.time()
-        try:
-            res = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True,
-                                 text=True, timeout=minutes * 60)
-        except subprocess.TimeoutExpired as err:
-            raise BenchError(f"{deck.name}: ngspice timed out after {minutes} min") from err
-        out = res.stdout + res.stderr
-        (self.dir / (deck.stem + ".log")).write_text(out)
-        self.note(f"{deck.name}: {time.time() - t0:.1f} s")
-        # A model's behavioural source leaving its function's range on one Newton iterate of an
-        # operating-point search (the kit's varactor: "out of range for cosh") is retried by ngspice
-        # and is not a failure; every other error line is.
-        excursion = re.compile(r"^Error: \S+ out of range for (cosh|sinh|exp|log)$")
-        bad = [l for l in out.splitlines()
-               if re.search(r"\berror\b|no such vector|not available|out of interval|doAnalyses|"
-                            r"simulation\(s\) aborted|timestep too small", l, re.I)
-               and not excursion.match(l.strip())]
-        for l in out.splitlines():
-            if excursion.match(l.strip()):
-                self.note(f"{deck.name}: {l.strip()} (a Newton iterate; retried by ngspice)")
-        if res.returncode != 0 or bad:
-            raise BenchError(f"{deck.name}: ngspice failed (exit {res.returncode}): "
-                             + "; ".join(bad[:3]))
-        return out
+def hold_stop(t_hold: float, tref: float) -> float:
+    """The hold's end: the first instant at or after t_hold at three quarters of a reference
+    period, where the hold's reference (a pulse from t = 0, high for the first half of each period)
+    is low; the reference source, re-timed there to start later, stays low until its new first edge:
+    no edge is cut or added at the change."""
+    k = math.ceil((t_hold - 0.75 * tref) / tref - 1e-9)
+    return (k + 0.75) * tref
 
 
-def echoed(out: str, name: str) -> float:
-    """A value the deck echoed as 'name = number'."""
-    m = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", out, re.M)
-    if len(m) != 1:
-        raise BenchError(f"the deck printed {name} {len(m)} times")
+def release_control(*, t_stop: float, tref: float, t_fb_nom: float, vdd: float, step: float,
+                    length: float, fb: str = "v(fb)", ref: str = "v(ref_in)", ref_src: str = "Vref",
+                    en_src: str = "Vpfden", ref_edge: float = 80e-12) -> str:
+    """The control lines of one transistor pass (hold, release, main stretch), for loop.sp and its
+    stand-ins (tests/test_corner_release.py):
+
+      1. run with pfd_en low to t_stop (hold_stop: the reference low there);
+      2. the feedback's last rising edge before t_stop and its period, from the edges of the last
+         60 ns; the reference buffer's delay, from its last edge against the source's period grid;
+      3. the release: 1 ns after the first feedback edge (extrapolated from the last one by whole
+         periods) that leaves the release at least 0.1 ns after t_stop, so that any phase of the
+         feedback works (docs/notes/loop-hold-phase.md); the reference source re-timed so that the
+         buffer's next edge comes `step` before the feedback's next edge (feedback late by step);
+         pfd_en's source set to rise at the release;
+      4. resume to release + length and stop.
+    Each figure is echoed as release_NAME = value for the bench to read."""
+    half = vdd / 2
+    lines = [
+        "* ---- hold: pfd_en low to the hold's end (the hold's reference is low there)",
+        f"stop when time = {t_stop:.6e}",
+        "run",
+        "* ---- the feedback's phase and period, the reference buffer's delay",
+        f"meas tran rl_fb_last when {fb}={half:.4g} rise=LAST",
+        f"meas tran rl_fb_first when {fb}={half:.4g} rise=1 from={t_stop - 60e-9:.6e}",
+        f"let rl_n = floor((rl_fb_last - rl_fb_first)/{t_fb_nom:.6e} + 0.5)",
+        "let rl_t_fb = (rl_fb_last - rl_fb_first)/rl_n",
+        f"meas tran rl_ref_last when {ref}={half:.4g} rise=LAST",
+        f"let rl_d_buf = rl_ref_last - {tref:.9e}*floor(rl_ref_last/{tref:.9e} + 0.5)",
+        "* ---- the release: 1 ns after a feedback edge, at least 0.1 ns after the stop",
+        f"let rl_k = ceil(({t_stop:.6e} + 0.1e-9 - 1e-9 - rl_fb_last)/rl_t_fb)",
+        "let rl_fb_rel = rl_fb_last + rl_k*rl_t_fb",
+        "let rl_t_rel = rl_fb_rel + 1e-9",
+        "let rl_fb_next = rl_fb_rel + rl_t_fb",
+        f"let rl_ref_src = rl_fb_next - {step:.6e} - rl_d_buf",
+        f"let rl_t_end = rl_t_rel + {length:.6e}",
+        f"alter @{ref_src}[pulse] = [ 0 {vdd:.6g} $&rl_ref_src {ref_edge:.3e} {ref_edge:.3e} "
+        f"{tref / 2 - ref_edge:.6e} {tref:.9e} ]",
+        f"alter @{en_src}[pulse] = [ 0 {vdd:.6g} $&rl_t_rel 100e-12 100e-12 1 2 ]",
+    ]
+    for n in ("fb_last", "n", "t_fb", "ref_last", "d_buf", "t_rel", "fb_next", "ref_src", "t_end"):
+        lines.append(f'echo "release_{n} = $&rl_{n}"')
+    lines += [
+        "* ---- the main stretch: to the length fixed before the run",
+        "stop when time > $&rl_t_end",
+        "resume",
+    ]
+    return "\n".join(lines)
+
+
+def release_figures(out: str) -> dict:
+    """The values release_control echoed, checked for sense."""
+    names = ("fb_last", "n", "t_fb", "ref_last", "d_buf", "t_rel", "fb_next", "ref_src", "t_end")
+    r = {n: echoed(out, f"release_{n}") for n in names}
+    if r["n"] < 3:
+        raise BenchError(f"only {r['n']:.0f} feedback periods in the hold's last 60 ns: the feedback "
+                         "stopped or never started")
+    return r
+
+
+# ---------------------------------------------------------------- blocks and the model
+
+def loop_params(blk: dict, lock: dict) -> LoopParams:
+    """The model's parameters at one lock point: its tuning table and capacitance, the pump there,
+    and the corner's detector, offset, filter and loop delay."""
+    return LoopParams(f_ref=F_REF, n_div=N_DIV, icp_up=lock["pump"]["up"], icp_dn=lock["pump"]["dn"],
+                      t_rst=blk["t_rst"], r1=blk["r1"], c1=blk["c1"],
+                      c2=blk["c2"] + lock["c_stack"] + lock["pump"]["c_out"],
+                      v_table=lock["v_tab"], f_table=lock["f_tab"], i_leak=lock["pump"]["leak"],
+                      t_offset=blk["t_offset"], t_loop=blk.get("t_loop", 0.0))
+
+
+def nearest_code(table: dict, f_target: float) -> int:
+    return min(table, key=lambda c: abs(table[c] - f_target))
+
+
+def lock_sweep(run: Run, code: int, f_pre: float, f_target: float, tag: str, r15: bool,
+               temp: float | None = None) -> dict:
+    """A 50 mV sweep of one code around the control voltage at f_target (placed from its frequency
+    at vpreset and a nominal Kvco, then measured): five points, extended by one more transient on
+    the side where the target is not reached (the window's ends allowing)."""
+    v_est = min(max(V_PRESET + (f_target - f_pre) / KV_NOMINAL, corner.V_WINDOW[0]), corner.V_WINDOW[1])
+    pts = corner.fine_points(v_est, 2)
+    centre = min(pts, key=lambda v: abs(v - v_est))
+    plats = corner.sweep(run, code, pts, tag, temp=temp, r15_at=centre if r15 else None)
+    f = [p.f for p in plats]
+    if not min(f) <= f_target <= max(f):
+        g = corner.grid()
+        rising = plats[-1].f > plats[0].f if plats[-1].v > plats[0].v else plats[-1].f < plats[0].f
+        up = (f_target > max(f)) == rising
+        vs = sorted(p.v for p in plats)
+        more = [v for v in g if v > vs[-1]][:3] if up else [v for v in g if v < vs[0]][-3:]
+        if not more:
+            raise BenchError(f"code {code}: {f_target / 1e9:.3f} GHz lies beyond the window")
+        plats = plats + corner.sweep(run, code, more if up else more[::-1], tag + "_x", temp=temp)
     try:
-        val = float(m[0])
-    except ValueError as err:
-        raise BenchError(f"{name} = {m[0]!r} is not a number") from err
-    if not math.isfinite(val):
-        raise BenchError(f"{name} is not finite")
-    return val
-
-
-def bits(code: int) -> dict:
-    return {f"B{i}": (code >> i) & 1 for i in range(4)}
-
-
-# ---------------------------------------------------------------- block benches at the corner
-
-def stack_bench(run: Run, code: int, v: float) -> Path:
-    """The stack's bench circuit (benches/loop/stack_bench.inc) filled in for a code and a vctrl."""
-    return run.deck("stack_bench.inc", f"stack_bench_c{code}_v{v:.3f}.inc", VCTRL=f"{v:.4f}", **bits(code))
-
-
-def tune(run: Run, code: int, vlist: list[float], tag: str) -> np.ndarray:
-    """Oscillator frequency (Hz) of `code` at each control voltage of vlist; the ILFD must divide by 2.
-
-    Each point is a fresh ngspice process: a second operating point in one session starts from the
-    previous analysis's state and can land on another solution (docs/notes/loop-tune-fresh-op.md).
-    The last 12 ns are measured once the tank's swing has settled: a point whose swing still grows or
-    decays by more than TUNE_GROWTH over that window is run again twice as long, at most TUNE_TRIES
-    times, and then fails (at the slow corner the oscillator takes ~50 ns from its kick:
-    docs/notes/loop-tune-slow-start.md; a tank that does not oscillate only rings down).
-    """
-    freqs = []
-    for v in vlist:
-        tstop = TUNE_TSTOP
-        for attempt in range(TUNE_TRIES):
-            name = f"tune_{tag}_c{code}_v{v:.3f}" + (f"_{attempt + 1}" if attempt else "")
-            deck = run.deck("tune.sp", name + ".sp", BENCH=str(stack_bench(run, code, v)),
-                            TSTOP=f"{tstop:.3e}", TSTART=f"{tstop - TUNE_WINDOW:.3e}", OUT=name + ".txt")
-            run.ngspice(deck, minutes=10)
-            w = read_wrdata(run.dir / f"{name}.txt", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)"])
-            t = w["time"]
-            vd = w["v(tank_p)"] - w["v(tank_n)"]
-            quarter = t.size // 4
-            a_first, a_last = np.ptp(vd[:quarter]) / 2, np.ptp(vd[-quarter:]) / 2
-            unsettled = abs(a_last - a_first) > TUNE_GROWTH * a_first
-            f = clock.frequency(t, vd, 0.0, t[0], t[-1])
-            fd = clock.frequency(t, w["v(div_ip)"] - w["v(div_in)"], 0.0, t[0], t[-1])
-            ratio = f / fd
-            run.note(f"tune code {code} vctrl {v:.3f} to {tstop * 1e9:.0f} ns: {f / 1e9:.5f} GHz, ratio "
-                     f"{ratio:.4f}, {a_last:.3f} V peak ({a_first:.3f} V a window's quarter earlier)")
-            if not unsettled:
-                break
-            tstop *= 2
-        else:
-            raise BenchError(f"code {code}, vctrl {v:.3f} V: the tank's swing still moves at "
-                             f"{tstop / 2 * 1e9:.0f} ns ({a_first:.3f} to {a_last:.3f} V peak)")
-        if abs(ratio - 2.0) > 0.01:
-            raise BenchError(f"code {code}, vctrl {v:.3f} V: the ILFD divides by {ratio:.3f}, not 2")
-        freqs.append(f)
-    return np.array(freqs)
-
-
-def stack_load(run: Run, code: int, v: float) -> float:
-    """The stack's capacitance on vctrl (F) at the operating point of a code and vctrl."""
-    deck = run.deck("stack_cv.sp", f"stack_cv_c{code}.sp", BENCH=str(stack_bench(run, code, v)))
-    return echoed(run.ngspice(deck, minutes=5), "stack_c_vctrl_f")
-
-
-def find_lock_point(run: Run) -> dict:
-    """The code whose frequency at vpreset is nearest 5.00 GHz, and its fine sweep around the lock."""
-    # frequency falls as the code rises (a set bit adds bank capacitance): walk from code 8 toward
-    # 5.00 GHz until the frequency at vpreset crosses it
-    seen: dict[int, float] = {}
-
-    def f_at(c: int) -> float:
-        if c not in seen:
-            seen[c] = float(tune(run, c, [V_PRESET], "pre")[0])
-        return seen[c]
-
-    code = 8
-    f = f_at(code)
-    step = 1 if f > F_TARGET else -1
-    while 0 <= code + step <= 15:
-        f2 = f_at(code + step)
-        code += step
-        if (f2 - F_TARGET) * (f - F_TARGET) <= 0:
-            break
-        f = f2
-    best = min(seen, key=lambda c: abs(seen[c] - F_TARGET))
-    if abs(seen[best] - F_TARGET) > 0.1 * F_TARGET:
-        raise BenchError(f"no code reaches 5.00 GHz near vpreset: nearest {seen[best] / 1e9:.3f} GHz")
-    # fine sweep in 50 mV steps: three points either side of the lock point estimated from the
-    # frequency at vpreset and a nominal 200 MHz/V, extended one point at a time until 5.00 GHz lies
-    # inside with two points beyond it on each side (or the window ends)
-    v_est = V_PRESET + (F_TARGET - seen[best]) / 200e6
-    v_est = min(max(v_est, V_WINDOW[0]), V_WINDOW[1])
-    k0 = round((v_est - V_WINDOW[0]) / STEP_V)
-    grid = [round(V_WINDOW[0] + k * STEP_V, 4) for k in range(int(round((V_WINDOW[1] - V_WINDOW[0]) / STEP_V)) + 1)]
-    pts = {grid[k]: None for k in range(max(0, k0 - 3), min(len(grid), k0 + 4))}
-    if V_PRESET in pts:
-        pts[V_PRESET] = seen[best]          # the same deck and point as the code's first run
-    todo = [vv for vv in pts if pts[vv] is None]
-    for vv, ff in zip(todo, tune(run, best, todo, "fine")):
-        pts[vv] = float(ff)
-    for _ in range(len(grid)):
-        vs = sorted(pts)
-        below = [vv for vv in vs if pts[vv] < F_TARGET]
-        above = [vv for vv in vs if pts[vv] > F_TARGET]
-        if len(below) >= 2 and len(above) >= 2:
-            break
-        nv = None
-        if len(above) < 2 and vs[-1] < grid[-1]:
-            nv = grid[grid.index(vs[-1]) + 1]
-        elif len(below) < 2 and vs[0] > grid[0]:
-            nv = grid[grid.index(vs[0]) - 1]
-        if nv is None:
-            break
-        pts[nv] = float(tune(run, best, [nv], "fine")[0])
-    v = sorted(pts)
-    fr = [pts[vv] for vv in v]
-    order = np.argsort(v)
-    v_tab, f_tab = np.array(v)[order], np.array(fr)[order]
-    try:
-        v_lock = tuning.interp_v_for_f(v_tab, f_tab, F_TARGET)
-        kvco = tuning.local_slope(v_tab, f_tab, v_lock)
+        lk = corner.lock_from(plats, f_target)
     except MeasureError as err:
-        raise BenchError(f"code {best}: no lock point in the sweep ({err})") from err
-    return dict(code=best, f_pre=seen, v_tab=v_tab, f_tab=f_tab, v_lock=v_lock, kvco=kvco,
-                c_stack=stack_load(run, best, round(v_lock, 4)))
+        raise BenchError(f"code {code}: no lock point at {f_target / 1e9:.3f} GHz ({err})") from err
+    lk["code"] = code
+    lk["plats"] = plats
+    lk["r15"] = [p.r15_spread_deg for p in plats if p.r15]
+    return lk
 
 
-def pump(run: Run, v_lock: float) -> dict:
-    """Pump currents at the lock point: up, down, leakage into vctrl with both off (A), and the
-    pump's capacitance on vctrl (F)."""
-    out = run.ngspice(run.deck("pump.sp", "pump.sp", VCTRL=f"{v_lock:.4f}"), minutes=10)
-    off = echoed(out, "pump_i_off_a")
-    up = echoed(out, "pump_i_upon_a") - off
-    dn = off - echoed(out, "pump_i_dnon_a")
-    if not (10e-6 < up < 1e-3 and 10e-6 < dn < 1e-3):
-        raise BenchError(f"pump currents out of any sense: up {up:.3e} A, down {dn:.3e} A")
-    return dict(up=up, dn=dn, leak=off, c_out=echoed(out, "pump_c_out_f"))
+def detector_blocks(run: Run, v_lock: float, icp: float) -> dict:
+    t_rst = corner.reset_time(run, F_REF)
+    r1, c1, c2 = corner.filter_elements(run)
+    so = corner.static_offset(run, v_lock, icp, F_REF)
+    return dict(t_rst=t_rst, r1=r1, c1=c1, c2=c2, t_offset=so["t_offset"], q_slope=so["q_slope"],
+                t_on=so["t_on"])
 
 
-def reset_time(run: Run) -> float:
-    out_file = run.dir / "pfd_reset.txt"
-    run.ngspice(run.deck("pfd_reset.sp", "pfd_reset.sp", FREF=repr(F_REF), OUT=out_file.name), minutes=10)
-    w = read_wrdata(out_file, ["v(up)", "v(dn)"])
-    t, up, dn = w["time"], w["v(up)"], w["v(dn)"]
-    both = np.minimum(up, dn)
-    half = run.vdd / 2
-    r = clock.crossings(t, both, half, "rise")
-    f = clock.crossings(t, both, half, "fall")
-    r = r[r > 1e-9 + 1 / F_REF]          # skip the first cycle
-    widths = [f[f > x][0] - x for x in r if np.any(f > x)]
-    if len(widths) < 2:
-        raise BenchError("the detector's reset pulse was not seen")
-    return float(np.mean(widths))
+def step_response(p: LoopParams, v_lock: float, step: float, t_end: float):
+    """The model from lock at v_lock with the feedback late by `step`: its tracks."""
+    first = 1e-9
+    p.f_offset = 0.0
+    p.f_offset = N_DIV * F_REF - p.f_vco(v_lock)
+    s0 = LoopState(t=0.0, vc=v_lock, v1=v_lock, phi=N_DIV - (first + step) * N_DIV * F_REF)
+    tr = simulate(p, s0, first, t_end)
+    p.f_offset = 0.0
+    return tr
 
 
-def static_offset(run: Run, v_lock: float, icp: float) -> tuple[float, float]:
-    """The feedback-minus-reference edge offset (s) at which the detector and pump deliver no charge
-    in a cycle, with vctrl held at the lock point: the loop's phase error in lock. Also the slope of
-    the charge against the offset (A), which must read as the measured icp within a factor of 2.
-    benches/loop/pfd_offset.sp moves
-    the feedback 10 ps a cycle; the feedback comes from a tspc_div2, whose starting state and delay
-    are not known before the run, so the start is corrected and the deck run again (at most
-    OFFSET_TRIES runs) until the offsets span -30..+30 ps."""
-    half = run.vdd / 2
-    tref = 1 / F_REF
-    start = -190e-12           # the divider and buffers put fb ~100 ps after its clock source (tt)
-    for attempt in range(OFFSET_TRIES):
-        name = f"pfd_offset_{attempt + 1}"
-        run.ngspice(run.deck("pfd_offset.sp", name + ".sp", FREF=repr(F_REF), VCTRL=f"{v_lock:.4f}",
-                             FBSTART=f"{start:.4e}", NCYC=str(OFFSET_CYCLES), OUT=name + ".txt"), minutes=10)
-        w = read_wrdata(run.dir / f"{name}.txt", ["v(ref)", "v(fb)", "i(vctl)"])
-        t, i = w["time"], w["i(vctl)"]
-        r = clock.crossings(t, w["v(ref)"], half, "rise")
-        f = clock.crossings(t, w["v(fb)"], half, "rise")
-        taus, qs = [], []
-        for tr_ in r:
-            near = f[np.abs(f - tr_) < tref / 4]
-            lo, hi = tr_ - tref / 2, tr_ + tref / 2
-            if near.size != 1 or lo < t[0] or hi > t[-1]:
-                continue
-            taus.append(float(near[0] - tr_))
-            qs.append(waveform.integral(t, i, lo, hi))
-        taus, qs = np.array(taus), np.array(qs)
-        if taus.size < 4:
-            # the divider started on the other clock edge: its edges lie half a cycle away
-            run.note(f"{name}: feedback edges half a cycle from the reference's; start moved by tref / 2")
-            start += tref / 2
-            continue
-        if taus.min() <= -30e-12 and taus.max() >= 30e-12:
-            break
-        run.note(f"{name}: offsets {taus.min() * 1e12:+.1f} to {taus.max() * 1e12:+.1f} ps; start corrected")
-        start -= taus.min() + 60e-12
-    else:
-        raise BenchError(f"pfd_offset.sp: no run in {OFFSET_TRIES} spanned -30..+30 ps")
-    for a, b in zip(taus, qs):
-        run.note(f"{name}: fb - ref {a * 1e12:+.1f} ps: {b * 1e15:+.3f} fC")
-    # a line through the cycles within +-30 ps (the pump is linear there); its zero is the offset
-    sel = np.abs(taus) <= 30e-12
-    slope, q0 = np.polyfit(taus[sel], qs[sel], 1)
-    if not 0.5 * icp < slope < 2 * icp:
-        raise BenchError(f"{name}: charge slope {slope:.3e} A is not the pump's current ({icp:.3e} A)")
-    return float(-q0 / slope), float(slope)
+def band_time(ref_edges, fb_edges, step: float, band: float) -> float:
+    """Time from the first reference edge after which the phase error stays within band x step of
+    its final value."""
+    r, e = phase_error_track(ref_edges, fb_edges)
+    dev = np.abs(e - e[-1]) > band * abs(step)
+    bad = np.nonzero(dev)[0]
+    if bad.size == 0:
+        return 0.0
+    if bad[-1] >= r.size - 10:
+        raise ModelError("the model's phase error does not settle within the track")
+    return float(r[bad[-1] + 1] - r[0])
 
 
-def filter_elements(run: Run) -> tuple[float, float, float]:
-    out = run.ngspice(run.deck("lpf_ac.sp", "lpf_ac.sp"), minutes=5)
-    names = ["1e3", "1e6", "4e6", "20e6"]          # as lpf_ac.sp's foreach writes them
-    y = [complex(echoed(out, f"lpf_y_re_{n}"), echoed(out, f"lpf_y_im_{n}")) for n in names]
-    return rc_from_admittance([float(n) for n in names], y)
+# ---------------------------------------------------------------- the loop bench
 
-
-# ---------------------------------------------------------------- the transistor loop
-
-def loop_deck(run: Run, lp: dict, name: str, ref_delay: float, t_rel: float, tstop: float) -> Path:
-    return run.deck("loop.sp", name + ".sp", VCTRL0=f"{lp['v_lock']:.5f}", FREF=repr(F_REF),
-                    REFDELAY=f"{ref_delay:.6e}", TREL=f"{t_rel:.6e}", TSTOP=f"{tstop:.6e}",
-                    OUT=name + ".txt", **bits(lp["code"]))
-
-
-LOOP_VECTORS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xtop.xlpf.nz)", "v(lk)", "i(vdda)", "i(vddd)"]
-
-
-def run_deck_timed(run: Run, deck: Path, out_name: str, vectors: list[str], minutes: float) -> dict:
-    t0 = time.time()
-    out = run.ngspice(deck, minutes=minutes)
-    wall = time.time() - t0
-    w = read_wrdata(run.dir / out_name, vectors)
-    w["wall_s"] = wall
-    m = re.search(r"Accepted timepoints\s*=\s*(\d+)", out)
-    if not m:
-        raise BenchError(f"{deck.name}: no step count in its log")
-    w["steps"] = int(m.group(1))
-    return w
+LOOP_VECTORS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xtop.xlpf.nz)", "v(lk)", "i(vdda)", "i(vddd)",
+                "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.div_ip)", "v(xtop.div_in)"]
 
 
 def edges(w: dict, name: str, half: float) -> np.ndarray:
@@ -399,7 +244,7 @@ def state_at(w: dict, half: float, t_rel: float, v1_name: str = "v(xtop.xlpf.nz)
     over the last feedback period before t_rel, not the values at one instant (a single sample left
     the model's tuning offset 2.6 MHz off: docs/notes/loop-model-start.md)."""
     fb = edges(w, "v(fb)", half)
-    before = fb[(fb > t_rel - 120e-9) & (fb <= t_rel)]
+    before = fb[(fb > t_rel - 60e-9) & (fb <= t_rel)]
     if before.size < 5:
         raise BenchError("too few feedback edges before the release (did the oscillator start?)")
     t_fb = float(np.mean(np.diff(before)))
@@ -421,77 +266,118 @@ def model_from(p: LoopParams, st: dict, t_rel: float, first_ref: float, t_end: f
     return simulate(p, s0, first_ref, t_end)
 
 
-def settle_run(run: Run, lp: dict, p: LoopParams, st: dict, t_rel: float, ref_delay: float,
-               tstop: float) -> dict:
+def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, tstop: float) -> dict:
     """The two-run form's settling run: behavioural oscillator and dividers, fitted to the tuning
-    sweep (a quadratic about the lock point) and to the transistor loop's free-running frequency."""
-    v, f = lp["v_tab"], lp["f_tab"]
-    c2, c1, c0 = np.polyfit(v - lp["v_lock"], f, 2)
-    f0 = c0 + (st["f_free"] - (c0 + c1 * (st["vc"] - lp["v_lock"]) + c2 * (st["vc"] - lp["v_lock"]) ** 2))
-    # the divided phase at t = 0 that puts its edges on the transistor loop's before the release
-    theta0 = -2 * np.pi * ((st["last_fb"] / st["t_fb"]) % 1.0)
-    deck = run.deck("settle.sp", "loop_settle.sp", F0=f"{f0:.6e}", V0=f"{lp['v_lock']:.5f}",
+    sweep (a quadratic about the lock point) and to the transistor loop's free-running frequency,
+    from the transistors' state at the release (time shifted so that the release falls at 2 ns)."""
+    v, f = lk["v_tab"], lk["f_tab"]
+    c2, c1, c0 = np.polyfit(v - lk["v_lock"], f, 2)
+    f0 = c0 + (st["f_free"] - (c0 + c1 * (st["vc"] - lk["v_lock"]) + c2 * (st["vc"] - lk["v_lock"]) ** 2))
+    tref = 1 / F_REF
+    shift = t_rel - 2e-9
+    # the divided phase at the new t = 0 that puts its edges on the transistor loop's before the release
+    theta0 = -2 * np.pi * (((st["last_fb"] - shift) / st["t_fb"]) % 1.0)
+    ref_delay = (ref_src - shift) % tref
+    deck = run.deck("settle.sp", "loop_settle.sp", F0=f"{f0:.6e}", V0=f"{lk['v_lock']:.5f}",
                     KV=f"{c1:.6e}", KV2=f"{c2:.6e}", VMIN=f"{v[0]:.4f}", VMAX=f"{v[-1]:.4f}",
                     VC=f"{st['vc']:.6f}", V1=f"{st['v1']:.6f}", X0=f"{np.cos(theta0):.9f}",
                     Y0=f"{np.sin(theta0):.9f}", FREF=repr(F_REF), REFDELAY=f"{ref_delay:.6e}",
-                    TREL=f"{t_rel:.6e}", TSTOP=f"{tstop:.6e}", OUT="loop_settle.txt",
-                    CSTACK=f"{lp['c_stack']:.6e}")
-    return run_deck_timed(run, deck, "loop_settle.txt",
-                          ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.nz)", "v(lk)"], minutes=60)
+                    TREL=f"{t_rel - shift:.6e}", TSTOP=f"{tstop - shift:.6e}", OUT="loop_settle.txt",
+                    CSTACK=f"{lk['c_stack']:.6e}")
+    t0 = time.time()
+    out = run.ngspice(deck, minutes=60)
+    w = read_wrdata(run.dir / "loop_settle.txt", ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.nz)", "v(lk)"])
+    w["wall_s"] = time.time() - t0
+    w["steps"] = corner.accepted_steps(out, deck.name)
+    return w
 
 
-def loop_figures(run: Run, lp: dict, p: LoopParams, fig) -> None:
-    half = run.vdd / 2
+def loop_bench(run: Run, fig) -> None:
     sch = f"schematic, corner {run.corner}"
     tref = 1 / F_REF
-    # hold pass: pfd_en low throughout, a reference cycle past the hold
-    t_hold_end = T_HOLD + 8e-9
-    deck = loop_deck(run, lp, "loop_hold", 0.0, 1.0, t_hold_end)
-    w1 = run_deck_timed(run, deck, "loop_hold.txt", LOOP_VECTORS, minutes=60)
-    fb1 = edges(w1, "v(fb)", half)
-    after = fb1[fb1 >= T_HOLD - 1e-9]
-    if after.size < 2:
-        raise BenchError("the feedback stopped during the hold")
-    t_rel = float(after[0]) + 1e-9
-    st = state_at(w1, half, t_rel)
-    fb_next = st["last_fb"] + st["t_fb"]                 # the first feedback edge after the release
-    first_ref = fb_next - STEP_TARGET
-    # the reference buffer's delay: the hold pass's reference edges lie at k T + d_buf
-    r1 = edges(w1, "v(ref_in)", half)
-    d_buf = float(np.median(r1 - tref * np.round(r1 / tref)))
-    ref_delay = (first_ref - d_buf) - tref * np.floor((first_ref - d_buf) / tref)
-    per_s = w1["wall_s"] / t_hold_end                     # wall seconds a simulated second
-    run.note(f"hold pass: {w1['wall_s']:.0f} s, {w1['steps']} steps; free-running {st['f_free'] / 1e9:.6f} GHz;"
-             f" release {t_rel * 1e9:.3f} ns at vctrl {st['vc']:.5f} V; reference buffer {d_buf * 1e12:.1f} ps")
-    # the model from that state sets the full form's tstop
-    tr = model_from(p, st, t_rel, first_ref, t_rel + 20e-6)
-    t_s = settling_time(tr.ref_edges, tr.fb_edges, t_rel)
-    tstop_full = t_rel + 3 * t_s + 10 * tref
-    t_match_end = t_rel + MATCH_WINDOW + 10 * tref
-    full_min = per_s * max(tstop_full, t_match_end) / 60
-    two_run = full_min > MAX_MINUTES
-    tstop = t_match_end if two_run else max(tstop_full, t_match_end)
-    run.note(f"model settling {t_s * 1e6:.3f} us; full tstop {tstop_full * 1e6:.3f} us ({full_min:.0f} min); "
-             f"{'two-run form' if two_run else 'full form'}; transistor tstop {tstop * 1e6:.3f} us")
-    fig("tstop_full_us", tstop_full * 1e6, "set before the run: release + 3 x the model's settling to 20 ppm"
-        " + ten reference cycles")
-    fig("two_run_form", 1.0 if two_run else 0.0, f"chosen before the run: the full form would take"
-        f" {full_min:.0f} min by the hold pass's {per_s * 1e-9 / 60:.2f} min a simulated ns (limit {MAX_MINUTES:.0f})")
-    # main transistor pass
-    deck = loop_deck(run, lp, "loop_main", ref_delay, t_rel, tstop)
-    w = run_deck_timed(run, deck, "loop_main.txt", LOOP_VECTORS, minutes=max(45.0, 2.0 * per_s * tstop / 60))
-    run.note(f"main pass: {w['wall_s']:.0f} s, {w['steps']} steps")
+    half = run.vdd / 2
+    # 1. tuning: the code nearest 5.00 GHz at vpreset, then its sweep around the lock point
+    codes = [c for c in gray() if 4 <= c <= 11]
+    pre = corner.search_table(run, codes, "search")
+    code = nearest_code(pre, F_TARGET)
+    while code in (min(pre), max(pre)) and 0 < code < 15:
+        more = [code - 1] if code == min(pre) else [code + 1]
+        pre.update(corner.search_table(run, more, f"search_{more[0]}"))
+        code = nearest_code(pre, F_TARGET)
+    fig("code_5g", code, f"tuning: code staircase steps_search.sp at vpreset ({sch})")
+    lk = lock_sweep(run, code, pre[code], F_TARGET, f"fine_c{code}", r15=True)
+    src = f"tuning: vctrl staircase steps_fine_c{code}.sp ({sch})"
+    fig("vctrl_5g_v", lk["v_lock"], src)
+    fig("kvco_mhz_per_v", lk["kvco"] / 1e6, f"local slope of the 50 mV sweep, {src}")
+    fig("c_stack_pf", lk["c_stack"] * 1e12, f"charge of the vctrl source on the sweep's steps, {src}")
+    fig("r15_phase_spread_deg", lk["r15"][0], f"R15 over 100 ns at the sweep point nearest the lock, {src}")
+    cost = run.costs[-1]                  # the sweep's transient: wall seconds and steps
+    s_per_step = cost[0] / cost[1]
+    start_up = max(p.length - p.window for p in lk["plats"][:1])
+    # 2. pump, detector, filter
+    pm_ = corner.pump(run, lk["v_lock"])
+    lk["pump"] = pm_
+    blk = detector_blocks(run, lk["v_lock"], 0.5 * (pm_["up"] + pm_["dn"]))
+    fig("icp_up_ua", pm_["up"] * 1e6, f"pump.sp ({sch})")
+    fig("icp_dn_ua", pm_["dn"] * 1e6, f"pump.sp ({sch})")
+    fig("i_leak_na", pm_["leak"] * 1e9, f"pump.sp, current into vctrl with up and down off ({sch})")
+    fig("t_rst_ps", blk["t_rst"] * 1e12, f"pfd_reset.sp ({sch})")
+    fig("r1_kohm", blk["r1"] / 1e3, f"lpf_ac.sp ({sch})")
+    fig("c1_pf", blk["c1"] * 1e12, f"lpf_ac.sp ({sch})")
+    fig("c2_pf", blk["c2"] * 1e12, f"lpf_ac.sp ({sch})")
+    fig("t_offset_ps", blk["t_offset"] * 1e12, f"pfd_offset.sp, fb - ref at zero pump charge a cycle ({sch})")
+    p = loop_params(blk, lk)
+    fig("c_vctrl_pf", p.c2 * 1e12, f"lpf_ac.sp C2 + the stack's (steps_fine_c{code}.sp) + the pump's (pump.sp) ({sch})")
+    # 3. the pass's length, fixed before it from the model
+    tr = step_response(p, lk["v_lock"], STEP_TARGET, 20e-6)
+    t_s = settling_time(tr.ref_edges, tr.fb_edges, 0.0)
+    t_m = band_time(tr.ref_edges, tr.fb_edges, STEP_TARGET, MATCH_BAND)
+    t_hold = max(HOLD_MIN, start_up + 60e-9)
+    t_stop = hold_stop(t_hold, tref)
+    len_full = 3 * t_s + 10 * tref
+    len_two = t_m + 2 * tref + 10 * tref
+    full_min = (t_stop + tref + len_full) / 4e-12 * s_per_step / 60
+    two_run = full_min > PASS_MINUTES
+    length = len_two if two_run else len_full
+    run.note(f"model: settling {t_s * 1e9:.0f} ns, within {MATCH_BAND:.0%} of the step after {t_m * 1e9:.0f} ns;"
+             f" full form {full_min:.1f} min at >= {s_per_step * 1e3:.2f} ms a step")
+    fig("tstop_full_us", (t_stop + tref + len_full) * 1e6, "set before the run: release + 3 x the model's"
+        " settling to 20 ppm + ten reference cycles (model, this run's blocks)")
+    fig("match_window_ns", t_m * 1e9, f"set before the run: the model's phase error within {MATCH_BAND:.0%}"
+        " of the step of its final value from then on (model, this run's blocks)")
+    fig("two_run_form", 1.0 if two_run else 0.0, f"chosen before the run: the full form's transistor pass"
+        f" would take at least {full_min:.1f} min ({s_per_step * 1e3:.2f} ms a 4 ps step, the tuning"
+        f" transient's; limit {PASS_MINUTES:.0f} min)")
+    # 4. one transistor pass
+    ctl = release_control(t_stop=t_stop, tref=tref, t_fb_nom=tref, vdd=run.vdd, step=STEP_TARGET, length=length)
+    tmax = t_stop + 3 * tref + length
+    deck = run.deck("loop.sp", "loop_main.sp", VCTRL0=f"{lk['v_lock']:.5f}", FREF=repr(F_REF),
+                    TMAX=f"{tmax:.6e}", RELEASE=ctl, OUT="loop_main.txt", **bits(code))
+    t0 = time.time()
+    out = run.ngspice(deck, minutes=90, paused=True)
+    wall = time.time() - t0
+    nsteps = corner.accepted_steps(out, deck.name)
+    rel = release_figures(out)
+    w = read_wrdata(run.dir / "loop_main.txt", LOOP_VECTORS)
+    run.note(f"transistor pass: {wall:.0f} s, {nsteps} steps ({wall / nsteps * 1e3:.2f} ms a step), to "
+             f"{w['time'][-1] * 1e9:.1f} ns; release at {rel['t_rel'] * 1e9:.3f} ns")
+    fig("pass_ms_per_step", wall / nsteps * 1e3, f"transistor pass loop_main.sp, this run ({sch})")
     tran = f"transistor loop loop_main.sp ({sch})"
+    t_rel = rel["t_rel"]
     t = w["time"]
+    if t[-1] < rel["t_end"]:
+        raise BenchError(f"loop_main.sp ended at {t[-1] * 1e9:.1f} ns, before {rel['t_end'] * 1e9:.1f} ns")
+    # R15 at the lock point, in the hold (pfd_en low, vctrl at the lock point)
+    vd = w["v(xtop.tank_p)"] - w["v(xtop.tank_n)"]
+    vdiv = w["v(xtop.div_ip)"] - w["v(xtop.div_in)"]
+    if t_rel - 1e-9 - corner.T_R15 > start_up:
+        try:
+            sp = corner.r15_divides(t, vd, vdiv, t_rel - 1e-9 - corner.T_R15, t_rel - 1e-9)
+        except MeasureError as err:
+            raise BenchError(f"the hold at the lock point: the ILFD does not divide by exactly 2 (R15): {err}")
+        fig("r15_hold_spread_deg", sp, f"{tran}, R15 over the hold's last 100 ns")
     ref = edges(w, "v(ref_in)", half)
     fb = edges(w, "v(fb)", half)
-    # every figure at tstop, whatever the loop did
-    try:
-        ppm = clock.freq_err_ppm(ref, fb, N_DIV, cycles=10)
-    except MeasureError as err:
-        run.note(f"freq_err_ppm: {err}")        # a stopped feedback: print a failing figure
-        ppm = 1e6
-    fig("freq_err_ppm", ppm, f"{tran}, last ten reference cycles")
     t_to = ref[ref <= t[-1]][-1]
     t_from = t_to - 10 * tref
     fig("fb_edges_last10", float(np.count_nonzero((fb > t_from) & (fb <= t_to))),
@@ -499,90 +385,208 @@ def loop_figures(run: Run, lp: dict, p: LoopParams, fig) -> None:
     i_tot = -(w["i(vdda)"] + w["i(vddd)"])
     fig("power_mw", power.average_power_mw(t, i_tot, run.vdd, t_from, t_to),
         f"{tran}, vdda + vddd over the last ten reference cycles")
-    # the release: the state measured again on this pass, the model from it, and the comparison
-    st2 = state_at(w, half, t_rel)
+    try:
+        ppm_t = clock.freq_err_ppm(ref, fb, N_DIV, cycles=10)
+    except MeasureError as err:
+        run.note(f"freq_err_ppm on transistors: {err}")       # a stopped feedback: a failing figure
+        ppm_t = 1e6
+    # the release: the state measured on this pass, the model from it, and the comparison
+    st = state_at(w, half, t_rel)
     r_after = ref[ref > t_rel]
-    tr = model_from(p, st2, t_rel, float(r_after[0]), t_rel + MATCH_WINDOW + 5 * tref)
+    tr = model_from(p, st, t_rel, float(r_after[0]), t_rel + t_m + 8 * tref)
     rt, et = phase_error_track(ref, fb)
     rm, em = phase_error_track(tr.ref_edges, tr.fb_edges)
     keep = rt > t_rel
     rt, et = rt[keep], et[keep]
     step = float(et[0])
     fig("release_step_ps", step * 1e12, f"{tran}, first reference edge after the release")
-    fig("f_free_ghz", st2["f_free"] / 1e9, f"{tran}, feedback before the release x 32")
-    # the correction's sign: feedback late (step > 0) must push vctrl up over the next cycles
-    dv = float(np.interp(t_rel + 5 * tref, t, w["v(vctrl)"]) - st2["vc"])
+    fig("f_free_ghz", st["f_free"] / 1e9, f"{tran}, feedback before the release x 32")
+    dv = float(np.interp(t_rel + 5 * tref, t, w["v(vctrl)"]) - st["vc"])
     fig("correction_sign_ok", 1.0 if np.sign(dv) == np.sign(step) else 0.0,
         f"{tran}, vctrl's move over five cycles after the release against the step's sign")
-    err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), float(rm[0]) + MATCH_WINDOW)
-    fig("model_error_pct", err, f"model from loop_main.sp's state at the release against {tran}")
-    lk = w["v(lk)"][(t >= t_from) & (t <= t_to)]
-    fig("lk_high_pct", 100.0 * float(np.mean(lk > half)), f"{tran}, lk over the last ten reference cycles")
+    err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), float(rm[0]) + t_m)
+    fig("model_error_pct", err, f"model from loop_main.sp's state at the release against {tran}, over the"
+        f" {t_m * 1e9:.0f} ns window set before the run")
+    lkv = w["v(lk)"][(t >= t_from) & (t <= t_to)]
+    fig("lk_high_pct", 100.0 * float(np.mean(lkv > half)), f"{tran}, lk over the last ten reference cycles")
     np.savez(run.dir / "tracks.npz", rt=rt, et=et, rm=rm, em=em, t=t[::50], vc=w["v(vctrl)"][::50],
              tm=np.asarray(tr.t), vm=np.asarray(tr.vc), step=step, t_rel=t_rel)
-    if two_run:
-        ws = settle_run(run, lp, p, st2, t_rel, ref_delay, tstop_full)
-        run.note(f"settling run: {ws['wall_s']:.0f} s, {ws['steps']} steps")
-        rs = edges(ws, "v(ref_in)", half)
-        fs = edges(ws, "v(fb)", half)
-        try:
-            ppm_s = clock.freq_err_ppm(rs, fs, N_DIV, cycles=10)
-        except MeasureError as err:
-            run.note(f"settling run freq_err_ppm: {err}")
-            ppm_s = 1e6
-        fig("settle_freq_err_ppm", ppm_s, "settling run loop_settle.sp (behavioural oscillator and dividers"
-            f" fitted to this run, transistor pfd, lockdet, cpump, lpf, bias; {sch}), last ten reference cycles")
+    if not two_run:
+        fig("freq_err_ppm", ppm_t, f"{tran}, last ten reference cycles of the settled run (full form)")
+        return
+    fig("tran_freq_err_ppm", ppm_t, f"{tran}, last ten reference cycles (two-run form: the phase still"
+        " settling; the settled figure is the settling run's)")
+    ws = settle_run(run, lk, st, t_rel, rel["ref_src"], t_rel + len_full)
+    run.note(f"settling run: {ws['wall_s']:.0f} s, {ws['steps']} steps")
+    rs = edges(ws, "v(ref_in)", half)
+    fs = edges(ws, "v(fb)", half)
+    try:
+        ppm_s = clock.freq_err_ppm(rs, fs, N_DIV, cycles=10)
+    except MeasureError as err:
+        run.note(f"settling run freq_err_ppm: {err}")
+        ppm_s = 1e6
+    fig("freq_err_ppm", ppm_s, "settling run loop_settle.sp of the two-run form (behavioural oscillator"
+        f" and dividers fitted to this run, transistor pfd, lockdet, cpump, lpf, bias; {sch}), last ten"
+        " reference cycles of the settled run")
+
+
+# ---------------------------------------------------------------- the model bench
+
+REACH = 120e6               # Hz: a code may lock a target within this of its vpreset frequency (290 MHz/V x 0.35 V + margin)
+F_REFS = corner.F_REFS
+
+
+def shape_predict(shape_v, shape_df, f_shape_pre: float, f_pre: float, f_target: float) -> float:
+    """Predicted control voltage at which a code with frequency f_pre at vpreset reaches f_target,
+    from a measured code's curve f(v) - f(vpreset) (shape_df at shape_v), scaled by (f_pre /
+    f_shape_pre)^3 (a varactor's capacitance change moves an LC tank's frequency by f^3 L dC / 2):
+    for choosing which codes to sweep, never as a figure. NaN beyond the curve's range."""
+    df = np.asarray(shape_df) * (f_pre / f_shape_pre) ** 3
+    want = f_target - f_pre
+    if not (min(df) <= want <= max(df)):
+        return float("nan")
+    order = np.argsort(df)
+    return float(np.interp(want, np.asarray(df)[order], np.asarray(shape_v)[order]))
+
+
+def model_bench(run: Run, fig) -> None:
+    """See the module's docstring."""
+    sch = f"schematic, corner {run.corner}"
+    # every code's frequency at vpreset: one transient, the code stepped in Gray order
+    pre = corner.search_table(run, gray(), "search")
+    for c in range(16):
+        fig(f"f_pre_c{c}_ghz", pre[c] / 1e9, f"tuning: code staircase steps_search.sp at vpreset ({sch})")
+    # the 5.00 GHz code across the window: the curve's shape, to choose the other codes' sweeps
+    c5 = nearest_code(pre, F_TARGET)
+    v5 = V_PRESET + (F_TARGET - pre[c5]) / KV_NOMINAL
+    pts = sorted(set(corner.fine_points(v5, 2)) | {0.35, 0.5, 1.2, 1.35} - {V_PRESET})
+    shape = corner.sweep(run, c5, pts, f"window_c{c5}")
+    sv = np.array([V_PRESET] + [p.v for p in shape])
+    sf = np.array([pre[c5]] + [p.f for p in shape]) - pre[c5]
+    sweeps = {c5: shape}
+    locks = []
+    for f_ref in F_REFS:
+        target = N_DIV * f_ref
+        for c in range(16):
+            if abs(pre[c] - target) > REACH:
+                continue
+            v_hat = shape_predict(sv, sf, pre[c5], pre[c], target)
+            if not np.isfinite(v_hat) or not corner.V_TRACK[0] - 0.05 <= v_hat <= corner.V_TRACK[1] + 0.05:
+                run.note(f"code {c}: {target / 1e9:.2f} GHz predicted at {v_hat:.3f} V: not a lock point")
+                continue
+            if c not in sweeps or not any(abs(p.v - v_hat) <= 0.06 for p in sweeps[c]):
+                new = [v for v in corner.fine_points(v_hat, 1)
+                       if c not in sweeps or all(abs(v - p.v) > 1e-6 for p in sweeps[c])]
+                sweeps[c] = sweeps.get(c, []) + corner.sweep(run, c, new, f"fine_c{c}_{f_ref / 1e6:.0f}")
+            plats = sweeps[c]
+            try:
+                lk = corner.lock_from(plats, target)
+            except MeasureError as err:
+                raise BenchError(f"code {c} at {target / 1e9:.2f} GHz (predicted {v_hat:.3f} V): {err}") from err
+            if not corner.V_TRACK[0] <= lk["v_lock"] <= corner.V_TRACK[1]:
+                run.note(f"code {c}: {target / 1e9:.2f} GHz at {lk['v_lock']:.3f} V, outside the tracking window")
+                continue
+            lk.update(code=c, f_ref=f_ref, target=target)
+            locks.append(lk)
+    if not locks:
+        raise BenchError("no lock point for either reference")
+    for f_ref in F_REFS:
+        if not any(lk["f_ref"] == f_ref for lk in locks):
+            raise BenchError(f"no code locks {N_DIV * f_ref / 1e9:.2f} GHz with vctrl inside the tracking window")
+    # pump at each lock point; detector, offset and filter; the loop delay
+    for lk in locks:
+        lk["pump"] = corner.pump(run, lk["v_lock"], f"_c{lk['code']}_{lk['f_ref'] / 1e6:.0f}")
+    main = min((lk for lk in locks if lk["f_ref"] == F_REF), key=lambda lk: abs(lk["v_lock"] - V_PRESET))
+    blk = detector_blocks(run, main["v_lock"], 0.5 * (main["pump"]["up"] + main["pump"]["dn"]))
+    ch = corner.chain_delay(run, main["code"], main["v_lock"])
+    blk["t_loop"] = ch["total"] + blk["t_on"]
+    fig("t_rst_ps", blk["t_rst"] * 1e12, f"pfd_reset.sp ({sch})")
+    fig("r1_kohm", blk["r1"] / 1e3, f"lpf_ac.sp ({sch})")
+    fig("c1_pf", blk["c1"] * 1e12, f"lpf_ac.sp ({sch})")
+    fig("c2_pf", blk["c2"] * 1e12, f"lpf_ac.sp ({sch})")
+    fig("t_offset_ps", blk["t_offset"] * 1e12, f"pfd_offset.sp, fb - ref at zero pump charge a cycle ({sch})")
+    fig("t_pump_on_ps", blk["t_on"] * 1e12, f"pfd_offset.sp, each cycle's charge centroid less its edges' mid-point ({sch})")
+    fig("t_chain_ps", ch["total"] * 1e12, f"chain.sp, tank edge to feedback edge, code {main['code']} ({sch})")
+    # bandwidth and margin of the sampled loop at every lock point
+    bws, pms = [], []
+    for lk in locks:
+        p = loop_params(blk, lk)
+        p.f_ref = lk["f_ref"]
+        fc, pm = bandwidth_margin(p, lk["v_lock"])
+        fc0, pm0 = continuous_bandwidth_margin(p, lk["v_lock"])
+        tag = f"c{lk['code']}_{lk['target'] / 1e9:.2f}g".replace(".", "p")
+        src = (f"code {lk['code']} at {lk['target'] / 1e9:.2f} GHz, vctrl {lk['v_lock']:.3f} V, Kvco "
+               f"{lk['kvco'] / 1e6:.0f} MHz/V, {p.c2 * 1e12:.3f} pF on vctrl, Icp {p.icp * 1e6:.1f} uA")
+        run.note(f"lock point {src}: sampled {fc / 1e6:.3f} MHz, {pm:.2f} deg; continuous {fc0 / 1e6:.3f} MHz, {pm0:.2f} deg")
+        fig(f"bw_{tag}_mhz", fc / 1e6, f"model, sampled loop L(z) with {p.t_loop * 1e12:.0f} ps loop delay; {src} ({sch})")
+        fig(f"pm_{tag}_deg", pm, f"model, sampled loop L(z); {src} ({sch})")
+        fig(f"pm_cont_{tag}_deg", pm0, f"model, continuous G(s) for comparison; {src} ({sch})")
+        fig(f"kvco_{tag}_mhz_per_v", lk["kvco"] / 1e6, f"local slope of the 50 mV sweep; {src} ({sch})")
+        fig(f"c_vctrl_{tag}_pf", p.c2 * 1e12, f"C2 + the stack's step charge + the pump's; {src} ({sch})")
+        bws.append(fc)
+        pms.append(pm)
+    every = f"model, sampled loop L(z), over the {len(locks)} lock points of both references ({sch})"
+    fig("bw_min_mhz", min(bws) / 1e6, every)
+    fig("bw_max_mhz", max(bws) / 1e6, every)
+    fig("pm_min_deg", min(pms), every)
+    p = loop_params(blk, main)
+    tr = step_response(p, main["v_lock"], 200e-12, 20e-6)
+    fig("settle_200ps_us", settling_time(tr.ref_edges, tr.fb_edges, 0.0) * 1e6,
+        f"model (200 ps step at code {main['code']}, 5.00 GHz, to 20 ppm; {sch})")
+    tables = plant_tables(run, blk, locks, pre, sweeps)
+    (run.dir / "plant_tables.json").write_text(tables_json(tables))
+
+
+def plant_tables(run: Run, blk: dict, locks: list, pre: dict, sweeps: dict) -> dict:
+    """The fields of model/plant.py's PlantTables at this corner, from this run's measurements
+    (their sources named): every code at vpreset, each swept code with its points merged."""
+    t0 = run.temp
+    tab = {}
+    for c in range(16):
+        pts = {V_PRESET: pre[c]}
+        for p_ in sweeps.get(c, []):
+            pts[round(p_.v, 4)] = p_.f
+        vs = sorted(pts)
+        tab[c] = ([float(v) for v in vs], [float(pts[v]) for v in vs])
+    main = min((lk for lk in locks if lk["f_ref"] == F_REF), key=lambda lk: abs(lk["v_lock"] - V_PRESET))
+    return dict(corner=run.corner, icp_up=main["pump"]["up"], icp_dn=main["pump"]["dn"], t_rst=blk["t_rst"],
+                r1=blk["r1"], c1=blk["c1"], c2=blk["c2"] + main["c_stack"] + main["pump"]["c_out"],
+                i_leak=main["pump"]["leak"], t_offset=blk["t_offset"], tuning={t0: tab},
+                sources={"tuning": f"steps_search.sp (every code at vpreset) and the sweeps steps_window_c*/steps_fine_c*"
+                         f" (schematic, corner {run.corner}, {t0:g} C)",
+                         "icp_up": "pump.sp at the 5.00 GHz lock point", "t_rst": "pfd_reset.sp",
+                         "r1": "lpf_ac.sp", "t_offset": "pfd_offset.sp",
+                         "c2": "lpf_ac.sp C2 + the stack's step charge + pump.sp"})
+
+
+def tables_json(tables: dict) -> str:
+    import json  # noqa: PLC0415
+    t = dict(tables)
+    t["tuning"] = {str(k): {str(c): v for c, v in tab.items()} for k, tab in tables["tuning"].items()}
+    return json.dumps(t, indent=1)
 
 
 def main(mode: str) -> int:
+    t_start = time.time()
     run = Run()
     figures: list[tuple[str, float, str]] = []
 
     def fig(name: str, value: float, source: str) -> None:
         figures.append((name, value, source))
 
-    sch = f"schematic, corner {run.corner}"
-    lp = find_lock_point(run)
-    fig("code_5g", lp["code"], f"tuning sweep tune_fine_c{lp['code']}.sp ({sch})")
-    fig("vctrl_5g_v", lp["v_lock"], f"tuning sweep tune_fine_c{lp['code']}.sp ({sch})")
-    fig("kvco_mhz_per_v", lp["kvco"] / 1e6, f"local slope of the 50 mV sweep, tune_fine_c{lp['code']}.sp ({sch})")
-    pm_ = pump(run, lp["v_lock"])
-    icp_up, icp_dn = pm_["up"], pm_["dn"]
-    fig("icp_up_ua", icp_up * 1e6, f"pump.sp ({sch})")
-    fig("icp_dn_ua", icp_dn * 1e6, f"pump.sp ({sch})")
-    fig("i_leak_na", pm_["leak"] * 1e9, f"pump.sp, current into vctrl with up and down off ({sch})")
-    t_rst = reset_time(run)
-    fig("t_rst_ps", t_rst * 1e12, f"pfd_reset.sp ({sch})")
-    r1, c1, c2 = filter_elements(run)
-    fig("r1_kohm", r1 / 1e3, f"lpf_ac.sp ({sch})")
-    fig("c1_pf", c1 * 1e12, f"lpf_ac.sp ({sch})")
-    fig("c2_pf", c2 * 1e12, f"lpf_ac.sp ({sch})")
-    fig("icp_r1_v", 0.5 * (icp_up + icp_dn) * r1, f"pump.sp and lpf_ac.sp ({sch})")
-    t_os, q_slope = static_offset(run, lp["v_lock"], 0.5 * (icp_up + icp_dn))
-    fig("t_offset_ps", t_os * 1e12, f"pfd_offset.sp, fb - ref at zero pump charge a cycle ({sch})")
-    fig("q_slope_ua", q_slope * 1e6, f"pfd_offset.sp, pump charge a cycle against the edge offset ({sch})")
-    # the control node also carries the stack's wells and wiring and the pump's output
-    c_node = c2 + lp["c_stack"] + pm_["c_out"]
-    fig("c_vctrl_pf", c_node * 1e12, f"lpf_ac.sp C2 + the stack's load (stack_cv.sp) + the pump's output (pump.sp) ({sch})")
-
-    p = LoopParams(f_ref=F_REF, n_div=N_DIV, icp_up=icp_up, icp_dn=icp_dn, t_rst=t_rst, r1=r1, c1=c1,
-                   c2=c_node, v_table=lp["v_tab"], f_table=lp["f_tab"], i_leak=pm_["leak"], t_offset=t_os)
-    fc, pm = bandwidth_margin(p, lp["v_lock"])
-    fig("bw_5g_mhz", fc / 1e6, "model (continuous-time G(s) at the 5.00 GHz lock point of this run)")
-    fig("pm_5g_deg", pm, "model (continuous-time G(s) at the 5.00 GHz lock point of this run)")
-    # settling of the model from a 200 ps step at the lock point, feedback late
-    first = 1e-9
-    s0 = LoopState(t=0.0, vc=lp["v_lock"], v1=lp["v_lock"], phi=N_DIV - (first + 200e-12) * F_TARGET)
-    tr = simulate(p, s0, first, 20e-6)
-    fig("settle_200ps_us", settling_time(tr.ref_edges, tr.fb_edges, 0.0) * 1e6,
-        "model (sampled loop, 200 ps step at the 5.00 GHz lock point, to 20 ppm)")
-
-    if mode == "loop":
-        loop_figures(run, lp, p, fig)
-
-    for name, value, source in figures:
-        print(f"{name} = {value:.6g}")
-        print(f"  made by: {source}")
+    try:
+        if mode == "loop":
+            loop_bench(run, fig)
+        else:
+            model_bench(run, fig)
+    finally:
+        wall_min = (time.time() - t_start) / 60
+        run.note(f"bench {mode}: {wall_min:.1f} min wall, {run.sim_s / 60:.1f} min in ngspice")
+        for name, value, source in figures:
+            print(f"{name} = {value:.6g}")
+            print(f"  made by: {source}")
+        print(f"bench_wall_min = {wall_min:.3g}")
+        print(f"  made by: this bench's wall time at corner {run.corner}, from its start to its figures")
     return 0
 
 

@@ -1,8 +1,11 @@
 * transistor loop of ebepll (design review R10): pll_top, every analog block as transistors, with the
 * coil model and the inter-block wire loads. It starts on the band code and control voltage that the
-* same run's tuning sweep gives for 5.00 GHz, holds pfd_en low until the release, then runs to a tstop
-* fixed before the run.
-* Filled in by benches/pll.py: @HEADER@ @NETLIST@ @B3@..@B0@ @VCTRL0@ @FREF@ @REFDELAY@ @TREL@ @TSTOP@ @OUT@
+* same run's tuning sweep gives for 5.00 GHz and holds pfd_en low; one transient, one pass: the
+* control section stops at the hold's end, measures the feedback's phase and period and the
+* reference buffer's delay, places the release 1 ns after a feedback edge and the reference's next
+* edge a phase step ahead of the feedback's next (alter), and resumes to a length after the release
+* fixed before the run (benches/pll.py, release_control).
+* Filled in by benches/pll.py: @HEADER@ @NETLIST@ @B3@..@B0@ @VCTRL0@ @FREF@ @TMAX@ @RELEASE@ @OUT@
 .include @HEADER@
 .include @NETLIST@
 .include design/coil.spice
@@ -12,17 +15,17 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 * the reference: a pulse through a kit buffer on its own supply (a real source with real edges)
 Vdrv vdrv 0 {vdd}
-Vref r0 0 pulse(0 {vdd} @REFDELAY@ 80p 80p {tref/2-80p} {tref})
+Vref r0 0 pulse(0 {vdd} 0 80p 80p {tref/2-80p} {tref})
 Xbref r0 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2
 * the logic's outputs, held as it holds them after its search: enabled, the band code, no preset,
-* trim at its nominal 100; pfd_en low until the release
+* trim at its nominal 100; pfd_en low until the release (its delay is set at the hold's end)
 Ven en 0 {vdd}
 Vb3 b3 0 {@B3@*vdd}
 Vb2 b2 0 {@B2@*vdd}
 Vb1 b1 0 {@B1@*vdd}
 Vb0 b0 0 {@B0@*vdd}
 Vpre preset 0 0
-Vpfden pfd_en 0 pwl(0 0 @TREL@ 0 {@TREL@+100p} {vdd})
+Vpfden pfd_en 0 pulse(0 {vdd} 1 100p 100p 1 2)
 Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 0
@@ -39,13 +42,13 @@ Ikickr xtop.div_in xtop.div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
 * the filter starts charged to the control voltage for 5.00 GHz (both capacitors)
 .ic v(vctrl)=@VCTRL0@ v(xtop.xlpf.nz)=@VCTRL0@
 .options method=trap
-.tran 4p @TSTOP@ 0 4p
+.tran 4p @TMAX@ 0 4p
 .control
 set wr_vecnames
 set wr_singlescale
-save v(ref_in) v(fb) v(vctrl) v(xtop.xlpf.nz) v(lk) v(pfd_en) v(clk_out_p) v(clk_out_n) i(Vdda) i(Vddd)
-run
-wrdata @OUT@ v(ref_in) v(fb) v(vctrl) v(xtop.xlpf.nz) v(lk) i(Vdda) i(Vddd) v(clk_out_p) v(clk_out_n)
+save v(ref_in) v(fb) v(vctrl) v(xtop.xlpf.nz) v(lk) v(pfd_en) i(Vdda) i(Vddd) v(xtop.tank_p) v(xtop.tank_n) v(xtop.div_ip) v(xtop.div_in)
+@RELEASE@
+wrdata @OUT@ v(ref_in) v(fb) v(vctrl) v(xtop.xlpf.nz) v(lk) i(Vdda) i(Vddd) v(xtop.tank_p) v(xtop.tank_n) v(xtop.div_ip) v(xtop.div_in)
 rusage totiter accept traniter trantime
 .endc
 .end

@@ -2,21 +2,23 @@
 * benches/loop/stack_cv.sp): the stack with its coil, its bias and its next stages (the output buffer
 * into the converter's 200 fF, the hi CML divider, the Q phases' dummy), the band code through the
 * logic's kit buffers and wire loads as in design/pll_top.spice; vctrl held by the source Vctl.
-* Filled in by benches/pll.py: @B3@..@B0@ (0/1)
+* Filled in by benches/corner.py: @RLO@ @RC2C@ @VB3@..@VB0@ (each band bit's source: a level, or a pwl when the
+* code steps inside the transient) and @VCTRL@ (a level, or a level and a pwl staircase)
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Ven en 0 {vdd}
 Xben en 0 0 vddd vddd en_b sky130_fd_sc_hd__buf_1
 Xbias vdda 0 en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar bias
 * bias outputs whose blocks are not in this bench go into stand-ins of their receivers (diodes)
-Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* (@RLO@ and @RC2C@: these two diodes, or a comment where the deck has the lo divider and cml2cmos)
+@RLO@
+@RC2C@
 Xrp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band code through the logic's kit buffers, wire loads as in pll_top
-Vb3 b3 0 {@B3@*vdd}
-Vb2 b2 0 {@B2@*vdd}
-Vb1 b1 0 {@B1@*vdd}
-Vb0 b0 0 {@B0@*vdd}
+Vb3 b3 0 @VB3@
+Vb2 b2 0 @VB2@
+Vb1 b1 0 @VB1@
+Vb0 b0 0 @VB0@
 Xbb3 b3 0 0 vddd vddd b3_b sky130_fd_sc_hd__buf_1
 Xbb2 b2 0 0 vddd vddd b2_b sky130_fd_sc_hd__buf_1
 Xbb1 b1 0 0 vddd vddd b1_b sky130_fd_sc_hd__buf_1

@@ -1,0 +1,554 @@
+"""Block measurements of ebepll at one corner, for the benches that need them (model, loop; the vco
+and ilfd benches may call them too). Each bench calls what it needs in its own run: nothing here is
+cached or left for another bench.
+
+Run by a command bench under the sign-off tool: `Run` reads $SIGNOFF_HEADER (the corner's models,
+temperature and parameters) and $SIGNOFF_NETLIST (every cell), fills the decks of benches/loop/ in
+$SIGNOFF_DIR and runs them, one ngspice process at a time, one thread each. Every simulation must
+end with its outputs present and parsed; anything else raises BenchError.
+
+What it measures:
+- tuning (`staircase`): the stack on its bench circuit (benches/loop/stack_bench.inc: coil, bias,
+  the output buffer into the converter's 200 fF, the hi CML divider and the Q phases' dummy, the
+  band bits through the logic's kit buffers), one transient in which vctrl and the band code step
+  through plateaus. Each plateau gives the tank's frequency once settled, its swing, the ILFD's
+  plain 1:2 count and, on a plateau made long for it, R15's division check; each vctrl step gives
+  the capacitance on vctrl (the charge the vctrl source delivers on it, the tank oscillating).
+  `search_table` steps the code at vpreset, `sweep` steps vctrl on one code;
+- pump (`pump`): up and down currents, leakage and output capacitance at a control voltage;
+- detector (`reset_time`, `static_offset`): the reset overlap, the edge offset at which detector and
+  pump deliver no net charge (the loop's static phase error), and the pump's turn-on after an edge;
+- filter (`filter_elements`): R1, C1, C2 from its admittance;
+- the divider chain's delay from a tank edge to the feedback edge (`chain_delay`).
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, clock, read_wrdata, steps, tuning, waveform  # noqa: E402
+from measure.filter import rc_from_admittance  # noqa: E402
+
+DECKS = ROOT / "benches" / "loop"
+N_DIV = 32
+F_REFS = (150e6, 156.25e6)       # the references: 4.80 and 5.00 GHz
+V_PRESET = 0.85                  # the control voltage at which the search compares codes
+V_WINDOW = (0.35, 1.35)          # the pump's compliance window
+V_TRACK = (0.50, 1.20)           # the tracking window (vwin's thresholds, docs/blocks.md)
+STEP_V = 0.05                    # fine sweep step (R3: <= 50 mV)
+
+# plateau lengths of the tuning staircase (s): the first holds the oscillator's start from its
+# kick (~50 ns at slow: docs/notes/loop-tune-slow-start.md); a vctrl step settles through the
+# varactor gates' bias resistors; a code step only re-settles the tank. The window measured is
+# the plateau's end. A plateau found unsettled is run again twice as long (TRIES runs at most).
+T_FIRST, W_FIRST = 40e-9, 12e-9
+T_VSTEP, W_VSTEP = 25e-9, 10e-9
+W_CSTEP = 5e-9
+# a code step re-settles the tank and the bank's switch drains (biased through ~29 kOhm): longer as
+# the highest bit that changes is larger (tt, schematic: a Gray-ordered staircase of 24 ns plateaus
+# settled within 0.05 MHz after bit 0 and 1 steps, 0.3-0.4 MHz after bit 2, 2 MHz after bit 3)
+T_CSTEP = {0: 12e-9, 1: 16e-9, 2: 30e-9, 3: 40e-9}
+T_BIT_EDGE = 300e-12           # the band bits' source edges (the kit buffers shape them further)
+T_R15 = 100e-9                   # R15: a division judged over >= 100 ns once settled
+TRIES = 3
+SWING_TOL = 0.02                 # a swing that moves by more than this over the window is not settled
+FREQ_TOL = 2e-4                  # nor a frequency whose window halves differ by more than this
+R15_PHASE_DEG = 10.0             # R15: the divided edge's phase to every second tank edge, spread
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not run, or an output that is missing or garbled."""
+
+
+class Run:
+    """One corner's run: the sign-off tool's environment and the run folder."""
+
+    def __init__(self) -> None:
+        env = os.environ
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not env.get(k)]
+        if missing:
+            raise BenchError("not run by the sign-off tool: missing " + ", ".join(missing))
+        self.header = Path(env["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        for p in (self.header, self.netlist):
+            if not p.is_file():
+                raise BenchError(f"missing {p}")
+        self.dir = Path(env["SIGNOFF_DIR"]).resolve()
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.corner = env.get("SIGNOFF_CORNER", "?")
+        m = re.search(r"^\.temp\s+(\S+)", self.header.read_text(), re.M)
+        if not m:
+            raise BenchError(f"{self.header}: no .temp line")
+        self.temp = float(m.group(1))
+        (self.dir / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            "set ngbehavior=hsa\n"
+            f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        self.log = open(self.dir / "pll.log", "a")
+        self.sim_s = 0.0            # wall seconds spent in ngspice
+        self.costs: list[tuple[float, int]] = []    # (wall s, accepted steps) of each staircase
+
+    def note(self, text: str) -> None:
+        self.log.write(text + "\n")
+        self.log.flush()
+
+    def deck(self, template: str, name: str, **subs) -> Path:
+        text = (DECKS / template).read_text()
+        subs = {"HEADER": str(self.header), "NETLIST": str(self.netlist), "VDD": repr(self.vdd), **subs}
+        for key, val in subs.items():
+            text = text.replace(f"@{key}@", str(val))
+        left = re.findall(r"@[A-Z0-9]+@", "\n".join(l for l in text.splitlines() if not l.startswith("*")))
+        if left:
+            raise BenchError(f"{template}: unfilled {sorted(set(left))}")
+        path = self.dir / name
+        path.write_text(text)
+        return path
+
+    def ngspice(self, deck: Path, minutes: float = 20, paused: bool = False) -> str:
+        """Run a deck in the run folder; its log must be free of errors. ``paused``: the deck stops
+        and resumes its transient from its control section (`stop when`, `resume`), whose
+        "pause requested" and "interrupted" lines are then expected."""
+        t0 = time.time()
+        try:
+            res = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True,
+                                 text=True, timeout=minutes * 60)
+        except subprocess.TimeoutExpired as err:
+            raise BenchError(f"{deck.name}: ngspice timed out after {minutes} min") from err
+        out = res.stdout + res.stderr
+        (self.dir / (deck.stem + ".log")).write_text(out)
+        wall = time.time() - t0
+        self.sim_s += wall
+        self.note(f"{deck.name}: {wall:.1f} s")
+        # A model's behavioural source leaving its function's range on one Newton iterate of an
+        # operating-point search (the kit's varactor: "out of range for cosh") is retried by ngspice
+        # and is not a failure; every other error line is.
+        excursion = re.compile(r"^Error: \S+ out of range for (cosh|sinh|exp|log)$")
+        pause = re.compile(r"^(doAnalyses: pause requested|run simulation interrupted)$")
+        bad = [l for l in out.splitlines()
+               if re.search(r"\berror\b|no such vector|not available|out of interval|doAnalyses|"
+                            r"simulation\(s\) aborted|timestep too small", l, re.I)
+               and not excursion.match(l.strip()) and not (paused and pause.match(l.strip()))]
+        for l in out.splitlines():
+            if excursion.match(l.strip()):
+                self.note(f"{deck.name}: {l.strip()} (a Newton iterate; retried by ngspice)")
+        if res.returncode != 0 or bad:
+            raise BenchError(f"{deck.name}: ngspice failed (exit {res.returncode}): "
+                             + "; ".join(bad[:3]))
+        return out
+
+
+def echoed(out: str, name: str) -> float:
+    """A value the deck echoed as 'name = number'."""
+    m = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", out, re.M)
+    if len(m) != 1:
+        raise BenchError(f"the deck printed {name} {len(m)} times")
+    try:
+        val = float(m[0])
+    except ValueError as err:
+        raise BenchError(f"{name} = {m[0]!r} is not a number") from err
+    if not math.isfinite(val):
+        raise BenchError(f"{name} is not finite")
+    return val
+
+
+def bits(code: int) -> dict:
+    return {f"B{i}": (code >> i) & 1 for i in range(4)}
+
+
+def accepted_steps(out: str, deck: str) -> int:
+    m = re.search(r"Accepted timepoints\s*=\s*(\d+)", out)
+    if not m:
+        raise BenchError(f"{deck}: no step count in its log")
+    return int(m.group(1))
+
+
+# ---------------------------------------------------------------- tuning staircase
+
+@dataclass
+class Plateau:
+    """One plateau of a tuning staircase, as asked and as measured."""
+
+    code: int
+    v: float
+    length: float                    # s
+    window: float                    # s, measured at the plateau's end
+    r15: bool = False                # judge R15's division on this plateau
+    t0: float = 0.0                  # start time in the transient
+    f: float = float("nan")          # tank frequency, Hz
+    ratio: float = float("nan")      # tank edges per divided edge in the window (plain count)
+    swing: float = float("nan")      # least single-ended peak swing of tank_p, tank_n, V
+    c_step: float | None = None      # capacitance on vctrl from the step into this plateau, F
+    r15_spread_deg: float | None = None
+    notes: list = field(default_factory=list)
+
+
+STANDINS = dict(
+    RLO="Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    RC2C="Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+CHAIN_CELLS = dict(RLO="* i_div_lo feeds the lo CML divider of the deck", RC2C="* i_c2c feeds the deck's cml2cmos")
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def _staircase_sources(plats: list[Plateau], vdd: float) -> dict:
+    """The band bits' and vctrl's sources: levels that change at each plateau's start (T_BIT_EDGE edges
+    on the bits, 100 ps ramps on vctrl)."""
+    t = 0.0
+    vpts, bpts = [(0.0, plats[0].v)], {i: [(0.0, (plats[0].code >> i & 1) * vdd)] for i in range(4)}
+    for k, p in enumerate(plats):
+        p.t0 = t
+        if k:
+            prev = plats[k - 1]
+            if p.v != prev.v:
+                vpts += [(t, prev.v), (t + 100e-12, p.v)]
+            for i in range(4):
+                a, b = (prev.code >> i & 1) * vdd, (p.code >> i & 1) * vdd
+                if a != b:
+                    bpts[i] += [(t, a), (t + T_BIT_EDGE, b)]
+        t += p.length
+    t += 0.5e-9                          # a margin past the last plateau's window
+    subs = {"VCTRL": f"{plats[0].v:.4f} " + (_pwl(vpts) if len(vpts) > 1 else "")}
+    for i in range(4):
+        pts = bpts[i]
+        subs[f"VB{i}"] = _pwl(pts) if len(pts) > 1 else f"{pts[0][1]:.4g}"
+    return subs, t
+
+
+def r15_divides(t, vd, vdiv, t_from, t_to) -> float:
+    """Design review R15 at one point: over [t_from, t_to] (>= 100 ns once settled) every divided
+    rising edge must follow exactly two tank rising edges after the previous one, and its phase to
+    the tank edge before it (degrees of a tank period) must stay within R15_PHASE_DEG. Returns the
+    phase spread; raises MeasureError when the point does not divide. (The project's measure/divide
+    takes this over once it is in.)"""
+    if t_to - t_from < T_R15 - 1e-12:
+        raise MeasureError(f"R15 needs >= {T_R15 * 1e9:.0f} ns, got {(t_to - t_from) * 1e9:.1f} ns")
+    et = clock.crossings(t, vd, 0.0, "rise")
+    ed = clock.crossings(t, vdiv, 0.0, "rise")
+    et = et[(et >= t_from) & (et <= t_to)]
+    ed = ed[(ed > et[0]) & (ed <= et[-1])]
+    if ed.size < 10:
+        raise MeasureError(f"{ed.size} divided edges in the R15 window")
+    counts = np.diff(np.searchsorted(et, ed))
+    if np.any(counts != 2):
+        raise MeasureError(f"divided edges follow {sorted(set(counts.tolist()))} tank edges, not 2 each")
+    j = np.searchsorted(et, ed) - 1
+    per = np.diff(et).mean()
+    ph = (ed - et[j]) / per * 360.0
+    spread = float(ph.max() - ph.min())
+    if spread > R15_PHASE_DEG:
+        raise MeasureError(f"the divided edge's phase to the tank moves by {spread:.1f} deg")
+    return spread
+
+
+def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = None) -> list[Plateau]:
+    """Run one tuning transient through the plateaus and measure each (see the module's
+    docstring). ``temp``: the deck sets this temperature itself (a table at another temperature
+    than the corner's), else the header's. A plateau whose window is unsettled is run again with
+    that kind of plateau twice as long; the ILFD must divide by 2 on every plateau."""
+    for attempt in range(TRIES):
+        subs, tstop = _staircase_sources(plats, run.vdd)
+        name = f"steps_{tag}" + (f"_{attempt + 1}" if attempt else "")
+        bench = run.deck("stack_bench.inc", name + ".inc", **subs, **STANDINS)
+        templine = (f".temp {temp:g}\n* the deck sets its own temperature, {temp:g} C: a tuning table at"
+                    f" another temperature than the corner's (the header's .temp is overridden)"
+                    if temp is not None else "* at the corner's temperature (the header's .temp)")
+        deck = run.deck("tune_steps.sp", name + ".sp", BENCH=str(bench), TSTOP=f"{tstop:.4e}",
+                        OUT=name + ".txt", TEMPLINE=templine)
+        t_run = time.time()
+        out = run.ngspice(deck, minutes=30)
+        nsteps = accepted_steps(out, deck.name)
+        run.costs.append((time.time() - t_run, nsteps))
+        w = read_wrdata(run.dir / f"{name}.txt", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)", "i(vctl)"])
+        t = w["time"]
+        vd = w["v(tank_p)"] - w["v(tank_n)"]
+        vdiv = w["v(div_ip)"] - w["v(div_in)"]
+        marks = clock.crossings(t, vd, 0.0, "rise")
+        i_in = -w["i(vctl)"]                      # into vctrl
+        unsettled = []
+        for k, p in enumerate(plats):
+            b = p.t0 + p.length
+            a = b - p.window
+            q = max(1, int(np.count_nonzero((t >= a) & (t <= b)) // 4))
+            sel = np.nonzero((t >= a) & (t <= b))[0]
+            a_first = np.ptp(vd[sel[:q]]) / 2
+            a_last = np.ptp(vd[sel[-q:]]) / 2
+            mid = 0.5 * (a + b)
+            try:
+                f1 = clock.frequency(t, vd, 0.0, a, mid)
+                f2 = clock.frequency(t, vd, 0.0, mid, b)
+                p.f = clock.frequency(t, vd, 0.0, a, b)
+                fdiv = clock.frequency(t, vdiv, 0.0, a, b)
+            except MeasureError as err:
+                raise BenchError(f"{name}: code {p.code}, vctrl {p.v:.3f} V: {err}") from err
+            p.ratio = p.f / fdiv
+            p.swing = min(np.ptp(w["v(tank_p)"][sel]), np.ptp(w["v(tank_n)"][sel])) / 2
+            moving = abs(a_last - a_first) > SWING_TOL * a_first or abs(f2 - f1) > FREQ_TOL * p.f
+            run.note(f"{name}: code {p.code} vctrl {p.v:.3f} at {p.t0 * 1e9:.0f}-{b * 1e9:.0f} ns: "
+                     f"{p.f / 1e9:.5f} GHz, ratio {p.ratio:.4f}, {a_last:.3f} V peak diff "
+                     f"({a_first:.3f} a quarter earlier), halves {(f2 - f1) / 1e6:+.3f} MHz")
+            if moving:
+                unsettled.append(k)
+                continue
+            if abs(p.ratio - 2.0) > 0.01:
+                raise BenchError(f"code {p.code}, vctrl {p.v:.3f} V: the ILFD divides by {p.ratio:.3f}, "
+                                 "not 2 (plain count)")
+            if k and p.v != plats[k - 1].v:
+                try:
+                    qd = steps.step_charge(t, i_in, p.t0, b, a, marks)
+                except MeasureError as err:
+                    raise BenchError(f"{name}: the step into vctrl {p.v:.3f} V: {err}") from err
+                p.c_step = qd / (p.v - plats[k - 1].v)
+            if p.r15:
+                try:
+                    p.r15_spread_deg = r15_divides(t, vd, vdiv, b - T_R15, b)
+                except MeasureError as err:
+                    raise BenchError(f"code {p.code}, vctrl {p.v:.3f} V: does not divide by exactly 2 "
+                                     f"(R15): {err}") from err
+        run.note(f"{name}: {nsteps} steps, {tstop * 1e9:.0f} ns")
+        if not unsettled:
+            return plats
+        for k in unsettled:
+            p = plats[k]
+            p.length = p.window + 2 * (p.length - p.window)
+        run.note(f"{name}: plateaus {unsettled} unsettled; run again with them longer")
+    raise BenchError(f"{tag}: plateaus still unsettled after {TRIES} runs")
+
+
+def search_table(run: Run, codes, tag: str, temp: float | None = None, v: float = V_PRESET) -> dict:
+    """Frequency (Hz) of each code at control voltage v (vpreset by default): one transient with
+    the code stepped."""
+    codes = list(codes)
+    plats = [Plateau(codes[0], v, T_FIRST, W_FIRST)]
+    for a, b in zip(codes[:-1], codes[1:]):
+        plats.append(Plateau(b, v, T_CSTEP[int(a ^ b).bit_length() - 1], W_CSTEP))
+    staircase(run, tag, plats, temp)
+    return {p.code: p.f for p in plats}
+
+
+def sweep(run: Run, code: int, vlist, tag: str, temp: float | None = None,
+          r15_at: float | None = None) -> list[Plateau]:
+    """One code with vctrl stepped through vlist (in that order): one transient. The plateau at
+    r15_at (one of vlist) is lengthened for R15's check and comes first, after the start."""
+    vlist = [round(float(v), 4) for v in vlist]
+    if r15_at is not None:
+        r15_at = round(float(r15_at), 4)
+        if r15_at not in vlist:
+            raise BenchError(f"R15 point {r15_at} is not in the sweep")
+        vlist.remove(r15_at)
+        vlist.insert(0, r15_at)
+    plats = []
+    for k, v in enumerate(vlist):
+        if k == 0:
+            plats.append(Plateau(code, v, T_FIRST + (T_R15 if r15_at is not None else 0.0),
+                                 T_R15 if r15_at is not None else W_FIRST, r15=r15_at is not None))
+        else:
+            plats.append(Plateau(code, v, T_VSTEP, W_VSTEP))
+    return staircase(run, tag, plats, temp)
+
+
+def grid(lo: float = V_WINDOW[0], hi: float = V_WINDOW[1], step: float = STEP_V) -> list[float]:
+    return [round(lo + k * step, 4) for k in range(int(round((hi - lo) / step)) + 1)]
+
+
+def fine_points(v_est: float, n_side: int = 2) -> list[float]:
+    """The 50 mV grid points around v_est: the nearest and n_side either side, inside the window."""
+    g = grid()
+    k0 = int(np.argmin([abs(x - v_est) for x in g]))
+    lo, hi = max(0, k0 - n_side), min(len(g), k0 + n_side + 1)
+    return g[lo:hi]
+
+
+def lock_from(plats: list[Plateau], f_target: float) -> dict:
+    """The lock point on a swept code: the control voltage at f_target (linear between the sweep's
+    points), Kvco as the local slope there (R3), and the capacitance on vctrl at it (the steps'
+    capacitances against their mid voltages, interpolated)."""
+    v = np.array([p.v for p in plats])
+    f = np.array([p.f for p in plats])
+    order = np.argsort(v)
+    v, f = v[order], f[order]
+    v_lock = tuning.interp_v_for_f(v, f, f_target)
+    kvco = tuning.local_slope(v, f, v_lock)
+    cs = [(0.5 * (p.v + q.v), p.c_step) for q, p in zip(plats[:-1], plats[1:]) if p.c_step is not None]
+    if not cs:
+        raise MeasureError("no vctrl step to measure the capacitance on")
+    cs.sort()
+    cv, cc = np.array([x for x, _ in cs]), np.array([y for _, y in cs])
+    near = np.argsort(np.abs(cv - v_lock))[:2]
+    c_lock = float(np.interp(v_lock, cv[np.sort(near)], cc[np.sort(near)])) if near.size > 1 else float(cc[0])
+    return dict(v_lock=v_lock, kvco=kvco, c_stack=c_lock, v_tab=v, f_tab=f)
+
+
+# ---------------------------------------------------------------- pump, detector, filter
+
+def pump(run: Run, v: float, tag: str = "") -> dict:
+    """Pump currents at a control voltage: up, down, leakage into vctrl with both off (A), and the
+    pump's capacitance on vctrl (F)."""
+    out = run.ngspice(run.deck("pump.sp", f"pump{tag}.sp", VCTRL=f"{v:.4f}"), minutes=10)
+    off = echoed(out, "pump_i_off_a")
+    up = echoed(out, "pump_i_upon_a") - off
+    dn = off - echoed(out, "pump_i_dnon_a")
+    if not (10e-6 < up < 1e-3 and 10e-6 < dn < 1e-3):
+        raise BenchError(f"pump currents out of any sense: up {up:.3e} A, down {dn:.3e} A")
+    return dict(up=up, dn=dn, leak=off, c_out=echoed(out, "pump_c_out_f"))
+
+
+def reset_time(run: Run, f_ref: float) -> float:
+    """The detector's reset overlap (both outputs high) with aligned edges, s."""
+    out_file = run.dir / "pfd_reset.txt"
+    run.ngspice(run.deck("pfd_reset.sp", "pfd_reset.sp", FREF=repr(f_ref), OUT=out_file.name), minutes=10)
+    w = read_wrdata(out_file, ["v(up)", "v(dn)"])
+    t, up, dn = w["time"], w["v(up)"], w["v(dn)"]
+    both = np.minimum(up, dn)
+    half = run.vdd / 2
+    r = clock.crossings(t, both, half, "rise")
+    f = clock.crossings(t, both, half, "fall")
+    r = r[r > 1e-9 + 1 / f_ref]          # skip the first cycle
+    widths = [f[f > x][0] - x for x in r if np.any(f > x)]
+    if len(widths) < 2:
+        raise BenchError("the detector's reset pulse was not seen")
+    return float(np.mean(widths))
+
+
+OFFSET_TRIES = 3             # runs of the static-offset deck at most
+OFFSET_CYCLES = 16           # reference cycles in each (10 ps apart)
+
+
+def static_offset(run: Run, v_lock: float, icp: float, f_ref: float) -> dict:
+    """The feedback-minus-reference edge offset (s) at which the detector and pump deliver no charge
+    in a cycle, with vctrl held at the lock point: the loop's static phase error. Also the slope of
+    the charge against the offset (A), which must read as the measured icp within a factor of 2,
+    and the pump's turn-on: the time centroid of each cycle's charge, less the mid-point of its two
+    edges, over the cycles 60 ps or more apart (where the offset's charge dwarfs the reset's).
+    benches/loop/pfd_offset.sp moves the feedback 10 ps a cycle; the feedback comes from a
+    tspc_div2, whose starting state and delay are not known before the run, so the start is
+    corrected and the deck run again (at most OFFSET_TRIES runs) until the offsets span -30..+30 ps."""
+    half = run.vdd / 2
+    tref = 1 / f_ref
+    start = -190e-12           # the divider and buffers put fb ~100 ps after its clock source (tt)
+    for attempt in range(OFFSET_TRIES):
+        name = f"pfd_offset_{attempt + 1}"
+        run.ngspice(run.deck("pfd_offset.sp", name + ".sp", FREF=repr(f_ref), VCTRL=f"{v_lock:.4f}",
+                             FBSTART=f"{start:.4e}", NCYC=str(OFFSET_CYCLES), OUT=name + ".txt"), minutes=15)
+        w = read_wrdata(run.dir / f"{name}.txt", ["v(ref)", "v(fb)", "i(vctl)"])
+        t, i = w["time"], w["i(vctl)"]
+        r = clock.crossings(t, w["v(ref)"], half, "rise")
+        f = clock.crossings(t, w["v(fb)"], half, "rise")
+        taus, qs, mids, wins = [], [], [], []
+        for tr_ in r:
+            near = f[np.abs(f - tr_) < tref / 4]
+            lo, hi = tr_ - tref / 2, tr_ + tref / 2
+            if near.size != 1 or lo < t[0] or hi > t[-1]:
+                continue
+            taus.append(float(near[0] - tr_))
+            qs.append(waveform.integral(t, i, lo, hi))
+            mids.append(0.5 * (tr_ + float(near[0])))
+            wins.append((lo, hi))
+        taus, qs = np.array(taus), np.array(qs)
+        if taus.size < 4:
+            # the divider started on the other clock edge: its edges lie half a cycle away
+            run.note(f"{name}: feedback edges half a cycle from the reference's; start moved by tref / 2")
+            start += tref / 2
+            continue
+        if taus.min() <= -30e-12 and taus.max() >= 30e-12:
+            break
+        run.note(f"{name}: offsets {taus.min() * 1e12:+.1f} to {taus.max() * 1e12:+.1f} ps; start corrected")
+        start -= taus.min() + 60e-12
+    else:
+        raise BenchError(f"pfd_offset.sp: no run in {OFFSET_TRIES} spanned -30..+30 ps")
+    for a, b in zip(taus, qs):
+        run.note(f"{name}: fb - ref {a * 1e12:+.1f} ps: {b * 1e15:+.3f} fC")
+    # a line through the cycles within +-30 ps (the pump is linear there); its zero is the offset
+    sel = np.abs(taus) <= 30e-12
+    slope, q0 = np.polyfit(taus[sel], qs[sel], 1)
+    if not 0.5 * icp < slope < 2 * icp:
+        raise BenchError(f"{name}: charge slope {slope:.3e} A is not the pump's current ({icp:.3e} A)")
+    # the pump's turn-on: i(Vctl) is the current out of vctrl; its base is the cycle's quiet end
+    ons = []
+    for tau, mid, (lo, hi) in zip(taus, mids, wins):
+        if abs(tau) < 60e-12:
+            continue
+        base = waveform.time_average(t, i, hi - 1e-9, hi)
+        try:
+            _, tc = steps.charge_centroid(t, i, lo, hi, base)
+        except MeasureError:
+            continue
+        ons.append(tc - mid)
+    if len(ons) < 2:
+        raise BenchError(f"{name}: fewer than two cycles 60 ps apart to place the pump's charge")
+    return dict(t_offset=float(-q0 / slope), q_slope=float(slope), t_on=float(np.median(ons)))
+
+
+def filter_elements(run: Run) -> tuple[float, float, float]:
+    out = run.ngspice(run.deck("lpf_ac.sp", "lpf_ac.sp"), minutes=5)
+    names = ["1e3", "1e6", "4e6", "20e6"]          # as lpf_ac.sp's foreach writes them
+    y = [complex(echoed(out, f"lpf_y_re_{n}"), echoed(out, f"lpf_y_im_{n}")) for n in names]
+    return rc_from_admittance([float(n) for n in names], y)
+
+
+# ---------------------------------------------------------------- the divider chain's delay
+
+CHAIN_TSTOP, CHAIN_WINDOW = 60e-9, 20e-9
+
+
+def chain_delay(run: Run, code: int, v: float) -> dict:
+    """The divider chain's delay from a tank edge to the feedback edge at one code and control
+    voltage (benches/loop/chain.sp): the sum of each stage's delay from the latest input edge that
+    can have caused an output edge (measure.steps.chain_delay), over the last CHAIN_WINDOW of the
+    run. ILFD: tank rising zero crossing to a divided zero crossing (either sense: the divided wave
+    moves once a tank period), within a tank period; each CML divider: its input's crossings to its
+    output's, within half the input's period; cml2cmos: the lo divider's crossings to its rising
+    output, within half that period; each tspc_div2: its clock's rising edges to its rising
+    output, within the clock's period."""
+    tstop = CHAIN_TSTOP
+    for attempt in range(TRIES):
+        name = f"chain_c{code}" + (f"_{attempt + 1}" if attempt else "")
+        subs = {"VCTRL": f"{v:.4f}", **{f"VB{i}": f"{(code >> i & 1) * run.vdd:.4g}" for i in range(4)}}
+        bench = run.deck("stack_bench.inc", name + ".inc", **subs, **CHAIN_CELLS)
+        deck = run.deck("chain.sp", name + ".sp", BENCH=str(bench), TSTOP=f"{tstop:.4e}",
+                        TSTART=f"{tstop - CHAIN_WINDOW:.4e}", OUT=name + ".txt")
+        run.ngspice(deck, minutes=15)
+        w = read_wrdata(run.dir / f"{name}.txt", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)",
+                                                  "v(hq_p)", "v(hq_n)", "v(lq_p)", "v(lq_n)",
+                                                  "v(c2c_out)", "v(t1q)", "v(fb)"])
+        t = w["time"]
+        half = run.vdd / 2
+
+        def both(a, b):
+            d = w[a] - w[b]
+            return np.sort(np.concatenate([clock.crossings(t, d, 0.0, "rise"), clock.crossings(t, d, 0.0, "fall")]))
+
+        tank = clock.crossings(t, w["v(tank_p)"] - w["v(tank_n)"], 0.0, "rise")
+        div, hq, lq = both("v(div_ip)", "v(div_in)"), both("v(hq_p)", "v(hq_n)"), both("v(lq_p)", "v(lq_n)")
+        c2c = clock.crossings(t, w["v(c2c_out)"], half, "rise")
+        t1 = clock.crossings(t, w["v(t1q)"], half, "rise")
+        fb = clock.crossings(t, w["v(fb)"], half, "rise")
+        if fb.size < 3:
+            run.note(f"{name}: {fb.size} feedback edges in the window; run again longer")
+            tstop *= 2
+            continue
+        tp = float(np.mean(np.diff(tank)))
+        try:
+            total, ds = steps.chain_delay([(tank, div, tp), (div, hq, tp), (hq, lq, 2 * tp),
+                                           (lq, c2c, 4 * tp), (c2c, t1, 8 * tp), (t1, fb, 16 * tp)])
+        except MeasureError as err:
+            raise BenchError(f"{name}: {err}") from err
+        run.note(f"{name}: stage delays " + ", ".join(f"{d * 1e12:.1f}" for d in ds) + " ps")
+        return dict(total=total, stages=ds)
+    raise BenchError(f"chain.sp: the feedback did not run within {tstop / 2 * 1e9:.0f} ns")
