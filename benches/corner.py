@@ -16,8 +16,8 @@ What it measures:
   the capacitance on vctrl (the charge the vctrl source delivers on it, the tank oscillating).
   `search_table` steps the code at vpreset, `sweep` steps vctrl on one code;
 - pump (`pump`): up and down currents, leakage and output capacitance at a control voltage;
-- detector (`reset_time`, `static_offset`): the reset overlap, the edge offset at which detector and
-  pump deliver no net charge (the loop's static phase error), and the pump's turn-on after an edge;
+- detector (`static_offset`): the edge offset at which detector and pump deliver no net charge (the
+  loop's static phase error), the pump's turn-on after an edge and the detector's reset overlap;
 - filter (`filter_elements`): R1, C1, C2 from its admittance;
 - the divider chain's delay from a tank edge to the feedback edge (`chain_delay`).
 """
@@ -409,90 +409,92 @@ def pump(run: Run, v: float, tag: str = "") -> dict:
     return dict(up=up, dn=dn, leak=off, c_out=echoed(out, "pump_c_out_f"))
 
 
-def reset_time(run: Run, f_ref: float) -> float:
-    """The detector's reset overlap (both outputs high) with aligned edges, s."""
-    out_file = run.dir / "pfd_reset.txt"
-    run.ngspice(run.deck("pfd_reset.sp", "pfd_reset.sp", FREF=repr(f_ref), OUT=out_file.name), minutes=10)
-    w = read_wrdata(out_file, ["v(up)", "v(dn)"])
-    t, up, dn = w["time"], w["v(up)"], w["v(dn)"]
-    both = np.minimum(up, dn)
-    half = run.vdd / 2
-    r = clock.crossings(t, both, half, "rise")
-    f = clock.crossings(t, both, half, "fall")
-    r = r[r > 1e-9 + 1 / f_ref]          # skip the first cycle
-    widths = [f[f > x][0] - x for x in r if np.any(f > x)]
-    if len(widths) < 2:
-        raise BenchError("the detector's reset pulse was not seen")
-    return float(np.mean(widths))
-
-
 OFFSET_TRIES = 3             # runs of the static-offset deck at most
-OFFSET_CYCLES = 16           # reference cycles in each (10 ps apart)
+OFFSET_CYCLES = 8            # reference cycles in each,
+OFFSET_STEP = 12e-12         # OFFSET_STEP apart: about -54 to +30 ps
+OFFSET_START = -144e-12      # the feedback source's first edge against the reference's (tt: fb ~ -54 ps)
 
 
 def static_offset(run: Run, v_lock: float, icp: float, f_ref: float) -> dict:
-    """The feedback-minus-reference edge offset (s) at which the detector and pump deliver no charge
-    in a cycle, with vctrl held at the lock point: the loop's static phase error. Also the slope of
-    the charge against the offset (A), which must read as the measured icp within a factor of 2,
-    and the pump's turn-on: the time centroid of each cycle's charge, less the mid-point of its two
-    edges, over the cycles 60 ps or more apart (where the offset's charge dwarfs the reset's).
-    benches/loop/pfd_offset.sp moves the feedback 10 ps a cycle; the feedback comes from a
-    tspc_div2, whose starting state and delay are not known before the run, so the start is
-    corrected and the deck run again (at most OFFSET_TRIES runs) until the offsets span -30..+30 ps."""
+    """From one run of benches/loop/pfd_offset.sp (vctrl held at the lock point, the feedback
+    stepped OFFSET_STEP a cycle against the reference):
+
+    - t_offset: the feedback-minus-reference edge offset at which the detector and pump deliver no
+      charge in a cycle (a line through the cycles within +-30 ps, where the pump is linear): the
+      loop's static phase error; q_slope, the line's slope, must read as the measured icp within a
+      factor of 2;
+    - t_on: the pump's turn-on after an edge. With the feedback early the reset follows the
+      reference, so two such cycles' currents, aligned on their reference edges, differ only by the
+      down current between their two feedback edges; that difference's time centroid, less the
+      mid-point of those edges, is the turn-on (measure.steps.charge_centroid);
+    - t_rst: the detector's reset overlap, the time up and dn are both high, over the cycles.
+
+    The feedback comes from a tspc_div2, whose starting state and delay are not known before the
+    run, so the start is corrected and the deck run again (at most OFFSET_TRIES runs) until the
+    offsets span -30..+30 ps with two cycles at -40 ps or earlier."""
     half = run.vdd / 2
     tref = 1 / f_ref
-    start = -190e-12           # the divider and buffers put fb ~100 ps after its clock source (tt)
+    start = OFFSET_START
     for attempt in range(OFFSET_TRIES):
         name = f"pfd_offset_{attempt + 1}"
         run.ngspice(run.deck("pfd_offset.sp", name + ".sp", FREF=repr(f_ref), VCTRL=f"{v_lock:.4f}",
-                             FBSTART=f"{start:.4e}", NCYC=str(OFFSET_CYCLES), OUT=name + ".txt"), minutes=15)
-        w = read_wrdata(run.dir / f"{name}.txt", ["v(ref)", "v(fb)", "i(vctl)"])
+                             DSTEP=f"{OFFSET_STEP * 1e12:.0f}p", FBSTART=f"{start:.4e}",
+                             NCYC=str(OFFSET_CYCLES), OUT=name + ".txt"), minutes=15)
+        w = read_wrdata(run.dir / f"{name}.txt", ["v(ref)", "v(fb)", "i(vctl)", "v(up)", "v(dn)"])
         t, i = w["time"], w["i(vctl)"]
         r = clock.crossings(t, w["v(ref)"], half, "rise")
         f = clock.crossings(t, w["v(fb)"], half, "rise")
-        taus, qs, mids, wins = [], [], [], []
+        cyc = []
         for tr_ in r:
             near = f[np.abs(f - tr_) < tref / 4]
             lo, hi = tr_ - tref / 2, tr_ + tref / 2
             if near.size != 1 or lo < t[0] or hi > t[-1]:
                 continue
-            taus.append(float(near[0] - tr_))
-            qs.append(waveform.integral(t, i, lo, hi))
-            mids.append(0.5 * (tr_ + float(near[0])))
-            wins.append((lo, hi))
-        taus, qs = np.array(taus), np.array(qs)
-        if taus.size < 4:
+            cyc.append((float(near[0] - tr_), waveform.integral(t, i, lo, hi), float(tr_)))
+        if len(cyc) < 4:
             # the divider started on the other clock edge: its edges lie half a cycle away
             run.note(f"{name}: feedback edges half a cycle from the reference's; start moved by tref / 2")
             start += tref / 2
             continue
-        if taus.min() <= -30e-12 and taus.max() >= 30e-12:
+        taus = np.array([c[0] for c in cyc])
+        if taus.min() <= -40e-12 and taus.max() >= 30e-12 and np.count_nonzero(taus <= -30e-12) >= 2:
             break
         run.note(f"{name}: offsets {taus.min() * 1e12:+.1f} to {taus.max() * 1e12:+.1f} ps; start corrected")
-        start -= taus.min() + 60e-12
+        start -= taus.min() + 55e-12
     else:
-        raise BenchError(f"pfd_offset.sp: no run in {OFFSET_TRIES} spanned -30..+30 ps")
+        raise BenchError(f"pfd_offset.sp: no run in {OFFSET_TRIES} spanned -40..+30 ps")
+    qs = np.array([c[1] for c in cyc])
     for a, b in zip(taus, qs):
         run.note(f"{name}: fb - ref {a * 1e12:+.1f} ps: {b * 1e15:+.3f} fC")
-    # a line through the cycles within +-30 ps (the pump is linear there); its zero is the offset
     sel = np.abs(taus) <= 30e-12
+    if np.count_nonzero(sel) < 3:
+        raise BenchError(f"{name}: fewer than 3 cycles within +-30 ps")
     slope, q0 = np.polyfit(taus[sel], qs[sel], 1)
     if not 0.5 * icp < slope < 2 * icp:
         raise BenchError(f"{name}: charge slope {slope:.3e} A is not the pump's current ({icp:.3e} A)")
-    # the pump's turn-on: i(Vctl) is the current out of vctrl; its base is the cycle's quiet end
-    ons = []
-    for tau, mid, (lo, hi) in zip(taus, mids, wins):
-        if abs(tau) < 60e-12:
-            continue
-        base = waveform.time_average(t, i, hi - 1e-9, hi)
-        try:
-            _, tc = steps.charge_centroid(t, i, lo, hi, base)
-        except MeasureError:
-            continue
-        ons.append(tc - mid)
-    if len(ons) < 2:
-        raise BenchError(f"{name}: fewer than two cycles 60 ps apart to place the pump's charge")
-    return dict(t_offset=float(-q0 / slope), q_slope=float(slope), t_on=float(np.median(ons)))
+    # turn-on: the earliest feedback cycle against the latest one still at least 20 ps early
+    early = [c for c in cyc if c[0] < -5e-12]
+    a_, b_ = early[int(np.argmin([c[0] for c in early]))], early[int(np.argmax([c[0] for c in early]))]
+    if b_[0] - a_[0] < 20e-12:
+        raise BenchError(f"{name}: no two early-feedback cycles 20 ps apart to place the pump's turn-on")
+    grid_t = np.linspace(-tref / 2, tref / 2, 6401)
+    d_i = np.interp(a_[2] + grid_t, t, i) - np.interp(b_[2] + grid_t, t, i)
+    try:
+        _, tc = steps.charge_centroid(grid_t, d_i, grid_t[0], grid_t[-1])
+    except MeasureError as err:
+        raise BenchError(f"{name}: the pump's turn-on: {err}") from err
+    t_on = tc - 0.5 * (a_[0] + b_[0])
+    if not 0 < t_on < 1e-9:
+        raise BenchError(f"{name}: the pump's turn-on reads {t_on * 1e12:.1f} ps")
+    # reset overlap: up and dn both high, each full cycle
+    both = np.minimum(w["v(up)"], w["v(dn)"])
+    ru = clock.crossings(t, both, half, "rise")
+    fu = clock.crossings(t, both, half, "fall")
+    widths = [fu[fu > x][0] - x for x in ru[1:] if np.any(fu > x)]
+    if len(widths) < 3:
+        raise BenchError(f"{name}: the detector's reset pulse was not seen")
+    return dict(t_offset=float(-q0 / slope), q_slope=float(slope), t_on=float(t_on),
+                t_rst=float(np.median(widths)))
 
 
 def filter_elements(run: Run) -> tuple[float, float, float]:

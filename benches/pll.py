@@ -78,6 +78,12 @@ def gray(n: int = 16) -> list[int]:
     return [g ^ (g >> 1) for g in range(n)]
 
 
+def tune(run: Run, code: int, vlist, tag: str) -> np.ndarray:
+    """Oscillator frequency (Hz) of `code` at each control voltage of vlist: one transient with vctrl
+    stepped (benches/corner.py, sweep); kept for benches/tuning.py."""
+    return np.array([p.f for p in corner.sweep(run, code, list(vlist), f"{tag}_c{code}")])
+
+
 # ---------------------------------------------------------------- the transistor pass's control
 
 def hold_stop(t_hold: float, tref: float) -> float:
@@ -194,10 +200,9 @@ def lock_sweep(run: Run, code: int, f_pre: float, f_target: float, tag: str, r15
 
 
 def detector_blocks(run: Run, v_lock: float, icp: float) -> dict:
-    t_rst = corner.reset_time(run, F_REF)
     r1, c1, c2 = corner.filter_elements(run)
     so = corner.static_offset(run, v_lock, icp, F_REF)
-    return dict(t_rst=t_rst, r1=r1, c1=c1, c2=c2, t_offset=so["t_offset"], q_slope=so["q_slope"],
+    return dict(t_rst=so["t_rst"], r1=r1, c1=c1, c2=c2, t_offset=so["t_offset"], q_slope=so["q_slope"],
                 t_on=so["t_on"])
 
 
@@ -306,6 +311,7 @@ def loop_bench(run: Run, fig) -> None:
         code = nearest_code(pre, F_TARGET)
     fig("code_5g", code, f"tuning: code staircase steps_search.sp at vpreset ({sch})")
     lk = lock_sweep(run, code, pre[code], F_TARGET, f"fine_c{code}", r15=True)
+    lk["code"] = code
     src = f"tuning: vctrl staircase steps_fine_c{code}.sp ({sch})"
     fig("vctrl_5g_v", lk["v_lock"], src)
     fig("kvco_mhz_per_v", lk["kvco"] / 1e6, f"local slope of the 50 mV sweep, {src}")
@@ -313,7 +319,6 @@ def loop_bench(run: Run, fig) -> None:
     fig("r15_phase_spread_deg", lk["r15"][0], f"R15 over 100 ns at the sweep point nearest the lock, {src}")
     cost = run.costs[-1]                  # the sweep's transient: wall seconds and steps
     s_per_step = cost[0] / cost[1]
-    start_up = max(p.length - p.window for p in lk["plats"][:1])
     # 2. pump, detector, filter
     pm_ = corner.pump(run, lk["v_lock"])
     lk["pump"] = pm_
@@ -321,13 +326,24 @@ def loop_bench(run: Run, fig) -> None:
     fig("icp_up_ua", pm_["up"] * 1e6, f"pump.sp ({sch})")
     fig("icp_dn_ua", pm_["dn"] * 1e6, f"pump.sp ({sch})")
     fig("i_leak_na", pm_["leak"] * 1e9, f"pump.sp, current into vctrl with up and down off ({sch})")
-    fig("t_rst_ps", blk["t_rst"] * 1e12, f"pfd_reset.sp ({sch})")
+    fig("t_rst_ps", blk["t_rst"] * 1e12, f"pfd_offset.sp, up and dn both high ({sch})")
     fig("r1_kohm", blk["r1"] / 1e3, f"lpf_ac.sp ({sch})")
     fig("c1_pf", blk["c1"] * 1e12, f"lpf_ac.sp ({sch})")
     fig("c2_pf", blk["c2"] * 1e12, f"lpf_ac.sp ({sch})")
     fig("t_offset_ps", blk["t_offset"] * 1e12, f"pfd_offset.sp, fb - ref at zero pump charge a cycle ({sch})")
     p = loop_params(blk, lk)
     fig("c_vctrl_pf", p.c2 * 1e12, f"lpf_ac.sp C2 + the stack's (steps_fine_c{code}.sp) + the pump's (pump.sp) ({sch})")
+    start_up = lk["plats"][0].length - lk["plats"][0].window
+    loop_pass(run, fig, lk, p, s_per_step, start_up)
+
+
+def loop_pass(run: Run, fig, lk: dict, p: LoopParams, s_per_step: float, start_up: float) -> None:
+    """Steps 3-5 of the loop bench: the pass's length from the model, the transistor pass, its
+    figures and, in the two-run form, the settling run."""
+    sch = f"schematic, corner {run.corner}"
+    tref = 1 / F_REF
+    half = run.vdd / 2
+    code = lk["code"]
     # 3. the pass's length, fixed before it from the model
     tr = step_response(p, lk["v_lock"], STEP_TARGET, 20e-6)
     t_s = settling_time(tr.ref_edges, tr.fb_edges, 0.0)
@@ -500,7 +516,7 @@ def model_bench(run: Run, fig) -> None:
     blk = detector_blocks(run, main["v_lock"], 0.5 * (main["pump"]["up"] + main["pump"]["dn"]))
     ch = corner.chain_delay(run, main["code"], main["v_lock"])
     blk["t_loop"] = ch["total"] + blk["t_on"]
-    fig("t_rst_ps", blk["t_rst"] * 1e12, f"pfd_reset.sp ({sch})")
+    fig("t_rst_ps", blk["t_rst"] * 1e12, f"pfd_offset.sp, up and dn both high ({sch})")
     fig("r1_kohm", blk["r1"] / 1e3, f"lpf_ac.sp ({sch})")
     fig("c1_pf", blk["c1"] * 1e12, f"lpf_ac.sp ({sch})")
     fig("c2_pf", blk["c2"] * 1e12, f"lpf_ac.sp ({sch})")
@@ -554,7 +570,7 @@ def plant_tables(run: Run, blk: dict, locks: list, pre: dict, sweeps: dict) -> d
                 i_leak=main["pump"]["leak"], t_offset=blk["t_offset"], tuning={t0: tab},
                 sources={"tuning": f"steps_search.sp (every code at vpreset) and the sweeps steps_window_c*/steps_fine_c*"
                          f" (schematic, corner {run.corner}, {t0:g} C)",
-                         "icp_up": "pump.sp at the 5.00 GHz lock point", "t_rst": "pfd_reset.sp",
+                         "icp_up": "pump.sp at the 5.00 GHz lock point", "t_rst": "pfd_offset.sp",
                          "r1": "lpf_ac.sp", "t_offset": "pfd_offset.sp",
                          "c2": "lpf_ac.sp C2 + the stack's step charge + pump.sp"})
 

@@ -5,7 +5,8 @@
 * reference buffer's delay, places the release 1 ns after a feedback edge and the reference's next
 * edge a phase step ahead of the feedback's next (alter), and resumes to a length after the release
 * fixed before the run (benches/pll.py, release_control).
-* Filled in by benches/pll.py: @HEADER@ @NETLIST@ @B3@..@B0@ @VCTRL0@ @FREF@ @TMAX@ @RELEASE@ @OUT@
+* Filled in by benches/pll.py: @HEADER@ @NETLIST@ @B3@..@B0@ @VCTRL0@ @FREF@ @TMAX@ @OUT@ and the
+* control lines of the hold, the release and the main stretch (RELEASE, inside .control)
 .include @HEADER@
 .include @NETLIST@
 .include design/coil.spice

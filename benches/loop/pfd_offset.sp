@@ -1,13 +1,16 @@
-* static-offset bench of the loop script: the detector and the pump with vctrl held at the lock
-* point, the feedback source stepped 10 ps a cycle against the reference source from -100 ps to +30 ps (the feedback's heavier route puts its node ~55 ps later); the
-* pump's charge each cycle against the edge offset gives the offset at which the charge is zero, the
-* loop's phase error in lock (the model's t_offset). pfd, lockdet, cpump and bias as transistors; the
-* loads on ref_in and fb as in pll_top (lockdet, a tspc_div2 each, wire).
-* Filled in by benches/pll.py: @HEADER@ @NETLIST@ @FREF@ @VCTRL@ @OUT@
+* static-offset bench of the bench scripts (benches/corner.py, static_offset): the detector and the
+* pump with vctrl held at the lock point, the feedback source stepped @DSTEP@ a cycle against the
+* reference source over about -55 to +30 ps (the feedback's heavier route puts its node ~55 ps later
+* than its source); the pump's charge each cycle against the edge offset gives the offset at which
+* the charge is zero, the loop's phase error in lock (the model's t_offset); the difference of two
+* cycles' currents with the feedback early places the pump's turn-on; up and dn both high give the
+* detector's reset overlap. pfd, lockdet, cpump and bias as transistors; the loads on ref_in and fb
+* as in pll_top (lockdet, a tspc_div2 each, wire).
+* Filled in by benches/corner.py: @HEADER@ @NETLIST@ @FREF@ @VCTRL@ @DSTEP@ @FBSTART@ @NCYC@ @OUT@
 .include @HEADER@
 .include @NETLIST@
 .param tref={1/@FREF@}
-.param dstep=10p
+.param dstep=@DSTEP@
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -19,8 +22,8 @@ Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 Xrb i_buf i_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the reference through a kit buffer, as the loop bench drives ref_in; the feedback from a
 * tspc_div2 as in pll_top (its output stage sets fb's edge), clocked at twice the reference through a
-* kit buffer. The clock's period is 5 ps longer than half the reference's, so the feedback's edge
-* moves 10 ps a cycle against the reference. @FBSTART@ places the first feedback edge (the
+* kit buffer. The clock's period is dstep/2 longer than half the reference's, so the feedback's edge
+* moves dstep a cycle against the reference. @FBSTART@ places the first feedback edge (the
 * divider's starting state picks one of two clock edges; the script tries both).
 Vclkr cr 0 pulse(0 {vdd} 2n 80p 80p {tref/2-80p} {tref})
 Vclkf cf 0 pulse(0 {vdd} {2n+@FBSTART@} 80p 80p {tref/4-80p} {tref/2+dstep/2})
@@ -50,6 +53,6 @@ Vctl vctrl 0 dc @VCTRL@
 set wr_vecnames
 set wr_singlescale
 run
-wrdata @OUT@ v(ref) v(fb) i(Vctl)
+wrdata @OUT@ v(ref) v(fb) i(Vctl) v(up) v(dn)
 .endc
 .end
