@@ -474,6 +474,10 @@ class Plant:
             if self.dn:
                 i -= icp_dn
             vcn, v1n, vm = flt.step(vc, v1, i, h)
+            if vm < vmin:
+                vm = vmin
+            elif vm > vmax:
+                vm = vmax
             if vcn < vmin:
                 vcn = vmin
             elif vcn > vmax:

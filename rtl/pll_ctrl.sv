@@ -55,7 +55,7 @@ module pll_ctrl #(
     parameter int LOCK_N      = 64,    // consecutive clean cycles to lock
     parameter int WD_LIMIT    = 8,     // fb_clk cycles without a clk toggle: reference lost
     parameter int TRK_HOLD    = 32,    // clk cycles vhi (vlo) must hold for a tracking step
-    parameter int TRK_HOLDOFF = 512    // clk cycles after a step before the next one
+    parameter int TRK_HOLDOFF = 256    // clk cycles after a step before the next one
 ) (
     input  logic       clk,
     input  logic       rst_n,

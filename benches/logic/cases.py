@@ -11,8 +11,8 @@ import math
 
 import cocotb
 
-from harness import (BAND, BAND_OVR, CP_TRIM, CTRL, ERR, STATUS, Bench, log_figure,
-                     tables_from_env)
+from harness import (BAND, BAND_OVR, CP_TRIM, CTRL, ERR, STATUS, SWEEP_RATE, Bench, failed_or_locked,
+                     locked_for, log_figure, sweep, tables_from_env)
 
 LOCK_LIMIT = 40e-6          # cold start to lock (specification row cold_lock)
 T_ACQ_CYCLES = 1563         # the RTL's acquisition time-out, clk cycles
@@ -71,20 +71,6 @@ async def start(dut, **kw) -> Bench:
     return b
 
 
-def locked_for(hold: float):
-    """until(): lock has been high for `hold` seconds."""
-    def f(b):
-        if b.out.get("lock") != 1:
-            return False
-        t_l = b.changes["lock"][-1][0]
-        return b.t >= t_l + hold
-    return f
-
-
-def failed_or_locked(b) -> bool:
-    return b.out.get("cal_fail") == 1
-
-
 async def calibrated_lock(name: str, dut, f_ref: float, temp: float, **kw):
     """Cold start to lock at f_ref and temp; checks the landing: lock within 40 us of en, the code
     nearest the target at vpreset (when the runner-up is over one count further), vctrl inside
@@ -135,12 +121,13 @@ async def cold_start_156(dut):
 
 # ------------------------------------------------------------------ code boundaries (R4)
 # The temperature is set so that a code's frequency at vpreset lies 4 MHz from the target. "Above":
-# the target lies 4 MHz above code c + 1, so a four-window search ends on c, 56 MHz away, and only
-# the fifth window finds c + 1. "Below": the target lies 4 MHz below code c, the search's own result.
+# the target lies 4 MHz above code c's frequency, so a four-window search ends on c - 1 (the code
+# just faster), 56 MHz away, and only the fifth window finds c. "Below": the target lies 4 MHz below
+# code c, the four-window result itself, which the fifth window (on c + 1) must keep.
 
-async def boundary(dut, name: str, f_ref: float, code: int, delta: float):
+async def boundary(dut, name: str, f_ref: float, code: int, above: float):
     tb = tables_from_env()
-    temp = temp_for(tb, code, tb.n_div * f_ref - delta)
+    temp = temp_for(tb, code, tb.n_div * f_ref - above)
     b, ck, _ = await calibrated_lock(name, dut, f_ref, temp)
     want = nearest_codes(tb, tb.n_div * f_ref, temp)[0][1]
     ck.check(want == code, f"bench: the nearest code at {temp:.2f} C is {want}, not {code}")
@@ -150,28 +137,29 @@ async def boundary(dut, name: str, f_ref: float, code: int, delta: float):
 
 @cocotb.test(**TO)
 async def boundary_above_150(dut):
-    """150 MHz, target 4 MHz above code 11 at vpreset (about 35 C). Expected: lock on code 11
-    (the four-window result would be 10, 56 MHz off), vctrl inside 0.50-1.20 V."""
-    await boundary(dut, "boundary_above_150", 150e6, 11, -4e6)
+    """150 MHz, target 4 MHz above code 11 at vpreset (about 25 C). Expected: lock on code 11
+    (the four-window result is 10, 56 MHz off), vctrl inside 0.50-1.20 V."""
+    await boundary(dut, "boundary_above_150", 150e6, 11, +4e6)
 
 
 @cocotb.test(**TO)
 async def boundary_below_150(dut):
-    """150 MHz, target 4 MHz below code 11 at vpreset (about 31 C). Expected: lock on code 11."""
-    await boundary(dut, "boundary_below_150", 150e6, 11, +4e6)
+    """150 MHz, target 4 MHz below code 11 at vpreset (about 22 C). Expected: lock on code 11
+    (the fifth window, on 12, is 64 MHz off)."""
+    await boundary(dut, "boundary_below_150", 150e6, 11, -4e6)
 
 
 @cocotb.test(**TO)
 async def boundary_above_156(dut):
     """156.25 MHz, target 4 MHz above code 8 at vpreset (about 17 C). Expected: lock on code 8
-    (the four-window result would be 7), vctrl inside 0.50-1.20 V."""
-    await boundary(dut, "boundary_above_156", 156.25e6, 8, -4e6)
+    (the four-window result is 7), vctrl inside 0.50-1.20 V."""
+    await boundary(dut, "boundary_above_156", 156.25e6, 8, +4e6)
 
 
 @cocotb.test(**TO)
 async def boundary_below_156(dut):
     """156.25 MHz, target 4 MHz below code 7 at vpreset (about 39 C). Expected: lock on code 7."""
-    await boundary(dut, "boundary_below_156", 156.25e6, 7, +4e6)
+    await boundary(dut, "boundary_below_156", 156.25e6, 7, -4e6)
 
 
 # ------------------------------------------------------------------ end codes (R4)
@@ -477,9 +465,6 @@ async def registers(dut):
 
 # ------------------------------------------------------------------ temperature (R12)
 
-SWEEP_RATE = 1.65e6          # K/s: the 165 K span in 100 us
-
-
 async def temp_sweep(dut, name: str, t_from: float, t_to: float, f_ref: float = 156.25e6):
     """Expected: calibrated at t_from, lock held while the temperature sweeps to t_to: lock never
     falls, no unclean lk sample, vctrl stays inside the window (0.36-1.34 V) and the tracking
@@ -497,29 +482,6 @@ async def temp_sweep(dut, name: str, t_from: float, t_to: float, f_ref: float = 
     log_figure(f"{name}_phase_hit_ps", res["pe_max_ps"], src + ", largest detector offset after lock")
     log_figure(f"{name}_unclean", res["unclean"], src + ", unclean lk samples")
     ck.done()
-
-
-async def sweep(b: Bench, t_from: float, t_to: float, rate: float = SWEEP_RATE) -> dict:
-    """Sweep the plant's temperature from t_from to t_to, starting now, and report what held."""
-    t0 = b.t
-    dur = abs(t_to - t_from) / rate
-    b.plant.set_temp([(t0, t_from), (t0 + dur, t_to)])
-    await b.run(t0 + dur + 2e-6)
-    p = b.plant
-    lock_low = (b.t - t0) - b.high_time("lock", t0, b.t)
-    w = b.window(t0, b.t)
-    # the span held: from t_from until the first lock loss or unclean sample or vctrl at a rail
-    t_bad = b.first("lock", 0, t0)
-    lo, hi = b.tb.v_window
-    for t, u, vc in zip(p.rec_t, p.rec_unclean, p.rec_vc):
-        if t > t0 and (u or vc <= lo + 0.01 or vc >= hi - 0.01):
-            t_bad = min(t_bad, t)
-            break
-    t_end = min(t_bad, t0 + dur)
-    held = abs(p.temp(t_end) - t_from)
-    steps = sum(1 for t, _ in b.changes["band"] if t > t0)
-    return dict(lock_low_us=lock_low * 1e6, unclean=w["unclean"], vc_min=w["vc_min"],
-                vc_max=w["vc_max"], held_k=held, steps=steps, pe_max_ps=w["pe_max"] * 1e12)
 
 
 @cocotb.test(**TO)

@@ -224,6 +224,48 @@ class Bench:
                     f_mean=float(np.asarray(p.rec_f)[sel].mean()) if vc.size else math.nan)
 
 
+def locked_for(hold: float):
+    """until(): lock has been high for `hold` seconds."""
+    def f(b):
+        if b.out.get("lock") != 1:
+            return False
+        return b.t >= b.changes["lock"][-1][0] + hold
+    return f
+
+
+def failed_or_locked(b) -> bool:
+    """until(): cal_fail is set."""
+    return b.out.get("cal_fail") == 1
+
+
+SWEEP_RATE = 1.65e6          # K/s: the 165 K of -40..125 C in 100 us
+
+
+async def sweep(b: Bench, t_from: float, t_to: float, rate: float = SWEEP_RATE) -> dict:
+    """Sweep the plant's temperature from t_from to t_to at `rate` (K/s), starting now, and run 2 us
+    past the end. Lock is held while the controller's lock stays high, no lk sample is unclean and
+    the mean vctrl of each reference cycle stays over 10 mV inside the pump's window; held_k is the
+    span of temperature from t_from to the first moment any of these fails (all of it if none)."""
+    t0 = b.t
+    dur = abs(t_to - t_from) / rate
+    b.plant.set_temp([(t0, t_from), (t0 + dur, t_to)])
+    await b.run(t0 + dur + 2e-6)
+    p = b.plant
+    lock_low = (b.t - t0) - b.high_time("lock", t0, b.t)
+    w = b.window(t0, b.t)
+    t_bad = b.first("lock", 0, t0)
+    lo, hi = b.tb.v_window
+    for t, u, vc in zip(p.rec_t, p.rec_unclean, p.rec_vc):
+        if t > t0 and (u or vc <= lo + 0.01 or vc >= hi - 0.01):
+            t_bad = min(t_bad, t)
+            break
+    t_end = min(t_bad, t0 + dur)
+    held = abs(p.temp(t_end) - t_from)
+    steps = sum(1 for t, _ in b.changes["band"] if t > t0)
+    return dict(lock_low_us=lock_low * 1e6, unclean=w["unclean"], vc_min=w["vc_min"],
+                vc_max=w["vc_max"], held_k=held, steps=steps, pe_max_ps=w["pe_max"] * 1e12)
+
+
 def log_figure(name: str, value: float, source: str) -> None:
     """A figure for the runner to print: one JSON line in $LOGIC_FIGURES."""
     import json
