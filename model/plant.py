@@ -107,8 +107,8 @@ class PlantTables:
                     raise PlantError(f"code {c} at {t} C: {len(vs)} voltages, {len(fs)} frequencies")
                 if any(b <= a for a, b in zip(vs, vs[1:])):
                     raise PlantError(f"code {c} at {t} C: control voltages must increase")
-                if not all(math.isfinite(f) and f > 0 for f in fs + vs) and not all(math.isfinite(v) for v in vs):
-                    raise PlantError(f"code {c} at {t} C: frequencies must be positive and finite")
+                if not all(math.isfinite(v) for v in vs):
+                    raise PlantError(f"code {c} at {t} C: control voltages must be finite")
                 if not all(math.isfinite(f) and f > 0 for f in fs):
                     raise PlantError(f"code {c} at {t} C: frequencies must be positive and finite")
                 clean[t][c] = (vs, fs)
@@ -177,6 +177,8 @@ class PlantTables:
     def freq(self, code: int, v: float, temp: float, preset: bool = False) -> float:
         """Oscillator frequency (Hz) of a code at control voltage v and temperature temp."""
         ta, tb, w = self.bracket(temp)
+        if w == 1.0:
+            return _lookup(self.table(code, tb), v, code, tb, preset)
         fa = _lookup(self.table(code, ta), v, code, ta, preset)
         if w == 0.0:
             return fa
@@ -187,7 +189,7 @@ class PlantTables:
         inside both; raises for a code measured at vpreset only."""
         ta, tb, w = self.bracket(temp)
         grids = []
-        for tt in {ta, tb}:
+        for tt in ([ta] if w == 0.0 else [tb] if w == 1.0 else [ta, tb]):
             vs, _ = self.table(code, tt)
             if len(vs) < 2:
                 raise PlantError(f"code {code} at {tt} C has only its frequency at vpreset: a closed "
@@ -315,11 +317,12 @@ class Plant:
         self.temp = Profile(temp)
         self.t_start = tables.t_start if t_start is None else float(t_start)
         self.rng = random.Random(seed)
-        p = LoopParams(f_ref=self.ref[0][2], n_div=int(tables.n_div), icp_up=tables.icp_up,
-                       icp_dn=tables.icp_dn, t_rst=tables.t_rst, r1=tables.r1, c1=tables.c1,
-                       c2=tables.c2, v_table=[0.0, 1.0], f_table=[1.0, 1.0], i_leak=tables.i_leak,
-                       t_offset=tables.t_offset)
-        self.flt = ExactFilter(p)
+        # the filter's parameters as model.loop takes them, with the first code that has a curve
+        curves = [(t, c) for t in tables.temps for c, (vs, _) in sorted(tables.tuning[t].items())
+                  if len(vs) >= 2]
+        if not curves:
+            raise PlantError("no code has a tuning curve: the loop cannot be closed on any")
+        self.flt = ExactFilter(tables.loop_params(curves[0][1], curves[0][0], self.ref[0][2]))
         lo, hi = tables.v_window
         self.vmin, self.vmax = lo, hi
         self.t = 0.0
@@ -445,7 +448,10 @@ class Plant:
         # the slot's conditions
         temp = self.temp(t)
         ta, tb_, w = tb.bracket(temp)
-        tab_a, tab_b = tb.table(band, ta), tb.table(band, tb_)
+        if w == 1.0:
+            ta, w = tb_, 0.0
+        tab_a = tb.table(band, ta)
+        tab_b = tb.table(band, tb_) if w > 0.0 else tab_a
         icp_up = tb.icp_up * (1.0 + tb.trim_step * (cp_trim - 4))
         icp_dn, leak = tb.icp_dn, tb.i_leak
         flt = self.flt

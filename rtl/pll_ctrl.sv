@@ -56,6 +56,15 @@ module pll_ctrl #(
     parameter int WD_LIMIT    = 8,     // fb_clk cycles without a clk toggle: reference lost
     parameter int TRK_HOLD    = 32,    // clk cycles vhi (vlo) must hold for a tracking step
     parameter int TRK_HOLDOFF = 256    // clk cycles after a step before the next one
+    // Tracking counts, from the plant (benches/logic/step_hit.py: model/plant.py alone on the
+    // synthetic tt tables with Kvco 140-290 MHz/V and band steps 55-65 MHz; model, not silicon):
+    // after a code step vctrl settles to 10 mV in 0.37-0.74 us and moves 0.2-0.4 V away from the
+    // threshold it left, never reaching the other one (0.50 V after a step from 1.20 V: lowest 0.64 V).
+    // TRK_HOLDOFF = 256 cycles (3.3-3.4 us) is over four such settlings, so no step follows a
+    // transient; it still tracks drift up to a band step per 3.7 us (~16 MHz/us, ~7 K/us at
+    // -2.3 MHz/K), far above any die's heating. TRK_HOLD = 32 cycles (0.41-0.43 us) is 21 times the
+    // time constant of the pump's kicks on vctrl (R1 C1 C2 / (C1 + C2) = 19 ns), so a pump pulse
+    // never steps the code, and costs 8 mV of vctrl at the bench's fastest drift (3.8 MHz/us).
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -96,6 +96,9 @@ async def calibrated_lock(name: str, dut, f_ref: float, temp: float, **kw):
         vc = b.vc_at(b.t)
         ck.check(tb.v_lo <= vc <= tb.v_hi, f"vctrl {vc:.3f} V at lock outside {tb.v_lo}-{tb.v_hi} V")
         ck.check(b.high_time("lock", t_lock, b.t) >= b.t - t_lock - 1e-12, "lock fell within 5 us")
+        # the oscillator against 32 x reference over the 64 clk cycles that qualified the lock
+        w = b.window(t_lock - 128 / f_ref, t_lock)
+        b.lock_ppm = (w["f_mean"] / f_out - 1) * 1e6
     return b, ck, t_lock - t_en
 
 
@@ -107,6 +110,9 @@ async def cold_start_150(dut):
     vpreset (11), vctrl inside 0.50-1.20 V, no cal_fail."""
     b, ck, t = await calibrated_lock("cold_start_150", dut, 150e6, 27.0)
     log_figure("lock_time_150_us", t * 1e6, "cold_start_150 (RTL and plant, synthetic tt tables)")
+    if hasattr(b, "lock_ppm"):
+        log_figure("lock_ppm_150", b.lock_ppm, "cold_start_150: oscillator against 32 x reference over the 64 "
+                   "clk cycles before lock rose (plant)")
     ck.done()
 
 
@@ -116,6 +122,9 @@ async def cold_start_156(dut):
     0.50-1.20 V, no cal_fail."""
     b, ck, t = await calibrated_lock("cold_start_156", dut, 156.25e6, 27.0)
     log_figure("lock_time_156_us", t * 1e6, "cold_start_156 (RTL and plant, synthetic tt tables)")
+    if hasattr(b, "lock_ppm"):
+        log_figure("lock_ppm_156", b.lock_ppm, "cold_start_156: oscillator against 32 x reference over the 64 "
+                   "clk cycles before lock rose (plant)")
     ck.done()
 
 
