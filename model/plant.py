@@ -389,6 +389,12 @@ class Plant:
         """A new temperature profile: a number or [(t, T_C)]."""
         self.temp = Profile(temp)
 
+    def stop_oscillator(self) -> None:
+        """The oscillator dies now and never starts again (a fault)."""
+        self.osc = False
+        self.t_osc = math.inf
+        self.t_start = math.inf
+
     def set_start(self, t_start: float) -> None:
         """A new oscillator start delay (math.inf: it never starts), from the next rise of en."""
         self.t_start = float(t_start)

@@ -391,6 +391,25 @@ async def osc_dead(dut):
     ck.done()
 
 
+@cocotb.test(**TO)
+async def osc_dies_locked(dut):
+    """Locked on code 7 (band override); the oscillator dies. Expected: lock falls within 1 us (the
+    up samples read unclean), and the controller ends in FAIL with cause 1 (no clock) within 40 us,
+    never hanging: a window that counts nothing is a failure."""
+    ck = Checks("osc_dies_locked")
+    b = await override_lock(dut, "osc_dies_locked")
+    ck.check(b.out.get("lock") == 1, "no lock before the oscillator died")
+    t_die = b.t
+    b.plant.stop_oscillator()
+    await b.run(t_die + 40e-6, until=lambda b: b.out.get("cal_fail") == 1)
+    t_fall = b.first("lock", 0, t_die)
+    ck.check(t_fall - t_die <= 1e-6, f"lock fell {(t_fall - t_die) * 1e6:.2f} us after the oscillator died")
+    ck.check(b.out["cal_fail"] == 1, "no cal_fail within 40 us")
+    st = await b.status()
+    ck.check(st["cause"] == 1 and st["state"] == "FAIL", f"status {st}, expected FAIL with cause 1")
+    ck.done()
+
+
 # ------------------------------------------------------------------ loss of lock
 
 @cocotb.test(**TO)
@@ -473,6 +492,27 @@ async def registers(dut):
 
 
 # ------------------------------------------------------------------ temperature (R12)
+
+@cocotb.test(**TO)
+async def track_runs_out(dut):
+    """Locked on code 0 (target 40 MHz above its vpreset frequency, 27 C: vctrl about 1.04 V); the die
+    warms by 20 K in 10 us, which pushes vctrl past 1.20 V where a higher band is needed and none
+    exists. Expected: the code stays 0, BAND.track_end reads 1, lock holds (vctrl about 1.26 V, inside
+    the window)."""
+    tb = tables_from_env()
+    f_ref = (tb.freq(0, tb.v_preset, 27.0, preset=True) + 40e6) / tb.n_div
+    b, ck, _ = await calibrated_lock("track_runs_out", dut, f_ref, 27.0)
+    t0 = b.t
+    b.plant.set_temp([(t0, 27.0), (t0 + 10e-6, 47.0)])
+    await b.run(t0 + 20e-6)
+    ck.check(all(v == 0 for t, v in b.changes["band"] if t > t0), "the code moved off 0")
+    band = await b.read(BAND)
+    ck.check(band == 0x10, f"BAND reads {band:#x}, expected 0x10 (code 0, track_end)")
+    ck.check(b.high_time("lock", t0, b.t) >= b.t - t0 - 1e-12, "lock fell")
+    vc = b.vc_at(b.t)
+    ck.check(tb.v_hi < vc < tb.v_window[1], f"vctrl {vc:.3f} V: not between 1.20 V and the rail")
+    ck.done()
+
 
 async def temp_sweep(dut, name: str, t_from: float, t_to: float, f_ref: float = 156.25e6):
     """Expected: calibrated at t_from, lock held while the temperature sweeps to t_to: lock never
