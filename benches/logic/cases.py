@@ -2,7 +2,11 @@
 (model/plant.py) with the tables in $LOGIC_TABLES. Each case states its expected outcome beside it;
 a case fails when any of its checks fails, and every case runs whatever the others did.
 
-Times are plant times from the release of rst_n (en rises one clk later). clk = reference / 2.
+Times are plant times from the release of rst_n (en rises three clk cycles later: the reset
+synchroniser, then RESET). clk = reference / 2. Codes, frequencies and control voltages in the
+cases' texts are those of the synthetic typical tables (tests/cases/logic/make_tables.py: code 7 at
+5.00 GHz at 0.698 V, 210 MHz/V, 60 MHz a code, -2.3 MHz/K); the checks compute them from the tables
+given.
 """
 
 from __future__ import annotations
@@ -154,7 +158,7 @@ async def boundary_above_150(dut):
 @cocotb.test(**TO)
 async def boundary_below_150(dut):
     """150 MHz, target 4 MHz below code 11 at vpreset (about 22 C). Expected: lock on code 11
-    (the fifth window, on 12, is 64 MHz off)."""
+    (the fifth window, on 12, is 56 MHz off)."""
     await boundary(dut, "boundary_below_150", 150e6, 11, -4e6)
 
 
@@ -257,7 +261,7 @@ async def railed_fast(dut):
 
 @cocotb.test(**TO)
 async def railed_slow(dut):
-    """Band override on code 9 with a reference 0.3 % above its reach (157.27 MHz; code 9 runs
+    """Band override on code 9 with a reference 0.3 % above its reach (157.25 MHz; code 9 runs
     5.017 GHz at 1.35 V): vctrl rails high, the oscillator 0.3 % slow. Expected: lock never,
     cal_fail (cause no lock) after the time-out."""
     tb = tables_from_env()
