@@ -265,3 +265,9 @@ def test_api_cold_start(tmp_path):
         pytest.fail("iverilog is not installed: the controller's API cannot run")
     t = cold_start(tables(), F_REF, 27.0, tmp_path)
     assert 20e-6 < t < 40e-6
+    # the landing code (7) measured at vpreset only: the closed loop must fail loudly, naming it
+    tun = {t: {c: line(c, t) for c in range(16)} for t in (-40.0, 125.0)}
+    for t in tun:
+        tun[t][7] = ([0.85], [line(7, t)[1][10]])
+    with pytest.raises(PlantError, match="code 7 at -40.0 C has only its frequency at vpreset"):
+        cold_start(tables(tuning=tun), F_REF, 27.0, tmp_path)

@@ -67,7 +67,10 @@ def _run(kind: str, tables: PlantTables, req: dict, run_dir) -> dict:
                             f"(see {run_dir / f'api_{kind}.log'})")
     if not apath.is_file():
         raise LogicSimError(f"api_{kind} left no answer in {apath}")
-    return json.loads(apath.read_text())
+    a = json.loads(apath.read_text())
+    if "plant_error" in a:
+        raise PlantError(a["plant_error"])
+    return a
 
 
 def cold_start(tables: PlantTables, f_ref: float, temp: float, run_dir) -> float:

@@ -10,6 +10,7 @@ import os
 import cocotb
 
 from harness import Bench, BenchError, failed_or_locked, locked_for, sweep, tables_from_env
+from model.plant import PlantError
 
 T_MAX = 100e-6          # a cold start that has not locked by then has failed
 
@@ -39,7 +40,11 @@ async def cold(dut, f_ref: float, temp: float):
 async def api_cold_start(dut):
     """Cold start at f_ref and temp: the time from en to lock (inf when lock never rose)."""
     r = request()
-    b, t_lock = await cold(dut, r["f_ref"], r["temp"])
+    try:
+        b, t_lock = await cold(dut, r["f_ref"], r["temp"])
+    except PlantError as err:            # tables the plant cannot use: the caller is told so
+        answer({"plant_error": str(err)})
+        return
     answer({"lock_time_s": t_lock if math.isfinite(t_lock) else "inf", "band": b.out["band"],
             "cal_fail": b.out["cal_fail"], "vctrl": b.vc_at(b.t)})
 
@@ -48,9 +53,13 @@ async def api_cold_start(dut):
 async def api_temp_hold(dut):
     """Calibrated at t_from, then swept to t_to at `rate` K/s: the span held (K)."""
     r = request()
-    b, t_lock = await cold(dut, r["f_ref"], r["t_from"])
-    if not math.isfinite(t_lock) or b.out["lock"] != 1:
-        answer({"held_k": 0.0, "locked": 0})
+    try:
+        b, t_lock = await cold(dut, r["f_ref"], r["t_from"])
+        if not math.isfinite(t_lock) or b.out["lock"] != 1:
+            answer({"held_k": 0.0, "locked": 0})
+            return
+        res = await sweep(b, r["t_from"], r["t_to"], r["rate"])
+    except PlantError as err:
+        answer({"plant_error": str(err)})
         return
-    res = await sweep(b, r["t_from"], r["t_to"], r["rate"])
     answer({"locked": 1, "lock_time_s": t_lock, **res})
