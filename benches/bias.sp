@@ -2,13 +2,16 @@
 * Each sourced output drives an NMOS diode (stand-in for the blocks' receivers: nfet_01v8 w=4 l=1);
 * i_vco is sunk from a PMOS diode (stand-in for the stack's: pfet_01v8 w=8 l=1) on its own supply.
 * vpreset drives the loop filter through a transmission gate (stand-in for the pump's preset switch,
-* held on); vvar drives a stand-in varactor-gate bias: one res_high_po into a MIM plate.
+* held on); vvar and va each drive a stand-in varactor-gate bias: one res_high_po into a MIM plate, and
+* the stack's 1.6 pF of decoupling; stup drives the stack's input inverter (stand-in: a minimum one).
 * Every output carries 150 um of wire (22 fF). A second copy of the block with en low shows the off state.
 * R1's geometry (res_high_po w 0.69 l 55) is measured in the same run: icp_r1_v = 4 i_cp R1.
 * Power-up: supplies and en ramp 0 -> vdd in 50 ns (uic); start_ns is the time i_cp first reaches 90 %
 * of its operating-point value, settle_ns the time it last leaves +-5 % of it; vvar_settle_ns and
 * preset_settle_ns the times vvar and the filter's vctrl (through the preset switch) last leave
-* +-1 mV and +-5 mV of their operating points. Noise: vvar's output noise density at 1 MHz (.noise).
+* +-1 mV and +-5 mV of their operating points, va_settle_ns the time va last leaves +-2 mV of its own;
+* stup_rise_ns and stup_fall_ns the times stup crosses vdd/2 rising and falling (the start-up flag's
+* window). Noise: vvar's and va's output noise densities at 1 MHz (.noise).
 * The corner header (the signoff one, or the kit line below at tt) sets {vdd} and the temperature.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -25,7 +28,7 @@ Ven en0 0 dc {vdd} pwl(0 0 50n {vdd})
 Xben en0 0 0 vdig vdig en sky130_fd_sc_hd__buf_2
 Xboff 0 0 0 vdig vdig enoff sky130_fd_sc_hd__buf_2
 
-Xdut vdda 0 en i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar bias
+Xdut vdda 0 en i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup bias
 
 * receivers (stand-ins), each through a 0 V ammeter
 Vmdh i_div_hi rdh 0
@@ -49,6 +52,8 @@ cw_cp i_cp 0 22f
 cw_vco i_vco 0 22f
 cw_vpreset vpreset 0 22f
 cw_vvar vvar 0 22f
+cw_va va 0 22f
+cw_stup stup 0 22f
 
 * vpreset -> preset switch (stand-in: transmission gate held on) -> loop filter
 * lvt halves (w 2 and 4, l 0.35): with regular-Vt devices the gate is nearly off at 0.85 V at ss, -40 C
@@ -58,9 +63,17 @@ Xlpf vctrl 0 lpf
 * vvar -> varactor gate bias (stand-in: one res_high_po into a 10 x 10 um MIM plate)
 XRvg vvar vg 0 sky130_fd_pr__res_high_po_0p69 l=55
 XCvg vg 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCvd vvar 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* va -> the same stand-in, with the stack's 1.6 pF of decoupling on va
+XRag va vag 0 sky130_fd_pr__res_high_po_0p69 l=55
+XCag vag 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCad va 0 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* stup -> a minimum inverter, as in the stack
+XIsp stupb stup vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIsn stupb stup 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * off copy: en low, same receivers on its current outputs
-Xoff vdda 0 enoff o_vco o_dh o_dl o_c2 o_bf o_cp o_vp o_vv bias
+Xoff vdda 0 enoff o_vco o_dh o_dl o_c2 o_bf o_cp o_vp o_vv o_va o_st bias
 Vodh o_dh odh 0
 XOdh odh odh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vodl o_dl odl 0
@@ -88,6 +101,8 @@ let i_cp_ua = i(vmcp)*1e6
 let i_vco_ua = i(vmvc)*1e6
 let vpreset = v(vpreset)
 let vvar = v(vvar)
+let va = v(va)
+let stup_op = v(stup)
 * the block's draw: its vdda supply (the off copy adds only leakage) plus the i_vco current it sinks
 let i_bias_total_ua = -i(vdda)*1e6 + i_vco_ua
 let r1_kohm = -1/i(vr1)/1e3
@@ -111,6 +126,8 @@ echo "i_cp_ua = $&i_cp_ua"
 echo "i_bias_total_ua = $&i_bias_total_ua"
 echo "vpreset = $&vpreset"
 echo "vvar = $&vvar"
+echo "va = $&va"
+echo "stup_op = $&stup_op"
 echo "r1_kohm = $&r1_kohm"
 echo "icp_r1_v = $&icp_r1_v"
 echo "i_off_max_ua = $&i_off_max_ua"
@@ -127,12 +144,18 @@ set band5v = $&band5
 set icp0v = $&icp0
 set vvar0v = $&vvar
 set vpre0v = $&vpreset
+set va0v = $&va
+let vhalf = v(vdda)/2
+set vhalfv = $&vhalf
 tran 0.2n 6u uic
 * a failed measure leaves -1 (printed as a negative time)
 let start_s = -1
 let settle_s = -1
 let vvar_s = -1
 let pre_s = -1
+let va_s = -1
+let st_r = -1
+let st_f = -1
 meas tran start_s when i(vmcp)=$thr90v rise=1
 let dev = abs(i(vmcp) - $icp0v)
 meas tran settle_s when dev=$band5v cross=last
@@ -140,18 +163,30 @@ let dvv = abs(v(vvar) - $vvar0v)
 meas tran vvar_s when dvv=1m cross=last
 let dvp = abs(v(vctrl) - $vpre0v)
 meas tran pre_s when dvp=5m cross=last
+let dva = abs(v(va) - $va0v)
+meas tran va_s when dva=2m cross=last
+meas tran st_r when v(stup)=$vhalfv rise=1
+meas tran st_f when v(stup)=$vhalfv fall=1
+meas tran va_end avg v(va) from=5.8u to=6u
 meas tran icp_end avg i(vmcp) from=5.8u to=6u
 meas tran icp_peak max i(vmcp)
 let start_ns = start_s*1e9
 let settle_ns = settle_s*1e9
 let vvar_settle_ns = vvar_s*1e9
 let preset_settle_ns = pre_s*1e9
+let va_settle_ns = va_s*1e9
+let stup_rise_ns = st_r*1e9
+let stup_fall_ns = st_f*1e9
 let i_cp_end_ua = icp_end*1e6
 let i_cp_peak_ua = icp_peak*1e6
 echo "start_ns = $&start_ns"
 echo "settle_ns = $&settle_ns"
 echo "vvar_settle_ns = $&vvar_settle_ns"
 echo "preset_settle_ns = $&preset_settle_ns"
+echo "va_settle_ns = $&va_settle_ns"
+echo "stup_rise_ns = $&stup_rise_ns"
+echo "stup_fall_ns = $&stup_fall_ns"
+echo "va_end = $&va_end"
 echo "i_cp_end_ua = $&i_cp_end_ua"
 echo "i_cp_peak_ua = $&i_cp_peak_ua"
 * dec 10 from 1 kHz: point 30 is 1 MHz, point 20 100 kHz
@@ -163,5 +198,14 @@ let noise_f_check_hz = frequency[30]
 echo "vvar_noise_nv_1mhz = $&vvar_noise_nv_1mhz"
 echo "vvar_noise_nv_100khz = $&vvar_noise_nv_100khz"
 echo "noise_f_check_hz = $&noise_f_check_hz"
+setplot const
+noise v(va) vr1 dec 10 1k 10meg
+setplot noise3
+let va_noise_nv_1mhz = 1e9*onoise_spectrum[30]
+let va_noise_nv_100khz = 1e9*onoise_spectrum[20]
+let va_noise_f_check_hz = frequency[30]
+echo "va_noise_nv_1mhz = $&va_noise_nv_1mhz"
+echo "va_noise_nv_100khz = $&va_noise_nv_100khz"
+echo "va_noise_f_check_hz = $&va_noise_f_check_hz"
 .endc
 .end

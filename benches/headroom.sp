@@ -15,7 +15,7 @@ Vcp vcp 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Ven en 0 {vdd}
 Xben en 0 0 vlogic vlogic en_b sky130_fd_sc_hd__buf_2
-Xbias vbias 0 en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar bias
+Xbias vbias 0 en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup bias
 * band code 7 (0111) through the logic's buffers
 Vb3 b3 0 0
 Vb2 b2 0 {vdd}
@@ -26,7 +26,7 @@ Xbb2 b2 0 0 vlogic vlogic b2_b sky130_fd_sc_hd__buf_2
 Xbb1 b1 0 0 vlogic vlogic b1_b sky130_fd_sc_hd__buf_2
 Xbb0 b0 0 0 vlogic vlogic b0_b sky130_fd_sc_hd__buf_2
 Vctl vctrl 0 0.85
-Xstack vstack 0 i_vco vctrl vvar b3_b b2_b b1_b b0_b tank_p tank_n ctap div_ip div_in div_qp div_qn stack
+Xstack vstack 0 i_vco vctrl vvar va stup b3_b b2_b b1_b b0_b tank_p tank_n ctap div_ip div_in div_qp div_qn stack
 Xcoil tank_p tank_n ctap coil
 cw_tank_p tank_p 0 13.5f
 cw_tank_n tank_n 0 13.5f

@@ -26,6 +26,14 @@ c_lpf_c2 vctrl 0 0.67p
 Vvar vvar_src 0 {vvar_v}
 Rvar vvar_src vvar 1.25meg
 c_bias_vvar vvar 0 7.2p
+* group A's gate bias as the bias block gives it: 2.5 MOhm into 7.2 pF (estimate of its output filter)
+.param va_v=1.458
+Vva va_src 0 {va_v}
+Rva va_src va 2.5meg
+c_bias_va va 0 7.2p
+* start-up flag low (the bias block's timer has run out): from a rail level through a kit buffer
+Vstup stup_in 0 0
+XBS stup_in 0 0 vddd vddd stup sky130_fd_sc_hd__buf_2
 
 * code bits from rail levels through the kit's logic buffers, as the controller drives them
 Vb3 b3_in 0 {c3*vdd}
@@ -42,7 +50,7 @@ cw_b2 b2 0 68f
 cw_b1 b1 0 68f
 cw_b0 b0 0 68f
 
-XDUT vdda 0 i_vco vctrl vvar b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn stack
+XDUT vdda 0 i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn stack
 Xcoil tank_p tank_n ctap coil
 
 * loads: outbuf input on each tank node (estimate 30 fF), 30 um of wire to the coil

@@ -14,8 +14,12 @@
 * ns (= 0.9 Ib Ra) exceeds V(na): true on the wanted point (ns 1.12 V > VBE <= 0.83 V), false at zero
 * current and in the low-current state where the PNPs are off and Ra alone carries Ib (ns = 0.9 V(na)).
 * en high enables; en low pulls the mirror gate to vdda and the NMOS reference to vss.
-* Ports: vdda vss en i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar
-.subckt bias vdda vss en i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar
+* va (the stack's group-A varactor gates, design review R13): the same 0.85 V tap amplified by 7/4 in a
+* non-inverting OTA (1.49 V whatever the supply), then low-passed as vvar is. stup: high from en until
+* the timer that bypasses vvar's and va's filters runs out, low with en low (the stack bypasses its
+* tail filter while it is high).
+* Ports: vdda vss en i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup
+.subckt bias vdda vss en i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup
 
 * ---- enable logic ----
 * minimum inverter: en -> enb, drives six small gates only
@@ -83,7 +87,7 @@ XNv i_vco nd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38
 
 * ---- voltage taps: 4 units into a res_high_po string (same width as Ra, so V = 4/3 Ib R is flat) ----
 XMs ns pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* string: vss - 2 x l55 - l31.8 (vpreset and vvar tap, 0.85 V) - l7.8 (0.90 V, spare tap) - l38.5 (ns, 1.12 V)
+* string: vss - 2 x l55 - l31.8 (vpreset, vvar and va tap, 0.85 V) - l7.8 (0.90 V, spare tap) - l38.5 (ns, 1.12 V)
 * vvar takes the 0.85 V tap: the stack's group-B varactor gates are centred for 0.85 V
 XRs1 s1 vss vss sky130_fd_pr__res_high_po_0p69 l=55
 XRs2 s2 s1 vss sky130_fd_pr__res_high_po_0p69 l=55
@@ -131,6 +135,54 @@ XPb3 byp tm vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XNb3 byp tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPb4 bypb byp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNb4 bypb byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* va: non-inverting OTA, va_b = (1 + 3/4) x vpt = 1.49 V. Its output sits 0.22 V under vdda at 1.71 V,
+* so the loads are wide lvt pfets (w 20 l 1: ~0.12 V saturation voltage at ~9.5 uA) rather than the
+* mirror's unit (~0.3 V). Input pair as vvar's buffer.
+XMa1 ad vpt at vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMa2 va_b fb_a at vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XPa1 ad ad vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+XPa2 va_b ad vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+* tail: 6 NMOS units (~19 uA): slews va's 7.2 + 1.6 pF through the bypass at ~1.8 V/us
+XNat at nd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=6
+* feedback divider: seven equal units of res_high_po 0.35 x 150 um (~0.96 MOhm, ~1.5 uA), 3 over 4:
+* a ratio of like resistors, so va = 1.75 x vpt at every resistor corner
+XRd1 va_b d1 vss sky130_fd_pr__res_high_po_0p35 l=150
+XRd2 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=150
+XRd3 d2 fb_a vss sky130_fd_pr__res_high_po_0p35 l=150
+XRd4 fb_a d4 vss sky130_fd_pr__res_high_po_0p35 l=150
+XRd5 d4 d5 vss sky130_fd_pr__res_high_po_0p35 l=150
+XRd6 d5 d6 vss sky130_fd_pr__res_high_po_0p35 l=150
+XRd7 d6 vss vss sky130_fd_pr__res_high_po_0p35 l=150
+* output pole on a 20 x 20 um MIM (~0.8 pF): stable with the bypass open or closed
+XCva va_b vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* filter: 10 x 250 um of res_high_po 0.35 (~2.5 MOhm) into 4 x (30 x 30 um) MIM (~7.2 pF): corner ~9 kHz.
+* Twice vvar's R: the tap's noise reaches va amplified by 1.75, and 2.5 MOhm's own noise at 1 MHz
+* is lower than 1.25 MOhm's (sqrt(4kT/R) into the same C)
+XRg1 va_b g1 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRg2 g1 g2 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRg3 g2 g3 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRg4 g3 g4 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRg5 g4 g5 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRg6 g5 g6 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRg7 g6 g7 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRg8 g7 g8 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRg9 g8 g9 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRg10 g9 va vss sky130_fd_pr__res_high_po_0p35 l=250
+XCga va vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+* bypass while the timer runs, as vvar's: at 1.49 V the pfet half conducts, the nfet half while va is
+* still low during the start
+XNga va_b byp va vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPga va_b bypb va vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* en low: va to vss rather than floating
+XNva va_b enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* stup = byp and en = nor(bypb, enb): high from en until the timer opens the bypasses; drives ~300 um
+* of wire and one minimum inverter in the stack
+XPs1 sn1 bypb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPs2 stup enb sn1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNs1 stup bypb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNs2 stup enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vpreset buffer: unity-gain OTA, output = inverting input; ~6 kOhm out (a 5 uA step moves it 28 mV at
 * tt); sources up to its 19 uA tail into the loop filter: vctrl within 5 mV in 1.1-2.2 us over corners

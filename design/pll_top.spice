@@ -34,11 +34,13 @@ cw_t2 t2_b vss 45f
 cw_t1 t1_b vss 45f
 cw_t0 t0_b vss 45f
 
-* ---- bias: currents to every block, vpreset, vvar ----
-Xbias vdda vss en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar bias
+* ---- bias: currents to every block, vpreset, vvar, va and the start-up flag stup ----
+Xbias vdda vss en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup bias
 * bias row to the stack ~300 um, to the dividers ~200 um, to the pump ~50 um
 cw_i_vco i_vco vss 45f
 cw_vvar vvar vss 45f
+cw_va va vss 45f
+cw_stup stup vss 45f
 cw_i_div_hi i_div_hi vss 30f
 cw_i_div_lo i_div_lo vss 30f
 cw_i_c2c i_c2c vss 30f
@@ -47,7 +49,7 @@ cw_i_cp i_cp vss 8f
 cw_vpreset vpreset vss 8f
 
 * ---- the current-reuse stack (LC oscillator over the injection-locked divide-by-2) and its coil ----
-Xstack vdda vss i_vco vctrl vvar b3_b b2_b b1_b b0_b tank_p tank_n ctap div_ip div_in div_qp div_qn stack
+Xstack vdda vss i_vco vctrl vvar va stup b3_b b2_b b1_b b0_b tank_p tank_n ctap div_ip div_in div_qp div_qn stack
 Xcoil tank_p tank_n ctap coil
 * tank to coil <= 30 um and to the output buffer <= 60 um: 90 um a side
 cw_tank_p tank_p vss 13.5f

@@ -5,7 +5,7 @@
 *   -> coil (outside the cell: design/coil.spice) -> centre tap ctap -> ring loads -> ring pairs
 *   -> tail switches (gates AC-coupled to tank_p / tank_n) -> vss
 *
-* Tuning: varactors AC-coupled to the tank, gates biased (vvar, and va = 0.83 x vdda), wells on vctrl:
+* Tuning: varactors AC-coupled to the tank, gates biased (vvar and va, from the bias block), wells on vctrl:
 * higher vctrl, higher frequency. Bank: 4-bit binary cap_mim_m3_1 bank, one differential
 * nfet_01v8_lvt switch a bit.
 * Code sense: a bit at 1 closes its switch and adds capacitance, so code 0 (b3..b0 = 0000) is the
@@ -14,13 +14,15 @@
 * b3..b0 are 0/vdda logic levels; each bit has a small inverter whose output biases that bit's switch
 * drains (high when the switch is open, low when it is closed), in both banks.
 *
-* Ports: vdda vss i_vco vctrl vvar b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
+* Ports: vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
 *   i_vco  : the bias block sinks 25 uA from the PMOS diode here (diode at ~0.70 V below vdda, tt)
 *   vctrl  : 0.35-1.35 V window, varactor wells (plus ~1 fF/unit of well to substrate)
 *   vvar   : 0.85 V, varactor gates of group B through resistors only: no DC current
+*   va     : 1.49 V from the bias block (its reference, buffered and filtered), group A's gates, no DC
+*   stup   : the bias block's start-up flag, high from en until its timer ends: bypasses the tail filter
 *   ctap   : coil centre tap, ~0.72 V at tt; settles where the ring sinks the oscillator's current
 *   div_ip/in (stage 1, I) and div_qp/qn (stage 2, Q): 2.2-2.8 GHz, DC ~0.43 V at tt, ~0.87 Vppd
-.subckt stack vdda vss i_vco vctrl vvar b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
+.subckt stack vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
 
 *** tail current: PMOS mirror, 1 : 160
 * diode: 25 uA at 0.70 V source-gate at tt (lvt, inside the bias block's 0.6-1.1 V compliance)
@@ -29,6 +31,11 @@ XPD i_vco i_vco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4
 * of gate: the bias block's noise is cut above ~0.4 MHz
 XRF i_vco tg vss sky130_fd_pr__res_high_po_0p69 l=60
 XCF tg vdda sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* filter bypass while stup is high (design review R11): the diode's 25 uA slews the tail gate directly
+* instead of through 28.8 kOhm; lvt pfet w 4 l 0.35 (~2 kOhm at Vsg ~1.1 V), gate on stup's inverse
+XSF i_vco stupb tg vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIPS stupb stup vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINS stupb stup vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * tail: 160 copies of the 16/1 um diode -> 3.94 mA at tt; W/L = 16 for a low saturation voltage
 * (~0.25 V), L = 1 um for its output resistance (0.5 um lost 8 % of the current at Vds = 0.46 V)
 XPT vt tg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=160
@@ -40,8 +47,8 @@ XM1 tank_p tank_n vt vt sky130_fd_pr__pfet_01v8_lvt w=310 l=0.35 nf=31 ad=46.4 a
 XM2 tank_n tank_p vt vt sky130_fd_pr__pfet_01v8_lvt w=310 l=0.35 nf=31 ad=46.4 as=46.4 pd=329.28 ps=329.28
 
 *** varactors: two groups, each AC-coupled to the tank through MIM, gates biased through res_high_po,
-* wells on vctrl (R3). Group B's gates sit at vvar (0.85 V from the bias block), group A's at va =
-* 0.83 x vdda (1.49 V at tt) from a filtered divider: their C-V steps fall near vctrl = 0.55 V and 1.2 V,
+* wells on vctrl (R3). Group B's gates sit at vvar (0.85 V from the bias block), group A's at va
+* (1.49 V from the bias block, R13): their C-V steps fall near vctrl = 0.55 V and 1.2 V,
 * so Kvco stays within ~1.3:1 across the 0.35-1.35 V window. vvar carries no DC current (gates only).
 * coupling: 20 x 20 um MIM (0.81 pF), ~4x the group's largest C
 XCVAP tank_p gap sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -58,11 +65,8 @@ XRVAP gap va vss sky130_fd_pr__res_high_po_0p69 l=16
 XRVAN gan va vss sky130_fd_pr__res_high_po_0p69 l=16
 XRVBP gbp vvar vss sky130_fd_pr__res_high_po_0p69 l=16
 XRVBN gbn vvar vss sky130_fd_pr__res_high_po_0p69 l=16
-* va: res_high_po divider 42 k / 207 k from vdda (7 uA), ratio 0.83 whatever the resistor corner
-XRA1 vdda va vss sky130_fd_pr__res_high_po_0p35 l=41.6
-XRA2 va vss vss sky130_fd_pr__res_high_po_0p35 l=207.2
-* va decoupling: 4.8 pF, corner ~0.95 MHz with the divider's 35 kOhm (supply ripple and resistor noise)
-XCDA va vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=3
+* va decoupling inside the cell: 1.6 pF against the gates' 2f kick-back (the bias block filters va)
+XCDA va vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * vvar decoupling inside the cell: 1.6 pF against the gates' 2f kick-back
 XCDB vvar vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 

@@ -16,7 +16,7 @@ Vdrv vdrv 0 {vdd}
 Vref r0 0 pulse(0 {vdd} 1.5n 80p 80p {tref/2-80p} {tref})
 Xbref r0 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2
 Ven en 0 {vdd}
-Xbias vdda 0 en i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar bias
+Xbias vdda 0 en i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup bias
 Xrv i_vco i_vco vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xrh i_div_hi i_div_hi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -27,7 +27,7 @@ Xbpe pfd_en 0 0 vddd vddd pfd_en_b sky130_fd_sc_hd__buf_1
 Xbt2 t2 0 0 vddd vddd t2_b sky130_fd_sc_hd__buf_1
 Xbt1 t1 0 0 vddd vddd t1_b sky130_fd_sc_hd__buf_1
 Xbt0 t0 0 0 vddd vddd t0_b sky130_fd_sc_hd__buf_1
-Xbias vdda 0 en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar bias
+Xbias vdda 0 en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup bias
 * the bias outputs of the replaced blocks into stand-ins of their receivers (diodes)
 Xrv i_vco i_vco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xrh i_div_hi i_div_hi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

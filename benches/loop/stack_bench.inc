@@ -7,7 +7,7 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Ven en 0 {vdd}
 Xben en 0 0 vddd vddd en_b sky130_fd_sc_hd__buf_1
-Xbias vdda 0 en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar bias
+Xbias vdda 0 en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup bias
 * bias outputs whose blocks are not in this bench go into stand-ins of their receivers (diodes)
 Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,7 +30,7 @@ cw_vvar vvar 0 45f
 * control voltage held by the bench at each point of the list, through the filter's C2 node
 Vctl vctrl 0 dc @VCTRL@ ac 1
 cw_vctrl vctrl 0 22.5f
-Xstack vdda 0 i_vco vctrl vvar b3_b b2_b b1_b b0_b tank_p tank_n ctap div_ip div_in div_qp div_qn stack
+Xstack vdda 0 i_vco vctrl vvar va stup b3_b b2_b b1_b b0_b tank_p tank_n ctap div_ip div_in div_qp div_qn stack
 Xcoil tank_p tank_n ctap coil
 cw_tank_p tank_p 0 13.5f
 cw_tank_n tank_n 0 13.5f
