@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/ebepll.sim
 
-.PHONY: deps test check lock model headroom probes tuning clean
+.PHONY: deps test check lock model headroom probes tuning clean logic
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -49,3 +49,7 @@ clean:
 tuning: deps
 	$(PYTHON) benches/tuning.py build/tuning_tt tt
 	cp build/tuning_tt/tuning.png docs/img/tuning_tt.png
+
+# the controller's bench alone: cocotb cases around the plant, and the reset test (Icarus)
+logic: deps
+	$(PYTHON) benches/logic/run.py

@@ -19,7 +19,7 @@ delayed feedback, and lk is high only when both samples are low (``design/lockde
 ``benches/lockdet.sp`` drives a feedback edge 1.5 ns early and 1.5 ns late; the project's own rows
 ``lockdet_fb_leads``, ``lockdet_ref_leads`` (both at most 0.1 of cycles clean) and
 ``lockdet_aligned`` (at least 0.9) are met at tt, slow and fast in the sign-off run of commit 2391017
-(README). The logic's cocotb model of the two samples comes with the logic.
+(README). The logic bench's plant models the two samples as ``lockdet`` takes them (``model/plant.py``).
 
 S2. Lock raised again when a lost reference returns
 ---------------------------------------------------
@@ -29,7 +29,9 @@ the feedback domain forces lock low. When the reference returns, the first synch
 the watchdog and lifts the force while the sequencer is still in LOCKED, so lock rises with the
 oscillator far off, until the lock detector or a count window reports the loss.
 
-*Not built yet.* The rule is in the logic's description (``docs/blocks.md``, "Logic to come"): the
-watchdog clears the lock qualification asynchronously as well as the output, and a returning clock
-leaves LOCKED for reacquisition and 64 new clean cycles. The case stands in ``signoff/pending`` as
-``logic_case_S2`` until the logic and its cocotb bench exist.
+*Fixed.* ``rtl/pll_ctrl.sv``: the watchdog in the feedback clock's domain clears the lock flag and the
+lock qualification asynchronously, and their release is synchronised to the logic's clock, so a
+returning reference finds the sequencer in acquisition. The logic bench's case ``ref_returns`` (cocotb
+around the plant model, synthetic typical tables, commit 9f8aaba) lets the control voltage fall while
+the reference is gone, restarts it, and sees lock rise 1.15 µs after the return, after 64 new clean
+cycles.

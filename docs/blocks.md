@@ -120,13 +120,15 @@ real source: the previous stage or a kit buffer, never an ideal edge straight on
 | outbuf `outp/outn` | 200 fF across outp–outn (the converter's differential clock input) |
 | cpump `vctrl` | lpf + the stack's varactor wells |
 
-## Logic to come (`pll_ctrl`)
+## Logic (`pll_ctrl`)
 
-Not built yet. Its rules, besides the plan's sequencer, search, counter and registers:
+`rtl/pll_ctrl.sv`; its states, counts and register map are in the comment block at the top of the
+file. Its rules, besides the plan's sequencer, search, counter and registers:
 
 - Lock on phase: `lk` counts as clean only when `lockdet`'s two samples (up at the delayed reference,
-  dn at the delayed feedback) were both low; lock after 64 consecutive clean cycles. The cocotb bench
-  models both samples, so that a feedback edge leading the reference reads unclean (case S1).
+  dn at the delayed feedback) were both low; lock after 64 consecutive clean cycles, counted only
+  while `vhi` and `vlo` are both low (a railed loop never qualifies). The cocotb bench models both
+  samples, so that a feedback edge leading the reference reads unclean (case S1).
 - Lost reference (case S2): the fb-domain watchdog that forces `lock` low also clears the lock
   qualification (the clean-cycle count and the LOCKED state) asynchronously. When the reference
   returns, the sequencer leaves LOCKED for reacquisition, and `lock` rises only after 64 new clean
