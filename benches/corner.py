@@ -51,22 +51,20 @@ V_TRACK = (0.50, 1.20)           # the tracking window (vwin's thresholds, docs/
 STEP_V = 0.05                    # fine sweep step (R3: <= 50 mV)
 
 # plateau lengths of the tuning staircase (s): the first holds the oscillator's start from its
-# kick (~50 ns at slow: docs/notes/loop-tune-slow-start.md); a vctrl step settles through the
+# kicks (benches/stackrun.py's 200 fC: a few ns even at slow); a vctrl step settles through the
 # varactor gates' bias resistors; a code step only re-settles the tank. The window measured is
 # the plateau's end. A plateau found unsettled is run again twice as long (TRIES runs at most).
-T_FIRST, W_FIRST = 40e-9, 12e-9
+T_FIRST, W_FIRST = 30e-9, 10e-9
 T_VSTEP, W_VSTEP = 25e-9, 10e-9
 W_CSTEP = 5e-9
 # a code step re-settles the tank and the bank's switch drains (biased through ~29 kOhm): longer as
 # the highest bit that changes is larger (tt, schematic: a Gray-ordered staircase of 24 ns plateaus
 # settled within 0.05 MHz after bit 0 and 1 steps, 0.3-0.4 MHz after bit 2, 2 MHz after bit 3)
 T_CSTEP = {0: 12e-9, 1: 16e-9, 2: 30e-9, 3: 40e-9}
-T_BIT_EDGE = 300e-12           # the band bits' source edges (the kit buffers shape them further)
-T_R15 = 100e-9                   # R15: a division judged over >= 100 ns once settled
+T_R15 = 100e-9                   # R15: a division judged over >= 100 ns once settled (measure.divide)
 TRIES = 3
 SWING_TOL = 0.02                 # a swing that moves by more than this over the window is not settled
 FREQ_TOL = 2e-4                  # nor a frequency whose window halves differ by more than this
-R15_PHASE_DEG = 10.0             # R15: the divided edge's phase to every second tank edge, spread
 
 
 class BenchError(RuntimeError):
@@ -197,131 +195,45 @@ class Plateau:
     notes: list = field(default_factory=list)
 
 
-STANDINS = dict(
-    RLO="Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-    RC2C="Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58")
 CHAIN_CELLS = dict(RLO="* i_div_lo feeds the lo CML divider of the deck", RC2C="* i_c2c feeds the deck's cml2cmos")
 
 
-def _pwl(points: list[tuple[float, float]]) -> str:
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
-
-
-def _staircase_sources(plats: list[Plateau], vdd: float) -> dict:
-    """The band bits' and vctrl's sources: levels that change at each plateau's start (T_BIT_EDGE edges
-    on the bits, 100 ps ramps on vctrl)."""
-    t = 0.0
-    vpts, bpts = [(0.0, plats[0].v)], {i: [(0.0, (plats[0].code >> i & 1) * vdd)] for i in range(4)}
-    for k, p in enumerate(plats):
-        p.t0 = t
-        if k:
-            prev = plats[k - 1]
-            if p.v != prev.v:
-                vpts += [(t, prev.v), (t + 100e-12, p.v)]
-            for i in range(4):
-                a, b = (prev.code >> i & 1) * vdd, (p.code >> i & 1) * vdd
-                if a != b:
-                    bpts[i] += [(t, a), (t + T_BIT_EDGE, b)]
-        t += p.length
-    t += 0.5e-9                          # a margin past the last plateau's window
-    subs = {"VCTRL": f"{plats[0].v:.4f} " + (_pwl(vpts) if len(vpts) > 1 else "")}
-    for i in range(4):
-        pts = bpts[i]
-        subs[f"VB{i}"] = _pwl(pts) if len(pts) > 1 else f"{pts[0][1]:.4g}"
-    return subs, t
-
-
-def r15_divides(t, vd, vdiv, t_from, t_to) -> float:
-    """Design review R15 at one point: over [t_from, t_to] (>= 100 ns once settled) every divided
-    rising edge must follow exactly two tank rising edges after the previous one, and its phase to
-    the tank edge before it (degrees of a tank period) must stay within R15_PHASE_DEG. Returns the
-    phase spread; raises MeasureError when the point does not divide. (The project's measure/divide
-    takes this over once it is in.)"""
-    if t_to - t_from < T_R15 - 1e-12:
-        raise MeasureError(f"R15 needs >= {T_R15 * 1e9:.0f} ns, got {(t_to - t_from) * 1e9:.1f} ns")
-    et = clock.crossings(t, vd, 0.0, "rise")
-    ed = clock.crossings(t, vdiv, 0.0, "rise")
-    et = et[(et >= t_from) & (et <= t_to)]
-    ed = ed[(ed > et[0]) & (ed <= et[-1])]
-    if ed.size < 10:
-        raise MeasureError(f"{ed.size} divided edges in the R15 window")
-    counts = np.diff(np.searchsorted(et, ed))
-    if np.any(counts != 2):
-        raise MeasureError(f"divided edges follow {sorted(set(counts.tolist()))} tank edges, not 2 each")
-    j = np.searchsorted(et, ed) - 1
-    per = np.diff(et).mean()
-    ph = (ed - et[j]) / per * 360.0
-    spread = float(ph.max() - ph.min())
-    if spread > R15_PHASE_DEG:
-        raise MeasureError(f"the divided edge's phase to the tank moves by {spread:.1f} deg")
-    return spread
-
-
 def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = None) -> list[Plateau]:
-    """Run one tuning transient through the plateaus and measure each (see the module's
-    docstring). ``temp``: the deck sets this temperature itself (a table at another temperature
-    than the corner's), else the header's. A plateau whose window is unsettled is run again with
-    that kind of plateau twice as long; the ILFD must divide by 2 on every plateau."""
+    """Run one tuning transient through the plateaus on the stack's transient runner
+    (benches/stackrun.py: the stack's bench circuit, one operating point, the code and vctrl stepped
+    inside the run) and take each plateau's figures. ``temp``: the deck sets this temperature itself
+    (a table at another temperature than the corner's), else the header's. A plateau whose window
+    is unsettled (its frequency's window halves differ by more than FREQ_TOL, or its swing moves by
+    more than SWING_TOL) is run again with its settling part twice as long (TRIES runs at most); the
+    ILFD must divide by 2 on every plateau: R15's check (measure.divide) on a plateau asked for it,
+    the plain 1:2 count on the others."""
+    from stackrun import StackRun, Step  # noqa: PLC0415  (stackrun imports pll, which imports this)
+    sr = StackRun(run)
     for attempt in range(TRIES):
-        subs, tstop = _staircase_sources(plats, run.vdd)
         name = f"steps_{tag}" + (f"_{attempt + 1}" if attempt else "")
-        bench = run.deck("stack_bench.inc", name + ".inc", **subs, **STANDINS)
-        templine = (f".temp {temp:g}\n* the deck sets its own temperature, {temp:g} C: a tuning table at"
-                    f" another temperature than the corner's (the header's .temp is overridden)"
-                    if temp is not None else "* at the corner's temperature (the header's .temp)")
-        deck = run.deck("tune_steps.sp", name + ".sp", BENCH=str(bench), TSTOP=f"{tstop:.4e}",
-                        OUT=name + ".txt", TEMPLINE=templine)
-        t_run = time.time()
-        out = run.ngspice(deck, minutes=30)
-        nsteps = accepted_steps(out, deck.name)
-        run.costs.append((time.time() - t_run, nsteps))
-        w = read_wrdata(run.dir / f"{name}.txt", ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)", "i(vctl)"])
-        t = w["time"]
-        vd = w["v(tank_p)"] - w["v(tank_n)"]
-        vdiv = w["v(div_ip)"] - w["v(div_in)"]
-        marks = clock.crossings(t, vd, 0.0, "rise")
-        i_in = -w["i(vctl)"]                      # into vctrl
+        t = 0.0
+        for p in plats:
+            p.t0 = t
+            t += p.length
+        steps = [Step(p.code, p.v, p.length, p.length - p.window) for p in plats]
+        res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in plats))
+        run.costs.append((res.wall_s, res.steps))
         unsettled = []
-        for k, p in enumerate(plats):
-            b = p.t0 + p.length
-            a = b - p.window
-            q = max(1, int(np.count_nonzero((t >= a) & (t <= b)) // 4))
-            sel = np.nonzero((t >= a) & (t <= b))[0]
-            a_first = np.ptp(vd[sel[:q]]) / 2
-            a_last = np.ptp(vd[sel[-q:]]) / 2
-            mid = 0.5 * (a + b)
-            try:
-                f1 = clock.frequency(t, vd, 0.0, a, mid)
-                f2 = clock.frequency(t, vd, 0.0, mid, b)
-                p.f = clock.frequency(t, vd, 0.0, a, b)
-                fdiv = clock.frequency(t, vdiv, 0.0, a, b)
-            except MeasureError as err:
-                raise BenchError(f"{name}: code {p.code}, vctrl {p.v:.3f} V: {err}") from err
-            p.ratio = p.f / fdiv
-            p.swing = min(np.ptp(w["v(tank_p)"][sel]), np.ptp(w["v(tank_n)"][sel])) / 2
-            moving = abs(a_last - a_first) > SWING_TOL * a_first or abs(f2 - f1) > FREQ_TOL * p.f
-            run.note(f"{name}: code {p.code} vctrl {p.v:.3f} at {p.t0 * 1e9:.0f}-{b * 1e9:.0f} ns: "
-                     f"{p.f / 1e9:.5f} GHz, ratio {p.ratio:.4f}, {a_last:.3f} V peak diff "
-                     f"({a_first:.3f} a quarter earlier), halves {(f2 - f1) / 1e6:+.3f} MHz")
-            if moving:
+        for k, (p, q) in enumerate(zip(plats, res.plateaus)):
+            if not q.oscillating or q.f_hz is None:
+                raise BenchError(f"{name}: code {p.code}, vctrl {p.v:.3f} V: the tank does not oscillate")
+            p.f, p.swing, p.c_step = q.f_hz, q.swing_vpk, q.c_vctrl_f
+            p.ratio = q.div.ratio
+            if abs(q.df_halves_hz) > FREQ_TOL * q.f_hz or abs(q.dswing_rel) > SWING_TOL:
                 unsettled.append(k)
                 continue
-            if abs(p.ratio - 2.0) > 0.01:
-                raise BenchError(f"code {p.code}, vctrl {p.v:.3f} V: the ILFD divides by {p.ratio:.3f}, "
-                                 "not 2 (plain count)")
-            if k and p.v != plats[k - 1].v:
-                try:
-                    qd = steps.step_charge(t, i_in, p.t0, b, a, marks)
-                except MeasureError as err:
-                    raise BenchError(f"{name}: the step into vctrl {p.v:.3f} V: {err}") from err
-                p.c_step = qd / (p.v - plats[k - 1].v)
+            if not q.divides:
+                raise BenchError(f"code {p.code}, vctrl {p.v:.3f} V: the ILFD does not divide by exactly 2 "
+                                 f"({'R15' if q.div.r15 else 'plain 1:2 count'}): {q.div.reason}")
             if p.r15:
-                try:
-                    p.r15_spread_deg = r15_divides(t, vd, vdiv, b - T_R15, b)
-                except MeasureError as err:
-                    raise BenchError(f"code {p.code}, vctrl {p.v:.3f} V: does not divide by exactly 2 "
-                                     f"(R15): {err}") from err
-        run.note(f"{name}: {nsteps} steps, {tstop * 1e9:.0f} ns")
+                if not q.div.r15:
+                    raise BenchError(f"{name}: code {p.code}, vctrl {p.v:.3f} V: R15's window was not reached")
+                p.r15_spread_deg = q.div.phase_pp_deg
         if not unsettled:
             return plats
         for k in unsettled:
@@ -412,7 +324,7 @@ def pump(run: Run, v: float, tag: str = "") -> dict:
 OFFSET_TRIES = 3             # runs of the static-offset deck at most
 OFFSET_CYCLES = 8            # reference cycles in each,
 OFFSET_STEP = 12e-12         # OFFSET_STEP apart: about -54 to +30 ps
-OFFSET_START = -144e-12      # the feedback source's first edge against the reference's (tt: fb ~ -54 ps)
+OFFSET_START = -190e-12      # the feedback source's first edge against the reference's (tt: fb ~ -55 ps)
 
 
 def static_offset(run: Run, v_lock: float, icp: float, f_ref: float) -> dict:
@@ -437,9 +349,16 @@ def static_offset(run: Run, v_lock: float, icp: float, f_ref: float) -> dict:
     start = OFFSET_START
     for attempt in range(OFFSET_TRIES):
         name = f"pfd_offset_{attempt + 1}"
-        run.ngspice(run.deck("pfd_offset.sp", name + ".sp", FREF=repr(f_ref), VCTRL=f"{v_lock:.4f}",
-                             DSTEP=f"{OFFSET_STEP * 1e12:.0f}p", FBSTART=f"{start:.4e}",
-                             NCYC=str(OFFSET_CYCLES), OUT=name + ".txt"), minutes=15)
+        for tstep in ("2p", "1p"):
+            try:
+                run.ngspice(run.deck("pfd_offset.sp", name + ".sp", FREF=repr(f_ref), VCTRL=f"{v_lock:.4f}",
+                                     DSTEP=f"{OFFSET_STEP * 1e12:.0f}p", FBSTART=f"{start:.4e}",
+                                     NCYC=str(OFFSET_CYCLES), TSTEP=tstep, OUT=name + ".txt"), minutes=15)
+                break
+            except BenchError as err:
+                if tstep == "1p" or "timestep too small" not in str(err).lower():
+                    raise
+                run.note(f"{name}: stopped on a clock edge at 2 ps steps; run again at 1 ps")
         w = read_wrdata(run.dir / f"{name}.txt", ["v(ref)", "v(fb)", "i(vctl)", "v(up)", "v(dn)"])
         t, i = w["time"], w["i(vctl)"]
         r = clock.crossings(t, w["v(ref)"], half, "rise")

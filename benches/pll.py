@@ -58,7 +58,7 @@ for _p in (str(ROOT), str(ROOT / "benches")):
 
 import corner  # noqa: E402
 from corner import BenchError, Run, bits, echoed  # noqa: E402,F401  (importable from here)
-from measure import MeasureError, clock, compare, power, read_wrdata, waveform  # noqa: E402
+from measure import MeasureError, clock, compare, divide, power, read_wrdata, waveform  # noqa: E402
 from model import LoopParams, LoopState, ModelError, bandwidth_margin, phase_error_track  # noqa: E402
 from model import continuous_bandwidth_margin, settling_time, simulate  # noqa: E402
 
@@ -316,7 +316,7 @@ def loop_bench(run: Run, fig) -> None:
     fig("vctrl_5g_v", lk["v_lock"], src)
     fig("kvco_mhz_per_v", lk["kvco"] / 1e6, f"local slope of the 50 mV sweep, {src}")
     fig("c_stack_pf", lk["c_stack"] * 1e12, f"charge of the vctrl source on the sweep's steps, {src}")
-    fig("r15_phase_spread_deg", lk["r15"][0], f"R15 over 100 ns at the sweep point nearest the lock, {src}")
+    fig("r15_phase_pp_deg", lk["r15"][0], f"R15 (measure.divide) over 100 ns at the sweep point nearest the lock, {src}")
     cost = run.costs[-1]                  # the sweep's transient: wall seconds and steps
     s_per_step = cost[0] / cost[1]
     # 2. pump, detector, filter
@@ -387,11 +387,10 @@ def loop_pass(run: Run, fig, lk: dict, p: LoopParams, s_per_step: float, start_u
     vd = w["v(xtop.tank_p)"] - w["v(xtop.tank_n)"]
     vdiv = w["v(xtop.div_ip)"] - w["v(xtop.div_in)"]
     if t_rel - 1e-9 - corner.T_R15 > start_up:
-        try:
-            sp = corner.r15_divides(t, vd, vdiv, t_rel - 1e-9 - corner.T_R15, t_rel - 1e-9)
-        except MeasureError as err:
-            raise BenchError(f"the hold at the lock point: the ILFD does not divide by exactly 2 (R15): {err}")
-        fig("r15_hold_spread_deg", sp, f"{tran}, R15 over the hold's last 100 ns")
+        dc = divide.check_waveforms(t, vd, vdiv, t_rel - 1e-9 - corner.T_R15, t_rel - 1e-9)
+        if not dc.locked:
+            raise BenchError(f"the hold at the lock point: the ILFD does not divide by exactly 2 (R15): {dc.reason}")
+        fig("r15_hold_phase_pp_deg", dc.phase_pp_deg, f"{tran}, R15 (measure.divide) over the hold's last 100 ns")
     ref = edges(w, "v(ref_in)", half)
     fb = edges(w, "v(fb)", half)
     t_to = ref[ref <= t[-1]][-1]
@@ -465,38 +464,73 @@ def shape_predict(shape_v, shape_df, f_shape_pre: float, f_pre: float, f_target:
     return float(np.interp(want, np.asarray(df)[order], np.asarray(shape_v)[order]))
 
 
+TEMP_ENDS = (-40.0, 125.0)  # the temperature range's ends (temp_hold: calibrated at one, swept to the other)
+SHAPE_POINTS = (0.35, 0.5, 1.2, 1.35)    # window points of a code's measured curve beside its fine sweep
+T_START_ASSUMED = 1.0e-6    # s, en to a running oscillator: the osc_start row's limit (no startup figure here)
+TAU_PRESET_ASSUMED = 0.2e-6  # s: the preset switch's settling (docs/notes/cpump-preset-release.md)
+
+
+def curve_of(pre_c: float, plats) -> tuple[np.ndarray, np.ndarray]:
+    """A code's measured points: its vpreset point (from the search) and its sweep's plateaus."""
+    pts = {V_PRESET: pre_c}
+    for p_ in plats:
+        pts[round(p_.v, 4)] = p_.f
+    v = np.array(sorted(pts))
+    return v, np.array([pts[x] for x in v])
+
+
+def derived_table(shape_v, shape_df, f_shape_pre: float, f_pre: float, measured=None) -> tuple:
+    """A code's table across the window: its measured points, and at the window points where it
+    has none, its vpreset frequency plus the measured code's curve f(v) - f(vpreset) scaled by
+    (f_pre / f_shape_pre)^3 (shape_predict's rule)."""
+    pts = {}
+    scale = (f_pre / f_shape_pre) ** 3
+    for v, df in zip(shape_v, shape_df):
+        pts[round(float(v), 4)] = f_pre + df * scale
+    if measured is not None:
+        for v, f in zip(*measured):
+            pts[round(float(v), 4)] = float(f)
+    v = sorted(pts)
+    return [float(x) for x in v], [float(pts[x]) for x in v]
+
+
 def model_bench(run: Run, fig) -> None:
     """See the module's docstring."""
     sch = f"schematic, corner {run.corner}"
-    # every code's frequency at vpreset: one transient, the code stepped in Gray order
+    t0 = run.temp
+    # ---- at the corner's temperature: every code at vpreset (one transient, the code stepped)
     pre = corner.search_table(run, gray(), "search")
     for c in range(16):
         fig(f"f_pre_c{c}_ghz", pre[c] / 1e9, f"tuning: code staircase steps_search.sp at vpreset ({sch})")
-    # the 5.00 GHz code across the window: the curve's shape, to choose the other codes' sweeps
+    # the 5.00 GHz code across the window (its shape chooses the other codes' sweeps)
     c5 = nearest_code(pre, F_TARGET)
     v5 = V_PRESET + (F_TARGET - pre[c5]) / KV_NOMINAL
-    pts = sorted(set(corner.fine_points(v5, 2)) | {0.35, 0.5, 1.2, 1.35} - {V_PRESET})
-    shape = corner.sweep(run, c5, pts, f"window_c{c5}")
-    sv = np.array([V_PRESET] + [p.v for p in shape])
-    sf = np.array([pre[c5]] + [p.f for p in shape]) - pre[c5]
-    sweeps = {c5: shape}
+    pts = sorted((set(corner.fine_points(v5, 2)) | set(SHAPE_POINTS)) - {V_PRESET})
+    sweeps = {c5: corner.sweep(run, c5, pts, f"window_c{c5}")}
+    sv, sf = curve_of(pre[c5], sweeps[c5])
+    sdf = sf - pre[c5]
+    # ---- lock points of both references: codes whose band reaches the target inside V_TRACK
     locks = []
+    shape_err = []
     for f_ref in F_REFS:
         target = N_DIV * f_ref
         for c in range(16):
             if abs(pre[c] - target) > REACH:
                 continue
-            v_hat = shape_predict(sv, sf, pre[c5], pre[c], target)
+            v_hat = shape_predict(sv, sdf, pre[c5], pre[c], target)
             if not np.isfinite(v_hat) or not corner.V_TRACK[0] - 0.05 <= v_hat <= corner.V_TRACK[1] + 0.05:
                 run.note(f"code {c}: {target / 1e9:.2f} GHz predicted at {v_hat:.3f} V: not a lock point")
                 continue
-            if c not in sweeps or not any(abs(p.v - v_hat) <= 0.06 for p in sweeps[c]):
-                new = [v for v in corner.fine_points(v_hat, 1)
-                       if c not in sweeps or all(abs(v - p.v) > 1e-6 for p in sweeps[c])]
+            if not any(abs(p_.v - v_hat) <= 0.06 for p_ in sweeps.get(c, [])):
+                have = {round(p_.v, 4) for p_ in sweeps.get(c, [])}
+                new = [v for v in corner.fine_points(v_hat, 1) if v not in have]
                 sweeps[c] = sweeps.get(c, []) + corner.sweep(run, c, new, f"fine_c{c}_{f_ref / 1e6:.0f}")
-            plats = sweeps[c]
+            vv, ff = curve_of(pre[c], sweeps[c])
+            if c != c5:
+                pred = np.interp(vv, sv, pre[c] + sdf * (pre[c] / pre[c5]) ** 3)
+                shape_err.append(float(np.max(np.abs(pred - ff))))
             try:
-                lk = corner.lock_from(plats, target)
+                lk = corner.lock_from(sweeps[c], target)
             except MeasureError as err:
                 raise BenchError(f"code {c} at {target / 1e9:.2f} GHz (predicted {v_hat:.3f} V): {err}") from err
             if not corner.V_TRACK[0] <= lk["v_lock"] <= corner.V_TRACK[1]:
@@ -504,12 +538,10 @@ def model_bench(run: Run, fig) -> None:
                 continue
             lk.update(code=c, f_ref=f_ref, target=target)
             locks.append(lk)
-    if not locks:
-        raise BenchError("no lock point for either reference")
     for f_ref in F_REFS:
         if not any(lk["f_ref"] == f_ref for lk in locks):
             raise BenchError(f"no code locks {N_DIV * f_ref / 1e9:.2f} GHz with vctrl inside the tracking window")
-    # pump at each lock point; detector, offset and filter; the loop delay
+    # ---- pump at each lock point; detector, offset, filter; the loop delay
     for lk in locks:
         lk["pump"] = corner.pump(run, lk["v_lock"], f"_c{lk['code']}_{lk['f_ref'] / 1e6:.0f}")
     main = min((lk for lk in locks if lk["f_ref"] == F_REF), key=lambda lk: abs(lk["v_lock"] - V_PRESET))
@@ -521,9 +553,9 @@ def model_bench(run: Run, fig) -> None:
     fig("c1_pf", blk["c1"] * 1e12, f"lpf_ac.sp ({sch})")
     fig("c2_pf", blk["c2"] * 1e12, f"lpf_ac.sp ({sch})")
     fig("t_offset_ps", blk["t_offset"] * 1e12, f"pfd_offset.sp, fb - ref at zero pump charge a cycle ({sch})")
-    fig("t_pump_on_ps", blk["t_on"] * 1e12, f"pfd_offset.sp, each cycle's charge centroid less its edges' mid-point ({sch})")
+    fig("t_pump_on_ps", blk["t_on"] * 1e12, f"pfd_offset.sp, two early-feedback cycles' current difference ({sch})")
     fig("t_chain_ps", ch["total"] * 1e12, f"chain.sp, tank edge to feedback edge, code {main['code']} ({sch})")
-    # bandwidth and margin of the sampled loop at every lock point
+    # ---- bandwidth and margin of the sampled loop at every lock point (R14)
     bws, pms = [], []
     for lk in locks:
         p = loop_params(blk, lk)
@@ -536,7 +568,7 @@ def model_bench(run: Run, fig) -> None:
         run.note(f"lock point {src}: sampled {fc / 1e6:.3f} MHz, {pm:.2f} deg; continuous {fc0 / 1e6:.3f} MHz, {pm0:.2f} deg")
         fig(f"bw_{tag}_mhz", fc / 1e6, f"model, sampled loop L(z) with {p.t_loop * 1e12:.0f} ps loop delay; {src} ({sch})")
         fig(f"pm_{tag}_deg", pm, f"model, sampled loop L(z); {src} ({sch})")
-        fig(f"pm_cont_{tag}_deg", pm0, f"model, continuous G(s) for comparison; {src} ({sch})")
+        fig(f"pm_cont_{tag}_deg", pm0, f"model, continuous G(s), no delay, for comparison; {src} ({sch})")
         fig(f"kvco_{tag}_mhz_per_v", lk["kvco"] / 1e6, f"local slope of the 50 mV sweep; {src} ({sch})")
         fig(f"c_vctrl_{tag}_pf", p.c2 * 1e12, f"C2 + the stack's step charge + the pump's; {src} ({sch})")
         bws.append(fc)
@@ -549,37 +581,126 @@ def model_bench(run: Run, fig) -> None:
     tr = step_response(p, main["v_lock"], 200e-12, 20e-6)
     fig("settle_200ps_us", settling_time(tr.ref_edges, tr.fb_edges, 0.0) * 1e6,
         f"model (200 ps step at code {main['code']}, 5.00 GHz, to 20 ppm; {sch})")
-    tables = plant_tables(run, blk, locks, pre, sweeps)
-    (run.dir / "plant_tables.json").write_text(tables_json(tables))
+    if shape_err:
+        fig("shape_err_mhz", max(shape_err) / 1e6, f"the 5.00 GHz code's curve scaled to the other lock codes"
+            f" against their measured points ({sch})")
+    # ---- tables of the plant at the corner's temperature and at both ends of the range
+    tables = plant_tables(run, blk, main, locks, {t0: (pre, sweeps, c5)}, fig)
+    tables = temperature_ends(run, tables, blk, main, locks, t0, pre, sweeps, c5, fig)
+    cold_and_hold(run, tables, fig)
 
 
-def plant_tables(run: Run, blk: dict, locks: list, pre: dict, sweeps: dict) -> dict:
-    """The fields of model/plant.py's PlantTables at this corner, from this run's measurements
-    (their sources named): every code at vpreset, each swept code with its points merged."""
-    t0 = run.temp
+def walked_codes(pres: dict) -> set:
+    """The codes the loop may close on over the temperature range, for both references: between the
+    codes nearest each target at vpreset at the range's ends, one more either side."""
+    codes = set()
+    for f_ref in F_REFS:
+        ends = [nearest_code(pre, N_DIV * f_ref) for pre in pres.values()]
+        for c in range(max(0, min(ends) - 1), min(15, max(ends) + 1) + 1):
+            codes.add(c)
+    return codes
+
+
+def tuning_at(temp: float, pre: dict, sweeps: dict, c_shape: int, walked: set) -> tuple[dict, str]:
+    """{code: (v, f)} at one temperature: every code's vpreset point; the measured curve of every
+    swept code; the walked codes across the window (measured points where there are any, the rest
+    from the measured code's curve, derived_table)."""
+    sv, sf = curve_of(pre[c_shape], sweeps[c_shape])
+    sdf = sf - pre[c_shape]
     tab = {}
     for c in range(16):
-        pts = {V_PRESET: pre[c]}
-        for p_ in sweeps.get(c, []):
-            pts[round(p_.v, 4)] = p_.f
-        vs = sorted(pts)
-        tab[c] = ([float(v) for v in vs], [float(pts[v]) for v in vs])
-    main = min((lk for lk in locks if lk["f_ref"] == F_REF), key=lambda lk: abs(lk["v_lock"] - V_PRESET))
-    return dict(corner=run.corner, icp_up=main["pump"]["up"], icp_dn=main["pump"]["dn"], t_rst=blk["t_rst"],
-                r1=blk["r1"], c1=blk["c1"], c2=blk["c2"] + main["c_stack"] + main["pump"]["c_out"],
-                i_leak=main["pump"]["leak"], t_offset=blk["t_offset"], tuning={t0: tab},
-                sources={"tuning": f"steps_search.sp (every code at vpreset) and the sweeps steps_window_c*/steps_fine_c*"
-                         f" (schematic, corner {run.corner}, {t0:g} C)",
-                         "icp_up": "pump.sp at the 5.00 GHz lock point", "t_rst": "pfd_offset.sp",
-                         "r1": "lpf_ac.sp", "t_offset": "pfd_offset.sp",
-                         "c2": "lpf_ac.sp C2 + the stack's step charge + pump.sp"})
+        if c in sweeps or c in walked:
+            meas = curve_of(pre[c], sweeps[c]) if c in sweeps else None
+            tab[c] = derived_table(sv, sdf, pre[c_shape], pre[c], meas)
+        else:
+            tab[c] = ([V_PRESET], [float(pre[c])])
+    return tab, (f"every code at vpreset (steps_search*.sp, code staircase); code {c_shape} measured across the window"
+                 f" (steps_window*); codes {sorted(sweeps)} measured near their lock points; the other window points of"
+                 f" codes {sorted(walked | set(sweeps))} are each code's vpreset frequency plus code {c_shape}'s"
+                 f" curve scaled by (f / f_{c_shape})^3")
 
 
-def tables_json(tables: dict) -> str:
-    import json  # noqa: PLC0415
-    t = dict(tables)
-    t["tuning"] = {str(k): {str(c): v for c, v in tab.items()} for k, tab in tables["tuning"].items()}
-    return json.dumps(t, indent=1)
+def plant_tables(run, blk, main, locks, at: dict, fig):
+    from model.plant import PlantTables  # noqa: PLC0415
+    sch = f"schematic, corner {run.corner}"
+    tuning, srcs = {}, []
+    for temp, (pre, sweeps, c_sh) in at.items():
+        tuning[temp], src = tuning_at(temp, pre, sweeps, c_sh, set(sweeps))
+        srcs.append(f"{temp:g} C: {src}")
+    return PlantTables(
+        corner=run.corner, icp_up=main["pump"]["up"], icp_dn=main["pump"]["dn"], t_rst=blk["t_rst"],
+        r1=blk["r1"], c1=blk["c1"], c2=blk["c2"] + main["c_stack"] + main["pump"]["c_out"],
+        i_leak=main["pump"]["leak"], t_offset=blk["t_offset"], tuning=tuning,
+        t_start=T_START_ASSUMED, tau_preset=TAU_PRESET_ASSUMED,
+        sources={"tuning": "; ".join(srcs) + f" ({sch})",
+                 "icp_up": f"pump.sp at the 5.00 GHz lock point, code {main['code']} ({sch})",
+                 "icp_dn": f"pump.sp at the 5.00 GHz lock point ({sch})",
+                 "i_leak": f"pump.sp, up and down off ({sch})",
+                 "t_rst": f"pfd_offset.sp, up and dn both high ({sch})",
+                 "r1": f"lpf_ac.sp ({sch})", "c1": f"lpf_ac.sp ({sch})",
+                 "c2": f"lpf_ac.sp C2 + the stack's step charge at the 5.00 GHz lock point + pump.sp ({sch})",
+                 "t_offset": f"pfd_offset.sp ({sch})",
+                 "t_start": "ASSUMED 1.0 us: the osc_start row's limit (the startup figure is another bench's)",
+                 "tau_preset": "ASSUMED 0.2 us: the preset switch's settling (docs/notes/cpump-preset-release.md)"})
+
+
+def temperature_ends(run, tables, blk, main, locks, t0, pre0, sweeps0, c5, fig):
+    """Every code at vpreset and one code's curve across the window at each end of the temperature
+    range that is not the corner's own (the decks set the temperature themselves); the walked codes'
+    tables at every temperature."""
+    from model.plant import PlantTables  # noqa: PLC0415
+    sch = f"schematic, corner {run.corner}"
+    at = {t0: (pre0, sweeps0, c5)}
+    for te in TEMP_ENDS:
+        if abs(te - t0) < 0.5:
+            continue
+        tag = f"{'m' if te < 0 else ''}{abs(te):g}c"
+        pre = corner.search_table(run, gray(), f"search_{tag}", temp=te)
+        c = nearest_code(pre, F_TARGET)
+        pts = [v for v in SHAPE_POINTS]
+        at[te] = (pre, {c: corner.sweep(run, c, pts, f"window_c{c}_{tag}", temp=te)}, c)
+        for cc in range(16):
+            fig(f"f_pre_c{cc}_{tag}_ghz", pre[cc] / 1e9, f"tuning: steps_search_{tag}.sp at vpreset, the deck at {te:g} C ({sch})")
+    walked = walked_codes({t: a[0] for t, a in at.items()})
+    tuning, srcs = {}, []
+    for temp, (pre, sweeps, c_sh) in at.items():
+        tuning[temp], src = tuning_at(temp, pre, sweeps, c_sh, walked)
+        srcs.append(f"{temp:g} C: {src}")
+    d = {k: getattr(tables, k) for k in ("corner", "icp_up", "icp_dn", "t_rst", "r1", "c1", "c2", "i_leak",
+                                         "t_offset", "t_start", "tau_preset")}
+    sources = dict(tables.sources)
+    sources["tuning"] = "; ".join(srcs) + f" ({sch})"
+    out = PlantTables(tuning=tuning, sources=sources, **d)
+    out.to_json(run.dir / "plant_tables.json", comment=f"ebepll plant tables, corner {run.corner}, made by"
+                " benches/pll.py model (schematic); see sources")
+    return out
+
+
+def cold_and_hold(run, tables, fig) -> None:
+    """lock_time_us: the cold start with the controller's RTL around the plant (benches/logic/api.py),
+    the worse of the two references; temp_hold_k: calibrated at one end of the range, swept to the
+    other, the span held, the least over both references and both directions."""
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    import api  # noqa: PLC0415
+    sch = f"schematic, corner {run.corner}"
+    times = {}
+    for f_ref in F_REFS:
+        times[f_ref] = api.cold_start(tables, f_ref, run.temp, run.dir / "logic")
+        run.note(f"cold start at {f_ref / 1e6:.2f} MHz, {run.temp:g} C: {times[f_ref] * 1e6:.2f} us")
+    worst = max(times, key=times.get)
+    fig("lock_time_us", times[worst] * 1e6 if math.isfinite(times[worst]) else 1e6,
+        f"model: pll_ctrl's RTL (Icarus, cocotb) around model/plant.py with this run's tables, cold start at "
+        f"{run.temp:g} C, worse of both references ({worst / 1e6:.2f} MHz); en to a running oscillator "
+        f"assumed {T_START_ASSUMED * 1e9:.0f} ns, the osc_start row's limit ({sch})")
+    spans = {}
+    for f_ref in F_REFS:
+        for a, b in (TEMP_ENDS, TEMP_ENDS[::-1]):
+            spans[(f_ref, a, b)] = api.temp_hold(tables, f_ref, a, b, run.dir / "logic")
+            run.note(f"temp_hold at {f_ref / 1e6:.2f} MHz, {a:g} to {b:g} C: {spans[(f_ref, a, b)]:.1f} K held")
+    key = min(spans, key=spans.get)
+    fig("temp_hold_k", spans[key], f"model: pll_ctrl's RTL around model/plant.py with this run's tables at "
+        f"{', '.join(f'{t:g}' for t in sorted(tables.tuning))} C; calibrated at one end, swept to the other; "
+        f"least of both references and directions ({key[0] / 1e6:.2f} MHz, {key[1]:g} to {key[2]:g} C) ({sch})")
 
 
 def main(mode: str) -> int:
@@ -611,6 +732,6 @@ if __name__ == "__main__":
         sys.exit(__doc__)
     try:
         sys.exit(main(sys.argv[1]))
-    except (BenchError, MeasureError, ModelError) as err:
-        print(f"bench failed: {err}", file=sys.stderr)
+    except (BenchError, MeasureError, ModelError, RuntimeError) as err:
+        print(f"bench failed: {type(err).__name__}: {err}", file=sys.stderr)
         sys.exit(1)

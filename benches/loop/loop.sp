@@ -37,9 +37,11 @@ c_conv_in clk_out_p clk_out_n 200f
 c_logic_fb_div2 fb_div2 0 2f
 c_logic_clk_ref2 clk_ref2 0 2f
 c_logic_lk lk 0 2f
-* start-up kick: 1 fC into the tank and into the ring (in silicon, noise and mismatch start them)
-Ikick xtop.tank_n xtop.tank_p pulse(0 20u 0.2n 10p 10p 50p 1)
-Ikickr xtop.div_in xtop.div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
+* start-up kicks, as benches/stackrun.py gives them (in silicon, noise and mismatch start the tank and
+* the ring): 200 fC into the tank at 0.2 ns, so that it reaches its swing within a few ns at every
+* corner (docs/notes/loop-tune-slow-start.md); 2 fC into the ring at 0.2, 4.2 and 8.2 ns
+Ikick xtop.tank_n xtop.tank_p pulse(0 10m 0.2n 5p 5p 20p 1)
+Ikickr xtop.div_in xtop.div_ip pulse(0 0.1m 0.2n 5p 5p 20p 4n 3)
 * the filter starts charged to the control voltage for 5.00 GHz (both capacitors)
 .ic v(vctrl)=@VCTRL0@ v(xtop.xlpf.nz)=@VCTRL0@
 .options method=trap

@@ -6,7 +6,7 @@
 * cycles' currents with the feedback early places the pump's turn-on; up and dn both high give the
 * detector's reset overlap. pfd, lockdet, cpump and bias as transistors; the loads on ref_in and fb
 * as in pll_top (lockdet, a tspc_div2 each, wire).
-* Filled in by benches/corner.py: @HEADER@ @NETLIST@ @FREF@ @VCTRL@ @DSTEP@ @FBSTART@ @NCYC@ @OUT@
+* Filled in by benches/corner.py: @HEADER@ @NETLIST@ @FREF@ @VCTRL@ @DSTEP@ @FBSTART@ @NCYC@ @TSTEP@ @OUT@
 .include @HEADER@
 .include @NETLIST@
 .param tref={1/@FREF@}
@@ -47,8 +47,10 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 Xcp vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl cpump
 Vctl vctrl 0 dc @VCTRL@
-* 1 ps steps: with 2 ps ngspice stopped on a clock edge ("timestep too small"), tt
-.tran 1p {2n+@NCYC@.5*tref} 0 1p
+* @TSTEP@ steps: 2 ps, and 1 ps again where ngspice stops on a clock edge at 2 ps ("timestep too
+* small", seen at tt on the 16-cycle deck of commit 7ea6911); 2 ps and 1 ps gave the same offset to
+* 0.02 ps at tt (2026-12-21, schematic)
+.tran @TSTEP@ {2n+@NCYC@.5*tref} 0 @TSTEP@
 .control
 set wr_vecnames
 set wr_singlescale
