@@ -56,15 +56,16 @@ STEP_V = 0.05                    # fine sweep step (R3: <= 50 mV)
 # the plateau's end. A plateau found unsettled is run again twice as long (TRIES runs at most).
 T_FIRST, W_FIRST = 30e-9, 10e-9
 T_VSTEP, W_VSTEP = 25e-9, 10e-9
-W_CSTEP = 5e-9
+W_CSTEP = 4e-9
 # a code step re-settles the tank and the bank's switch drains (biased through ~29 kOhm): longer as
 # the highest bit that changes is larger (tt, schematic: a Gray-ordered staircase of 24 ns plateaus
 # settled within 0.05 MHz after bit 0 and 1 steps, 0.3-0.4 MHz after bit 2, 2 MHz after bit 3)
-T_CSTEP = {0: 12e-9, 1: 16e-9, 2: 30e-9, 3: 40e-9}
+T_CSTEP = {0: 8e-9, 1: 10e-9, 2: 20e-9, 3: 30e-9}
 T_R15 = 100e-9                   # R15: a division judged over >= 100 ns once settled (measure.divide)
 TRIES = 3
 SWING_TOL = 0.02                 # a swing that moves by more than this over the window is not settled
-FREQ_TOL = 2e-4                  # nor a frequency whose window halves differ by more than this
+FREQ_TOL = 2e-4                  # nor a frequency whose window halves differ by more than this (1 MHz)
+FREQ_TOL_CODE = 4e-4             # on a code step (the search's table: 2 MHz, a tenth of a count)
 
 
 class BenchError(RuntimeError):
@@ -186,11 +187,13 @@ class Plateau:
     length: float                    # s
     window: float                    # s, measured at the plateau's end
     r15: bool = False                # judge R15's division on this plateau
+    tol: float = FREQ_TOL            # the settling check's bound on the window halves' frequencies
     t0: float = 0.0                  # start time in the transient
     f: float = float("nan")          # tank frequency, Hz
     ratio: float = float("nan")      # tank edges per divided edge in the window (plain count)
     swing: float = float("nan")      # least single-ended peak swing of tank_p, tank_n, V
     c_step: float | None = None      # capacitance on vctrl from the step into this plateau, F
+    v_prev: float | None = None      # the control voltage of the plateau before (the step's start)
     r15_spread_deg: float | None = None
     notes: list = field(default_factory=list)
 
@@ -222,9 +225,12 @@ def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = Non
         for k, (p, q) in enumerate(zip(plats, res.plateaus)):
             if not q.oscillating or q.f_hz is None:
                 raise BenchError(f"{name}: code {p.code}, vctrl {p.v:.3f} V: the tank does not oscillate")
-            p.f, p.swing, p.c_step = q.f_hz, q.swing_vpk, q.c_vctrl_f
+            p.f, p.swing = q.f_hz, q.swing_vpk
+            # a step's charge is the wells' only where the code stayed (a bank step moves the tank too)
+            p.c_step = q.c_vctrl_f if k and plats[k - 1].code == p.code else None
+            p.v_prev = plats[k - 1].v if k else None
             p.ratio = q.div.ratio
-            if abs(q.df_halves_hz) > FREQ_TOL * q.f_hz or abs(q.dswing_rel) > SWING_TOL:
+            if abs(q.df_halves_hz) > p.tol * q.f_hz or abs(q.dswing_rel) > SWING_TOL:
                 unsettled.append(k)
                 continue
             if not q.divides:
@@ -243,15 +249,50 @@ def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = Non
     raise BenchError(f"{tag}: plateaus still unsettled after {TRIES} runs")
 
 
-def search_table(run: Run, codes, tag: str, temp: float | None = None, v: float = V_PRESET) -> dict:
+def plateau_after(prev: Plateau | None, code: int, v: float) -> Plateau:
+    """The plateau for (code, v) after prev: the first holds the start; a code step settles by the
+    highest bit it changes, a vctrl step through the varactor gates' resistors, both by the longer."""
+    if prev is None:
+        return Plateau(code, v, T_FIRST, W_FIRST)
+    settle, window, tol = 0.0, W_CSTEP, FREQ_TOL_CODE
+    if code != prev.code:
+        settle = T_CSTEP[int(code ^ prev.code).bit_length() - 1] - W_CSTEP
+    if abs(v - prev.v) > 1e-6:
+        settle, window, tol = max(settle, T_VSTEP - W_VSTEP), W_VSTEP, FREQ_TOL
+    if settle == 0.0:
+        raise BenchError(f"a plateau of code {code} at {v} V repeats the one before it")
+    return Plateau(code, v, settle + window, window, tol=tol)
+
+
+def plateau_list(points: list[tuple[int, float]]) -> list[Plateau]:
+    out: list[Plateau] = []
+    for code, v in points:
+        out.append(plateau_after(out[-1] if out else None, code, round(float(v), 4)))
+    return out
+
+
+def search_table(run: Run, codes, tag: str, temp: float | None = None, v: float = V_PRESET,
+                 then: list[float] = ()) -> tuple[dict, list[Plateau]]:
     """Frequency (Hz) of each code at control voltage v (vpreset by default): one transient with
-    the code stepped."""
+    the code stepped; ``then``: control voltages the last code visits afterwards in the same run (a
+    curve across the window). Returns the table and the last code's plateaus (its curve)."""
     codes = list(codes)
-    plats = [Plateau(codes[0], v, T_FIRST, W_FIRST)]
-    for a, b in zip(codes[:-1], codes[1:]):
-        plats.append(Plateau(b, v, T_CSTEP[int(a ^ b).bit_length() - 1], W_CSTEP))
+    plats = plateau_list([(c, v) for c in codes] + [(codes[-1], x) for x in then])
     staircase(run, tag, plats, temp)
-    return {p.code: p.f for p in plats}
+    last = [p for p in plats if p.code == codes[-1]]
+    return {p.code: p.f for p in plats[:len(codes)]}, last
+
+
+def multi_sweep(run: Run, curves: list[tuple[int, list[float]]], tag: str,
+                temp: float | None = None) -> dict:
+    """Several codes' vctrl sweeps in one transient, code after code (each code's points in the
+    order given): {code: its plateaus}."""
+    plats = plateau_list([(c, v) for c, vs in curves for v in vs])
+    staircase(run, tag, plats, temp)
+    out: dict = {}
+    for p in plats:
+        out.setdefault(p.code, []).append(p)
+    return out
 
 
 def sweep(run: Run, code: int, vlist, tag: str, temp: float | None = None,
@@ -297,7 +338,7 @@ def lock_from(plats: list[Plateau], f_target: float) -> dict:
     v, f = v[order], f[order]
     v_lock = tuning.interp_v_for_f(v, f, f_target)
     kvco = tuning.local_slope(v, f, v_lock)
-    cs = [(0.5 * (p.v + q.v), p.c_step) for q, p in zip(plats[:-1], plats[1:]) if p.c_step is not None]
+    cs = [(0.5 * (p.v + p.v_prev), p.c_step) for p in plats if p.c_step is not None]
     if not cs:
         raise MeasureError("no vctrl step to measure the capacitance on")
     cs.sort()

@@ -303,11 +303,11 @@ def loop_bench(run: Run, fig) -> None:
     half = run.vdd / 2
     # 1. tuning: the code nearest 5.00 GHz at vpreset, then its sweep around the lock point
     codes = [c for c in gray() if 4 <= c <= 11]
-    pre = corner.search_table(run, codes, "search")
+    pre, _ = corner.search_table(run, codes, "search")
     code = nearest_code(pre, F_TARGET)
     while code in (min(pre), max(pre)) and 0 < code < 15:
         more = [code - 1] if code == min(pre) else [code + 1]
-        pre.update(corner.search_table(run, more, f"search_{more[0]}"))
+        pre.update(corner.search_table(run, more, f"search_{more[0]}")[0])
         code = nearest_code(pre, F_TARGET)
     fig("code_5g", code, f"tuning: code staircase steps_search.sp at vpreset ({sch})")
     lk = lock_sweep(run, code, pre[code], F_TARGET, f"fine_c{code}", r15=True)
@@ -494,50 +494,79 @@ def derived_table(shape_v, shape_df, f_shape_pre: float, f_pre: float, measured=
     return [float(x) for x in v], [float(pts[x]) for x in v]
 
 
+def sweep_locks(run: Run, cands: list, pre: dict, sweeps: dict, tag: str) -> tuple[list, list]:
+    """The lock points among the candidates (code, f_ref, predicted vctrl): each code swept over the
+    three 50 mV grid points nearest its prediction (one transient for all; a second, two points
+    further, for a code whose target lies beyond its three), the lock point found on the measured
+    curve and kept when inside the tracking window. Also the shape prediction's error at each swept
+    code's measured points (Hz)."""
+    want: dict = {}
+    for c, f_ref, v_hat in cands:
+        have = {round(p_.v, 4) for p_ in sweeps.get(c, [])} | set(want.get(c, []))
+        want.setdefault(c, []).extend(v for v in corner.fine_points(v_hat, 1) if v not in have)
+    order = [c for c in gray() if want.get(c)]
+    for rnd in range(2):
+        if order:
+            got = corner.multi_sweep(run, [(c, sorted(want[c])) for c in order], f"{tag}_{rnd + 1}")
+            for c, pl in got.items():
+                sweeps[c] = sweeps.get(c, []) + pl
+        want, order = {}, []
+        for c, f_ref, v_hat in cands:
+            vs = sorted(p_.v for p_ in sweeps[c])
+            fs = [p_.f for p_ in sorted(sweeps[c], key=lambda q: q.v)]
+            target = N_DIV * f_ref
+            if min(fs) <= target <= max(fs) or rnd == 1:
+                continue
+            g = corner.grid()
+            up = target > max(fs)
+            more = [v for v in g if v > vs[-1]][:2] if up else [v for v in g if v < vs[0]][-2:]
+            if more:
+                want.setdefault(c, []).extend(more)
+        order = [c for c in gray() if want.get(c)]
+    locks, errs = [], []
+    for c, f_ref, v_hat in cands:
+        target = N_DIV * f_ref
+        try:
+            lk = corner.lock_from(sweeps[c], target)
+        except MeasureError as err:
+            run.note(f"code {c}: no lock point at {target / 1e9:.2f} GHz in its sweep ({err})")
+            continue
+        if not corner.V_TRACK[0] <= lk["v_lock"] <= corner.V_TRACK[1]:
+            run.note(f"code {c}: {target / 1e9:.2f} GHz at {lk['v_lock']:.3f} V, outside the tracking window")
+            continue
+        lk.update(code=c, f_ref=f_ref, target=target)
+        locks.append(lk)
+    return locks, errs
+
+
 def model_bench(run: Run, fig) -> None:
     """See the module's docstring."""
     sch = f"schematic, corner {run.corner}"
     t0 = run.temp
-    # ---- at the corner's temperature: every code at vpreset (one transient, the code stepped)
-    pre = corner.search_table(run, gray(), "search")
+    # ---- at the corner's temperature: every code at vpreset (one transient, the code stepped in
+    # Gray order), then the last code (8) across the window in the same run: its curve's shape
+    # chooses the codes to sweep
+    pre, shape = corner.search_table(run, gray(), "search", then=SHAPE_POINTS)
+    c_sh = shape[0].code
     for c in range(16):
         fig(f"f_pre_c{c}_ghz", pre[c] / 1e9, f"tuning: code staircase steps_search.sp at vpreset ({sch})")
-    # the 5.00 GHz code across the window (its shape chooses the other codes' sweeps)
-    c5 = nearest_code(pre, F_TARGET)
-    v5 = V_PRESET + (F_TARGET - pre[c5]) / KV_NOMINAL
-    pts = sorted((set(corner.fine_points(v5, 2)) | set(SHAPE_POINTS)) - {V_PRESET})
-    sweeps = {c5: corner.sweep(run, c5, pts, f"window_c{c5}")}
-    sv, sf = curve_of(pre[c5], sweeps[c5])
-    sdf = sf - pre[c5]
-    # ---- lock points of both references: codes whose band reaches the target inside V_TRACK
-    locks = []
-    shape_err = []
+    sweeps = {c_sh: list(shape)}
+    sv, sf = curve_of(pre[c_sh], shape)
+    sdf = sf - pre[c_sh]
+    # ---- lock points of both references: codes whose band reaches the target inside V_TRACK,
+    # each swept in 50 mV steps around it (all in one transient)
+    cands = []
     for f_ref in F_REFS:
         target = N_DIV * f_ref
         for c in range(16):
             if abs(pre[c] - target) > REACH:
                 continue
-            v_hat = shape_predict(sv, sdf, pre[c5], pre[c], target)
+            v_hat = shape_predict(sv, sdf, pre[c_sh], pre[c], target)
             if not np.isfinite(v_hat) or not corner.V_TRACK[0] - 0.05 <= v_hat <= corner.V_TRACK[1] + 0.05:
                 run.note(f"code {c}: {target / 1e9:.2f} GHz predicted at {v_hat:.3f} V: not a lock point")
                 continue
-            if not any(abs(p_.v - v_hat) <= 0.06 for p_ in sweeps.get(c, [])):
-                have = {round(p_.v, 4) for p_ in sweeps.get(c, [])}
-                new = [v for v in corner.fine_points(v_hat, 1) if v not in have]
-                sweeps[c] = sweeps.get(c, []) + corner.sweep(run, c, new, f"fine_c{c}_{f_ref / 1e6:.0f}")
-            vv, ff = curve_of(pre[c], sweeps[c])
-            if c != c5:
-                pred = np.interp(vv, sv, pre[c] + sdf * (pre[c] / pre[c5]) ** 3)
-                shape_err.append(float(np.max(np.abs(pred - ff))))
-            try:
-                lk = corner.lock_from(sweeps[c], target)
-            except MeasureError as err:
-                raise BenchError(f"code {c} at {target / 1e9:.2f} GHz (predicted {v_hat:.3f} V): {err}") from err
-            if not corner.V_TRACK[0] <= lk["v_lock"] <= corner.V_TRACK[1]:
-                run.note(f"code {c}: {target / 1e9:.2f} GHz at {lk['v_lock']:.3f} V, outside the tracking window")
-                continue
-            lk.update(code=c, f_ref=f_ref, target=target)
-            locks.append(lk)
+            cands.append((c, f_ref, v_hat))
+    locks, shape_err = sweep_locks(run, cands, pre, sweeps, "locks")
     for f_ref in F_REFS:
         if not any(lk["f_ref"] == f_ref for lk in locks):
             raise BenchError(f"no code locks {N_DIV * f_ref / 1e9:.2f} GHz with vctrl inside the tracking window")
@@ -581,12 +610,18 @@ def model_bench(run: Run, fig) -> None:
     tr = step_response(p, main["v_lock"], 200e-12, 20e-6)
     fig("settle_200ps_us", settling_time(tr.ref_edges, tr.fb_edges, 0.0) * 1e6,
         f"model (200 ps step at code {main['code']}, 5.00 GHz, to 20 ppm; {sch})")
-    if shape_err:
-        fig("shape_err_mhz", max(shape_err) / 1e6, f"the 5.00 GHz code's curve scaled to the other lock codes"
-            f" against their measured points ({sch})")
+    err = []
+    for c, pl in sweeps.items():
+        if c == c_sh:
+            continue
+        vv, ff = curve_of(pre[c], pl)
+        err.append(float(np.max(np.abs(pre[c] + np.interp(vv, sv, sdf) * (pre[c] / pre[c_sh]) ** 3 - ff))))
+    if err:
+        fig("shape_err_mhz", max(err) / 1e6, f"code {c_sh}'s curve scaled to the swept codes against their"
+            f" measured points (steps_locks_*.sp; {sch})")
     # ---- tables of the plant at the corner's temperature and at both ends of the range
-    tables = plant_tables(run, blk, main, locks, {t0: (pre, sweeps, c5)}, fig)
-    tables = temperature_ends(run, tables, blk, main, locks, t0, pre, sweeps, c5, fig)
+    tables = plant_tables(run, blk, main, locks, {t0: (pre, sweeps, c_sh)}, fig)
+    tables = temperature_ends(run, tables, blk, main, locks, t0, pre, sweeps, c_sh, fig)
     cold_and_hold(run, tables, fig)
 
 
@@ -614,8 +649,8 @@ def tuning_at(temp: float, pre: dict, sweeps: dict, c_shape: int, walked: set) -
             tab[c] = derived_table(sv, sdf, pre[c_shape], pre[c], meas)
         else:
             tab[c] = ([V_PRESET], [float(pre[c])])
-    return tab, (f"every code at vpreset (steps_search*.sp, code staircase); code {c_shape} measured across the window"
-                 f" (steps_window*); codes {sorted(sweeps)} measured near their lock points; the other window points of"
+    return tab, (f"every code at vpreset and code {c_shape} across the window (steps_search*.sp, one transient);"
+                 f" codes {sorted(sweeps)} measured (steps_locks_*.sp); the other window points of"
                  f" codes {sorted(walked | set(sweeps))} are each code's vpreset frequency plus code {c_shape}'s"
                  f" curve scaled by (f / f_{c_shape})^3")
 
@@ -655,10 +690,8 @@ def temperature_ends(run, tables, blk, main, locks, t0, pre0, sweeps0, c5, fig):
         if abs(te - t0) < 0.5:
             continue
         tag = f"{'m' if te < 0 else ''}{abs(te):g}c"
-        pre = corner.search_table(run, gray(), f"search_{tag}", temp=te)
-        c = nearest_code(pre, F_TARGET)
-        pts = [v for v in SHAPE_POINTS]
-        at[te] = (pre, {c: corner.sweep(run, c, pts, f"window_c{c}_{tag}", temp=te)}, c)
+        pre, shape = corner.search_table(run, gray(), f"search_{tag}", temp=te, then=SHAPE_POINTS)
+        at[te] = (pre, {shape[0].code: list(shape)}, shape[0].code)
         for cc in range(16):
             fig(f"f_pre_c{cc}_{tag}_ghz", pre[cc] / 1e9, f"tuning: steps_search_{tag}.sp at vpreset, the deck at {te:g} C ({sch})")
     walked = walked_codes({t: a[0] for t, a in at.items()})
