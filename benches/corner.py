@@ -56,11 +56,13 @@ STEP_V = 0.05                    # fine sweep step (R3: <= 50 mV)
 # the plateau's end. A plateau found unsettled is run again twice as long (TRIES runs at most).
 T_FIRST, W_FIRST = 30e-9, 10e-9
 T_VSTEP, W_VSTEP = 25e-9, 10e-9
-W_CSTEP = 4e-9
+T_VSTEP_BIG = 40e-9              # a step of more than 0.1 V (0.85 to 1.2 V drifted 0.8 MHz over 10 ns after 15 ns)
+W_CSTEP = 5e-9                   # 25 tank periods: stackrun counts 20 edges as the least that oscillates
 # a code step re-settles the tank and the bank's switch drains (biased through ~29 kOhm): longer as
 # the highest bit that changes is larger (tt, schematic: a Gray-ordered staircase of 24 ns plateaus
-# settled within 0.05 MHz after bit 0 and 1 steps, 0.3-0.4 MHz after bit 2, 2 MHz after bit 3)
-T_CSTEP = {0: 8e-9, 1: 10e-9, 2: 20e-9, 3: 30e-9}
+# settled within 0.05 MHz after bit 0 and 1 steps, 0.3-0.4 MHz after bit 2, 2 MHz after bit 3;
+# 3 ns of settling after a bit-0 step left 7 MHz of drift over a 5 ns window)
+T_CSTEP = {0: 12e-9, 1: 15e-9, 2: 25e-9, 3: 35e-9}
 T_R15 = 100e-9                   # R15: a division judged over >= 100 ns once settled (measure.divide)
 TRIES = 3
 SWING_TOL = 0.02                 # a swing that moves by more than this over the window is not settled
@@ -137,11 +139,24 @@ class Run:
         # operating-point search (the kit's varactor: "out of range for cosh") is retried by ngspice
         # and is not a failure; every other error line is.
         excursion = re.compile(r"^Error: \S+ out of range for (cosh|sinh|exp|log)$")
-        pause = re.compile(r"^(doAnalyses: pause requested|run simulation interrupted)$")
-        bad = [l for l in out.splitlines()
+        # a paused run reports the pause, and may report the step it was in when the stop came as
+        # unconverged: that step is taken again on resume (the run must then reach its end, which
+        # the bench checks on the waveform)
+        pause = re.compile(r"^(doAnalyses: pause requested|(run )?simulation interrupted)$")
+        lines = [l.strip() for l in out.splitlines() if l.strip()]
+        paused_ok = set()
+        if paused:
+            for k, l in enumerate(lines):
+                if pause.match(l):
+                    paused_ok.add(k)
+                elif (l == "doAnalyses: Too many iterations without convergence" and k + 1 < len(lines)
+                      and re.match(r"^(run )?simulation interrupted$", lines[k + 1])
+                      and k > 0 and re.match(r"^\d+ ?: condition met: stop", lines[k - 1])):
+                    paused_ok.add(k)
+        bad = [l for k, l in enumerate(lines)
                if re.search(r"\berror\b|no such vector|not available|out of interval|doAnalyses|"
                             r"simulation\(s\) aborted|timestep too small", l, re.I)
-               and not excursion.match(l.strip()) and not (paused and pause.match(l.strip()))]
+               and not excursion.match(l) and k not in paused_ok]
         for l in out.splitlines():
             if excursion.match(l.strip()):
                 self.note(f"{deck.name}: {l.strip()} (a Newton iterate; retried by ngspice)")
@@ -258,7 +273,8 @@ def plateau_after(prev: Plateau | None, code: int, v: float) -> Plateau:
     if code != prev.code:
         settle = T_CSTEP[int(code ^ prev.code).bit_length() - 1] - W_CSTEP
     if abs(v - prev.v) > 1e-6:
-        settle, window, tol = max(settle, T_VSTEP - W_VSTEP), W_VSTEP, FREQ_TOL
+        t_v = T_VSTEP if abs(v - prev.v) <= 0.1 + 1e-6 else T_VSTEP_BIG
+        settle, window, tol = max(settle, t_v - W_VSTEP), W_VSTEP, FREQ_TOL
     if settle == 0.0:
         raise BenchError(f"a plateau of code {code} at {v} V repeats the one before it")
     return Plateau(code, v, settle + window, window, tol=tol)

@@ -24,8 +24,9 @@ Bench loop (architecture: "the transistor loop"):
     transistors to release + 3 t_s + ten reference cycles; it is chosen only if its steps (4 ps at
     most) at the tuning transient's cost a step (a lower bound: the same stack with fewer blocks,
     measured in this run) fit PASS_MINUTES; otherwise the two-run form: the transistors to
-    release + t_m + ten reference cycles, and the settling run (behavioural oscillator and dividers
-    fitted to this run, benches/loop/settle.sp) from the release to the full form's end;
+    release + t_m + two reference cycles (the window's last ten cycles give the count, the power and
+    the frequency on transistors), and the settling run (behavioural oscillator and dividers fitted
+    to this run, benches/loop/settle.sp) from the release to the full form's end;
  4. one transistor pass (benches/loop/loop.sp): pfd_en low for the hold (its end from the tuning's
     start-up), the release placed in the same run on the feedback's measured phase (release_control),
     then the main stretch;
@@ -68,7 +69,7 @@ F_TARGET = N_DIV * F_REF
 V_PRESET = corner.V_PRESET
 STEP_TARGET = 100e-12        # the phase step at the release (feedback late)
 MATCH_BAND = 0.10            # the comparison window ends when the model stays within this share of the step
-HOLD_MIN = 100e-9            # the hold lasts at least this, and 60 ns past the tuning's start-up
+HOLD_MIN = 80e-9             # the hold lasts at least this, and 60 ns past the tuning's start-up
 PASS_MINUTES = 10.0          # the full form is chosen only if its transistor pass fits this (lower bound)
 KV_NOMINAL = 200e6           # Hz/V, to place a fine sweep before it is measured
 
@@ -351,7 +352,7 @@ def loop_pass(run: Run, fig, lk: dict, p: LoopParams, s_per_step: float, start_u
     t_hold = max(HOLD_MIN, start_up + 60e-9)
     t_stop = hold_stop(t_hold, tref)
     len_full = 3 * t_s + 10 * tref
-    len_two = t_m + 2 * tref + 10 * tref
+    len_two = t_m + 2 * tref            # the window's last ten cycles are the count's and power's
     full_min = (t_stop + tref + len_full) / 4e-12 * s_per_step / 60
     two_run = full_min > PASS_MINUTES
     length = len_two if two_run else len_full
@@ -465,7 +466,7 @@ def shape_predict(shape_v, shape_df, f_shape_pre: float, f_pre: float, f_target:
 
 
 TEMP_ENDS = (-40.0, 125.0)  # the temperature range's ends (temp_hold: calibrated at one, swept to the other)
-SHAPE_POINTS = (0.35, 0.5, 1.2, 1.35)    # window points of a code's measured curve beside its fine sweep
+SHAPE_POINTS = (1.2, 1.35, 0.5, 0.35)    # window points of a code's measured curve (in the order run)
 T_START_ASSUMED = 1.0e-6    # s, en to a running oscillator: the osc_start row's limit (no startup figure here)
 TAU_PRESET_ASSUMED = 0.2e-6  # s: the preset switch's settling (docs/notes/cpump-preset-release.md)
 

@@ -3,7 +3,8 @@
 * (design/behavioural/vcodiv_beh.spice), fitted to the same run's tuning sweep and to the transistor
 * loop's free-running frequency; bias, pfd, lockdet, cpump, lpf and the logic-clock divider are the
 * transistor cells, wired as in design/pll_top.spice. It starts from the transistor loop's state at
-* the release (filter voltages, feedback phase) and runs to the tstop of the full form.
+* the release (filter voltages, feedback phase; the time shifted so that the release falls at 2 ns)
+* and runs to the end of the full form.
 * Filled in by benches/pll.py: @HEADER@ @NETLIST@ @F0@ @V0@ @KV@ @KV2@ @VMIN@ @VMAX@ @VC@ @V1@
 * @X0@ @Y0@ @FREF@ @REFDELAY@ @TREL@ @TSTOP@ @OUT@ @CSTACK@
 .include @HEADER@
@@ -51,7 +52,9 @@ Xlpf vctrl 0 lpf
 c_stack_load vctrl 0 @CSTACK@
 .ic v(vctrl)=@VC@ v(xlpf.nz)=@V1@ v(xosc.x)=@X0@ v(xosc.y)=@Y0@
 .options method=trap
-.tran 10p @TSTOP@ 0 20p
+* 50 ps steps at most: 128 a cycle of the behavioural divided oscillator (156 MHz); the transistor
+* detector's and pump's edges set their own shorter steps
+.tran 10p @TSTOP@ 0 50p
 .control
 set wr_vecnames
 set wr_singlescale
