@@ -400,7 +400,7 @@ def static_offset(run: Run, v_lock: float, icp: float, f_ref: float) -> dict:
 
     The feedback comes from a tspc_div2, whose starting state and delay are not known before the
     run, so the start is corrected and the deck run again (at most OFFSET_TRIES runs) until the
-    offsets span -30..+30 ps with two cycles at -40 ps or earlier."""
+    offsets span -30..+10 ps with three cycles within +-30 ps."""
     half = run.vdd / 2
     tref = 1 / f_ref
     start = OFFSET_START
@@ -433,12 +433,15 @@ def static_offset(run: Run, v_lock: float, icp: float, f_ref: float) -> dict:
             start += tref / 2
             continue
         taus = np.array([c[0] for c in cyc])
-        if taus.min() <= -40e-12 and taus.max() >= 30e-12 and np.count_nonzero(taus <= -30e-12) >= 2:
+        # two cycles 30 ps early or more (the turn-on), three within +-30 ps (the line) and one 10 ps
+        # late or more, so that the line's zero (about -15 ps) lies between measured cycles
+        if (np.count_nonzero(taus <= -30e-12) >= 2 and np.count_nonzero(np.abs(taus) <= 30e-12) >= 3
+                and taus.max() >= 10e-12):
             break
         run.note(f"{name}: offsets {taus.min() * 1e12:+.1f} to {taus.max() * 1e12:+.1f} ps; start corrected")
         start -= taus.min() + 55e-12
     else:
-        raise BenchError(f"pfd_offset.sp: no run in {OFFSET_TRIES} spanned -40..+30 ps")
+        raise BenchError(f"pfd_offset.sp: no run in {OFFSET_TRIES} spanned -30..+10 ps")
     qs = np.array([c[1] for c in cyc])
     for a, b in zip(taus, qs):
         run.note(f"{name}: fb - ref {a * 1e12:+.1f} ps: {b * 1e15:+.3f} fC")

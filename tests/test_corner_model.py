@@ -75,3 +75,60 @@ def test_band_time_refuses_a_track_that_does_not_settle():
     f = r + 100e-12 * np.cos(r / 30e-9)
     with pytest.raises(ModelError):
         pll.band_time(r, f, 100e-12, 0.10)
+
+
+# ---- benches/corner.py: plateau lengths and the lock point on a swept code
+
+import corner  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def test_plateau_lengths_follow_what_steps():
+    first = corner.plateau_after(None, 7, 0.85)
+    assert first.length == corner.T_FIRST
+    bit0 = corner.plateau_after(first, 6, 0.85)           # a bank step of bit 0 only
+    bit3 = corner.plateau_after(first, 15, 0.85)          # bits 0..3: settles as bit 3
+    small = corner.plateau_after(first, 7, 0.90)          # a 50 mV step
+    big = corner.plateau_after(first, 7, 1.20)            # a 0.35 V step
+    both = corner.plateau_after(first, 15, 0.90)          # code and vctrl: the longer
+    assert bit0.length == corner.T_CSTEP[0] and bit3.length == corner.T_CSTEP[3]
+    assert small.length == corner.T_VSTEP and big.length == corner.T_VSTEP_BIG
+    assert both.length == max(corner.T_CSTEP[3] - corner.W_CSTEP, corner.T_VSTEP - corner.W_VSTEP) + corner.W_VSTEP
+    assert bit0.tol == corner.FREQ_TOL_CODE and small.tol == corner.FREQ_TOL
+    with pytest.raises(corner.BenchError):
+        corner.plateau_after(first, 7, 0.85)
+
+
+def _swept(vs, f_of, c_of):
+    pl = []
+    for k, v in enumerate(vs):
+        p = corner.Plateau(7, v, 25e-9, 10e-9)
+        p.f = f_of(v)
+        if k:
+            p.v_prev = vs[k - 1]
+            p.c_step = c_of(0.5 * (v + vs[k - 1]))
+        pl.append(p)
+    return pl
+
+
+def test_lock_from_finds_vctrl_slope_and_capacitance():
+    f_of = lambda v: 5.0e9 + 210e6 * (v - 0.7) - 60e6 * (v - 0.7) ** 2   # noqa: E731
+    c_of = lambda v: 0.6e-12 + 0.2e-12 * (0.8 - v)                       # noqa: E731
+    pl = _swept([0.6, 0.65, 0.7, 0.75, 0.8], f_of, c_of)
+    lk = corner.lock_from(pl, 5.0e9)
+    assert lk["v_lock"] == pytest.approx(0.7, abs=1e-4)
+    assert lk["kvco"] == pytest.approx(210e6, rel=1e-3)
+    assert lk["c_stack"] == pytest.approx(c_of(0.7), rel=1e-3)
+    # plateaus in another order (a sweep that starts at its R15 point): the same answer
+    pl2 = _swept([0.7, 0.6, 0.65, 0.75, 0.8], f_of, c_of)
+    lk2 = corner.lock_from(pl2, 5.0e9)
+    assert lk2["v_lock"] == pytest.approx(0.7, abs=1e-4) and lk2["kvco"] == pytest.approx(210e6, rel=1e-3)
+
+
+def test_lock_from_refuses_a_target_outside_or_a_coarse_grid():
+    f_of = lambda v: 5.0e9 + 210e6 * (v - 0.7)                           # noqa: E731
+    c_of = lambda v: 0.6e-12                                              # noqa: E731
+    with pytest.raises(MeasureError):
+        corner.lock_from(_swept([0.6, 0.65, 0.7], f_of, c_of), 5.05e9)
+    with pytest.raises(MeasureError):
+        corner.lock_from(_swept([0.5, 0.6, 0.7, 0.8, 0.9], f_of, c_of), 5.0e9)
