@@ -346,14 +346,17 @@ def fine_points(v_est: float, n_side: int = 2) -> list[float]:
 
 def lock_from(plats: list[Plateau], f_target: float) -> dict:
     """The lock point on a swept code: the control voltage at f_target (linear between the sweep's
-    points), Kvco as the local slope there (R3), and the capacitance on vctrl at it (the steps'
-    capacitances against their mid voltages, interpolated)."""
+    points), Kvco as the local slope there (R3) from the points within 100 mV of it, and the
+    capacitance on vctrl at it (the steps' capacitances against their mid voltages, interpolated)."""
     v = np.array([p.v for p in plats])
     f = np.array([p.f for p in plats])
     order = np.argsort(v)
     v, f = v[order], f[order]
     v_lock = tuning.interp_v_for_f(v, f, f_target)
-    kvco = tuning.local_slope(v, f, v_lock)
+    # the slope from the fine points around the lock only (a coarse window point beside them would
+    # join the five nearest and be refused as too far apart)
+    near = np.abs(v - v_lock) <= 2 * STEP_V + 1e-6
+    kvco = tuning.local_slope(v[near], f[near], v_lock)
     cs = [(0.5 * (p.v + p.v_prev), p.c_step) for p in plats if p.c_step is not None]
     if not cs:
         raise MeasureError("no vctrl step to measure the capacitance on")

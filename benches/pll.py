@@ -35,12 +35,23 @@ Bench loop (architecture: "the transistor loop"):
     settled run (the transistors in the full form, the settling run in the two-run form), each with
     its run.
 
-Bench model: every code's frequency at vpreset (one transient, the code stepped); at each lock point
-of both references (a code whose band reaches the target with vctrl inside the tracking window
-0.50-1.20 V, at the vctrl where it does) a 50 mV sweep with its capacitance on vctrl, the pump
-there; detector, offset, filter and the divider chain's delay; then the sampled loop's bandwidth and
-margin at every lock point (R14), and the tables of model/plant.py's PlantTables (the cold start and
-the temperature hold run the controller's RTL around that plant once its API is in).
+Bench model (docs/notes/model-plant-tables.md):
+ 1. at the corner's temperature, one transient: every code at vpreset (Gray order), then code 8
+    across the window; from code 8's curve scaled by (f / f_8)^3 the codes that may lock each
+    reference inside the tracking window 0.50-1.20 V; those swept over the 50 mV points around their
+    lock points in one more transient (a second for a target beyond a code's first points): each
+    lock point's vctrl, Kvco (local slope) and capacitance on vctrl (the vctrl source's step charge);
+ 2. the pump at every lock point; the static offset, the pump's turn-on and the reset overlap
+    (pfd_offset.sp); the filter; the divider chain's delay (chain.sp);
+ 3. bandwidth and margin of the sampled loop L(z) (R14, model/loop.py) at every lock point of both
+    references: bw_min_mhz, bw_max_mhz, pm_min_deg;
+ 4. the plant's tables (model/plant.py PlantTables, plant_tables.json in the run folder): the same
+    search-and-curve transient at each end of -40..125 C that is not the corner's (the deck sets the
+    temperature), the codes the loop may close on across the window at every temperature;
+ 5. lock_time_us (the cold start at the corner's temperature, the worse reference) and temp_hold_k
+    (calibrated at one end, swept to the other, the least span held over both references and
+    directions): the controller's RTL in Icarus under cocotb around the plant
+    (benches/logic/api.py), the start-up time assumed at the osc_start row's 1000 ns limit.
 """
 
 from __future__ import annotations

@@ -132,3 +132,12 @@ def test_lock_from_refuses_a_target_outside_or_a_coarse_grid():
         corner.lock_from(_swept([0.6, 0.65, 0.7], f_of, c_of), 5.05e9)
     with pytest.raises(MeasureError):
         corner.lock_from(_swept([0.5, 0.6, 0.7, 0.8, 0.9], f_of, c_of), 5.0e9)
+
+
+def test_lock_from_ignores_coarse_window_points_beside_the_fine_ones():
+    f_of = lambda v: 5.0e9 + 200e6 * (v - 1.03)                          # noqa: E731
+    c_of = lambda v: 0.53e-12                                             # noqa: E731
+    pl = _swept([0.35, 0.5, 0.85, 1.2, 1.35], f_of, c_of) + _swept([0.95, 1.0, 1.05], f_of, c_of)
+    lk = corner.lock_from(pl, 5.0e9)
+    assert lk["v_lock"] == pytest.approx(1.03, abs=1e-4)
+    assert lk["kvco"] == pytest.approx(200e6, rel=1e-3)
