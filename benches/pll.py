@@ -24,8 +24,8 @@ Bench loop (architecture: "the transistor loop"):
     transistors to release + 3 t_s + ten reference cycles; it is chosen only if its steps (4 ps at
     most) at the tuning transient's cost a step (a lower bound: the same stack with fewer blocks,
     measured in this run) fit PASS_MINUTES; otherwise the two-run form: the transistors to
-    release + t_m + two reference cycles (the window's last ten cycles give the count, the power and
-    the frequency on transistors), and the settling run (behavioural oscillator and dividers fitted
+    release + t_m + four reference cycles (the window's last ten cycles give the count, the power
+    and the frequency on transistors), and the settling run (behavioural oscillator and dividers fitted
     to this run, benches/loop/settle.sp) from the release to the full form's end;
  4. one transistor pass (benches/loop/loop.sp): pfd_en low for the hold (its end from the tuning's
     start-up), the release placed in the same run on the feedback's measured phase (release_control),
@@ -363,7 +363,10 @@ def loop_pass(run: Run, fig, lk: dict, p: LoopParams, s_per_step: float, start_u
     t_hold = max(HOLD_MIN, start_up + 60e-9)
     t_stop = hold_stop(t_hold, tref)
     len_full = 3 * t_s + 10 * tref
-    len_two = t_m + 2 * tref            # the window's last ten cycles are the count's and power's
+    # the window starts at the model's first reference edge inside its feedback train (up to two
+    # cycles after the release) and the transistors' last paired edge comes a cycle before the end;
+    # the window's last ten cycles are the count's, the power's and the frequency's on transistors
+    len_two = t_m + 4 * tref
     full_min = (t_stop + tref + len_full) / 4e-12 * s_per_step / 60
     two_run = full_min > PASS_MINUTES
     length = len_two if two_run else len_full
