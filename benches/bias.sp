@@ -1,6 +1,7 @@
 * bias bench: the V/R reference driving its receivers, operating point and power-up transient
 * Each sourced output drives an NMOS diode (stand-in for the blocks' receivers: nfet_01v8 w=4 l=1);
-* i_vco is sunk from a PMOS diode (stand-in for the stack's: pfet_01v8 w=8 l=1) on its own supply.
+* i_vco is sunk from a PMOS diode (stand-in for the stack's: pfet_01v8_lvt w=24 l=1, with 7 more
+* switched in while stup is high) on its own supply.
 * vpreset drives the loop filter through a transmission gate (stand-in for the pump's preset switch,
 * held on); vvar and va each drive a stand-in varactor-gate bias: one res_high_po into a MIM plate, and
 * the stack's 1.6 pF of decoupling; stup drives the stack's input inverter (stand-in: a minimum one).
@@ -42,7 +43,10 @@ XRbf rbf rbf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vmcp i_cp rcp 0
 XRcp rcp rcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vmvc rvc i_vco 0
-XRvc rvc rvc vrx vrx sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* i_vco's receiver as in the stack: its lvt diode, and 7 more switched to the supply while stup is high
+XRvc rvc rvc vrx vrx sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XRvb rvc rvc rvs vrx sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=7
+XRvs rvs stupb vrx vrx sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * wires to the blocks, ~150 um each at 0.15 fF/um
 cw_div_hi i_div_hi 0 22f
 cw_div_lo i_div_lo 0 22f
@@ -85,7 +89,7 @@ XObf obf obf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vocp o_cp ocp 0
 XOcp ocp ocp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vovc ovc o_vco 0
-XOvc ovc ovc vrx vrx sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOvc ovc ovc vrx vrx sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * R1's geometry, measured at 1 V (its ac 1 only names an input for .noise)
 Vr1 r1 0 dc 1 ac 1
@@ -168,6 +172,8 @@ meas tran va_s when dva=2m cross=last
 meas tran st_r when v(stup)=$vhalfv rise=1
 meas tran st_f when v(stup)=$vhalfv fall=1
 meas tran va_end avg v(va) from=5.8u to=6u
+meas tran ivco_boost avg i(vmvc) from=1u to=1.2u
+meas tran ivco_end avg i(vmvc) from=5.8u to=6u
 meas tran icp_end avg i(vmcp) from=5.8u to=6u
 meas tran icp_peak max i(vmcp)
 let start_ns = start_s*1e9
@@ -187,6 +193,10 @@ echo "va_settle_ns = $&va_settle_ns"
 echo "stup_rise_ns = $&stup_rise_ns"
 echo "stup_fall_ns = $&stup_fall_ns"
 echo "va_end = $&va_end"
+let i_vco_boost_ua = ivco_boost*1e6
+let i_vco_end_ua = ivco_end*1e6
+echo "i_vco_boost_ua = $&i_vco_boost_ua"
+echo "i_vco_end_ua = $&i_vco_end_ua"
 echo "i_cp_end_ua = $&i_cp_end_ua"
 echo "i_cp_peak_ua = $&i_cp_peak_ua"
 * dec 10 from 1 kHz: point 30 is 1 MHz, point 20 100 kHz

@@ -16,8 +16,8 @@
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
-* stand-in for the bias block: it sinks 25 uA from the stack's PMOS diode
-Ivco i_vco 0 25u
+* stand-in for the bias block: it sinks 24 uA (its value at tt, 27 C) from the stack's PMOS diode
+Ivco i_vco 0 24u
 * control voltage from the bench through 1 kOhm, with the loop filter's C2 (0.67 pF) on the node
 Vctl vctl_src 0 {vctrl_v}
 Rctl vctl_src vctrl 1k

@@ -8,7 +8,8 @@
 * Unit current u = Ib/3 ~ 3.2 uA: PMOS unit pfet_01v8_lvt w=4 l=4 (m = number of units; l 4 rather
 * than 2 halves the mirror's mismatch in the kit's tt_mm runs), NMOS unit nfet_01v8 w=2.4 l=2.
 * Outputs: i_div_hi, i_c2c, i_buf, i_cp source 8u (~25 uA) into NMOS diodes; i_div_lo sources 4u;
-* i_vco sinks 8u from a PMOS diode. vvar and vpreset (both 0.85 V) are I*R taps on a res_high_po
+* i_vco sinks 16u - 9c (c = VBE/Ra/2, ~26 uA at tt, rising with temperature) from a PMOS diode, 8x that
+* while stup is high. vvar and vpreset (both 0.85 V) are I*R taps on a res_high_po
 * string fed by 4u, each buffered by a unity-gain OTA; vvar is then low-passed (~18 kHz).
 * Start-up: a comparator releases the start-up pull-down on the mirror gate only once the string top
 * ns (= 0.9 Ib Ra) exceeds V(na): true on the wanted point (ns 1.12 V > VBE <= 0.83 V), false at zero
@@ -82,8 +83,48 @@ XMr nd pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 XNd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=4
 * nd feeds the OTA tails and i_vco across the block: ~60 um
 cw_nd nd vss 9f
-* i_vco sinks 8 units (~25 uA) from the stack's PMOS diode
-XNv i_vco nd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=8
+* ---- i_vco: a current that rises with temperature (the stack's tail, docs/notes/stack-slow-swing.md) ----
+* The oscillator's pair loses gm when hot while at -40 C its swing is set by the current alone, so the
+* stack wants ~1.3x more current at 125 C than at -40 C. i_vco = 16 u - 9 c, where u = Ib/3 (flat)
+* and c = Ic/2, Ic = VBE/Ra (falls ~1.8 mV/K): 26 uA at tt, 27 C; 20 uA at ss, -40 C; 27 uA at ss,
+* 125 C (all ~1/R, ratios of like resistors). Built as a difference at node ix, delivered by an NMOS
+* diode there, then mirrored 1:1 to i_vco (8 units) and, while stup is high, 7:1 more (56 units)
+* for the stack's start-up (the stack switches in 7 more diodes at the same time: same tail ratio).
+* Ic: a copy of the core's V/R loop: an OTA forces nc = na (VBE of Q1), a PMOS (gate pc) drives Rc.
+XMc nc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* Rc = Ra: five R1-width units in series (Ic = V(na)/Ra, ~5.3 uA at tt)
+XRe1 nc e1 vss sky130_fd_pr__res_high_po_0p69 l=55.9
+XRe2 e1 e2 vss sky130_fd_pr__res_high_po_0p69 l=55.9
+XRe3 e2 e3 vss sky130_fd_pr__res_high_po_0p69 l=55.9
+XRe4 e3 e4 vss sky130_fd_pr__res_high_po_0p69 l=55.9
+XRe5 e4 vss vss sky130_fd_pr__res_high_po_0p69 l=55.9
+* its OTA: pc = A (V(nc) - V(na)), as the core's; a small lvt pair (w 8 l 1, ~0.07 pF) keeps the pole
+* at nc (Rc into the pair's gates) near 10 MHz, and one NMOS unit of tail (~3 uA) keeps the loop's
+* crossing at ~3 MHz with ~10 pF on pc
+XMp1 oc2 nc ot2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMp2 pc na ot2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMq1 oc2 oc2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XMq2 pc oc2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XMt2 ot2 nd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* dominant pole on pc: a pfet_01v8 gate (3 x 20 x 20 um, ~10 pF, inverted at pc ~1 V) to vdda, with
+* ~1.5 pF of mirror gates
+XCpc vdda pc vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3
+* en low: pc to vdda (every c copy off)
+XPoffc pc en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 9 c: PMOS copies into an NMOS diode, mirrored 1:1 as a sink on ix
+XMcc nn pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+XNn nn nn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=10
+XNnm ix nn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=10
+* 16 u sourced into ix
+XMx ix pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+* the difference into an 8-unit NMOS diode (~3.3 uA a unit at tt)
+XNx ix ix vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=8
+* i_vco sinks 8 units from the stack's PMOS diode
+XNv i_vco ix vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=8
+* start-up boost: 56 more units while stup is high (7 x i_vco), switched at their drains (a switch at
+* their sources took ~25 mV of their Vgs and 13 % of their current); lvt w 10 l 0.15: ~0.1 V at 0.18 mA
+XNvb vb ix vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=56
+XNvs i_vco stupd vb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * ---- voltage taps: 4 units into a res_high_po string (same width as Ra, so V = 4/3 Ib R is flat) ----
 XMs ns pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
@@ -183,6 +224,10 @@ XPs1 sn1 bypb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XPs2 stup enb sn1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNs1 stup bypb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNs2 stup enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stupd: stup delayed ~20 ns (res_high_po 0.35 x 20 um, ~19 kOhm, into a 20 x 20 um MIM): the boost
+* ends after the stack has opened its tail-filter bypass, so its end cannot reach the tail gate
+XRsd stup stupd vss sky130_fd_pr__res_high_po_0p35 l=20
+XCsd stupd vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vpreset buffer: unity-gain OTA, output = inverting input; ~6 kOhm out (a 5 uA step moves it 28 mV at
 * tt); sources up to its 19 uA tail into the loop filter: vctrl within 5 mV in 1.1-2.2 us over corners

@@ -1,7 +1,7 @@
 * stack: current-reuse core of ebepll. PMOS LC oscillator on top, two-stage ring divide-by-2 (ILFD,
 * quadrature outputs) below, both on one current.
 *
-*   vdda -> PMOS tail (1:160 mirror of i_vco) -> vt -> cross-coupled pfet_01v8_lvt pair -> tank_p/tank_n
+*   vdda -> PMOS tail (1:226 mirror of i_vco) -> vt -> cross-coupled pfet_01v8_lvt pair -> tank_p/tank_n
 *   -> coil (outside the cell: design/coil.spice) -> centre tap ctap -> ring loads -> ring pairs
 *   -> tail switches (gates AC-coupled to tank_p / tank_n) -> vss
 *
@@ -15,36 +15,63 @@
 * drains (high when the switch is open, low when it is closed), in both banks.
 *
 * Ports: vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
-*   i_vco  : the bias block sinks 25 uA from the PMOS diode here (diode at ~0.70 V below vdda, tt)
+*   i_vco  : the bias block sinks ~24 uA at tt (18-34 uA over corners and temperature, rising with
+*            temperature) from the PMOS diode here, ~8x that while stup is high
 *   vctrl  : 0.35-1.35 V window, varactor wells (plus ~1 fF/unit of well to substrate)
 *   vvar   : 0.85 V, varactor gates of group B through resistors only: no DC current
-*   va     : 1.49 V from the bias block (its reference, buffered and filtered), group A's gates, no DC
+*   va     : ~1.46 V from the bias block (its reference, buffered and filtered), group A's gates, no DC
 *   stup   : the bias block's start-up flag, high from en until its timer ends: bypasses the tail filter
+*            and switches in the 7 boost diodes
 *   ctap   : coil centre tap, ~0.72 V at tt; settles where the ring sinks the oscillator's current
 *   div_ip/in (stage 1, I) and div_qp/qn (stage 2, Q): 2.2-2.8 GHz, DC ~0.43 V at tt, ~0.87 Vppd
 .subckt stack vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
 
-*** tail current: PMOS mirror, 1 : 160
-* diode: 25 uA at 0.70 V source-gate at tt (lvt, inside the bias block's 0.6-1.1 V compliance)
-XPD i_vco i_vco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* RC on the tail gate: 28.8 kOhm (res_high_po 0.69 x 60 um) into 1.27 pF of MIM plus the tail's ~12 pF
-* of gate: the bias block's noise is cut above ~0.4 MHz
-XRF i_vco tg vss sky130_fd_pr__res_high_po_0p69 l=60
+*** tail current: PMOS mirror, 1 : 240, from i_vco, which rises with temperature (design/bias.spice;
+* why: docs/notes/stack-slow-swing.md). At ss, -40 C the swing is set by the current alone; at 125 C
+* the pair's gm falls and the tank's loss grows, so the tail gives ~1.5x more there than at -40 C
+* (~5.5 mA at tt, 27 C). Unit 24/1 um, lvt: W/L = 24 for a low saturation voltage, L = 1 um for its
+* output resistance: with ~0.3 V across the tail at ss, 1.71 V a 12/0.75 um unit lost ~11 % of the
+* mirrored current, 24/1 ~6 % (docs/notes/stack-tail-clm.md)
+* diode: 24 uA at ~0.6 V source-gate at tt (inside the bias block's 0.6-1.1 V compliance)
+XPD i_vco i_vco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* start-up (R11): while stup is high the bias block sinks 8x i_vco and 7 more diodes share it (their
+* sources switched to vdda), so the tail's ratio holds while ~190 uA slews the tail gate (~47 pF) in
+* ~0.2 us instead of ~1.5 us. The switch (pfet_01v8 w 10 l 0.15, ~20 mV at 0.17 mA) opens ~20 ns
+* after the filter's bypass, as the bias block's extra sink does
+XPDB i_vco i_vco dsw vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=7
+XSDB dsw stupbd vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* stupbd: stupb delayed ~15 ns (res_high_po 0.35 x 20 um, ~19 kOhm, into a 20 x 20 um MIM)
+XRSD stupb stupbd vss sky130_fd_pr__res_high_po_0p35 l=20
+XCSD stupbd vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* tail filter (R13): 2.3 MOhm (10 x 250 um of res_high_po 0.35) into the tail's gate (~30 pF in
+* saturation) and 1.27 pF of MIM: corner ~2 kHz. At 1 MHz its noise on the tail gate is ~0.4 nV/rtHz,
+* ~20 pA/rtHz of tail current, and the bias block's ~9 pA/rtHz (benches/stack_tailnoise.sp; half the
+* resistance gave 0.79 nV/rtHz and 41 pA/rtHz at tt)
+XRF1 i_vco f1 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRF2 f1 f2 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRF3 f2 f3 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRF4 f3 f4 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRF5 f4 f5 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRF6 f5 f6 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRF7 f6 f7 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRF8 f7 f8 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRF9 f8 f9 vss sky130_fd_pr__res_high_po_0p35 l=250
+XRF10 f9 tg vss sky130_fd_pr__res_high_po_0p35 l=250
 XCF tg vdda sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* filter bypass while stup is high (design review R11): the diode's 25 uA slews the tail gate directly
-* instead of through 28.8 kOhm; lvt pfet w 4 l 0.35 (~2 kOhm at Vsg ~1.1 V), gate on stup's inverse
-XSF i_vco stupb tg vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* filter bypass while stup is high (R11): lvt pfet w 20 l 0.35 (~0.4 kOhm at Vsg ~1.2 V: ~20 ns with
+* the tail's gate; w 4 gave ~0.1 us), gate on stup's inverse; it opens before the boost ends, so the
+* boost's end does not reach the tail gate; opening leaves < 1 mV on it
+XSF i_vco stupb tg vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 XIPS stupb stup vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINS stupb stup vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* tail: 160 copies of the 16/1 um diode -> 3.94 mA at tt; W/L = 16 for a low saturation voltage
-* (~0.25 V), L = 1 um for its output resistance (0.5 um lost 8 % of the current at Vds = 0.46 V)
-XPT vt tg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=160
+* tail: 240 copies of the diode
+XPT vt tg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=240
 
 *** oscillator core: cross-coupled pfet_01v8_lvt, bodies on the common source (no body effect on headroom)
 * W = 310 um at L = 0.35 um (6 uA/um): gm ~12.5 mS at 1.9 mA (tt); -gm/2 ~1.6x the tank's loss at tt
 * (coil Q = 11), ~1.2x at 125 C; each 100 um more adds ~0.2 pF a side, taken from the bank's range
-XM1 tank_p tank_n vt vt sky130_fd_pr__pfet_01v8_lvt w=310 l=0.35 nf=31 ad=46.4 as=46.4 pd=329.28 ps=329.28
-XM2 tank_n tank_p vt vt sky130_fd_pr__pfet_01v8_lvt w=310 l=0.35 nf=31 ad=46.4 as=46.4 pd=329.28 ps=329.28
+XM1 tank_p tank_n vt vt sky130_fd_pr__pfet_01v8_lvt w=290 l=0.35 nf=29 ad=43.5 as=43.5 pd=308.82 ps=308.82
+XM2 tank_n tank_p vt vt sky130_fd_pr__pfet_01v8_lvt w=290 l=0.35 nf=29 ad=43.5 as=43.5 pd=308.82 ps=308.82
 
 *** varactors: two groups, each AC-coupled to the tank through MIM, gates biased through res_high_po,
 * wells on vctrl (R3). Group B's gates sit at vvar (0.85 V from the bias block), group A's at va
@@ -55,11 +82,13 @@ XCVAP tank_p gap sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCVAN tank_n gan sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCVBP tank_p gbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCVBN tank_n gbn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* 36 units of w = 3, l = 0.18 um a group and side: short gates for Q (~6 mid-step); ~77-207 fF each
+* units of w = 3, l = 0.18 um: short gates for Q (~6 mid-step); 36 a side in group A (~77-207 fF),
+* 40 in group B, whose step sets the reach below vpreset: with 36 the low-frequency codes reached only
+* 78-79 MHz under their 0.85 V frequency at ff (docs/notes/stack-reach-low-codes.md)
 XVAP gap vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
 XVAN gan vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
-XVBP gbp vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
-XVBN gbn vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
+XVBP gbp vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=40
+XVBN gbn vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=40
 * gate bias: 8.1 kOhm (settles in ~10 ns), ~14 kOhm of loss a side seen from the tank
 XRVAP gap va vss sky130_fd_pr__res_high_po_0p69 l=16
 XRVAN gan va vss sky130_fd_pr__res_high_po_0p69 l=16
@@ -133,11 +162,13 @@ XI2A div_qn g2p s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=8.7 as=8.
 XI2B div_qp g2n s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 XL2A div_qn g1n s2b vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 XL2B div_qp g1p s2b vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-* loads to ctap: 300 Ohm (res_high_po 5.73 x 4 um), ~0.29 V drop at ~1 mA a side; ~0.87 Vppd out at tt
-XRL1P ctap div_ip vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL1N ctap div_in vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL2P ctap div_qp vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL2N ctap div_qn vss sky130_fd_pr__res_high_po_5p73 l=4
+* loads to ctap: ~245 Ohm (res_high_po 5.73 x 3 um), ~0.3 V drop at ~1.3 mA a side (tt); 300 Ohm
+* (5.73 x 4 um) left the input pairs ~0.16 V of Vds at ff, 125 C with ~7.6 mA in the stack, and the ring
+* stopped dividing there (docs/notes/stack-ilfd-fast-hot-current.md)
+XRL1P ctap div_ip vss sky130_fd_pr__res_high_po_5p73 l=3
+XRL1N ctap div_in vss sky130_fd_pr__res_high_po_5p73 l=3
+XRL2P ctap div_qp vss sky130_fd_pr__res_high_po_5p73 l=3
+XRL2N ctap div_qn vss sky130_fd_pr__res_high_po_5p73 l=3
 *** injection: 20 x 20 um MIM (0.81 pF) from each tank node to its two tail gates (~0.12 pF): ~85 % of the swing
 XCI1 tank_p t1g sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCI2 tank_n t2g sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -1,0 +1,134 @@
+* stack power-up (design review R11): supplies and en ramp from 0 together (every node at 0, uic), the
+* bias block starts, its start-up flag stup bypasses the stack's tail filter and boosts the tail gate's
+* slewing, and the oscillator and the ILFD start. The stack with its coil, the bias block and the next
+* stages as in design/pll_top.spice (output buffer into 200 fF, hi CML divider, Q dummy); band code 7,
+* vctrl held at 0.85 V through 1 kOhm with the filter's C2. The run lasts past the end of stup, so that
+* the final swing is the one after the bypass opens.
+* Figures: swing_final_vpk (tank_p's single-ended peak over the last 20 ns), t_start_ns (end of the last
+* 5 ns window whose peak swing is under 90 % of the final, after which every window holds), div_ok (1
+* when the divided clock has exactly half the tank's rising crossings over the last 20 ns), stup_fall_ns,
+* swing_min_after_vpk (the least window swing after t_start), i_stack_end_ma.
+* Run by hand from the repository root (tt); for another corner replace the .lib line as the sign-off
+* tool's header does. tstop_us sets the length (past stup's end: ~2.2 us at tt, ~3.6 us at slow).
+.param vdd=1.8
+.param coil_q=11
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include design/stack.spice
+.include design/bias.spice
+.include design/outbuf.spice
+.include design/cml_div2.spice
+.include design/coil.spice
+.param tstop_us=2.6
+.param tramp=50n
+
+Vdda vdda 0 pwl(0 0 {tramp} {vdd})
+Vstk vstk 0 pwl(0 0 {tramp} {vdd})
+Vddd vddd 0 pwl(0 0 {tramp} {vdd})
+Ven en 0 pwl(0 0 {tramp} {vdd})
+Xben en 0 0 vddd vddd en_b sky130_fd_sc_hd__buf_1
+Xbias vdda 0 en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup bias
+Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_i_vco i_vco 0 45f
+cw_vvar vvar 0 45f
+cw_va va 0 45f
+cw_stup stup 0 45f
+* band code 7 (0111) through the logic's kit buffers, on the ramping logic supply
+Xbb3 0 0 0 vddd vddd b3_b sky130_fd_sc_hd__buf_1
+Xbb2 vddd 0 0 vddd vddd b2_b sky130_fd_sc_hd__buf_1
+Xbb1 vddd 0 0 vddd vddd b1_b sky130_fd_sc_hd__buf_1
+Xbb0 vddd 0 0 vddd vddd b0_b sky130_fd_sc_hd__buf_1
+cw_b3 b3_b 0 68f
+cw_b2 b2_b 0 68f
+cw_b1 b1_b 0 68f
+cw_b0 b0_b 0 68f
+Vctl vctl_src 0 pwl(0 0 {tramp} 0.85)
+Rctl vctl_src vctrl 1k
+c_lpf_c2 vctrl 0 0.67p
+Xstack vstk 0 i_vco vctrl vvar va stup b3_b b2_b b1_b b0_b tank_p tank_n ctap div_ip div_in div_qp div_qn stack
+Xcoil tank_p tank_n ctap coil
+cw_tank_p tank_p 0 13.5f
+cw_tank_n tank_n 0 13.5f
+Xobuf vdda 0 i_buf tank_p tank_n clk_out_p clk_out_n outbuf
+c_conv_in clk_out_p clk_out_n 200f
+Xdivhi vddd 0 i_div_hi div_ip div_in hq_p hq_n hqb_p hqb_n cml_div2
+Xdivq vddd 0 0 div_qp div_qn dq_p dq_n dqb_p dqb_n cml_div2
+cw_div_ip div_ip 0 12f
+cw_div_in div_in 0 12f
+cw_div_qp div_qp 0 12f
+cw_div_qn div_qn 0 12f
+cw_hq_p hq_p 0 3f
+cw_hq_n hq_n 0 3f
+* a 1 fC kick into the tank and into the ring after the ramp (noise stands in: the netlist is symmetric)
+Ikick tank_n tank_p pulse(0 20u 60n 10p 10p 50p 1)
+Ikickr div_in div_ip pulse(0 20u 60n 10p 10p 50p 1)
+
+.options method=trap
+.tran 5p {tstop_us*1u} 0 5p uic
+
+.control
+run
+let tstop = {tstop_us}*1e-6
+let t_end0 = tstop - 20e-9
+meas tran pmax max v(tank_p) from=t_end0 to=tstop
+meas tran pmin min v(tank_p) from=t_end0 to=tstop
+let swing_final_vpk = (pmax - pmin)/2
+let thr = 0.9*swing_final_vpk
+* 5 ns windows from 50 ns to the end: the last one under 90 % of the final swing
+let t_start_ns = 0
+let swing_min_after_vpk = 10
+let nw = floor((tstop - 50e-9)/5e-9)
+let k = 0
+let wmin = 10
+while k < nw
+  let ta = 50e-9 + k*5e-9
+  let tb = ta + 5e-9
+  meas tran wmax max v(tank_p) from=$&ta to=$&tb
+  meas tran wmin max v(tank_n) from=$&ta to=$&tb
+  meas tran wlo min v(tank_p) from=$&ta to=$&tb
+  let wsw = (wmax - wlo)/2
+  if wsw < thr
+    let t_start_ns = tb*1e9
+  end
+  let k = k + 1
+end
+* the least window swing after t_start
+let k = 0
+while k < nw
+  let ta = 50e-9 + k*5e-9
+  let tb = ta + 5e-9
+  if ta*1e9 >= t_start_ns
+    meas tran wmax max v(tank_p) from=$&ta to=$&tb
+    meas tran wlo min v(tank_p) from=$&ta to=$&tb
+    let wsw = (wmax - wlo)/2
+    if wsw < swing_min_after_vpk
+      let swing_min_after_vpk = wsw
+    end
+  end
+  let k = k + 1
+end
+let vd = v(tank_p) - v(tank_n)
+let vdi = v(div_ip) - v(div_in)
+meas tran no1 when vd=0 rise=1 td=t_end0
+meas tran no2 when vd=0 rise=41 td=t_end0
+meas tran nd1 when vdi=0 rise=1 td=no1
+meas tran nd2 when vdi=0 rise=21 td=no1
+let div_err = abs((nd2 - nd1)/(no2 - no1) - 1)
+let div_ok = 0
+if div_err < 0.002
+  let div_ok = 1
+end
+meas tran st_f when v(stup)=0.9 fall=1
+let stup_fall_ns = st_f*1e9
+meas tran istk avg i(vstk) from=t_end0 to=tstop
+let i_stack_end_ma = -istk*1e3
+echo "swing_final_vpk = $&swing_final_vpk"
+echo "t_start_ns = $&t_start_ns"
+echo "swing_min_after_vpk = $&swing_min_after_vpk"
+echo "div_ok = $&div_ok"
+echo "stup_fall_ns = $&stup_fall_ns"
+echo "i_stack_end_ma = $&i_stack_end_ma"
+.endc
+.end
