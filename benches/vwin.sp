@@ -207,7 +207,7 @@ if okq = 2
   let n = length(time)
   let eh = abs(bh[1,n-1] - bh[0,n-2]) * inr[1,n-1]
   let el = abs(bl[1,n-1] - bl[0,n-2]) * inr[1,n-1]
-  let edges = mean(eh)*length(eh) + mean(el)*length(el)
+  let edges = floor(mean(eh)*length(eh) + mean(el)*length(el) + 0.5)
   if tlast >= tstopv & inw = 1 & b0 > 0 & b1 > 0 & b2 > 0 & b3 > 0 & isup < 0.5 & rmax > 0 & rmin < 0
     let okr = 1
     let r[0] = b0
