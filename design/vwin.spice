@@ -8,16 +8,18 @@
 * Ib Ra (~1.23 V, design estimate): independent of vdda, of the resistors' corner and, to first
 * order, of temperature. A string straight off vdda would move the thresholds by the supply's own
 * +-5 %, the whole tolerance, before any offset.
-* Comparators: vctrl drives one gate of each pair only (no DC current; w 1 l 0.5, <= 4 fF a gate,
-* estimate); the other gate is switched between two taps ~6 mV apart by the comparator's own output
-* (the hysteresis).
+* Comparators: vctrl drives one gate of each pair only (no DC current; w 1 l 0.5: vctrl sees 2.5-7 fF
+* in all, docs/notes/vwin-mismatch.md); the other gate is switched between two taps ~6 mV apart by
+* the comparator's own output (the hysteresis).
 *   hi: NMOS pair (common mode 1.2 V), PMOS mirror load, PMOS common-source second stage
 *   lo: PMOS pair (common mode 0.5 V), NMOS mirror load, NMOS common-source second stage
 * Each pair runs on one unit current (~0.47 uA): its first stage's output pole lies at a few MHz
 * (estimate), so the tank's 5 GHz on vctrl (~25 mV pp) reaches the second stage attenuated by
 * well over 60 dB; what is left of it is a sub-mV shift of the threshold (bench: shift_ripple_mv).
-* Unit currents: PMOS unit pfet_01v8_lvt w 1 l 4 and NMOS unit nfet_01v8 w 1 l 4 at Ib/2 ~ 0.47 uA
-* (design estimate). Supply ~5 uA enabled (bench: i_supply_ua).
+* Unit currents: Ib/2 ~ 0.47 uA (design estimate). The PMOS units that set the thresholds (core
+* mirror, string, NMOS reference, the OTA's loads) are pfet_01v8_lvt w 1 l 16, in strong inversion
+* so that their current mismatch is small (docs/notes/vwin-mismatch.md); the others w 1 l 4, and the
+* NMOS unit nfet_01v8 w 1 l 4. Supply ~5 uA enabled (bench: i_supply_ua).
 * Ports: vdda vss en vctrl vhi vlo
 .subckt vwin vdda vss en vctrl vhi vlo
 
@@ -56,30 +58,32 @@ XRc2 c1 c2 vss sky130_fd_pr__res_high_po_0p35 l=270
 XRc3 c2 c3 vss sky130_fd_pr__res_high_po_0p35 l=270
 XRc4 c3 c4 vss sky130_fd_pr__res_high_po_0p35 l=270
 XRc5 c4 vss vss sky130_fd_pr__res_high_po_0p35 l=270
-* core mirror: two units (Ib ~ 0.94 uA) into each side
-XMa na pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-XMb nb pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* core mirror: two units (Ib ~ 0.94 uA) into each side; l 16 (at l 4, in weak inversion, their
+* mismatch alone spread the taps by ~5 % sigma in a tt mismatch probe: docs/notes/vwin-mismatch.md)
+XMa na pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMb nb pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 * na carries more capacitance than nb (0.45 pF more): at high frequency, and while the currents move
 * with the PNPs off, V(na) - V(nb) then has the sign that raises the current, so the loop stays
 * negative at every frequency and a falling current cannot run away to zero
 XCna na vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ---- core OTA: pg = A (V(nb) - V(na)); nb is the higher-impedance node, so the loop is negative ----
-* lvt NMOS pair in weak inversion (inputs at VBE, ~0.46-0.79 V over temperature); w 16 keeps its
-* tail node >= 0.17 V at 125 C; loads at the mirror's current density so od sits at pg and the pair
-* sees equal drain voltages
-XMo1 od nb ot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMo2 pg na ot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMl1 od od vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMl2 pg od vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* lvt NMOS pair in weak inversion (inputs at VBE, ~0.46-0.79 V over temperature); w 32 l 4: its
+* offset reaches the thresholds times Ra/Rb ~ 11, so it is the largest device of the cell, and its
+* width keeps its tail node above 0.17 V at 125 C; loads at the mirror's current density so od sits
+* at pg and the pair sees equal drain voltages
+XMo1 od nb ot vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMo2 pg na ot vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMl1 od od vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMl2 pg od vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * tail: one NMOS unit
 XMt ot nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant pole on pg (0.8 pF with ~0.3 pF of mirror gates): also slows the OTA's climb after the
+* dominant pole on pg (0.8 pF with ~1 pF of mirror gates): also slows the OTA's climb after the
 * start-up kick, so pg settles on the wanted point without overshooting into the low-current state
 XCpg pg vdda sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---- NMOS reference: one PMOS unit into one NMOS unit diode ----
-XMr nd pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr nd pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNd nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds nd through the hi second stage's output edges
 XCnd nd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -92,22 +96,24 @@ XCpb pb vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---- threshold string: two units (Ib) into res_high_po 0.35 from the top tap down ----
 * taps: thia (vhi rises), thib (vhi falls), tsu (start-up), tloa (vlo falls), tlob (vlo rises);
-* 1.205, 1.199, 0.952, 0.504, 0.498 V at tt, 27 C (operating point, schematic, docs/notes/vwin-trim.md).
+* thia 1.211, thib 1.205, tloa 0.506, tlob 0.500 V at tt, 27 C (after start-up, schematic,
+* docs/notes/vwin-trim.md).
 * The lengths are trimmed so that the taps straddle 1.20 V and 0.50 V over tt, slow, fast and
 * -40...125 C; each hysteresis piece is 5.43 um (~5.8 mV).
-XMs thia pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMs thia pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XRs6 thia thib vss sky130_fd_pr__res_high_po_0p35 l=5.43
-XRs5 thib tsu vss sky130_fd_pr__res_high_po_0p35 l=270.7
-XRs4 tsu tloa vss sky130_fd_pr__res_high_po_0p35 l=490
+XRs5 thib tsu vss sky130_fd_pr__res_high_po_0p35 l=269.6
+XRs4 tsu tloa vss sky130_fd_pr__res_high_po_0p35 l=488
 XRs3 tloa tlob vss sky130_fd_pr__res_high_po_0p35 l=5.43
-XRs2 tlob s1 vss sky130_fd_pr__res_high_po_0p35 l=272.2
-XRs1 s1 vss vss sky130_fd_pr__res_high_po_0p35 l=272.2
+XRs2 tlob s1 vss sky130_fd_pr__res_high_po_0p35 l=271.1
+XRs1 s1 vss vss sky130_fd_pr__res_high_po_0p35 l=271.1
 
 * ---- hi comparator: vhi = (vctrl > gh) ----
+* input pair w 1 l 0.5: ~2.5-7 fF seen from vctrl (docs/notes/vwin-mismatch.md); loads l 4 for gain
 XMh1 o1h vctrl th vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMh2 dh gh th vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPh3 dh dh vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPh4 o1h dh vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPh3 dh dh vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPh4 o1h dh vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNht th nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * second stage: a small device (its gate and Miller capacitance load o1h, and set how fast the first
 * stage decides); its trip point off the first stage's balance is divided by the first stage's gain
@@ -129,11 +135,11 @@ XCgh gh vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XAh xh en vss vss vdda vdda vhi sky130_fd_sc_hd__and2_1
 
 * ---- lo comparator: vlo = (vctrl < gl) ----
-* PMOS pair in its own well tied to the tail: the common mode is 0.5 V
+* PMOS pair in its own well tied to the tail: the common mode is 0.5 V; sizes as the hi comparator's
 XPl1 o1l vctrl tl tl sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPl2 dl gl tl tl sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNl3 dl dl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNl4 o1l dl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNl3 dl dl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNl4 o1l dl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPlt tl pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNl5 o2l o1l vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPl6 o2l pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -177,14 +183,14 @@ XPn1 ys tm vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 XPn2 ys z vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNn1 ys tm nn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNn2 nn z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* the kick: a pull-down on pg (w 0.42 l 8, a few uA) into an 8-unit PMOS diode switched onto pg for
-* as long as ys is high, so that the core runs at a few times its current (design estimate), not at
-* the pull-down's full overdrive: the OTA then takes pg over with a small step. The pull-down is in
-* series with an en switch (while en is low pg is held at vdda).
+* the kick: a pull-down on pg (w 0.42 l 8, a few uA) into an 8-unit PMOS diode (the mirror's unit)
+* switched onto pg for as long as ys is high, so that the core runs at a few times its current
+* (design estimate), not at the pull-down's full overdrive: the OTA then takes pg over with a small
+* step. The pull-down is in series with an en switch (while en is low pg is held at vdda).
 XNst pg ys sd vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNse sd en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPy1 ysb ys vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNy1 ysb ys vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPks skd ysb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPkd pg pg skd vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XPkd pg pg skd vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 .ends vwin

@@ -12,6 +12,6 @@ stage integrates gm·(vctrl - tap) into ~10-40 fF and reaches the second stage's
 **Fix:** the second stages are w 0.42 l 0.5 (their trip point off the first stage's balance is divided
 by the first stage's gain): 4-7 mV late at 0.1 V/µs. The bench ramps at 10 mV/µs across the windows
 where a threshold may lie (0.46-0.54 V, 1.125-1.275 V) and at 0.2 V/µs between them; there the
-quiet pass reads each threshold within ~2 mV of its tap, and the printed hysteresis (~7-8 mV)
-includes that lag on both edges (the taps are ~5.8 mV apart). The lag is the bench's, not the
+quiet pass reads each threshold within ~2 mV of its tap, and the printed hysteresis (6.4-9.0 mV over
+the corners) includes that lag on both edges (the taps are ~5.8 mV apart). The lag is the bench's, not the
 IP's: the loop moves vctrl by millivolts a millisecond when the temperature drifts.

@@ -29,4 +29,6 @@ the core at a few times its current), pg carries 0.8 pF (was 0.2 pF) and na 0.45
 stays negative at high frequency). After the fix the same deck starts with a 20 ns and a 5 ns
 maximum step alike (pg 0.92 V during the kick, then monotonic to 1.082 V; thia within 2 mV of its
 final value 2 µs after en), and a probe starts at tt, slow, fast, each at -40 and 125 °C, vctrl 0.3 V
-and 0.85 V (thia at 8 µs 1.1996-1.2006 V).
+and 0.85 V (thia at 8 µs 1.1996-1.2006 V). The mirror units later went to l 16
+(docs/notes/vwin-mismatch.md); start-up transients at the same nine points still settle on the
+wanted point (docs/notes/vwin-trim.md), and every bench run of the report starts from en low.

@@ -12,3 +12,8 @@ little high for the VBE slope at 0.45 µA.
 curvature), every string piece 2.5 % longer. After it the same probes give thia 1.1999-1.2053 V,
 thib 1.1940-1.1994 V, tloa 0.5018-0.5040 V, tlob 0.4959-0.4982 V over all nine points: the
 hysteresis bands straddle 1.20 V and 0.50 V, within 0.5 % against the 5 % tolerance.
+
+**Second trim:** after the mirror units went to l 16 (docs/notes/vwin-mismatch.md) the taps rose by
+~10 mV; the string pieces were shortened by 0.4 %. Start-up transients at tt, slow, fast, -40, 27 and
+125 °C then put thia at 1.1969-1.2109 V and tloa at 0.5006-0.5064 V (tt, 27 °C: thia 1.2109, thib
+1.2050, tloa 0.5064, tlob 0.5005 V).
