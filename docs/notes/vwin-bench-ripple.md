@@ -22,4 +22,5 @@ then takes ~6 points a cycle inside the windows. A probe of one crossing (vlo fa
 75 mV/µs, ripple throughout, with the signoff start-up file) read 0.50907 V with that step control and
 0.50903 V with a 10 ps maximum step (20 points a cycle); 0.50851 V without the ripple. Every
 switching of the ripple pass must fall inside its window, or the bench prints no figure.
-Wall time: see the report of the vwin work (~1.5 min a run on this machine).
+Wall time: 87-97 s a run (`signoff sim ... vwin`, tt, slow, fast, -40 and 125 °C, 2026-12-21, with
+other designers' runs sharing the machine), most of it the ripple pass.

@@ -15,4 +15,5 @@ settling time.
 **Fix:** 0.2 pF (10 x 10 µm MIM) on gh and on gl, so a kick is < 1 mV against ~5.8 mV of hysteresis;
 the lo comparator's tail and second-stage source moved to their own bias pb (one more NMOS unit into
 a PMOS diode, ~0.47 µA); 0.2 pF MIM on nd and on pb. After the fix the bench reads
-chatter_edges = 0 at tt, slow and fast, -40 and 125 °C, with the ripple (report of the vwin work).
+chatter_edges = 0 at tt, slow and fast, -40 and 125 °C, with the ripple (`signoff sim`, commit
+e88f611's design, 2026-12-21).

@@ -1,7 +1,8 @@
 # vwin: thresholds under mismatch (open)
 
 The specification holds the thresholds to +-5 % at every corner and temperature end, which the
-bench meets (report of the vwin work). These probes add device mismatch, which no row asks for.
+bench meets (`signoff sim ... vwin` at tt, slow and fast, -40 and 125 °C, 2026-12-21: 1.185-1.209 V
+and 0.492-0.508 V). These probes add device mismatch, which no row asks for.
 Runs: the quiet pass of `benches/vwin.sp` (or a start-up transient for the taps alone) at tt, 27 °C
 with the kit's tt_mm models and seeds 1-16 (1-12 for the taps), signoff's start-up file, schematic,
 2026-12-21; not kept.

@@ -11,4 +11,4 @@ had started the reference at every corner.
 The start-up of the first design only worked in the plain run (docs/notes/vwin-startup.md).
 
 **Fix:** every probe of the cell since then runs with `SPICE_USERINIT_DIR` pointing at that folder,
-and the figures in the notes and the report come from `signoff sim` or from probes run so.
+and the figures in the notes come from `signoff sim` or from probes run so.

@@ -31,4 +31,4 @@ maximum step alike (pg 0.92 V during the kick, then monotonic to 1.082 V; thia w
 final value 2 µs after en), and a probe starts at tt, slow, fast, each at -40 and 125 °C, vctrl 0.3 V
 and 0.85 V (thia at 8 µs 1.1996-1.2006 V). The mirror units later went to l 16
 (docs/notes/vwin-mismatch.md); start-up transients at the same nine points still settle on the
-wanted point (docs/notes/vwin-trim.md), and every bench run of the report starts from en low.
+wanted point (docs/notes/vwin-trim.md), and every `signoff sim` run of the bench starts from en low.
