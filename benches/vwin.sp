@@ -14,8 +14,10 @@
 * ramp runs twice, identically: a quiet pass that finds when each output switches, then the ripple
 * pass with the ripple on from 150 ns before to 80 ns after each of those instants (the time a
 * comparator on half a microamp takes to decide at 10 mV/us, and the hysteresis settling after
-* it). Every figure but i_en_low_na comes from the ripple pass; each of its four switchings must
-* fall inside a ripple window, or no figure is printed.
+* it). Inside the windows the step control takes ~6 points a cycle (a probe with a 10 ps step read
+* the same threshold within 0.04 mV: docs/notes/vwin-bench-ripple.md). Every figure but i_en_low_na
+* and i_vctrl_pa comes from the ripple pass; each of its four switchings must fall inside a ripple
+* window, or no figure is printed.
 *
 * Figures (threshold = the ramp's value, without the ripple, when an output crosses vdd/2):
 *   vth_hi_rise_v  vhi rises (vctrl going up)     vth_hi_fall_v  vhi falls (vctrl going down)
