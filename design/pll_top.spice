@@ -7,9 +7,9 @@
 *   stack (<= 60 um), CML dividers west of the stack (<= 80 um), pfd, lockdet, cpump, lpf and bias
 *   in a row further west (<= 150 um), the logic at the west end.
 * Ports: vdda vddd vss ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 clk_out_p clk_out_n
-*        fb fb_div2 clk_ref2 lk vctrl
+*        fb fb_div2 clk_ref2 lk vctrl vhi vlo
 .subckt pll_top vdda vddd vss ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 clk_out_p clk_out_n
-+ fb fb_div2 clk_ref2 lk vctrl
++ fb fb_div2 clk_ref2 lk vctrl vhi vlo
 
 * ---- control inputs through kit buffers (the logic's output drivers) ----
 Xben en vss vss vddd vddd en_b sky130_fd_sc_hd__buf_1
@@ -102,4 +102,11 @@ cw_lk lk vss 22.5f
 Xlpf vctrl vss lpf
 * pump and filter row to the stack's varactor wells: ~150 um
 cw_vctrl vctrl vss 22.5f
+
+* ---- control-voltage window comparator: tells the logic when vctrl nears an end of its window
+* ---- (drift tracking, design review R12; docs/blocks.md) ----
+Xvwin vdda vss en_b vctrl vhi vlo vwin
+* vwin sits in the pump row; its outputs run to the logic at the west end: ~300 um each
+cw_vhi vhi vss 45f
+cw_vlo vlo vss 45f
 .ends pll_top

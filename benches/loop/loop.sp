@@ -26,13 +26,15 @@ Vpfden pfd_en 0 pwl(0 0 @TREL@ 0 {@TREL@+100p} {vdd})
 Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 0
-Xtop vdda vddd 0 ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 clk_out_p clk_out_n fb fb_div2 clk_ref2 lk vctrl pll_top
+Xtop vdda vddd 0 ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 clk_out_p clk_out_n fb fb_div2 clk_ref2 lk vctrl vhi vlo pll_top
 * loads: the converter's 200 fF differential clock input; the logic's inputs (kit flip-flop clocks
 * and data, about 2 fF each)
 c_conv_in clk_out_p clk_out_n 200f
 c_logic_fb_div2 fb_div2 0 2f
 c_logic_clk_ref2 clk_ref2 0 2f
 c_logic_lk lk 0 2f
+c_logic_vhi vhi 0 2f
+c_logic_vlo vlo 0 2f
 * start-up kick: 1 fC into the tank and into the ring (in silicon, noise and mismatch start them)
 Ikick xtop.tank_n xtop.tank_p pulse(0 20u 0.2n 10p 10p 50p 1)
 Ikickr xtop.div_in xtop.div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
