@@ -28,10 +28,12 @@ API (used by the vco, ilfd and startup benches, and by the model and loop benche
     res = sr.code_steps(codes, vctrl, "name", ...)                                   # code stepped
     for p in res.plateaus: p.f_hz, p.swing_vpk, p.div, p.out_vppd, p.c_vctrl_f, p.i_ma, ...
 
-Step(code, vctrl, hold_s, settle_s, vdda=None, dvvar=0, dva=0, di_vco=0): a plateau of hold_s
-seconds, measured over its last hold_s - settle_s. dvvar / dva (V) are offsets in series with the
-bias block's vvar / va outputs, di_vco (A) an extra current sunk from the stack's i_vco diode (the
-tail mirrors it x160): small steps for the tuning sensitivities. A deck that uses none of them has
+Step(code, vctrl, hold_s, settle_s, vdda=None, dvvar=0, dva=0, di_vco=0, di_tail=0): a plateau of
+hold_s seconds, measured over its last hold_s - settle_s. dvvar / dva (V) are offsets in series with
+the bias block's vvar / va outputs, di_vco (A) an extra current sunk from the stack's i_vco diode
+(the tail mirrors it x160, behind the tail gate's filter), di_tail (A) a current added into the
+pair's common source beside the tail (the node is found by the pair's connection, not by name):
+small steps for the tuning sensitivities. A deck that uses none of them has
 no such source in it. temp (deg C), when given, overrides the corner's temperature: the deck sets it
 after the corner's header and prints it (deck_temp), and the run checks what ngspice used.
 
@@ -42,7 +44,9 @@ the plain 1:2 count, flagged r15 = False), the buffer's differential peak-to-pea
 capacitance on vctrl from the charge the vctrl source delivers on the step into the plateau (None
 when vctrl did not step into it), each supply's mean current, and the frequency's and swing's drift
 between the window's halves (the settling check). A plateau where the tank does not oscillate (less
-than 20 mV of differential peak swing, or too few edges) has oscillating = False and no frequency.
+than 20 mV of differential peak swing, or fewer than 3 rising edges in the window) has
+oscillating = False and no frequency. The drifts between the window's halves are taken on windows
+of 4 ns or more (None on shorter ones).
 
 Anything that does not run, a missing vector, a garbled file, an ngspice error line, raises
 StackRunError (a BenchError) or MeasureError.
@@ -83,6 +87,8 @@ BIAS_NETS = {"vdda": "vdda_bias", "vss": "0", "en": "en_b", "i_vco": "i_vco", "i
              "vpreset": "vpreset", "vvar": "vvar", "va": "va", "stup": "stup"}
 SUPPLIES = {"stack": "vm_stack", "bias": "vm_bias", "outbuf": "vm_obuf", "div_hi": "vm_divhi",
             "logic": "vm_logic"}
+TRAN_VECTORS = ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)", "v(clk_out_p)", "v(clk_out_n)",
+                "v(vctrl)", "v(vdda)", "i(vctl)", "v(tmon)"] + [f"i({a})" for a in SUPPLIES.values()]
 
 
 class StackRunError(pll.BenchError):
@@ -104,6 +110,23 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     return [p for p in found[0] if "=" not in p]
 
 
+def pair_source(netlist: Path) -> str:
+    """The common source node of the stack's cross-coupled pair, found by its connection (drain on
+    one tank node, gate on the other), not by a device name: the tail current flows into it."""
+    text = netlist.read_text().replace("\n+", " ")
+    m = re.search(r"^\.subckt\s+stack\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise StackRunError("no stack subcircuit")
+    srcs = set()
+    for ln in m.group(0).splitlines():
+        f = ln.split()
+        if len(f) > 5 and f[0][0] in "Xx" and "fet" in f[5].lower() and {f[1], f[2]} == {"tank_p", "tank_n"}:
+            srcs.add(f[3])
+    if len(srcs) != 1:
+        raise StackRunError(f"the stack's cross-coupled pair's source: found {sorted(srcs)}")
+    return srcs.pop()
+
+
 def instance(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> str:
     missing = [p for p in ports if p.lower() not in nets]
     if missing:
@@ -122,6 +145,7 @@ class Step:
     dvvar: float = 0.0              # V in series with the bias block's vvar output
     dva: float = 0.0                # V in series with the bias block's va output
     di_vco: float = 0.0             # A sunk from i_vco besides the bias block's current
+    di_tail: float = 0.0            # A added into the pair's common source (the tail's output)
 
     def __post_init__(self):
         if not 0 <= int(self.code) <= 15 or int(self.code) != self.code:
@@ -206,7 +230,13 @@ class StackRun:
                 pts.append(f"{t:.6e} {v0:.6g} {t + EDGE:.6e} {v1:.6g}")
         return "pwl(" + " ".join(pts) + ")"
 
-    def deck(self, steps: list[Step], name: str, temp: float | None, save_all: bool = True) -> tuple[Path, list[float], float]:
+    def deck(self, steps: list[Step], name: str, temp: float | None, control: list[str] | None = None,
+             extra: list[str] | None = None, stack_cell: str = "stack", ramp_s: float | None = None,
+             kicks: bool = True) -> tuple[Path, list[float], float]:
+        """Write the deck: the bench circuit with the steps' sources, and a transient (or, with
+        control, the given .control lines; extra lines go before the circuit). ramp_s: vdda, vddd
+        and en rise together from 0 over ramp_s (the start-up bench; steps then set code and vctrl
+        only). kicks=False leaves out the tank's and the ring's kicks."""
         run = self.run
         vdd = run.vdd
         starts = [0.0]
@@ -217,22 +247,27 @@ class StackRun:
         pert_vvar = any(s.dvvar for s in steps)
         pert_va = any(s.dva for s in steps)
         pert_i = any(s.di_vco for s in steps)
+        pert_t = any(s.di_tail for s in steps)
         if pert_va and not self.has_va:
             raise StackRunError("a va perturbation asked of a stack without a va port")
-        L = [f"* stackrun deck {name}: the stack's bench circuit (benches/stackrun.py), one transient",
+        L = [f"* stackrun deck {name}: the stack's bench circuit (benches/stackrun.py), "
+             + ("one transient" if control is None else "small signal"),
              f"* {len(steps)} plateaus, {tstop * 1e9:.1f} ns; corner {run.corner}, schematic",
              f".include {run.header}", f".include {run.netlist}", ".include design/coil.spice"]
+        L += extra or []
         if temp is not None:
             L += [f"* temperature set by this deck, not the corner's: {temp:g} C", f".temp {temp:g}"]
         L += ["* the temperature ngspice uses, read back by the script",
               "Btmon tmon 0 V=temper", "Rtmon tmon 0 1meg",
               "* supplies: vdda (stepped when a plateau asks), vddd; one 0 V ammeter a block",
-              f"Vdda vdda 0 {self._pwl(starts, vdda)}",
-              f"Vddd vddd 0 {vdd:.6g}",
+              (f"Vdda vdda 0 {self._pwl(starts, vdda)}" if ramp_s is None else
+               f"Vdda vdda 0 pwl(0 0 {ramp_s:.6e} {vdd:.6g})"),
+              (f"Vddd vddd 0 {vdd:.6g}" if ramp_s is None else f"Vddd vddd 0 pwl(0 0 {ramp_s:.6e} {vdd:.6g})"),
               "Vm_stack vdda vdda_stack 0", "Vm_bias vdda vdda_bias 0", "Vm_obuf vdda vdda_obuf 0",
               "Vm_divhi vddd vddd_divhi 0", "Vm_logic vddd vddd_logic 0",
-              "* en high from the start, through the logic's kit buffer",
-              f"Ven en 0 {vdd:.6g}",
+              ("* en high from the start, through the logic's kit buffer" if ramp_s is None else
+               "* en rises with the supplies, through the logic's kit buffer"),
+              (f"Ven en 0 {vdd:.6g}" if ramp_s is None else f"Ven en 0 pwl(0 0 {ramp_s:.6e} {vdd:.6g})"),
               "Xben en 0 0 vddd_logic vddd_logic en_b sky130_fd_sc_hd__buf_1",
               instance("Xbias", "bias", self.bias_ports, BIAS_NETS),
               "* bias outputs whose blocks are not here: NMOS diodes standing in for their receivers",
@@ -255,6 +290,10 @@ class StackRun:
             snets["va"] = "va"
         if pert_i:
             L.append(f"Ip_vco i_vco 0 {self._pwl(starts, [s.di_vco for s in steps])}")
+        if pert_t:
+            node = pair_source(run.netlist)
+            L += ["* a current step into the pair's common source beside the tail (read by Vm_stack)",
+                  f"Ip_tail vdda_stack xstack.{node} {self._pwl(starts, [s.di_tail for s in steps])}"]
         L.append("* band code from rail-level sources through the logic's kit buffers, ~450 um of wire")
         for b in range(3, -1, -1):
             lv = [((s.code >> b) & 1) * vdd for s in steps]
@@ -264,7 +303,7 @@ class StackRun:
         L += ["* control voltage held by the bench (the pump and filter's place), ~150 um of wire",
               f"Vctl vctrl 0 {self._pwl(starts, [s.vctrl for s in steps])}",
               "cw_vctrl vctrl 0 22.5f",
-              instance("Xstack", "stack", self.stack_ports, snets),
+              instance("Xstack", stack_cell, self.stack_ports, snets),
               "Xcoil tank_p tank_n ctap coil",
               "* tank to the coil and the buffer, ~90 um",
               "cw_tank_p tank_p 0 13.5f", "cw_tank_n tank_n 0 13.5f",
@@ -276,18 +315,21 @@ class StackRun:
               "* stack to the CML dividers <= 80 um",
               "cw_div_ip div_ip 0 12f", "cw_div_in div_in 0 12f", "cw_div_qp div_qp 0 12f",
               "cw_div_qn div_qn 0 12f", "cw_hq_p hq_p 0 3f", "cw_hq_n hq_n 0 3f",
-              "* kicks: 200 fC into the tank at 0.2 ns, 2 fC into the ring at 0.2, 4.2 and 8.2 ns",
-              f"Ikick tank_n tank_p pulse(0 {KICK_TANK_A:g} 0.2n 5p 5p {KICK_W:g} 1)",
-              f"Ikickr div_in div_ip pulse(0 {KICK_RING_A:g} 0.2n 5p 5p {KICK_W:g} 4n 3)",
               ".options method=trap"]
-        vecs = ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)", "v(clk_out_p)", "v(clk_out_n)",
-                "v(vctrl)", "v(vdda)", "i(vctl)", "v(tmon)"] + [f"i({a})" for a in SUPPLIES.values()]
-        L.append(".save " + " ".join(vecs))
-        L += [".control", "set wr_vecnames", "set wr_singlescale",
-              f"tran {T_STEP:g} {tstop:.6e} 0 {T_STEP:g}", "rusage all",
-              f"wrdata {name}.txt " + " ".join(vecs),
-              f'echo "deck_temp = {temp if temp is not None else float("nan")}"',
-              ".endc", ".end"]
+        if kicks:
+            L += ["* kicks: 200 fC into the tank at 0.2 ns, 2 fC into the ring at 0.2, 4.2 and 8.2 ns",
+                  f"Ikick tank_n tank_p pulse(0 {KICK_TANK_A:g} 0.2n 5p 5p {KICK_W:g} 1)",
+                  f"Ikickr div_in div_ip pulse(0 {KICK_RING_A:g} 0.2n 5p 5p {KICK_W:g} 4n 3)"]
+        if control is None:
+            vecs = TRAN_VECTORS
+            L.append(".save " + " ".join(vecs))
+            L += [".control", "set wr_vecnames", "set wr_singlescale",
+                  f"tran {T_STEP:g} {tstop:.6e} 0 {T_STEP:g}", "rusage all",
+                  f"wrdata {name}.txt " + " ".join(vecs),
+                  f'echo "deck_temp = {temp if temp is not None else float("nan")}"',
+                  ".endc", ".end"]
+        else:
+            L += control + [".end"]
         path = run.dir / f"{name}.sp"
         path.write_text("\n".join(x for x in L if x) + "\n")
         return path, starts, tstop
@@ -304,9 +346,7 @@ class StackRun:
         wall = time.time() - t0
         m = re.search(r"Accepted timepoints\s*=\s*(\d+)", out)
         nsteps = int(m.group(1)) if m else -1
-        names = ["v(tank_p)", "v(tank_n)", "v(div_ip)", "v(div_in)", "v(clk_out_p)", "v(clk_out_n)",
-                 "v(vctrl)", "v(vdda)", "i(vctl)", "v(tmon)"] + [f"i({a})" for a in SUPPLIES.values()]
-        w = read_wrdata(self.run.dir / f"{name}.txt", names)
+        w = read_wrdata(self.run.dir / f"{name}.txt", TRAN_VECTORS)
         t = w["time"]
         if t[-1] < tstop * (1 - 1e-6):
             raise StackRunError(f"{name}: the transient ended at {t[-1]} s, not {tstop} s")
@@ -348,18 +388,19 @@ class StackRun:
         i_ma = {blk: 1e3 * waveform.time_average(t, w[f"i({am})"], a, b) for blk, am in SUPPLIES.items()}
         tank_e = clock.crossings(t, vd, 0.0, "rise")
         in_win = tank_e[(tank_e >= a) & (tank_e <= b)]
-        osc = sw_d >= MIN_OSC_VPK and in_win.size >= 20
+        osc = sw_d >= MIN_OSC_VPK and in_win.size >= 3
         f = df = dsw = None
         div = None
         c_v = None
         if osc:
             f = clock.frequency(t, vd, 0.0, a, b)
-            mid = 0.5 * (a + b)
-            df = clock.frequency(t, vd, 0.0, mid, b) - clock.frequency(t, vd, 0.0, a, mid)
-            q = (b - a) / 4
-            s1 = (t >= a) & (t <= a + q)
-            s4 = (t >= b - q) & (t <= b)
-            dsw = float(np.ptp(vd[s4]) / np.ptp(vd[s1]) - 1)
+            if b - a >= 4e-9:          # halves of 2 ns or more: at least 3 edges each
+                mid = 0.5 * (a + b)
+                df = clock.frequency(t, vd, 0.0, mid, b) - clock.frequency(t, vd, 0.0, a, mid)
+                q = (b - a) / 4
+                s1 = (t >= a) & (t <= a + q)
+                s4 = (t >= b - q) & (t <= b)
+                dsw = float(np.ptp(vd[s4]) / np.ptp(vd[s1]) - 1)
             div_e = clock.crossings(t, w["v(div_ip)"] - w["v(div_in)"], 0.0, "rise")
             # the tank's edges must bracket the window for the division check
             a_d = max(a, float(tank_e[0]) + 1e-12)
@@ -395,6 +436,67 @@ class StackRun:
         q = -waveform.integral(t, w["i(vctl)"], tank_e[i0], tank_e[i1])
         return float(q / dv)
 
+    # ------------------------------------------------------------------ start-up margin (small signal)
+
+    def startup_margin(self, code: int, vctrl: float, name: str, temp: float | None = None,
+                       f_lo: float = 3e9, f_hi: float = 7e9, points: int = 801) -> dict:
+        """-gm/2 of the pair over the tank's loss at the operating point (the oscillator at rest,
+        where it must start), from two AC runs of the differential admittance between tank_p and
+        tank_n (a 1 A AC current source across them): with the pair, Y_with; with the pair's gates
+        held at their operating-point voltages by DC sources (its gm cut, its output conductance
+        and capacitances kept), Y_cut. At f0, where Im(Y_with) crosses zero (the small-signal
+        oscillation frequency), G_loss = Re(Y_cut) and gm/2 = Re(Y_cut) - Re(Y_with); the margin is
+        their ratio (above 1 the oscillator starts). The pair is found by its connection (drains
+        and gates crossed on tank_p / tank_n), the copy of the stack named stack_cut. The two
+        operating points must agree (tail and centre-tap voltages within 1 mV), or StackRunError."""
+        step = [Step(code, vctrl, 1e-9, 0.5e-9)]
+        ac = f"ac lin {points} {f_lo:g} {f_hi:g}"
+        probe = ["Iac tank_p tank_n dc 0 ac 1"]
+        node = pair_source(self.run.netlist)
+
+        def control(tag, f0=None):
+            c = [".control", "op",
+                 f'echo "{tag}_tank_p = $&v(tank_p)"', f'echo "{tag}_tank_n = $&v(tank_n)"',
+                 f'echo "{tag}_vt = $&v(xstack.{node})"', f'echo "{tag}_ctap = $&v(ctap)"',
+                 ac, "let y = 1/(v(tank_n)-v(tank_p))", "let yr = real(y)", "let yi = imag(y)"]
+            if f0 is None:
+                c += ["meas ac f0 when yi=0 cross=1", "meas ac gr find yr at=f0",
+                      f'echo "{tag}_f0 = $&f0"', f'echo "{tag}_g = $&gr"']
+            else:
+                c += [f"meas ac gr find yr at={f0:.6e}", f'echo "{tag}_g = $&gr"']
+            return c + [".endc"]
+
+        out1 = self.run.ngspice(self.deck(step, name + "_with", temp, control("with"), probe)[0], minutes=5)
+        e = lambda out, k: pll.echoed(out, k)  # noqa: E731
+        f0, g_with = e(out1, "with_f0"), e(out1, "with_g")
+        vp, vn = e(out1, "with_tank_p"), e(out1, "with_tank_n")
+        cut = [".subckt stack_cut " + " ".join(self.stack_ports)]
+        text = self.run.netlist.read_text().replace("\n+", " ")
+        body = re.search(r"^\.subckt\s+stack\s[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I).group(1)
+        n_cut = 0
+        for ln in body.splitlines():
+            f = ln.split()
+            if len(f) > 5 and f[0][0] in "Xx" and "fet" in f[5].lower() and {f[1], f[2]} == {"tank_p", "tank_n"}:
+                f[2] = "gcut_p" if f[2] == "tank_p" else "gcut_n"
+                ln = " ".join(f)
+                n_cut += 1
+            cut.append(ln)
+        if n_cut != 2:
+            raise StackRunError(f"{n_cut} pair devices found in the stack, not 2")
+        cut += [f"* the pair's gates held at the operating point's tank voltages: gm cut at AC",
+                f"Vcut_p gcut_p 0 {vp:.9g}", f"Vcut_n gcut_n 0 {vn:.9g}", ".ends stack_cut"]
+        out2 = self.run.ngspice(self.deck(step, name + "_cut", temp, control("cut", f0), probe + cut,
+                                          stack_cell="stack_cut")[0], minutes=5)
+        for k in ("vt", "ctap", "tank_p"):
+            a, b = e(out1, f"with_{k}"), e(out2, f"cut_{k}")
+            if abs(a - b) > 1e-3:
+                raise StackRunError(f"{name}: the cut pair's operating point moved: {k} {a:.4f} -> {b:.4f} V")
+        g_cut = e(out2, "cut_g")
+        if not g_cut > 0:
+            raise StackRunError(f"{name}: the tank's loss without the pair reads {g_cut} S")
+        gm2 = g_cut - g_with
+        return dict(f0=f0, g_loss=g_cut, gm_half=gm2, margin=gm2 / g_cut, g_with=g_with)
+
     # ------------------------------------------------------------------ the common shapes
 
     def staircase(self, code: int, vctrls: list[float], name: str, hold_s: float, settle_s: float,
@@ -408,7 +510,10 @@ class StackRun:
 
     def code_steps(self, codes: list[int], vctrl: float, name: str, hold_s: float, settle_s: float,
                    lead_s: float, temp: float | None = None, r15: bool = False, **kw) -> Result:
-        """vctrl fixed, the code stepped through codes (the search's table)."""
+        """vctrl fixed, the code stepped through codes (the search's table). A step that closes a
+        bank switch settles slowly (its drains discharge through the 28.8 kOhm drain bias): bit 3
+        was still 224 MHz off 15 ns after closing at tt (docs/notes/vco-code-steps.md); size
+        hold_s from that (40 ns or more after bit 2 or 3 closes)."""
         steps = [Step(codes[0], vctrl, lead_s, lead_s - (hold_s - settle_s))]
         steps += [Step(c, vctrl, hold_s, settle_s) for c in codes[1:]]
         return self.run_steps(steps, name, temp=temp, r15=r15, **kw)

@@ -2,9 +2,10 @@
 
 A point divides only if, over a window of at least MIN_WINDOW_S (100 ns) after settling,
 
-  1. the divided edges count exactly one for every two tank edges: the tank edges from the first
-     divided edge in the window up to the last number exactly 2 x (divided edges - 1), and no two
-     consecutive divided edges lie more than 2.5 or less than 1.5 tank periods apart; and
+  1. the divided edges count exactly one for every two tank edges: the tank periods from the first
+     divided edge in the window to the last (phi below, rounded) number exactly 2 x (divided edges
+     - 1), and no two consecutive divided edges lie more than 2.5 or less than 1.5 tank periods
+     apart; and
   2. their phase to every second tank edge stays constant: the peak-to-peak excursion of that phase
      over the window is at most PHASE_BOUND_DEG (2 degrees of the divided clock, 360 = two tank
      periods).
@@ -57,7 +58,7 @@ class DivideCheck:
     locked: bool               # divides by exactly 2 (R15) over the window
     r15: bool                  # True: the full R15 check (window >= MIN_WINDOW_S); False: a 1:2 count only
     window_s: float            # the window's length (s)
-    n_tank: int                # tank rising edges from the first to the last divided edge (excl. the last)
+    n_tank: int                # tank periods from the first to the last divided edge (rounded)
     n_div: int                 # divided rising edges in the window
     slips: int                 # net whole divided cycles gained (+) or lost (-) over the window
     phase_deg: float           # mean delay of a divided edge after the tank edge before it (0..180)
@@ -115,7 +116,9 @@ def _check(tank_edges, div_edges, t_from, t_to, r15: bool, bound_deg: float) -> 
     gaps = np.diff(phi)
     k = np.arange(dv.size)
     e = phi - 2 * k
-    n_tank = int(np.count_nonzero((tk >= dv[0]) & (tk < dv[-1])))
+    # tank periods from the first divided edge to the last, on the continuous count (an edge that
+    # falls on a tank edge cannot be counted twice or missed)
+    n_tank = int(np.round(phi[-1] - phi[0]))
     # net whole divided cycles gained or lost: the excess's drift in units of two tank periods
     slips = int(np.round((e[-1] - e[0]) / 2.0))
     pp = float(180.0 * (e.max() - e.min()))

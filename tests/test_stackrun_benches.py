@@ -1,0 +1,144 @@
+"""The vco, ilfd and startup benches' own arithmetic, without ngspice: the ilfd's claimed range, the
+start-up time from a synthetic start-up record, the stack's pair found by its connection."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ilfd  # noqa: E402
+import startup  # noqa: E402
+import stackrun  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+G = 1e9
+
+
+def test_claimed_range_all_divide():
+    pts = [(4.60 * G, True), (4.75 * G, True), (4.88 * G, True), (4.95 * G, True), (5.20 * G, True)]
+    assert ilfd.claimed_range(pts) == (4.60 * G, 5.20 * G)
+
+
+def test_claimed_range_stops_at_the_first_failure_each_way():
+    pts = [(4.60 * G, True), (4.68 * G, False), (4.75 * G, True), (4.88 * G, True),
+           (4.95 * G, True), (5.05 * G, False), (5.20 * G, True)]
+    lo, hi = ilfd.claimed_range(pts)
+    assert lo == 4.75 * G and hi == 4.95 * G
+    # the same points in another order give the same answer
+    assert ilfd.claimed_range(pts[::-1]) == (lo, hi)
+
+
+def test_claimed_range_a_failure_at_the_same_frequency_counts():
+    # two codes reach 4.75 GHz; one of them does not divide there: the range ends above it
+    pts = [(4.60 * G, True), (4.75 * G, True), (4.75 * G, False), (4.88 * G, True), (4.95 * G, True)]
+    assert ilfd.claimed_range(pts)[0] == 4.88 * G
+
+
+def test_claimed_range_nothing_near_the_middle():
+    pts = [(4.60 * G, True), (4.88 * G, False), (4.95 * G, True), (5.2 * G, True)]
+    lo, hi = ilfd.claimed_range(pts)
+    assert lo == 4.9 * G and hi == 5.2 * G        # nothing claimed below 4.9: a failing f_low
+    assert ilfd.claimed_range([(4.95 * G, False)]) == (4.9 * G, 4.9 * G)
+
+
+def test_claimed_range_garbled():
+    with pytest.raises(MeasureError):
+        ilfd.claimed_range([])
+    with pytest.raises(MeasureError):
+        ilfd.claimed_range([(float("nan"), True)])
+
+
+def record(t_rise=300e-9, t_div=None, final=0.35, t_end=700e-9, dt=10e-12, div_ratio=2.0):
+    """A tank whose swing rises as a ramp to `final` at t_rise, and a divided clock that divides by
+    2 from t_div on (by 3 before it)."""
+    t = np.arange(0, t_end, dt)
+    f = 4.9e9
+    env = final * np.clip((t - 100e-9) / (t_rise - 100e-9), 0.002, 1.0)
+    vt = env * np.sin(2 * np.pi * f * t)
+    ph = np.where(t < (t_div or 0), 2 * np.pi * f * t / 3, 2 * np.pi * f * t / div_ratio)
+    vd = np.sin(ph)
+    return t, vt, vd
+
+
+def test_start_time_known_answer():
+    t, vt, vd = record(t_rise=300e-9)
+    r = startup.start_time(t, vt, vd)
+    # the envelope crosses 90 % at 100 + 0.9 x 200 = 280 ns (1 ns bins)
+    assert r["t90"] == pytest.approx(280e-9, abs=1.5e-9)
+    assert r["final"] == pytest.approx(0.35, rel=1e-3) and r["settled"]
+    assert r["r15"].locked and r["t_div"] < r["t90"]
+
+
+def test_start_time_waits_for_the_divider():
+    t, vt, vd = record(t_rise=300e-9, t_div=400e-9)
+    r = startup.start_time(t, vt, vd)
+    assert r["t_div"] == pytest.approx(400e-9, abs=2e-9)
+    assert max(r["t90"], r["t_div"]) == r["t_div"]
+
+
+def test_start_time_divider_never_divides():
+    t, vt, vd = record(div_ratio=2.5)
+    r = startup.start_time(t, vt, vd)
+    assert math.isinf(r["t_div"]) and not r["r15"].locked
+
+
+def test_start_time_unsettled_and_garbled():
+    t, vt, vd = record(t_rise=690e-9)
+    assert not startup.start_time(t, vt, vd)["settled"]
+    with pytest.raises(MeasureError):
+        startup.envelope(t[::2000], vt[::2000], t[0], t[-1])       # too few samples a bin
+
+
+def test_pair_source_by_connection(tmp_path):
+    net = tmp_path / "c.spice"
+    net.write_text(".subckt stack vdda vss tank_p tank_n\n"
+                   "XA tank_p tank_n node_s node_s sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35\n"
+                   "XB tank_n tank_p node_s node_s sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35\n"
+                   "XC other tank_p vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15\n.ends\n")
+    assert stackrun.pair_source(net) == "node_s"
+    net.write_text(".subckt stack vdda vss tank_p tank_n\n.ends\n")
+    with pytest.raises(stackrun.StackRunError):
+        stackrun.pair_source(net)
+
+
+import vco  # noqa: E402
+
+
+def band(f_at_035, kvco=240e6):
+    return {round(0.35 + 0.05 * k, 4): f_at_035 + kvco * 0.05 * k for k in range(21)}
+
+
+def test_overlap_known_answer():
+    # bands 240 MHz wide, 60 MHz apart: the lower band's top is 180 MHz above the upper's bottom,
+    # 300 % of a step
+    curves = {7: band(4.90e9), 8: band(4.84e9)}
+    ov, c, step, _ = vco.overlap(curves)
+    assert c == 7 and step == pytest.approx(60e6) and ov == pytest.approx(300.0)
+
+
+def test_overlap_picks_the_least_in_either_order():
+    # 240 MHz bands; steps of 60 MHz (300 %) and 120 MHz (100 %), the wider step first or last
+    a = {7: band(4.90e9), 8: band(4.84e9), 9: band(4.72e9)}
+    b = {7: band(4.90e9), 8: band(4.78e9), 9: band(4.72e9)}
+    ov_a, c_a, st_a, _ = vco.overlap(a)
+    ov_b, c_b, st_b, _ = vco.overlap(b)
+    assert (c_a, c_b) == (8, 7)
+    assert ov_a == pytest.approx(100.0) and ov_b == pytest.approx(100.0)
+    assert st_a == pytest.approx(120e6) and st_b == pytest.approx(120e6)
+
+
+def test_overlap_gap_is_negative_and_garbled_fails():
+    curves = {3: band(5.30e9, kvco=40e6), 4: band(5.20e9, kvco=40e6)}   # 40 MHz wide, 100 MHz apart
+    ov, _, step, _ = vco.overlap(curves)
+    assert step == pytest.approx(100e6) and ov == pytest.approx(-60.0)
+    with pytest.raises(MeasureError):
+        vco.overlap({3: band(5.3e9)})
+    with pytest.raises(MeasureError):
+        vco.overlap({3: band(5.0e9), 4: band(5.1e9)})      # the higher code above: not a bank step
+    with pytest.raises(MeasureError):
+        vco.overlap({3: {0.35: 5.1e9}, 4: {0.40: 5.0e9}})
