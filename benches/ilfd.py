@@ -12,9 +12,11 @@ every second tank edge stays within 2 degrees peak to peak. After a 0.5 V step t
 frequency still moves by ~1 MHz at 25 ns (docs/notes/vco-plateaus.md), which moves a locked
 divider's phase by well under a degree; a 100 ns window catches every beat of up to 100 ns by its
 count, and slower beats by their phase unless the window sits on the beat's bottleneck
-(measure/divide.py says how far). Codes are walked outward from code 8; a code whose band is not
-yet known is probed first (one plateau at its end nearest 4.9 GHz), and the walk stops in each
-direction at the first code that does not touch 4.70-5.10 GHz.
+(measure/divide.py says how far). Codes are walked outward from code 8; a code whose band lies above the
+last one touches while its low end (0.35 V) is at most 5.10 GHz, one below while its high end
+(1.35 V) is at least 4.70 GHz; that end is probed first (one plateau) unless the neighbour's band,
+shifted by the last step, makes it clear, and the walk stops in each direction at the first code
+that does not touch.
 
 Figures (schematic):
   f_low_ghz, f_high_ghz   the unbroken range through 4.9 GHz. Tested points are ordered by their
@@ -121,10 +123,15 @@ class IlfdBench:
             prev, c, step = 8, 8 + direction, 65e6
             while 0 <= c <= 15:
                 lo_p, hi_p = self.band(self.points[prev])
-                inner = (lo_p + step) if direction < 0 else (hi_p - step)
-                if not TOUCH[0] + PREDICT_MARGIN_HZ <= inner <= TOUCH[1] - PREDICT_MARGIN_HZ:
+                # a band above the last touches while its low end is <= 5.10 GHz, one below while
+                # its high end is >= 4.70 GHz (probed unless clearly so)
+                if direction < 0:
+                    clear = lo_p + step <= TOUCH[1] - PREDICT_MARGIN_HZ
+                else:
+                    clear = hi_p - step >= TOUCH[0] + PREDICT_MARGIN_HZ
+                if not clear:
                     f = self.probe(c, V_POINTS[0] if direction < 0 else V_POINTS[-1])
-                    if f is None or not TOUCH[0] <= f <= TOUCH[1]:
+                    if f is None or (f > TOUCH[1] if direction < 0 else f < TOUCH[0]):
                         break
                 lo, hi = self.band(self.code_run(c))
                 if not (hi >= TOUCH[0] and lo <= TOUCH[1]):

@@ -7,9 +7,10 @@ made it; any simulation that fails, any missing or garbled output, exits non-zer
 What it runs (schematic; each code one ngspice transient, vctrl stepped inside it):
  1. codes whose band touches 4.70-5.10 GHz: vctrl from 0.35 to 1.35 V in 50 mV steps (a lead-in
     plateau at 0.35 V that holds the tank's start, then 20 plateaus). Found outward from code 8:
-    a code whose band is not yet known is probed first at its end nearest 4.9 GHz (one plateau)
-    unless its neighbour's band, shifted by the last code step, puts it clearly inside; the walk in
-    each direction stops at the first code that does not touch.
+    a code whose band lies above the last one touches while its low end (0.35 V) is at most
+    5.10 GHz, one below while its high end (1.35 V) is at least 4.70 GHz; that end is probed first
+    (one plateau) unless the neighbour's band, shifted by the last code step, puts it clearly
+    inside; the walk in each direction stops at the first code that does not touch.
  2. every other code: one plateau at the window end that bank_top / bank_bottom read (1.35 V for
     codes above the touching ones, 0.35 V below), so that all 16 codes are measured.
  3. at the 5.00 GHz lock point (the touching code whose frequency at vpreset 0.85 V is nearest
@@ -186,13 +187,16 @@ class VcoBench:
                 # a lower code adds less bank capacitance: its band lies higher
                 guess = 65e6 if step_hz is None else step_hz
                 pred = (lo_p + guess, hi_p + guess) if direction < 0 else (lo_p - guess, hi_p - guess)
-                # the band's end nearest 4.9 GHz: the low end (0.35 V) above, the high end below
-                inner_v = V_LO if direction < 0 else V_HI
-                inner_pred = pred[0] if direction < 0 else pred[1]
-                clearly_in = (TOUCH[0] + PREDICT_MARGIN_HZ <= inner_pred <= TOUCH[1] - PREDICT_MARGIN_HZ)
+                # a band above the last one touches while its low end (0.35 V) is <= 5.10 GHz, a band
+                # below while its high end (1.35 V) is >= 4.70 GHz: probe that end unless the
+                # prediction is clear by PREDICT_MARGIN_HZ
+                if direction < 0:
+                    inner_v, clearly_in = V_LO, pred[0] <= TOUCH[1] - PREDICT_MARGIN_HZ
+                else:
+                    inner_v, clearly_in = V_HI, pred[1] >= TOUCH[0] + PREDICT_MARGIN_HZ
                 if not clearly_in:
                     f = self.probe(c, inner_v)
-                    if f is None or not TOUCH[0] <= f <= TOUCH[1]:
+                    if f is None or (f > TOUCH[1] if direction < 0 else f < TOUCH[0]):
                         break                    # c does not touch: the walk ends here
                 self.staircase(c)
                 lo, hi = self.ends(self.bands[c])
