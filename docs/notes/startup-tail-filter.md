@@ -1,0 +1,18 @@
+# startup bench: the tank reaches 90 % of its swing 1.78 us after en (open until the bypass lands)
+
+**Seen:** startup bench at tt, 125 C (`signoff sim signoff/ebepll.toml startup --corner tt
+--at temp=125`, schematic, benches of commit 6e1a6de on the stack and bias of commit f5d19a1,
+2026-12-21): supplies, en and vctrl ramped from 0 over 50 ns with every node at 0 (uic), code 8,
+seeded noise across the tank (13.4 pA/rtHz at 4.78 GHz from .noise) and the ring (27.0 pA/rtHz).
+`start_ns` = 1782 against osc_start's 1000 ns: the tank's differential swing stayed below 1 mV
+until ~1.0 us, reached 74 mV at 1.2 us, 0.29 V at 1.4 us, 0.365 V at 1.8 us and 0.403 V at 2.49 us
+(still creeping up by ~1 % in the last 150 ns); the ILFD divided 1:2 from 1148 ns on (R15 over the
+last 100 ns: 1.05 degrees peak to peak). The transient took 23.5 minutes of one core.
+
+**Cause:** design review R11. The tail's gate filter (28.8 kOhm into 1.27 pF of MIM and the tail's
+~13-20 pF of gate) lets the 25 uA diode current build the tail's gate voltage over ~1-2 us after
+the bias block is up, so the pair's gm exceeds the tank's loss only after ~1 us and the tail's
+current still creeps at 2.5 us.
+
+**Fix:** the stack's tail filter bypass while the bias block's start-up flag `stup` is high (the
+stack's `Ports:` change, not yet in this branch's main). The bench runs again when it lands.
