@@ -7,7 +7,9 @@ seeded noise across the tank (13.4 pA/rtHz at 4.78 GHz from .noise) and the ring
 `start_ns` = 1782 against osc_start's 1000 ns: the tank's differential swing stayed below 1 mV
 until ~1.0 us, reached 74 mV at 1.2 us, 0.29 V at 1.4 us, 0.365 V at 1.8 us and 0.403 V at 2.49 us
 (still creeping up by ~1 % in the last 150 ns); the ILFD divided 1:2 from 1148 ns on (R15 over the
-last 100 ns: 1.05 degrees peak to peak). The transient took 23.5 minutes of one core.
+last 100 ns: 1.05 degrees peak to peak). The transient took 23.5 minutes of one core. At tt,
+-40 C (same commit, `--at temp=-40`): `start_ns` = 1334 (the ILFD divided from 679 ns; final
+differential swing 0.817 V; 27.7 minutes).
 
 **Cause:** design review R11. The tail's gate filter (28.8 kOhm into 1.27 pF of MIM and the tail's
 ~13-20 pF of gate) lets the 25 uA diode current build the tail's gate voltage over ~1-2 us after
