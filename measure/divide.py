@@ -23,7 +23,10 @@ Why 2 degrees. A locked divider's phase is fixed by its detuning from the inject
 plateau it moves only as the tank's frequency finishes settling. A residual of 0.1 MHz at the tank
 (a vctrl step ~20 ns old) moves it by well under 0.1 degree for a locking half-range of 100 MHz or
 more at the divided output, even near the range's edge, and the edges are located to ~0.01 ps
-(ngspice trap, 4 ps steps): 2 degrees is more than ten times that floor. A pulled divider (Adler:
+(ngspice trap, 4 ps steps): 2 degrees is more than ten times that floor. Measured: the ilfd bench at
+tt, 125 C (schematic, stack of commit f5d19a1, 2026-12-21) read 0.02-0.04 degrees on most of its
+30 dividing points and 0.41 at the most (code 10 at 0.35 V, 25 ns after the tank's start); the
+startup bench's last 100 ns read 1.05 degrees while the tail current was still creeping. A pulled divider (Adler:
 d(theta)/dt = dw - wL sin(theta), |dw| > wL) beats with period T_b and its phase advances a full
 360 degrees each beat, so any window at least T_b long holds a slip and fails the count. A beat longer
 than the window fails the phase bound unless the window sits on the beat's bottleneck, where the
