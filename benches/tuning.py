@@ -3,6 +3,7 @@
 control-voltage window at both temperature ends, and a PNG of them.
 
     python3 benches/tuning.py OUT_DIR [CORNER]     (CORNER: tt, slow or fast; default tt)
+    python3 benches/tuning.py --plot OUT_DIR [CORNER]   the plot alone, from a vco run already in OUT_DIR
 
 It runs `signoff sim signoff/ebepll.toml vco --corner CORNER --out OUT_DIR` (the vco bench at -40
 and 125 C: benches/vco.py, schematic), reads the tables the bench leaves in its run folders
@@ -33,13 +34,15 @@ def read_table(path: Path) -> dict[int, list[tuple[float, float]]]:
     return {c: sorted(v) for c, v in rows.items()}
 
 
-def main(out_dir: str, corner: str = "tt") -> int:
+def main(out_dir: str, corner: str = "tt", run: bool = True) -> int:
     out = Path(out_dir)
-    res = subprocess.run(["signoff", "sim", "signoff/ebepll.toml", "vco", "--corner", corner, "--out", str(out)],
-                         cwd=ROOT)
-    if res.returncode != 0:
-        raise SystemExit(f"signoff sim vco --corner {corner} failed ({res.returncode})")
-    tables = sorted((out / "spec" / "vco").glob(f"{corner}_temp_*/vco_table.csv"))
+    if run:
+        res = subprocess.run(["signoff", "sim", "signoff/ebepll.toml", "vco", "--corner", corner, "--out",
+                              str(out)], cwd=ROOT)
+        if res.returncode != 0:
+            raise SystemExit(f"signoff sim vco --corner {corner} failed ({res.returncode})")
+    tables = sorted((out / "spec" / "vco").glob(f"{corner}_temp_*/vco_table.csv"),
+                    key=lambda p: float(p.parent.name.split("_temp_")[1]))
     if len(tables) != 2:
         raise SystemExit(f"expected the vco bench's tables at two temperatures, found {tables}")
     import matplotlib
@@ -50,7 +53,7 @@ def main(out_dir: str, corner: str = "tt") -> int:
         temp = path.parent.name.split("_temp_")[1]
         for code, pts in sorted(read_table(path).items()):
             v, f = zip(*pts)
-            ax.plot(v, f, marker="." if len(v) > 2 else "o", lw=0.8, ms=3,
+            ax.plot(v, f, marker="." if len(v) > 2 else "o", lw=0.8, ms=3, color=plt.cm.viridis(code / 15),
                     label=str(code) if code % 3 == 0 else None)
         ax.axhspan(4.8, 5.0, color="grey", alpha=0.15, lw=0)
         ax.set_xlabel("vctrl (V)")
@@ -64,6 +67,10 @@ def main(out_dir: str, corner: str = "tt") -> int:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3):
+    args = sys.argv[1:]
+    plot_only = bool(args) and args[0] == "--plot"
+    if plot_only:
+        args = args[1:]
+    if len(args) not in (1, 2):
         sys.exit(__doc__)
-    sys.exit(main(*sys.argv[1:]))
+    sys.exit(main(*args, run=not plot_only))
