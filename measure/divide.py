@@ -2,9 +2,10 @@
 
 A point divides only if, over a window of at least MIN_WINDOW_S (100 ns) after settling,
 
-  1. the divided edges count exactly one for every two tank edges: the tank edges from the first
-     divided edge in the window up to the last number exactly 2 x (divided edges - 1), and no two
-     consecutive divided edges lie more than 2.5 or less than 1.5 tank periods apart; and
+  1. the divided edges count exactly one for every two tank edges: the tank periods from the first
+     divided edge in the window to the last (phi below, rounded) number exactly 2 x (divided edges
+     - 1), and no two consecutive divided edges lie more than 2.5 or less than 1.5 tank periods
+     apart; and
   2. their phase to every second tank edge stays constant: the peak-to-peak excursion of that phase
      over the window is at most PHASE_BOUND_DEG (2 degrees of the divided clock, 360 = two tank
      periods).
@@ -22,7 +23,10 @@ Why 2 degrees. A locked divider's phase is fixed by its detuning from the inject
 plateau it moves only as the tank's frequency finishes settling. A residual of 0.1 MHz at the tank
 (a vctrl step ~20 ns old) moves it by well under 0.1 degree for a locking half-range of 100 MHz or
 more at the divided output, even near the range's edge, and the edges are located to ~0.01 ps
-(ngspice trap, 4 ps steps): 2 degrees is more than ten times that floor. A pulled divider (Adler:
+(ngspice trap, 4 ps steps): 2 degrees is more than ten times that floor. Measured: the ilfd bench at
+tt, 125 C (schematic, stack of commit f5d19a1, 2026-12-21) read 0.02-0.04 degrees on most of its
+30 dividing points and 0.41 at the most (code 10 at 0.35 V, 25 ns after the tank's start); the
+startup bench's last 100 ns read 1.05 degrees while the tail current was still creeping. A pulled divider (Adler:
 d(theta)/dt = dw - wL sin(theta), |dw| > wL) beats with period T_b and its phase advances a full
 360 degrees each beat, so any window at least T_b long holds a slip and fails the count. A beat longer
 than the window fails the phase bound unless the window sits on the beat's bottleneck, where the
@@ -57,7 +61,7 @@ class DivideCheck:
     locked: bool               # divides by exactly 2 (R15) over the window
     r15: bool                  # True: the full R15 check (window >= MIN_WINDOW_S); False: a 1:2 count only
     window_s: float            # the window's length (s)
-    n_tank: int                # tank rising edges from the first to the last divided edge (excl. the last)
+    n_tank: int                # tank periods from the first to the last divided edge (rounded)
     n_div: int                 # divided rising edges in the window
     slips: int                 # net whole divided cycles gained (+) or lost (-) over the window
     phase_deg: float           # mean delay of a divided edge after the tank edge before it (0..180)
@@ -115,7 +119,9 @@ def _check(tank_edges, div_edges, t_from, t_to, r15: bool, bound_deg: float) -> 
     gaps = np.diff(phi)
     k = np.arange(dv.size)
     e = phi - 2 * k
-    n_tank = int(np.count_nonzero((tk >= dv[0]) & (tk < dv[-1])))
+    # tank periods from the first divided edge to the last, on the continuous count (an edge that
+    # falls on a tank edge cannot be counted twice or missed)
+    n_tank = int(np.round(phi[-1] - phi[0]))
     # net whole divided cycles gained or lost: the excess's drift in units of two tank periods
     slips = int(np.round((e[-1] - e[0]) / 2.0))
     pp = float(180.0 * (e.max() - e.min()))
