@@ -31,6 +31,9 @@ Figures (schematic):
                           two codes reach, both must divide.
   points_tested, points_failed, worst_phase_pp_deg   the count, the failures, the largest phase
                           excursion among the points that divide
+
+Cost (measured): 54 minutes at tt, 125 C (3885 simulated ns: 10 codes of 381 ns and probes, one
+core, 2026-12-21), against a budget of 6 minutes: R15's 100 ns at 30 points is 3 us on its own.
 """
 
 from __future__ import annotations

@@ -23,6 +23,9 @@ loads), at the corner and temperature the sign-off tool gives.
     start_ns = max(t90, t_div) - t_en, with t_en = 0, the start of en's rise (conservative: en
     crosses half of vdd 25 ns later). A tank or divider that has not started by tstop prints
     start_ns = tstop in ns, a failing figure.
+
+Cost (measured): 24-36 minutes a run at tt (2.5 simulated us; one core, 2026-12-21), against a
+budget of 2 minutes; a tank that oscillates from early on (the tail bypass) costs the most.
 """
 
 from __future__ import annotations

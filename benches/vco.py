@@ -52,6 +52,12 @@ Figures:
                             block's filter corners; the tail's MHz/mA is over the stack's own
                             measured supply-current change
   dead_points               plateaus in the window where the tank does not oscillate (0 expected)
+  sim_ns, wall_min          the bench's simulated time and wall time
+
+Cost (measured, one core a run, the machine shared with other work, 2026-12-21): 28-37 minutes a
+run at tt and slow, both temperature ends (1565-1831 simulated ns, ~1 s of one core a simulated ns
+on this bench circuit), against a budget of 5 minutes. The staircases of the 8-10 codes that touch
+4.70-5.10 GHz (21 plateaus each) are ~80 % of it; docs/notes/vco-plateaus.md.
 """
 
 from __future__ import annotations
