@@ -6,7 +6,8 @@ made it; any simulation that fails, any missing or garbled output, exits non-zer
 
 What it runs (schematic; each code one ngspice transient, vctrl stepped inside it):
  1. codes whose band touches 4.70-5.10 GHz: vctrl from 0.35 to 1.35 V in 50 mV steps (a lead-in
-    plateau at 0.35 V that holds the tank's start, then 20 plateaus). Found outward from code 8:
+    plateau at 0.35 V that holds the tank's start, then 20 plateaus). Found outward from code 8 (or,
+    when code 8's band misses 4.70-5.10 GHz, from the first code toward it whose facing end reaches it):
     a code whose band lies above the last one touches while its low end (0.35 V) is at most
     5.10 GHz, one below while its high end (1.35 V) is at least 4.70 GHz; that end is probed first
     (one plateau) unless the neighbour's band, shifted by the last code step, puts it clearly
@@ -181,14 +182,32 @@ class VcoBench:
 
     def walk(self) -> None:
         self.staircase(8, lag=True)
+        start = 8
         lo8, hi8 = self.ends(self.bands[8])
         if not self.touches(lo8, hi8, TOUCH):
-            raise pll.BenchError(f"code 8's band {lo8 / 1e9:.3f}-{hi8 / 1e9:.3f} GHz does not touch "
-                                 "4.70-5.10 GHz: the walk from code 8 has nowhere to start")
+            # code 8's band misses 4.70-5.10 GHz: probe toward it (the end facing it) for a code that
+            # touches, and walk from there
+            d = -1 if hi8 < TOUCH[0] else +1
+            c = 8 + d
+            while 0 <= c <= 15:
+                f = self.probe(c, V_HI if d < 0 else V_LO)
+                if f is not None and (f >= TOUCH[0] if d < 0 else f <= TOUCH[1]):
+                    break
+                c += d
+            else:
+                raise pll.BenchError("no code's band touches 4.70-5.10 GHz")
+            self.staircase(c)
+            start = c
+            self.run.note(f"code 8's band {lo8 / 1e9:.3f}-{hi8 / 1e9:.3f} GHz misses 4.70-5.10 GHz: walk from code {c}")
         for direction in (-1, +1):         # -1: toward code 0 (higher frequencies)
-            prev, c = 8, 8 + direction
+            prev, c = start, start + direction
             step_hz = None
             while 0 <= c <= 15:
+                if c in self.bands:        # measured already (code 8, walking back toward it)
+                    if not self.touches(*self.ends(self.bands[c]), TOUCH):
+                        break
+                    prev, c = c, c + direction
+                    continue
                 lo_p, hi_p = self.ends(self.bands[prev])
                 # a lower code adds less bank capacitance: its band lies higher
                 guess = 65e6 if step_hz is None else step_hz
