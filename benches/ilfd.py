@@ -12,7 +12,8 @@ every second tank edge stays within 2 degrees peak to peak. After a 0.5 V step t
 frequency still moves by ~1 MHz at 25 ns (docs/notes/vco-plateaus.md), which moves a locked
 divider's phase by well under a degree; a 100 ns window catches every beat of up to 100 ns by its
 count, and slower beats by their phase unless the window sits on the beat's bottleneck
-(measure/divide.py says how far). Codes are walked outward from code 8; a code whose band lies above the
+(measure/divide.py says how far). Codes are walked outward from code 8 (or, when code 8's band misses 4.70-5.10 GHz, from the first
+code toward it that reaches it); a code whose band lies above the
 last one touches while its low end (0.35 V) is at most 5.10 GHz, one below while its high end
 (1.35 V) is at least 4.70 GHz; that end is probed first (one plateau) unless the neighbour's band,
 shifted by the last step, makes it clear, and the walk stops in each direction at the first code
@@ -120,11 +121,29 @@ class IlfdBench:
 
     def walk(self) -> None:
         lo, hi = self.band(self.code_run(8))
+        start = 8
         if not (hi >= TOUCH[0] and lo <= TOUCH[1]):
-            raise pll.BenchError(f"code 8's band {lo / 1e9:.3f}-{hi / 1e9:.3f} GHz does not touch 4.70-5.10 GHz")
-        for direction in (-1, +1):
-            prev, c, step = 8, 8 + direction, 65e6
+            # code 8's band misses 4.70-5.10 GHz: probe toward it for a code that reaches it
+            d = -1 if hi < TOUCH[0] else +1
+            c = 8 + d
             while 0 <= c <= 15:
+                f = self.probe(c, V_POINTS[-1] if d < 0 else V_POINTS[0])
+                if f is not None and (f >= TOUCH[0] if d < 0 else f <= TOUCH[1]):
+                    break
+                c += d
+            else:
+                raise pll.BenchError("no code's band touches 4.70-5.10 GHz")
+            self.code_run(c)
+            start = c
+        for direction in (-1, +1):
+            prev, c, step = start, start + direction, 65e6
+            while 0 <= c <= 15:
+                if c in self.points:       # measured already (code 8, walking back toward it)
+                    lo, hi = self.band(self.points[c])
+                    if not (hi >= TOUCH[0] and lo <= TOUCH[1]):
+                        break
+                    prev, c = c, c + direction
+                    continue
                 lo_p, hi_p = self.band(self.points[prev])
                 # a band above the last touches while its low end is <= 5.10 GHz, one below while
                 # its high end is >= 4.70 GHz (probed unless clearly so)
