@@ -14,3 +14,9 @@ its probed end above 5.10 GHz.
 **Fix:** `benches/vco.py` and `benches/ilfd.py` decide from the end that faces away from code 8: a
 band above the last one touches while its low end (0.35 V) is at most 5.10 GHz, a band below
 while its high end (1.35 V) is at least 4.70 GHz. The -40 C run was made again with the fix.
+
+**Seen again, another way:** vco bench at fast, 125 C (merge 1e302b7, bench commit of the note
+on the tail pushing, 2026-12-21): `bench failed: code 8's band 4.529-4.684 GHz does not touch
+4.70-5.10 GHz`. **Cause:** the walk had to start on code 8. **Fix:** when code 8's band misses the
+window, both benches probe toward it (the end of each band that faces the window) for the first
+code that reaches it and walk from there; code 8's own staircase still gives the lag figure.
