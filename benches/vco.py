@@ -258,7 +258,7 @@ class VcoBench:
         dead = [p for p in all_p if not p.oscillating]
         for p in dead:
             self.run.note(f"dead: {p.describe()}")
-        codes_seen = sorted(set(touching) | set(self.probes))
+        codes_seen = sorted(set(self.bands) | set(self.probes))
         if codes_seen != list(range(16)):
             raise pll.BenchError(f"codes measured: {codes_seen}, not all 16")
         src = f"vco staircases (codes {sorted(self.bands)}) and end probes ({self.sch})"

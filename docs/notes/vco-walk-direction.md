@@ -20,3 +20,7 @@ on the tail pushing, 2026-12-21): `bench failed: code 8's band 4.529-4.684 GHz d
 4.70-5.10 GHz`. **Cause:** the walk had to start on code 8. **Fix:** when code 8's band misses the
 window, both benches probe toward it (the end of each band that faces the window) for the first
 code that reaches it and walk from there; code 8's own staircase still gives the lag figure.
+That run (fast, 125 C, bench commit before this note's fix of the count) then stopped at its end
+with `codes measured: [0..7, 9..15], not all 16`: code 8's staircase, not touching the window, was
+left out of the count of codes measured. Fixed (every staircase and probe counts); not run again
+yet.
