@@ -95,6 +95,65 @@ class StackRunError(pll.BenchError):
     """A stack transient that did not run, or whose output is missing or garbled."""
 
 
+def trap_frequency(f_num: float, h) -> float:
+    """The continuous-time frequency (Hz) of an oscillation that the trapezoidal rule, with the
+    time steps h (s) of a window, shows at f_num (Hz; from its zero crossings on the steps' time
+    axis). Each step of an undamped oscillation at angular frequency w advances the integrator's
+    phase by 2 atan(w h / 2), not w h (the bilinear map), so the record runs slow by about
+    (w h)^2 / 12: 0.13 % at 4 ps and 5 GHz, 0.53 % at 8 ps. w solves
+    sum_k 2 atan(w h_k / 2) = 2 pi f_num sum_k h_k; for equal steps f = tan(pi f_num h) / (pi h).
+    Measured on the bench circuit (tt, 27 C, code 8, 0.85 V, schematic, 2026-12-21): the raw
+    frequency read 4.89599, 4.89133, 4.87308 and 4.85963 GHz at 2, 4, 8 and 10 ps; corrected
+    4.89753, 4.89750, 4.89760 and 4.89775 GHz (docs/notes/vco-trap-step.md). Raises MeasureError
+    on a step of a quarter period or more, or a garbled input."""
+    hh = np.asarray(h, dtype=float).ravel()
+    if hh.size < 2 or not np.all(np.isfinite(hh)) or np.any(hh <= 0):
+        raise MeasureError("the window's time steps are missing or not positive")
+    f = float(f_num)
+    if not (math.isfinite(f) and f > 0):
+        raise MeasureError(f"frequency {f_num!r} is not a positive number")
+    if f * hh.max() >= 0.25:
+        raise MeasureError(f"a step of {hh.max():.3g} s is a quarter period or more at {f:.4g} Hz")
+    target = 2 * math.pi * f * hh.sum()
+    lo, hi = 2 * math.pi * f, math.pi / hh.max() * 0.999
+    g = lambda w: float(np.sum(2 * np.arctan(w * hh / 2))) - target  # noqa: E731
+    if g(hi) < 0:
+        raise MeasureError(f"no continuous-time frequency gives {f:.4g} Hz on these steps")
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if g(mid) > 0:
+            hi = mid
+        else:
+            lo = mid
+        if hi - lo < 1e-12 * hi:
+            break
+    return 0.5 * (lo + hi) / (2 * math.pi)
+
+
+def peak_values(t, v, a: float, b: float) -> tuple[float, float]:
+    """(max, min) of a sampled waveform over [a, b], each refined by the parabola through the
+    extreme sample and its two neighbours (the samples of a 5 GHz wave 8 ps apart miss its peak by
+    up to 0.8 %); an extreme at the window's edge, or a parabola that does not bend the right way,
+    keeps the sample. MeasureError with fewer than 3 samples in the window."""
+    idx = np.flatnonzero((t >= a) & (t <= b))
+    if idx.size < 3:
+        raise MeasureError(f"window [{a}, {b}] holds {idx.size} samples")
+    out = []
+    for sign in (1.0, -1.0):
+        k = int(idx[np.argmax(sign * v[idx])])
+        val = float(v[k])
+        if idx[0] < k < idx[-1]:
+            x = t[k - 1:k + 2] - t[k]
+            y = sign * v[k - 1:k + 2]
+            c2, c1, c0 = np.polyfit(x / (x[2] - x[0]), y, 2)
+            if c2 < 0:
+                top = c0 - c1 * c1 / (4 * c2)
+                if top >= sign * val:
+                    val = sign * top
+        out.append(val)
+    return out[0], out[1]
+
+
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
     """The port names of `.subckt cell ...` in a netlist (continuation lines joined)."""
     text = netlist.read_text()
@@ -132,6 +191,88 @@ def instance(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> st
     if missing:
         raise StackRunError(f"{cell} has ports the bench does not know: {missing}")
     return f"{name} " + " ".join(nets[p.lower()] for p in ports) + f" {cell}"
+
+
+METERED = ("i_vco", "i_buf", "i_div_hi")     # the bias block's current outputs into blocks of the bench
+
+
+def _devices(netlist: Path, cell: str) -> list[tuple[str, str, list[str], str]]:
+    """(name, kind, nodes, line) of each element of a subcircuit: kind 'r' (a resistor: the kit's res_*
+    with its two ends, or an R element), 'c' (the kit's cap_mim or a C element), 'm' (anything
+    else: transistors, bipolars, sources)."""
+    text = netlist.read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise StackRunError(f"no subcircuit {cell}")
+    out = []
+    for ln in m.group(0).splitlines()[1:-1]:
+        f = ln.split()
+        if not f or f[0][0] in "*.":
+            continue
+        head = f[0][0].lower()
+        if head == "x":
+            nodes = [x for x in f[1:] if "=" not in x]
+            model = nodes.pop().lower()
+            if "__res_" in model:
+                out.append((f[0], "r", nodes[:2], ln))
+            elif "__cap_mim" in model:
+                out.append((f[0], "c", nodes[:2], ln))
+            else:
+                out.append((f[0], "m", nodes, ln))
+        elif head in "rc":
+            out.append((f[0], head, f[1:3], ln))
+        else:
+            out.append((f[0], "m", [x for x in f[1:] if "=" not in x][:4], ln))
+    return out
+
+
+def output_network(netlist: Path, cell: str, port: str) -> tuple[str, list[str], list[str]]:
+    """The passive network behind one output port of a cell: the chain of resistors from the port
+    inward, through nodes that carry only that chain (and capacitors), to the first node that a
+    transistor drives or where the chain branches (the source node), and the capacitors on the
+    port and on the chain. Returns (source node, the resistors' and capacitors' device names in
+    chain order, the chain's inner nodes). An output with no resistor on it has an empty chain
+    and is its own source node."""
+    devs = _devices(netlist, cell)
+    by_node: dict[str, list] = {}
+    for d in devs:
+        for n in set(d[2]):
+            by_node.setdefault(n.lower(), []).append(d)
+    cur, used, chain, inner = port.lower(), set(), [], []
+    if cur not in by_node:
+        raise StackRunError(f"{cell} has no node {port}")
+    while True:
+        res = [d for d in by_node[cur] if d[1] == "r" and d[0] not in used]
+        if cur != port.lower():
+            if any(d[1] == "m" for d in by_node[cur]) or len(res) != 1:
+                break
+            inner.append(cur)
+        elif len(res) > 1:
+            raise StackRunError(f"{cell}.{port}: {len(res)} resistors on the port")
+        if not res:
+            break
+        d = res[0]
+        used.add(d[0])
+        chain.append(d[3])
+        cur = [n for n in d[2] if n.lower() != cur][0].lower()
+    nodes = {port.lower(), *inner}
+    caps = [d[3] for d in devs if d[1] == "c" and {n.lower() for n in d[2]} & nodes]
+    return cur, chain + caps, inner
+
+
+@dataclass
+class BiasOp:
+    """The real bias block's outputs at an operating point of the whole bench circuit (the stack,
+    its next stages, the bias block), for the bias stand-in: a deck with these DC values in
+    place of the block (StackRun.deck's bias=)."""
+    temp_c: float
+    deck: str                        # the operating point's deck in the run folder
+    i_vco: float                     # A sunk from the stack's diode
+    i_buf: float                     # A sourced into the output buffer's diode
+    i_div_hi: float                  # A sourced into the hi CML divider's diode
+    v_src: dict                      # port -> V at the source node of its filter (vvar, va)
+    v_port: dict                     # port -> V on the port itself (vvar, va, stup)
+    sources: dict                    # port -> the bias block's source node of that port
 
 
 @dataclass
@@ -177,6 +318,7 @@ class Plateau:
     dswing_rel: float | None = None            # differential swing, last quarter / first quarter - 1
     vdda_v: float | None = None                # mean vdda over the window
     vctrl_v: float | None = None               # mean vctrl over the window
+    f_raw_hz: float | None = None              # the record's frequency, before trap_correct
 
     @property
     def divides(self) -> bool:
@@ -232,17 +374,25 @@ class StackRun:
 
     def deck(self, steps: list[Step], name: str, temp: float | None, control: list[str] | None = None,
              extra: list[str] | None = None, stack_cell: str = "stack", ramp_s: float | None = None,
-             kicks: bool = True) -> tuple[Path, list[float], float]:
+             kicks: bool = True, bias: BiasOp | None = None, meter_bias: bool = False,
+             tmax: float | None = None, shift_s: float = 0.0) -> tuple[Path, list[float], float]:
         """Write the deck: the bench circuit with the steps' sources, and a transient (or, with
         control, the given .control lines; extra lines go before the circuit). ramp_s: vdda, vddd
         and en rise together from 0 over ramp_s (the start-up bench; steps then set code and vctrl
-        only). kicks=False leaves out the tank's and the ring's kicks."""
+        only). kicks=False leaves out the tank's and the ring's kicks. bias: the bias block stood
+        in for by DC sources from its operating point (bias_op; see standin_lines). meter_bias: 0 V
+        ammeters on the bias block's current outputs (bias_op's deck). tmax: the transient's
+        largest time step (T_STEP unless given). shift_s: the stepped edges shifted by up to this (s), each by its
+        own share (the retry after an accidental "timestep too small", see run_steps)."""
         run = self.run
         vdd = run.vdd
         starts = [0.0]
         for s in steps[:-1]:
             starts.append(starts[-1] + s.hold_s)
         tstop = starts[-1] + steps[-1].hold_s
+        # the retry's shift differs from edge to edge (a fixed sequence): what made ngspice stop is
+        # the distance from one breakpoint to the next, which an equal shift would keep
+        edges = [x + shift_s * ((0.618034 * k) % 1.0) for k, x in enumerate(starts)]
         vdda = [s.vdda if s.vdda is not None else vdd for s in steps]
         pert_vvar = any(s.dvvar for s in steps)
         pert_va = any(s.dva for s in steps)
@@ -250,6 +400,12 @@ class StackRun:
         pert_t = any(s.di_tail for s in steps)
         if pert_va and not self.has_va:
             raise StackRunError("a va perturbation asked of a stack without a va port")
+        if bias is not None:
+            if ramp_s is not None:
+                raise StackRunError("the start-up deck keeps the real bias block")
+            t_deck = temp if temp is not None else self.run_temp()
+            if abs(bias.temp_c - t_deck) > 1e-6:
+                raise StackRunError(f"{name}: the bias stand-in is from {bias.temp_c} C, the deck runs at {t_deck} C")
         L = [f"* stackrun deck {name}: the stack's bench circuit (benches/stackrun.py), "
              + ("one transient" if control is None else "small signal"),
              f"* {len(steps)} plateaus, {tstop * 1e9:.1f} ns; corner {run.corner}, schematic",
@@ -260,48 +416,59 @@ class StackRun:
         L += ["* the temperature ngspice uses, read back by the script",
               "Btmon tmon 0 V=temper", "Rtmon tmon 0 1meg",
               "* supplies: vdda (stepped when a plateau asks), vddd; one 0 V ammeter a block",
-              (f"Vdda vdda 0 {self._pwl(starts, vdda)}" if ramp_s is None else
+              (f"Vdda vdda 0 {self._pwl(edges, vdda)}" if ramp_s is None else
                f"Vdda vdda 0 pwl(0 0 {ramp_s:.6e} {vdd:.6g})"),
               (f"Vddd vddd 0 {vdd:.6g}" if ramp_s is None else f"Vddd vddd 0 pwl(0 0 {ramp_s:.6e} {vdd:.6g})"),
               "Vm_stack vdda vdda_stack 0", "Vm_bias vdda vdda_bias 0", "Vm_obuf vdda vdda_obuf 0",
-              "Vm_divhi vddd vddd_divhi 0", "Vm_logic vddd vddd_logic 0",
-              ("* en high from the start, through the logic's kit buffer" if ramp_s is None else
-               "* en rises with the supplies, through the logic's kit buffer"),
-              (f"Ven en 0 {vdd:.6g}" if ramp_s is None else f"Ven en 0 pwl(0 0 {ramp_s:.6e} {vdd:.6g})"),
-              "Xben en 0 0 vddd_logic vddd_logic en_b sky130_fd_sc_hd__buf_1",
-              instance("Xbias", "bias", self.bias_ports, BIAS_NETS),
-              "* bias outputs whose blocks are not here: NMOS diodes standing in for their receivers",
-              "Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "Xrp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "* bias row to the stack ~300 um (pll_top)",
+              "Vm_divhi vddd vddd_divhi 0", "Vm_logic vddd vddd_logic 0"]
+        if bias is None:
+            bnets = dict(BIAS_NETS)
+            if meter_bias:
+                for port in METERED:
+                    bnets[port] = port + "_m"
+            L += [("* en high from the start, through the logic's kit buffer" if ramp_s is None else
+                   "* en rises with the supplies, through the logic's kit buffer"),
+                  (f"Ven en 0 {vdd:.6g}" if ramp_s is None else f"Ven en 0 pwl(0 0 {ramp_s:.6e} {vdd:.6g})"),
+                  "Xben en 0 0 vddd_logic vddd_logic en_b sky130_fd_sc_hd__buf_1",
+                  instance("Xbias", "bias", self.bias_ports, bnets),
+                  "* bias outputs whose blocks are not here: NMOS diodes standing in for their receivers",
+                  "Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                  "Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                  "Xrp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+            if meter_bias:
+                L += ["* 0 V ammeters on the bias block's current outputs (positive: the block's sink on"
+                      " i_vco, its source into the others)",
+                      "Vmi_vco i_vco i_vco_m 0", "Vmi_buf i_buf_m i_buf 0", "Vmi_div_hi i_div_hi_m i_div_hi 0"]
+        else:
+            L += self.standin_lines(bias)
+        L += ["* bias row to the stack ~300 um (pll_top)",
               "cw_i_vco i_vco 0 45f", "cw_vvar vvar 0 45f"]
         if self.has_va:
             L += ["cw_va va 0 45f", "cw_stup stup 0 45f"]
         # vvar, va: straight from the bias block, or through a perturbation source in series
         snets = dict(STACK_NETS)
         if pert_vvar:
-            L.append(f"Vp_vvar vvar_s vvar {self._pwl(starts, [s.dvvar for s in steps])}")
+            L.append(f"Vp_vvar vvar_s vvar {self._pwl(edges, [s.dvvar for s in steps])}")
         else:
             snets["vvar"] = "vvar"
         if pert_va:
-            L.append(f"Vp_va va_s va {self._pwl(starts, [s.dva for s in steps])}")
+            L.append(f"Vp_va va_s va {self._pwl(edges, [s.dva for s in steps])}")
         else:
             snets["va"] = "va"
         if pert_i:
-            L.append(f"Ip_vco i_vco 0 {self._pwl(starts, [s.di_vco for s in steps])}")
+            L.append(f"Ip_vco i_vco 0 {self._pwl(edges, [s.di_vco for s in steps])}")
         if pert_t:
             node = pair_source(run.netlist)
             L += ["* a current step into the pair's common source beside the tail (read by Vm_stack)",
-                  f"Ip_tail vdda_stack xstack.{node} {self._pwl(starts, [s.di_tail for s in steps])}"]
+                  f"Ip_tail vdda_stack xstack.{node} {self._pwl(edges, [s.di_tail for s in steps])}"]
         L.append("* band code from rail-level sources through the logic's kit buffers, ~450 um of wire")
         for b in range(3, -1, -1):
             lv = [((s.code >> b) & 1) * vdd for s in steps]
-            L += [f"Vb{b} b{b} 0 {self._pwl(starts, lv)}",
+            L += [f"Vb{b} b{b} 0 {self._pwl(edges, lv)}",
                   f"Xbb{b} b{b} 0 0 vddd_logic vddd_logic b{b}_b sky130_fd_sc_hd__buf_1",
                   f"cw_b{b} b{b}_b 0 68f"]
         L += ["* control voltage held by the bench (the pump and filter's place), ~150 um of wire",
-              f"Vctl vctrl 0 {self._pwl(starts, [s.vctrl for s in steps])}",
+              f"Vctl vctrl 0 {self._pwl(edges, [s.vctrl for s in steps])}",
               "cw_vctrl vctrl 0 22.5f",
               instance("Xstack", stack_cell, self.stack_ports, snets),
               "Xcoil tank_p tank_n ctap coil",
@@ -324,7 +491,7 @@ class StackRun:
             vecs = TRAN_VECTORS
             L.append(".save " + " ".join(vecs))
             L += [".control", "set wr_vecnames", "set wr_singlescale",
-                  f"tran {T_STEP:g} {tstop:.6e} 0 {T_STEP:g}", "rusage all",
+                  f"tran {tmax or T_STEP:g} {tstop:.6e} 0 {tmax or T_STEP:g}", "rusage all",
                   f"wrdata {name}.txt " + " ".join(vecs),
                   f'echo "deck_temp = {temp if temp is not None else float("nan")}"',
                   ".endc", ".end"]
@@ -334,15 +501,109 @@ class StackRun:
         path.write_text("\n".join(x for x in L if x) + "\n")
         return path, starts, tstop
 
+    # ------------------------------------------------------------------ the bias stand-in
+
+    def filtered_ports(self) -> list[str]:
+        """The bias block's voltage outputs into the stack (vvar, and va when there is one)."""
+        return ["vvar"] + (["va"] if self.has_va else [])
+
+    def bias_op(self, name: str, code: int = 8, vctrl: float = 0.85, temp: float | None = None) -> BiasOp:
+        """The real bias block's outputs at the operating point of the whole bench circuit (the
+        stack on code, vctrl; its next stages; the bias block with en high) at the run's
+        temperature or temp: the currents into the stack's diode, the buffer's and the hi
+        divider's (0 V ammeters), the voltages at the source nodes of the vvar and va filters and
+        on the ports. One ngspice process, one operating point."""
+        srcs = {port: output_network(self.run.netlist, "bias", port)[0] for port in self.filtered_ports()}
+        ctl = [".control", "op",
+               'echo "op_i_vco = $&i(vmi_vco)"', 'echo "op_i_buf = $&i(vmi_buf)"',
+               'echo "op_i_div_hi = $&i(vmi_div_hi)"']
+        for port, node in srcs.items():
+            ctl += [f'echo "op_src_{port} = $&v(xbias.{node})"', f'echo "op_port_{port} = $&v({port})"']
+        if self.has_stup:
+            ctl.append('echo "op_port_stup = $&v(stup)"')
+        ctl.append(".endc")
+        deck = self.deck([Step(code, vctrl, 1e-9, 0.5e-9)], name, temp, ctl, meter_bias=True, kicks=False)[0]
+        out = self.run.ngspice(deck, minutes=5)
+        e = lambda k: pll.echoed(out, k)  # noqa: E731
+        op = BiasOp(temp if temp is not None else self.run_temp(), deck.name, e("op_i_vco"), e("op_i_buf"),
+                    e("op_i_div_hi"), {port: e(f"op_src_{port}") for port in srcs},
+                    {port: e(f"op_port_{port}") for port in srcs}, srcs)
+        if self.has_stup:
+            op.v_port["stup"] = e("op_port_stup")
+        for k, v in (("i_vco", op.i_vco), ("i_buf", op.i_buf), ("i_div_hi", op.i_div_hi)):
+            if not 1e-6 < v < 1e-3:
+                raise StackRunError(f"{name}: the bias block's {k} reads {v} A at its operating point")
+        self.run.note(f"{name}: bias operating point at {op.temp_c:g} C: i_vco {op.i_vco * 1e6:.3f} uA, i_buf "
+                      f"{op.i_buf * 1e6:.3f} uA, i_div_hi {op.i_div_hi * 1e6:.3f} uA, "
+                      + ", ".join(f"{k} {op.v_src[k]:.5f} V ({srcs[k]})" for k in srcs)
+                      + (f", stup {op.v_port['stup']:.4g} V" if self.has_stup else ""))
+        return op
+
+    def standin_lines(self, bias: BiasOp) -> list[str]:
+        """The bias block stood in for (the vco and ilfd benches): DC sources at the values of its
+        operating point in this run (bias_op, same corner and temperature), i_vco sunk from the
+        stack's diode, i_buf and i_div_hi sourced from vdda into the buffer's and the divider's
+        diodes, stup at its value; vvar and va each from a DC source at its filter's source node
+        through the block's own filter (its resistors and capacitors, copied from the bias cell,
+        so that the stack sees the real network). The block's other outputs feed no block here."""
+        L = [f"* bias block stood in for: DC sources set from the real block's operating point "
+             f"({bias.deck}, corner {self.run.corner}, {bias.temp_c:g} C, this run); vvar and va "
+             "through the block's own filter elements",
+             f"Isi_vco i_vco 0 dc {bias.i_vco:.9g}",
+             f"Isi_buf vdda_bias i_buf dc {bias.i_buf:.9g}",
+             f"Isi_div_hi vdda_bias i_div_hi dc {bias.i_div_hi:.9g}"]
+        if self.has_stup:
+            L.append(f"Vsi_stup stup 0 dc {bias.v_port['stup']:.9g}")
+        for port in self.filtered_ports():
+            src, elems, inner = output_network(self.run.netlist, "bias", port)
+            if src != bias.sources[port]:
+                raise StackRunError(f"the bias block's {port} filter source moved: {bias.sources[port]} -> {src}")
+            if not elems:
+                L.append(f"Vsi_{port} {BIAS_NETS[port]} 0 dc {bias.v_src[port]:.9g}")
+                continue
+            names = {port.lower(): BIAS_NETS[port], src.lower(): f"sb_{port}_src", "vss": "0",
+                     "vdda": "vdda_bias"}
+            names.update({n: f"sb_{port}_{n}" for n in inner})
+            L.append(f"Vsi_{port} sb_{port}_src 0 dc {bias.v_src[port]:.9g}")
+            for ln in elems:
+                f = ln.split()
+                # a kit device: its nodes up to the model's name; an R or C element: two nodes
+                model_at = (next((i for i in range(1, len(f)) if "__" in f[i]), None) if f[0][0].lower() == "x"
+                            else 3)
+                if model_at is None:
+                    raise StackRunError(f"the bias block's {port} filter element {f[0]}: no kit model")
+                nodes = f[1:model_at]
+                bad = [n for n in nodes if n.lower() not in names]
+                if bad:
+                    raise StackRunError(f"the bias block's {port} filter element {f[0]} reaches {bad}")
+                L.append(" ".join([f"{f[0]}_si"] + [names[n.lower()] for n in nodes] + f[model_at:]))
+        return L
+
     # ------------------------------------------------------------------ running and measuring
 
     def run_steps(self, steps: list[Step], name: str, temp: float | None = None, r15: bool = False,
-                  keep_wave: bool = False, minutes: float = 60) -> Result:
+                  keep_wave: bool = False, minutes: float = 60, bias: BiasOp | None = None,
+                  tmax: float | None = None, trap_correct: bool = False) -> Result:
+        """One transient through the steps (see the module's description). bias: the bias block
+        stood in for (standin_lines); tmax: the largest time step (T_STEP unless given);
+        trap_correct: each plateau's frequency corrected for the trapezoidal rule's slowing
+        (trap_frequency, on the window's own steps; Plateau.f_raw_hz keeps the record's)."""
         if not steps:
             raise StackRunError("no steps")
-        deck, starts, tstop = self.deck(steps, name, temp)
         t0 = time.time()
-        out = self.run.ngspice(deck, minutes=minutes)
+        for shift in (0.0, 0.5 * (tmax or T_STEP)):
+            deck, starts, tstop = self.deck(steps, name, temp, bias=bias, tmax=tmax, shift_s=shift)
+            try:
+                out = self.run.ngspice(deck, minutes=minutes)
+                break
+            except pll.BenchError as err:
+                # ngspice's step can land within rounding of a source's breakpoint and stop with a
+                # step of 1e-23 s (seen at 8 ps on a bit's edge at 80 ns, 39.9 ns after the edge
+                # before it, and again with both shifted by 2.96 ps; an edge 37 fs later ran): the
+                # same deck with the edges moved by different fractions of a step. Once, then it fails.
+                if shift or "Timestep too small" not in str(err):
+                    raise
+                self.run.note(f"{name}: {err}; run again with the edges up to {0.5 * (tmax or T_STEP) * 1e12:.2f} ps later")
         wall = time.time() - t0
         m = re.search(r"Accepted timepoints\s*=\s*(\d+)", out)
         nsteps = int(m.group(1)) if m else -1
@@ -354,7 +615,7 @@ class StackRun:
         want = temp if temp is not None else float(self.run_temp())
         if abs(temp_used - want) > 0.01:
             raise StackRunError(f"{name}: ngspice ran at {temp_used} C, not {want} C")
-        plats = [self._plateau(w, steps, starts, k, r15) for k in range(len(steps))]
+        plats = [self._plateau(w, steps, starts, k, r15, trap_correct) for k in range(len(steps))]
         self.run.note(f"{name}: {wall:.1f} s wall, {nsteps} steps, {tstop * 1e9:.1f} ns at {temp_used:g} C")
         for p in plats:
             self.run.note(f"  {name} #{p.index}: {p.describe()}")
@@ -370,7 +631,8 @@ class StackRun:
             v = m.group(1)
         return float(v)
 
-    def _plateau(self, w: dict, steps: list[Step], starts: list[float], k: int, r15: bool) -> Plateau:
+    def _plateau(self, w: dict, steps: list[Step], starts: list[float], k: int, r15: bool,
+                 trap_correct: bool = False) -> Plateau:
         s = steps[k]
         t = w["time"]
         t_start = starts[k]
@@ -381,26 +643,31 @@ class StackRun:
         sel = (t >= a) & (t <= b)
         if sel.sum() < 10:
             raise StackRunError(f"plateau {k}: {sel.sum()} samples in its window")
-        sw_p = float(np.ptp(vp[sel]) / 2)
-        sw_n = float(np.ptp(vn[sel]) / 2)
-        sw_d = float(np.ptp(vd[sel]) / 2)
-        out = waveform.peak_to_peak(t, w["v(clk_out_p)"] - w["v(clk_out_n)"], a, b)
+        ptp = lambda v, lo=a, hi=b: float(np.subtract(*peak_values(t, v, lo, hi)))  # noqa: E731
+        sw_p, sw_n, sw_d = ptp(vp) / 2, ptp(vn) / 2, ptp(vd) / 2
+        out = ptp(w["v(clk_out_p)"] - w["v(clk_out_n)"])
         i_ma = {blk: 1e3 * waveform.time_average(t, w[f"i({am})"], a, b) for blk, am in SUPPLIES.items()}
         tank_e = clock.crossings(t, vd, 0.0, "rise")
         in_win = tank_e[(tank_e >= a) & (tank_e <= b)]
         osc = sw_d >= MIN_OSC_VPK and in_win.size >= 3
-        f = df = dsw = None
+        f = df = dsw = f_raw = None
         div = None
         c_v = None
+
+        def freq(lo, hi):
+            fr = clock.frequency(t, vd, 0.0, lo, hi)
+            if not trap_correct:
+                return fr
+            e = tank_e[(tank_e >= lo) & (tank_e <= hi)]
+            return trap_frequency(fr, np.diff(t[(t >= e[0]) & (t <= e[-1])]))
         if osc:
-            f = clock.frequency(t, vd, 0.0, a, b)
-            if b - a >= 4e-9:          # halves of 2 ns or more: at least 3 edges each
+            f_raw = clock.frequency(t, vd, 0.0, a, b)
+            f = freq(a, b)
+            if b - a >= 4e-9 * (1 - 1e-6):   # halves of 2 ns or more: at least 3 edges each
                 mid = 0.5 * (a + b)
-                df = clock.frequency(t, vd, 0.0, mid, b) - clock.frequency(t, vd, 0.0, a, mid)
+                df = freq(mid, b) - freq(a, mid)
                 q = (b - a) / 4
-                s1 = (t >= a) & (t <= a + q)
-                s4 = (t >= b - q) & (t <= b)
-                dsw = float(np.ptp(vd[s4]) / np.ptp(vd[s1]) - 1)
+                dsw = ptp(vd, b - q, b) / ptp(vd, a, a + q) - 1
             div_e = clock.crossings(t, w["v(div_ip)"] - w["v(div_in)"], 0.0, "rise")
             # the tank's edges must bracket the window for the division check
             a_d = max(a, float(tank_e[0]) + 1e-12)
@@ -414,7 +681,7 @@ class StackRun:
                 c_v = self._c_vctrl(t, w, tank_e, t_start, b, dv)
         return Plateau(s, k, t_start, a, b, osc, f, min(sw_p, sw_n), sw_p, sw_n, sw_d, div, out, c_v,
                        i_ma, df, dsw, waveform.time_average(t, w["v(vdda)"], a, b),
-                       waveform.time_average(t, w["v(vctrl)"], a, b))
+                       waveform.time_average(t, w["v(vctrl)"], a, b), f_raw)
 
     @staticmethod
     def _c_vctrl(t, w, tank_e, t_step, t_end, dv) -> float:
@@ -439,7 +706,8 @@ class StackRun:
     # ------------------------------------------------------------------ start-up margin (small signal)
 
     def startup_margin(self, code: int, vctrl: float, name: str, temp: float | None = None,
-                       f_lo: float = 3e9, f_hi: float = 7e9, points: int = 801) -> dict:
+                       f_lo: float = 3e9, f_hi: float = 7e9, points: int = 801,
+                       bias: BiasOp | None = None) -> dict:
         """-gm/2 of the pair over the tank's loss at the operating point (the oscillator at rest,
         where it must start), from two AC runs of the differential admittance between tank_p and
         tank_n (a 1 A AC current source across them): with the pair, Y_with; with the pair's gates
@@ -466,7 +734,8 @@ class StackRun:
                 c += [f"meas ac gr find yr at={f0:.6e}", f'echo "{tag}_g = $&gr"']
             return c + [".endc"]
 
-        out1 = self.run.ngspice(self.deck(step, name + "_with", temp, control("with"), probe)[0], minutes=5)
+        out1 = self.run.ngspice(self.deck(step, name + "_with", temp, control("with"), probe, bias=bias)[0],
+                                minutes=5)
         e = lambda out, k: pll.echoed(out, k)  # noqa: E731
         f0, g_with = e(out1, "with_f0"), e(out1, "with_g")
         vp, vn = e(out1, "with_tank_p"), e(out1, "with_tank_n")
@@ -485,7 +754,7 @@ class StackRun:
             raise StackRunError(f"{n_cut} pair devices found in the stack, not 2")
         cut += [f"* the pair's gates held at the operating point's tank voltages: gm cut at AC",
                 f"Vcut_p gcut_p 0 {vp:.9g}", f"Vcut_n gcut_n 0 {vn:.9g}", ".ends stack_cut"]
-        out2 = self.run.ngspice(self.deck(step, name + "_cut", temp, control("cut", f0), probe + cut,
+        out2 = self.run.ngspice(self.deck(step, name + "_cut", temp, control("cut", f0), probe + cut, bias=bias,
                                           stack_cell="stack_cut")[0], minutes=5)
         for k in ("vt", "ctap", "tank_p"):
             a, b = e(out1, f"with_{k}"), e(out2, f"cut_{k}")
