@@ -216,34 +216,60 @@ class Plateau:
 CHAIN_CELLS = dict(RLO="* i_div_lo feeds the lo CML divider of the deck", RC2C="* i_c2c feeds the deck's cml2cmos")
 
 
+def retry_plan(plats: list[Plateau], unsettled: list[int]) -> tuple[list[Plateau], list[int]]:
+    """The transient that measures unsettled plateaus again: for each, the plateau before it (a
+    lead-in, at least T_FIRST and settled as the step into it asks; none where the plateau just
+    measured again is that one) and then it, with its settling part twice as long. Returns the new list and, for each unsettled plateau, its index in it."""
+    out: list[Plateau] = []
+    where = []
+    for k in unsettled:
+        b = plats[k - 1] if k else None
+        if b is not None and not (out and out[-1].code == b.code and out[-1].v == b.v):
+            lead = plateau_after(out[-1] if out else None, b.code, b.v)
+            lead.length = max(lead.length, T_FIRST)
+            out.append(lead)
+        p = plats[k]
+        q = Plateau(p.code, p.v, p.window + 2 * (p.length - p.window), p.window, r15=p.r15, tol=p.tol)
+        where.append(len(out))
+        out.append(q)
+    return out, where
+
+
 def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = None) -> list[Plateau]:
     """Run one tuning transient through the plateaus on the stack's transient runner
     (benches/stackrun.py: the stack's bench circuit, one operating point, the code and vctrl stepped
     inside the run) and take each plateau's figures. ``temp``: the deck sets this temperature itself
-    (a table at another temperature than the corner's), else the header's. A plateau whose window
-    is unsettled (its frequency's window halves differ by more than FREQ_TOL, or its swing moves by
-    more than SWING_TOL) is run again with its settling part twice as long (TRIES runs at most); the
-    ILFD must divide by 2 on every plateau: R15's check (measure.divide) on a plateau asked for it,
-    the plain 1:2 count on the others."""
+    (a table at another temperature than the corner's), else the header's. Plateaus whose window is
+    unsettled (the frequency's window halves differ by more than the plateau's tol, or the swing moves
+    by more than SWING_TOL) are measured again in a shorter transient of their own, each after the
+    plateau before it and with its settling twice as long (retry_plan; TRIES runs at most). The ILFD
+    must divide by 2 on every plateau: R15's check (measure.divide) on a plateau asked for it, the
+    plain 1:2 count on the others."""
     from stackrun import StackRun, Step  # noqa: PLC0415  (stackrun imports pll, which imports this)
     sr = StackRun(run)
+    todo = list(range(len(plats)))
+    cur = plats
     for attempt in range(TRIES):
         name = f"steps_{tag}" + (f"_{attempt + 1}" if attempt else "")
         t = 0.0
-        for p in plats:
+        for p in cur:
             p.t0 = t
             t += p.length
-        steps = [Step(p.code, p.v, p.length, p.length - p.window) for p in plats]
-        res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in plats))
+        steps = [Step(p.code, p.v, p.length, p.length - p.window) for p in cur]
+        res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in cur))
         run.costs.append((res.wall_s, res.steps))
+        if attempt == 0:
+            where = list(range(len(plats)))
         unsettled = []
-        for k, (p, q) in enumerate(zip(plats, res.plateaus)):
+        for k, w in zip(todo, where):
+            p, q = plats[k], res.plateaus[w]
             if not q.oscillating or q.f_hz is None:
                 raise BenchError(f"{name}: code {p.code}, vctrl {p.v:.3f} V: the tank does not oscillate")
             p.f, p.swing = q.f_hz, q.swing_vpk
             # a step's charge is the wells' only where the code stayed (a bank step moves the tank too)
-            p.c_step = q.c_vctrl_f if k and plats[k - 1].code == p.code else None
-            p.v_prev = plats[k - 1].v if k else None
+            prev = cur[w - 1] if w else None
+            p.c_step = q.c_vctrl_f if prev is not None and prev.code == p.code else None
+            p.v_prev = prev.v if prev is not None else None
             p.ratio = q.div.ratio
             if abs(q.df_halves_hz) > p.tol * q.f_hz or abs(q.dswing_rel) > SWING_TOL:
                 unsettled.append(k)
@@ -257,10 +283,11 @@ def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = Non
                 p.r15_spread_deg = q.div.phase_pp_deg
         if not unsettled:
             return plats
-        for k in unsettled:
-            p = plats[k]
-            p.length = p.window + 2 * (p.length - p.window)
-        run.note(f"{name}: plateaus {unsettled} unsettled; run again with them longer")
+        run.note(f"{name}: plateaus {unsettled} unsettled; measured again after their plateaus before, longer")
+        cur, where = retry_plan(plats, unsettled)
+        for k, w in zip(unsettled, where):
+            plats[k].length = cur[w].length
+        todo = unsettled
     raise BenchError(f"{tag}: plateaus still unsettled after {TRIES} runs")
 
 

@@ -141,3 +141,18 @@ def test_lock_from_ignores_coarse_window_points_beside_the_fine_ones():
     lk = corner.lock_from(pl, 5.0e9)
     assert lk["v_lock"] == pytest.approx(1.03, abs=1e-4)
     assert lk["kvco"] == pytest.approx(200e6, rel=1e-3)
+
+
+def test_retry_plan_runs_each_unsettled_plateau_after_its_predecessor_longer():
+    pl = corner.plateau_list([(7, 0.85), (6, 0.85), (4, 0.85), (12, 0.85), (12, 1.2)])
+    new, where = corner.retry_plan(pl, [2, 3])
+    # lead-ins: the plateau before each (6, then 4), each at least a start's length
+    # (plateau 2, measured again, is plateau 3's lead-in)
+    assert [(p.code, p.v) for p in new] == [(6, 0.85), (4, 0.85), (12, 0.85)]
+    assert where == [1, 2]
+    assert new[0].length >= corner.T_FIRST
+    for k, w in zip([2, 3], where):
+        assert new[w].length - new[w].window == pytest.approx(2 * (pl[k].length - pl[k].window))
+    # the first plateau (the start) again: no lead-in
+    new0, where0 = corner.retry_plan(pl, [0])
+    assert len(new0) == 1 and where0 == [0] and new0[0].length == corner.T_FIRST + (corner.T_FIRST - corner.W_FIRST)
