@@ -27,5 +27,13 @@ kicks the oscillator's phase at once (no C2). With C2 the kick is spread over R1
 (about 20 ns, three reference periods, at tt) and the sampling costs far less: at tt with the
 figures of `make lock` (run A: Icp 100 uA, R1 26.4 kOhm, C1 9.97 pF, 0.77 pF on vctrl, 210 MHz/V;
 model, computed 2026-12-21) the continuous loop gives 2.522 MHz and 59.87 deg, the sampled loop with
-no delay 2.525 MHz and 59.72 deg, and with 0.5 ns of loop delay 2.524 MHz and 59.33 deg. The
-margins over every lock point at each corner are the model bench's (see the README's corner table).
+no delay 2.525 MHz and 59.72 deg, and with 0.5 ns of loop delay 2.524 MHz and 59.33 deg.
+
+The model bench at tt (`signoff sim ... model --corner tt`, run model_tt4, 2026-12-21, commit
+cf635eb's benches with the stack of e90f76f, schematic) measured a loop delay of 868 ps (the divider
+chain 702 ps: ILFD 68, CML hi 82, CML lo 74, cml2cmos 236, the two tspc_div2 88 and 155 ps; the
+pump's turn-on 166 ps) and, at the lock points it found, sampled against continuous margins of
+57.83 against 58.69 deg (code 10 at 4.80 GHz, 0.612 V, 0.827 pF on vctrl, 2.58 MHz), 60.38 against
+61.08 deg (code 11 at 4.80 GHz, 0.905 V, 2.08 MHz) and 58.74 against 59.59 deg (code 7 at 5.00 GHz,
+0.693 V, 0.782 pF, 2.56 MHz): the sampling and the delay take 0.7-0.9 deg, not 2.9. That run missed
+the lock point of code 8 at 5.00 GHz (~1.03 V: its slope was refused; fixed by commit f525ffa).
