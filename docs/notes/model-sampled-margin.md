@@ -30,7 +30,7 @@ model, computed 2026-12-21) the continuous loop gives 2.522 MHz and 59.87 deg, t
 no delay 2.525 MHz and 59.72 deg, and with 0.5 ns of loop delay 2.524 MHz and 59.33 deg.
 
 The model bench at tt (`signoff sim ... model --corner tt`, run model_tt4, 2026-12-21, commit
-cf635eb's benches with the stack of e90f76f, schematic) measured a loop delay of 868 ps (the divider
+1513fdb, the stack of e90f76f, schematic) measured a loop delay of 868 ps (the divider
 chain 702 ps: ILFD 68, CML hi 82, CML lo 74, cml2cmos 236, the two tspc_div2 88 and 155 ps; the
 pump's turn-on 166 ps) and, at the lock points it found, sampled against continuous margins of
 57.83 against 58.69 deg (code 10 at 4.80 GHz, 0.612 V, 0.827 pF on vctrl, 2.58 MHz), 60.38 against
