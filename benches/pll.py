@@ -757,7 +757,10 @@ def main(mode: str) -> int:
     figures: list[tuple[str, float, str]] = []
 
     def fig(name: str, value: float, source: str) -> None:
+        # printed as soon as made: a bench stopped later (a time-out) still shows what it measured
         figures.append((name, value, source))
+        print(f"{name} = {value:.6g}")
+        print(f"  made by: {source}", flush=True)
 
     try:
         if mode == "loop":
@@ -767,9 +770,6 @@ def main(mode: str) -> int:
     finally:
         wall_min = (time.time() - t_start) / 60
         run.note(f"bench {mode}: {wall_min:.1f} min wall, {run.sim_s / 60:.1f} min in ngspice")
-        for name, value, source in figures:
-            print(f"{name} = {value:.6g}")
-            print(f"  made by: {source}")
         print(f"bench_wall_min = {wall_min:.3g}")
         print(f"  made by: this bench's wall time at corner {run.corner}, from its start to its figures")
     return 0
