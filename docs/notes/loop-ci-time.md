@@ -30,5 +30,34 @@ settled, and tuning points bought one process at a time.
   overlap and the pump's turn-on too (the reset deck is gone).
 
 **What it costs now** (this machine, shared with four other designers' runs, 8-10 ngspice processes
-on 8 cores, 2026-12-21, schematic): see the table in the final lines of this note, filled from the
-runs named there.
+on 8 cores, 2026-12-21, schematic; one ngspice process at a time in each bench):
+
+| step | loop bench, tt (run loop_tt4, commit 88cbe03) | steps | wall |
+|---|---|---|---|
+| codes 4-11 at vpreset, one transient | 143 ns | 35 842 | 164 s |
+| code 7 in 50 mV steps, R15 plateau 100 ns | 230 ns | 57 574 | 235 s |
+| pump, filter | operating point, ac | - | 1 s |
+| static offset, reset, turn-on (8 cycles, 2 ps) | 53 ns | - | 131 s |
+| transistor pass: hold to 94 ns, release at 98 ns, window 371 ns | 495 ns | 124 682 | 2011 s (16.1 ms a step) |
+| settling run (behavioural oscillator and dividers), release to 1.95 us | 1.86 us | 42 572 | 320 s |
+| whole bench | | | 48.0 min |
+
+| step | model bench, tt (run model_tt4, commit 1513fdb) | steps | wall |
+|---|---|---|---|
+| 16 codes at vpreset and code 8 across the window, at 27 C | 431 ns | 107 914 | 464 s |
+| four lock codes in 50 mV steps, one transient | 415 ns | 103 884 | 470 s |
+| static offset; chain delay | | | 157 s; 114 s |
+| the same search-and-curve at -40 C; at 125 C (run twice whole: one unsettled bank step) | 431 ns; 431 + 478 ns | | 492 s; 430 + 440 s |
+| the controller's RTL around the plant: 2 cold starts, 4 temperature sweeps | | | ~3 min |
+| whole bench | | | 44.4 min |
+
+The transistor pass's steps are set by the design (4 ps at most, trap): 124 682 steps where the old
+bench ran 0.2 us + 1.27 us (~368 000 steps); its cost a step here was 16 ms with the machine full
+(5 ms on this machine nearly alone, 14 ms on the CI machine). At 5 ms a step the loop bench would
+take about 21 minutes at tt and the model bench about 30 (its stack transients run at ~3-4 ms a
+step): both above the 15 minutes aimed at. What would cut further, not done: a shorter comparison
+window (10 % of the step is the least that separates a 20 % gap from the response's tail), the
+search at the range's ends from fewer codes (every code at vpreset is asked of the plant), and the
+chain and offset decks folded into the tuning transient. Since this table, a plateau found unsettled
+is measured again in a short transient of its own (commit 1680866), not the whole staircase (the
+125 C search above ran twice, 440 s more).
