@@ -53,7 +53,8 @@ on 8 cores, 2026-12-21, schematic; one ngspice process at a time in each bench):
 
 The transistor pass's steps are set by the design (4 ps at most, trap): 124 682 steps where the old
 bench ran 0.2 us + 1.27 us (~368 000 steps); its cost a step here was 16 ms with the machine full
-(5 ms on this machine nearly alone, 14 ms on the CI machine). At 5 ms a step the loop bench would
+(5.2 ms in run A of the README, 27.5 min for 318 785 steps with few runs beside it; about 14 ms
+in the clean-clone CI run of commit 2391017). At 5 ms a step the loop bench would
 take about 21 minutes at tt and the model bench about 30 (its stack transients run at ~3-4 ms a
 step): both above the 15 minutes aimed at. What would cut further, not done: a shorter comparison
 window (10 % of the step is the least that separates a 20 % gap from the response's tail), the
