@@ -42,6 +42,11 @@ on 8 cores, 2026-12-21, schematic; one ngspice process at a time in each bench):
 | settling run (behavioural oscillator and dividers), release to 1.95 us | 1.86 us | 42 572 | 320 s |
 | whole bench | | | 48.0 min |
 
+The loop bench at slow (run loop_slow2, commit 1680866, the stack of 56030be): codes 4-11 179 s and
+two bank steps measured again 165 s, the lock code's sweep 257 s, two static-offset runs 294 s (the
+first started 70 ps off at slow), the transistor pass 2458 s (147 692 steps to 586 ns: the window is
+461 ns there, 16.6 ms a step), the settling run 291 s (46 684 steps): 61.1 min.
+
 | step | model bench, tt (run model_tt4, commit 1513fdb) | steps | wall |
 |---|---|---|---|
 | 16 codes at vpreset and code 8 across the window, at 27 C | 431 ns | 107 914 | 464 s |
