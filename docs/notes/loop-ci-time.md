@@ -45,7 +45,9 @@ on 8 cores, 2026-12-21, schematic; one ngspice process at a time in each bench):
 The loop bench at slow (run loop_slow2, commit 1680866, the stack of 56030be): codes 4-11 179 s and
 two bank steps measured again 165 s, the lock code's sweep 257 s, two static-offset runs 294 s (the
 first started 70 ps off at slow), the transistor pass 2458 s (147 692 steps to 586 ns: the window is
-461 ns there, 16.6 ms a step), the settling run 291 s (46 684 steps): 61.1 min.
+461 ns there, 16.6 ms a step), the settling run 291 s (46 684 steps): 61.1 min. At fast (run
+loop_fast1, commit c578c63): the transistor pass 2030 s (115 052 steps to 457 ns, window 333 ns, 17.6
+ms a step), the settling run 293 s: 51.5 min.
 
 | step | model bench, tt (run model_tt4, commit 1513fdb) | steps | wall |
 |---|---|---|---|
