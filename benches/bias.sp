@@ -45,8 +45,8 @@ XRcp rcp rcp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vmvc rvc i_vco 0
 * i_vco's receiver as in the stack: its lvt diode, and 7 more switched to the supply while stup is high
 XRvc rvc rvc vrx vrx sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XRvb rvc rvc rvs vrx sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=7
-XRvs rvs stupb vrx vrx sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XRvb rvs rvc vrx vrx sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=7
+XRvs rvs stupb rvc vrx sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * wires to the blocks, ~150 um each at 0.15 fF/um
 cw_div_hi i_div_hi 0 22f
 cw_div_lo i_div_lo 0 22f
@@ -173,6 +173,7 @@ meas tran st_r when v(stup)=$vhalfv rise=1
 meas tran st_f when v(stup)=$vhalfv fall=1
 meas tran va_end avg v(va) from=5.8u to=6u
 meas tran ivco_boost avg i(vmvc) from=1u to=1.2u
+meas tran ivco_boost_early avg i(vmvc) from=0.35u to=0.45u
 meas tran ivco_end avg i(vmvc) from=5.8u to=6u
 meas tran icp_end avg i(vmcp) from=5.8u to=6u
 meas tran icp_peak max i(vmcp)
@@ -194,8 +195,10 @@ echo "stup_rise_ns = $&stup_rise_ns"
 echo "stup_fall_ns = $&stup_fall_ns"
 echo "va_end = $&va_end"
 let i_vco_boost_ua = ivco_boost*1e6
+let i_vco_boost_early_ua = ivco_boost_early*1e6
 let i_vco_end_ua = ivco_end*1e6
 echo "i_vco_boost_ua = $&i_vco_boost_ua"
+echo "i_vco_boost_early_ua = $&i_vco_boost_early_ua"
 echo "i_vco_end_ua = $&i_vco_end_ua"
 echo "i_cp_end_ua = $&i_cp_end_ua"
 echo "i_cp_peak_ua = $&i_cp_peak_ua"

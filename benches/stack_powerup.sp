@@ -2,14 +2,15 @@
 * bias block starts, its start-up flag stup bypasses the stack's tail filter and boosts the tail gate's
 * slewing, and the oscillator and the ILFD start. The stack with its coil, the bias block and the next
 * stages as in design/pll_top.spice (output buffer into 200 fF, hi CML divider, Q dummy); band code 7,
-* vctrl held at 0.85 V through 1 kOhm with the filter's C2. The run lasts past the end of stup, so that
-* the final swing is the one after the bypass opens.
-* Figures: swing_final_vpk (tank_p's single-ended peak over the last 20 ns), t_start_ns (end of the last
-* 5 ns window whose peak swing is under 90 % of the final, after which every window holds), div_ok (1
-* when the divided clock has exactly half the tank's rising crossings over the last 20 ns), stup_fall_ns,
-* swing_min_after_vpk (the least window swing after t_start), i_stack_end_ma.
+* vctrl held at 0.85 V through 1 kOhm with the filter's C2. The run lasts 1 us, inside stup's window
+* (it ends 2.1-3.5 us after en); benches/stack_stup_end.sp shows what the tail does when it ends.
+* Figures: swing_end_vpk (tank_p's single-ended peak over the last 20 ns), t_start_ns (end of the last
+* 5 ns window whose peak swing is under 90 % of swing_end_vpk, after which every window holds), div_ok
+* (1 when the divided clock has exactly one rising crossing for two of the tank's over the last 20 ns),
+* swing_min_after_vpk (the least window swing after t_start), i_stack_end_ma, stup_end (stup's level at
+* the end, in V: still high).
 * Run by hand from the repository root (tt); for another corner replace the .lib line as the sign-off
-* tool's header does. tstop_us sets the length (past stup's end: ~2.2 us at tt, ~3.6 us at slow).
+* tool's header does.
 .param vdd=1.8
 .param coil_q=11
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -19,7 +20,7 @@
 .include design/outbuf.spice
 .include design/cml_div2.spice
 .include design/coil.spice
-.param tstop_us=2.6
+
 .param tramp=50n
 
 Vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -66,27 +67,25 @@ Ikick tank_n tank_p pulse(0 20u 60n 10p 10p 50p 1)
 Ikickr div_in div_ip pulse(0 20u 60n 10p 10p 50p 1)
 
 .options method=trap
-.tran 5p {tstop_us*1u} 0 5p uic
+.tran 5p 1u 0 5p uic
 
 .control
 run
-let tstop = {tstop_us}*1e-6
+let tstop = 1e-6
 let t_end0 = tstop - 20e-9
 meas tran pmax max v(tank_p) from=t_end0 to=tstop
 meas tran pmin min v(tank_p) from=t_end0 to=tstop
-let swing_final_vpk = (pmax - pmin)/2
-let thr = 0.9*swing_final_vpk
+let swing_end_vpk = (pmax - pmin)/2
+let thr = 0.9*swing_end_vpk
 * 5 ns windows from 50 ns to the end: the last one under 90 % of the final swing
 let t_start_ns = 0
 let swing_min_after_vpk = 10
 let nw = floor((tstop - 50e-9)/5e-9)
 let k = 0
-let wmin = 10
 while k < nw
   let ta = 50e-9 + k*5e-9
   let tb = ta + 5e-9
   meas tran wmax max v(tank_p) from=$&ta to=$&tb
-  meas tran wmin max v(tank_n) from=$&ta to=$&tb
   meas tran wlo min v(tank_p) from=$&ta to=$&tb
   let wsw = (wmax - wlo)/2
   if wsw < thr
@@ -120,15 +119,14 @@ let div_ok = 0
 if div_err < 0.002
   let div_ok = 1
 end
-meas tran st_f when v(stup)=0.9 fall=1
-let stup_fall_ns = st_f*1e9
+meas tran stup_end find v(stup) at=tstop
 meas tran istk avg i(vstk) from=t_end0 to=tstop
 let i_stack_end_ma = -istk*1e3
-echo "swing_final_vpk = $&swing_final_vpk"
+echo "swing_end_vpk = $&swing_end_vpk"
 echo "t_start_ns = $&t_start_ns"
 echo "swing_min_after_vpk = $&swing_min_after_vpk"
 echo "div_ok = $&div_ok"
-echo "stup_fall_ns = $&stup_fall_ns"
+echo "stup_end = $&stup_end"
 echo "i_stack_end_ma = $&i_stack_end_ma"
 .endc
 .end

@@ -111,6 +111,11 @@ XMt2 ot2 nd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 
 XCpc vdda pc vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=3
 * en low: pc to vdda (every c copy off)
 XPoffc pc en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up: pc held on pg while the core's start-up pull-down is on (ys high); it is released within
+* ~15 mV of its own point. Left to itself the OTA's 3 uA slews pc's ~11 pF from vdda in ~3 us, and
+* i_vco (16 u - 10 c) ran at 2x until then (docs/notes/bias-ctat-loop-start.md)
+* (a pfet on yb, the inverse of ys: an nfet's threshold, its source at ~1.2 V, left it off)
+XPpc pc yb pg vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 9 c: PMOS copies into an NMOS diode, mirrored 1:1 as a sink on ix
 XMcc nn pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 XNn nn nn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=10
@@ -261,7 +266,7 @@ XPy2 ys yb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XNy2 ys yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * start-up pull-down on pg: w 0.7 l 4 pulls pg's ~8 pF down in ~100 ns; a weaker one
 * trims the release overshoot (1.75x at ff, -40 C) but lengthens the start at ss, 125 C (260 ns now)
-XNst pg ys vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XNst pg ys vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * en low: y to vss (start-up off)
 XNy y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bias

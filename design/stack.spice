@@ -34,12 +34,14 @@
 * mirrored current, 24/1 ~6 % (docs/notes/stack-tail-clm.md)
 * diode: 24 uA at ~0.6 V source-gate at tt (inside the bias block's 0.6-1.1 V compliance)
 XPD i_vco i_vco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* start-up (R11): while stup is high the bias block sinks 8x i_vco and 7 more diodes share it (their
-* sources switched to vdda), so the tail's ratio holds while ~190 uA slews the tail gate (~47 pF) in
-* ~0.2 us instead of ~1.5 us. The switch (pfet_01v8 w 10 l 0.15, ~20 mV at 0.17 mA) opens ~20 ns
-* after the filter's bypass, as the bias block's extra sink does
-XPDB i_vco i_vco dsw vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=7
-XSDB dsw stupbd vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* start-up (R11): while stup is high the bias block sinks 8x i_vco and 7 more copies of the diode share
+* it, so the tail's ratio holds while ~190 uA slews the tail gate (~30-47 pF) in ~0.2 us instead of
+* ~1.5 us. The copies' gates are on i_vco and their drains reach it through a switch (pfet_01v8 w 10 l
+* 0.15, gate stupbd), so the switch's drop only takes their Vds: switched at their sources instead, its
+* ~60 mV came off their Vsg and the main diode took 3x its share (docs/notes/stack-boost-diodes.md).
+* The switch opens ~15 ns after the filter's bypass, as the bias block's extra sink does
+XPDB dbd i_vco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=7
+XSDB dbd stupbd i_vco vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * stupbd: stupb delayed ~15 ns (res_high_po 0.35 x 20 um, ~19 kOhm, into a 20 x 20 um MIM)
 XRSD stupb stupbd vss sky130_fd_pr__res_high_po_0p35 l=20
 XCSD stupbd vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -70,8 +72,8 @@ XPT vt tg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd
 *** oscillator core: cross-coupled pfet_01v8_lvt, bodies on the common source (no body effect on headroom)
 * W = 310 um at L = 0.35 um (6 uA/um): gm ~12.5 mS at 1.9 mA (tt); -gm/2 ~1.6x the tank's loss at tt
 * (coil Q = 11), ~1.2x at 125 C; each 100 um more adds ~0.2 pF a side, taken from the bank's range
-XM1 tank_p tank_n vt vt sky130_fd_pr__pfet_01v8_lvt w=290 l=0.35 nf=29 ad=43.5 as=43.5 pd=308.82 ps=308.82
-XM2 tank_n tank_p vt vt sky130_fd_pr__pfet_01v8_lvt w=290 l=0.35 nf=29 ad=43.5 as=43.5 pd=308.82 ps=308.82
+XM1 tank_p tank_n vt vt sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
+XM2 tank_n tank_p vt vt sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 
 *** varactors: two groups, each AC-coupled to the tank through MIM, gates biased through res_high_po,
 * wells on vctrl (R3). Group B's gates sit at vvar (0.85 V from the bias block), group A's at va
@@ -82,11 +84,13 @@ XCVAP tank_p gap sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCVAN tank_n gan sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCVBP tank_p gbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCVBN tank_n gbn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* units of w = 3, l = 0.18 um: short gates for Q (~6 mid-step); 36 a side in group A (~77-207 fF),
-* 40 in group B, whose step sets the reach below vpreset: with 36 the low-frequency codes reached only
-* 78-79 MHz under their 0.85 V frequency at ff (docs/notes/stack-reach-low-codes.md)
-XVAP gap vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
-XVAN gan vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
+* units of w = 3, l = 0.18 um: short gates for Q (~6 mid-step), ~2.1-5.8 fF each. Group B (40 a side)
+* sets the reach below vpreset, group A (46 a side) the reach above it: with 36 each the low codes
+* reached only 78-79 MHz under their 0.85 V frequency at ff, and at ss, 125 C, where the swing (and
+* with it the pair's capacitance) grows toward high vctrl, only 69 MHz above it
+* (docs/notes/stack-reach-low-codes.md, stack-reach-slow-hot.md)
+XVAP gap vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=46
+XVAN gan vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=46
 XVBP gbp vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=40
 XVBN gbn vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=40
 * gate bias: 8.1 kOhm (settles in ~10 ns), ~14 kOhm of loss a side seen from the tank
