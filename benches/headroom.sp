@@ -102,7 +102,10 @@ echo "v_ring_src1_v = $&v_s1"
 echo "v_ring_src2_v = $&v_s2"
 echo "v_div_ip_dc_v = $&v_dip"
 echo "swing_tank_vpk = $&swing_tank_vpk"
-* each analysis is its own plot: carry values across them as strings
+* each analysis is its own plot: carry values across them as strings. reset first: from the
+* transient's end state the operating point failed at ss, 1.71 V, -40 C (every stepping method,
+* docs/notes/stack-headroom-op-after-tran.md); from the netlist's own start it converges
+reset
 op
 let vddv = v(vlogic)
 let ioff = i(Vcpo)

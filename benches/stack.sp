@@ -8,11 +8,12 @@
 .include design/stack.spice
 .include design/coil.spice
 
-* operating point of this run: vctrl = vpreset = 0.85 V and code 7, the code nearest 5.0 GHz there
-* (5.02 GHz at tt); code 0 is the highest frequency (design/stack.spice)
+* operating point of this run: vctrl = vpreset = 0.85 V and code 6, the code nearest 5.0 GHz there
+* (4.97 GHz at tt in the run-folder sweep of 2026-12-21); code 0 is the highest frequency
+* (design/stack.spice)
 .param vctrl_v=0.85
 .param vvar_v=0.85
-.param c3=0 c2=1 c1=1 c0=1
+.param c3=0 c2=1 c1=1 c0=0
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}

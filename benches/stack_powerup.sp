@@ -4,11 +4,12 @@
 * stages as in design/pll_top.spice (output buffer into 200 fF, hi CML divider, Q dummy); band code 7,
 * vctrl held at 0.85 V through 1 kOhm with the filter's C2. The run lasts 1 us, inside stup's window
 * (it ends 2.1-3.5 us after en); benches/stack_stup_end.sp shows what the tail does when it ends.
-* Figures: swing_end_vpk (tank_p's single-ended peak over the last 20 ns), t_start_ns (end of the last
-* 5 ns window whose peak swing is under 90 % of swing_end_vpk, after which every window holds), div_ok
-* (1 when the divided clock has exactly one rising crossing for two of the tank's over the last 20 ns),
-* swing_min_after_vpk (the least window swing after t_start), i_stack_end_ma, stup_end (stup's level at
-* the end, in V: still high).
+* Figures: swing_end_vpk (tank_p's single-ended peak over the last 20 ns), t_swing_ns (end of the last
+* 5 ns window whose peak swing is under 90 % of swing_end_vpk), t_div_ns (end of the last 20 ns window
+* in which 8 periods of the divided clock do not span exactly 16 of the tank's, within 0.3 %),
+* t_start_ns (the later of the two), div_ok (1 when the last 20 ns divide), swing_min_after_vpk (the
+* least window swing after t_swing), i_stack_end_ma, stup_end (stup's level at the end, in V: still
+* high).
 * Run by hand from the repository root (tt); for another corner replace the .lib line as the sign-off
 * tool's header does.
 .param vdd=1.8
@@ -78,7 +79,7 @@ meas tran pmin min v(tank_p) from=t_end0 to=tstop
 let swing_end_vpk = (pmax - pmin)/2
 let thr = 0.9*swing_end_vpk
 * 5 ns windows from 50 ns to the end: the last one under 90 % of the final swing
-let t_start_ns = 0
+let t_swing_ns = 0
 let swing_min_after_vpk = 10
 let nw = floor((tstop - 50e-9)/5e-9)
 let k = 0
@@ -89,7 +90,7 @@ while k < nw
   meas tran wlo min v(tank_p) from=$&ta to=$&tb
   let wsw = (wmax - wlo)/2
   if wsw < thr
-    let t_start_ns = tb*1e9
+    let t_swing_ns = tb*1e9
   end
   let k = k + 1
 end
@@ -98,7 +99,7 @@ let k = 0
 while k < nw
   let ta = 50e-9 + k*5e-9
   let tb = ta + 5e-9
-  if ta*1e9 >= t_start_ns
+  if ta*1e9 >= t_swing_ns
     meas tran wmax max v(tank_p) from=$&ta to=$&tb
     meas tran wlo min v(tank_p) from=$&ta to=$&tb
     let wsw = (wmax - wlo)/2
@@ -110,19 +111,48 @@ while k < nw
 end
 let vd = v(tank_p) - v(tank_n)
 let vdi = v(div_ip) - v(div_in)
-meas tran no1 when vd=0 rise=1 td=t_end0
-meas tran no2 when vd=0 rise=41 td=t_end0
-meas tran nd1 when vdi=0 rise=1 td=no1
-meas tran nd2 when vdi=0 rise=21 td=no1
-let div_err = abs((nd2 - nd1)/(no2 - no1) - 1)
-let div_ok = 0
-if div_err < 0.002
-  let div_ok = 1
+* division in 20 ns windows from 50 ns: 8 divided periods against 16 of the tank's
+let t_div_ns = 0
+let nw2 = floor((tstop - 50e-9)/20e-9) - 1
+let k = 0
+while k < nw2
+  let ta = 50e-9 + k*20e-9
+  let d1 = -1
+  let d9 = -1
+  let o1 = -1
+  let o17 = -1
+  meas tran d1 when vdi=0 rise=1 td=$&ta
+  meas tran d9 when vdi=0 rise=9 td=$&ta
+  meas tran o1 when vd=0 rise=1 td=$&d1
+  meas tran o17 when vd=0 rise=17 td=$&d1
+  let okw = 0
+  if d1 > 0
+    if d9 > 0
+      if o1 > 0
+        if o17 > 0
+          if abs((d9 - d1)/(o17 - o1) - 1) < 3e-3
+            let okw = 1
+          end
+        end
+      end
+    end
+  end
+  if okw < 1
+    let t_div_ns = (ta + 20e-9)*1e9
+  end
+  let k = k + 1
+end
+let div_ok = okw
+let t_start_ns = t_swing_ns
+if t_div_ns > t_swing_ns
+  let t_start_ns = t_div_ns
 end
 meas tran stup_end find v(stup) at=tstop
 meas tran istk avg i(vstk) from=t_end0 to=tstop
 let i_stack_end_ma = -istk*1e3
 echo "swing_end_vpk = $&swing_end_vpk"
+echo "t_swing_ns = $&t_swing_ns"
+echo "t_div_ns = $&t_div_ns"
 echo "t_start_ns = $&t_start_ns"
 echo "swing_min_after_vpk = $&swing_min_after_vpk"
 echo "div_ok = $&div_ok"

@@ -8,7 +8,7 @@
 * Unit current u = Ib/3 ~ 3.2 uA: PMOS unit pfet_01v8_lvt w=4 l=4 (m = number of units; l 4 rather
 * than 2 halves the mirror's mismatch in the kit's tt_mm runs), NMOS unit nfet_01v8 w=2.4 l=2.
 * Outputs: i_div_hi, i_c2c, i_buf, i_cp source 8u (~25 uA) into NMOS diodes; i_div_lo sources 4u;
-* i_vco sinks 16u - 9c (c = VBE/Ra/2, ~26 uA at tt, rising with temperature) from a PMOS diode, 8x that
+* i_vco sinks 16u - 10c (c = VBE/Ra/2, ~24 uA at tt, rising with temperature) from a PMOS diode, 8x that
 * while stup is high. vvar and vpreset (both 0.85 V) are I*R taps on a res_high_po
 * string fed by 4u, each buffered by a unity-gain OTA; vvar is then low-passed (~18 kHz).
 * Start-up: a comparator releases the start-up pull-down on the mirror gate only once the string top
@@ -85,9 +85,11 @@ XNd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps
 cw_nd nd vss 9f
 * ---- i_vco: a current that rises with temperature (the stack's tail, docs/notes/stack-slow-swing.md) ----
 * The oscillator's pair loses gm when hot while at -40 C its swing is set by the current alone, so the
-* stack wants ~1.3x more current at 125 C than at -40 C. i_vco = 16 u - 9 c, where u = Ib/3 (flat)
-* and c = Ic/2, Ic = VBE/Ra (falls ~1.8 mV/K): 26 uA at tt, 27 C; 20 uA at ss, -40 C; 27 uA at ss,
-* 125 C (all ~1/R, ratios of like resistors). Built as a difference at node ix, delivered by an NMOS
+* stack wants ~1.4x more current at 125 C than at -40 C. i_vco = 16 u - 10 c, where u = Ib/3 (flat)
+* and c = Ic/2, Ic = VBE/Ra (falls ~1.8 mV/K): 24.2 uA at tt, 27 C; 17.7 uA at ss, -40 C; 25.8 uA at
+* ss, 125 C; 33.8 uA at ff, 125 C (operating points, schematic, 2026-12-21; all ~1/R, ratios of like
+* resistors). 16 - 9 left the stack short of swing at ss, 125 C for the same tt current
+* (docs/notes/stack-low-vctrl-swing.md). Built as a difference at node ix, delivered by an NMOS
 * diode there, then mirrored 1:1 to i_vco (8 units) and, while stup is high, 7:1 more (56 units)
 * for the stack's start-up (the stack switches in 7 more diodes at the same time: same tail ratio).
 * Ic: a copy of the core's V/R loop: an OTA forces nc = na (VBE of Q1), a PMOS (gate pc) drives Rc.
@@ -114,9 +116,11 @@ XPoffc pc en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * start-up: pc held on pg while the core's start-up pull-down is on (ys high); it is released within
 * ~15 mV of its own point. Left to itself the OTA's 3 uA slews pc's ~11 pF from vdda in ~3 us, and
 * i_vco (16 u - 10 c) ran at 2x until then (docs/notes/bias-ctat-loop-start.md)
-* (a pfet on yb, the inverse of ys: an nfet's threshold, its source at ~1.2 V, left it off)
-XPpc pc yb pg vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 9 c: PMOS copies into an NMOS diode, mirrored 1:1 as a sink on ix
+* (an lvt transmission gate, w 4 l 0.35 a half, on ys and yb: at ~1 V and ss, -40 C a regular-Vt nfet
+* or pfet is nearly off, and pc lagged pg by ~0.4 V when ys fell)
+XNpc pc ys pg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPpc pc yb pg vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 c: PMOS copies into an NMOS diode, mirrored 1:1 as a sink on ix
 XMcc nn pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 XNn nn nn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=10
 XNnm ix nn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=10

@@ -22,8 +22,10 @@
 *   va     : ~1.46 V from the bias block (its reference, buffered and filtered), group A's gates, no DC
 *   stup   : the bias block's start-up flag, high from en until its timer ends: bypasses the tail filter
 *            and switches in the 7 boost diodes
-*   ctap   : coil centre tap, ~0.72 V at tt; settles where the ring sinks the oscillator's current
-*   div_ip/in (stage 1, I) and div_qp/qn (stage 2, Q): 2.2-2.8 GHz, DC ~0.43 V at tt, ~0.87 Vppd
+*   ctap   : coil centre tap, ~0.75 V at tt; settles where the ring sinks the oscillator's current
+*   div_ip/in (stage 1, I) and div_qp/qn (stage 2, Q): 2.1-3.1 GHz, DC ~0.41 V at tt, ~1.0 Vppd
+*   (tt figures: benches/stack.sp, code 6 at 0.85 V, schematic, 2026-12-21: 4.99 GHz, 0.48 V a side,
+*   5.58 mA; the ring's outputs 0.6-1.0 Vppd over corners in the run-folder sweeps of the same date)
 .subckt stack vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
 
 *** tail current: PMOS mirror, 1 : 240, from i_vco, which rises with temperature (design/bias.spice;
@@ -70,8 +72,14 @@ XINS stupb stup vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 XPT vt tg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=240
 
 *** oscillator core: cross-coupled pfet_01v8_lvt, bodies on the common source (no body effect on headroom)
-* W = 310 um at L = 0.35 um (6 uA/um): gm ~12.5 mS at 1.9 mA (tt); -gm/2 ~1.6x the tank's loss at tt
-* (coil Q = 11), ~1.2x at 125 C; each 100 um more adds ~0.2 pF a side, taken from the bank's range
+* W = 280 um at L = 0.35 um (~10 uA/um at 2.8 mA a side, tt). Start-up margin, -gm/2 over the tank's
+* loss on the lowest code that reaches 4.80 GHz (benches/stack_margin.sp at 1.35 V, schematic,
+* 2026-12-21): 1.75 at tt (code 10), 1.40 at ss, 125 C (code 8), 1.52 at ss, -40 C (code 14), 1.65 at
+* ff, 125 C (code 5). The pair's capacitance (~40 % of the tank's, scaled from the review's 45 % at
+* 310 um: an estimate) grows with its current and
+* swing (-50 to -75 MHz/mA at 125 C): 310 um put the band's top under 5.0 GHz at ff, 125 C with the
+* larger tail, and the tail's current makes up the gm (docs/notes/stack-fast-hot-band-top.md,
+* stack-reach-slow-hot.md)
 XM1 tank_p tank_n vt vt sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 XM2 tank_n tank_p vt vt sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 

@@ -1,4 +1,4 @@
-# stack: the lowest codes do not start at 125 C (open)
+# stack: the lowest codes did not start at 125 C
 
 **Seen:** run-folder sweep of `benches/stack.sp` (16 codes x vctrl 0.35/0.6/0.85/1.1/1.35 V, 40 ns,
 schematic): at ss, 125 C (coil Q = 10) codes 11-15 do not oscillate at the low end of vctrl
@@ -11,6 +11,11 @@ and the varactors are lossiest mid-step; the PMOS pair gives only gm ~11 mS at 1
 125 C (gm/Id ~5.5 at L = 0.35 um). Widening it buys little: 400 um gave 11.9 mS and takes the
 capacitance of ~0.2 pF a side from the band.
 
-**Not fixed.** Those points lie 4.3-4.6 GHz, below every code the loop uses at 125 C (4.8-5.0 GHz
-lies on codes 3-10 there, all oscillating and dividing). On an earlier sizing a 5 mA tail (1:200)
-made codes 0, 8 and 15 start at ss, 125 C, vctrl 0.35 V (code 15 at 0.19 V a side), for 1.8 mW more.
+**Fix:** the tail that rises with temperature (`stack-slow-swing.md`). Run-folder sweep with the 1:240
+tail, before the last varactor and pair change (stand-in i_vco at the bias block's value, capacitor
+loads; schematic, 2026-12-21): at ss,
+125 °C every code oscillates and divides at 0.35, 0.85 and 1.35 V, code 15 at 0.35 V (4.29 GHz)
+with 0.25 V a side; at ff, 125 °C code 15 at 0.35 V (4.27 GHz) swings 0.39 V. Start-up margin
+of the final stack (−gm/2 over the tank's loss at the operating point, `benches/stack_margin.sp` at
+vctrl 1.35 V):
+1.23 on code 15 and 1.40 on code 8 at ss, 125 °C; 1.49 on code 15 at ff, 125 °C.
