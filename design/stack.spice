@@ -1,7 +1,7 @@
 * stack: current-reuse core of ebepll. PMOS LC oscillator on top, two-stage ring divide-by-2 (ILFD,
 * quadrature outputs) below, both on one current.
 *
-*   vdda -> PMOS tail (1:226 mirror of i_vco) -> vt -> cross-coupled pfet_01v8_lvt pair -> tank_p/tank_n
+*   vdda -> PMOS tail (1:240 mirror of i_vco) -> vt -> cross-coupled pfet_01v8_lvt pair -> tank_p/tank_n
 *   -> coil (outside the cell: design/coil.spice) -> centre tap ctap -> ring loads -> ring pairs
 *   -> tail switches (gates AC-coupled to tank_p / tank_n) -> vss
 *
@@ -76,10 +76,9 @@ XPT vt tg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd
 * loss on the lowest code that reaches 4.80 GHz (benches/stack_margin.sp at 1.35 V, schematic,
 * 2026-12-21): 1.75 at tt (code 10), 1.40 at ss, 125 C (code 8), 1.52 at ss, -40 C (code 14), 1.65 at
 * ff, 125 C (code 5). The pair's capacitance (~40 % of the tank's, scaled from the review's 45 % at
-* 310 um: an estimate) grows with its current and
-* swing (-50 to -75 MHz/mA at 125 C): 310 um put the band's top under 5.0 GHz at ff, 125 C with the
-* larger tail, and the tail's current makes up the gm (docs/notes/stack-fast-hot-band-top.md,
-* stack-reach-slow-hot.md)
+* 310 um: an estimate) grows with its current and swing (-50 to -75 MHz/mA at 125 C): 310 um put the
+* band's top under 5.0 GHz at ff, 125 C with the larger tail, and the tail's current makes up the gm
+* (docs/notes/stack-fast-hot-band-top.md, stack-reach-slow-hot.md)
 XM1 tank_p tank_n vt vt sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 XM2 tank_n tank_p vt vt sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 
@@ -123,7 +122,7 @@ XIN3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 
 *** oscillator bank: per bit, MIM - differential switch - MIM across the tank; m = 2^N copies of the unit
 * unit MIM 4.9 x 4.9 um (51 fF a side): ~62 MHz a step near 5 GHz (15 steps, with the varactors'
-* +-100 MHz, cover 4.5-5.6 GHz at tt)
+* +-100 MHz, cover 4.43-5.49 GHz at tt: run-folder sweep, schematic, 2026-12-21)
 XCB0P tank_p d0p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XCB0N tank_n d0n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 * unit switch 20 um: Ron ~37 Ohm, Q ~34 at 5 GHz when closed (~20 at ss, 125 C); off, ~9 fF a side remain
@@ -201,8 +200,11 @@ XRG2N g2n ctap vss sky130_fd_pr__res_high_po_0p69 l=16
 
 *** ILFD bank copy: per stage and bit, MIM - differential switch - MIM across the stage's outputs
 * unit MIM 1.5 x 1.5 um (5.4 fF a side) and a 1 um switch; m = 2^N as in the oscillator's bank: the
-* ring's self-oscillation (no clock, tt) falls 2.66 -> 2.08 GHz from code 0 to 15 as the oscillator
-* falls 5.52 -> 4.57 GHz, its centre ~5-9 % below half the oscillator's frequency
+* ring's self-oscillation (no clock, tt; first sizing, 300 Ohm loads) falls 2.66 -> 2.08 GHz from code 0
+* to 15 as the oscillator falls 5.52 -> 4.57 GHz, its centre ~5-9 % below half the oscillator's
+* frequency. With the final sizing it divides by exactly 2 over 300 divided periods at 4.55-5.23 GHz,
+* ten ends of codes that cover 4.70-5.10 GHz at tt, slow and fast, each at -40 and 125 C (run-folder runs,
+* schematic, 2026-12-21)
 XCR10P div_ip r10p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XCR10N div_in r10n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XSR10 r10p b0 r10n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
