@@ -15,9 +15,17 @@
 * supplies: one source a cell, so that each cell's current is read alone
 Vddhi vdh 0 {vdd}
 Vddlo vdl 0 {vdd}
-* bench bias currents (the bias block sources 25 uA / 12.5 uA into the cells), fed from each cell's supply
-Ibhi vdh ibh 25u
-Iblo vdl ibl 12.5u
+* bench bias currents: the bias block sources 25 uA / 12.5 uA into the cells at tt, as V/R on res_high_po
+* (design/bias.spice), so its currents follow the resistors' corner and temperature as the loads here
+* do, and the swing I*R holds. Stand-in: 1 V across a res_high_po of R1's geometry (w 0.69 l 55,
+* 26.43 kOhm at tt: 37.84 uA), copied x0.66075 (25 uA at tt) and x0.330375 (12.5 uA), each fed from
+* the cell's own supply. (A fixed 25 uA read the swing at res high ~12 % high: at slow 0.474 V,
+* against the 0.30-0.45 V that cml2cmos takes; docs/notes/crossings-cml_div2.md.)
+Vrref vrref 0 1
+Vmrref vrref vrr 0
+XRref vrr 0 0 sky130_fd_pr__res_high_po_0p69 l=55
+Fbhi vdh ibh Vmrref 0.66075
+Fblo vdl ibl Vmrref 0.330375
 
 * ILFD output stand-in: 0.2 V peak a side at 2.5 GHz, DC 0.55 V, 500 Ohm source resistance a side
 Vsp sp 0 dc 0.55 sin(0.55 0.2 2.5e9 0 0 0)
