@@ -51,7 +51,9 @@ XND x nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 
 * (1/0.15 gave ~53 % at tt); NMOS not at 0.42 um, whose mismatch is ~55 mV
 XI1P y x vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XI1N y x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* output: drives tspc_div2's clk and its wire (~7 fF), 10-90 % edges 35-70 ps over corners
-XI2P out y vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output: drives tspc_div2's clk and its wire (~7 fF). pfet 2.5 um: at 2 um the rise was 72 ps at
+* ss, 1.71 V, -40 C (docs/notes/crossings-cml2cmos.md); at 2.5 um the edges are 34-65 ps at tt, slow,
+* fast and the four crossing corners (benches/cml2cmos.sp, schematic)
+XI2P out y vddd vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XI2N out y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends cml2cmos
