@@ -87,12 +87,18 @@ XMNpd nx presetb nxs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32
 XMPbp dump presetb nys vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNbp dump preset nxs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * preset switch: transmission gate vctrl - vpreset (vpreset is a ~10 kOhm source, the gate adds < 1 kOhm).
-* lvt halves: at 0.85 V with a 1.71 V drive, regular halves are nearly off at ss, -40 C (vctrl was still
-* 49 mV above vpreset 3 us after preset, as in docs/notes/bias-lvt-switches.md). The two halves' channel
-* charges cancel at release: an NMOS alone (12/0.5 um) left vctrl 1.2 mV low after release from 0.85 V,
-* this gate 0.04 mV (tt). Pump leakage into vctrl with both pumps off: < 35 pA at 125 C.
+* lvt NMOS half: at 0.85 V with a 1.71 V drive, regular halves are nearly off at ss, -40 C (vctrl was still
+* 49 mV above vpreset 3 us after preset, as in docs/notes/bias-lvt-switches.md); the NMOS half's gate
+* sees the full 1.71 V over vpreset whatever vctrl is, so it carries the settling alone.
+* Regular-Vt PMOS half: off, with vctrl at 1.35 V and presetb at vdda, it sees only 0.36 V of Vsg less at
+* 1.71 V; as an lvt device it leaked 0.50 nA out of vctrl at ff, 125 C, 1.71 V (docs/notes/crossings-cpump.md).
+* The halves' channel charges partly cancel at release: an NMOS alone (12/0.5 um) left vctrl 1.2 mV low
+* after release from 0.85 V; this gate moves vctrl by -0.12 ... -0.43 mV at 0.85 V and +0.2 ... +1.3 mV
+* at 1.35 V over tt, slow, fast and the crossing corners (release probe of docs/notes/crossings-cpump.md).
+* Pump leakage into vctrl with both pumps off: within +-25 pA at 0.35-1.35 V, up to 125 C, over the same
+* corners (benches/cpump.sp, schematic).
 XMNp vctrl preset vpreset vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPp vctrl presetb vpreset vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPp vctrl presetb vpreset vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- dump buffer: NMOS-input and PMOS-input 5T OTAs in parallel, + input vctrl, - input dump ----
 * Tails of 75 uA each (two copies of the first cut's 37.5 uA halves): the dump's offset at the window
