@@ -38,6 +38,24 @@ REFERENCE = ["tt"]
 CROSSINGS = ["slow_cold", "fast_hot_lv", "ss_rc_low", "ff_rc_high"]
 JOBS = 2
 
+# figures printed beside the rows for information: no row reads them and nothing is judged on them
+# (the bias block's currents follow 1/R by design; the others show what moved at a corner)
+INFO = {
+    "cml_div2": ["i_hi_ma", "i_lo_ma", "swing_hi_v"],
+    "cml2cmos": ["i_c2c_ma"],
+    "pfd": ["transfer_dev_ps", "i_pfd_ua"],
+    "cpump": ["trim_step_pct", "q_net_fc_0p35", "q_net_fc_0p85", "q_net_fc_1p35",
+              "preset_settle_ns_from_0p35", "preset_settle_ns_from_1p35"],
+    "vwin": ["i_en_low_na", "shift_ripple_mv"],
+    "bias": ["i_cp_ua", "i_div_hi_ua", "i_div_lo_ua", "i_c2c_ua", "i_buf_ua", "i_vco_ua", "r1_kohm",
+             "vpreset", "vvar", "va"],
+    "outbuf": ["i_buf_ma"],
+    "stack": ["f_osc_ghz", "i_stack_ma", "iq_phase_deg", "swing_div_vppd"],
+}
+
+# a line a deck prints for a figure: "name = number" (signoff reads the same lines)
+PRINTED = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?P<value>[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
 # one verdict line of `signoff sim`: "row NAME, STATUS: ..." (STATUS never holds a colon)
 ROW_LINE = re.compile(r"^row (?P<name>[A-Za-z0-9_.-]+), (?P<status>[^:]+):")
 
@@ -108,6 +126,20 @@ def parse_values(text, corner):
     return out
 
 
+def parse_printed(text, names):
+    """Figures a deck printed as 'name = number': dict name -> value, for the names asked for.
+
+    A name printed more than once (a deck's loop) or not at all is left out: these figures are
+    information beside the rows, never a verdict.
+    """
+    seen = {}
+    for line in text.splitlines():
+        m = PRINTED.match(line.strip())
+        if m and m.group("name") in names:
+            seen.setdefault(m.group("name"), []).append(float(m.group("value")))
+    return {k: v[0] for k, v in seen.items() if len(v) == 1}
+
+
 def within(row, value):
     """True when value lies inside the row's limits (both ends included)."""
     if row["min"] is not None and value < row["min"]:
@@ -152,7 +184,7 @@ def run_one(config, bench, corner, out, rows):
     p = subprocess.run(cmd, capture_output=True, text=True)
     wall = time.monotonic() - t0
     res = {"bench": bench, "corner": corner, "wall_s": wall, "rc": p.returncode,
-           "error": None, "judged": {}}
+           "error": None, "judged": {}, "info": {}}
     log = os.path.join(out, f"{bench}.{corner}.log")
     with open(log, "w") as f:
         f.write(" ".join(cmd) + "\n" + p.stdout + p.stderr)
@@ -168,6 +200,12 @@ def run_one(config, bench, corner, out, rows):
         except OSError as e:
             raise CrossingError(f"{vpath}: {e}") from e
         res["judged"] = judge(rows, verdicts, parse_values(vtext, corner))
+        rlog = os.path.join(folder, "spec", bench, corner, "run.log")
+        try:
+            with open(rlog) as f:
+                res["info"] = parse_printed(f.read(), INFO.get(bench, []))
+        except OSError:
+            res["info"] = {}
         if p.returncode == 0 and not all(m for _, m in res["judged"].values()):
             raise CrossingError("signoff sim exited 0 with a row missed")
         if p.returncode == 1 and all(m for _, m in res["judged"].values()):
@@ -270,6 +308,22 @@ def write_doc(path, config, corners, benches, rows, results, run_info):
                 misses.append((row, c, v))
         L.append(f"| {row['bench']} | `{row['figure']}` ({row['about']}) | {criterion(row)} | "
                  + " | ".join(cells) + f" | {'yes' if allmet else 'no'} |")
+    L.append("")
+    L.append("## Other figures, for information")
+    L.append("")
+    L.append("Printed by the same runs; no row reads them. The bias block's currents follow 1/R by")
+    L.append("design (design review R2): its promise is Icp·R1, judged above.")
+    L.append("")
+    L.append("| block | figure | " + " | ".join(cols) + " |")
+    L.append("|---|---|" + "---|" * len(cols))
+    for b in run_info["benches"]:
+        for name in INFO.get(b, []):
+            cells = []
+            for c in cols:
+                r = by.get((b, c))
+                v = r["info"].get(name) if r and not r["error"] else None
+                cells.append("—" if v is None else fmt(v))
+            L.append(f"| {b} | `{name}` | " + " | ".join(cells) + " |")
     L.append("")
     L.append("## Misses")
     L.append("")

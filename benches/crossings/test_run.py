@@ -145,3 +145,14 @@ def test_fmt():
     assert run.fmt(-10.47) == "-10.47"
     assert run.fmt(1.0) == "1.000"
     assert run.fmt(0) == "0"
+
+
+def test_printed_known():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "i_cp_ua = 25.0312\n"
+            "r1_kohm = 26.43\n"
+            "upr                 =  2.441936e-08\n"
+            "upr                 =  2.462097e-08\n"
+            "iavg = -5.6e-05 from= 2.3e-08 to= 3.6e-08\n")
+    got = run.parse_printed(text, ["i_cp_ua", "r1_kohm", "upr", "iavg", "absent"])
+    assert got == {"i_cp_ua": pytest.approx(25.0312), "r1_kohm": pytest.approx(26.43)}
