@@ -1,5 +1,6 @@
 * cml_div2 bench: hi -> lo chain as in the loop, schematic
-* hi's clock: a differential 2.5 GHz sinusoid, 0.2 V peak a side on 0.55 V DC, through 500 Ohm a side
+* hi's clock: a differential sinusoid at fin (2.5 GHz unless set: the cell takes 2.35-2.55 GHz), 0.2 V
+* peak a side on 0.55 V DC, through 500 Ohm a side
 * (stand-in for the ILFD's output), plus the 80 um route from the stack. hi's qp/qn drive lo's clock;
 * hi's and lo's qbp/qbn are unloaded (nothing downstream uses them); lo's qp/qn carry an estimate of the
 * cml2cmos input.
@@ -11,6 +12,8 @@
 .include design/cml_div2.spice
 * default for running by hand; the corner's own vdd follows
 .param vdd=1.8
+* hi's input frequency (a row's at = {fin = [...]} sweeps it)
+.param fin=2.5e9
 
 * supplies: one source a cell, so that each cell's current is read alone
 Vddhi vdh 0 {vdd}
@@ -27,9 +30,9 @@ XRref vrr 0 0 sky130_fd_pr__res_high_po_0p69 l=55
 Fbhi vdh ibh Vmrref 0.66075
 Fblo vdl ibl Vmrref 0.330375
 
-* ILFD output stand-in: 0.2 V peak a side at 2.5 GHz, DC 0.55 V, 500 Ohm source resistance a side
-Vsp sp 0 dc 0.55 sin(0.55 0.2 2.5e9 0 0 0)
-Vsn sn 0 dc 0.55 sin(0.55 0.2 2.5e9 0 0 180)
+* ILFD output stand-in: 0.2 V peak a side at fin, DC 0.55 V, 500 Ohm source resistance a side
+Vsp sp 0 dc 0.55 sin(0.55 0.2 {fin} 0 0 0)
+Vsn sn 0 dc 0.55 sin(0.55 0.2 {fin} 0 0 180)
 Rilfd_p sp divp 500
 Rilfd_n sn divn 500
 * route from the stack to hi: ~80 um at 0.15 fF/um

@@ -86,9 +86,12 @@ def load_config(path):
             raise CrossingError(f"{path}: row {s['name']} reads {s['figure']}, not a bench's figure")
         if "min" not in s and "max" not in s:
             raise CrossingError(f"{path}: row {s['name']} has no limit")
+        npoints = 1
+        for v in s.get("at", {}).values():
+            npoints *= len(v) if isinstance(v, list) else 1
         rows.append({"name": s["name"], "bench": bench, "figure": fig,
                      "min": s.get("min"), "max": s.get("max"),
-                     "unit": s.get("unit", ""), "about": s.get("about", "")})
+                     "unit": s.get("unit", ""), "about": s.get("about", ""), "npoints": npoints})
     return corners, benches, rows
 
 
@@ -105,24 +108,44 @@ def parse_verdicts(text):
     return out
 
 
+def point_label(text):
+    """A row's sweep point as values.csv writes it ('fin=2350000000.0') in short form ('fin=2.35e+09')."""
+    out = []
+    for item in text.split():
+        k, eq, v = item.partition("=")
+        if not eq or not k:
+            raise CrossingError(f"values.csv: sweep point {text!r}")
+        try:
+            out.append(f"{k}={float(v):g}")
+        except ValueError:
+            out.append(item)
+    return " ".join(out)
+
+
 def parse_values(text, corner):
-    """spec/values.csv of one run: dict row name -> value at `corner`."""
+    """spec/values.csv of one run: dict (row name, sweep point) -> value at `corner`.
+
+    The point is '' for a row with no `at`, else its parameters as point_label writes them.
+    """
     rd = csv.DictReader(text.splitlines())
     if rd.fieldnames is None or not {"row", "where", "value"} <= set(rd.fieldnames):
         raise CrossingError("values.csv: no header 'row,where,value'")
     out = {}
     for r in rd:
-        if r["where"] != corner:
-            raise CrossingError(f"values.csv: row {r['row']} at {r['where']}, not {corner}")
+        where = r["where"] or ""
+        head, _, rest = where.partition(" ")
+        if head != corner:
+            raise CrossingError(f"values.csv: row {r['row']} at {where}, not {corner}")
         try:
             v = float(r["value"])
         except (TypeError, ValueError) as e:
             raise CrossingError(f"values.csv: row {r['row']}: value {r['value']!r}") from e
         if not math.isfinite(v):
             raise CrossingError(f"values.csv: row {r['row']}: value {r['value']}")
-        if r["row"] in out:
-            raise CrossingError(f"values.csv: row {r['row']} twice at {corner}")
-        out[r["row"]] = v
+        key = (r["row"], point_label(rest) if rest.strip() else "")
+        if key in out:
+            raise CrossingError(f"values.csv: row {r['row']} twice at {where}")
+        out[key] = v
     return out
 
 
@@ -150,10 +173,12 @@ def within(row, value):
 
 
 def judge(rows, verdicts, values):
-    """Each row's (value, met) at one corner, from signoff's verdicts and values.
+    """Each row's (value, met) at one corner and each of its sweep points, from signoff's verdicts
+    and values: dict (row name, point) -> (value, met).
 
-    Raises CrossingError when a row has no verdict, a verdict other than met or missed, no value,
-    or a verdict that disagrees with its value and limits.
+    signoff prints one verdict a row (met only when every point is met). Raises CrossingError when
+    a row has no verdict, a verdict other than met or missed, fewer or more values than its points,
+    or a verdict that disagrees with its values and limits.
     """
     out = {}
     for row in rows:
@@ -167,12 +192,16 @@ def judge(rows, verdicts, values):
             met = False
         else:
             raise CrossingError(f"row {name}: {status}")
-        if name not in values:
-            raise CrossingError(f"row {name}: {status}, but no value in values.csv")
-        if within(row, values[name]) != met:
-            raise CrossingError(f"row {name}: verdict '{status}' against value {values[name]} "
+        mine = {p: v for (r, p), v in values.items() if r == name}
+        if len(mine) != row.get("npoints", 1):
+            raise CrossingError(f"row {name}: {status}, but {len(mine)} values in values.csv "
+                                f"for {row.get('npoints', 1)} points")
+        each = {p: within(row, v) for p, v in mine.items()}
+        if all(each.values()) != met:
+            raise CrossingError(f"row {name}: verdict '{status}' against values {mine} "
                                 f"and limits {row['min']}..{row['max']}")
-        out[name] = (values[name], met)
+        for p, v in mine.items():
+            out[(name, p)] = (v, each[p])
     return out
 
 
@@ -291,23 +320,32 @@ def write_doc(path, config, corners, benches, rows, results, run_info):
     for row in rows:
         if row["bench"] not in run_info["benches"]:
             continue
-        cells = []
-        allmet = True
+        # the row's sweep points, in the order the runs gave them
+        points = []
         for c in cols:
             r = by.get((row["bench"], c))
-            if r is None or r["error"] or row["name"] not in r["judged"]:
-                cells.append("no run")
-                allmet = False
-                continue
-            v, met = r["judged"][row["name"]]
-            if met:
-                cells.append(fmt(v))
-            else:
-                cells.append(f"**{fmt(v)} (missed)**")
-                allmet = False
-                misses.append((row, c, v))
-        L.append(f"| {row['bench']} | `{row['figure']}` ({row['about']}) | {criterion(row)} | "
-                 + " | ".join(cells) + f" | {'yes' if allmet else 'no'} |")
+            for (n, p) in (r["judged"] if r and not r["error"] else {}):
+                if n == row["name"] and p not in points:
+                    points.append(p)
+        for p in points or [""]:
+            cells = []
+            allmet = True
+            for c in cols:
+                r = by.get((row["bench"], c))
+                if r is None or r["error"] or (row["name"], p) not in r["judged"]:
+                    cells.append("no run")
+                    allmet = False
+                    continue
+                v, met = r["judged"][(row["name"], p)]
+                if met:
+                    cells.append(fmt(v))
+                else:
+                    cells.append(f"**{fmt(v)} (missed)**")
+                    allmet = False
+                    misses.append((row, p, c, v))
+            at = f" at {p}" if p else ""
+            L.append(f"| {row['bench']} | `{row['figure']}`{at} ({row['about']}) | {criterion(row)} | "
+                     + " | ".join(cells) + f" | {'yes' if allmet else 'no'} |")
     L.append("")
     L.append("## Other figures, for information")
     L.append("")
@@ -329,10 +367,11 @@ def write_doc(path, config, corners, benches, rows, results, run_info):
     L.append("")
     if not misses:
         L.append("None: every row was met at every corner run.")
-    for row, c, v in misses:
+    for row, p, c, v in misses:
         note = f"docs/notes/crossings-{row['bench']}.md"
         where = f"; see `{note}`" if os.path.exists(note) else ""
-        L.append(f"- {row['name']} at {c}: `{row['bench']}.{row['figure']}` = {fmt(v)}, "
+        at = f" ({p})" if p else ""
+        L.append(f"- {row['name']} at {c}{at}: `{row['bench']}.{row['figure']}` = {fmt(v)}, "
                  f"criterion {criterion(row)}{where}")
     L.append("")
     L.append("## Runs that failed")
@@ -410,7 +449,7 @@ def main(argv=None):
             r = fut.result()
             results.append(r)
             state = "FAILED: " + r["error"] if r["error"] else \
-                f"{sum(m for _, m in r['judged'].values())} of {len(r['judged'])} rows met"
+                f"{sum(m for _, m in r['judged'].values())} of {len(r['judged'])} figures met"
             print(f"{r['bench']} at {r['corner']}: {r['wall_s']:.0f} s, {state}", flush=True)
     info["wall_min"] = (time.monotonic() - t0) / 60
     misses = write_doc(args.doc, args.config, corners, benches, rows, results, info)

@@ -24,14 +24,19 @@ def read(name):
 def rows_c2c():
     return [
         {"name": "cml2cmos_duty", "bench": "cml2cmos", "figure": "duty_pct", "min": 45, "max": 55,
-         "unit": "%", "about": ""},
+         "unit": "%", "about": "", "npoints": 1},
         {"name": "cml2cmos_freq", "bench": "cml2cmos", "figure": "f_out_mhz", "min": 624.9,
-         "max": 625.1, "unit": "MHz", "about": ""},
+         "max": 625.1, "unit": "MHz", "about": "", "npoints": 1},
         {"name": "cml2cmos_rise", "bench": "cml2cmos", "figure": "tr_ps", "min": None, "max": 70,
-         "unit": "ps", "about": ""},
+         "unit": "ps", "about": "", "npoints": 1},
         {"name": "cml2cmos_fall", "bench": "cml2cmos", "figure": "tf_ps", "min": None, "max": 70,
-         "unit": "ps", "about": ""},
+         "unit": "ps", "about": "", "npoints": 1},
     ]
+
+
+def row_ratio_at():
+    return {"name": "cml_div2_hi_ratio", "bench": "cml_div2", "figure": "ratio_hi", "min": 1.998,
+            "max": 2.002, "unit": "", "about": "", "npoints": 3}
 
 
 def test_verdicts_known():
@@ -49,8 +54,8 @@ def test_verdicts_twice_fails():
 
 def test_values_known():
     v = run.parse_values(read("values.csv"), "slow_cold")
-    assert v["cml2cmos_rise"] == pytest.approx(72.021)
-    assert v["cml2cmos_fall"] == pytest.approx(47.952)
+    assert v[("cml2cmos_rise", "")] == pytest.approx(72.021)
+    assert v[("cml2cmos_fall", "")] == pytest.approx(47.952)
     assert len(v) == 4
 
 
@@ -74,15 +79,16 @@ def test_values_no_header_fails():
 def test_judge_known():
     j = run.judge(rows_c2c(), run.parse_verdicts(read("sim_stdout.txt")),
                   run.parse_values(read("values.csv"), "slow_cold"))
-    assert j["cml2cmos_rise"] == (pytest.approx(72.021), False)
-    assert j["cml2cmos_fall"] == (pytest.approx(47.952), True)
-    assert j["cml2cmos_duty"][1] is True
+    assert j[("cml2cmos_rise", "")] == (pytest.approx(72.021), False)
+    assert j[("cml2cmos_fall", "")] == (pytest.approx(47.952), True)
+    assert j[("cml2cmos_duty", "")][1] is True
 
 
 def test_judge_verdict_against_value_fails():
     # rise and fall swapped in the values: signoff's verdicts no longer fit them
     vals = run.parse_values(read("values.csv"), "slow_cold")
-    vals["cml2cmos_rise"], vals["cml2cmos_fall"] = vals["cml2cmos_fall"], vals["cml2cmos_rise"]
+    r, f = ("cml2cmos_rise", ""), ("cml2cmos_fall", "")
+    vals[r], vals[f] = vals[f], vals[r]
     with pytest.raises(run.CrossingError):
         run.judge(rows_c2c(), run.parse_verdicts(read("sim_stdout.txt")), vals)
 
@@ -90,20 +96,20 @@ def test_judge_verdict_against_value_fails():
 def test_judge_factor_of_two_caught():
     # a duty read at half its value (a factor of 2) disagrees with 'met'
     vals = run.parse_values(read("values.csv"), "slow_cold")
-    vals["cml2cmos_duty"] /= 2
+    vals[("cml2cmos_duty", "")] /= 2
     with pytest.raises(run.CrossingError):
         run.judge(rows_c2c(), run.parse_verdicts(read("sim_stdout.txt")), vals)
 
 
 def test_judge_not_measured_fails():
     rows = [{"name": "tspc_div2_ratio", "bench": "tspc_div2", "figure": "ratio", "min": 3.998,
-             "max": 4.002, "unit": "", "about": ""},
+             "max": 4.002, "unit": "", "about": "", "npoints": 1},
             {"name": "tspc_div2_current", "bench": "tspc_div2", "figure": "i_two_stages_ua",
-             "min": None, "max": 100, "unit": "uA", "about": ""}]
+             "min": None, "max": 100, "unit": "uA", "about": "", "npoints": 1}]
     verdicts = run.parse_verdicts(read("sim_stdout_not_measured.txt"))
     assert verdicts["tspc_div2_current"] == "not measured"
     with pytest.raises(run.CrossingError):
-        run.judge(rows, verdicts, {"tspc_div2_ratio": 4.0})
+        run.judge(rows, verdicts, {("tspc_div2_ratio", ""): 4.0})
 
 
 def test_judge_missing_verdict_or_value_fails():
@@ -113,7 +119,7 @@ def test_judge_missing_verdict_or_value_fails():
     with pytest.raises(run.CrossingError):
         run.judge(rows_c2c(), verdicts, vals)
     verdicts = run.parse_verdicts(read("sim_stdout.txt"))
-    del vals["cml2cmos_freq"]
+    del vals[("cml2cmos_freq", "")]
     with pytest.raises(run.CrossingError):
         run.judge(rows_c2c(), verdicts, vals)
 
@@ -156,3 +162,25 @@ def test_printed_known():
             "iavg = -5.6e-05 from= 2.3e-08 to= 3.6e-08\n")
     got = run.parse_printed(text, ["i_cp_ua", "r1_kohm", "upr", "iavg", "absent"])
     assert got == {"i_cp_ua": pytest.approx(25.0312), "r1_kohm": pytest.approx(26.43)}
+
+
+def test_values_sweep_points():
+    v = run.parse_values(read("values_at.csv"), "fast_hot_lv")
+    assert set(v) == {("cml_div2_hi_ratio", "fin=2.35e+09"), ("cml_div2_hi_ratio", "fin=2.5e+09"),
+                      ("cml_div2_hi_ratio", "fin=2.55e+09")}
+    with pytest.raises(run.CrossingError):
+        run.parse_values(read("values_at.csv"), "fast")
+
+
+def test_judge_sweep_points():
+    vals = run.parse_values(read("values_at.csv"), "fast_hot_lv")
+    # one slip at 2.55 GHz: signoff's one verdict for the row is 'missed'
+    j = run.judge([row_ratio_at()], {"cml_div2_hi_ratio": "missed on the schematic"}, vals)
+    assert j[("cml_div2_hi_ratio", "fin=2.55e+09")] == (pytest.approx(2.05), False)
+    assert j[("cml_div2_hi_ratio", "fin=2.35e+09")][1] is True
+    # 'met' with a point outside, or a point missing, cannot be read
+    with pytest.raises(run.CrossingError):
+        run.judge([row_ratio_at()], {"cml_div2_hi_ratio": "met on the schematic"}, vals)
+    del vals[("cml_div2_hi_ratio", "fin=2.35e+09")]
+    with pytest.raises(run.CrossingError):
+        run.judge([row_ratio_at()], {"cml_div2_hi_ratio": "missed on the schematic"}, vals)
