@@ -300,6 +300,10 @@ def write_doc(path, config, corners, benches, rows, results, run_info):
     L.append("  wire loads; nothing extracted)")
     L.append(f"- tools: {run_info['signoff']}; {run_info['ngspice']}")
     L.append(f"- {JOBS} runs at a time, one ngspice thread each; whole run {run_info['wall_min']:.1f} min")
+    left = [b for b in benches if b not in run_info["benches"] and any(r["bench"] == b for r in rows)]
+    if left:
+        L.append(f"- not run in this run, so their rows are not in the tables: {', '.join(left)}"
+                 + (f" ({run_info['left_reason']})" if run_info.get("left_reason") else ""))
     L.append("")
     L.append("| corner | process | vdd (V) | temp (°C) | res, cap | coil_q |")
     L.append("|---|---|---|---|---|---|")
@@ -409,6 +413,8 @@ def main(argv=None):
     ap.add_argument("--benches", default="",
                     help="benches, with commas (default: every bench that a row reads)")
     ap.add_argument("--out", default=OUT)
+    ap.add_argument("--left-reason", default="",
+                    help="why benches with rows were left out of --benches, for the doc")
     ap.add_argument("--doc", default=DOC)
     args = ap.parse_args(argv)
     try:
@@ -433,7 +439,7 @@ def main(argv=None):
                 "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                 "signoff": tool_version(["signoff", "--version"], "signoff"),
                 "ngspice": tool_version(["ngspice", "-v"], "ngspice"),
-                "corners": cols, "benches": chosen}
+                "corners": cols, "benches": chosen, "left_reason": args.left_reason}
     except CrossingError as e:
         print(f"crossings: {e}", file=sys.stderr)
         return 1
