@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/ebepll.sim
 
-.PHONY: deps test check lock model headroom probes tuning clean logic
+.PHONY: deps test check lock model headroom probes tuning clean logic results
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -53,3 +53,7 @@ tuning: deps
 # the controller's bench alone: cocotb cases around the plant, and the reset test (Icarus)
 logic: deps
 	$(PYTHON) benches/logic/run.py
+
+# docs/results.md from the last whole sign-off run (build/signoff/ebepll, left by `make check`)
+results:
+	$(PYTHON) benches/results.py
