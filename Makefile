@@ -37,9 +37,12 @@ headroom: deps
 	$(SIGNOFF) sim signoff/ebepll.toml headroom --corner tt
 
 # probe decks of kit facts (docs/notes/kit-mult-ignored.md, lockdet's delay choice), run as they are
-# at tt with the kit's combined library
+# at tt with the kit's combined library (the decks name the kit's files as sky130A/...: a link in the run
+# folder to $PDK_ROOT/sky130A resolves them; the sign-off tool gives its benches the corner's own)
 probes:
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "no SKY130 kit at PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@mkdir -p build/probes && printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/probes/.spiceinit
+	@ln -sfn "$(PDK_ROOT)/sky130A" build/probes/sky130A
 	@for d in benches/probes/*.sp; do echo "== $$d"; (cd build/probes && ngspice -b ../../$$d 2>&1 | grep -E '^[a-z0-9_]+ += ') || exit 1; done
 
 clean:

@@ -14,8 +14,8 @@
 * stup_rise_ns and stup_fall_ns the times stup crosses vdd/2 rising and falling (the start-up flag's
 * window). Noise: vvar's and va's output noise densities at 1 MHz (.noise).
 * The corner header (the signoff one, or the kit line below at tt) sets {vdd} and the temperature.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
+.include sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include design/bias.spice
 .include design/lpf.spice
 

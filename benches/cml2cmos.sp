@@ -2,7 +2,7 @@
 * load's resistance into cml2cmos; out loaded with tspc_div2's clock input and 20 um of wire.
 * Prints f_out_mhz, duty_pct (at vdd/2, mean of 10 cycles), tr_ps, tf_ps (10-90 %, mean of 10),
 * i_c2c_ma (mean vddd current over 10 cycles plus the ibias current the cell receives).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/cml2cmos.spice
 
 .param fin=625e6 vsw=0.4 tedge=150p

@@ -8,7 +8,7 @@
 * plus its own bias current), swing_hi_v, swing_lo_v (single-ended swing of qp/qn, taken as half the
 * differential peak to peak, so that common-mode kicks at the clock edges are not counted), all over
 * 20-40 ns, after the start from the operating point.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/cml_div2.spice
 * default for running by hand; the corner's own vdd follows
 .param vdd=1.8

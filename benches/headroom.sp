@@ -2,7 +2,7 @@
 * pump's current times R1, and the stack's node voltages while it oscillates, on the band code 7 at
 * vctrl = vpreset. Each block has its own supply source so that its current reads alone; the blocks,
 * the coil and the wire loads are wired as in design/pll_top.spice.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/coil.spice
 Vbias vbias 0 {vdd}
 Vstack vstack 0 {vdd}

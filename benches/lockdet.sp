@@ -6,7 +6,7 @@
 * case S1) must read unclean.
 * Stand-ins: ref and fb edges from pulse sources through sky130_fd_sc_hd__buf_2 (real edges); each
 * pump input is loaded by an estimate of the pump's switch gates (cl_pump_*, 6 fF) and 30 um of wire.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/pfd.spice
 .include design/lockdet.spice
 .param tref=6.4n

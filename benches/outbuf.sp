@@ -6,7 +6,7 @@
 * rin_kohm (its parallel resistance a side, same fundamentals), cin_ss_ff and rin_ss_kohm (the same,
 * small-signal at the bias point), out_cm_v (output common mode at rest), f_4g8_ghz (check of the
 * second run's frequency).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/outbuf.spice
 
 .param fin=5e9

@@ -3,7 +3,7 @@
 * estimated wire loads. ref and fb are 156.25 MHz pulses through sky130_fd_sc_hd__buf_2 cells.
 * Offset toff > 0: fb after ref. Also checks frequency detection (fb 11 % slow and 14 % fast).
 * Every transient is checked to have reached its stop time (an aborted run fails meas_ok).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/pfd.spice
 
 .param tper=6.4n  tfb=6.4n  toff=0  ten=2n

@@ -4,7 +4,7 @@
 * coil_q and the temperature (the last .param wins).
 .param vdd=1.8
 .param coil_q=11
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/stack.spice
 .include design/coil.spice
 

@@ -13,8 +13,8 @@
 * models, temperature and .param vdd/coil_q (as the sign-off tool's header does). No KLU (.noise).
 .param vdd=1.8
 .param coil_q=11
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
+.include sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include design/stack.spice
 .include design/bias.spice
 .include design/outbuf.spice

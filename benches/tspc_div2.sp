@@ -4,7 +4,7 @@
 * Stand-ins: the 625 MHz clock comes from a pulse source through sky130_fd_sc_hd__buf_2 (real edges,
 * as cml2cmos gives); the last stage's output carries the fb load: pfd fb and lockdet fb inputs and a
 * tspc_div2 clock (estimate 10 fF, named cl_fb_inputs) plus 150 um of wire (22 fF).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/tspc_div2.spice
 .param tck=1.6n
 .csparam tckc={tck}

@@ -29,8 +29,8 @@
 *   (quiet pass); ripple_mvpp: the ripple on vctrl; shift_ripple_mv: largest threshold change from
 *   the quiet pass to the ripple pass
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
+.include sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include design/vwin.spice
 
 Vdda vdda 0 {vdd}

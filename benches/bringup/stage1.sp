@@ -2,7 +2,7 @@
 * (design/behavioural/vcodiv_beh.spice) with the transistor bias, pfd, lockdet, cpump and lpf.
 * The oscillator is set 0.1 % slow at the start (f0 = 4.995 GHz at 0.85 V, 200 MHz/V): the loop
 * must pull vctrl up by ~25 mV and hold 5.00 GHz. Run from the repository root's sourcepath.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/bias.spice
 .include design/pfd.spice
 .include design/lockdet.spice

@@ -1,5 +1,5 @@
 * Probe: does the kit's subcircuit honour mult= or m= under ngspice? (docs/notes/kit-mult-ignored.md)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
 V1 d1 0 {vdd}
