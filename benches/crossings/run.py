@@ -13,14 +13,21 @@ verdict that disagrees with the printed value stops the script with a non-zero e
 cannot run is never a pass. A row missed at a corner is a result: it is written to the table and
 to the list of misses, and the script exits 0 once every run gave all of its rows.
 
+Each run folder keeps a record (run.json: commit, date, tools, wall time, exit code). With --keep,
+the benches with rows that --benches leaves out are not rerun: their results are read again from
+their folders under --out, judged by the same code, and the document names the run each came from.
+A kept bench whose folder, log or record is missing stops the script.
+
     python3 benches/crossings/run.py                     tt and the four crossings, every bench
     python3 benches/crossings/run.py --corners slow,fast --benches cml2cmos --doc build/x.md
+    python3 benches/crossings/run.py --benches bias,outbuf,stack --keep
 """
 
 import argparse
 import concurrent.futures
 import csv
 import datetime
+import json
 import math
 import os
 import re
@@ -205,23 +212,47 @@ def judge(rows, verdicts, values):
     return out
 
 
-def run_one(config, bench, corner, out, rows):
-    """One `signoff sim` of a bench at a corner; returns a result dict (error set on failure)."""
-    folder = os.path.join(out, f"{bench}.{corner}")
-    cmd = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", folder]
-    t0 = time.monotonic()
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    wall = time.monotonic() - t0
-    res = {"bench": bench, "corner": corner, "wall_s": wall, "rc": p.returncode,
-           "error": None, "judged": {}, "info": {}}
-    log = os.path.join(out, f"{bench}.{corner}.log")
-    with open(log, "w") as f:
-        f.write(" ".join(cmd) + "\n" + p.stdout + p.stderr)
+RECORD = "run.json"
+RECORD_KEYS = ("bench", "corner", "commit", "dirty", "date", "tools", "wall_s", "rc")
+
+
+def read_record(folder):
+    """The record of one run folder (run.json), checked for every key."""
+    path = os.path.join(folder, RECORD)
     try:
+        with open(path) as f:
+            rec = json.load(f)
+    except (OSError, json.JSONDecodeError) as e:
+        raise CrossingError(f"{path}: {e}") from e
+    missing = [k for k in RECORD_KEYS if k not in rec]
+    if missing:
+        raise CrossingError(f"{path}: no {', '.join(missing)}")
+    return rec
+
+
+def gather(bench, corner, out, rows, rec):
+    """A result dict from one run's folder and log under `out` and its record (error set on failure).
+
+    Reads signoff's printed verdicts (the log), spec/values.csv and the deck's run.log, and checks
+    them against each other, the rows' limits and the run's exit code.
+    """
+    folder = os.path.join(out, f"{bench}.{corner}")
+    log = os.path.join(out, f"{bench}.{corner}.log")
+    res = {"bench": bench, "corner": corner, "wall_s": rec["wall_s"], "rc": rec["rc"],
+           "run": (rec["commit"], rec["dirty"], rec["date"], rec["tools"]),
+           "error": None, "judged": {}, "info": {}}
+    try:
+        if rec["bench"] != bench or rec["corner"] != corner:
+            raise CrossingError(f"record of {rec['bench']} at {rec['corner']} in {folder}")
         # 0: every row met; 1: a row missed or not measured; anything else: the run itself failed
-        if p.returncode not in (0, 1):
-            raise CrossingError(f"signoff sim exited {p.returncode}")
-        verdicts = parse_verdicts(p.stdout)
+        if rec["rc"] not in (0, 1):
+            raise CrossingError(f"signoff sim exited {rec['rc']}")
+        try:
+            with open(log) as f:
+                text = f.read()
+        except OSError as e:
+            raise CrossingError(f"{log}: {e}") from e
+        verdicts = parse_verdicts(text)
         vpath = os.path.join(folder, "spec", "values.csv")
         try:
             with open(vpath) as f:
@@ -235,13 +266,43 @@ def run_one(config, bench, corner, out, rows):
                 res["info"] = parse_printed(f.read(), INFO.get(bench, []))
         except OSError:
             res["info"] = {}
-        if p.returncode == 0 and not all(m for _, m in res["judged"].values()):
+        if rec["rc"] == 0 and not all(m for _, m in res["judged"].values()):
             raise CrossingError("signoff sim exited 0 with a row missed")
-        if p.returncode == 1 and all(m for _, m in res["judged"].values()):
+        if rec["rc"] == 1 and all(m for _, m in res["judged"].values()):
             raise CrossingError("signoff sim exited 1 with every row met")
     except CrossingError as e:
         res["error"] = f"{e} (log: {log})"
     return res
+
+
+def run_one(config, bench, corner, out, rows, stamp):
+    """One `signoff sim` of a bench at a corner; writes its log and record, returns gather()'s result.
+
+    stamp: dict with the run's commit, dirty, date and tools (the record's other keys).
+    """
+    folder = os.path.join(out, f"{bench}.{corner}")
+    cmd = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", folder]
+    t0 = time.monotonic()
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    wall = time.monotonic() - t0
+    log = os.path.join(out, f"{bench}.{corner}.log")
+    with open(log, "w") as f:
+        f.write(" ".join(cmd) + "\n" + p.stdout + p.stderr)
+    rec = dict(stamp, bench=bench, corner=corner, wall_s=round(wall, 1), rc=p.returncode)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, RECORD), "w") as f:
+        json.dump(rec, f, indent=1)
+    return gather(bench, corner, out, rows, rec)
+
+
+def keep_one(bench, corner, out, rows):
+    """An earlier run's result, read again from its folder under `out` (error set on failure)."""
+    try:
+        rec = read_record(os.path.join(out, f"{bench}.{corner}"))
+    except CrossingError as e:
+        return {"bench": bench, "corner": corner, "wall_s": None, "rc": None, "run": None,
+                "error": f"kept run: {e}", "judged": {}, "info": {}}
+    return gather(bench, corner, out, rows, rec)
 
 
 def fmt(v):
@@ -292,17 +353,33 @@ def write_doc(path, config, corners, benches, rows, results, run_info):
     L.append(f"ones, and each figure is judged by the rows of `{config}` (what each block promises its")
     L.append("neighbours, from `docs/blocks.md` and the cell's header). `signoff sim` gave every verdict.")
     L.append("")
-    L.append("## The run")
+    L.append("## The runs")
     L.append("")
-    L.append(f"- commit: {run_info['commit']}{run_info['dirty']}")
-    L.append(f"- date: {run_info['date']}")
     L.append("- netlist: schematic (the hand-written cells of `design/`, junction areas and estimated")
     L.append("  wire loads; nothing extracted)")
-    L.append(f"- tools: {run_info['signoff']}; {run_info['ngspice']}")
-    L.append(f"- {JOBS} runs at a time, one ngspice thread each; whole run {run_info['wall_min']:.1f} min")
+    L.append(f"- {JOBS} runs at a time, one ngspice thread each")
+    # each distinct run (commit and date) and the benches whose figures below come from it
+    runs = []
+    for b in run_info["benches"]:
+        for c in cols:
+            r = by.get((b, c))
+            if r is None or r["run"] is None:
+                continue
+            key = r["run"]
+            if key not in [k for k, _ in runs]:
+                runs.append((key, []))
+            for k, bs in runs:
+                if k == key and b not in bs:
+                    bs.append(b)
+    for (commit, dirty, date, tools), bs in runs:
+        now = " (this run)" if (commit, date) == (run_info["commit"], run_info["date"]) else \
+            " (kept: read again from its run folders, not rerun)"
+        L.append(f"- commit {commit}{dirty}, {date}{now}: {', '.join(bs)}; {tools}")
+    L.append(f"- this run: {', '.join(run_info['run_now']) or 'no bench'}, whole run "
+             f"{run_info['wall_min']:.1f} min")
     left = [b for b in benches if b not in run_info["benches"] and any(r["bench"] == b for r in rows)]
     if left:
-        L.append(f"- not run in this run, so their rows are not in the tables: {', '.join(left)}"
+        L.append(f"- not in these runs, so their rows are not in the tables: {', '.join(left)}"
                  + (f" ({run_info['left_reason']})" if run_info.get("left_reason") else ""))
     L.append("")
     L.append("| corner | process | vdd (V) | temp (°C) | res, cap | coil_q |")
@@ -388,7 +465,8 @@ def write_doc(path, config, corners, benches, rows, results, run_info):
     L.append("")
     L.append("## Wall time of each run (s)")
     L.append("")
-    L.append("`signoff sim` of one bench at one corner, two runs sharing the machine at a time.")
+    L.append("`signoff sim` of one bench at one corner, two runs sharing the machine at a time, each")
+    L.append("in the run named above for its bench.")
     L.append("")
     L.append("| bench | " + " | ".join(cols) + " |")
     L.append("|---|" + "---|" * len(cols))
@@ -396,7 +474,8 @@ def write_doc(path, config, corners, benches, rows, results, run_info):
         cells = []
         for c in cols:
             r = by.get((b, c))
-            cells.append(f"{r['wall_s']:.0f}" if r else "not run")
+            cells.append("not run" if r is None else "—" if r["wall_s"] is None
+                         else f"{r['wall_s']:.0f}")
         L.append(f"| {b} | " + " | ".join(cells) + " |")
     L.append("")
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
@@ -415,6 +494,9 @@ def main(argv=None):
     ap.add_argument("--out", default=OUT)
     ap.add_argument("--left-reason", default="",
                     help="why benches with rows were left out of --benches, for the doc")
+    ap.add_argument("--keep", action="store_true",
+                    help="read the benches with rows that --benches leaves out again from their "
+                         "earlier runs under --out, rather than leave them out")
     ap.add_argument("--doc", default=DOC)
     args = ap.parse_args(argv)
     try:
@@ -432,14 +514,18 @@ def main(argv=None):
         for b in chosen:
             if not any(r["bench"] == b for r in rows):
                 raise CrossingError(f"bench {b} has no row in {args.config}")
+        kept = [b for b in benches if b not in chosen and any(r["bench"] == b for r in rows)] \
+            if args.keep else []
         commit = git("rev-parse", "--short=12", "HEAD")
         dirty = git("status", "--porcelain", "--", "design", "benches")
-        info = {"commit": commit,
-                "dirty": " (with uncommitted changes in design/ or benches/)" if dirty else "",
-                "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-                "signoff": tool_version(["signoff", "--version"], "signoff"),
-                "ngspice": tool_version(["ngspice", "-v"], "ngspice"),
-                "corners": cols, "benches": chosen, "left_reason": args.left_reason}
+        stamp = {"commit": commit,
+                 "dirty": " (with uncommitted changes in design/ or benches/)" if dirty else "",
+                 "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                 "tools": "; ".join([tool_version(["signoff", "--version"], "signoff"),
+                                     tool_version(["ngspice", "-v"], "ngspice")])}
+        info = dict(stamp, corners=cols, run_now=chosen,
+                    benches=[b for b in benches if b in chosen or b in kept],
+                    left_reason=args.left_reason)
     except CrossingError as e:
         print(f"crossings: {e}", file=sys.stderr)
         return 1
@@ -450,7 +536,7 @@ def main(argv=None):
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         futs = [pool.submit(run_one, args.config, b, c, args.out,
-                            [r for r in rows if r["bench"] == b]) for b, c in jobs]
+                            [r for r in rows if r["bench"] == b], stamp) for b, c in jobs]
         for fut in concurrent.futures.as_completed(futs):
             r = fut.result()
             results.append(r)
@@ -458,6 +544,13 @@ def main(argv=None):
                 f"{sum(m for _, m in r['judged'].values())} of {len(r['judged'])} figures met"
             print(f"{r['bench']} at {r['corner']}: {r['wall_s']:.0f} s, {state}", flush=True)
     info["wall_min"] = (time.monotonic() - t0) / 60
+    for b in kept:
+        for c in cols:
+            r = keep_one(b, c, args.out, [w for w in rows if w["bench"] == b])
+            results.append(r)
+            state = "FAILED: " + r["error"] if r["error"] else \
+                f"{sum(m for _, m in r['judged'].values())} of {len(r['judged'])} figures met"
+            print(f"{b} at {c}: kept, {state}", flush=True)
     misses = write_doc(args.doc, args.config, corners, benches, rows, results, info)
     failed = [r for r in results if r["error"]]
     print(f"crossings: {len(results)} runs in {info['wall_min']:.1f} min, {len(failed)} failed, "
