@@ -4,6 +4,7 @@ Inputs are signoff sim's printed row lines and spec/values.csv, copied from a ru
 bench at slow_cold (benches/crossings/cases/).
 """
 
+import json
 import os
 import sys
 
@@ -184,3 +185,58 @@ def test_judge_sweep_points():
     del vals[("cml_div2_hi_ratio", "fin=2.35e+09")]
     with pytest.raises(run.CrossingError):
         run.judge([row_ratio_at()], {"cml_div2_hi_ratio": "missed on the schematic"}, vals)
+
+
+def kept_folder(tmp_path, rec=None, log=True):
+    """A run folder of cml2cmos at slow_cold under tmp_path, as run_one leaves it, from the cases."""
+    folder = tmp_path / "cml2cmos.slow_cold"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(read("values.csv"))
+    if log:
+        (tmp_path / "cml2cmos.slow_cold.log").write_text("signoff sim ...\n" + read("sim_stdout.txt"))
+    base = {"bench": "cml2cmos", "corner": "slow_cold", "commit": "477f067756d5", "dirty": "",
+            "date": "2026-12-21 06:55 UTC", "tools": "signoff; ngspice", "wall_s": 10.0, "rc": 1}
+    if rec is not False:
+        (folder / "run.json").write_text(json.dumps(dict(base, **(rec or {}))))
+    return str(tmp_path)
+
+
+def test_keep_known(tmp_path):
+    r = run.keep_one("cml2cmos", "slow_cold", kept_folder(tmp_path), rows_c2c())
+    assert r["error"] is None
+    assert r["run"] == ("477f067756d5", "", "2026-12-21 06:55 UTC", "signoff; ngspice")
+    assert r["wall_s"] == 10.0
+    assert r["judged"][("cml2cmos_rise", "")] == (pytest.approx(72.021), False)
+    assert r["judged"][("cml2cmos_fall", "")] == (pytest.approx(47.952), True)
+
+
+def test_keep_exit_code_against_verdicts_fails(tmp_path):
+    # a row missed, yet the record says signoff exited 0
+    r = run.keep_one("cml2cmos", "slow_cold", kept_folder(tmp_path, {"rc": 0}), rows_c2c())
+    assert r["error"] and "exited 0" in r["error"]
+
+
+def test_keep_crashed_run_fails(tmp_path):
+    r = run.keep_one("cml2cmos", "slow_cold", kept_folder(tmp_path, {"rc": 2}), rows_c2c())
+    assert r["error"] and "exited 2" in r["error"] and not r["judged"]
+
+
+def test_keep_other_corner_record_fails(tmp_path):
+    out = kept_folder(tmp_path, {"corner": "tt"})
+    r = run.keep_one("cml2cmos", "slow_cold", out, rows_c2c())
+    assert r["error"] and "record of cml2cmos at tt" in r["error"]
+
+
+def test_keep_missing_record_or_log_fails(tmp_path):
+    r = run.keep_one("cml2cmos", "slow_cold", kept_folder(tmp_path / "a", False), rows_c2c())
+    assert r["error"] and "run.json" in r["error"] and r["run"] is None
+    r = run.keep_one("cml2cmos", "slow_cold", kept_folder(tmp_path / "b", log=False), rows_c2c())
+    assert r["error"] and ".log" in r["error"]
+    # a record that lacks a key
+    folder = tmp_path / "c"
+    out = kept_folder(folder)
+    rec = json.loads((folder / "cml2cmos.slow_cold" / "run.json").read_text())
+    del rec["wall_s"]
+    (folder / "cml2cmos.slow_cold" / "run.json").write_text(json.dumps(rec))
+    r = run.keep_one("cml2cmos", "slow_cold", out, rows_c2c())
+    assert r["error"] and "wall_s" in r["error"]
