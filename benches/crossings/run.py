@@ -21,6 +21,7 @@ A kept bench whose folder, log or record is missing stops the script.
     python3 benches/crossings/run.py                     tt and the four crossings, every bench
     python3 benches/crossings/run.py --corners slow,fast --benches cml2cmos --doc build/x.md
     python3 benches/crossings/run.py --benches bias,outbuf,stack --keep
+    python3 benches/crossings/run.py --reread            the document again from the runs' folders
 """
 
 import argparse
@@ -115,6 +116,15 @@ def parse_verdicts(text):
     return out
 
 
+def unmeasured_reason(text, name):
+    """signoff's words after 'row NAME, not measured:' (why the bench gave the row no value)."""
+    head = f"row {name}, not measured:"
+    for line in text.splitlines():
+        if line.startswith(head):
+            return line[len(head):].strip() or "no reason printed"
+    raise CrossingError(f"row {name}: no 'not measured' line")
+
+
 def point_label(text):
     """A row's sweep point as values.csv writes it ('fin=2350000000.0') in short form ('fin=2.35e+09')."""
     out = []
@@ -130,9 +140,11 @@ def point_label(text):
 
 
 def parse_values(text, corner):
-    """spec/values.csv of one run: dict (row name, sweep point) -> value at `corner`.
+    """spec/values.csv of one run: dict (row name, sweep point) -> list of values at `corner`.
 
-    The point is '' for a row with no `at`, else its parameters as point_label writes them.
+    The point is '' for a row with no `at`, else its parameters as point_label writes them. A deck
+    may print one figure more than once (a `meas` and an `echo` of the same name); signoff judges
+    each, so each is kept, in the file's order.
     """
     rd = csv.DictReader(text.splitlines())
     if rd.fieldnames is None or not {"row", "where", "value"} <= set(rd.fieldnames):
@@ -150,9 +162,7 @@ def parse_values(text, corner):
         if not math.isfinite(v):
             raise CrossingError(f"values.csv: row {r['row']}: value {r['value']}")
         key = (r["row"], point_label(rest) if rest.strip() else "")
-        if key in out:
-            raise CrossingError(f"values.csv: row {r['row']} twice at {where}")
-        out[key] = v
+        out.setdefault(key, []).append(v)
     return out
 
 
@@ -179,13 +189,29 @@ def within(row, value):
     return True
 
 
+def margin(row, value):
+    """Distance of value inside the row's nearer limit (negative outside), in the row's unit."""
+    m = []
+    if row["min"] is not None:
+        m.append(value - row["min"])
+    if row["max"] is not None:
+        m.append(row["max"] - value)
+    return min(m)
+
+
+def worst(row, values):
+    """The value of a list nearest to, or farthest beyond, the row's limits (the first of equals)."""
+    return min(values, key=lambda v: margin(row, v))
+
+
 def judge(rows, verdicts, values):
     """Each row's (value, met) at one corner and each of its sweep points, from signoff's verdicts
     and values: dict (row name, point) -> (value, met).
 
-    signoff prints one verdict a row (met only when every point is met). Raises CrossingError when
-    a row has no verdict, a verdict other than met or missed, fewer or more values than its points,
-    or a verdict that disagrees with its values and limits.
+    signoff prints one verdict a row (met only when every value at every point is met). A point
+    with several values (a figure printed twice) is met when all are, and shows the worst.
+    Raises CrossingError when a row has no verdict, a verdict other than met or missed, values at
+    fewer or more points than its own, or a verdict that disagrees with its values and limits.
     """
     out = {}
     for row in rows:
@@ -201,14 +227,14 @@ def judge(rows, verdicts, values):
             raise CrossingError(f"row {name}: {status}")
         mine = {p: v for (r, p), v in values.items() if r == name}
         if len(mine) != row.get("npoints", 1):
-            raise CrossingError(f"row {name}: {status}, but {len(mine)} values in values.csv "
-                                f"for {row.get('npoints', 1)} points")
-        each = {p: within(row, v) for p, v in mine.items()}
+            raise CrossingError(f"row {name}: {status}, but values at {len(mine)} points in "
+                                f"values.csv for {row.get('npoints', 1)} points")
+        each = {p: all(within(row, v) for v in vs) for p, vs in mine.items()}
         if all(each.values()) != met:
             raise CrossingError(f"row {name}: verdict '{status}' against values {mine} "
                                 f"and limits {row['min']}..{row['max']}")
-        for p, v in mine.items():
-            out[(name, p)] = (v, each[p])
+        for p, vs in mine.items():
+            out[(name, p)] = (worst(row, vs), each[p])
     return out
 
 
@@ -253,6 +279,9 @@ def gather(bench, corner, out, rows, rec):
         except OSError as e:
             raise CrossingError(f"{log}: {e}") from e
         verdicts = parse_verdicts(text)
+        for name, status in verdicts.items():
+            if status == "not measured":
+                raise CrossingError(f"row {name} not measured: {unmeasured_reason(text, name)}")
         vpath = os.path.join(folder, "spec", "values.csv")
         try:
             with open(vpath) as f:
@@ -375,8 +404,11 @@ def write_doc(path, config, corners, benches, rows, results, run_info):
         now = " (this run)" if (commit, date) == (run_info["commit"], run_info["date"]) else \
             " (kept: read again from its run folders, not rerun)"
         L.append(f"- commit {commit}{dirty}, {date}{now}: {', '.join(bs)}; {tools}")
-    L.append(f"- this run: {', '.join(run_info['run_now']) or 'no bench'}, whole run "
-             f"{run_info['wall_min']:.1f} min")
+    if run_info["run_now"]:
+        L.append(f"- this run: {', '.join(run_info['run_now'])}, whole run "
+                 f"{run_info['wall_min']:.1f} min")
+    else:
+        L.append(f"- written {run_info['date']} from the runs' folders alone (nothing rerun)")
     left = [b for b in benches if b not in run_info["benches"] and any(r["bench"] == b for r in rows)]
     if left:
         L.append(f"- not in these runs, so their rows are not in the tables: {', '.join(left)}"
@@ -446,8 +478,14 @@ def write_doc(path, config, corners, benches, rows, results, run_info):
     L.append("")
     L.append("## Misses")
     L.append("")
-    if not misses:
+    failed = [r for r in results if r["error"]]
+    if not misses and not failed:
         L.append("None: every row was met at every corner run.")
+    for r in failed:
+        note = f"docs/notes/crossings-{r['bench']}.md"
+        where = f"; see `{note}`" if os.path.exists(note) else ""
+        L.append(f"- {r['bench']} at {r['corner']}: no figure, every row of the bench unmet there "
+                 f"(the run gave no verdict to read: see the runs that failed){where}")
     for row, p, c, v in misses:
         note = f"docs/notes/crossings-{row['bench']}.md"
         where = f"; see `{note}`" if os.path.exists(note) else ""
@@ -497,8 +535,15 @@ def main(argv=None):
     ap.add_argument("--keep", action="store_true",
                     help="read the benches with rows that --benches leaves out again from their "
                          "earlier runs under --out, rather than leave them out")
+    ap.add_argument("--reread", action="store_true",
+                    help="run nothing: read every bench with rows again from its runs under --out")
     ap.add_argument("--doc", default=DOC)
     args = ap.parse_args(argv)
+    if args.reread:
+        if args.benches:
+            print("crossings: --reread runs no bench; --benches has no use with it", file=sys.stderr)
+            return 1
+        args.keep = True
     try:
         corners, benches, rows = load_config(args.config)
         cols = [c for c in args.corners.split(",") if c]
@@ -506,7 +551,7 @@ def main(argv=None):
             if c not in corners:
                 raise CrossingError(f"corner {c} is not in {args.config}")
         # by default every bench that a row reads (a probe with no row is run by hand)
-        chosen = [b for b in args.benches.split(",") if b] or \
+        chosen = [] if args.reread else [b for b in args.benches.split(",") if b] or \
             [b for b in benches if any(r["bench"] == b for r in rows)]
         for b in chosen:
             if b not in benches:

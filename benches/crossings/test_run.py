@@ -1,7 +1,8 @@
 """Tests of the crossings runner's reading and judging (benches/crossings/run.py).
 
 Inputs are signoff sim's printed row lines and spec/values.csv, copied from a run of the cml2cmos
-bench at slow_cold (benches/crossings/cases/).
+bench at slow_cold (benches/crossings/cases/); values_twice.csv is the stack bench's at tt (run of
+commit e68e7ef), which prints v_div_dc twice.
 """
 
 import json
@@ -55,8 +56,8 @@ def test_verdicts_twice_fails():
 
 def test_values_known():
     v = run.parse_values(read("values.csv"), "slow_cold")
-    assert v[("cml2cmos_rise", "")] == pytest.approx(72.021)
-    assert v[("cml2cmos_fall", "")] == pytest.approx(47.952)
+    assert v[("cml2cmos_rise", "")] == [pytest.approx(72.021)]
+    assert v[("cml2cmos_fall", "")] == [pytest.approx(47.952)]
     assert len(v) == 4
 
 
@@ -97,7 +98,7 @@ def test_judge_verdict_against_value_fails():
 def test_judge_factor_of_two_caught():
     # a duty read at half its value (a factor of 2) disagrees with 'met'
     vals = run.parse_values(read("values.csv"), "slow_cold")
-    vals[("cml2cmos_duty", "")] /= 2
+    vals[("cml2cmos_duty", "")] = [x / 2 for x in vals[("cml2cmos_duty", "")]]
     with pytest.raises(run.CrossingError):
         run.judge(rows_c2c(), run.parse_verdicts(read("sim_stdout.txt")), vals)
 
@@ -110,7 +111,7 @@ def test_judge_not_measured_fails():
     verdicts = run.parse_verdicts(read("sim_stdout_not_measured.txt"))
     assert verdicts["tspc_div2_current"] == "not measured"
     with pytest.raises(run.CrossingError):
-        run.judge(rows, verdicts, {("tspc_div2_ratio", ""): 4.0})
+        run.judge(rows, verdicts, {("tspc_div2_ratio", ""): [4.0]})
 
 
 def test_judge_missing_verdict_or_value_fails():
@@ -240,3 +241,42 @@ def test_keep_missing_record_or_log_fails(tmp_path):
     (folder / "cml2cmos.slow_cold" / "run.json").write_text(json.dumps(rec))
     r = run.keep_one("cml2cmos", "slow_cold", out, rows_c2c())
     assert r["error"] and "wall_s" in r["error"]
+
+
+def row_div_dc():
+    return {"name": "stack_div_dc", "bench": "stack", "figure": "v_div_dc", "min": 0.4, "max": 0.7,
+            "unit": "V", "about": "", "npoints": 1}
+
+
+def test_values_printed_twice_kept():
+    # the stack bench prints v_div_dc from its meas and again from its echo
+    v = run.parse_values(read("values_twice.csv"), "tt")
+    assert v[("stack_div_dc", "")] == [pytest.approx(0.4145098), pytest.approx(0.41451)]
+    assert v[("stack_swing", "")] == [pytest.approx(0.479565)]
+
+
+def test_judge_twice_worst_in_both_orders():
+    verdict = {"stack_div_dc": "missed on the schematic"}
+    for vs in ([0.45, 0.38], [0.38, 0.45]):
+        j = run.judge([row_div_dc()], verdict, {("stack_div_dc", ""): vs})
+        assert j[("stack_div_dc", "")] == (0.38, False)
+    # nearer the upper limit: 0.69 is worse than 0.45
+    for vs in ([0.45, 0.69], [0.69, 0.45]):
+        j = run.judge([row_div_dc()], {"stack_div_dc": "met"}, {("stack_div_dc", ""): vs})
+        assert j[("stack_div_dc", "")] == (0.69, True)
+    # one of two values outside: 'met' cannot be read
+    with pytest.raises(run.CrossingError):
+        run.judge([row_div_dc()], {"stack_div_dc": "met"}, {("stack_div_dc", ""): [0.45, 0.38]})
+
+
+def test_worst_lone_limits():
+    assert run.worst({"min": None, "max": 70}, [50.0, 72.0, 60.0]) == 72.0
+    assert run.worst({"min": 0.3, "max": None}, [0.48, 0.31, 0.29]) == 0.29
+
+
+def test_unmeasured_reason_known():
+    text = read("sim_stdout_not_measured.txt")
+    got = run.unmeasured_reason(text, "tspc_div2_current")
+    assert got.startswith("1 of 1 runs gave no value: at tt, no line")
+    with pytest.raises(run.CrossingError):
+        run.unmeasured_reason(text, "tspc_div2_ratio")
