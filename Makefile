@@ -53,6 +53,4 @@ tuning: deps
 # the controller's bench alone: cocotb cases around the plant, and the reset test (Icarus)
 logic: deps
 	$(PYTHON) benches/logic/run.py
-
-# the crossing corners of every block bench, outside CI (benches/crossings/run.py; docs/crossings.md)
 crossings: deps ; $(PYTHON) benches/crossings/run.py
