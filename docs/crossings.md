@@ -5,15 +5,14 @@ block's own deck bench ran at the typical corner and at the corners that cross t
 ones, and each figure is judged by the rows of `benches/crossings/crossings.toml` (what each block promises its
 neighbours, from `docs/blocks.md` and the cell's header). `signoff sim` gave every verdict.
 
-## The run
+## The runs
 
-- commit: 477f067756d5
-- date: 2026-12-21 06:55 UTC
 - netlist: schematic (the hand-written cells of `design/`, junction areas and estimated
   wire loads; nothing extracted)
-- tools: signoff 1.6c; ngspice-45 : Circuit level simulation program
-- 2 runs at a time, one ngspice thread each; whole run 24.2 min
-- not run in this run, so their rows are not in the tables: stack, bias, outbuf (the stack, bias and output buffer are being redesigned; their benches run once that work has landed)
+- 2 runs at a time, one ngspice thread each
+- commit 477f067756d5, 2026-12-21 06:55 UTC (kept: read again from its run folders, not rerun): lockdet, pfd, cpump, vwin, tspc_div2, cml_div2, cml2cmos; signoff 1.6c; ngspice-45 : Circuit level simulation program
+- commit e68e7ef250c4, 2026-12-21 09:53 UTC (kept: read again from its run folders, not rerun): bias, outbuf, stack; signoff 1.6c; ngspice-45 : Circuit level simulation program
+- written 2026-12-21 10:05 UTC from the runs' folders alone (nothing rerun)
 
 | corner | process | vdd (V) | temp (°C) | res, cap | coil_q |
 |---|---|---|---|---|---|
@@ -80,6 +79,27 @@ the bench did not give the row (the run failed; see the list below).
 | vwin | `hyst_lo_mv` (vlo's falling less its rising threshold) | at least 1.000 mV | 8.437 | 8.803 | 8.054 | 8.320 | 8.221 | yes |
 | vwin | `i_supply_ua` (supply current, enabled) | at most 20.00 uA | 5.579 | 5.086 | 5.983 | 6.326 | 4.871 | yes |
 | vwin | `chatter_edges` (output edges beyond one a crossing, with the tank's 25 mV of 5 GHz ripple on vctrl) | at most 0 edges | 0 | 0 | 0 | 0 | 0 | yes |
+| bias | `icp_r1_v` (4 x i_cp x R1 (2.64 V +- 8 %)) | 2.429 to 2.851 V | 2.643 | 2.627 | 2.637 | 2.638 | no run | no |
+| bias | `vpreset` (the search's preset level, the middle of the 0.35-1.35 V window (0.85 V +- 5 %)) | 0.8075 to 0.8925 V | 0.8500 | 0.8413 | 0.8449 | 0.8446 | no run | no |
+| bias | `vvar` (group B's varactor gate bias (0.85 V +- 5 %)) | 0.8075 to 0.8925 V | 0.8491 | 0.8404 | 0.8436 | 0.8433 | no run | no |
+| bias | `va` (group A's varactor gate bias (the stack's 1.458 V +- 5 %)) | 1.385 to 1.531 V | 1.458 | 1.438 | 1.447 | 1.442 | no run | no |
+| bias | `va_noise_nv_1mhz` (va's output noise density at 1 MHz (at most 5 nV/rtHz, R13)) | at most 5.000 nV/rtHz | 3.227 | 2.508 | 3.991 | 4.070 | no run | no |
+| bias | `i_off_max_ua` (largest output current of a copy with en low (at most 1 % of 25 uA)) | at most 0.2500 uA | 3.776e-05 | 1.131e-05 | 0.03223 | 0.001373 | no run | no |
+| bias | `stup_op` (start-up flag at the operating point, the timer run out (within 0.1 V of vss)) | -0.1000 to 0.1000 V | 3.236e-07 | 1.015e-08 | 1.580e-04 | 1.473e-05 | no run | no |
+| bias | `stup_rise_ns` (start-up flag up at vdd/2 after the supplies and en start their 50 ns ramp) | 0 to 100.0 ns | 39.92 | 45.51 | 36.86 | 40.77 | no run | no |
+| bias | `stup_fall_ns` (start-up flag down: past osc_start's 1000 ns, before the first search window (3.58 us)) | 1000 to 3580 ns | 2132 | 2986 | 1976 | 2816 | no run | no |
+| bias | `settle_ns` (i_cp last leaves +-5 % of its operating point (before the first search window)) | 0 to 3580 ns | 334.7 | 326.2 | 293.1 | 439.6 | no run | no |
+| bias | `preset_settle_ns` (the loop filter's vctrl, through the preset switch, last leaves +-5 mV of vpreset) | 0 to 3580 ns | 1509 | 1831 | 1408 | 1517 | no run | no |
+| bias | `vvar_settle_ns` (vvar last leaves +-1 mV of its operating point) | 0 to 3580 ns | 1594 | 1914 | 1485 | 1583 | no run | no |
+| bias | `va_settle_ns` (va last leaves +-2 mV of its operating point) | 0 to 3580 ns | 1459 | 1730 | 1345 | 1485 | no run | no |
+| outbuf | `out_swing_vppd` (differential swing into 200 fF at 5.0 GHz) | at least 0.5000 Vppd | 0.7142 | 0.7186 | 0.6658 | 0.6343 | 0.7527 | yes |
+| outbuf | `out_swing_4g8_vppd` (differential swing into 200 fF at 4.8 GHz) | at least 0.5000 Vppd | 0.7461 | 0.7509 | 0.6963 | 0.6646 | 0.7854 | yes |
+| outbuf | `i_buf_ma` (vdda current at 5.0 GHz (at most 5 mA)) | at most 5.000 mA | 4.306 | 4.185 | 4.330 | 4.261 | 4.339 | yes |
+| outbuf | `cin_ff` (input capacitance a side at 5.0 GHz, large signal (the stack bench's 30 fF estimate)) | at most 30.00 fF | 9.966 | 10.19 | 9.700 | 9.551 | 10.32 | yes |
+| stack | `div_ratio` (tank over ILFD output frequency, 80 tank and 40 divided cycles (exactly 2)) | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | 2.000 | 2.000 | yes |
+| stack | `swing_tank_vpk` (tank single-ended peak swing (>= 0.3 V a side); the bench sinks a fixed 24 uA i_vco at every corner (at the bias block's own: docs/notes/crossings-stack.md)) | at least 0.3000 V | 0.4796 | 0.5206 | 0.3078 | 0.4062 | 0.4988 | yes |
+| stack | `v_div_dc` (DC level of div_ip (0.4-0.7 V)) | 0.4000 to 0.7000 V | 0.4145 | 0.4388 | 0.4214 | 0.5133 | **0.3280 (missed)** | no |
+| stack | `swing_div_vppd` (ILFD output swing, differential peak to peak, into cml_div2 (>= 0.08 V peak a side)) | at least 0.3200 Vppd | 1.013 | 1.074 | 0.7347 | 0.8759 | 1.018 | yes |
 
 ## Other figures, for information
 
@@ -98,6 +118,21 @@ design (design review R2): its promise is Icp·R1, judged above.
 | cpump | `preset_settle_ns_from_1p35` | 1250 | 2223 | 987.6 | 1077 | 1602 |
 | vwin | `i_en_low_na` | 0.07489 | 0.06225 | 6.671 | 0.9953 | 0.07686 |
 | vwin | `shift_ripple_mv` | 0.3900 | 0.4380 | 0.2600 | 0.3440 | 0.3100 |
+| bias | `i_cp_ua` | 25.00 | 22.82 | 27.14 | 28.03 | — |
+| bias | `i_div_hi_ua` | 25.00 | 22.82 | 27.14 | 28.03 | — |
+| bias | `i_div_lo_ua` | 12.52 | 11.42 | 13.59 | 14.04 | — |
+| bias | `i_c2c_ua` | 25.00 | 22.82 | 27.14 | 28.03 | — |
+| bias | `i_buf_ua` | 25.00 | 22.82 | 27.14 | 28.03 | — |
+| bias | `i_vco_ua` | 24.19 | 17.72 | 33.53 | 34.20 | — |
+| bias | `r1_kohm` | 26.43 | 28.78 | 24.29 | 23.52 | — |
+| bias | `vpreset` | 0.8500 | 0.8413 | 0.8449 | 0.8446 | — |
+| bias | `vvar` | 0.8491 | 0.8404 | 0.8436 | 0.8433 | — |
+| bias | `va` | 1.458 | 1.438 | 1.447 | 1.442 | — |
+| outbuf | `i_buf_ma` | 4.306 | 4.185 | 4.330 | 4.261 | 4.339 |
+| stack | `f_osc_ghz` | 4.987 | 5.250 | 4.797 | 5.069 | 4.862 |
+| stack | `i_stack_ma` | 5.575 | 5.117 | 5.791 | 5.331 | 5.709 |
+| stack | `iq_phase_deg` | 89.99 | 90.03 | 90.00 | 89.99 | 90.00 |
+| stack | `swing_div_vppd` | 1.013 | 1.074 | 0.7347 | 0.8759 | 1.018 |
 | cml_div2 | `i_hi_ma` | 1.168 | 1.037 | 1.276 | 1.286 | 1.051 |
 | cml_div2 | `i_lo_ma` | 0.6215 | 0.5566 | 0.6796 | 0.6881 | 0.5636 |
 | cml_div2 | `swing_hi_v` | 0.6282 | 0.6497 | 0.5657 | 0.5513 | 0.6533 |
@@ -105,15 +140,17 @@ design (design review R2): its promise is Icp·R1, judged above.
 
 ## Misses
 
-None: every row was met at every corner run.
+- bias at ff_rc_high: no figure, every row of the bench unmet there (the run gave no verdict to read: see the runs that failed); see `docs/notes/crossings-bias.md`
+- stack_div_dc at ff_rc_high: `stack.v_div_dc` = 0.3280, criterion 0.4000 to 0.7000 V; see `docs/notes/crossings-stack.md`
 
 ## Runs that failed
 
-None.
+- bias at ff_rc_high: row bias_icp_r1 not measured: 1 of 1 runs gave no value: at ff_rc_high, the measure vvar_s found nothing, and other figures rest on it; see build/crossings/bias.ff_rc_high/spec/bias/ff_rc_high/run.log (log: build/crossings/bias.ff_rc_high.log)
 
 ## Wall time of each run (s)
 
-`signoff sim` of one bench at one corner, two runs sharing the machine at a time.
+`signoff sim` of one bench at one corner, two runs sharing the machine at a time, each
+in the run named above for its bench.
 
 | bench | tt | slow_cold | fast_hot_lv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
@@ -121,6 +158,9 @@ None.
 | pfd | 115 | 134 | 144 | 148 | 116 |
 | cpump | 114 | 110 | 111 | 111 | 134 |
 | vwin | 72 | 83 | 81 | 81 | 73 |
+| bias | 94 | 94 | 105 | 102 | 98 |
+| outbuf | 8 | 8 | 8 | 8 | 8 |
+| stack | 28 | 33 | 24 | 21 | 20 |
 | tspc_div2 | 32 | 35 | 36 | 32 | 34 |
 | cml_div2 | 20 | 22 | 25 | 18 | 20 |
 | cml2cmos | 7 | 10 | 9 | 10 | 11 |

@@ -1,0 +1,45 @@
+# stack: the ILFD's outputs sit below 0.4 V DC at the crossing corners with fast devices
+
+**Seen:** `benches/stack.sp` in the crossing run (`python3 benches/crossings/run.py --benches
+bias,outbuf,stack --keep`, commit e68e7ef, 2026-12-21 09:53 UTC, schematic; code 6, vctrl 0.85 V):
+at ff_rc_high (ff, 1.89 V, −40 °C, res and cap high) div_ip sits at 0.328 V DC, against the
+0.4–0.7 V that docs/blocks.md gives for div_ip/in; ctap there is 0.713 V and the stack draws
+5.71 mA. The ILFD still divides by exactly 2 over its 40 cycles, with 1.02 Vppd on div_ip/in, and
+the tank swings 0.499 V a side. Every other row of the stack is met at tt and the four crossings;
+the closest is the tank's swing at fast_hot_lv, 0.308 V against 0.3 V.
+
+The bench sinks a fixed 24 µA from the stack's i_vco diode at every corner (the bias block's value
+at tt, 27 °C), but the bias block's i_vco moves with the corner by design (it rises with
+temperature and goes as 1/R). So the stack was run again at each corner's own i_vco, read from
+`benches/bias.sp`'s operating point in the same crossing run: `benches/crossings/stack_ivco.sp`
+(the same deck with i_vco a parameter), `signoff sim benches/crossings/crossings.toml stack_ivco
+--corner C --at ivco=I`, 2026-12-21, schematic, 28–33 s a corner two at a time:
+
+| corner | i_vco (bias) | i_stack | ctap | div_ip DC | tank swing | ILFD swing | ratio | f_osc (code 6) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 24.19 µA | 5.62 mA | 0.753 V | 0.413 V | 0.482 V | 1.015 Vppd | 2.000 | 4.985 GHz |
+| slow_cold | 17.72 µA | 3.85 mA | 0.773 V | 0.515 V | 0.417 V | 0.850 Vppd | 2.000 | 5.348 GHz |
+| fast_hot_lv | 33.53 µA | 7.54 mA | 0.802 V | **0.393 V** | 0.425 V | 0.700 Vppd | 2.000 | 4.701 GHz |
+| ss_rc_low | 34.20 µA | 6.51 mA | 0.837 V | 0.485 V | 0.483 V | 0.979 Vppd | 2.000 | 4.998 GHz |
+| ff_rc_high | 17.73 µA | 4.31 mA | 0.675 V | **0.386 V** | 0.411 V | 0.913 Vppd | 2.000 | 4.978 GHz |
+
+At the bias block's own current the tank swings at least 0.411 V a side at every crossing (the
+0.308 V of the bench at fast_hot_lv came from its 24 µA, 28 % under the bias block's 33.5 µA), and
+div_ip is below 0.4 V at fast_hot_lv and ff_rc_high. (ss_rc_low leaves the tail 0.187 V of Vds at
+6.5 mA; no row reads it.)
+
+**Cause:** div_ip's DC is ctap less one load's drop, I_side × R_load (res_high_po 5.73 × 3 µm,
+~245 Ω at tt). ctap settles where the ring, its gates biased from ctap, sinks the oscillator's
+current: with fast devices (lower Vt) it settles low, 0.675–0.713 V at ff, −40 °C. At ff_rc_high the
+loads are also at res high; at fast_hot_lv the bias block's current is at its largest (7.5 mA in the
+stack), so the drop is ~0.41 V. The ILFD's input pairs then keep 0.23 V (fast_hot_lv) and 0.27 V
+(ff_rc_high) of Vds (div DC less the ring's source node, 0.16 and 0.12 V in the probe), still above the ~0.16 V at which the ring stopped dividing in
+docs/notes/stack-ilfd-fast-hot-current.md; cml_div2 takes div_ip/in through its own coupling
+capacitors, so no neighbour was seen to fail at code 6. The miss is against the promised level.
+
+**What would fix it (not mended here; design/stack.spice or docs/blocks.md):** a smaller drop in
+the ring's loads at the largest current (e.g. shorter loads: 5.73 × 2.5 µm is ~17 % less drop,
+~0.07 V at 7.5 mA, at a matching loss of the ILFD's swing, which has 0.70–1.02 Vppd against the
+0.32 Vppd that cml_div2 needs), then the ILFD's range checked again at every corner; or, if nothing
+downstream rests on 0.4 V, the promised range in docs/blocks.md widened to what the ring's own
+headroom needs, with that headroom as the row.
