@@ -11,8 +11,8 @@ neighbours, from `docs/blocks.md` and the cell's header). `signoff sim` gave eve
   wire loads; nothing extracted)
 - 2 runs at a time, one ngspice thread each
 - commit 477f067756d5, 2026-12-21 06:55 UTC (kept: read again from its run folders, not rerun): lockdet, pfd, cpump, vwin, tspc_div2, cml_div2, cml2cmos; signoff 1.6c; ngspice-45 : Circuit level simulation program
-- commit e68e7ef250c4, 2026-12-21 09:53 UTC (kept: read again from its run folders, not rerun): bias, outbuf, stack; signoff 1.6c; ngspice-45 : Circuit level simulation program
-- written 2026-12-21 10:05 UTC from the runs' folders alone (nothing rerun)
+- commit be75876d8893, 2026-12-21 10:06 UTC (this run): bias, outbuf, stack, outbuf_vpk; signoff 1.6c; ngspice-45 : Circuit level simulation program
+- this run: bias, outbuf, outbuf_vpk, stack, whole run 5.5 min
 
 | corner | process | vdd (V) | temp (°C) | res, cap | coil_q |
 |---|---|---|---|---|---|
@@ -94,6 +94,8 @@ the bench did not give the row (the run failed; see the list below).
 | bias | `va_settle_ns` (va last leaves +-2 mV of its operating point) | 0 to 3580 ns | 1459 | 1730 | 1345 | 1485 | no run | no |
 | outbuf | `out_swing_vppd` (differential swing into 200 fF at 5.0 GHz) | at least 0.5000 Vppd | 0.7142 | 0.7186 | 0.6658 | 0.6343 | 0.7527 | yes |
 | outbuf | `out_swing_4g8_vppd` (differential swing into 200 fF at 4.8 GHz) | at least 0.5000 Vppd | 0.7461 | 0.7509 | 0.6963 | 0.6646 | 0.7854 | yes |
+| outbuf_vpk | `out_swing_vppd` at vpk=0.3 (differential swing into 200 fF at 5.0 GHz, the tank stand-in at the stack's 0.3 V floor; vpk its peak a side in V) | at least 0.5000 Vppd | 0.7010 | 0.7091 | 0.6440 | 0.6095 | 0.7437 | yes |
+| outbuf_vpk | `out_swing_4g8_vppd` at vpk=0.3 (differential swing into 200 fF at 4.8 GHz, the tank stand-in at the stack's 0.3 V floor) | at least 0.5000 Vppd | 0.7326 | 0.7410 | 0.6743 | 0.6394 | 0.7759 | yes |
 | outbuf | `i_buf_ma` (vdda current at 5.0 GHz (at most 5 mA)) | at most 5.000 mA | 4.306 | 4.185 | 4.330 | 4.261 | 4.339 | yes |
 | outbuf | `cin_ff` (input capacitance a side at 5.0 GHz, large signal (the stack bench's 30 fF estimate)) | at most 30.00 fF | 9.966 | 10.19 | 9.700 | 9.551 | 10.32 | yes |
 | stack | `div_ratio` (tank over ILFD output frequency, 80 tank and 40 divided cycles (exactly 2)) | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | 2.000 | 2.000 | yes |
@@ -158,9 +160,10 @@ in the run named above for its bench.
 | pfd | 115 | 134 | 144 | 148 | 116 |
 | cpump | 114 | 110 | 111 | 111 | 134 |
 | vwin | 72 | 83 | 81 | 81 | 73 |
-| bias | 94 | 94 | 105 | 102 | 98 |
-| outbuf | 8 | 8 | 8 | 8 | 8 |
-| stack | 28 | 33 | 24 | 21 | 20 |
+| bias | 73 | 85 | 87 | 92 | 89 |
+| outbuf | 7 | 6 | 8 | 6 | 8 |
+| stack | 24 | 22 | 25 | 23 | 37 |
+| outbuf_vpk | 8 | 7 | 8 | 7 | 7 |
 | tspc_div2 | 32 | 35 | 36 | 32 | 34 |
 | cml_div2 | 20 | 22 | 25 | 18 | 20 |
 | cml2cmos | 7 | 10 | 9 | 10 | 11 |

@@ -1,7 +1,7 @@
 # bias: vvar not settled when the start-up timer opens its filter, at ff, 1.89 V, −40 °C, res and cap high
 
 **Seen:** `benches/bias.sp` in the crossing run (`python3 benches/crossings/run.py --benches
-bias,outbuf,stack --keep`, commit e68e7ef, 2026-12-21 09:53 UTC, schematic) at ff_rc_high (ff,
+bias,outbuf,stack --keep`, commit e68e7ef, 2026-12-21 09:53 UTC, schematic; the same figures again in the run of commit be75876, 10:06 UTC, that docs/crossings.md shows) at ff_rc_high (ff,
 1.89 V, −40 °C, res and cap high): the bench's measure `vvar_s` (the last time vvar leaves ±1 mV of
 its operating point within the 6 µs transient) found nothing, and signoff voided the run: no row of
 the bias block has a figure at that corner. Every other figure of the same run, printed before the

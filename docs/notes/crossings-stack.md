@@ -1,7 +1,7 @@
 # stack: the ILFD's outputs sit below 0.4 V DC at the crossing corners with fast devices
 
 **Seen:** `benches/stack.sp` in the crossing run (`python3 benches/crossings/run.py --benches
-bias,outbuf,stack --keep`, commit e68e7ef, 2026-12-21 09:53 UTC, schematic; code 6, vctrl 0.85 V):
+bias,outbuf,stack --keep`, commit e68e7ef, 2026-12-21 09:53 UTC, schematic; code 6, vctrl 0.85 V; the same figures again in the run of commit be75876, 10:06 UTC, that docs/crossings.md shows):
 at ff_rc_high (ff, 1.89 V, −40 °C, res and cap high) div_ip sits at 0.328 V DC, against the
 0.4–0.7 V that docs/blocks.md gives for div_ip/in; ctap there is 0.713 V and the stack draws
 5.71 mA. The ILFD still divides by exactly 2 over its 40 cycles, with 1.02 Vppd on div_ip/in, and
