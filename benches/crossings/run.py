@@ -59,6 +59,7 @@ INFO = {
              "vpreset", "vvar", "va"],
     "outbuf": ["i_buf_ma"],
     "stack": ["f_osc_ghz", "i_stack_ma", "iq_phase_deg", "swing_div_vppd"],
+    "stack_bias": ["i_vco_ua", "i_stack_ma", "f_osc_ghz", "v_ctap", "v_vvar", "v_va", "v_stup"],
 }
 
 # a line a deck prints for a figure: "name = number" (signoff reads the same lines)

@@ -1,45 +1,57 @@
-* stack probe at the bias block's own i_vco: benches/stack.sp unchanged but for i_vco, which is the
-* parameter ivco here rather than the fixed 24 uA (the bias block's value at tt, 27 C). The bias block's
-* i_vco moves with the corner by design (design/bias.spice: it rises with temperature, ~1/R), so each
-* crossing corner is run by hand at that corner's value from benches/bias.sp's operating point:
-*   signoff sim benches/crossings/crossings.toml stack_ivco --corner slow_cold --at ivco=17.72e-6
-* (docs/notes/crossings-stack.md). No row reads it, and `make crossings` does not run it.
-* Schematic.
+* stack fed by the bias block: benches/stack.sp with its bias stand-ins (the fixed 24 uA i_vco, vvar
+* and va through their estimated filters, the start-up flag from a buffer) replaced by design/bias.spice
+* itself, enabled, at its operating point (its start-up timer run out: stup low), so that the stack
+* draws the current, and sees the varactor biases, that the bias block gives at the corner run
+* (i_vco rises with temperature and goes as 1/R by design). The bias block's other current outputs
+* drive NMOS diodes (nfet_01v8 w 4 l 1, as in benches/bias.sp), vpreset a wire. Everything else,
+* code 6 at vctrl 0.85 V, the loads, kicks and measures, is benches/stack.sp's. Schematic.
 .param vdd=1.8
 .param coil_q=11
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/stack.spice
+.include design/bias.spice
 .include design/coil.spice
 
 * operating point of this run: vctrl = vpreset = 0.85 V and code 6, the code nearest 5.0 GHz there
 * (4.97 GHz at tt in the run-folder sweep of 2026-12-21); code 0 is the highest frequency
 * (design/stack.spice)
-.param vctrl_v=0.85
-.param vvar_v=0.85
 .param c3=0 c2=1 c1=1 c0=0
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
-* stand-in for the bias block: it sinks ivco from the stack's PMOS diode (the bias block's value at
-* the corner run; 24 uA at tt, 27 C)
-.param ivco=24u
-Ivco i_vco 0 {ivco}
-* control voltage from the bench through 1 kOhm, with the loop filter's C2 (0.67 pF) on the node
+* the bias block, enabled from a rail level through a kit buffer as the controller drives en
+Ven en_in 0 {vdd}
+XBEN en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+* on its own source of the same rail, so that i_stack_ma stays the stack's current; i_vco through a
+* 0 V ammeter
+Vddb vddb 0 {vdd}
+XBIAS vddb 0 en i_vco_b i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup bias
+Vmvc i_vco i_vco_b 0
+* a start for the operating point's Newton iteration at the varactor gates: from 0 V there its first
+* step overflowed the kit varactor's cosh (gmin stepping then converged, but an error voids the run)
+.nodeset v(vvar)=0.85 v(va)=1.45
+* its other outputs into the blocks' NMOS diodes (stand-ins, as in benches/bias.sp)
+XRdh i_div_hi i_div_hi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRdl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRc2 i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRbf i_buf i_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRcp i_cp i_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the control voltage from the bench through 1 kOhm, with the loop filter's C2 (0.67 pF) on the node
+.param vctrl_v=0.85
 Vctl vctl_src 0 {vctrl_v}
 Rctl vctl_src vctrl 1k
 c_lpf_c2 vctrl 0 0.67p
-* varactor gate bias as the bias block gives it: 1.25 MOhm into 7.2 pF (estimate of its output filter)
-Vvar vvar_src 0 {vvar_v}
-Rvar vvar_src vvar 1.25meg
-c_bias_vvar vvar 0 7.2p
-* group A's gate bias as the bias block gives it: 2.5 MOhm into 7.2 pF (estimate of its output filter)
-.param va_v=1.458
-Vva va_src 0 {va_v}
-Rva va_src va 2.5meg
-c_bias_va va 0 7.2p
-* start-up flag low (the bias block's timer has run out): from a rail level through a kit buffer
-Vstup stup_in 0 0
-XBS stup_in 0 0 vddd vddd stup sky130_fd_sc_hd__buf_2
+* wires from the bias block to the stack and the blocks, ~150 um each at 0.15 fF/um
+cw_i_vco i_vco 0 22f
+cw_vvar vvar 0 22f
+cw_va va 0 22f
+cw_stup stup 0 22f
+cw_vpreset vpreset 0 22f
+cw_div_hi i_div_hi 0 22f
+cw_div_lo i_div_lo 0 22f
+cw_c2c i_c2c 0 22f
+cw_buf i_buf 0 22f
+cw_cp i_cp 0 22f
 
 * code bits from rail levels through the kit's logic buffers, as the controller drives them
 Vb3 b3_in 0 {c3*vdd}
@@ -115,6 +127,15 @@ let vds_tail = v_vdda - v_vt
 meas tran v_ring_src1 avg v(xdut.s1) from=40n to=58n
 meas tran v_ring_src2 avg v(xdut.s2) from=40n to=58n
 meas tran v_div_dc avg v(div_ip) from=40n to=58n
+* the bias block's outputs as the stack loads them
+meas tran m_vvar avg v(vvar) from=40n to=58n
+meas tran m_va avg v(va) from=40n to=58n
+meas tran m_stup avg v(stup) from=40n to=58n
+meas tran m_ivco avg i(vmvc) from=40n to=58n
+let v_vvar = m_vvar
+let v_va = m_va
+let v_stup = m_stup
+let i_vco_ua = m_ivco*1e6
 * start-up: first instant after which every 10-cycle frequency (1 ns steps to 38 ns) is within 0.1 %
 * of the final f_osc; the kick is at 0.2 ns
 let t_stable_ns = 0
@@ -146,5 +167,9 @@ echo "v_ring_src1 = $&v_ring_src1"
 echo "v_ring_src2 = $&v_ring_src2"
 echo "v_div_dc = $&v_div_dc"
 echo "t_stable_ns = $&t_stable_ns"
+echo "i_vco_ua = $&i_vco_ua"
+echo "v_vvar = $&v_vvar"
+echo "v_va = $&v_va"
+echo "v_stup = $&v_stup"
 .endc
 .end
