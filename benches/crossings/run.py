@@ -62,6 +62,10 @@ INFO = {
     "stack_bias": ["i_vco_ua", "i_stack_ma", "f_osc_ghz", "v_ctap", "v_vvar", "v_va", "v_stup"],
 }
 
+# the block whose note (docs/notes/crossings-BLOCK.md) a bench's misses point to, where the bench is
+# another form of a block's own (the block's bench otherwise)
+BLOCK_OF = {"stack_bias": "stack", "outbuf_vpk": "outbuf"}
+
 # a line a deck prints for a figure: "name = number" (signoff reads the same lines)
 PRINTED = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?P<value>[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
@@ -483,12 +487,12 @@ def write_doc(path, config, corners, benches, rows, results, run_info):
     if not misses and not failed:
         L.append("None: every row was met at every corner run.")
     for r in failed:
-        note = f"docs/notes/crossings-{r['bench']}.md"
+        note = f"docs/notes/crossings-{BLOCK_OF.get(r['bench'], r['bench'])}.md"
         where = f"; see `{note}`" if os.path.exists(note) else ""
         L.append(f"- {r['bench']} at {r['corner']}: no figure, every row of the bench unmet there "
                  f"(the run gave no verdict to read: see the runs that failed){where}")
     for row, p, c, v in misses:
-        note = f"docs/notes/crossings-{row['bench']}.md"
+        note = f"docs/notes/crossings-{BLOCK_OF.get(row['bench'], row['bench'])}.md"
         where = f"; see `{note}`" if os.path.exists(note) else ""
         at = f" ({p})" if p else ""
         L.append(f"- {row['name']} at {c}{at}: `{row['bench']}.{row['figure']}` = {fmt(v)}, "
