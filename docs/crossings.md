@@ -11,8 +11,9 @@ neighbours, from `docs/blocks.md` and the cell's header). `signoff sim` gave eve
   wire loads; nothing extracted)
 - 2 runs at a time, one ngspice thread each
 - commit 477f067756d5, 2026-12-21 06:55 UTC (kept: read again from its run folders, not rerun): lockdet, pfd, cpump, vwin, tspc_div2, cml_div2, cml2cmos; signoff 1.6c; ngspice-45 : Circuit level simulation program
-- commit be75876d8893, 2026-12-21 10:06 UTC (this run): bias, outbuf, stack, outbuf_vpk; signoff 1.6c; ngspice-45 : Circuit level simulation program
-- this run: bias, outbuf, outbuf_vpk, stack, whole run 5.5 min
+- commit be75876d8893, 2026-12-21 10:06 UTC (kept: read again from its run folders, not rerun): bias, outbuf, stack, outbuf_vpk; signoff 1.6c; ngspice-45 : Circuit level simulation program
+- commit 452120e42e8c, 2026-12-21 10:20 UTC (this run): stack_bias; signoff 1.6c; ngspice-45 : Circuit level simulation program
+- this run: stack_bias, whole run 3.4 min
 
 | corner | process | vdd (V) | temp (°C) | res, cap | coil_q |
 |---|---|---|---|---|---|
@@ -99,9 +100,13 @@ the bench did not give the row (the run failed; see the list below).
 | outbuf | `i_buf_ma` (vdda current at 5.0 GHz (at most 5 mA)) | at most 5.000 mA | 4.306 | 4.185 | 4.330 | 4.261 | 4.339 | yes |
 | outbuf | `cin_ff` (input capacitance a side at 5.0 GHz, large signal (the stack bench's 30 fF estimate)) | at most 30.00 fF | 9.966 | 10.19 | 9.700 | 9.551 | 10.32 | yes |
 | stack | `div_ratio` (tank over ILFD output frequency, 80 tank and 40 divided cycles (exactly 2)) | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | 2.000 | 2.000 | yes |
-| stack | `swing_tank_vpk` (tank single-ended peak swing (>= 0.3 V a side); the bench sinks a fixed 24 uA i_vco at every corner (at the bias block's own: docs/notes/crossings-stack.md)) | at least 0.3000 V | 0.4796 | 0.5206 | 0.3078 | 0.4062 | 0.4988 | yes |
+| stack | `swing_tank_vpk` (tank single-ended peak swing (>= 0.3 V a side); the bench sinks a fixed 24 uA i_vco at every corner (fed by the bias block: the stack_bias rows)) | at least 0.3000 V | 0.4796 | 0.5206 | 0.3078 | 0.4062 | 0.4988 | yes |
 | stack | `v_div_dc` (DC level of div_ip (0.4-0.7 V)) | 0.4000 to 0.7000 V | 0.4145 | 0.4388 | 0.4214 | 0.5133 | **0.3280 (missed)** | no |
 | stack | `swing_div_vppd` (ILFD output swing, differential peak to peak, into cml_div2 (>= 0.08 V peak a side)) | at least 0.3200 Vppd | 1.013 | 1.074 | 0.7347 | 0.8759 | 1.018 | yes |
+| stack_bias | `div_ratio` (fed by the bias block: tank over ILFD output frequency, 80 tank and 40 divided cycles (exactly 2)) | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | 2.000 | 2.000 | yes |
+| stack_bias | `swing_tank_vpk` (fed by the bias block: tank single-ended peak swing (>= 0.3 V a side)) | at least 0.3000 V | 0.4820 | 0.4181 | 0.4247 | 0.4835 | 0.4108 | yes |
+| stack_bias | `v_div_dc` (fed by the bias block: DC level of div_ip (0.4-0.7 V)) | 0.4000 to 0.7000 V | 0.4133 | 0.5149 | **0.3926 (missed)** | 0.4851 | **0.3857 (missed)** | no |
+| stack_bias | `swing_div_vppd` (fed by the bias block: ILFD output swing into cml_div2 (>= 0.08 V peak a side)) | at least 0.3200 Vppd | 1.015 | 0.8494 | 0.6999 | 0.9788 | 0.9133 | yes |
 
 ## Other figures, for information
 
@@ -135,6 +140,13 @@ design (design review R2): its promise is Icp·R1, judged above.
 | stack | `i_stack_ma` | 5.575 | 5.117 | 5.791 | 5.331 | 5.709 |
 | stack | `iq_phase_deg` | 89.99 | 90.03 | 90.00 | 89.99 | 90.00 |
 | stack | `swing_div_vppd` | 1.013 | 1.074 | 0.7347 | 0.8759 | 1.018 |
+| stack_bias | `i_vco_ua` | 24.19 | 17.72 | 33.53 | 34.20 | 17.73 |
+| stack_bias | `i_stack_ma` | 5.618 | 3.852 | 7.542 | 6.512 | 4.307 |
+| stack_bias | `f_osc_ghz` | 4.985 | 5.353 | 4.703 | 5.001 | 4.979 |
+| stack_bias | `v_ctap` | 0.7530 | 0.7728 | 0.8020 | 0.8372 | 0.6750 |
+| stack_bias | `v_vvar` | 0.8421 | 0.8352 | 0.8445 | 0.8414 | 0.8359 |
+| stack_bias | `v_va` | 1.451 | 1.432 | 1.450 | 1.439 | 1.447 |
+| stack_bias | `v_stup` | 3.235e-07 | 1.004e-08 | 1.580e-04 | 1.473e-05 | 2.502e-08 |
 | cml_div2 | `i_hi_ma` | 1.168 | 1.037 | 1.276 | 1.286 | 1.051 |
 | cml_div2 | `i_lo_ma` | 0.6215 | 0.5566 | 0.6796 | 0.6881 | 0.5636 |
 | cml_div2 | `swing_hi_v` | 0.6282 | 0.6497 | 0.5657 | 0.5513 | 0.6533 |
@@ -144,6 +156,8 @@ design (design review R2): its promise is Icp·R1, judged above.
 
 - bias at ff_rc_high: no figure, every row of the bench unmet there (the run gave no verdict to read: see the runs that failed); see `docs/notes/crossings-bias.md`
 - stack_div_dc at ff_rc_high: `stack.v_div_dc` = 0.3280, criterion 0.4000 to 0.7000 V; see `docs/notes/crossings-stack.md`
+- stack_bias_div_dc at fast_hot_lv: `stack_bias.v_div_dc` = 0.3926, criterion 0.4000 to 0.7000 V; see `docs/notes/crossings-stack.md`
+- stack_bias_div_dc at ff_rc_high: `stack_bias.v_div_dc` = 0.3857, criterion 0.4000 to 0.7000 V; see `docs/notes/crossings-stack.md`
 
 ## Runs that failed
 
@@ -163,6 +177,7 @@ in the run named above for its bench.
 | bias | 73 | 85 | 87 | 92 | 89 |
 | outbuf | 7 | 6 | 8 | 6 | 8 |
 | stack | 24 | 22 | 25 | 23 | 37 |
+| stack_bias | 72 | 71 | 66 | 65 | 66 |
 | outbuf_vpk | 8 | 7 | 8 | 7 | 7 |
 | tspc_div2 | 32 | 35 | 36 | 32 | 34 |
 | cml_div2 | 20 | 22 | 25 | 18 | 20 |

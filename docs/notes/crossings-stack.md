@@ -12,8 +12,9 @@ The bench sinks a fixed 24 µA from the stack's i_vco diode at every corner (the
 at tt, 27 °C) and feeds vvar and va from fixed sources, but the bias block's i_vco moves with the
 corner by design (it rises with temperature and goes as 1/R). So the same rows were run with the
 stack fed by design/bias.spice itself, enabled at its operating point (`benches/crossings/stack_bias.sp`,
-the stack's deck with the bias block in place of its stand-ins; crossing run of commit b2ee719,
-2026-12-21 10:17 UTC, schematic, 50–62 s a corner two at a time):
+the stack's deck with the bias block in place of its stand-ins; crossing runs of commits b2ee719
+(10:17 UTC) and 452120e (10:20 UTC, the one docs/crossings.md shows), 2026-12-21, schematic, the same
+figures in both, 50–72 s a corner two at a time):
 
 | corner | i_vco (bias) | i_stack | ctap | div_ip DC | tank swing | ILFD swing | ratio | f_osc (code 6) |
 |---|---|---|---|---|---|---|---|---|
