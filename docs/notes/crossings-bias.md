@@ -10,7 +10,7 @@ va 1.4554 V, va's noise 2.41 nV/√Hz at 1 MHz, i_off_max 1.4e-5 µA, the start-
 and down at 1652 ns, i_cp settled at 282 ns, vctrl through the preset switch at 1624 ns, va at
 1552 ns. The bias block met every row at tt and at the other three crossing corners.
 
-A probe of the same deck with the transient run to 20 µs (the signoff run's own deck, by hand in the
+A probe with the transient run to 20 µs (a copy of that signoff run's own deck, run by hand in the
 run folder, one ngspice thread, 2026-12-21, schematic) reads, at ff_rc_high against tt:
 
 | | ff_rc_high | tt |
