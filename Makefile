@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/ebepll.sim
 
-.PHONY: deps test check lock model headroom probes tuning clean logic results
+.PHONY: deps test check lock model headroom probes tuning clean logic results crossings
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -60,3 +60,8 @@ logic: deps
 # docs/results.md from the last whole sign-off run (build/signoff/ebepll, left by `make check`)
 results:
 	$(PYTHON) benches/results.py
+
+# each block's shortest bench at tt and the four corners that cross the locked ones (outside CI,
+# about half an hour): docs/crossings.md
+crossings: deps
+	$(PYTHON) benches/crossings/run.py

@@ -1,9 +1,11 @@
 """Tests of the crossings runner's reading and judging (benches/crossings/run.py).
 
 Inputs are signoff sim's printed row lines and spec/values.csv, copied from a run of the cml2cmos
-bench at slow_cold (benches/crossings/cases/).
+bench at slow_cold (benches/crossings/cases/); values_twice.csv is the stack bench's at tt (run of
+commit e68e7ef), which prints v_div_dc twice.
 """
 
+import json
 import os
 import sys
 
@@ -54,8 +56,8 @@ def test_verdicts_twice_fails():
 
 def test_values_known():
     v = run.parse_values(read("values.csv"), "slow_cold")
-    assert v[("cml2cmos_rise", "")] == pytest.approx(72.021)
-    assert v[("cml2cmos_fall", "")] == pytest.approx(47.952)
+    assert v[("cml2cmos_rise", "")] == [pytest.approx(72.021)]
+    assert v[("cml2cmos_fall", "")] == [pytest.approx(47.952)]
     assert len(v) == 4
 
 
@@ -96,7 +98,7 @@ def test_judge_verdict_against_value_fails():
 def test_judge_factor_of_two_caught():
     # a duty read at half its value (a factor of 2) disagrees with 'met'
     vals = run.parse_values(read("values.csv"), "slow_cold")
-    vals[("cml2cmos_duty", "")] /= 2
+    vals[("cml2cmos_duty", "")] = [x / 2 for x in vals[("cml2cmos_duty", "")]]
     with pytest.raises(run.CrossingError):
         run.judge(rows_c2c(), run.parse_verdicts(read("sim_stdout.txt")), vals)
 
@@ -109,7 +111,7 @@ def test_judge_not_measured_fails():
     verdicts = run.parse_verdicts(read("sim_stdout_not_measured.txt"))
     assert verdicts["tspc_div2_current"] == "not measured"
     with pytest.raises(run.CrossingError):
-        run.judge(rows, verdicts, {("tspc_div2_ratio", ""): 4.0})
+        run.judge(rows, verdicts, {("tspc_div2_ratio", ""): [4.0]})
 
 
 def test_judge_missing_verdict_or_value_fails():
@@ -184,3 +186,97 @@ def test_judge_sweep_points():
     del vals[("cml_div2_hi_ratio", "fin=2.35e+09")]
     with pytest.raises(run.CrossingError):
         run.judge([row_ratio_at()], {"cml_div2_hi_ratio": "missed on the schematic"}, vals)
+
+
+def kept_folder(tmp_path, rec=None, log=True):
+    """A run folder of cml2cmos at slow_cold under tmp_path, as run_one leaves it, from the cases."""
+    folder = tmp_path / "cml2cmos.slow_cold"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(read("values.csv"))
+    if log:
+        (tmp_path / "cml2cmos.slow_cold.log").write_text("signoff sim ...\n" + read("sim_stdout.txt"))
+    base = {"bench": "cml2cmos", "corner": "slow_cold", "commit": "477f067756d5", "dirty": "",
+            "date": "2026-12-21 06:55 UTC", "tools": "signoff; ngspice", "wall_s": 10.0, "rc": 1}
+    if rec is not False:
+        (folder / "run.json").write_text(json.dumps(dict(base, **(rec or {}))))
+    return str(tmp_path)
+
+
+def test_keep_known(tmp_path):
+    r = run.keep_one("cml2cmos", "slow_cold", kept_folder(tmp_path), rows_c2c())
+    assert r["error"] is None
+    assert r["run"] == ("477f067756d5", "", "2026-12-21 06:55 UTC", "signoff; ngspice")
+    assert r["wall_s"] == 10.0
+    assert r["judged"][("cml2cmos_rise", "")] == (pytest.approx(72.021), False)
+    assert r["judged"][("cml2cmos_fall", "")] == (pytest.approx(47.952), True)
+
+
+def test_keep_exit_code_against_verdicts_fails(tmp_path):
+    # a row missed, yet the record says signoff exited 0
+    r = run.keep_one("cml2cmos", "slow_cold", kept_folder(tmp_path, {"rc": 0}), rows_c2c())
+    assert r["error"] and "exited 0" in r["error"]
+
+
+def test_keep_crashed_run_fails(tmp_path):
+    r = run.keep_one("cml2cmos", "slow_cold", kept_folder(tmp_path, {"rc": 2}), rows_c2c())
+    assert r["error"] and "exited 2" in r["error"] and not r["judged"]
+
+
+def test_keep_other_corner_record_fails(tmp_path):
+    out = kept_folder(tmp_path, {"corner": "tt"})
+    r = run.keep_one("cml2cmos", "slow_cold", out, rows_c2c())
+    assert r["error"] and "record of cml2cmos at tt" in r["error"]
+
+
+def test_keep_missing_record_or_log_fails(tmp_path):
+    r = run.keep_one("cml2cmos", "slow_cold", kept_folder(tmp_path / "a", False), rows_c2c())
+    assert r["error"] and "run.json" in r["error"] and r["run"] is None
+    r = run.keep_one("cml2cmos", "slow_cold", kept_folder(tmp_path / "b", log=False), rows_c2c())
+    assert r["error"] and ".log" in r["error"]
+    # a record that lacks a key
+    folder = tmp_path / "c"
+    out = kept_folder(folder)
+    rec = json.loads((folder / "cml2cmos.slow_cold" / "run.json").read_text())
+    del rec["wall_s"]
+    (folder / "cml2cmos.slow_cold" / "run.json").write_text(json.dumps(rec))
+    r = run.keep_one("cml2cmos", "slow_cold", out, rows_c2c())
+    assert r["error"] and "wall_s" in r["error"]
+
+
+def row_div_dc():
+    return {"name": "stack_div_dc", "bench": "stack", "figure": "v_div_dc", "min": 0.4, "max": 0.7,
+            "unit": "V", "about": "", "npoints": 1}
+
+
+def test_values_printed_twice_kept():
+    # the stack bench prints v_div_dc from its meas and again from its echo
+    v = run.parse_values(read("values_twice.csv"), "tt")
+    assert v[("stack_div_dc", "")] == [pytest.approx(0.4145098), pytest.approx(0.41451)]
+    assert v[("stack_swing", "")] == [pytest.approx(0.479565)]
+
+
+def test_judge_twice_worst_in_both_orders():
+    verdict = {"stack_div_dc": "missed on the schematic"}
+    for vs in ([0.45, 0.38], [0.38, 0.45]):
+        j = run.judge([row_div_dc()], verdict, {("stack_div_dc", ""): vs})
+        assert j[("stack_div_dc", "")] == (0.38, False)
+    # nearer the upper limit: 0.69 is worse than 0.45
+    for vs in ([0.45, 0.69], [0.69, 0.45]):
+        j = run.judge([row_div_dc()], {"stack_div_dc": "met"}, {("stack_div_dc", ""): vs})
+        assert j[("stack_div_dc", "")] == (0.69, True)
+    # one of two values outside: 'met' cannot be read
+    with pytest.raises(run.CrossingError):
+        run.judge([row_div_dc()], {"stack_div_dc": "met"}, {("stack_div_dc", ""): [0.45, 0.38]})
+
+
+def test_worst_lone_limits():
+    assert run.worst({"min": None, "max": 70}, [50.0, 72.0, 60.0]) == 72.0
+    assert run.worst({"min": 0.3, "max": None}, [0.48, 0.31, 0.29]) == 0.29
+
+
+def test_unmeasured_reason_known():
+    text = read("sim_stdout_not_measured.txt")
+    got = run.unmeasured_reason(text, "tspc_div2_current")
+    assert got.startswith("1 of 1 runs gave no value: at tt, no line")
+    with pytest.raises(run.CrossingError):
+        run.unmeasured_reason(text, "tspc_div2_ratio")

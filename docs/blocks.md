@@ -32,7 +32,7 @@ serves both dividers), ratiometric to res_high_po (I = V_bg / R).
 
 | net | direction | receiving device in the block | block current |
 |---|---|---|---|
-| `i_vco` | bias **sinks** 25 µA from the stack | PMOS diode (vdda to `i_vco`) in `stack` | 4.0 mA tail (×160) |
+| `i_vco` | bias **sinks** ~24 µA at tt (18–34 µA over the crossing corners, rising with temperature; 8× while `stup` is high) from the stack | PMOS diode (vdda to `i_vco`) in `stack` | ~5.6 mA tail at tt (×240) |
 | `i_div_hi` | bias **sources** 25 µA into the block | NMOS diode (`ibias` to vss) in `cml_div2` | 1.2 mA (×48) |
 | `i_div_lo` | sources 12.5 µA | NMOS diode in the second `cml_div2` (same cell) | 0.6 mA (×48) |
 | `i_c2c` | sources 25 µA | NMOS diode in `cml2cmos` | 0.3 mA |
