@@ -14,7 +14,7 @@ deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 test: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests benches/crossings
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off. OPEN (exit 0) means every
 # failure stands in signoff/pending; FAIL or ERROR exits non-zero and fails this target.
