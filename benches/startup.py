@@ -16,8 +16,9 @@ loads), at the corner and temperature the sign-off tool gives.
     N_TONES across the tank in f0 x [1 - BAND, 1 + BAND], N_TONES across the ring in the same band
     about f0 / 2, one tone at a seeded place in each of N_TONES equal slots with a seeded phase,
     each of amplitude S sqrt(2 B / N) (B the band's width), so that the density over the band is
-    the measured S. Time steps of at most TMAX_S (see the note: t90 moved by under 1 % from 8 to
-    16 ps); tstop TSTOP_S, fixed before the run.
+    the measured S. Time steps of at most TMAX_S (20 ps: t90, t_div, the swing and the divider's
+    phase read the same from 8 to 24 ps, docs/notes/startup-bench-cost.md); tstop TSTOP_S, fixed
+    before the run.
  3. The tank's differential peak swing in 1 ns bins (each bin's extremes refined by a parabola);
     the record's final value is the mean over its last FINAL_S (100 ns), whose halves must agree
     within SETTLED_REL (or the swing has not settled in the record). The ILFD divides from t_div
@@ -61,7 +62,8 @@ CODE, V_PRESET = 8, 0.85
 RAMP_S = 50e-9
 TSTOP_S = 600e-9            # the record: starts seen up to 500 ns (see step 5 for later ones)
 TSTOP_LONG_S = 1120e-9      # the second record, when the first shows no start: the row's 1000 ns + FINAL_S + 20 ns
-TMAX_S = 16e-12             # 13 a tank cycle: the bench reads amplitude and division, not frequency
+TMAX_S = 20e-12             # ~10 a tank cycle: the bench reads amplitude and division, not frequency; at
+                            # 24 ps the step control holds it near 19 ps anyway (docs/notes/startup-bench-cost.md)
 STEADY_S = 60e-9            # the steady-state run from the operating point
 BIN_S = 1e-9
 FINAL_S = 100e-9
