@@ -27,7 +27,8 @@ loads), at the corner and temperature the sign-off tool gives.
  4. The steady state (stup low, the tail filter in place, every bias settled): one more transient
     from the operating point with en high, code 8, vctrl 0.85 V, the stack's 200 fC kick, STEADY_S
     long; its swing over the last half of it, the same 1 ns bins, whose halves must agree within
-    SETTLED_REL. The final amplitude is the larger of the record's and the steady one (the record
+    SETTLED_REL, and the ILFD dividing 1:2 there (a count; otherwise no start can come: the bench
+    fails). The final amplitude is the larger of the record's and the steady one (the record
     ends while the bias block's start-up flag is still high: its timer runs 2.1-3.5 us), so that
     a swing that stays high while stup is high cannot hide a lower one after it, nor the reverse.
     t90 is the start of the first bin after which every bin of the record stays >= 90 % of the
@@ -38,7 +39,11 @@ loads), at the corner and temperature the sign-off tool gives.
     1000 ns by the final window), and is judged there; a start not seen by then prints start_ns =
     TSTOP_LONG_S in ns, a failing figure. A record that has not settled fails the bench.
 
-Cost (measured, docs/notes/startup-bench-cost.md): see signoff/ebepll.toml's startup entry.
+Cost (measured, schematic, 2026-12-21, the machine shared; docs/notes/startup-bench-cost.md): a
+run of 2.7-4.4 minutes of one core (30 000-35 000 accepted steps for the 600 ns record, 20 s for
+the steady run, 4 s for the noise runs): tt, 27 C 4.3; tt, -40 C 4.4; tt, 125 C 3.7; slow, 125 C
+2.7 (against 24-36 minutes before, and a budget of 3). The second record, run only when the first
+shows no start, would add about twice the first's time.
 """
 
 from __future__ import annotations
@@ -240,9 +245,15 @@ class StartupBench:
 
     def steady(self) -> tuple[float, float, float]:
         """The steady state's swing (differential peak, mean over the last half of STEADY_S in 1 ns
-        bins), the relative step between that half's halves, and the stack's transient wall s."""
+        bins), the relative step between that half's halves, and the stack's transient wall s. The
+        steady state must oscillate and divide 1:2 over that half (a count: R15's 100 ns is the ilfd
+        bench's, at every code), or no start can come and the bench fails."""
         res = self.sr.run_steps([Step(CODE, V_PRESET, STEADY_S, STEADY_S / 2)], "startup_steady",
                                 tmax=self.tmax, keep_wave=True)
+        p = res.plateaus[0]
+        if not (p.oscillating and p.divides):
+            # the state the start must reach does not oscillate or divide: no start, at any time
+            raise pll.BenchError(f"the steady state does not start: {p.describe()}")
         w = res.wave
         t = w["time"]
         sel = t >= STEADY_S / 2 - 1e-15

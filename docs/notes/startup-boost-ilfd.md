@@ -18,3 +18,23 @@ follows the tank). It locks again once the boost has ended and the swing has com
 
 **Fix:** the stack's (the boost's size or length, or the ring's range at large swing). The startup
 bench prints t90_ns and t_div_ns beside start_ns, so the two causes of a late start read apart.
+
+**Since the stack's and the bias block's redesign** (merge 977cd1b: the boost at the tail's own
+ratio and the diodes' switch at their drains, `stack-boost-diodes.md`, `bias-ctat-loop-start.md`),
+the startup bench (`signoff sim signoff/ebepll.toml startup --corner C --at temp=T`, schematic,
+2026-12-21, benches of commit d539ba2, a 600 ns record) reads the ILFD dividing 1:2 from t_div to the
+record's end, through the boost's overshoot, and R15 over the last 100 ns passing:
+
+| corner, temperature | t_div | swing's peak (differential) | at the record's end | steady (stup low) | R15 pp |
+|---|---|---|---|---|---|
+| tt, 125 °C | 249.8 ns | 0.955 V at 391 ns | 0.923 V | 0.801 V | 1.06° |
+| tt, 27 °C | 222.9 ns | 1.164 V at 289 ns | 1.003 V | 0.930 V | 0.37° |
+| tt, −40 °C | 201.2 ns | 1.194 V at 234 ns | 0.992 V | 0.932 V | 1.40° |
+| slow, 125 °C | 313.7 ns | 0.822 V at 478 ns | 0.815 V | 0.697 V | 0.79° |
+
+The overshoot is now 19-28 % over the steady swing (it was ~20 % over a final of 1.03 V, peaking
+at 1.24 V, when the ILFD stopped) and the divider holds through it. After the record the swing only
+falls toward the steady one, inside the range the record has crossed with the ILFD dividing, and
+the steady run (from the operating point, stup low) divides too; the fall of stup itself moves the
+tail's current by 0.2-1.3 % (`stack-tail-start.md`). Open until the bench has run at every corner
+and both temperature ends (slow at −40 °C and fast at both ends not run here).

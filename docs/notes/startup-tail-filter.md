@@ -18,3 +18,23 @@ current still creeps at 2.5 us.
 
 **Fix:** the stack's tail filter bypass while the bias block's start-up flag `stup` is high (the
 stack's `Ports:` change, not yet in this branch's main). The bench runs again when it lands.
+
+**Shown (design review R11), after the fix landed:** the startup bench on the stack and bias of
+merge 977cd1b (the tail filter bypassed and the diode's current boosted while `stup` is high),
+`signoff sim signoff/ebepll.toml startup --corner C --at temp=T`, schematic, 2026-12-21, benches of
+commit d539ba2 (600 ns record at 20 ps with seeded sine-current noise, `startup-bench-cost.md`):
+
+| corner, temperature | start_ns | t90 | t_div | swing at the record's end (stup high) | steady swing (stup low) | R15 over the last 100 ns |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 237 | 237 | 222.9 | 1.016 V | 0.930 V | 0.37° |
+| tt, −40 °C | 208 | 208 | 201.2 | 1.000 V | 0.932 V | 1.40° |
+| slow, 125 °C | 358 | 358 | 313.7 | 0.818 V | 0.697 V | 0.79° |
+
+(differential peak swings; start_ns from the start of en's rise, which the supplies share.) The
+tank stays below 1 mV until the bias block is up (its own start, 171 ns at tt, 27 °C on
+`benches/bias.sp`, `bias-ctat-loop-start.md`), then grows to 90 % within 10-15 ns at tt and ~40 ns
+at slow, 125 °C: the tail's gate follows the diode through the bypass, so the filter no longer
+delays the start (1782 ns before the bypass at tt, 125 °C). At slow, 125 °C the swing reaches 0.59 V
+by 330 ns and creeps to 0.82 V by 450 ns on the boosted current: 90 % of the steady swing would be
+crossed at ~330 ns, but the bench draws its 90 % line at the larger of the two finals. Not run here:
+tt at 125 °C (see `startup-boost-ilfd.md`), slow at −40 °C and fast at either end.
