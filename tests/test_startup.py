@@ -152,3 +152,20 @@ def test_tones_refuse_garbage():
             startup.tones("x", "a", "b", *args, seed=1)
     with pytest.raises(MeasureError):
         startup.tones("x", "a", "b", 1e-11, 4.8e9, seed=1, band=1.5)
+
+
+def test_accepted_steps_from_the_log():
+    assert startup.accepted("Transient timepoints = 40808\nAccepted timepoints = 33724\n") == 33724
+    with pytest.raises(startup.pll.BenchError):
+        startup.accepted("Total analysis time (seconds) = 222.54\n")
+
+
+def test_divide_start_needs_edges():
+    t = np.arange(0, 300e-9, DT)
+    tank = 0.5 * np.sin(2 * np.pi * F * t)
+    t_div, r15 = startup.divide_start(t, tank, 1e-3 * np.ones_like(t))     # a divider at rest
+    assert t_div == math.inf and r15 is None
+    # a tank that stops 50 ns before the end: R15's window is not covered, no division there
+    stopped = np.where(t < 250e-9, tank, 0.0)
+    t_div, r15 = startup.divide_start(t, stopped, 0.3 * np.sin(np.pi * F * t + 0.3))
+    assert t_div == math.inf and r15 is None

@@ -63,5 +63,23 @@ R15 over 395-495 ns reads ~2° at every step: the divider is locked (no divided 
 by +50 MHz from 250 to 450 ns (ring phase 6.9° peak to peak over 250-350 ns, 1.96° over 400-500,
 0.63° over 500-600: e1_tones16 in the same folder). That is why the record is 600 ns and not 500.
 
+**The bench as committed** (`signoff sim signoff/ebepll.toml startup --corner C --at temp=T`,
+schematic, 2026-12-21, the design files of merge 977cd1b, bench of commit d539ba2; every run alone
+from this bench, the machine shared with other work):
+
+| corner, temperature | start_ns | accepted steps (rejected) | Newton iterations | transient (min) | bench wall (min) |
+|---|---|---|---|---|---|
+| tt, 27 °C | 237 | 33 724 (7 084) | 145 501 | 3.73 | 4.31 |
+| tt, −40 °C | 208 | 34 977 (7 817) | 163 973 | 3.94 | 4.37 (beside tt, 125 °C's first try) |
+| tt, 125 °C | 298 | 31 643 | — | 3.34 | 3.74 |
+| slow, 125 °C | 358 | 30 336 (939) | 101 905 | 2.30 | 2.72 |
+
+Every run saw its start in the first record, so none paid for the second. The cost is the Newton
+iterations (1.3-1.6 ms each here): the large swings at tt reject ~17 % of the time points at 20 ps,
+so the tt runs cost ~40 % more than slow, 125 °C. Against the budget of 3 minutes a run the tt runs
+are still over by up to 1.4 minutes on this shared machine. Left as they are: a shorter record (550
+ns) would leave R15's 2° bound within ~0.5° at tt, −40 °C (1.40° over 500-600 ns) and, once missed,
+costs the second record; a coarser step saves nothing past 20 ps (above).
+
 Each run's wall time depends on the machine's load (4.3-6.5 ms a step above, with four to six other
 ngspice runs on the eight cores).
