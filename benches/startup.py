@@ -21,7 +21,9 @@ loads), at the corner and temperature the sign-off tool gives.
     before the run.
  3. The tank's differential peak swing in 1 ns bins (each bin's extremes refined by a parabola);
     the record's final value is the mean over its last FINAL_S (100 ns), whose halves must agree
-    within SETTLED_REL (or the swing has not settled in the record). The ILFD divides from t_div
+    within SETTLED_REL, or move toward the steady swing of step 4 (above it and falling, or below
+    it and rising: the boost's overshoot decays for ~1 us at fast, 125 C), or the swing has not
+    settled in the record. The ILFD divides from t_div
     on: the last divided period outside 1.5-2.5 tank periods ends before t_div, and R15's check
     (measure.divide) over the record's last 100 ns must pass.
  4. The steady state (stup low, the tail filter in place, every bias settled): one more transient
@@ -143,16 +145,23 @@ def divide_start(t, v_tank, v_div) -> tuple[float, divide.DivideCheck | None]:
 
 def start_time(t, v_tank, v_div, steady: float | None = None) -> dict:
     """t90, t_div, the record's final swing and whether it settled (see the module's steps 3-5);
-    steady: the steady-state run's swing (None: the record's final alone)."""
+    steady: the steady-state run's swing (None: the record's final alone). settled: the halves of
+    the last FINAL_S agree within SETTLED_REL, or the record moves toward the steady swing
+    (toward)."""
     starts, sw = envelope(t, v_tank, t[0], t[-1])
     n_fin = int(round(FINAL_S / BIN_S))
     final, step, settled = settled_final(sw, n_fin)
     ref = max(final, steady) if steady is not None else final
     t90 = t90_of(starts, sw, ref)
+    # a record still moving at its end is judged only when it moves toward the steady swing (the
+    # boost's overshoot decaying toward it from above, or a swing still rising toward it), with
+    # the 90 % line at the larger of the two: it cannot cross that line later
+    toward = steady is not None and ((final > steady and step < 0) or (final < steady and step > 0))
+    settled = bool(settled or toward)
     t_div, r15 = divide_start(t, v_tank, v_div)
     t_start = max(t90, t_div)
     seen = math.isfinite(t_start) and t_start <= t[-1] - FINAL_S
-    return dict(final=final, step=step, settled=settled, ref=ref, t90=t90, t_div=t_div, r15=r15,
+    return dict(final=final, step=step, settled=settled, toward=toward, ref=ref, t90=t90, t_div=t_div, r15=r15,
                 t_start=t_start, seen=seen, starts=starts, swing=sw)
 
 
@@ -292,7 +301,8 @@ class StartupBench:
                 ("t_div_ns", fig(r["t_div"]), src + ", dividing 1:2 from here"),
                 ("final_swing_vpk", r["ref"], "the larger of the record's and the steady run's"),
                 ("record_swing_vpk", r["final"], src + ", differential peak, mean of the last 100 ns (stup high)"),
-                ("record_settle_pct", 100 * r["step"], src + ", the last 100 ns's second half over its first"),
+                ("record_settle_pct", 100 * r["step"], src + ", the last 100 ns's second half over its first"
+                 + (" (moving toward the steady swing)" if r["toward"] and abs(r["step"]) > SETTLED_REL else "")),
                 ("steady_swing_vpk", steady, f"startup_steady.sp: from the operating point (stup low), code {CODE}, "
                                              f"{V_PRESET} V, 200 fC kick, last {STEADY_S * 0.5e9:.0f} ns ({self.sch})"),
                 ("steady_settle_pct", 100 * steady_step, "startup_steady.sp, the second half over the first"),

@@ -169,3 +169,28 @@ def test_divide_start_needs_edges():
     stopped = np.where(t < 250e-9, tank, 0.0)
     t_div, r15 = startup.divide_start(t, stopped, 0.3 * np.sin(np.pi * F * t + 0.3))
     assert t_div == math.inf and r15 is None
+
+
+def decaying(t_end=600e-9, a_end=0.95, slope=-0.5e6):
+    """A record that starts at 200 ns and then moves linearly by slope (V/s) up to a_end at its end
+    (the boost's overshoot decaying when slope < 0)."""
+    t = np.arange(0, t_end, DT)
+    env = np.where(t < 200e-9, 1e-4, a_end + slope * (t - t_end))
+    return t, env * np.sin(2 * np.pi * F * t), 0.3 * np.sin(np.pi * F * t + 0.3)
+
+
+def test_a_moving_record_counts_only_toward_the_steady_swing():
+    # falling by ~2.5 % a half: not settled on its own
+    t, tank, dv = decaying()
+    r = startup.start_time(t, tank, dv)
+    assert not r["settled"] and r["step"] < -0.02
+    # above the steady swing and falling toward it: judged, the 90 % line at the record's final
+    r = startup.start_time(t, tank, dv, steady=0.80)
+    assert r["settled"] and r["toward"] and r["seen"] and r["ref"] == pytest.approx(r["final"])
+    # below the steady swing and falling away from it: not judged
+    r = startup.start_time(t, tank, dv, steady=1.05)
+    assert not r["settled"] and not r["toward"]
+    # rising: toward a steady swing above it, away from one below it
+    t, tank, dv = decaying(a_end=0.95, slope=+0.5e6)
+    assert startup.start_time(t, tank, dv, steady=1.00)["toward"]
+    assert not startup.start_time(t, tank, dv, steady=0.80)["settled"]
