@@ -42,10 +42,11 @@ loads), at the corner and temperature the sign-off tool gives.
     TSTOP_LONG_S in ns, a failing figure. A record that has not settled fails the bench.
 
 Cost (measured, schematic, 2026-12-21, the machine shared; docs/notes/startup-bench-cost.md): a
-run of 2.7-4.4 minutes of one core (30 000-35 000 accepted steps for the 600 ns record, 20 s for
-the steady run, 4 s for the noise runs): tt, 27 C 4.3; tt, -40 C 4.4; tt, 125 C 3.7; slow, 125 C
-2.7 (against 24-36 minutes before, and a budget of 3). The second record, run only when the first
-shows no start, would add about twice the first's time.
+run of 2.7-4.4 minutes of one core (30 000-37 000 accepted steps for the 600 ns record, 15-20 s for
+the steady run, 4 s for the noise runs): tt 4.3 / 4.4 / 3.7 at 27 / -40 / 125 C, slow 3.8 / 2.7 at
+-40 / 125 C, fast 3.6 / 3.4 (against 24-36 minutes before, and a budget of 3). The second record,
+run only when the first shows no start, adds about twice the first's time (10.4 minutes in all at
+fast, 125 C before the record was judged toward the steady swing).
 """
 
 from __future__ import annotations

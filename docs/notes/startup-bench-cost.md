@@ -71,10 +71,17 @@ from this bench, the machine shared with other work):
 |---|---|---|---|---|---|
 | tt, 27 °C | 237 | 33 724 (7 084) | 145 501 | 3.73 | 4.31 |
 | tt, −40 °C | 208 | 34 977 (7 817) | 163 973 | 3.94 | 4.37 (beside tt, 125 °C's first try) |
-| tt, 125 °C | 298 | 31 643 | — | 3.34 | 3.74 |
+| tt, 125 °C | 298 | 31 643 (4 437) | 125 961 | 3.34 | 3.74 |
 | slow, 125 °C | 358 | 30 336 (939) | 101 905 | 2.30 | 2.72 |
+| slow, −40 °C (commit 75be935) | 275 | 32 532 (4 207) | 135 074 | 3.25 | 3.80 |
+| fast, −40 °C (commit 34fb7db) | 173 | 37 271 (8 952) | 182 395 | 3.13 | 3.64 |
+| fast, 125 °C (commit 34fb7db: second record) | 243 | 31 581 + 58 386 | — | 10.14 | 10.45 |
+| fast, 125 °C (commit 75be935) | 252 | 31 581 (3 181) | 126 177 | 3.00 | 3.43 |
 
-Every run saw its start in the first record, so none paid for the second. The cost is the Newton
+With the bench as it stands (commit 75be935) every corner and temperature end saw its start in
+the first record; before it, fast, 125 °C paid for the second (`startup-fast-hot-settle.md`). The
+six runs of CI (three corners, both temperature ends) cost 3.4-4.4 minutes each here, ~23 minutes
+of one core in all, against ~3 hours before. The cost is the Newton
 iterations (1.3-1.6 ms each here): the large swings at tt reject ~17 % of the time points at 20 ps,
 so the tt runs cost ~40 % more than slow, 125 °C. Against the budget of 3 minutes a run the tt runs
 are still over by up to 1.4 minutes on this shared machine. Left as they are: a shorter record (550

@@ -31,10 +31,16 @@ record's end, through the boost's overshoot, and R15 over the last 100 ns passin
 | tt, 27 °C | 222.9 ns | 1.164 V at 289 ns | 1.003 V | 0.930 V | 0.37° |
 | tt, −40 °C | 201.2 ns | 1.194 V at 234 ns | 0.992 V | 0.932 V | 1.40° |
 | slow, 125 °C | 313.7 ns | 0.822 V at 478 ns | 0.815 V | 0.697 V | 0.79° |
+| slow, −40 °C | 253.8 ns | 0.977 V at 335 ns | 0.889 V | 0.785 V | 0.70° |
+| fast, −40 °C | 170.2 ns | 1.339 V at 203 ns | 1.048 V | 1.026 V | 0.44° |
+| fast, 125 °C (1120 ns record) | 221.3 ns | 1.047 V at 350 ns | 0.897 V | 0.881 V | 0.68° |
 
-The overshoot is now 19-28 % over the steady swing (it was ~20 % over a final of 1.03 V, peaking
+(slow, −40 °C and the fast rows: benches of commits 75be935 and 34fb7db.) The overshoot is now
+18-31 % over the steady swing (it was ~20 % over a final of 1.03 V, peaking
 at 1.24 V, when the ILFD stopped) and the divider holds through it. After the record the swing only
 falls toward the steady one, inside the range the record has crossed with the ILFD dividing, and
 the steady run (from the operating point, stup low) divides too; the fall of stup itself moves the
-tail's current by 0.2-1.3 % (`stack-tail-start.md`). Open until the bench has run at every corner
-and both temperature ends (slow at −40 °C and fast at both ends not run here).
+tail's current by 0.2-1.3 % (`stack-tail-start.md`). At fast, 125 °C the 1120 ns record shows
+that fall to its end: 1.047 V at 350 ns to 0.897 V from 1000 ns on, monotonic, dividing throughout.
+Closed by these runs at every corner and both temperature ends, on the schematic; the 600-2100 ns
+while stup stays high are seen only at fast, 125 °C.

@@ -29,12 +29,19 @@ commit d539ba2 (600 ns record at 20 ps with seeded sine-current noise, `startup-
 | tt, 27 °C | 237 | 237 | 222.9 | 1.016 V | 0.930 V | 0.37° |
 | tt, −40 °C | 208 | 208 | 201.2 | 1.000 V | 0.932 V | 1.40° |
 | slow, 125 °C | 358 | 358 | 313.7 | 0.818 V | 0.697 V | 0.79° |
+| tt, 125 °C | 298 | 298 | 249.8 | 0.933 V | 0.801 V | 1.06° |
+| slow, −40 °C | 275 | 275 | 253.8 | 0.891 V | 0.785 V | 0.70° |
+| fast, −40 °C | 173 | 173 | 170.2 | 1.054 V | 1.026 V | 0.44° |
+| fast, 125 °C (second record, 1120 ns) | 243 | 243 | 221.3 | 0.896 V | 0.881 V | 0.68° |
 
-(differential peak swings; start_ns from the start of en's rise, which the supplies share.) The
+(differential peak swings; start_ns from the start of en's rise, which the supplies share. The
+last three rows: benches of commits 34fb7db and 75be935, same design files; fast, 125 °C ran its
+second record, `startup-fast-hot-settle.md`.) The
 tank stays below 1 mV until the bias block is up (its own start, 171 ns at tt, 27 °C on
 `benches/bias.sp`, `bias-ctat-loop-start.md`), then grows to 90 % within 10-15 ns at tt and ~40 ns
 at slow, 125 °C: the tail's gate follows the diode through the bypass, so the filter no longer
 delays the start (1782 ns before the bypass at tt, 125 °C). At slow, 125 °C the swing reaches 0.59 V
 by 330 ns and creeps to 0.82 V by 450 ns on the boosted current: 90 % of the steady swing would be
-crossed at ~330 ns, but the bench draws its 90 % line at the larger of the two finals. Not run here:
-tt at 125 °C (see `startup-boost-ilfd.md`), slow at −40 °C and fast at either end.
+crossed at ~330 ns, but the bench draws its 90 % line at the larger of the two finals. Every
+corner and temperature end of osc_start has run once from this bench (the slowest, 358 ns at slow,
+125 °C, leaves 642 ns to the row's 1000 ns); a whole sign-off run has not.
