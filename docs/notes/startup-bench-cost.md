@@ -23,12 +23,13 @@ three corners and both temperature ends with every other bench at once; the last
   swing has not settled, the same deck runs once more to 1120 ns (the row's 1000 ns plus the final
   window), and a start not seen there prints start_ns = 1120, a failing figure. Only a failing or
   late start pays for the second record.
-- The final amplitude is judged twice: the record's last 100 ns (halves within 2 %), and a
-  steady run from the operating point (stup low, the tail filter in place, every bias at its DC
-  value: the state after the start-up flag has fallen), 60 ns at the same step with the stack's
-  200 fC kick, whose last 30 ns's halves must agree within 2 %. The 90 % line is drawn at the larger
-  of the two, so a record that ends high on the boost cannot lower the line, and a record that
-  never reaches 90 % of the steady swing shows no start.
+- The final amplitude is judged twice: the record's last 100 ns (halves within 2 %, or moving
+  toward the steady swing: `startup-fast-hot-settle.md`), and a steady run from the operating
+  point (stup low, the tail filter in place, every bias at its DC value: the state after the
+  start-up flag has fallen), 60 ns at the same step with the stack's 200 fC kick, whose last 30
+  ns's halves must agree within 2 % and where the ILFD must divide (a count), or the bench fails.
+  The 90 % line is drawn at the larger of the two, so a record that ends high on the boost cannot
+  lower the line, and a record that never reaches 90 % of the steady swing shows no start.
 - The noise: the same densities from the same two .noise runs (tank at f0, ring at f0 / 2), as 96
   seeded sine currents a source over ±25 % of f0 (and of f0 / 2), one in each of 96 equal slots at
   a seeded place and phase, each of amplitude S·sqrt(2B/96): the same density over the band where
