@@ -79,7 +79,8 @@ from this bench, the machine shared with other work):
 | fast, 125 °C (commit 34fb7db: second record) | 243 | 31 581 + 58 386 | — | 10.14 | 10.45 |
 | fast, 125 °C (commit 75be935) | 252 | 31 581 (3 181) | 126 177 | 3.00 | 3.43 |
 
-With the bench as it stands (commit 75be935) every corner and temperature end saw its start in
+tt, 27 °C and slow, 125 °C ran again on commit 9c12e71 (the bench of 75be935) with the same
+figures to the last digit: 4.13 and 2.39 minutes. With the bench as it stands (commit 75be935) every corner and temperature end saw its start in
 the first record; before it, fast, 125 °C paid for the second (`startup-fast-hot-settle.md`). The
 six runs of CI (three corners, both temperature ends) cost 3.4-4.4 minutes each here, ~23 minutes
 of one core in all, against ~3 hours before. The cost is the Newton
