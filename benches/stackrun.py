@@ -347,6 +347,79 @@ class Result:
     wave: dict | None = None
 
 
+# ---------------------------------------------------------------------- groups of codes
+# One transient visits several codes that share b3 b2 (a group), so that no step moves bit 2 or 3,
+# whose banks settle over 30-40 ns (docs/notes/vco-code-steps.md): from the operating point with
+# b1 b0 closed (code 4g + 3), open b0, open b1, close b0 again (4g + 2, 4g, 4g + 1). The vco and
+# ilfd benches build their transients from these.
+
+GROUP_ORDER = (3, 2, 0, 1)      # b1 b0 of the codes of a group, in the order a transient visits them
+
+
+def group_of(code: int) -> int:
+    """The group (b3 b2) of a band code."""
+    if not 0 <= int(code) <= 15 or int(code) != code:
+        raise StackRunError(f"code {code} is not 0..15")
+    return int(code) >> 2
+
+
+def group_order(codes, reverse: bool = False) -> list[int]:
+    """Codes of one group in the order a transient visits them (GROUP_ORDER; reversed on request).
+    StackRunError when the codes are empty, repeated or span more than one group."""
+    cs = [int(c) for c in codes]
+    if not cs or len(set(cs)) != len(cs):
+        raise StackRunError(f"codes {codes}: empty or repeated")
+    if len({group_of(c) for c in cs}) != 1:
+        raise StackRunError(f"codes {codes} span more than one group (b3 b2)")
+    out = sorted(cs, key=lambda c: GROUP_ORDER.index(c & 3))
+    return out[::-1] if reverse else out
+
+
+def bit_settle(prev: int, code: int, table: dict) -> float:
+    """Settling (s) after the band code moves from prev to code: the longest, in table
+    ({(bit, "open" | "close"): s}), of the bits that move. StackRunError on no move or a bit the
+    table lacks."""
+    moved = [(b, "close" if (code >> b) & 1 else "open") for b in range(4) if ((prev ^ code) >> b) & 1]
+    if not moved:
+        raise StackRunError(f"code {code} after itself")
+    missing = [m for m in moved if m not in table]
+    if missing:
+        raise StackRunError(f"no settling time for {missing}")
+    return max(table[m] for m in moved)
+
+
+def group_steps(levels, lead_s: float, win_s: float, code_settle: dict, vstep_settle_s: float,
+                scale: float = 1.0) -> list[Step]:
+    """The plateaus of one transient through one group's codes at one or more control voltages.
+    levels: [(vctrl, codes), ...], visited in order; at each level the codes go in group order,
+    reversed at every second level, so that the code held across a vctrl step is the one the last
+    level ended on when it is in both. Each plateau is its settling plus win_s, measured over
+    win_s: the first settles lead_s (the tank's start from the operating point), a code step
+    bit_settle(code_settle), a vctrl step vstep_settle_s, both at once the longer. scale
+    multiplies every settling (a retry)."""
+    if not levels:
+        raise StackRunError("no levels")
+    steps: list[Step] = []
+    for k, (v, codes) in enumerate(levels):
+        order = group_order(codes, reverse=bool(k % 2))
+        if steps and steps[-1].code in order and order[0] != steps[-1].code:
+            order = group_order(codes, reverse=not bool(k % 2))
+        for c in order:
+            if not steps:
+                st = lead_s
+            else:
+                prev = steps[-1]
+                st = max(bit_settle(prev.code, c, code_settle) if c != prev.code else 0.0,
+                         vstep_settle_s if abs(v - prev.vctrl) > 1e-9 else 0.0)
+                if st == 0.0:
+                    raise StackRunError(f"code {c} at {v} V twice in a row")
+            st *= scale
+            steps.append(Step(c, v, st + win_s, st))
+    if len({(s.code, round(s.vctrl, 6)) for s in steps}) != len(steps):
+        raise StackRunError("a point appears twice in one transient")
+    return steps
+
+
 class StackRun:
     """The stack's bench circuit in one corner's run (a pll.Run)."""
 
@@ -583,15 +656,20 @@ class StackRun:
 
     def run_steps(self, steps: list[Step], name: str, temp: float | None = None, r15: bool = False,
                   keep_wave: bool = False, minutes: float = 60, bias: BiasOp | None = None,
-                  tmax: float | None = None, trap_correct: bool = False) -> Result:
+                  tmax: float | None = None, trap_correct: bool = False,
+                  first_shift_s: float = 0.0) -> Result:
         """One transient through the steps (see the module's description). bias: the bias block
         stood in for (standin_lines); tmax: the largest time step (T_STEP unless given);
         trap_correct: each plateau's frequency corrected for the trapezoidal rule's slowing
-        (trap_frequency, on the window's own steps; Plateau.f_raw_hz keeps the record's)."""
+        (trap_frequency, on the window's own steps; Plateau.f_raw_hz keeps the record's).
+        first_shift_s: the stepped edges shifted (deck's shift_s) from the first attempt on (the
+        ilfd bench: its plateaus of whole ns put every edge on a multiple of the step, where 8 ps
+        steps stopped with "timestep too small" on most runs and ran again)."""
         if not steps:
             raise StackRunError("no steps")
         t0 = time.time()
-        for shift in (0.0, 0.5 * (tmax or T_STEP)):
+        attempts = (first_shift_s, first_shift_s + 0.5 * (tmax or T_STEP))
+        for shift in attempts:
             deck, starts, tstop = self.deck(steps, name, temp, bias=bias, tmax=tmax, shift_s=shift)
             try:
                 out = self.run.ngspice(deck, minutes=minutes)
@@ -601,7 +679,7 @@ class StackRun:
                 # step of 1e-23 s (seen at 8 ps on a bit's edge at 80 ns, 39.9 ns after the edge
                 # before it, and again with both shifted by 2.96 ps; an edge 37 fs later ran): the
                 # same deck with the edges moved by different fractions of a step. Once, then it fails.
-                if shift or "Timestep too small" not in str(err):
+                if shift == attempts[-1] or "Timestep too small" not in str(err):
                     raise
                 self.run.note(f"{name}: {err}; run again with the edges up to {0.5 * (tmax or T_STEP) * 1e12:.2f} ps later")
         wall = time.time() - t0

@@ -101,7 +101,7 @@ LEAD_S = 17e-9                # from the operating point: within ~0.2 MHz at 15 
 SETTLE_S = {(0, "open"): 7e-9, (0, "close"): 7e-9, (1, "open"): 12e-9, (1, "close"): 17e-9,
             (2, "open"): 35e-9, (2, "close"): 35e-9, (3, "open"): 40e-9, (3, "close"): 40e-9}
 DRIFT_MAX_HZ = 0.5e6          # a plateau whose window halves differ by more is run again, longer
-GROUP = (3, 2, 0, 1)          # b1 b0 in a group: both closed (operating point), open b0, open b1, close b0
+GROUP = stackrun.GROUP_ORDER  # b1 b0 in a group: both closed (operating point), open b0, open b1, close b0
 VSTEP_SETTLE_S = 35e-9        # after a 1 V vctrl step (the fallback for a code that will not start)
 STAIR_HOLD_S, STAIR_WIN_S = 6e-9, 1.5e-9
 SENS_HOLD_S, SENS_WIN_S = 12e-9, 3e-9
@@ -133,18 +133,20 @@ def overlap(curves: dict[int, dict[float, float]]) -> tuple[float, int, float, l
 
 
 def step_settle(prev: int, code: int) -> float:
-    """Settling (s) after the band code moves from prev to code: the longest of the bits that move."""
-    moved = [(b, "close" if (code >> b) & 1 else "open") for b in range(4) if ((prev ^ code) >> b) & 1]
-    if not moved:
-        raise MeasureError(f"code {code} after itself")
-    return max(SETTLE_S[m] for m in moved)
+    """Settling (s) after the band code moves from prev to code: the longest of the bits that move
+    (stackrun.bit_settle on this bench's SETTLE_S)."""
+    try:
+        return stackrun.bit_settle(prev, code, SETTLE_S)
+    except stackrun.StackRunError as err:
+        raise MeasureError(str(err)) from err
 
 
 def group_codes(g: int) -> list[int]:
-    """The four codes sharing b3 b2 = g, in the order a group transient visits them."""
+    """The four codes sharing b3 b2 = g, in the order a group transient visits them
+    (stackrun.group_order)."""
     if not 0 <= g <= 3:
         raise MeasureError(f"group {g}")
-    return [4 * g + x for x in GROUP]
+    return stackrun.group_order(range(4 * g, 4 * g + 4))
 
 
 def lock_candidates(ends: dict[int, tuple[float, float]], f_lock: float = F_LOCK, n: int = 2) -> list[int]:
@@ -194,7 +196,7 @@ class VcoBench:
 
     def transient(self, steps: list[Step], name: str, temp: float | None = None, **kw) -> stackrun.Result:
         res = self.sr.run_steps(steps, name, temp=temp, bias=self.bias_at(self.temp if temp is None else temp),
-                                tmax=TMAX, trap_correct=True, **kw)
+                                tmax=TMAX, trap_correct=True, first_shift_s=0.5 * TMAX, **kw)
         self.runs.append(res)
         return res
 
@@ -203,10 +205,7 @@ class VcoBench:
         codes = group_codes(g)
         scale = 1.0
         for attempt in range(2):
-            steps = [Step(codes[0], v, LEAD_S * scale, LEAD_S * scale - WIN_S)]
-            for prev, c in zip(codes[:-1], codes[1:]):
-                st = step_settle(prev, c) * scale
-                steps.append(Step(c, v, st + WIN_S, st))
+            steps = stackrun.group_steps([(v, codes)], LEAD_S - WIN_S, WIN_S, SETTLE_S, VSTEP_SETTLE_S, scale)
             res = self.transient(steps, f"vco_g{g}_v{v:.2f}" + ("_long" if attempt else ""))
             moving = [p for p in res.plateaus if p.oscillating and abs(p.df_halves_hz) > DRIFT_MAX_HZ]
             if not moving:

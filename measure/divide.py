@@ -68,6 +68,7 @@ class DivideCheck:
     phase_pp_deg: float        # peak-to-peak of that phase over the window (unwrapped)
     ratio: float               # tank edges per divided edge over the window (2 when dividing)
     reason: str                # why it is not locked ("" when locked)
+    drift_deg: float = float("nan")   # mean phase over the window's last tenth minus its first (settling)
 
 
 def _tank_reference(tank_edges, t_from, t_to) -> np.ndarray:
@@ -104,8 +105,10 @@ def _check(tank_edges, div_edges, t_from, t_to, r15: bool, bound_deg: float) -> 
     t_tank = float(np.median(np.diff(tk[(tk >= a) & (tk <= b)])))
     n_expect = window / (2 * t_tank)
 
+    drift = float("nan")
+
     def unlocked(reason, n_tank=0, slips=0, phase=float("nan"), pp=float("nan"), ratio=float("nan")):
-        return DivideCheck(False, r15, window, n_tank, int(dv.size), slips, phase, pp, ratio, reason)
+        return DivideCheck(False, r15, window, n_tank, int(dv.size), slips, phase, pp, ratio, reason, drift)
 
     if dv.size < 3:
         return unlocked(f"{dv.size} divided edges in the window (about {n_expect:.0f} expected)")
@@ -125,6 +128,8 @@ def _check(tank_edges, div_edges, t_from, t_to, r15: bool, bound_deg: float) -> 
     # net whole divided cycles gained or lost: the excess's drift in units of two tank periods
     slips = int(np.round((e[-1] - e[0]) / 2.0))
     pp = float(180.0 * (e.max() - e.min()))
+    if r15:
+        drift = phase_drift(dv, e, a, b)
     ang = 2 * np.pi * np.mod(phi, 1.0)
     phase = float(0.5 * (np.degrees(np.angle(np.mean(np.exp(1j * ang)))) % 360.0))
     ratio = float((phi[-1] - phi[0]) / (dv.size - 1))
@@ -137,7 +142,22 @@ def _check(tank_edges, div_edges, t_from, t_to, r15: bool, bound_deg: float) -> 
     if r15 and pp > bound_deg:
         return unlocked(f"the phase to every second tank edge moves {pp:.2f} degrees peak to peak "
                         f"(bound {bound_deg:g})", n_tank, slips, phase, pp, ratio)
-    return DivideCheck(True, r15, window, n_tank, int(dv.size), slips, phase, pp, ratio, "")
+    return DivideCheck(True, r15, window, n_tank, int(dv.size), slips, phase, pp, ratio, "", drift)
+
+
+def phase_drift(div_edges, excess, t_from, t_to, share: float = 0.1) -> float:
+    """Settling of a divider's phase over a window: the mean excess phase (degrees of the divided
+    clock, 180 x e) of the divided edges in the window's last `share` minus that in its first. A
+    divider still settling from a step moves it one way; a locked, settled one holds it within
+    its edges' timing noise. MeasureError when either part holds no edge."""
+    d = np.asarray(div_edges, dtype=float)
+    e = np.asarray(excess, dtype=float)
+    span = (float(t_to) - float(t_from)) * share
+    first = e[(d >= t_from) & (d <= t_from + span)]
+    last = e[(d >= t_to - span) & (d <= t_to)]
+    if first.size == 0 or last.size == 0:
+        raise MeasureError(f"no divided edge in the window's first or last {share:g}")
+    return float(180.0 * (last.mean() - first.mean()))
 
 
 def check_divide(tank_edges, div_edges, t_from, t_to, min_window: float = MIN_WINDOW_S,

@@ -4,6 +4,7 @@ The trains: a tank at 4.9 GHz; a divided clock locked to every second tank edge,
 equation, beating), slipping once, off by a constant frequency, or dividing by another ratio.
 """
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -186,3 +187,32 @@ def test_waveforms_locked_pair():
     vd = np.tanh(3 * np.sin(np.pi * FT * t - 0.9))
     r = check_waveforms(t, vt, vd, 10e-9, 125e-9)
     assert r.locked and r.phase_deg == pytest.approx(np.degrees(0.9), abs=0.5)
+
+
+def settling_edges(step_deg, tau_s, sign=+1):
+    """A divider locked at 90 degrees that settles by step_deg (sign: later or earlier) with time
+    constant tau_s from t = 0: theta(t) = -(90 + sign step (1 - exp(-t / tau))) degrees."""
+    t = np.arange(0, T_END, 0.5e-12)
+    th = -np.radians(90.0 + sign * step_deg * (1 - np.exp(-t / tau_s)))
+    return divided_from_phase(th, t)
+
+
+def test_drift_known_answer_and_sign():
+    # settled: no drift beyond the edges' timing
+    r = check_divide(tank_edges(), locked_edges(90.0), A, B)
+    assert abs(r.drift_deg) < 0.01
+    # still settling with tau = 40 ns from 20 ns: first tenth (20-40 ns) ~ 33 % of the way, last
+    # tenth (200-220 ns) ~ 100 %: the drift reads about 2 x 0.66 = 1.3 degrees, its sign the move's
+    for sign in (+1, -1):
+        r = check_divide(tank_edges(), settling_edges(2.0, 40e-9, sign), A, B)
+        expect = 2.0 * (np.mean(np.exp(-np.linspace(20e-9, 40e-9, 50) / 40e-9))
+                        - np.mean(np.exp(-np.linspace(200e-9, 220e-9, 50) / 40e-9)))
+        assert r.drift_deg == pytest.approx(sign * expect, abs=0.03)
+        assert r.locked                  # 1.3 degrees peak to peak is inside R15's 2
+
+
+def test_drift_only_on_r15_windows_and_needs_edges():
+    from measure.divide import phase_drift
+    assert math.isnan(count_ratio(tank_edges(), locked_edges(90.0), A, A + 4e-9).drift_deg)
+    with pytest.raises(MeasureError):
+        phase_drift(np.array([30e-9, 31e-9]), np.array([0.1, 0.1]), 20e-9, 220e-9)

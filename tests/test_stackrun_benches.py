@@ -142,3 +142,68 @@ def test_overlap_gap_is_negative_and_garbled_fails():
         vco.overlap({3: band(5.0e9), 4: band(5.1e9)})      # the higher code above: not a bank step
     with pytest.raises(MeasureError):
         vco.overlap({3: {0.35: 5.1e9}, 4: {0.40: 5.0e9}})
+
+
+# ---------------------------------------------------------------- groups of codes (vco, ilfd)
+
+SETTLE = {(0, "open"): 6e-9, (0, "close"): 7e-9, (1, "open"): 8e-9, (1, "close"): 10e-9}
+
+
+def test_group_order_and_its_failures():
+    assert stackrun.group_order([8, 9, 10, 11]) == [11, 10, 8, 9]
+    assert stackrun.group_order([9, 11], reverse=True) == [9, 11]
+    for bad in ([], [8, 8], [7, 8], [16]):
+        with pytest.raises(stackrun.StackRunError):
+            stackrun.group_order(bad)
+
+
+def test_bit_settle_takes_the_longest_moving_bit():
+    assert stackrun.bit_settle(11, 10, SETTLE) == 6e-9           # b0 opens
+    assert stackrun.bit_settle(10, 9, SETTLE) == 8e-9            # b1 opens (8), b0 closes (7)
+    assert stackrun.bit_settle(9, 10, SETTLE) == 10e-9           # b1 closes (10), b0 opens (6)
+    assert stackrun.bit_settle(8, 9, SETTLE) == 7e-9             # b0 closes
+    with pytest.raises(stackrun.StackRunError):
+        stackrun.bit_settle(8, 8, SETTLE)
+    with pytest.raises(stackrun.StackRunError):
+        stackrun.bit_settle(8, 12, SETTLE)                       # bit 2: not in the table
+
+
+def test_group_steps_snake_and_settling():
+    st = stackrun.group_steps([(0.35, [8, 9, 10, 11]), (1.35, [8, 9, 10, 11])], 15e-9, 101e-9, SETTLE, 12e-9)
+    assert [(s.code, s.vctrl) for s in st] == [(11, 0.35), (10, 0.35), (8, 0.35), (9, 0.35),
+                                                (9, 1.35), (8, 1.35), (10, 1.35), (11, 1.35)]
+    assert [round(s.settle_s * 1e9, 3) for s in st] == [15, 6, 8, 7, 12, 6, 10, 7]
+    assert all(abs(s.hold_s - s.settle_s - 101e-9) < 1e-15 for s in st)
+    # a retry doubles every settling, not the window
+    st2 = stackrun.group_steps([(0.85, [9, 10])], 15e-9, 101e-9, SETTLE, 12e-9, scale=2.0)
+    assert [(s.code, round(s.settle_s * 1e9, 3), round((s.hold_s - s.settle_s) * 1e9, 3)) for s in st2] == \
+        [(10, 30, 101), (9, 16, 101)]
+    # code and vctrl at once: the longer
+    st3 = stackrun.group_steps([(0.35, [11]), (0.85, [8])], 15e-9, 101e-9, SETTLE, 12e-9)
+    assert round(st3[1].settle_s * 1e9, 3) == 12
+    with pytest.raises(stackrun.StackRunError):
+        stackrun.group_steps([(0.35, [9]), (0.35, [9])], 15e-9, 101e-9, SETTLE, 12e-9)
+    with pytest.raises(stackrun.StackRunError):
+        stackrun.group_steps([], 15e-9, 101e-9, SETTLE, 12e-9)
+
+
+def test_ilfd_extrapolate_both_sides():
+    known = {8: 5.00 * G, 9: 4.94 * G, 10: 4.88 * G, 11: 4.82 * G}
+    assert ilfd.extrapolate(known, 7) == pytest.approx(5.06 * G)
+    assert ilfd.extrapolate(known, 4) == pytest.approx(5.24 * G)
+    assert ilfd.extrapolate(known, 12) == pytest.approx(4.76 * G)
+    # unequal steps: the two nearest codes set the slope, whichever order they were measured in
+    k2 = {9: 4.94 * G, 8: 5.01 * G, 10: 4.88 * G}
+    assert ilfd.extrapolate(k2, 7) == pytest.approx(5.08 * G)
+    with pytest.raises(MeasureError):
+        ilfd.extrapolate({8: 5.0 * G}, 7)
+
+
+def test_ilfd_touches():
+    assert ilfd.touches(4.60 * G, 4.95 * G) is True
+    assert ilfd.touches(5.11 * G, None) is False          # band above 5.10: its low end decides
+    assert ilfd.touches(None, 4.69 * G) is False          # band below 4.70: its high end decides
+    assert ilfd.touches(5.05 * G, None) is None
+    assert ilfd.touches(None, 4.75 * G) is None
+    assert ilfd.touches(5.10 * G, 5.40 * G) is True       # the edge itself touches
+    assert ilfd.touches(4.40 * G, 4.70 * G) is True
