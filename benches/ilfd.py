@@ -1,40 +1,54 @@
 #!/usr/bin/env python3
 """ilfd bench: does the stack's injection-locked divider divide by exactly 2 (design review R9,
 R15) on every code whose band touches 4.70-5.10 GHz, with its bank on that code, at both ends and
-the middle of the control-voltage window? A command bench on benches/stackrun.py's bench circuit
-(stack, coil, bias, next-stage loads), at the corner and temperature the sign-off tool gives;
-prints "name = number" figures, each followed by the run that made it.
+the middle of the control-voltage window (0.35, 0.85, 1.35 V)? A command bench on
+benches/stackrun.py's bench circuit (stack, coil, the bias block stood in for from its own
+operating point in this run, next-stage loads), at the corner and temperature the sign-off tool
+gives; prints "name = number" figures, each followed by the run that made it.
 
-Each code is one ngspice transient: a lead-in at 0.35 V (the tank's start, 25 ns), then 0.85 V and
-1.35 V, each point settled for 25 ns and then judged by measure.divide.check_divide (R15) over a
-100 ns window: the divided edges count exactly one for every two tank edges and their phase to
-every second tank edge stays within 2 degrees peak to peak. After a 0.5 V step the tank's
-frequency still moves by ~1 MHz at 25 ns (docs/notes/vco-plateaus.md), which moves a locked
-divider's phase by well under a degree; a 100 ns window catches every beat of up to 100 ns by its
-count, and slower beats by their phase unless the window sits on the beat's bottleneck
-(measure/divide.py says how far). Codes are walked outward from code 8 (or, when code 8's band misses 4.70-5.10 GHz, from the first
-code toward it that reaches it); a code whose band lies above the
-last one touches while its low end (0.35 V) is at most 5.10 GHz, one below while its high end
-(1.35 V) is at least 4.70 GHz; that end is probed first (one plateau) unless the neighbour's band,
-shifted by the last step, makes it clear, and the walk stops in each direction at the first code
-that does not touch.
+Every point is judged by measure.divide.check_divide (R15) over a window of at least 100 ns once
+settled: the divided edges count exactly one for every two tank edges and their phase to every
+second tank edge stays within 2 degrees peak to peak. Each point is simulated once (a point the
+settling judgement rejects excepted, below).
+
+How (the vco bench's method, shared in benches/stackrun.py): one transient a group of codes (the
+four codes that share b3 b2; stackrun.group_steps) at one or two control voltages, so that no step
+moves bit 2 or 3; the tank keeps running from one plateau to the next. Steps of at most TMAX =
+16 ps (the tank's frequency corrected for the trapezoidal rule, stackrun.trap_frequency); the
+phase read at 8 to 24 ps is compared in docs/notes/ilfd-time-step.md. Settling before each
+window: LEAD_S from the operating point, CODE_SETTLE_S by the bank bit that moves, VSTEP_SETTLE_S
+after a 0.5 V step of vctrl (the divider's phase measured against its final value after each kind
+of step: docs/notes/ilfd-settling.md).
+
+The walk (no code measured that is clearly outside, no point measured twice):
+ 1. the group of code 8 at 0.35 V and 1.35 V (one transient): these codes' bands, and the step
+    from code to code at each end.
+ 2. upward in frequency (lower codes): a code touches while its 0.35 V end is at most 5.10 GHz.
+    The next group's codes whose 0.35 V end, extrapolated from the two nearest measured codes,
+    lies below 5.10 GHz + a margin (20 MHz and 8 MHz a code of distance) are measured at 0.35 V (one transient); those that
+    touch are kept; the walk goes on to the next group while the group's last code touched.
+    Downward likewise at 1.35 V against 4.70 GHz. A code measured at its deciding end that does
+    not touch costs one point (at most one group's worth on each side).
+ 3. the remaining points of every code that touches (0.85 V, and the other end), one transient a
+    group.
+ 4. settled, judged: a point whose divider phase moves by more than SETTLED_DEG between the
+    first and the last tenth of its window (measure.divide's drift_deg) was still settling: its
+    group's such points are run again, once, with twice the settling; one still moving after that
+    is counted as not dividing (R15 asks for a settled window).
 
 Figures (schematic):
-  f_low_ghz, f_high_ghz   the unbroken range through 4.9 GHz. Tested points are ordered by their
-                          tank frequency; the range is claimed only between tested points, and
-                          only over a run of consecutive points that all divide: f_low is the
-                          lowest frequency reached downward from 4.9 GHz before the first point
-                          that does not divide (or the lowest tested point), f_high likewise
-                          upward. Between two tested points nothing is claimed beyond them: the
-                          range ends at a tested point. When the tested point nearest 4.9 GHz on
-                          one side does not divide, nothing is claimed on that side and the figure
-                          is 4.9 (it fails its row). Points of every code count: at a frequency
-                          two codes reach, both must divide.
-  points_tested, points_failed, worst_phase_pp_deg   the count, the failures, the largest phase
-                          excursion among the points that divide
+  f_low_ghz, f_high_ghz   the unbroken range through 4.9 GHz (claimed_range): tested points are
+                          ordered by their tank frequency; the range is claimed only between tested
+                          points and only over a run of consecutive points that all divide. When
+                          the tested point nearest 4.9 GHz on one side does not divide, the figure
+                          is 4.9 (it fails its row). Points of every code count: at a frequency two
+                          codes reach, both must divide.
+  points_tested, points_failed, worst_phase_pp_deg, worst_drift_deg   the count, the failures, the
+                          largest phase excursion and settling drift among the points that divide
+  codes_touching          the codes whose band (measured ends) touches 4.70-5.10 GHz
+  sim_ns, wall_min        the bench's simulated time and wall time
 
-Cost (measured): 54 minutes at tt, 125 C (3885 simulated ns: 10 codes of 381 ns and probes, one
-core, 2026-12-21), against a budget of 6 minutes: R15's 100 ns at 30 points is 3 us on its own.
+Cost: see signoff/ebepll.toml (the bench's minutes) and docs/notes/ilfd-ci-time.md.
 """
 
 from __future__ import annotations
@@ -51,16 +65,24 @@ sys.path.insert(0, str(ROOT))
 import pll  # noqa: E402
 import stackrun  # noqa: E402
 from measure import MeasureError, divide  # noqa: E402
-from stackrun import StackRun, Step  # noqa: E402
+from stackrun import StackRun, group_of, group_order, group_steps  # noqa: E402
 
-V_POINTS = (0.35, 0.85, 1.35)
+V_LO, V_MID, V_HI = 0.35, 0.85, 1.35
 TOUCH = (4.70e9, 5.10e9)
 F_MID = 4.90e9
-LEAD_S = 25e-9
-SETTLE_S = 25e-9
-WINDOW_S = divide.MIN_WINDOW_S + 2e-9      # a little over R15's 100 ns (the tank edges bracket it)
-PROBE_S, PROBE_WIN_S = 25e-9, 5e-9
-PREDICT_MARGIN_HZ = 40e6
+START_CODE = 8
+TMAX = 16e-12                # docs/notes/ilfd-time-step.md: the phase read within 0.1 deg of 8 ps
+WIN_S = divide.MIN_WINDOW_S + 0.5e-9   # R15's 100 ns between the plateau's first and last tank edges
+# settling before a window (docs/notes/ilfd-settling.md: tt, 27 C, 16 ps, the divider's phase within
+# 0.3 deg of its final value 3-5 ns after each kind of step and within 0.25 deg 8 ns after the
+# operating point; 1.3 deg 3 ns after b1 closes, 0.0 at 5 ns)
+LEAD_S = 10e-9               # from the operating point: the tank's start and the divider's lock
+CODE_SETTLE_S = {(0, "open"): 6e-9, (0, "close"): 6e-9, (1, "open"): 6e-9, (1, "close"): 6e-9}
+VSTEP_SETTLE_S = 6e-9        # after a 0.5 V step of vctrl
+SETTLED_DEG = 0.5            # a quarter of R15's bound: the phase's move across a settled window
+# a band end extrapolated from the two nearest measured codes: 4-10 MHz off one and two codes out
+# (tt, 27 C, the vco bench's ends, 2026-12-21); the margin grows with the distance
+PREDICT_MARGIN_HZ, PREDICT_MARGIN_PER_CODE_HZ = 20e6, 8e6
 
 
 def claimed_range(points: list[tuple[float, bool]], f_mid: float = F_MID) -> tuple[float, float]:
@@ -89,107 +111,184 @@ def claimed_range(points: list[tuple[float, bool]], f_mid: float = F_MID) -> tup
     return f_low, f_high
 
 
+def extrapolate(known: dict[int, float], code: int) -> float:
+    """A band end of `code` extrapolated linearly from the two measured codes nearest it on its
+    side ({code: Hz}, at one control voltage). MeasureError with fewer than two."""
+    side = sorted((c for c in known if (c > code) == (min(known) > code)), key=lambda c: abs(c - code))
+    if len(side) < 2:
+        raise MeasureError(f"code {code}: fewer than two measured codes beside it ({sorted(known)})")
+    c1, c2 = side[0], side[1]
+    return known[c1] + (code - c1) * (known[c2] - known[c1]) / (c2 - c1)
+
+
+def touches(f_lo: float | None, f_hi: float | None) -> bool | None:
+    """Whether a band (its 0.35 V and 1.35 V ends, Hz; None where not measured or not oscillating)
+    touches 4.70-5.10 GHz: False as soon as one measured end decides it, None while undecided."""
+    if f_lo is not None and f_lo > TOUCH[1]:
+        return False
+    if f_hi is not None and f_hi < TOUCH[0]:
+        return False
+    if f_lo is not None and f_hi is not None:
+        return True
+    return None
+
+
 class IlfdBench:
     def __init__(self) -> None:
         self.run = pll.Run()
         self.sr = StackRun(self.run)
         self.temp = self.sr.run_temp()
         self.sch = f"schematic, corner {self.run.corner}, {self.temp:g} C"
-        self.points: dict[int, list] = {}
-        self.sim_ns = 0.0
+        self.points: dict[tuple[int, float], stackrun.Plateau] = {}
+        self.retried: set[tuple[int, float]] = set()
+        self.runs: list[stackrun.Result] = []
         self.t0 = time.time()
+        self.bias = self.sr.bias_op("ilfd_biasop")
 
-    def code_run(self, code: int) -> list:
-        steps = [Step(code, V_POINTS[0], LEAD_S + WINDOW_S, LEAD_S)]
-        steps += [Step(code, v, SETTLE_S + WINDOW_S, SETTLE_S) for v in V_POINTS[1:]]
-        res = self.sr.run_steps(steps, f"ilfd_c{code}", r15=True)
-        self.sim_ns += res.plateaus[-1].t_to * 1e9
-        self.points[code] = res.plateaus
-        return res.plateaus
+    # ------------------------------------------------------------------ runs
 
-    def probe(self, code: int, v: float) -> float | None:
-        res = self.sr.run_steps([Step(code, v, PROBE_S, PROBE_S - PROBE_WIN_S)], f"ilfd_probe_c{code}")
-        self.sim_ns += res.plateaus[-1].t_to * 1e9
-        return res.plateaus[0].f_hz
+    def transient(self, levels: list[tuple[float, list[int]]], name: str, scale: float = 1.0) -> None:
+        """One transient through one group's codes at the levels; every plateau is a point."""
+        steps = group_steps(levels, LEAD_S, WIN_S, CODE_SETTLE_S, VSTEP_SETTLE_S, scale)
+        for s in steps:
+            key = (s.code, s.vctrl)
+            if key in self.points and scale == 1.0:
+                raise pll.BenchError(f"code {s.code} at {s.vctrl} V would be simulated twice")
+        res = self.sr.run_steps(steps, name, r15=True, bias=self.bias, tmax=TMAX, trap_correct=True,
+                                first_shift_s=0.5 * TMAX)
+        self.runs.append(res)
+        for p in res.plateaus:
+            if p.oscillating and not p.div.r15:
+                raise pll.BenchError(f"{name}: code {p.step.code} at {p.step.vctrl} V: the window was not R15's")
+            self.points[(p.step.code, p.step.vctrl)] = p
 
-    @staticmethod
-    def band(plats) -> tuple[float, float]:
-        f = [p.f_hz for p in plats if p.oscillating]
-        if not f:
-            raise pll.BenchError(f"code {plats[0].step.code}: no oscillation at any tested point")
-        return min(f), max(f)
+    def f(self, code: int, v: float) -> float | None:
+        p = self.points.get((code, v))
+        return p.f_hz if p is not None and p.oscillating else None
 
-    def walk(self) -> None:
-        lo, hi = self.band(self.code_run(8))
-        start = 8
-        if not (hi >= TOUCH[0] and lo <= TOUCH[1]):
-            # code 8's band misses 4.70-5.10 GHz: probe toward it for a code that reaches it
-            d = -1 if hi < TOUCH[0] else +1
-            c = 8 + d
-            while 0 <= c <= 15:
-                f = self.probe(c, V_POINTS[-1] if d < 0 else V_POINTS[0])
-                if f is not None and (f >= TOUCH[0] if d < 0 else f <= TOUCH[1]):
-                    break
-                c += d
+    def touching(self, code: int) -> bool | None:
+        if not any(k[0] == code for k in self.points):
+            return None
+        return touches(self.f(code, V_LO), self.f(code, V_HI))
+
+    def side(self, direction: int) -> None:
+        """Extend the walk by groups: direction -1 toward lower codes (higher frequencies, decided
+        at 0.35 V against 5.10 GHz), +1 toward higher codes (decided at 1.35 V against 4.70 GHz)."""
+        v_dec = V_LO if direction < 0 else V_HI
+        g = group_of(START_CODE) + direction
+        while 0 <= g <= 3:
+            known = {c: self.f(c, v_dec) for c, v in self.points if v == v_dec and self.f(c, v_dec) is not None}
+            cands = []
+            for c in range(4 * g, 4 * g + 4):
+                f_pred = extrapolate(known, c)
+                margin = PREDICT_MARGIN_HZ + PREDICT_MARGIN_PER_CODE_HZ * min(abs(c - k) for k in known)
+                inside = (f_pred <= TOUCH[1] + margin if direction < 0 else f_pred >= TOUCH[0] - margin)
+                self.run.note(f"code {c}: {v_dec} V end extrapolated to {f_pred / 1e9:.4f} GHz"
+                              f" ({'measured' if inside else 'not measured: clearly outside'})")
+                if inside:
+                    cands.append(c)
+            if not cands:
+                return
+            self.transient([(v_dec, cands)], f"ilfd_g{g}_v{v_dec:.2f}")
+            far = 4 * g if direction < 0 else 4 * g + 3
+            if far not in cands or not self._decided_touch(far, v_dec):
+                return
+            g += direction
+
+    def _decided_touch(self, code: int, v_dec: float) -> bool:
+        f = self.f(code, v_dec)
+        if f is None:
+            return False
+        return f <= TOUCH[1] if v_dec == V_LO else f >= TOUCH[0]
+
+    def walk(self) -> list[int]:
+        g0 = group_of(START_CODE)
+        codes0 = list(range(4 * g0, 4 * g0 + 4))
+        self.transient([(V_LO, codes0), (V_HI, codes0)], f"ilfd_g{g0}_ends")
+        self.side(-1)
+        self.side(+1)
+        # every measured code decided at its deciding end; the other levels of those that touch
+        touching = []
+        for c in sorted({k[0] for k in self.points}):
+            lo_end, hi_end = self.f(c, V_LO), self.f(c, V_HI)
+            g = group_of(c)
+            if g < g0 and (c, V_LO) in self.points:
+                ok = lo_end is not None and lo_end <= TOUCH[1]
+            elif g > g0 and (c, V_HI) in self.points:
+                ok = hi_end is not None and hi_end >= TOUCH[0]
             else:
-                raise pll.BenchError("no code's band touches 4.70-5.10 GHz")
-            self.code_run(c)
-            start = c
-        for direction in (-1, +1):
-            prev, c, step = start, start + direction, 65e6
-            while 0 <= c <= 15:
-                if c in self.points:       # measured already (code 8, walking back toward it)
-                    lo, hi = self.band(self.points[c])
-                    if not (hi >= TOUCH[0] and lo <= TOUCH[1]):
-                        break
-                    prev, c = c, c + direction
+                ok = bool(touches(lo_end, hi_end))
+            if ok:
+                touching.append(c)
+        if not touching:
+            raise pll.BenchError("no code's band touches 4.70-5.10 GHz")
+        for g in sorted({group_of(c) for c in touching}):
+            cs = [c for c in touching if group_of(c) == g]
+            levels = []
+            for v in (V_LO, V_MID, V_HI):
+                need = [c for c in cs if (c, v) not in self.points]
+                if need:
+                    levels.append((v, need))
+            if levels:
+                # a level already measured first sits at an end: go to the middle, then the other end
+                levels.sort(key=lambda lv: 0 if lv[0] == V_MID else 1)
+                self.transient(levels, f"ilfd_g{g}_rest")
+        return touching
+
+    def settle_check(self, touching: list[int]) -> None:
+        """Points still settling (divider phase drift over the window > SETTLED_DEG) run again once
+        with twice the settling, one transient a group and control voltage."""
+        moving = [k for k, p in self.points.items() if p.oscillating and p.div is not None
+                  and math.isfinite(p.div.drift_deg) and abs(p.div.drift_deg) > SETTLED_DEG]
+        for g in sorted({group_of(c) for c, _ in moving}):
+            for v in (V_LO, V_MID, V_HI):
+                cs = [c for c, vv in moving if vv == v and group_of(c) == g]
+                if not cs:
                     continue
-                lo_p, hi_p = self.band(self.points[prev])
-                # a band above the last touches while its low end is <= 5.10 GHz, one below while
-                # its high end is >= 4.70 GHz (probed unless clearly so)
-                if direction < 0:
-                    clear = lo_p + step <= TOUCH[1] - PREDICT_MARGIN_HZ
-                else:
-                    clear = hi_p - step >= TOUCH[0] + PREDICT_MARGIN_HZ
-                if not clear:
-                    f = self.probe(c, V_POINTS[0] if direction < 0 else V_POINTS[-1])
-                    if f is None or (f > TOUCH[1] if direction < 0 else f < TOUCH[0]):
-                        break
-                lo, hi = self.band(self.code_run(c))
-                if not (hi >= TOUCH[0] and lo <= TOUCH[1]):
-                    break
-                step = abs(0.5 * (lo + hi) - 0.5 * (lo_p + hi_p))
-                prev, c = c, c + direction
+                for c in cs:
+                    self.run.note(f"code {c} at {v} V: phase drift {self.points[(c, v)].div.drift_deg:+.2f} deg over "
+                                  f"its window, more than {SETTLED_DEG} deg: run again with twice the settling")
+                    self.retried.add((c, v))
+                self.transient([(v, group_order(cs))], f"ilfd_g{g}_v{v:.2f}_settle", scale=2.0)
+
+    # ------------------------------------------------------------------ figures
 
     def main(self) -> int:
-        self.walk()
-        pts = []
-        failed = []
-        worst_pp = 0.0
-        for code in sorted(self.points):
-            for p in self.points[code]:
-                if not p.oscillating:
-                    failed.append(f"code {code} {p.step.vctrl:.2f} V: no oscillation")
-                    continue
-                if not p.div.r15:
-                    raise pll.BenchError(f"code {code} {p.step.vctrl} V: the window was not R15's")
-                pts.append((float(p.f_hz), p.div.locked))
-                self.run.note(f"ilfd code {code} {p.step.vctrl:.2f} V {p.f_hz / 1e9:.5f} GHz: "
-                              f"{'divides' if p.div.locked else 'NOT: ' + p.div.reason} (phase {p.div.phase_deg:.1f},"
-                              f" pp {p.div.phase_pp_deg:.3f} deg, {p.div.n_div} divided edges)")
-                if p.div.locked:
-                    worst_pp = max(worst_pp, p.div.phase_pp_deg)
-                else:
-                    failed.append(f"code {code} {p.step.vctrl:.2f} V {p.f_hz / 1e9:.4f} GHz: {p.div.reason}")
+        touching = self.walk()
+        self.settle_check(touching)
+        pts, failed = [], []
+        worst_pp = worst_drift = 0.0
+        for (code, v), p in sorted(self.points.items()):
+            if not p.oscillating:
+                failed.append(f"code {code} {v:.2f} V: no oscillation")
+                continue
+            ok = p.div.locked
+            reason = p.div.reason
+            if ok and abs(p.div.drift_deg) > SETTLED_DEG:
+                ok, reason = False, f"not settled: phase drift {p.div.drift_deg:+.2f} deg with twice the settling"
+            pts.append((float(p.f_hz), ok))
+            self.run.note(f"ilfd code {code} {v:.2f} V {p.f_hz / 1e9:.5f} GHz: "
+                          f"{'divides' if ok else 'NOT: ' + reason} (phase {p.div.phase_deg:.1f}, pp "
+                          f"{p.div.phase_pp_deg:.3f} deg, drift {p.div.drift_deg:+.3f} deg, {p.div.n_div} divided "
+                          f"edges, tank drift {p.df_halves_hz / 1e6:+.3f} MHz)")
+            if ok:
+                worst_pp = max(worst_pp, p.div.phase_pp_deg)
+                worst_drift = max(worst_drift, abs(p.div.drift_deg))
+            else:
+                failed.append(f"code {code} {v:.2f} V {p.f_hz / 1e9:.4f} GHz: {reason}")
         f_low, f_high = claimed_range(pts)
-        codes = sorted(self.points)
-        src = (f"ilfd_c{codes[0]}..c{codes[-1]} (R15 over 100 ns at 0.35/0.85/1.35 V, {len(pts)} points; {self.sch})")
+        sim_ns = sum(r.plateaus[-1].t_to for r in self.runs) * 1e9
+        src = (f"ilfd_g*: codes {sorted({c for c, _ in self.points})} (R15 over 100 ns at 0.35/0.85/1.35 V, "
+               f"{len(pts)} points, {TMAX * 1e12:g} ps steps; {self.sch})")
         figs = [("f_low_ghz", f_low / 1e9, src + ", lowest end of the unbroken range through 4.9 GHz"),
                 ("f_high_ghz", f_high / 1e9, src + ", highest end of the unbroken range through 4.9 GHz"),
                 ("points_tested", float(len(pts)), src),
                 ("points_failed", float(len(failed)), "; ".join(failed) or "none"),
                 ("worst_phase_pp_deg", worst_pp, src + ", largest phase excursion of a dividing point"),
-                ("sim_ns", self.sim_ns, "simulated time of the bench's transients"),
+                ("worst_drift_deg", worst_drift, src + ", largest phase drift across the window of a dividing point"),
+                ("codes_touching", float(len(touching)), f"codes {touching} ({self.sch})"),
+                ("points_rerun", float(len(self.retried)), "points run again with twice the settling"),
+                ("sim_ns", sim_ns, f"simulated time of the bench's transients ({len(self.runs)} runs)"),
                 ("wall_min", (time.time() - self.t0) / 60, "this bench's wall time, this machine")]
         for name, value, s in figs:
             print(f"{name} = {value:.6g}")
