@@ -21,20 +21,22 @@ after a 0.5 V step of vctrl (the divider's phase measured against its final valu
 of step: docs/notes/ilfd-settling.md).
 
 The walk (no code measured that is clearly outside, no point measured twice):
- 1. the group of code 8 at 0.35 V and 1.35 V (one transient): these codes' bands, and the step
-    from code to code at each end.
+ 1. the group of code 8 at 1.35 V, then at 0.35 V those of its codes whose 1.35 V end reaches
+    4.70 GHz (two transients): these codes' bands, and the step from code to code at each end.
  2. upward in frequency (lower codes): a code touches while its 0.35 V end is at most 5.10 GHz.
     The next group's codes whose 0.35 V end, extrapolated from the two nearest measured codes,
     lies below 5.10 GHz + a margin (20 MHz and 8 MHz a code of distance) are measured at 0.35 V (one transient); those that
     touch are kept; the walk goes on to the next group while the group's last code touched.
     Downward likewise at 1.35 V against 4.70 GHz. A code measured at its deciding end that does
     not touch costs one point (at most one group's worth on each side).
- 3. the remaining points of every code that touches (0.85 V, and the other end), one transient a
-    group.
+ 3. a code's other end is known to touch from the order of the bands (a lower code lies higher at
+    both ends), or else it is measured first (one transient a group); then the remaining points of
+    every code that touches (0.85 V, and the other end), one transient a group.
  4. settled, judged: a point whose divider phase moves by more than SETTLED_DEG between the
-    first and the last tenth of its window (measure.divide's drift_deg) was still settling: its
-    group's such points are run again, once, with twice the settling; one still moving after that
-    is counted as not dividing (R15 asks for a settled window).
+    first and the last tenth of its window (measure.divide's drift_deg), or whose tank moves by more
+    than SETTLED_DF_HZ between the window's halves, was still settling: its group's such points are
+    run again, once, with twice the settling; one still moving after that is counted as not
+    dividing (R15 asks for a settled window).
 
 Figures (schematic):
   f_low_ghz, f_high_ghz   the unbroken range through 4.9 GHz (claimed_range): tested points are
@@ -73,13 +75,16 @@ F_MID = 4.90e9
 START_CODE = 8
 TMAX = 16e-12                # docs/notes/ilfd-time-step.md: the phase read within 0.1 deg of 8 ps
 WIN_S = divide.MIN_WINDOW_S + 0.5e-9   # R15's 100 ns between the plateau's first and last tank edges
-# settling before a window (docs/notes/ilfd-settling.md: tt, 27 C, 16 ps, the divider's phase within
-# 0.3 deg of its final value 3-5 ns after each kind of step and within 0.25 deg 8 ns after the
-# operating point; 1.3 deg 3 ns after b1 closes, 0.0 at 5 ns)
+# settling before a window (docs/notes/ilfd-settling.md, 16 ps steps): the divider's phase within
+# 0.3 deg of its final value 5 ns after a b0 or vctrl step and 8 ns after the operating point (tt,
+# 27 C); after b1 closes the tank is still 30 MHz off at 6 ns and within 0.9 MHz at 15 ns, the
+# phase within 0.15 deg (slow, 125 C: the bank's drains fall through the kit's high resistors);
+# after b1 opens within 0.9 MHz at 10 ns (docs/notes/ilfd-b1-close-slow.md)
 LEAD_S = 10e-9               # from the operating point: the tank's start and the divider's lock
-CODE_SETTLE_S = {(0, "open"): 6e-9, (0, "close"): 6e-9, (1, "open"): 6e-9, (1, "close"): 6e-9}
-VSTEP_SETTLE_S = 6e-9        # after a 0.5 V step of vctrl
+CODE_SETTLE_S = {(0, "open"): 6e-9, (0, "close"): 6e-9, (1, "open"): 10e-9, (1, "close"): 15e-9}
+VSTEP_SETTLE_S = 6e-9        # after a 0.5 V step of vctrl (phase within 0.1 deg at 3 ns, slow, 125 C)
 SETTLED_DEG = 0.5            # a quarter of R15's bound: the phase's move across a settled window
+SETTLED_DF_HZ = 1e6          # the tank's frequency, second half of the window minus the first
 # a band end extrapolated from the two nearest measured codes: 4-10 MHz off one and two codes out
 # (tt, 27 C, the vco bench's ends, 2026-12-21); the margin grows with the distance
 PREDICT_MARGIN_HZ, PREDICT_MARGIN_PER_CODE_HZ = 20e6, 8e6
@@ -167,19 +172,39 @@ class IlfdBench:
         return p.f_hz if p is not None and p.oscillating else None
 
     def touching(self, code: int) -> bool | None:
-        if not any(k[0] == code for k in self.points):
-            return None
-        return touches(self.f(code, V_LO), self.f(code, V_HI))
+        """Whether code's band touches 4.70-5.10 GHz, from its own measured ends and, for an end not
+        measured, its neighbours' (the bands are ordered: a lower code lies higher at both ends, so
+        a lower code's 0.35 V end at most 5.10 GHz puts this one's below it, and a higher code's 1.35 V
+        end at least 4.70 GHz puts this one's above it). None while undecided."""
+        lo, hi = self.f(code, V_LO), self.f(code, V_HI)
+        if (code, V_LO) in self.points and lo is None or (code, V_HI) in self.points and hi is None:
+            return False                     # an end that does not oscillate: not a band
+        if lo is None:
+            lo_ok = any(c < code and (self.f(c, V_LO) or math.inf) <= TOUCH[1] for c, v in self.points) or None
+        else:
+            lo_ok = lo <= TOUCH[1]
+        if hi is None:
+            hi_ok = any(c > code and (self.f(c, V_HI) or 0.0) >= TOUCH[0] for c, v in self.points) or None
+        else:
+            hi_ok = hi >= TOUCH[0]
+        if lo_ok is False or hi_ok is False:
+            return False
+        return True if lo_ok and hi_ok else None
 
     def side(self, direction: int) -> None:
         """Extend the walk by groups: direction -1 toward lower codes (higher frequencies, decided
-        at 0.35 V against 5.10 GHz), +1 toward higher codes (decided at 1.35 V against 4.70 GHz)."""
+        at 0.35 V against 5.10 GHz), +1 toward higher codes (decided at 1.35 V against 4.70 GHz).
+        With fewer than two measured ends to extrapolate from, the group's four codes are measured."""
         v_dec = V_LO if direction < 0 else V_HI
         g = group_of(START_CODE) + direction
         while 0 <= g <= 3:
             known = {c: self.f(c, v_dec) for c, v in self.points if v == v_dec and self.f(c, v_dec) is not None}
             cands = []
             for c in range(4 * g, 4 * g + 4):
+                if len(known) < 2:
+                    self.run.note(f"code {c}: fewer than two measured {v_dec} V ends to extrapolate from: measured")
+                    cands.append(c)
+                    continue
                 f_pred = extrapolate(known, c)
                 margin = PREDICT_MARGIN_HZ + PREDICT_MARGIN_PER_CODE_HZ * min(abs(c - k) for k in known)
                 inside = (f_pred <= TOUCH[1] + margin if direction < 0 else f_pred >= TOUCH[0] - margin)
@@ -202,24 +227,30 @@ class IlfdBench:
         return f <= TOUCH[1] if v_dec == V_LO else f >= TOUCH[0]
 
     def walk(self) -> list[int]:
+        """The points (see the module). Returns the codes whose band touches 4.70-5.10 GHz."""
         g0 = group_of(START_CODE)
         codes0 = list(range(4 * g0, 4 * g0 + 4))
-        self.transient([(V_LO, codes0), (V_HI, codes0)], f"ilfd_g{g0}_ends")
+        # the start group's 1.35 V ends first: a code whose top lies below 4.70 GHz needs no more
+        self.transient([(V_HI, codes0)], f"ilfd_g{g0}_v{V_HI:.2f}")
+        lo0 = [c for c in codes0 if self.touching(c) is not False]
+        if lo0:
+            self.transient([(V_LO, lo0)], f"ilfd_g{g0}_v{V_LO:.2f}")
         self.side(-1)
         self.side(+1)
-        # every measured code decided at its deciding end; the other levels of those that touch
-        touching = []
-        for c in sorted({k[0] for k in self.points}):
-            lo_end, hi_end = self.f(c, V_LO), self.f(c, V_HI)
-            g = group_of(c)
-            if g < g0 and (c, V_LO) in self.points:
-                ok = lo_end is not None and lo_end <= TOUCH[1]
-            elif g > g0 and (c, V_HI) in self.points:
-                ok = hi_end is not None and hi_end >= TOUCH[0]
-            else:
-                ok = bool(touches(lo_end, hi_end))
-            if ok:
-                touching.append(c)
+        # the other end of a code that the order of the bands does not decide, then the rest
+        for rnd in range(2):
+            open_ = [c for c in sorted({k[0] for k in self.points}) if self.touching(c) is None]
+            if not open_:
+                break
+            for g in sorted({group_of(c) for c in open_}):
+                for v in (V_LO, V_HI):
+                    cs = [c for c in open_ if group_of(c) == g and (c, v) not in self.points]
+                    if cs:
+                        self.transient([(v, cs)], f"ilfd_g{g}_v{v:.2f}_end")
+        touching = [c for c in sorted({k[0] for k in self.points}) if self.touching(c)]
+        undecided = [c for c in sorted({k[0] for k in self.points}) if self.touching(c) is None]
+        if undecided:
+            raise pll.BenchError(f"codes {undecided}: whether their bands touch 4.70-5.10 GHz is undecided")
         if not touching:
             raise pll.BenchError("no code's band touches 4.70-5.10 GHz")
         for g in sorted({group_of(c) for c in touching}):
@@ -230,24 +261,37 @@ class IlfdBench:
                 if need:
                     levels.append((v, need))
             if levels:
-                # a level already measured first sits at an end: go to the middle, then the other end
+                # an end already measured: the middle first, then the other end
                 levels.sort(key=lambda lv: 0 if lv[0] == V_MID else 1)
                 self.transient(levels, f"ilfd_g{g}_rest")
         return touching
+
+    @staticmethod
+    def settled(p) -> bool:
+        """A point's window began settled: its divider's phase moves by at most SETTLED_DEG between
+        the window's first and last tenth, and the tank's frequency by at most SETTLED_DF_HZ between
+        its halves. A point that does not divide and whose drift could not be read is judged by R15
+        alone."""
+        d = p.div.drift_deg
+        if not math.isfinite(d):
+            return not p.div.locked
+        return abs(d) <= SETTLED_DEG and p.df_halves_hz is not None and abs(p.df_halves_hz) <= SETTLED_DF_HZ
 
     def settle_check(self, touching: list[int]) -> None:
         """Points still settling (divider phase drift over the window > SETTLED_DEG) run again once
         with twice the settling, one transient a group and control voltage."""
         moving = [k for k, p in self.points.items() if p.oscillating and p.div is not None
-                  and math.isfinite(p.div.drift_deg) and abs(p.div.drift_deg) > SETTLED_DEG]
+                  and not self.settled(p)]
         for g in sorted({group_of(c) for c, _ in moving}):
             for v in (V_LO, V_MID, V_HI):
                 cs = [c for c, vv in moving if vv == v and group_of(c) == g]
                 if not cs:
                     continue
                 for c in cs:
-                    self.run.note(f"code {c} at {v} V: phase drift {self.points[(c, v)].div.drift_deg:+.2f} deg over "
-                                  f"its window, more than {SETTLED_DEG} deg: run again with twice the settling")
+                    p = self.points[(c, v)]
+                    self.run.note(f"code {c} at {v} V: phase drift {p.div.drift_deg:+.2f} deg, tank drift "
+                                  f"{p.df_halves_hz / 1e6:+.2f} MHz over its window (bounds {SETTLED_DEG} deg, "
+                                  f"{SETTLED_DF_HZ / 1e6:g} MHz): run again with twice the settling")
                     self.retried.add((c, v))
                 self.transient([(v, group_order(cs))], f"ilfd_g{g}_v{v:.2f}_settle", scale=2.0)
 
@@ -264,8 +308,9 @@ class IlfdBench:
                 continue
             ok = p.div.locked
             reason = p.div.reason
-            if ok and abs(p.div.drift_deg) > SETTLED_DEG:
-                ok, reason = False, f"not settled: phase drift {p.div.drift_deg:+.2f} deg with twice the settling"
+            if ok and not self.settled(p):
+                ok, reason = False, (f"not settled with twice the settling: phase drift {p.div.drift_deg:+.2f} deg,"
+                                     f" tank drift {p.df_halves_hz / 1e6:+.2f} MHz")
             pts.append((float(p.f_hz), ok))
             self.run.note(f"ilfd code {code} {v:.2f} V {p.f_hz / 1e9:.5f} GHz: "
                           f"{'divides' if ok else 'NOT: ' + reason} (phase {p.div.phase_deg:.1f}, pp "

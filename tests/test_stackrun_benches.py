@@ -207,3 +207,39 @@ def test_ilfd_touches():
     assert ilfd.touches(None, 4.75 * G) is None
     assert ilfd.touches(5.10 * G, 5.40 * G) is True       # the edge itself touches
     assert ilfd.touches(4.40 * G, 4.70 * G) is True
+
+
+def _bench_with(ends):
+    """An ilfd bench holding measured points {(code, vctrl): GHz or None (no oscillation)}."""
+    from types import SimpleNamespace as NS
+    b = ilfd.IlfdBench.__new__(ilfd.IlfdBench)
+    b.points = {k: NS(oscillating=f is not None, f_hz=None if f is None else f * G) for k, f in ends.items()}
+    return b
+
+
+def test_ilfd_touching_from_the_order_of_the_bands():
+    b = _bench_with({(8, 1.35): 4.99, (8, 0.35): 4.79, (4, 0.35): 5.02, (3, 0.35): 5.09, (2, 0.35): 5.15,
+                     (12, 1.35): 4.77, (14, 1.35): 4.67})
+    assert b.touching(8) is True
+    assert b.touching(4) is True          # its top from code 8's (a higher code reaching 4.70)
+    assert b.touching(3) is True
+    assert b.touching(2) is False         # its bottom above 5.10
+    assert b.touching(12) is True         # its bottom from code 8's (a lower code below 5.10)
+    assert b.touching(14) is False        # its top below 4.70
+    # nothing on the other side to infer from: undecided, not a guess
+    b2 = _bench_with({(4, 0.35): 5.02, (5, 0.35): 4.97})
+    assert b2.touching(4) is None and b2.touching(5) is None
+    # an end that does not oscillate is no band
+    b3 = _bench_with({(8, 1.35): 4.99, (8, 0.35): None})
+    assert b3.touching(8) is False
+
+
+def test_ilfd_settled_by_phase_and_tank_drift_both_signs():
+    from types import SimpleNamespace as NS
+    ok = lambda d, df, locked=True: ilfd.IlfdBench.settled(NS(div=NS(drift_deg=d, locked=locked), df_halves_hz=df))  # noqa: E731
+    assert ok(0.3, 0.4e6) and ok(-0.3, -0.4e6)
+    assert not ok(0.6, 0.0) and not ok(-0.6, 0.0)          # the divider's phase still moving
+    assert not ok(0.1, 1.5e6) and not ok(0.1, -1.5e6)      # the tank still moving
+    assert not ok(0.1, None)                               # no tank drift read: not settled
+    assert not ok(float("nan"), 0.0, locked=True)          # a divide with no drift read is not settled
+    assert ok(float("nan"), 0.0, locked=False)             # one that does not divide: R15 decides
