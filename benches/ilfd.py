@@ -179,14 +179,15 @@ class IlfdBench:
         lo, hi = self.f(code, V_LO), self.f(code, V_HI)
         if (code, V_LO) in self.points and lo is None or (code, V_HI) in self.points and hi is None:
             return False                     # an end that does not oscillate: not a band
+        # plain bools: a numpy False is not `False` (the tests below compare by identity)
         if lo is None:
-            lo_ok = any(c < code and (self.f(c, V_LO) or math.inf) <= TOUCH[1] for c, v in self.points) or None
+            lo_ok = any(c < code and float(self.f(c, V_LO) or math.inf) <= TOUCH[1] for c, v in self.points) or None
         else:
-            lo_ok = lo <= TOUCH[1]
+            lo_ok = bool(float(lo) <= TOUCH[1])
         if hi is None:
-            hi_ok = any(c > code and (self.f(c, V_HI) or 0.0) >= TOUCH[0] for c, v in self.points) or None
+            hi_ok = any(c > code and float(self.f(c, V_HI) or 0.0) >= TOUCH[0] for c, v in self.points) or None
         else:
-            hi_ok = hi >= TOUCH[0]
+            hi_ok = bool(float(hi) >= TOUCH[0])
         if lo_ok is False or hi_ok is False:
             return False
         return True if lo_ok and hi_ok else None

@@ -232,6 +232,11 @@ def test_ilfd_touching_from_the_order_of_the_bands():
     # an end that does not oscillate is no band
     b3 = _bench_with({(8, 1.35): 4.99, (8, 0.35): None})
     assert b3.touching(8) is False
+    # the frequencies come from numpy: a numpy False must still read as False, not undecided
+    b4 = _bench_with({(8, 1.35): 4.88, (2, 0.35): 5.123, (11, 1.35): 4.695})
+    for k in b4.points:
+        b4.points[k].f_hz = np.float64(b4.points[k].f_hz)
+    assert b4.touching(2) is False and b4.touching(11) is False
 
 
 def test_ilfd_settled_by_phase_and_tank_drift_both_signs():

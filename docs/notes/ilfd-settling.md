@@ -29,7 +29,9 @@ degrees at 8 ns, 0.02 at 10 ns.
 phase within a few divided cycles; the tank's own slow settling after a step (a fraction of an MHz
 over 20 ns) moves the divider's phase by hundredths of a degree.
 
-**Fix:** 10 ns from the operating point, 6 ns after a code or vctrl step, and the bench judges each
+**Fix:** 10 ns from the operating point, 6 ns after a b0 or vctrl step, and the bench judges each
 point settled rather than assuming it: a point whose phase moves by more than 0.5 degrees between
-its window's first and last tenth (measure.divide's drift_deg) is run again with twice the
-settling, and counted as not dividing if it still moves.
+its window's first and last tenth (measure.divide's drift_deg), or whose tank moves by more than
+1 MHz between the window's halves, is run again with twice the settling, and counted as not
+dividing if it still moves. Bit 1 needs more at slow, 125 C: 10 ns after it opens, 15 ns after it
+closes (docs/notes/ilfd-b1-close-slow.md).
