@@ -26,7 +26,12 @@ more at the divided output, even near the range's edge, and the edges are locate
 (ngspice trap, 4 ps steps): 2 degrees is more than ten times that floor. Measured: the ilfd bench at
 tt, 125 C (schematic, stack of commit f5d19a1, 2026-12-21) read 0.02-0.04 degrees on most of its
 30 dividing points and 0.41 at the most (code 10 at 0.35 V, 25 ns after the tank's start); the
-startup bench's last 100 ns read 1.05 degrees while the tail current was still creeping. A pulled divider (Adler:
+startup bench's last 100 ns read 1.05 degrees while the tail current was still creeping. At the ilfd
+bench's 16 ps steps the edges' timing floor is about 0.3 degrees peak to peak (tt, 27 C, one point,
+docs/notes/ilfd-time-step.md) and the bench read 0.25-0.68 degrees on its 34 points at tt, 125 C
+and 0.24-0.58 on its 26 points at slow, 125 C (schematic, commits 798a58e and ef80a18,
+2026-12-21). Settling shows as drift_deg, the mean phase over the window's last tenth minus its
+first: a bench bounds it to judge a window settled. A pulled divider (Adler:
 d(theta)/dt = dw - wL sin(theta), |dw| > wL) beats with period T_b and its phase advances a full
 360 degrees each beat, so any window at least T_b long holds a slip and fails the count. A beat longer
 than the window fails the phase bound unless the window sits on the beat's bottleneck, where the

@@ -25,10 +25,16 @@ frequency across the window.
 | before (the bench as of 2a95016, its own figure) | before 2a95016 | tt, 125 C | 30 | 3885 | 10 codes and probes | 54 min |
 | `build/ilfd_tt_125` | 798a58e | tt, 125 C | 34 | 3645 | 6 | 10.15 min |
 | `build/ilfd_slow_125c` | ef80a18 | slow, 125 C | 26 | 2826 | 7 | 6.53 min |
+| `build/ilfd_tt_m40` | ef80a18 | tt, -40 C | 28 | 3039 | 7 | 11.12 min |
 
-Every point divided in both new runs: tt, 125 C 4.488-5.275 GHz, worst phase excursion 0.68
-degrees; slow, 125 C 4.576-5.244 GHz, 0.58 degrees. A run's cost follows the codes whose band
-touches 4.70-5.10 GHz (10 at tt, 125 C and 8 at slow, 125 C; 11 at tt, 27 C by the vco bench): about
-0.12-0.17 s a simulated ns here, with the machine's load. Of the two runs, 4 and 2 points lay on
-codes found outside the band by that very point (the start group's codes and the code one step past
-each side), at most 400 ns.
+Every point divided in the three new runs: tt, 125 C 4.488-5.275 GHz, worst phase excursion 0.68
+degrees; slow, 125 C 4.576-5.244 GHz, 0.58 degrees; tt, -40 C 4.607-5.287 GHz, 0.76 degrees. A
+run's cost follows the codes whose band touches 4.70-5.10 GHz (10 at tt, 125 C, 8 at slow, 125 C,
+9 at tt, -40 C; 11 at tt, 27 C by the vco bench) and the machine's load: 0.12-0.22 s a simulated ns
+here (2.5-3.6 ms a step). Of the three runs, 4, 2 and 1 points lay on codes found outside the band
+by that very point (the start group's codes and the code one step past each side).
+
+**Not met:** none of the three runs exceeded 12 minutes, but tt, -40 C came within 0.9 minute of it
+with the machine busy; a corner where 11 codes touch (tt, 27 C) would take about 11-13 minutes here.
+R15's 100 ns windows alone are 3.3 us at 33 points, about 8-12 minutes at these loads: the budget
+leaves no room for more points. fast (both ends) and slow, -40 C were not run.
