@@ -19,3 +19,9 @@ from its own operating point in the run, and the edges shifted from the first at
 | run | commit | corner, temp | simulated ns | ngspice runs | wall |
 |-----|--------|--------------|--------------|--------------|------|
 | `build/vco_tt27_new` | 2a95016 | tt, 27 C | 645 | 13 transients, bias op, 6 AC | 5.94 min |
+| `build/vco_tt27_b` | f7efeda | tt, 27 C | 645 | the same, edges shifted from the start | 3.81 min |
+
+The two runs print the same figures but for the lock staircase's (the shifted edges): vctrl_5g
+0.821815 / 0.821811 V, Kvco 214.71 / 214.44 MHz/V, C(vctrl) 0.7213 / 0.7215 pF. The eight group
+runs went from 26.6-36.5 s each (a stop at 28 ns and a second attempt) to about 20 s. Only tt,
+27 C was run; slow and fast, and both temperature ends, were not.

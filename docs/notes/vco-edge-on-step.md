@@ -13,4 +13,5 @@ shrinks to nothing.
 **Fix:** `run_steps(first_shift_s=...)`: the vco and ilfd benches shift the edges by fractions of
 half a step (a different fraction each edge) from the first attempt on, the shift that ran every
 retry; the measuring windows keep their places (a shift of at most 4 ps against settling of 6 ns or
-more). The vco bench's time with the fix is in docs/notes/vco-ci-time.md.
+more). The same bench with the fix (`build/vco_tt27_b`, commit f7efeda): no group run stopped, 3.81
+minutes (docs/notes/vco-ci-time.md).
