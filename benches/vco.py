@@ -59,7 +59,9 @@ Figures:
                             code and vctrl, both settled lead-ins
   push_vdda_mhz_per_v, kvvar_mhz_per_v, kva_mhz_per_v, ktail_mhz_per_ma   the tuning sensitivities
                             (central differences; the tail's MHz/mA over the stack's own measured
-                            supply-current change)
+                            supply-current change). The pushing is the stack's with its next
+                            stages: the bias stand-in holds the bias outputs, so the bias block's
+                            own supply rejection is not in it (docs/notes/vco-bias-standin.md)
   codes_touching            codes whose band (ends) touches 4.70-5.10 GHz
   dead_points               measured points where the tank does not oscillate (0 expected)
   sim_ns, wall_min          the bench's simulated time and wall time
