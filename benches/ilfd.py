@@ -25,8 +25,9 @@ The walk (no code measured that is clearly outside, no point measured twice):
     4.70 GHz (two transients): these codes' bands, and the step from code to code at each end.
  2. upward in frequency (lower codes): a code touches while its 0.35 V end is at most 5.10 GHz.
     The next group's codes whose 0.35 V end, extrapolated from the two nearest measured codes,
-    lies below 5.10 GHz + a margin (20 MHz and 8 MHz a code of distance) are measured at 0.35 V (one transient); those that
-    touch are kept; the walk goes on to the next group while the group's last code touched.
+    lies below 5.10 GHz + a margin (20 MHz and 8 MHz a code of distance) are measured at 0.35 V
+    (one transient); those that touch are kept; the walk goes on to the next group while the
+    group's last code touched.
     Downward likewise at 1.35 V against 4.70 GHz. A code measured at its deciding end that does
     not touch costs one point (at most one group's worth on each side).
  3. a code's other end is known to touch from the order of the bands (a lower code lies higher at
@@ -48,6 +49,7 @@ Figures (schematic):
   points_tested, points_failed, worst_phase_pp_deg, worst_drift_deg   the count, the failures, the
                           largest phase excursion and settling drift among the points that divide
   codes_touching          the codes whose band (measured ends) touches 4.70-5.10 GHz
+  points_rerun            points run again with twice the settling (step 4)
   sim_ns, wall_min        the bench's simulated time and wall time
 
 Cost: see signoff/ebepll.toml (the bench's minutes) and docs/notes/ilfd-ci-time.md.
