@@ -26,15 +26,19 @@ frequency across the window.
 | `build/ilfd_tt_125` | 798a58e | tt, 125 C | 34 | 3645 | 6 | 10.15 min |
 | `build/ilfd_slow_125c` | ef80a18 | slow, 125 C | 26 | 2826 | 7 | 6.53 min |
 | `build/ilfd_tt_m40` | ef80a18 | tt, -40 C | 28 | 3039 | 7 | 11.12 min |
+| `build/ilfd_tt_125b` | ef80a18 | tt, 125 C | 34 | 3695 | 7 | 9.87 min |
 
-Every point divided in the three new runs: tt, 125 C 4.488-5.275 GHz, worst phase excursion 0.68
-degrees; slow, 125 C 4.576-5.244 GHz, 0.58 degrees; tt, -40 C 4.607-5.287 GHz, 0.76 degrees. A
-run's cost follows the codes whose band touches 4.70-5.10 GHz (10 at tt, 125 C, 8 at slow, 125 C,
-9 at tt, -40 C; 11 at tt, 27 C by the vco bench) and the machine's load: 0.12-0.22 s a simulated ns
-here (2.5-3.6 ms a step). Of the three runs, 4, 2 and 1 points lay on codes found outside the band
-by that very point (the start group's codes and the code one step past each side).
+Every point divided in the four new runs: tt, 125 C 4.488-5.275 GHz (798a58e) and 4.532-5.275 GHz
+(ef80a18), worst phase excursion 0.68 degrees; slow, 125 C 4.576-5.244 GHz, 0.58 degrees; tt,
+-40 C 4.607-5.287 GHz, 0.76 degrees. A run's cost follows the codes whose band touches 4.70-5.10
+GHz (11 at tt, 125 C with ef80a18, where code 10's top read 4.7001 GHz settled and 4.6953 GHz at
+798a58e, 6 ns after b1 closed; 8 at slow, 125 C; 9 at tt, -40 C; 11 at tt, 27 C by the vco bench)
+and the machine's load: 0.12-0.22 s a simulated ns here (2.5-3.6 ms a step). In the runs of
+ef80a18, 1 or 2 points lay on codes found outside the band by that very point (the code one step
+past each side, or the start group's).
 
-**Not met:** none of the three runs exceeded 12 minutes, but tt, -40 C came within 0.9 minute of it
-with the machine busy; a corner where 11 codes touch (tt, 27 C) would take about 11-13 minutes here.
-R15's 100 ns windows alone are 3.3 us at 33 points, about 8-12 minutes at these loads: the budget
-leaves no room for more points. fast (both ends) and slow, -40 C were not run.
+**Margin:** no run exceeded 12 minutes, but tt, -40 C (9 codes, the machine busy: 3.3-3.6 ms a
+step) came within 0.9 minute of it, and tt, 125 C with 11 codes took 9.9 minutes at 2.1-2.5 ms a
+step. R15's 100 ns windows alone are 3.3 us at 33 points, 7-12 minutes at these loads: the budget
+holds with the machine as loaded as today and has no room for more points. Not run: fast (both
+ends), slow at -40 C, tt at 27 C.
