@@ -15,7 +15,7 @@ How (the vco bench's method, shared in benches/stackrun.py): one transient a gro
 four codes that share b3 b2; stackrun.group_steps) at one or two control voltages, so that no step
 moves bit 2 or 3; the tank keeps running from one plateau to the next. Steps of at most TMAX =
 16 ps (the tank's frequency corrected for the trapezoidal rule, stackrun.trap_frequency); the
-phase read at 8 to 24 ps is compared in docs/notes/ilfd-time-step.md. Settling before each
+phase read at 4 to 24 ps is compared in docs/notes/ilfd-time-step.md. Settling before each
 window: LEAD_S from the operating point, CODE_SETTLE_S by the bank bit that moves, VSTEP_SETTLE_S
 after a 0.5 V step of vctrl (the divider's phase measured against its final value after each kind
 of step: docs/notes/ilfd-settling.md).
@@ -75,7 +75,7 @@ V_LO, V_MID, V_HI = 0.35, 0.85, 1.35
 TOUCH = (4.70e9, 5.10e9)
 F_MID = 4.90e9
 START_CODE = 8
-TMAX = 16e-12                # docs/notes/ilfd-time-step.md: the phase read within 0.1 deg of 8 ps
+TMAX = 16e-12                # docs/notes/ilfd-time-step.md: the phase read within 0.1 deg of 4 ps
 WIN_S = divide.MIN_WINDOW_S + 0.5e-9   # R15's 100 ns between the plateau's first and last tank edges
 # settling before a window (docs/notes/ilfd-settling.md, 16 ps steps): the divider's phase within
 # 0.3 deg of its final value 5 ns after a b0 or vctrl step and 8 ns after the operating point (tt,

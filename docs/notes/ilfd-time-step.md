@@ -12,23 +12,24 @@ swept, the machine shared by five designers:
 
 | step | tank, corrected (raw) GHz | phase deg | phase pp deg | steps | wall s |
 |------|---------------------------|-----------|--------------|-------|--------|
+| 4 ps | 4.88889 (4.88275) | 47.48 | 0.03 | 31300 | 82.0 |
 | 8 ps | 4.88900 (4.86462) | 47.48 | 0.11 | 15682 | 38.0 |
 | 12 ps | 4.88925 (4.83498) | 47.46 | 0.19 | 10481 | 30.6 |
 | 16 ps | 4.88896 (4.79603) | 47.54 | 0.30 | 8009 (414 rejected) | 27.9 |
 | 20 ps | 4.88998 (4.77640) | 47.70 | 0.19 | 7248 | 34.0 |
 | 24 ps | 4.89064 (4.77627) | 47.46 | 0.23 | 7235 | 32.2 |
 
-The phase moves by at most 0.08 degrees from 8 ps to 16 ps and 0.2 degrees at 20 ps; the
+Against 4 ps the phase moves by 0.06 degrees at 16 ps (0.01 at 8 and 12 ps, 0.22 at 20 ps); the
 peak-to-peak floor (the edges' timing noise from the linear interpolation of the crossings) grows
-from 0.11 to 0.30 degrees at 16 ps, a seventh of the bound. Every step divided. The tank's
-frequency, corrected for the trapezoidal rule (`stackrun.trap_frequency`), stays within 0.3 MHz of
-8 ps up to 16 ps and 1.6 MHz at 24 ps. Above 16 ps ngspice's own truncation-error control takes
+from 0.03 degrees at 4 ps to 0.30 at 16 ps, a seventh of the bound. Every step divided. The tank's
+frequency, corrected for the trapezoidal rule (`stackrun.trap_frequency`), stays within 0.1 MHz of
+4 ps up to 16 ps and 1.8 MHz at 24 ps. Above 16 ps ngspice's own truncation-error control takes
 over (about 17 ps on average, with more Newton iterations a step), so 20 and 24 ps cost more than
-16 ps. A 4 ps reference was not run here (it costs four 16 ps runs).
+16 ps.
 
 **Cause:** the cost is one Newton iteration of the whole bench circuit (about 0.5 ms, four to five
 a step); a coarser step saves iterations until the truncation error, not the cap, sets the step.
 
 **Fix:** the ilfd bench steps at most 16 ps (the cheapest per simulated ns: 0.22 s/ns here against
-0.30 s/ns at 8 ps) and corrects the tank's frequency; its phase read stays within 0.1 degree of the
-8 ps read and its noise floor at 0.3 degrees peak to peak.
+0.30 s/ns at 8 ps and 0.66 s/ns at 4 ps) and corrects the tank's frequency; its phase read stays
+within 0.1 degree of the 4 ps read and its noise floor at 0.3 degrees peak to peak.
