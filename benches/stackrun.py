@@ -27,6 +27,8 @@ API (used by the vco, ilfd and startup benches, and by the model and loop benche
     res = sr.staircase(code, vctrls, "name", hold_s=..., settle_s=..., lead_s=...)   # vctrl stepped
     res = sr.code_steps(codes, vctrl, "name", ...)                                   # code stepped
     for p in res.plateaus: p.f_hz, p.swing_vpk, p.div, p.out_vppd, p.c_vctrl_f, p.i_ma, ...
+    steps = group_steps([(vctrl, codes), ...], lead_s, win_s, {(bit, "open"|"close"): s}, vstep_s)
+                                                # one transient through a group's codes (b3 b2 fixed)
 
 Step(code, vctrl, hold_s, settle_s, vdda=None, dvvar=0, dva=0, di_vco=0, di_tail=0): a plateau of
 hold_s seconds, measured over its last hold_s - settle_s. dvvar / dva (V) are offsets in series with
