@@ -27,8 +27,10 @@ frequency across the window.
 | `build/ilfd_slow_125c` | ef80a18 | slow, 125 C | 26 | 2826 | 7 | 6.53 min |
 | `build/ilfd_tt_m40` | ef80a18 | tt, -40 C | 28 | 3039 | 7 | 11.12 min |
 | `build/ilfd_tt_125b` | ef80a18 | tt, 125 C | 34 | 3695 | 7 | 9.87 min |
+| `build/ilfd_tt_27` | ef80a18 | tt, 27 C | 34 | 3690 | 9 | 11.54 min |
 
-Every point divided in the four new runs: tt, 125 C 4.488-5.275 GHz (798a58e) and 4.532-5.275 GHz
+Every point divided in the five new runs: tt, 27 C 4.544-5.317 GHz, worst phase excursion 0.91
+degrees; tt, 125 C 4.488-5.275 GHz (798a58e) and 4.532-5.275 GHz
 (ef80a18), worst phase excursion 0.68 degrees; slow, 125 C 4.576-5.244 GHz, 0.58 degrees; tt,
 -40 C 4.607-5.287 GHz, 0.76 degrees. A run's cost follows the codes whose band touches 4.70-5.10
 GHz (11 at tt, 125 C with ef80a18, where code 10's top read 4.7001 GHz settled and 4.6953 GHz at
@@ -37,8 +39,8 @@ and the machine's load: 0.12-0.22 s a simulated ns here (2.5-3.6 ms a step). In 
 ef80a18, 1 or 2 points lay on codes found outside the band by that very point (the code one step
 past each side, or the start group's).
 
-**Margin:** no run exceeded 12 minutes, but tt, -40 C (9 codes, the machine busy: 3.3-3.6 ms a
-step) came within 0.9 minute of it, and tt, 125 C with 11 codes took 9.9 minutes at 2.1-2.5 ms a
-step. R15's 100 ns windows alone are 3.3 us at 33 points, 7-12 minutes at these loads: the budget
-holds with the machine as loaded as today and has no room for more points. Not run: fast (both
-ends), slow at -40 C, tt at 27 C.
+**Margin:** no run exceeded 12 minutes, but tt, 27 C (11 codes, 2.2-3.3 ms a step) took 11.5 and
+tt, -40 C (9 codes, 3.3-3.6 ms a step) 11.1, while tt, 125 C with 11 codes took 9.9 minutes at
+2.1-2.5 ms a step: the machine's load moves a run by 15-20 %. R15's 100 ns windows alone are 3.3 us
+at 33 points, 7-12 minutes at these loads: the budget holds with the machine as loaded as today and
+has no room for more points or a busier machine. Not run: fast (both ends), slow at -40 C.
