@@ -26,7 +26,12 @@ more at the divided output, even near the range's edge, and the edges are locate
 (ngspice trap, 4 ps steps): 2 degrees is more than ten times that floor. Measured: the ilfd bench at
 tt, 125 C (schematic, stack of commit f5d19a1, 2026-12-21) read 0.02-0.04 degrees on most of its
 30 dividing points and 0.41 at the most (code 10 at 0.35 V, 25 ns after the tank's start); the
-startup bench's last 100 ns read 1.05 degrees while the tail current was still creeping. A pulled divider (Adler:
+startup bench's last 100 ns read 1.05 degrees while the tail current was still creeping. At the ilfd
+bench's 16 ps steps the edges' timing floor is about 0.3 degrees peak to peak (tt, 27 C, one point,
+docs/notes/ilfd-time-step.md) and the bench read 0.25-0.68 degrees on its 34 points at tt, 125 C
+and 0.24-0.58 on its 26 points at slow, 125 C (schematic, commits 798a58e and ef80a18,
+2026-12-21). Settling shows as drift_deg, the mean phase over the window's last tenth minus its
+first: a bench bounds it to judge a window settled. A pulled divider (Adler:
 d(theta)/dt = dw - wL sin(theta), |dw| > wL) beats with period T_b and its phase advances a full
 360 degrees each beat, so any window at least T_b long holds a slip and fails the count. A beat longer
 than the window fails the phase bound unless the window sits on the beat's bottleneck, where the
@@ -68,6 +73,7 @@ class DivideCheck:
     phase_pp_deg: float        # peak-to-peak of that phase over the window (unwrapped)
     ratio: float               # tank edges per divided edge over the window (2 when dividing)
     reason: str                # why it is not locked ("" when locked)
+    drift_deg: float = float("nan")   # mean phase over the window's last tenth minus its first (settling)
 
 
 def _tank_reference(tank_edges, t_from, t_to) -> np.ndarray:
@@ -104,8 +110,10 @@ def _check(tank_edges, div_edges, t_from, t_to, r15: bool, bound_deg: float) -> 
     t_tank = float(np.median(np.diff(tk[(tk >= a) & (tk <= b)])))
     n_expect = window / (2 * t_tank)
 
+    drift = float("nan")
+
     def unlocked(reason, n_tank=0, slips=0, phase=float("nan"), pp=float("nan"), ratio=float("nan")):
-        return DivideCheck(False, r15, window, n_tank, int(dv.size), slips, phase, pp, ratio, reason)
+        return DivideCheck(False, r15, window, n_tank, int(dv.size), slips, phase, pp, ratio, reason, drift)
 
     if dv.size < 3:
         return unlocked(f"{dv.size} divided edges in the window (about {n_expect:.0f} expected)")
@@ -125,6 +133,8 @@ def _check(tank_edges, div_edges, t_from, t_to, r15: bool, bound_deg: float) -> 
     # net whole divided cycles gained or lost: the excess's drift in units of two tank periods
     slips = int(np.round((e[-1] - e[0]) / 2.0))
     pp = float(180.0 * (e.max() - e.min()))
+    if r15:
+        drift = phase_drift(dv, e, a, b)
     ang = 2 * np.pi * np.mod(phi, 1.0)
     phase = float(0.5 * (np.degrees(np.angle(np.mean(np.exp(1j * ang)))) % 360.0))
     ratio = float((phi[-1] - phi[0]) / (dv.size - 1))
@@ -137,7 +147,22 @@ def _check(tank_edges, div_edges, t_from, t_to, r15: bool, bound_deg: float) -> 
     if r15 and pp > bound_deg:
         return unlocked(f"the phase to every second tank edge moves {pp:.2f} degrees peak to peak "
                         f"(bound {bound_deg:g})", n_tank, slips, phase, pp, ratio)
-    return DivideCheck(True, r15, window, n_tank, int(dv.size), slips, phase, pp, ratio, "")
+    return DivideCheck(True, r15, window, n_tank, int(dv.size), slips, phase, pp, ratio, "", drift)
+
+
+def phase_drift(div_edges, excess, t_from, t_to, share: float = 0.1) -> float:
+    """Settling of a divider's phase over a window: the mean excess phase (degrees of the divided
+    clock, 180 x e) of the divided edges in the window's last `share` minus that in its first. A
+    divider still settling from a step moves it one way; a locked, settled one holds it within
+    its edges' timing noise. MeasureError when either part holds no edge."""
+    d = np.asarray(div_edges, dtype=float)
+    e = np.asarray(excess, dtype=float)
+    span = (float(t_to) - float(t_from)) * share
+    first = e[(d >= t_from) & (d <= t_from + span)]
+    last = e[(d >= t_to - span) & (d <= t_to)]
+    if first.size == 0 or last.size == 0:
+        raise MeasureError(f"no divided edge in the window's first or last {share:g}")
+    return float(180.0 * (last.mean() - first.mean()))
 
 
 def check_divide(tank_edges, div_edges, t_from, t_to, min_window: float = MIN_WINDOW_S,
