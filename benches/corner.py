@@ -29,6 +29,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -101,12 +102,14 @@ class Run:
             "set ngbehavior=hsa\n"
             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
         self.log = open(self.dir / "pll.log", "a")
-        self.sim_s = 0.0            # wall seconds spent in ngspice
+        self.sim_s = 0.0            # wall seconds spent in ngspice (summed over processes)
         self.costs: list[tuple[float, int]] = []    # (wall s, accepted steps) of each staircase
+        self._lock = threading.Lock()
 
     def note(self, text: str) -> None:
-        self.log.write(text + "\n")
-        self.log.flush()
+        with self._lock:
+            self.log.write(text + "\n")
+            self.log.flush()
 
     def deck(self, template: str, name: str, **subs) -> Path:
         text = (DECKS / template).read_text()
@@ -124,16 +127,30 @@ class Run:
         """Run a deck in the run folder; its log must be free of errors. ``paused``: the deck stops
         and resumes its transient from its control section (`stop when`, `resume`), whose
         "pause requested" and "interrupted" lines are then expected."""
-        t0 = time.time()
+        return self.finish(self.start(deck), minutes=minutes, paused=paused)
+
+    def start(self, deck: Path) -> "Spice":
+        """Start ngspice on a deck in the run folder and return at once (finish() waits for it and
+        checks its log): a bench runs two processes at once at most."""
+        log = open(self.dir / (deck.stem + ".log"), "w")
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=log,
+                                stderr=subprocess.STDOUT, text=True)
+        return Spice(deck, proc, log, time.time())
+
+    def finish(self, sp: "Spice", minutes: float = 20, paused: bool = False) -> str:
         try:
-            res = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True,
-                                 text=True, timeout=minutes * 60)
+            sp.proc.wait(timeout=max(1.0, minutes * 60 - (time.time() - sp.t0)))
         except subprocess.TimeoutExpired as err:
-            raise BenchError(f"{deck.name}: ngspice timed out after {minutes} min") from err
-        out = res.stdout + res.stderr
-        (self.dir / (deck.stem + ".log")).write_text(out)
-        wall = time.time() - t0
-        self.sim_s += wall
+            sp.proc.kill()
+            sp.proc.wait()
+            raise BenchError(f"{sp.deck.name}: ngspice timed out after {minutes} min") from err
+        finally:
+            sp.log.close()
+        deck = sp.deck
+        out = (self.dir / (deck.stem + ".log")).read_text()
+        wall = time.time() - sp.t0
+        with self._lock:
+            self.sim_s += wall
         self.note(f"{deck.name}: {wall:.1f} s")
         # A model's behavioural source leaving its function's range on one Newton iterate of an
         # operating-point search (the kit's varactor: "out of range for cosh") is retried by ngspice
@@ -160,10 +177,28 @@ class Run:
         for l in out.splitlines():
             if excursion.match(l.strip()):
                 self.note(f"{deck.name}: {l.strip()} (a Newton iterate; retried by ngspice)")
-        if res.returncode != 0 or bad:
-            raise BenchError(f"{deck.name}: ngspice failed (exit {res.returncode}): "
-                             + "; ".join(bad[:3]))
+        rc = sp.proc.returncode
+        if rc != 0 or bad:
+            raise BenchError(f"{deck.name}: ngspice failed (exit {rc}): " + "; ".join(bad[:3]))
         return out
+
+
+@dataclass
+class Spice:
+    """An ngspice process started by Run.start."""
+
+    deck: Path
+    proc: subprocess.Popen
+    log: object
+    t0: float
+
+    def running(self) -> bool:
+        return self.proc.poll() is None
+
+    def kill(self) -> None:
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
 
 
 def echoed(out: str, name: str) -> float:
@@ -409,9 +444,15 @@ def pump(run: Run, v: float, tag: str = "") -> dict:
 
 
 OFFSET_TRIES = 3             # runs of the static-offset deck at most
-OFFSET_CYCLES = 8            # reference cycles in each,
-OFFSET_STEP = 12e-12         # OFFSET_STEP apart: about -54 to +30 ps
-OFFSET_START = -190e-12      # the feedback source's first edge against the reference's (tt: fb ~ -55 ps)
+OFFSET_CYCLES = 9            # reference cycles in each,
+OFFSET_STEP = 20e-12         # OFFSET_STEP apart: about -105 to +55 ps at tt
+# the feedback source's first edge against the reference's. The first cycle's edge offset read -55 ps
+# at tt, -19 ps at slow and -80 ps at fast from a start of -190 ps (runs loop_tt4, loop_slow2,
+# loop_fast1 of 2026-12-21, 12 ps steps): a start of -240 ps with 20 ps steps over 9 cycles spans
+# -105..+55 ps at tt, -69..+91 at slow and -130..+30 at fast, each with two cycles 30 ps early or
+# more, three within +-30 ps and one 10 ps late or more, so that one run serves at every corner (a
+# second run, 150-170 s at slow and fast, moved the start before; docs/notes/loop-bench-parallel.md)
+OFFSET_START = -240e-12
 
 
 def static_offset(run: Run, v_lock: float, icp: float, f_ref: float) -> dict:
@@ -515,7 +556,9 @@ def filter_elements(run: Run) -> tuple[float, float, float]:
 
 # ---------------------------------------------------------------- the divider chain's delay
 
-CHAIN_TSTOP, CHAIN_WINDOW = 60e-9, 20e-9
+# the tank and the ring start from the loop deck's kicks (200 fC into the tank, 2 fC into the ring at
+# 0.2, 4.2 and 8.2 ns: chain.sp), running within ~10 ns; the window is the run's last 20 ns
+CHAIN_TSTOP, CHAIN_WINDOW = 40e-9, 20e-9
 
 
 def chain_delay(run: Run, code: int, v: float) -> dict:

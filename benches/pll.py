@@ -58,7 +58,10 @@ from __future__ import annotations
 
 import math
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import wait as wait_futures
 from pathlib import Path
 
 import numpy as np
@@ -80,9 +83,20 @@ F_TARGET = N_DIV * F_REF
 V_PRESET = corner.V_PRESET
 STEP_TARGET = 100e-12        # the phase step at the release (feedback late)
 MATCH_BAND = 0.10            # the comparison window ends when the model stays within this share of the step
-HOLD_MIN = 80e-9             # the hold lasts at least this, and 60 ns past the tuning's start-up
+# The hold: the oscillator, kicked at 0.2 ns, and the divider chain run within ~10 ns; what settles
+# after that is vctrl (the tank's start moves the wells' charge, ~10 mV at tt, relaxing through R1
+# with ~20 ns) and, by less than 0.12 MHz after 33 ns, the oscillator's frequency at a given vctrl
+# (runs loop_tt4, loop_slow2, loop_fast1: docs/notes/loop-hold-length.md). The feedback's period is
+# read from PERIOD_FROM on (an even count of periods; the feedback's periods alternate by ~4 ps),
+# the model's tuning offset at the mean vctrl of the same span, so that vctrl's relaxation does not
+# bias it; the hold ends at the first instant after HOLD_MIN where the hold's reference is low.
+HOLD_MIN = 45e-9
+PERIOD_FROM = 20e-9
 PASS_MINUTES = 10.0          # the full form is chosen only if its transistor pass fits this (lower bound)
 KV_NOMINAL = 200e6           # Hz/V, to place a fine sweep before it is measured
+SEARCH_FIRST = (6, 7)        # the codes the loop bench's search measures first (one bit apart)
+SEARCH_RUNS = 3              # transients of the search at most
+WINDOW_MAX = 2e-6            # the deck's .tran end: the window loaded at the stop must end before it
 
 
 def gray(n: int = 16) -> list[int]:
@@ -107,30 +121,48 @@ def hold_stop(t_hold: float, tref: float) -> float:
     return (k + 0.75) * tref
 
 
+RELEASE_NAMES = ("fb_last", "n", "t_fb", "ref_last", "d_buf", "t_rel", "fb_next", "ref_src", "t_end")
+
+
 def release_control(*, t_stop: float, tref: float, t_fb_nom: float, vdd: float, step: float,
-                    length: float, fb: str = "v(fb)", ref: str = "v(ref_in)", ref_src: str = "Vref",
+                    length: float | None = None, period_from: float | None = None,
+                    window_file: str | None = None, wait_script: str | None = None,
+                    state: str | None = None, state_vectors: tuple = (),
+                    fb: str = "v(fb)", ref: str = "v(ref_in)", ref_src: str = "Vref",
                     en_src: str = "Vpfden", ref_edge: float = 80e-12) -> str:
     """The control lines of one transistor pass (hold, release, main stretch), for loop.sp and its
     stand-ins (tests/test_corner_release.py):
 
       1. run with pfd_en low to t_stop (hold_stop: the reference low there);
-      2. the feedback's last rising edge before t_stop and its period, from the edges of the last
-         60 ns; the reference buffer's delay, from its last edge against the source's period grid;
+      2. the feedback's last rising edge before t_stop and its period, from its edges after
+         period_from (default: the last 60 ns); the reference buffer's delay, from its last edge
+         against the source's period grid;
       3. the release: 1 ns after the first feedback edge (extrapolated from the last one by whole
          periods) that leaves the release at least 0.1 ns after t_stop, so that any phase of the
          feedback works (docs/notes/loop-hold-phase.md); the reference source re-timed so that the
          buffer's next edge comes `step` before the feedback's next edge (feedback late by step);
          pfd_en's source set to rise at the release;
-      4. resume to release + length and stop.
+      4. the main stretch's length: `length`, or, with window_file, read at the stop from that
+         ngspice raw file (one vector, window_len), which the bench writes once its model has set
+         the window; the run waits for the file (wait_script: a shell loop of a bounded count);
+      5. with state: the run goes on to the release, writes its figures to STATE.rel and the vectors
+         state_vectors so far to STATE.txt (each written under another name and then renamed, so a
+         reader never sees half a file), for the settling run to start from while the pass goes on;
+      6. resume to release + length and stop.
     Each figure is echoed as release_NAME = value for the bench to read."""
+    if (length is None) == (window_file is None):
+        raise BenchError("release_control: give either the length or the window file")
+    if window_file is not None and not wait_script:
+        raise BenchError("release_control: a window file needs its wait script")
     half = vdd / 2
+    p_from = t_stop - 60e-9 if period_from is None else period_from
     lines = [
         "* ---- hold: pfd_en low to the hold's end (the hold's reference is low there)",
         f"stop when time = {t_stop:.6e}",
         "run",
         "* ---- the feedback's phase and period, the reference buffer's delay",
         f"meas tran rl_fb_last when {fb}={half:.4g} rise=LAST",
-        f"meas tran rl_fb_first when {fb}={half:.4g} rise=1 from={t_stop - 60e-9:.6e}",
+        f"meas tran rl_fb_first when {fb}={half:.4g} rise=1 from={p_from:.6e}",
         f"let rl_n = floor((rl_fb_last - rl_fb_first)/{t_fb_nom:.6e} + 0.5)",
         "let rl_t_fb = (rl_fb_last - rl_fb_first)/rl_n",
         f"meas tran rl_ref_last when {ref}={half:.4g} rise=LAST",
@@ -141,27 +173,65 @@ def release_control(*, t_stop: float, tref: float, t_fb_nom: float, vdd: float, 
         "let rl_t_rel = rl_fb_rel + 1e-9",
         "let rl_fb_next = rl_fb_rel + rl_t_fb",
         f"let rl_ref_src = rl_fb_next - {step:.6e} - rl_d_buf",
-        f"let rl_t_end = rl_t_rel + {length:.6e}",
         f"alter @{ref_src}[pulse] = [ 0 {vdd:.6g} $&rl_ref_src {ref_edge:.3e} {ref_edge:.3e} "
         f"{tref / 2 - ref_edge:.6e} {tref:.9e} ]",
         f"alter @{en_src}[pulse] = [ 0 {vdd:.6g} $&rl_t_rel 100e-12 100e-12 1 2 ]",
     ]
-    for n in ("fb_last", "n", "t_fb", "ref_last", "d_buf", "t_rel", "fb_next", "ref_src", "t_end"):
+    if window_file is None:
+        lines.append(f"let rl_t_end = rl_t_rel + {length:.6e}")
+    else:
+        lines += [
+            "* ---- the main stretch's length, set by the model once the offset is measured: wait for it",
+            f"shell sh {wait_script}",
+            "set rl_plot = $curplot",
+            f"load {window_file}",
+            "let rl_len = window_len",
+            'set rl_len_s = "$&rl_len"',
+            "setplot $rl_plot",
+            "let rl_t_end = rl_t_rel + $rl_len_s",
+        ]
+    for n in RELEASE_NAMES:
         lines.append(f'echo "release_{n} = $&rl_{n}"')
+    if state is not None:
+        lines += ["* ---- the state at the release, for the settling run (written, then renamed)",
+                  "stop when time > $&rl_t_rel",
+                  "resume",
+                  "delete all"]
+        lines += [f'echo "release_{n} = $&rl_{n}" {">" if k == 0 else ">>"} {state}.rel.part'
+                  for k, n in enumerate(RELEASE_NAMES)]
+        lines += [f"wrdata {state}.part.txt " + " ".join(state_vectors),
+                  f"shell mv {state}.rel.part {state}.rel",
+                  f"shell mv {state}.part.txt {state}.txt"]
     lines += [
-        "* ---- the main stretch: to the length fixed before the run",
+        "* ---- the main stretch: to the length fixed before the release",
         "stop when time > $&rl_t_end",
         "resume",
     ]
     return "\n".join(lines)
 
 
+def wait_script(path: Path, wanted: str, tries: int = 14400, pause_s: float = 0.25) -> None:
+    """A shell loop that returns once `wanted` exists in its folder, or fails after `tries` looks."""
+    path.write_text(f"n=0\nwhile [ ! -f {wanted} ]; do\n  n=$((n+1))\n  [ $n -gt {tries} ] && exit 1\n"
+                    f"  sleep {pause_s}\ndone\n")
+
+
+def write_window(path: Path, length: float) -> None:
+    """The main stretch's length as an ngspice raw file of one vector (window_len), written under
+    another name and renamed: the waiting pass never reads half a file."""
+    if not (math.isfinite(length) and 0 < length < WINDOW_MAX):
+        raise BenchError(f"the window {length} s is not inside (0, {WINDOW_MAX}) s")
+    tmp = path.with_name(path.name + ".part")
+    tmp.write_text("Title: main stretch\nDate: -\nPlotname: window\nFlags: real\nNo. Variables: 1\n"
+                   f"No. Points: 1\nVariables:\n\t0\twindow_len\ttime\nValues:\n 0\t{length:.9e}\n")
+    tmp.replace(path)
+
+
 def release_figures(out: str) -> dict:
     """The values release_control echoed, checked for sense."""
-    names = ("fb_last", "n", "t_fb", "ref_last", "d_buf", "t_rel", "fb_next", "ref_src", "t_end")
-    r = {n: echoed(out, f"release_{n}") for n in names}
+    r = {n: echoed(out, f"release_{n}") for n in RELEASE_NAMES}
     if r["n"] < 3:
-        raise BenchError(f"only {r['n']:.0f} feedback periods in the hold's last 60 ns: the feedback "
+        raise BenchError(f"only {r['n']:.0f} feedback periods in the hold's measured span: the feedback "
                          "stopped or never started")
     return r
 
@@ -182,7 +252,54 @@ def nearest_code(table: dict, f_target: float) -> int:
     return min(table, key=lambda c: abs(table[c] - f_target))
 
 
-def lock_sweep(run: Run, code: int, f_pre: float, f_target: float, tag: str, r15: bool,
+def bracket(pre: dict, f_target: float) -> list[int] | None:
+    """The measured codes between which f_target lies at vpreset (the band falls as the code rises):
+    [c, c + 1] with f(c) >= f_target >= f(c + 1); [0] or [15] where the target lies beyond the
+    band's end and that end is measured; None where no measured pair brackets it."""
+    for c in range(15):
+        if c in pre and c + 1 in pre and pre[c] >= f_target >= pre[c + 1]:
+            return [c, c + 1]
+    if 0 in pre and f_target > pre[0]:
+        return [0]
+    if 15 in pre and f_target < pre[15]:
+        return [15]
+    return None
+
+
+def predict_bracket(pre: dict, f_target: float) -> list[int]:
+    """The two codes that should bracket f_target, from the two measured codes nearest it in
+    frequency and the frequency step a code between them (a prediction, never a figure)."""
+    a, b = sorted(sorted(pre, key=lambda c: abs(pre[c] - f_target))[:2])
+    if a == b or pre[a] <= pre[b]:
+        raise BenchError(f"the band does not fall as the code rises: code {a} {pre[a] / 1e9:.4f} GHz,"
+                         f" code {b} {pre[b] / 1e9:.4f} GHz")
+    c_hat = a + (pre[a] - f_target) / (pre[a] - pre[b]) * (b - a)
+    lo = int(min(max(math.floor(c_hat), 0), 14))
+    return [lo, lo + 1]
+
+
+def find_lock_code(run: Run) -> tuple[int, dict, list[str]]:
+    """The code nearest F_TARGET at vpreset, from as few codes as bracket it: SEARCH_FIRST in one
+    transient, then the pair the measured step predicts (its codes not yet measured, one transient),
+    until a measured pair brackets the target (SEARCH_RUNS transients at most). The band falls
+    monotonically with the code, so the nearer of the bracketing pair is the nearest code of all."""
+    pre: dict = {}
+    todo = list(SEARCH_FIRST)
+    names = []
+    for k in range(SEARCH_RUNS):
+        codes = [c for c in gray() if c in todo and c not in pre]
+        tag = "search" if k == 0 else f"search_{k + 1}"
+        pre.update(corner.search_table(run, codes, tag)[0])
+        names.append(f"steps_{tag}.sp (codes {', '.join(str(c) for c in codes)})")
+        br = bracket(pre, F_TARGET)
+        if br is not None:
+            return min(br, key=lambda c: abs(pre[c] - F_TARGET)), pre, names
+        todo = predict_bracket(pre, F_TARGET)
+    raise BenchError(f"no measured pair of codes brackets {F_TARGET / 1e9:.3f} GHz after {SEARCH_RUNS} "
+                     f"transients: {', '.join(f'{c}: {f / 1e9:.4f}' for c, f in sorted(pre.items()))} GHz")
+
+
+def lock_sweep(run: Run, code: int, f_pre: float, f_target: float, tag: str, r15: bool = False,
                temp: float | None = None) -> dict:
     """A 50 mV sweep of one code around the control voltage at f_target (placed from its frequency
     at vpreset and a nominal Kvco, then measured): five points, extended by one more transient on
@@ -246,6 +363,7 @@ def band_time(ref_edges, fb_edges, step: float, band: float) -> float:
 
 LOOP_VECTORS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xtop.xlpf.nz)", "v(lk)", "i(vdda)", "i(vddd)",
                 "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.div_ip)", "v(xtop.div_in)"]
+STATE_VECTORS = ("v(ref_in)", "v(fb)", "v(vctrl)", "v(xtop.xlpf.nz)")
 
 
 def edges(w: dict, name: str, half: float) -> np.ndarray:
@@ -255,41 +373,54 @@ def edges(w: dict, name: str, half: float) -> np.ndarray:
     return e
 
 
-def state_at(w: dict, half: float, t_rel: float, v1_name: str = "v(xtop.xlpf.nz)") -> dict:
-    """The free-running feedback before t_rel and the filter's state at it. vctrl carries the tank's
-    5 GHz through the varactor wells (~25 mV peak to peak), so the filter's voltages are their means
-    over the last feedback period before t_rel, not the values at one instant (a single sample left
-    the model's tuning offset 2.6 MHz off: docs/notes/loop-model-start.md)."""
+def state_at(w: dict, half: float, t_rel: float, v1_name: str = "v(xtop.xlpf.nz)",
+             t_from: float = PERIOD_FROM) -> dict:
+    """The free-running feedback before t_rel and the filter's state at it.
+
+    f_free: N over the feedback's mean period, over the even number of periods between its edges
+    after t_from and before t_rel (the feedback's periods alternate by a few ps); vc_win: vctrl's
+    mean over the same span, the control voltage at which the oscillator ran f_free (vctrl is
+    still relaxing in a short hold: the model's tuning offset is taken there). vc, v1: the filter's
+    voltages, their means over the last feedback period before t_rel (vctrl carries the tank's
+    5 GHz through the varactor wells, ~25 mV peak to peak: a single sample left the model's tuning
+    offset 2.6 MHz off, docs/notes/loop-model-start.md), the model's start."""
     fb = edges(w, "v(fb)", half)
-    before = fb[(fb > t_rel - 60e-9) & (fb <= t_rel)]
+    before = fb[(fb >= t_from) & (fb <= t_rel)]
     if before.size < 5:
-        raise BenchError("too few feedback edges before the release (did the oscillator start?)")
-    t_fb = float(np.mean(np.diff(before)))
+        raise BenchError(f"{before.size} feedback edges between {t_from * 1e9:.1f} ns and the release"
+                         " (did the oscillator start?)")
+    n = (before.size - 1) // 2 * 2
+    a, b = float(before[-1 - n]), float(before[-1])
+    t_fb = (b - a) / n
     t = w["time"]
-    return dict(t_fb=t_fb, f_free=N_DIV / t_fb, last_fb=float(before[-1]),
+    return dict(t_fb=t_fb, f_free=N_DIV / t_fb, last_fb=b, n_periods=n,
+                vc_win=waveform.time_average(t, w["v(vctrl)"], a, b),
                 vc=waveform.time_average(t, w["v(vctrl)"], t_rel - t_fb, t_rel),
                 v1=waveform.time_average(t, w[v1_name], t_rel - t_fb, t_rel))
 
 
 def model_from(p: LoopParams, st: dict, t_rel: float, first_ref: float, t_end: float):
     """The model started from a measured state: filter voltages, the feedback's phase, and the
-    oscillator's frequency at that control voltage (the table offset to the measured frequency)."""
+    oscillator's frequency (the table offset to the measured free-running frequency at the mean
+    vctrl it ran at)."""
     phi = (t_rel - st["last_fb"]) / st["t_fb"] * N_DIV
     if not 0 <= phi < N_DIV:
         raise BenchError(f"feedback phase at the release out of range: {phi}")
     p.f_offset = 0.0
-    p.f_offset = st["f_free"] - p.f_vco(st["vc"])
+    p.f_offset = st["f_free"] - p.f_vco(st["vc_win"])
     s0 = LoopState(t=t_rel, vc=st["vc"], v1=st["v1"], phi=phi)
     return simulate(p, s0, first_ref, t_end)
 
 
 def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, tstop: float) -> dict:
     """The two-run form's settling run: behavioural oscillator and dividers, fitted to the tuning
-    sweep (a quadratic about the lock point) and to the transistor loop's free-running frequency,
-    from the transistors' state at the release (time shifted so that the release falls at 2 ns)."""
+    sweep (a quadratic about the lock point) and to the transistor loop's free-running frequency at
+    the mean vctrl it ran at, from the transistors' state at the release (time shifted so that the
+    release falls at 2 ns)."""
     v, f = lk["v_tab"], lk["f_tab"]
     c2, c1, c0 = np.polyfit(v - lk["v_lock"], f, 2)
-    f0 = c0 + (st["f_free"] - (c0 + c1 * (st["vc"] - lk["v_lock"]) + c2 * (st["vc"] - lk["v_lock"]) ** 2))
+    dw = st["vc_win"] - lk["v_lock"]
+    f0 = c0 + (st["f_free"] - (c0 + c1 * dw + c2 * dw ** 2))
     tref = 1 / F_REF
     shift = t_rel - 2e-9
     # the divided phase at the new t = 0 that puts its edges on the transistor loop's before the release
@@ -311,57 +442,48 @@ def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, tstop
 
 def loop_bench(run: Run, fig) -> None:
     sch = f"schematic, corner {run.corner}"
-    tref = 1 / F_REF
-    half = run.vdd / 2
-    # 1. tuning: the code nearest 5.00 GHz at vpreset, then its sweep around the lock point
-    codes = [c for c in gray() if 4 <= c <= 11]
-    pre, _ = corner.search_table(run, codes, "search")
-    code = nearest_code(pre, F_TARGET)
-    while code in (min(pre), max(pre)) and 0 < code < 15:
-        more = [code - 1] if code == min(pre) else [code + 1]
-        pre.update(corner.search_table(run, more, f"search_{more[0]}")[0])
-        code = nearest_code(pre, F_TARGET)
-    fig("code_5g", code, f"tuning: code staircase steps_search.sp at vpreset ({sch})")
-    lk = lock_sweep(run, code, pre[code], F_TARGET, f"fine_c{code}", r15=True)
-    lk["code"] = code
+    # 1. tuning: the code nearest 5.00 GHz at vpreset (the codes that bracket it), then its sweep
+    # around the lock point
+    code, pre, names = find_lock_code(run)
+    for c in sorted(pre):
+        run.note(f"search: code {c} at vpreset {pre[c] / 1e9:.5f} GHz")
+    fig("code_5g", code, f"tuning: the nearest of the codes bracketing 5.00 GHz at vpreset, "
+        f"{'; '.join(names)} ({sch})")
+    lk = lock_sweep(run, code, pre[code], F_TARGET, f"fine_c{code}")
+    cost = run.costs[-1]                  # the sweep's transient: wall seconds and steps
+    s_per_step = cost[0] / cost[1]
     src = f"tuning: vctrl staircase steps_fine_c{code}.sp ({sch})"
     fig("vctrl_5g_v", lk["v_lock"], src)
     fig("kvco_mhz_per_v", lk["kvco"] / 1e6, f"local slope of the 50 mV sweep, {src}")
     fig("c_stack_pf", lk["c_stack"] * 1e12, f"charge of the vctrl source on the sweep's steps, {src}")
-    fig("r15_phase_pp_deg", lk["r15"][0], f"R15 (measure.divide) over 100 ns at the sweep point nearest the lock, {src}")
-    cost = run.costs[-1]                  # the sweep's transient: wall seconds and steps
-    s_per_step = cost[0] / cost[1]
-    # 2. pump, detector, filter
+    # 2. the pump at the lock point and the filter; the static offset runs beside the pass's hold
     pm_ = corner.pump(run, lk["v_lock"])
     lk["pump"] = pm_
-    blk = detector_blocks(run, lk["v_lock"], 0.5 * (pm_["up"] + pm_["dn"]))
     fig("icp_up_ua", pm_["up"] * 1e6, f"pump.sp ({sch})")
     fig("icp_dn_ua", pm_["dn"] * 1e6, f"pump.sp ({sch})")
     fig("i_leak_na", pm_["leak"] * 1e9, f"pump.sp, current into vctrl with up and down off ({sch})")
+    loop_pass(run, fig, lk, s_per_step)
+
+
+def pass_length(run: Run, fig, lk: dict, s_per_step: float, t_stop: float) -> dict:
+    """Step 2's detector and filter, then step 3: the model at the lock point, the window and the
+    form, fixed before the release (run beside the pass's hold)."""
+    sch = f"schematic, corner {run.corner}"
+    tref = 1 / F_REF
+    pm_ = lk["pump"]
+    blk = detector_blocks(run, lk["v_lock"], 0.5 * (pm_["up"] + pm_["dn"]))
     fig("t_rst_ps", blk["t_rst"] * 1e12, f"pfd_offset.sp, up and dn both high ({sch})")
     fig("r1_kohm", blk["r1"] / 1e3, f"lpf_ac.sp ({sch})")
     fig("c1_pf", blk["c1"] * 1e12, f"lpf_ac.sp ({sch})")
     fig("c2_pf", blk["c2"] * 1e12, f"lpf_ac.sp ({sch})")
-    fig("t_offset_ps", blk["t_offset"] * 1e12, f"pfd_offset.sp, fb - ref at zero pump charge a cycle ({sch})")
+    fig("t_offset_ps", blk["t_offset"] * 1e12, f"pfd_offset.sp at the lock point's vctrl, fb - ref at zero "
+        f"pump charge a cycle ({sch})")
     p = loop_params(blk, lk)
-    fig("c_vctrl_pf", p.c2 * 1e12, f"lpf_ac.sp C2 + the stack's (steps_fine_c{code}.sp) + the pump's (pump.sp) ({sch})")
-    start_up = lk["plats"][0].length - lk["plats"][0].window
-    loop_pass(run, fig, lk, p, s_per_step, start_up)
-
-
-def loop_pass(run: Run, fig, lk: dict, p: LoopParams, s_per_step: float, start_up: float) -> None:
-    """Steps 3-5 of the loop bench: the pass's length from the model, the transistor pass, its
-    figures and, in the two-run form, the settling run."""
-    sch = f"schematic, corner {run.corner}"
-    tref = 1 / F_REF
-    half = run.vdd / 2
-    code = lk["code"]
-    # 3. the pass's length, fixed before it from the model
+    fig("c_vctrl_pf", p.c2 * 1e12, f"lpf_ac.sp C2 + the stack's (steps_fine_c{lk['code']}.sp) + the pump's"
+        f" (pump.sp) ({sch})")
     tr = step_response(p, lk["v_lock"], STEP_TARGET, 20e-6)
     t_s = settling_time(tr.ref_edges, tr.fb_edges, 0.0)
     t_m = band_time(tr.ref_edges, tr.fb_edges, STEP_TARGET, MATCH_BAND)
-    t_hold = max(HOLD_MIN, start_up + 60e-9)
-    t_stop = hold_stop(t_hold, tref)
     len_full = 3 * t_s + 10 * tref
     # the window starts at the model's first reference edge inside its feedback train (up to two
     # cycles after the release) and the transistors' last paired edge comes a cycle before the end;
@@ -369,43 +491,153 @@ def loop_pass(run: Run, fig, lk: dict, p: LoopParams, s_per_step: float, start_u
     len_two = t_m + 4 * tref
     full_min = (t_stop + tref + len_full) / 4e-12 * s_per_step / 60
     two_run = full_min > PASS_MINUTES
-    length = len_two if two_run else len_full
     run.note(f"model: settling {t_s * 1e9:.0f} ns, within {MATCH_BAND:.0%} of the step after {t_m * 1e9:.0f} ns;"
              f" full form {full_min:.1f} min at >= {s_per_step * 1e3:.2f} ms a step")
-    fig("tstop_full_us", (t_stop + tref + len_full) * 1e6, "set before the run: release + 3 x the model's"
+    fig("tstop_full_us", (t_stop + tref + len_full) * 1e6, "set before the release: release + 3 x the model's"
         " settling to 20 ppm + ten reference cycles (model, this run's blocks)")
-    fig("match_window_ns", t_m * 1e9, f"set before the run: the model's phase error within {MATCH_BAND:.0%}"
+    fig("match_window_ns", t_m * 1e9, f"set before the release: the model's phase error within {MATCH_BAND:.0%}"
         " of the step of its final value from then on (model, this run's blocks)")
-    fig("two_run_form", 1.0 if two_run else 0.0, f"chosen before the run: the full form's transistor pass"
+    fig("two_run_form", 1.0 if two_run else 0.0, f"chosen before the release: the full form's transistor pass"
         f" would take at least {full_min:.1f} min ({s_per_step * 1e3:.2f} ms a 4 ps step, the tuning"
         f" transient's; limit {PASS_MINUTES:.0f} min)")
-    # 4. one transistor pass
-    ctl = release_control(t_stop=t_stop, tref=tref, t_fb_nom=tref, vdd=run.vdd, step=STEP_TARGET, length=length)
-    tmax = t_stop + 3 * tref + length
-    deck = run.deck("loop.sp", "loop_main.sp", VCTRL0=f"{lk['v_lock']:.5f}", FREF=repr(F_REF),
-                    TMAX=f"{tmax:.6e}", RELEASE=ctl, OUT="loop_main.txt", **bits(code))
-    t0 = time.time()
-    out = run.ngspice(deck, minutes=90, paused=True)
-    wall = time.time() - t0
-    nsteps = corner.accepted_steps(out, deck.name)
-    rel = release_figures(out)
-    w = read_wrdata(run.dir / "loop_main.txt", LOOP_VECTORS)
-    run.note(f"transistor pass: {wall:.0f} s, {nsteps} steps ({wall / nsteps * 1e3:.2f} ms a step), to "
-             f"{w['time'][-1] * 1e9:.1f} ns; release at {rel['t_rel'] * 1e9:.3f} ns")
-    fig("pass_ms_per_step", wall / nsteps * 1e3, f"transistor pass loop_main.sp, this run ({sch})")
+    return dict(blk=blk, p=p, t_m=t_m, len_full=len_full, two_run=two_run,
+                length=len_two if two_run else len_full)
+
+
+PASS_SOLVERS = (".options klu", "")      # KLU first (~15 % faster a step, the same edges); the default if it fails
+
+
+def loop_pass(run: Run, fig, lk: dict, s_per_step: float) -> None:
+    """Steps 3-5 of the loop bench, two processes at once at most: the transistor pass starts at
+    once; beside its hold, the static offset and the model set the window, which the pass reads at
+    its stop; once the pass has written its state at the release, the settling run (two-run form)
+    runs beside the rest of the pass. Figures when both have ended."""
+    sch = f"schematic, corner {run.corner}"
+    tref = 1 / F_REF
+    half = run.vdd / 2
+    code = lk["code"]
+    t_stop = hold_stop(HOLD_MIN, tref)
+    win = run.dir / "loop_window.raw"
+    rel_txt, rel_fig = run.dir / "loop_release.txt", run.dir / "loop_release.rel"
+    for f_ in (win, rel_txt, rel_fig):
+        if f_.exists():
+            f_.unlink()
+    wait_script(run.dir / "loop_wait.sh", win.name)
+    ctl = release_control(t_stop=t_stop, tref=tref, t_fb_nom=tref, vdd=run.vdd, step=STEP_TARGET,
+                          period_from=PERIOD_FROM, window_file=win.name, wait_script="loop_wait.sh",
+                          state="loop_release", state_vectors=STATE_VECTORS)
+    tmax = t_stop + 3 * tref + WINDOW_MAX
+    pool = ThreadPoolExecutor(max_workers=1)      # the second process: offset and model, then settling
+    try:
+        fut_len = pool.submit(pass_length, run, fig, lk, s_per_step, t_stop)
+        plan = None
+        for k, solver in enumerate(PASS_SOLVERS):
+            deck = run.deck("loop.sp", "loop_main.sp", VCTRL0=f"{lk['v_lock']:.5f}", FREF=repr(F_REF),
+                            TMAX=f"{tmax:.6e}", RELEASE=ctl, OUT="loop_main.txt", SOLVER=solver or "*", **bits(code))
+            t0 = time.time()
+            sp = run.start(deck)
+            fut_settle, st_rel = None, None
+            try:
+                while sp.running():
+                    if fut_len.done() and plan is None:
+                        plan = fut_len.result()            # raises what the offset or the model raised
+                        write_window(win, plan["length"])
+                    if st_rel is None and rel_txt.exists() and rel_fig.exists():
+                        if plan is None:
+                            raise BenchError("the pass reached its release before the window was set")
+                        st_rel = read_release(run, rel_txt, rel_fig, half)
+                        if plan["two_run"]:
+                            r_ = st_rel["rel"]
+                            fut_settle = pool.submit(settle_run, run, lk, st_rel["st"], r_["t_rel"],
+                                                     r_["ref_src"], r_["t_rel"] + plan["len_full"])
+                    time.sleep(0.5)
+                out = run.finish(sp, minutes=150, paused=True)
+            except Exception as err:
+                sp.kill()
+                if fut_settle is not None:
+                    wait_futures([fut_settle])             # its outcome belongs to the failed pass
+                if (isinstance(err, BenchError) and k + 1 < len(PASS_SOLVERS)
+                        and str(err).startswith("loop_main.sp: ngspice failed")):
+                    run.note(f"transistor pass with '{solver}' failed ({err}); run again with the default solver")
+                    for f_ in (rel_txt, rel_fig):
+                        if f_.exists():
+                            f_.unlink()
+                    continue
+                raise
+            break
+        wall = time.time() - t0
+        nsteps = corner.accepted_steps(out, deck.name)
+        rel = release_figures(out)
+        if plan is None:
+            raise BenchError("the pass ended before its window was set")
+        if st_rel is None:
+            raise BenchError("the pass ended without writing its state at the release")
+        w = read_wrdata(run.dir / "loop_main.txt", LOOP_VECTORS)
+        run.note(f"transistor pass: {wall:.0f} s, {nsteps} steps ({wall / nsteps * 1e3:.2f} ms a step), to "
+                 f"{w['time'][-1] * 1e9:.1f} ns; release at {rel['t_rel'] * 1e9:.3f} ns; solver "
+                 f"{solver or 'default'}")
+        fig("pass_ms_per_step", wall / nsteps * 1e3, f"transistor pass loop_main.sp, this run, "
+            f"{'KLU' if solver else 'default solver'} ({sch})")
+        pass_figures(run, fig, lk, plan, w, rel, st_rel)
+        if plan["two_run"]:
+            ws = fut_settle.result()
+            run.note(f"settling run: {ws['wall_s']:.0f} s, {ws['steps']} steps")
+            rs = edges(ws, "v(ref_in)", half)
+            fs = edges(ws, "v(fb)", half)
+            try:
+                ppm_s = clock.freq_err_ppm(rs, fs, N_DIV, cycles=10)
+            except MeasureError as err:
+                run.note(f"settling run freq_err_ppm: {err}")
+                ppm_s = 1e6
+            fig("freq_err_ppm", ppm_s, "settling run loop_settle.sp of the two-run form (behavioural "
+                "oscillator and dividers fitted to this run, transistor pfd, lockdet, cpump, lpf, bias; "
+                f"{sch}), started from the pass's state at the release, last ten reference cycles of the"
+                " settled run")
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def read_release(run: Run, rel_txt: Path, rel_fig: Path, half: float) -> dict:
+    """The pass's state at the release, as it wrote it (release_control's state files)."""
+    rel = release_figures(rel_fig.read_text())
+    w = read_wrdata(rel_txt, list(STATE_VECTORS))
+    if w["time"][-1] < rel["t_rel"]:
+        raise BenchError(f"the release state ends at {w['time'][-1] * 1e9:.3f} ns, before the release")
+    st = state_at(w, half, rel["t_rel"])
+    run.note(f"release state: t_rel {rel['t_rel'] * 1e9:.3f} ns, f_free {st['f_free'] / 1e9:.6f} GHz over "
+             f"{st['n_periods']} periods, vc_win {st['vc_win']:.5f} V, vc {st['vc']:.5f} V, v1 {st['v1']:.5f} V")
+    return dict(rel=rel, st=st)
+
+
+def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel: dict) -> None:
+    """Step 5 on the transistor pass, whatever the loop did."""
+    sch = f"schematic, corner {run.corner}"
+    tref = 1 / F_REF
+    half = run.vdd / 2
+    p, t_m = plan["p"], plan["t_m"]
     tran = f"transistor loop loop_main.sp ({sch})"
     t_rel = rel["t_rel"]
     t = w["time"]
     if t[-1] < rel["t_end"]:
         raise BenchError(f"loop_main.sp ended at {t[-1] * 1e9:.1f} ns, before {rel['t_end'] * 1e9:.1f} ns")
-    # R15 at the lock point, in the hold (pfd_en low, vctrl at the lock point)
+    fig("hold_ns", t_rel * 1e9, f"{tran}: the release, {PERIOD_FROM * 1e9:.0f} ns after which the feedback's"
+        f" period is read; stop at {hold_stop(HOLD_MIN, tref) * 1e9:.1f} ns")
+    # R15 at the lock: the ILFD over the whole main stretch from two reference cycles after the
+    # release (closed loop, the tank within a few MHz of 5.00 GHz)
     vd = w["v(xtop.tank_p)"] - w["v(xtop.tank_n)"]
     vdiv = w["v(xtop.div_ip)"] - w["v(xtop.div_in)"]
-    if t_rel - 1e-9 - corner.T_R15 > start_up:
-        dc = divide.check_waveforms(t, vd, vdiv, t_rel - 1e-9 - corner.T_R15, t_rel - 1e-9)
-        if not dc.locked:
-            raise BenchError(f"the hold at the lock point: the ILFD does not divide by exactly 2 (R15): {dc.reason}")
-        fig("r15_hold_phase_pp_deg", dc.phase_pp_deg, f"{tran}, R15 (measure.divide) over the hold's last 100 ns")
+    a_, b_ = t_rel + 2 * tref, float(t[-1]) - 0.5e-9
+    try:
+        dc = divide.check_waveforms(t, vd, vdiv, a_, b_)
+        ok, pp, why = dc.locked, dc.phase_pp_deg, dc.reason
+    except MeasureError as err:
+        ok, pp, why = False, float("nan"), str(err)
+    if not ok:
+        run.note(f"R15 over the main stretch: does not divide by exactly 2: {why}")
+    fig("r15_divides", 1.0 if ok else 0.0, f"{tran}, R15 (measure.divide) over the main stretch, "
+        f"{(b_ - a_) * 1e9:.0f} ns from two reference cycles after the release")
+    fig("r15_phase_pp_deg", pp if ok and math.isfinite(pp) else 360.0, f"{tran}, R15's peak-to-peak phase"
+        " over the same span (360 where it does not divide)")
     ref = edges(w, "v(ref_in)", half)
     fb = edges(w, "v(fb)", half)
     t_to = ref[ref <= t[-1]][-1]
@@ -422,6 +654,8 @@ def loop_pass(run: Run, fig, lk: dict, p: LoopParams, s_per_step: float, start_u
         ppm_t = 1e6
     # the release: the state measured on this pass, the model from it, and the comparison
     st = state_at(w, half, t_rel)
+    if abs(st["f_free"] - st_rel["st"]["f_free"]) > 1.0 or abs(st["vc"] - st_rel["st"]["vc"]) > 1e-6:
+        raise BenchError("the pass's state at the release differs from the state it wrote there")
     r_after = ref[ref > t_rel]
     tr = model_from(p, st, t_rel, float(r_after[0]), t_rel + t_m + 8 * tref)
     rt, et = phase_error_track(ref, fb)
@@ -430,34 +664,23 @@ def loop_pass(run: Run, fig, lk: dict, p: LoopParams, s_per_step: float, start_u
     rt, et = rt[keep], et[keep]
     step = float(et[0])
     fig("release_step_ps", step * 1e12, f"{tran}, first reference edge after the release")
-    fig("f_free_ghz", st["f_free"] / 1e9, f"{tran}, feedback before the release x 32")
+    fig("f_free_ghz", st["f_free"] / 1e9, f"{tran}, feedback before the release x 32 ({st['n_periods']} periods"
+        f" from {PERIOD_FROM * 1e9:.0f} ns)")
     dv = float(np.interp(t_rel + 5 * tref, t, w["v(vctrl)"]) - st["vc"])
     fig("correction_sign_ok", 1.0 if np.sign(dv) == np.sign(step) else 0.0,
         f"{tran}, vctrl's move over five cycles after the release against the step's sign")
     err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), float(rm[0]) + t_m)
     fig("model_error_pct", err, f"model from loop_main.sp's state at the release against {tran}, over the"
-        f" {t_m * 1e9:.0f} ns window set before the run")
+        f" {t_m * 1e9:.0f} ns window set before the release")
     lkv = w["v(lk)"][(t >= t_from) & (t <= t_to)]
     fig("lk_high_pct", 100.0 * float(np.mean(lkv > half)), f"{tran}, lk over the last ten reference cycles")
     np.savez(run.dir / "tracks.npz", rt=rt, et=et, rm=rm, em=em, t=t[::50], vc=w["v(vctrl)"][::50],
              tm=np.asarray(tr.t), vm=np.asarray(tr.vc), step=step, t_rel=t_rel)
-    if not two_run:
+    if not plan["two_run"]:
         fig("freq_err_ppm", ppm_t, f"{tran}, last ten reference cycles of the settled run (full form)")
         return
     fig("tran_freq_err_ppm", ppm_t, f"{tran}, last ten reference cycles (two-run form: the phase still"
         " settling; the settled figure is the settling run's)")
-    ws = settle_run(run, lk, st, t_rel, rel["ref_src"], t_rel + len_full)
-    run.note(f"settling run: {ws['wall_s']:.0f} s, {ws['steps']} steps")
-    rs = edges(ws, "v(ref_in)", half)
-    fs = edges(ws, "v(fb)", half)
-    try:
-        ppm_s = clock.freq_err_ppm(rs, fs, N_DIV, cycles=10)
-    except MeasureError as err:
-        run.note(f"settling run freq_err_ppm: {err}")
-        ppm_s = 1e6
-    fig("freq_err_ppm", ppm_s, "settling run loop_settle.sp of the two-run form (behavioural oscillator"
-        f" and dividers fitted to this run, transistor pfd, lockdet, cpump, lpf, bias; {sch}), last ten"
-        " reference cycles of the settled run")
 
 
 # ---------------------------------------------------------------- the model bench
@@ -483,6 +706,12 @@ TEMP_ENDS = (-40.0, 125.0)  # the temperature range's ends (temp_hold: calibrate
 SHAPE_POINTS = (1.2, 1.35, 0.5, 0.35)    # window points of a code's measured curve (in the order run)
 T_START_ASSUMED = 1.0e-6    # s, en to a running oscillator: the osc_start row's limit (no startup figure here)
 TAU_PRESET_ASSUMED = 0.2e-6  # s: the preset switch's settling (docs/notes/cpump-preset-release.md)
+# At a temperature end the code-8 curve and these codes at vpreset are measured (in this order, code
+# 8's window points after code 8); every other code is derived from the corner's own table shifted by
+# the drift, code 8's drift scaled by (f / f_8)^k with k fitted on END_FIT; the derivation's error on
+# the other measured codes is printed (docs/notes/model-end-tables.md)
+END_CODES = (14, 12, 8, 4, 2)
+END_ANCHOR, END_FIT = 8, (2, 14)
 
 
 def curve_of(pre_c: float, plats) -> tuple[np.ndarray, np.ndarray]:
@@ -509,12 +738,37 @@ def derived_table(shape_v, shape_df, f_shape_pre: float, f_pre: float, measured=
     return [float(x) for x in v], [float(pts[x]) for x in v]
 
 
-def sweep_locks(run: Run, cands: list, pre: dict, sweeps: dict, tag: str) -> tuple[list, list]:
+def drift_table(pre0: dict, meas: dict, anchor: int = END_ANCHOR, fit=END_FIT) -> tuple[dict, float, dict]:
+    """Every code's frequency at vpreset at another temperature from a few measured there: the
+    measured codes as measured; each other code c its frequency at the corner's temperature plus
+    the anchor's drift scaled by (f0_c / f0_anchor)^k (a drift of the tank's capacitance moves an LC
+    tank's frequency by about f^3 L dC / 2; k, fitted on the codes `fit`, was 2.3-2.4 between 27 C and
+    each end at tt, stack of e90f76f). Returns the table, k and the derivation's error (derived
+    minus measured, Hz) on each measured code outside the anchor and the fit. Raises BenchError
+    where the drifts do not share one sign (a power law cannot carry them)."""
+    need = {anchor, *fit}
+    if not need <= set(meas) or not set(range(16)) <= set(pre0):
+        raise BenchError(f"drift_table: codes {sorted(need)} measured and all 16 at the corner's temperature needed")
+    d = {c: meas[c] - pre0[c] for c in meas}
+    if any(not math.isfinite(x) or x == 0 for x in d.values()) or len({x > 0 for x in d.values()}) != 1:
+        raise BenchError("drift_table: the measured drifts are not all of one sign: "
+                         + ", ".join(f"code {c} {x / 1e6:+.1f} MHz" for c, x in sorted(d.items())))
+    ks = [math.log(d[c] / d[anchor]) / math.log(pre0[c] / pre0[anchor]) for c in fit]
+    k = float(np.mean(ks))
+
+    def derive(c):
+        return pre0[c] + d[anchor] * (pre0[c] / pre0[anchor]) ** k
+
+    err = {c: derive(c) - meas[c] for c in meas if c not in need}
+    return {c: float(meas[c]) if c in meas else float(derive(c)) for c in range(16)}, k, err
+
+
+def sweep_locks(run: Run, cands: list, pre: dict, sweeps: dict, tag: str) -> list:
     """The lock points among the candidates (code, f_ref, predicted vctrl): each code swept over the
     three 50 mV grid points nearest its prediction (one transient for all; a second, two points
     further, for a code whose target lies beyond its three), the lock point found on the measured
-    curve and kept when inside the tracking window. Also the shape prediction's error at each swept
-    code's measured points (Hz)."""
+    curve and kept when inside the tracking window. `sweeps` ({code: plateaus}, the points already
+    measured) gains the new plateaus."""
     want: dict = {}
     for c, f_ref, v_hat in cands:
         have = {round(p_.v, 4) for p_ in sweeps.get(c, [])} | set(want.get(c, []))
@@ -538,7 +792,7 @@ def sweep_locks(run: Run, cands: list, pre: dict, sweeps: dict, tag: str) -> tup
             if more:
                 want.setdefault(c, []).extend(more)
         order = [c for c in gray() if want.get(c)]
-    locks, errs = [], []
+    locks = []
     for c, f_ref, v_hat in cands:
         target = N_DIV * f_ref
         try:
@@ -551,46 +805,151 @@ def sweep_locks(run: Run, cands: list, pre: dict, sweeps: dict, tag: str) -> tup
             continue
         lk.update(code=c, f_ref=f_ref, target=target)
         locks.append(lk)
-    return locks, errs
+    return locks
+
+
+def run_jobs(jobs: list, workers: int = 2) -> dict:
+    """Run jobs (name, function of the results so far, names of the jobs it needs) on `workers`
+    threads, each job an ngspice process at a time: a job starts once the jobs it needs have ended,
+    the first ready in the list's order. The first error is raised once the running jobs have ended
+    (no new job starts after it)."""
+    names = [j[0] for j in jobs]
+    if len(set(names)) != len(names) or any(n not in names for j in jobs for n in j[2]):
+        raise BenchError(f"run_jobs: bad job list {names}")
+    results: dict = {}
+    started: set = set()
+    errors: list = []
+    cond = threading.Condition()
+
+    def worker():
+        while True:
+            with cond:
+                while True:
+                    if errors:
+                        return
+                    ready = [j for j in jobs if j[0] not in started and all(n in results for n in j[2])]
+                    if ready:
+                        name, fn, _ = ready[0]
+                        started.add(name)
+                        break
+                    if len(started) == len(jobs):
+                        return
+                    cond.wait()
+            try:
+                res = fn(results)
+            except BaseException as err:  # noqa: BLE001  (raised in the caller's thread below)
+                with cond:
+                    errors.append(err)
+                    cond.notify_all()
+                return
+            with cond:
+                results[name] = res
+                cond.notify_all()
+
+    threads = [threading.Thread(target=worker, daemon=True) for _ in range(workers)]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    if errors:
+        raise errors[0]
+    if len(results) != len(jobs):
+        raise BenchError(f"run_jobs: jobs {sorted(set(names) - set(results))} never ran (a cycle in their needs)")
+    return results
 
 
 def model_bench(run: Run, fig) -> None:
     """See the module's docstring."""
     sch = f"schematic, corner {run.corner}"
     t0 = run.temp
-    # ---- at the corner's temperature: every code at vpreset (one transient, the code stepped in
-    # Gray order), then the last code (8) across the window in the same run: its curve's shape
-    # chooses the codes to sweep
-    pre, shape = corner.search_table(run, gray(), "search", then=SHAPE_POINTS)
-    c_sh = shape[0].code
-    for c in range(16):
-        fig(f"f_pre_c{c}_ghz", pre[c] / 1e9, f"tuning: code staircase steps_search.sp at vpreset ({sch})")
-    sweeps = {c_sh: list(shape)}
-    sv, sf = curve_of(pre[c_sh], shape)
-    sdf = sf - pre[c_sh]
-    # ---- lock points of both references: codes whose band reaches the target inside V_TRACK,
-    # each swept in 50 mV steps around it (all in one transient)
-    cands = []
-    for f_ref in F_REFS:
+    ends = [te for te in TEMP_ENDS if abs(te - t0) >= 0.5]
+
+    def etag(te):
+        return f"{'m' if te < 0 else ''}{abs(te):g}c"
+
+    def j_search(r):
+        # every code at vpreset (one transient, Gray order), then code 8 across the window
+        pre, shape = corner.search_table(run, gray(), "search", then=SHAPE_POINTS)
+        for c in range(16):
+            fig(f"f_pre_c{c}_ghz", pre[c] / 1e9, f"tuning: code staircase steps_search.sp at vpreset ({sch})")
+        return pre, shape
+
+    def cands_for(r, f_ref):
+        pre, shape = r["search"]
+        c_sh = shape[0].code
+        sv, sf = curve_of(pre[c_sh], shape)
         target = N_DIV * f_ref
+        out = []
         for c in range(16):
             if abs(pre[c] - target) > REACH:
                 continue
-            v_hat = shape_predict(sv, sdf, pre[c_sh], pre[c], target)
+            v_hat = shape_predict(sv, sf - pre[c_sh], pre[c_sh], pre[c], target)
             if not np.isfinite(v_hat) or not corner.V_TRACK[0] - 0.05 <= v_hat <= corner.V_TRACK[1] + 0.05:
                 run.note(f"code {c}: {target / 1e9:.2f} GHz predicted at {v_hat:.3f} V: not a lock point")
                 continue
-            cands.append((c, f_ref, v_hat))
-    locks, shape_err = sweep_locks(run, cands, pre, sweeps, "locks")
-    for f_ref in F_REFS:
-        if not any(lk["f_ref"] == f_ref for lk in locks):
-            raise BenchError(f"no code locks {N_DIV * f_ref / 1e9:.2f} GHz with vctrl inside the tracking window")
-    # ---- pump at each lock point; detector, offset, filter; the loop delay
-    for lk in locks:
-        lk["pump"] = corner.pump(run, lk["v_lock"], f"_c{lk['code']}_{lk['f_ref'] / 1e6:.0f}")
-    main = min((lk for lk in locks if lk["f_ref"] == F_REF), key=lambda lk: abs(lk["v_lock"] - V_PRESET))
-    blk = detector_blocks(run, main["v_lock"], 0.5 * (main["pump"]["up"] + main["pump"]["dn"]))
-    ch = corner.chain_delay(run, main["code"], main["v_lock"])
+            out.append((c, f_ref, v_hat))
+        return out
+
+    def j_locks(f_ref):
+        def job(r):
+            pre, shape = r["search"]
+            sweeps = {shape[0].code: list(shape)}
+            tag = f"locks_{f_ref / 1e6:.0f}"
+            locks = sweep_locks(run, cands_for(r, f_ref), pre, sweeps, tag)
+            if not locks:
+                raise BenchError(f"no code locks {N_DIV * f_ref / 1e9:.2f} GHz with vctrl inside the tracking window")
+            for lk in locks:
+                lk["pump"] = corner.pump(run, lk["v_lock"], f"_c{lk['code']}_{f_ref / 1e6:.0f}")
+            return locks, sweeps
+        return job
+
+    def main_lock(r):
+        return min(r["locks_156"][0], key=lambda lk: abs(lk["v_lock"] - V_PRESET))
+
+    def j_offset(r):
+        m = main_lock(r)
+        return detector_blocks(run, m["v_lock"], 0.5 * (m["pump"]["up"] + m["pump"]["dn"]))
+
+    def j_chain(r):
+        m = main_lock(r)
+        return corner.chain_delay(run, m["code"], m["v_lock"])
+
+    def j_end(te):
+        def job(r):
+            tag = etag(te)
+            seq = [(c, V_PRESET) for c in END_CODES[:END_CODES.index(END_ANCHOR) + 1]]
+            seq += [(END_ANCHOR, v) for v in SHAPE_POINTS]
+            seq += [(c, V_PRESET) for c in END_CODES[END_CODES.index(END_ANCHOR) + 1:]]
+            plats = corner.plateau_list(seq)
+            corner.staircase(run, f"search_{tag}", plats, temp=te)
+            meas = {p_.code: p_.f for p_ in plats if abs(p_.v - V_PRESET) < 1e-9}
+            for c in sorted(meas):
+                fig(f"f_pre_c{c}_{tag}_ghz", meas[c] / 1e9, f"tuning: steps_search_{tag}.sp at vpreset, the deck"
+                    f" at {te:g} C ({sch})")
+            return meas, [p_ for p_ in plats if p_.code == END_ANCHOR and abs(p_.v - V_PRESET) > 1e-9]
+        return job
+
+    jobs = [("search", j_search, ()),
+            ("locks_156", j_locks(156.25e6), ("search",)),
+            ("locks_150", j_locks(150e6), ("search",)),
+            ("offset", j_offset, ("locks_156",)),
+            ("chain", j_chain, ("locks_156",))]
+    jobs += [(f"end_{etag(te)}", j_end(te), ()) for te in ends]
+    res = run_jobs(jobs, workers=2)
+
+    pre, shape = res["search"]
+    c_sh = shape[0].code
+    sv, sf = curve_of(pre[c_sh], shape)
+    sdf = sf - pre[c_sh]
+    locks = res["locks_156"][0] + res["locks_150"][0]
+    sweeps: dict = {}
+    for key in ("locks_156", "locks_150"):
+        for c, pl in res[key][1].items():
+            have = {round(p_.v, 4) for p_ in sweeps.get(c, [])}
+            sweeps[c] = sweeps.get(c, []) + [p_ for p_ in pl if round(p_.v, 4) not in have]
+    main = main_lock(res)
+    blk = res["offset"]
+    ch = res["chain"]
     blk["t_loop"] = ch["total"] + blk["t_on"]
     fig("t_rst_ps", blk["t_rst"] * 1e12, f"pfd_offset.sp, up and dn both high ({sch})")
     fig("r1_kohm", blk["r1"] / 1e3, f"lpf_ac.sp ({sch})")
@@ -635,8 +994,22 @@ def model_bench(run: Run, fig) -> None:
         fig("shape_err_mhz", max(err) / 1e6, f"code {c_sh}'s curve scaled to the swept codes against their"
             f" measured points (steps_locks_*.sp; {sch})")
     # ---- tables of the plant at the corner's temperature and at both ends of the range
-    tables = plant_tables(run, blk, main, locks, {t0: (pre, sweeps, c_sh)}, fig)
-    tables = temperature_ends(run, tables, blk, main, locks, t0, pre, sweeps, c_sh, fig)
+    at = {t0: (pre, sweeps, c_sh, None)}
+    for te in ends:
+        tag = etag(te)
+        meas, shape_e = res[f"end_{tag}"]
+        tab, k, derr = drift_table(pre, meas)
+        at[te] = (tab, {END_ANCHOR: list(shape_e)}, END_ANCHOR, meas)
+        src = (f"steps_search_{tag}.sp (codes {', '.join(str(c) for c in END_CODES)} at vpreset, the deck at "
+               f"{te:g} C) and steps_search.sp ({sch})")
+        run.note(f"{te:g} C: drift exponent {k:.3f}; derivation's error " + ", ".join(
+            f"code {c} {e / 1e6:+.2f} MHz" for c, e in sorted(derr.items())))
+        fig(f"drift_k_{tag}", k, f"the drift's exponent: code {END_ANCHOR}'s drift at vpreset scaled by "
+            f"(f / f_{END_ANCHOR})^k to codes {', '.join(str(c) for c in END_FIT)}; {src}")
+        fig(f"drift_err_{tag}_mhz", max(abs(e) for e in derr.values()) / 1e6, "the derived frequency at "
+            f"vpreset against the measured at codes {', '.join(str(c) for c in sorted(derr))} (largest "
+            f"magnitude); {src}")
+    tables = plant_tables(run, blk, main, at)
     cold_and_hold(run, tables, fig)
 
 
@@ -651,10 +1024,12 @@ def walked_codes(pres: dict) -> set:
     return codes
 
 
-def tuning_at(temp: float, pre: dict, sweeps: dict, c_shape: int, walked: set) -> tuple[dict, str]:
+def tuning_at(temp: float, pre: dict, sweeps: dict, c_shape: int, walked: set,
+              measured: dict | None = None) -> tuple[dict, str]:
     """{code: (v, f)} at one temperature: every code's vpreset point; the measured curve of every
     swept code; the walked codes across the window (measured points where there are any, the rest
-    from the measured code's curve, derived_table)."""
+    from the measured code's curve, derived_table). `measured`: the codes measured at vpreset where
+    the others are derived (drift_table), None where every code is measured."""
     sv, sf = curve_of(pre[c_shape], sweeps[c_shape])
     sdf = sf - pre[c_shape]
     tab = {}
@@ -664,20 +1039,28 @@ def tuning_at(temp: float, pre: dict, sweeps: dict, c_shape: int, walked: set) -
             tab[c] = derived_table(sv, sdf, pre[c_shape], pre[c], meas)
         else:
             tab[c] = ([V_PRESET], [float(pre[c])])
-    return tab, (f"every code at vpreset and code {c_shape} across the window (steps_search*.sp, one transient);"
-                 f" codes {sorted(sweeps)} measured (steps_locks_*.sp); the other window points of"
+    if measured is None:
+        at_pre = f"every code at vpreset and code {c_shape} across the window (one transient)"
+    else:
+        at_pre = (f"codes {sorted(measured)} at vpreset and code {c_shape} across the window (one transient), "
+                  f"the other codes at vpreset derived from the corner's table shifted by code {c_shape}'s drift "
+                  f"(drift_table)")
+    return tab, (f"{at_pre}; codes {sorted(sweeps)} measured across the window; the other window points of"
                  f" codes {sorted(walked | set(sweeps))} are each code's vpreset frequency plus code {c_shape}'s"
                  f" curve scaled by (f / f_{c_shape})^3")
 
 
-def plant_tables(run, blk, main, locks, at: dict, fig):
+def plant_tables(run, blk, main, at: dict):
+    """The plant's tables (model/plant.py) at every temperature measured, written to
+    plant_tables.json in the run folder."""
     from model.plant import PlantTables  # noqa: PLC0415
     sch = f"schematic, corner {run.corner}"
+    walked = walked_codes({t: a[0] for t, a in at.items()})
     tuning, srcs = {}, []
-    for temp, (pre, sweeps, c_sh) in at.items():
-        tuning[temp], src = tuning_at(temp, pre, sweeps, c_sh, set(sweeps))
+    for temp, (pre, sweeps, c_sh, measured) in at.items():
+        tuning[temp], src = tuning_at(temp, pre, sweeps, c_sh, walked, measured)
         srcs.append(f"{temp:g} C: {src}")
-    return PlantTables(
+    out = PlantTables(
         corner=run.corner, icp_up=main["pump"]["up"], icp_dn=main["pump"]["dn"], t_rst=blk["t_rst"],
         r1=blk["r1"], c1=blk["c1"], c2=blk["c2"] + main["c_stack"] + main["pump"]["c_out"],
         i_leak=main["pump"]["leak"], t_offset=blk["t_offset"], tuning=tuning,
@@ -692,59 +1075,47 @@ def plant_tables(run, blk, main, locks, at: dict, fig):
                  "t_offset": f"pfd_offset.sp ({sch})",
                  "t_start": "ASSUMED 1.0 us: the osc_start row's limit (the startup figure is another bench's)",
                  "tau_preset": "ASSUMED 0.2 us: the preset switch's settling (docs/notes/cpump-preset-release.md)"})
-
-
-def temperature_ends(run, tables, blk, main, locks, t0, pre0, sweeps0, c5, fig):
-    """Every code at vpreset and one code's curve across the window at each end of the temperature
-    range that is not the corner's own (the decks set the temperature themselves); the walked codes'
-    tables at every temperature."""
-    from model.plant import PlantTables  # noqa: PLC0415
-    sch = f"schematic, corner {run.corner}"
-    at = {t0: (pre0, sweeps0, c5)}
-    for te in TEMP_ENDS:
-        if abs(te - t0) < 0.5:
-            continue
-        tag = f"{'m' if te < 0 else ''}{abs(te):g}c"
-        pre, shape = corner.search_table(run, gray(), f"search_{tag}", temp=te, then=SHAPE_POINTS)
-        at[te] = (pre, {shape[0].code: list(shape)}, shape[0].code)
-        for cc in range(16):
-            fig(f"f_pre_c{cc}_{tag}_ghz", pre[cc] / 1e9, f"tuning: steps_search_{tag}.sp at vpreset, the deck at {te:g} C ({sch})")
-    walked = walked_codes({t: a[0] for t, a in at.items()})
-    tuning, srcs = {}, []
-    for temp, (pre, sweeps, c_sh) in at.items():
-        tuning[temp], src = tuning_at(temp, pre, sweeps, c_sh, walked)
-        srcs.append(f"{temp:g} C: {src}")
-    d = {k: getattr(tables, k) for k in ("corner", "icp_up", "icp_dn", "t_rst", "r1", "c1", "c2", "i_leak",
-                                         "t_offset", "t_start", "tau_preset")}
-    sources = dict(tables.sources)
-    sources["tuning"] = "; ".join(srcs) + f" ({sch})"
-    out = PlantTables(tuning=tuning, sources=sources, **d)
     out.to_json(run.dir / "plant_tables.json", comment=f"ebepll plant tables, corner {run.corner}, made by"
                 " benches/pll.py model (schematic); see sources")
     return out
 
 
+def _logic(kind: str, tables, args: tuple, run_dir: str) -> float:
+    """One run of the controller's RTL around the plant (benches/logic/api.py), in a process of its own."""
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    import api  # noqa: PLC0415
+    return getattr(api, kind)(tables, *args, run_dir)
+
+
 def cold_and_hold(run, tables, fig) -> None:
     """lock_time_us: the cold start with the controller's RTL around the plant (benches/logic/api.py),
     the worse of the two references; temp_hold_k: calibrated at one end of the range, swept to the
-    other, the span held, the least over both references and both directions."""
-    sys.path.insert(0, str(ROOT / "benches" / "logic"))
-    import api  # noqa: PLC0415
+    other, the span held, the least over both references and both directions. Two simulations at
+    once, each in a process and a folder of its own."""
+    import multiprocessing  # noqa: PLC0415
+    from concurrent.futures import ProcessPoolExecutor  # noqa: PLC0415
     sch = f"schematic, corner {run.corner}"
-    times = {}
+    calls = {}
     for f_ref in F_REFS:
-        times[f_ref] = api.cold_start(tables, f_ref, run.temp, run.dir / "logic")
+        calls[("cold", f_ref)] = ("cold_start", (f_ref, run.temp))
+        for a, b in (TEMP_ENDS, TEMP_ENDS[::-1]):
+            calls[("hold", f_ref, a, b)] = ("temp_hold", (f_ref, a, b))
+    with ProcessPoolExecutor(max_workers=2, mp_context=multiprocessing.get_context("fork")) as ex:
+        futs = {key: ex.submit(_logic, kind, tables, args,
+                               str(run.dir / "logic" / "_".join(f"{x:g}" if isinstance(x, float) else str(x) for x in key)))
+                for key, (kind, args) in calls.items()}
+        got = {key: f.result() for key, f in futs.items()}
+    times = {f_ref: got[("cold", f_ref)] for f_ref in F_REFS}
+    for f_ref in F_REFS:
         run.note(f"cold start at {f_ref / 1e6:.2f} MHz, {run.temp:g} C: {times[f_ref] * 1e6:.2f} us")
     worst = max(times, key=times.get)
     fig("lock_time_us", times[worst] * 1e6 if math.isfinite(times[worst]) else 1e6,
         f"model: pll_ctrl's RTL (Icarus, cocotb) around model/plant.py with this run's tables, cold start at "
         f"{run.temp:g} C, worse of both references ({worst / 1e6:.2f} MHz); en to a running oscillator "
         f"assumed {T_START_ASSUMED * 1e9:.0f} ns, the osc_start row's limit ({sch})")
-    spans = {}
-    for f_ref in F_REFS:
-        for a, b in (TEMP_ENDS, TEMP_ENDS[::-1]):
-            spans[(f_ref, a, b)] = api.temp_hold(tables, f_ref, a, b, run.dir / "logic")
-            run.note(f"temp_hold at {f_ref / 1e6:.2f} MHz, {a:g} to {b:g} C: {spans[(f_ref, a, b)]:.1f} K held")
+    spans = {(k[1], k[2], k[3]): v for k, v in got.items() if k[0] == "hold"}
+    for (f_ref, a, b), v in spans.items():
+        run.note(f"temp_hold at {f_ref / 1e6:.2f} MHz, {a:g} to {b:g} C: {v:.1f} K held")
     key = min(spans, key=spans.get)
     fig("temp_hold_k", spans[key], f"model: pll_ctrl's RTL around model/plant.py with this run's tables at "
         f"{', '.join(f'{t:g}' for t in sorted(tables.tuning))} C; calibrated at one end, swept to the other; "

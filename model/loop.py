@@ -45,6 +45,8 @@ is the frequency below f_ref / 2 where |L| = 1, the margin 180 deg + arg L there
 
 from __future__ import annotations
 
+import bisect
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -166,56 +168,112 @@ class Filter:
         return m[:3, :3] @ x + m[:3, 3] * i
 
 
+class _Charge:
+    """The filter of Filter in closed form, on Python floats (simulate's inner loop): the charge
+    C1 v1 + C2 vc integrates the current, so vbar = (C1 v1 + C2 vc) / (C1 + C2) rises by i h /
+    (C1 + C2); the difference d = vc - v1 obeys dd/dt = i / C2 - d / tau, tau = R1 C1 C2 / (C1 + C2),
+    and relaxes to i R1 C1 / (C1 + C2); vc = vbar + d C1 / (C1 + C2), v1 = vbar - d C2 / (C1 + C2).
+    The integral of vc over a piece is exact too (the pieces' mean control voltage)."""
+
+    def __init__(self, p: LoopParams):
+        ct = p.c1 + p.c2
+        self.ct, self.k1, self.k2 = ct, p.c1 / ct, p.c2 / ct
+        self.tau = p.r1 * p.c1 * p.c2 / ct
+        self.rd = p.r1 * p.c1 / ct
+
+    def split(self, vc: float, v1: float) -> tuple[float, float]:
+        return self.k2 * vc + self.k1 * v1, vc - v1
+
+    def join(self, vbar: float, d: float) -> tuple[float, float]:
+        return vbar + self.k1 * d, vbar - self.k2 * d
+
+    def step(self, vbar: float, d: float, i: float, h: float) -> tuple[float, float, float]:
+        """(vbar, d) after h seconds at current i, and the integral of vc over them."""
+        dinf = i * self.rd
+        e1 = -math.expm1(-h / self.tau)           # 1 - exp(-h / tau)
+        d1 = d - (d - dinf) * e1
+        ivc = vbar * h + 0.5 * i * h * h / self.ct + self.k1 * (dinf * h + (d - dinf) * self.tau * e1)
+        return vbar + i * h / self.ct, d1, ivc
+
+
 def simulate(p: LoopParams, s0: LoopState, t_first_ref: float, t_end: float,
              h_max: float = 50e-12) -> Track:
     """Run the loop from state s0 to t_end. Reference edges fall at t_first_ref + k / f_ref (the first
-    one whose detector event, t_offset later, is not before s0.t)."""
+    one whose detector event, t_offset later, is not before s0.t). The filter is propagated exactly
+    (_Charge, the closed form of Filter); the phase advances by f_vco at each piece's mean control
+    voltage times its length (pieces <= h_max); a feedback edge is placed where the phase reaches N
+    within its piece (a bracketing secant search, to 1e-16 s)."""
     if t_end <= s0.t:
         raise ModelError("t_end must follow the start time")
     if not (0.0 <= s0.phi < p.n_div):
         raise ModelError(f"phase must lie in [0, N), got {s0.phi}")
-    flt = Filter(p)
+    flt = _Charge(p)
+    vt = [float(x) for x in p.v_table]
+    ft = [float(x) for x in p.f_table]
+    v_lo, v_hi, f_off = vt[0], vt[-1], float(p.f_offset)
+    n_div = float(p.n_div)
+
+    def f_vco(v: float) -> float:           # LoopParams.f_vco on floats: clamped, linear between points
+        if v <= v_lo:
+            return ft[0] + f_off
+        if v >= v_hi:
+            return ft[-1] + f_off
+        k = bisect.bisect_right(vt, v) - 1
+        return ft[k] + (ft[k + 1] - ft[k]) * (v - vt[k]) / (vt[k + 1] - vt[k]) + f_off
+
     tref = 1.0 / p.f_ref
     k_ref = int(np.ceil((s0.t - p.t_offset - t_first_ref) / tref - 1e-12))
     next_ref = t_first_ref + max(k_ref, 0) * tref      # the reference edge; it acts at next_ref + t_offset
     st = LoopState(**vars(s0))
-    x = np.array([st.vc, st.v1, 0.0])
+    vbar, d = flt.split(st.vc, st.v1)
     tr = Track()
     tr.t.append(st.t)
     tr.vc.append(st.vc)
-
-    def current() -> float:
-        return (p.icp_up if st.up else 0.0) - (p.icp_dn if st.dn else 0.0) + p.i_leak
-
-    def advance(x0: np.ndarray, phi0: float, h: float) -> tuple[np.ndarray, float]:
-        x1 = flt.step(np.array([x0[0], x0[1], 0.0]), current(), h)
-        vmean = x1[2] / h if h > 0 else x0[0]
-        return x1, phi0 + p.f_vco(vmean) * h
+    icp_up, icp_dn, i_leak = p.icp_up, p.icp_dn, p.i_leak
 
     while st.t < t_end:
+        i = (icp_up if st.up else 0.0) - (icp_dn if st.dn else 0.0) + i_leak
         t_evt = min(next_ref + p.t_offset, st.t_reset if st.t_reset is not None else np.inf, t_end)
         # propagate in pieces until the next scheduled event, watching for a feedback edge
         fb_hit = None
         while st.t < t_evt:
             h = min(h_max, t_evt - st.t)
-            x1, phi1 = advance(x, st.phi, h)
-            if phi1 >= p.n_div:
+            vb1, d1, ivc = flt.step(vbar, d, i, h)
+            phi1 = st.phi + f_vco(ivc / h) * h
+            if phi1 >= n_div:
+                # the phase reaches N within this piece: g(x) = phi(x) - N rises from g(0) < 0
+                def g(x):
+                    if x <= 0.0:
+                        return st.phi - n_div, (vbar, d, st.phi)
+                    b_, d_, iv = flt.step(vbar, d, i, x)
+                    ph = st.phi + f_vco(iv / x) * x
+                    return ph - n_div, (b_, d_, ph)
                 lo, hi = 0.0, h
-                for _ in range(60):
-                    mid = 0.5 * (lo + hi)
-                    _, ph = advance(x, st.phi, mid)
-                    if ph >= p.n_div:
-                        hi = mid
-                    else:
-                        lo = mid
+                g_lo, g_hi = st.phi - n_div, phi1 - n_div
+                hit = (vb1, d1, phi1)
+                side = 0
+                for _ in range(100):
                     if hi - lo < 1e-16:
                         break
-                x1, phi1 = advance(x, st.phi, hi)
-                x, st.phi, st.t = x1, phi1 - p.n_div, st.t + hi
+                    x = hi - g_hi * (hi - lo) / (g_hi - g_lo) if g_hi != g_lo else 0.5 * (lo + hi)
+                    if not lo < x < hi:
+                        x = 0.5 * (lo + hi)
+                    gx, sx = g(x)
+                    if gx >= 0.0:
+                        hi, g_hi, hit = x, gx, sx
+                        if side == 1:
+                            g_lo *= 0.5               # Illinois: the stale end's weight halved
+                        side = 1
+                    else:
+                        lo, g_lo = x, gx
+                        if side == -1:
+                            g_hi *= 0.5
+                        side = -1
+                vbar, d, st.phi, st.t = hit[0], hit[1], max(hit[2] - n_div, 0.0), st.t + hi
                 fb_hit = st.t
                 break
-            x, st.phi, st.t = x1, phi1, st.t + h
-        st.vc, st.v1 = float(x[0]), float(x[1])
+            vbar, d, st.phi, st.t = vb1, d1, phi1, st.t + h
+        st.vc, st.v1 = flt.join(vbar, d)
         tr.t.append(st.t)
         tr.vc.append(st.vc)
         if fb_hit is not None:

@@ -24,9 +24,10 @@ Xtspc_fb vddd 0 fb fb_div2 tspc_div2
 c_fb_in fb 0 4f
 cw_fb fb 0 22.5f
 cw_fb_div2 fb_div2 0 22.5f
-* start-up kick: 1 fC into the tank and into the ring (in silicon, noise and mismatch start them)
-Ikick tank_n tank_p pulse(0 20u 0.2n 10p 10p 50p 1)
-Ikickr div_in div_ip pulse(0 20u 0.2n 10p 10p 50p 1)
+* start-up kicks, as benches/stackrun.py and the loop deck give them (in silicon, noise and mismatch
+* start the tank and the ring): 200 fC into the tank at 0.2 ns, 2 fC into the ring at 0.2, 4.2 and 8.2 ns
+Ikick tank_n tank_p pulse(0 10m 0.2n 5p 5p 20p 1)
+Ikickr div_in div_ip pulse(0 0.1m 0.2n 5p 5p 20p 4n 3)
 .options method=trap
 .control
 set wr_vecnames

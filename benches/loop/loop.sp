@@ -5,8 +5,8 @@
 * reference buffer's delay, places the release 1 ns after a feedback edge and the reference's next
 * edge a phase step ahead of the feedback's next (alter), and resumes to a length after the release
 * fixed before the run (benches/pll.py, release_control).
-* Filled in by benches/pll.py: @HEADER@ @NETLIST@ @B3@..@B0@ @VCTRL0@ @FREF@ @TMAX@ @OUT@ and the
-* control lines of the hold, the release and the main stretch (RELEASE, inside .control)
+* Filled in by benches/pll.py: @HEADER@ @NETLIST@ @B3@..@B0@ @VCTRL0@ @FREF@ @TMAX@ @OUT@ @SOLVER@ and
+* the control lines of the hold, the release and the main stretch (RELEASE, inside .control)
 .include @HEADER@
 .include @NETLIST@
 .include design/coil.spice
@@ -47,6 +47,8 @@ Ikickr xtop.div_in xtop.div_ip pulse(0 0.1m 0.2n 5p 5p 20p 4n 3)
 * the filter starts charged to the control voltage for 5.00 GHz (both capacitors)
 .ic v(vctrl)=@VCTRL0@ v(xtop.xlpf.nz)=@VCTRL0@
 .options method=trap
+* the linear solver: KLU, or the default where KLU failed (benches/pll.py, PASS_SOLVERS)
+@SOLVER@
 .tran 4p @TMAX@ 0 4p
 .control
 set wr_vecnames
