@@ -1126,12 +1126,15 @@ def main(mode: str) -> int:
     t_start = time.time()
     run = Run()
     figures: list[tuple[str, float, str]] = []
+    lock = threading.Lock()
 
     def fig(name: str, value: float, source: str) -> None:
-        # printed as soon as made: a bench stopped later (a time-out) still shows what it measured
-        figures.append((name, value, source))
-        print(f"{name} = {value:.6g}")
-        print(f"  made by: {source}", flush=True)
+        # printed as soon as made: a bench stopped later (a time-out) still shows what it measured;
+        # a figure and its source in one write (the bench's jobs run on two threads)
+        with lock:
+            figures.append((name, value, source))
+            sys.stdout.write(f"{name} = {value:.6g}\n  made by: {source}\n")
+            sys.stdout.flush()
 
     try:
         if mode == "loop":
