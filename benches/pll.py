@@ -11,47 +11,56 @@ simulation it starts must end with its outputs present and parsed; anything else
 The block measurements are benches/corner.py's (`Run`, `echoed` and `BenchError` live there and are
 importable from here too).
 
-Bench loop (architecture: "the transistor loop"):
- 1. tuning: the code nearest 5.00 GHz at vpreset (one transient, the code stepped), then that code
-    with vctrl stepped in 50 mV steps around the lock point (one transient), the plateau nearest the
-    lock long enough for R15's division check; Kvco is the local slope at the lock point (R3) and the
+Bench loop (architecture: "the transistor loop"), two ngspice processes at once at most:
+ 1. tuning: the code nearest 5.00 GHz at vpreset from the codes that bracket it (codes 6 and 7 in
+    one transient, then, where 5.00 GHz lies outside them, the pair their frequency step predicts;
+    the band falls monotonically with the code), then that code with vctrl stepped in 50 mV steps
+    around the lock point (one transient); Kvco is the local slope at the lock point (R3) and the
     capacitance on vctrl the charge the vctrl source delivers on the steps, the tank oscillating;
- 2. pump currents, leakage and output capacitance at the lock point; the detector's reset time and
-    the static offset (the edge offset at zero pump charge); the filter's R1, C1, C2;
- 3. before the transistor pass, from the model started at the lock point with the 100 ps step:
-    the settling time t_s to 20 ppm and the comparison window t_m (the phase error within 10 % of
-    the step of its final value from then on; model_match's limit is 20 %). The full form runs the
-    transistors to release + 3 t_s + ten reference cycles; it is chosen only if its steps (4 ps at
-    most) at the tuning transient's cost a step (a lower bound: the same stack with fewer blocks,
-    measured in this run) fit PASS_MINUTES; otherwise the two-run form: the transistors to
-    release + t_m + four reference cycles (the window's last ten cycles give the count, the power
-    and the frequency on transistors), and the settling run (behavioural oscillator and dividers fitted
-    to this run, benches/loop/settle.sp) from the release to the full form's end;
- 4. one transistor pass (benches/loop/loop.sp): pfd_en low for the hold (its end from the tuning's
-    start-up), the release placed in the same run on the feedback's measured phase (release_control),
-    then the main stretch;
- 5. figures, whatever the loop did: model_error_pct over the window, the count and the correction's
-    sign over the last ten reference cycles on transistors, power there, freq_err_ppm from the
-    settled run (the transistors in the full form, the settling run in the two-run form), each with
-    its run.
+ 2. pump currents, leakage and output capacitance at the lock point;
+ 3. the transistor pass (benches/loop/loop.sp, KLU; the default solver where KLU fails) starts at
+    once, pfd_en low for the hold (45 ns: the oscillator and the dividers run within ~10 ns; the
+    feedback's period is read from 20 ns on, docs/notes/loop-hold-length.md). Beside the hold: the
+    filter's R1, C1, C2, the detector's reset time and the static offset at the lock point, then
+    the model started at the lock point with the 100 ps step: the settling time t_s to 20 ppm and
+    the comparison window t_m (the phase error within 10 % of the step of its final value from then
+    on; model_match's limit is 20 %). The full form runs the transistors to release + 3 t_s + ten
+    reference cycles; it is chosen only if its steps (4 ps at most) at the tuning transient's cost a
+    step (a lower bound) fit PASS_MINUTES; otherwise the two-run form: the transistors to release +
+    t_m + four reference cycles (the window's last ten cycles give the count, the power and the
+    frequency on transistors), and the settling run (behavioural oscillator and dividers fitted to
+    this run, benches/loop/settle.sp) from the release to the full form's end. The pass reads the
+    window at the hold's stop (it waits for it there), places the release on the feedback's measured
+    phase (release_control), writes its state at the release, and runs the main stretch; the
+    settling run starts from that state beside the rest of the pass;
+ 4. figures, whatever the loop did: model_error_pct over the window, R15 over the main stretch,
+    the count and the correction's sign over the last ten reference cycles on transistors, power
+    there, freq_err_ppm from the settled run (the transistors in the full form, the settling run in
+    the two-run form), each with its run.
 
-Bench model (docs/notes/model-plant-tables.md):
+Bench model (docs/notes/model-plant-tables.md, model-end-tables.md), its transients as jobs on two
+workers (run_jobs), each job starting once what it needs has ended:
  1. at the corner's temperature, one transient: every code at vpreset (Gray order), then code 8
     across the window; from code 8's curve scaled by (f / f_8)^3 the codes that may lock each
     reference inside the tracking window 0.50-1.20 V; those swept over the 50 mV points around their
-    lock points in one more transient (a second for a target beyond a code's first points): each
-    lock point's vctrl, Kvco (local slope) and capacitance on vctrl (the vctrl source's step charge);
+    lock points, one transient a reference (a second for a target beyond a code's first points):
+    each lock point's vctrl, Kvco (local slope) and capacitance on vctrl (the vctrl source's step
+    charge);
  2. the pump at every lock point; the static offset, the pump's turn-on and the reset overlap
-    (pfd_offset.sp); the filter; the divider chain's delay (chain.sp);
+    (pfd_offset.sp) and the divider chain's delay (chain.sp) at the 5.00 GHz lock point; the filter;
  3. bandwidth and margin of the sampled loop L(z) (R14, model/loop.py) at every lock point of both
     references: bw_min_mhz, bw_max_mhz, pm_min_deg;
- 4. the plant's tables (model/plant.py PlantTables, plant_tables.json in the run folder): the same
-    search-and-curve transient at each end of -40..125 C that is not the corner's (the deck sets the
-    temperature), the codes the loop may close on across the window at every temperature;
+ 4. the plant's tables (model/plant.py PlantTables, plant_tables.json in the run folder): at each end
+    of -40..125 C that is not the corner's (the deck sets the temperature), one transient of codes
+    14, 12, 8 at vpreset, code 8 across the window, codes 4 and 2 at vpreset; every other code at
+    vpreset derived from the corner's table and code 8's drift scaled by (f / f_8)^k (drift_table),
+    its error on codes 4 and 12 printed; the codes the loop may close on across the window at every
+    temperature;
  5. lock_time_us (the cold start at the corner's temperature, the worse reference) and temp_hold_k
     (calibrated at one end, swept to the other, the least span held over both references and
     directions): the controller's RTL in Icarus under cocotb around the plant
-    (benches/logic/api.py), the start-up time assumed at the osc_start row's 1000 ns limit.
+    (benches/logic/api.py), two simulations at once, the start-up time assumed at the osc_start
+    row's 1000 ns limit.
 """
 
 from __future__ import annotations

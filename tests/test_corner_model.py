@@ -156,3 +156,132 @@ def test_retry_plan_runs_each_unsettled_plateau_after_its_predecessor_longer():
     # the first plateau (the start) again: no lead-in
     new0, where0 = corner.retry_plan(pl, [0])
     assert len(new0) == 1 and where0 == [0] and new0[0].length == corner.T_FIRST + (corner.T_FIRST - corner.W_FIRST)
+
+
+# ---- the loop bench's search: the codes that bracket 5.00 GHz
+
+def test_bracket_finds_the_measured_pair_around_the_target():
+    pre = {6: 5.010e9, 7: 4.952e9}
+    assert pll.bracket(pre, 5.0e9) == [6, 7]
+    # both above the target: no bracket yet (code 8 not measured)
+    assert pll.bracket({6: 5.096e9, 7: 5.033e9}, 5.0e9) is None
+    # beyond the band's ends, the end code when it is measured
+    assert pll.bracket({0: 4.95e9, 1: 4.90e9}, 5.0e9) == [0]
+    assert pll.bracket({14: 5.06e9, 15: 5.02e9}, 5.0e9) == [15]
+    # a pair of codes that are not neighbours does not bracket
+    assert pll.bracket({5: 5.06e9, 7: 4.95e9}, 5.0e9) is None
+
+
+def test_predict_bracket_from_the_measured_step():
+    # 63 MHz a code: 5.00 GHz lies 0.52 codes past code 7 (tt of run loop_tt4) -> codes 7, 8
+    assert pll.predict_bracket({6: 5.096e9, 7: 5.033e9}, 5.0e9) == [7, 8]
+    # the other side, 1.1 codes before code 6 (slow of run loop_slow2) -> codes 4, 5
+    assert pll.predict_bracket({6: 4.928e9, 7: 4.862e9}, 5.0e9) == [4, 5]
+    # the same pair given in the other order: the same answer
+    assert pll.predict_bracket({7: 4.862e9, 6: 4.928e9}, 5.0e9) == [4, 5]
+    # clipped to the band
+    assert pll.predict_bracket({0: 4.8e9, 1: 4.74e9}, 5.0e9) == [0, 1]
+    # a band that rises with the code is refused
+    with pytest.raises(pll.BenchError):
+        pll.predict_bracket({6: 4.90e9, 7: 4.96e9}, 5.0e9)
+
+
+# ---- the model bench's temperature ends: codes derived from the corner's table and the drift
+
+def _band(f_top, step_c):
+    return {c: f_top / np.sqrt(1 + step_c * c) for c in range(16)}
+
+
+def test_drift_table_follows_a_power_law_drift():
+    pre0 = _band(5.53e9, 0.0125)
+    k_true = 2.4
+    d8 = -172e6
+    true = {c: pre0[c] + d8 * (pre0[c] / pre0[8]) ** k_true for c in range(16)}
+    meas = {c: true[c] for c in (14, 12, 8, 4, 2)}
+    tab, k, err = pll.drift_table(pre0, meas)
+    assert k == pytest.approx(k_true, abs=1e-6)
+    assert set(err) == {4, 12} and max(abs(e) for e in err.values()) < 1.0
+    assert all(tab[c] == pytest.approx(true[c], abs=1.0) for c in range(16))
+    assert tab[4] == meas[4]                       # measured wins over derived
+    # a drift that is not a power law: the error on the check codes shows it (code 4 off by 5 MHz)
+    meas2 = dict(meas)
+    meas2[4] += 5e6
+    _, _, err2 = pll.drift_table(pre0, meas2)
+    assert err2[4] == pytest.approx(-5e6, abs=1e3) and abs(err2[12]) < 1.0
+
+
+def test_drift_table_refuses_mixed_signs_and_missing_codes():
+    pre0 = _band(5.53e9, 0.0125)
+    meas = {c: pre0[c] + 150e6 for c in (14, 12, 8, 4, 2)}
+    meas[14] = pre0[14] - 10e6
+    with pytest.raises(pll.BenchError):
+        pll.drift_table(pre0, meas)
+    with pytest.raises(pll.BenchError):
+        pll.drift_table(pre0, {c: pre0[c] + 150e6 for c in (8, 4, 2)})       # code 14 missing
+
+
+# ---- the model bench's jobs on two workers
+
+def test_run_jobs_respects_needs_and_order():
+    import threading
+    import time
+    seen, lock = [], threading.Lock()
+
+    def job(name, value, needs=(), pause=0.0):
+        def fn(r):
+            time.sleep(pause)
+            with lock:
+                seen.append(name)
+            return value + sum(r[n] for n in needs)      # a need's result is there when the job runs
+        return name, fn, needs
+
+    jobs = [job("a", 1, pause=0.05), job("b", 10, ("a",)), job("c", 100), job("d", 1000, ("b", "c"))]
+    res = pll.run_jobs(jobs, workers=2)
+    assert seen.index("b") > seen.index("a") and seen[-1] == "d"
+    assert res == {"a": 1, "b": 11, "c": 100, "d": 1111}
+    # a and c start at once on the two workers; c, the shorter, ends first
+    assert seen[:2] == ["c", "a"]
+    with pytest.raises(pll.BenchError):
+        pll.run_jobs([job("a", 1, ("z",))])                                     # an unknown need
+
+
+def test_run_jobs_raises_the_first_error():
+    def bad(r):
+        raise pll.BenchError("no lock point")
+    with pytest.raises(pll.BenchError, match="no lock point"):
+        pll.run_jobs([("a", bad, ()), ("b", lambda r: 1, ("a",))])
+
+
+# ---- the release state: the free-running frequency over an even count of periods
+
+def _hold_wave(t_rel, vdd=1.8):
+    """A feedback whose periods alternate 6.396 / 6.400 ns and a vctrl relaxing 10 mV with 20 ns."""
+    per = [6.396e-9, 6.400e-9]
+    e = [1.5e-9]
+    while e[-1] < t_rel + 10e-9:
+        e.append(e[-1] + per[len(e) % 2])
+    e = np.array(e)
+    t = np.arange(0, t_rel + 10e-9, 2e-12)
+    fb = np.zeros_like(t)
+    for x in e:
+        fb[(t >= x) & (t < x + 3.2e-9)] = vdd
+    vc = 0.69 + 0.01 * np.exp(-t / 20e-9)
+    return {"time": t, "v(fb)": fb, "v(vctrl)": vc, "v(xtop.xlpf.nz)": np.full_like(t, 0.69)}, e
+
+
+def test_state_at_takes_an_even_count_of_periods_and_their_mean_vctrl():
+    t_rel = 51.0e-9
+    w, e = _hold_wave(t_rel)
+    st = pll.state_at(w, 0.9, t_rel)
+    # edges after 20 ns and before the release: an even count of periods, so the mean period is the
+    # mean of the two alternating ones
+    assert st["n_periods"] % 2 == 0 and st["n_periods"] >= 4
+    assert st["t_fb"] == pytest.approx(6.398e-9, abs=0.02e-12)
+    assert st["f_free"] == pytest.approx(32 / 6.398e-9, rel=1e-5)
+    # vc_win: vctrl's mean over the span of those periods, above its value at the release (relaxing)
+    a, b = st["last_fb"] - st["n_periods"] * st["t_fb"], st["last_fb"]
+    exact = 0.69 + 0.01 * 20e-9 * (np.exp(-a / 20e-9) - np.exp(-b / 20e-9)) / (b - a)
+    assert st["vc_win"] == pytest.approx(exact, abs=2e-6)
+    assert st["vc_win"] > st["vc"]
+    with pytest.raises(pll.BenchError):
+        pll.state_at(w, 0.9, 30e-9)                # too few edges after 20 ns

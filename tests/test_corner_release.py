@@ -112,3 +112,58 @@ def test_release_figures_refuse_a_stopped_feedback():
         pll.release_figures(out + "\nrelease_n = 1\n")
     with pytest.raises(pll.BenchError):
         pll.release_figures(out)          # release_n missing
+
+
+def test_window_read_at_the_stop_and_state_written_at_the_release(tmp_path):
+    """The loop bench's form: the main stretch's length is read at the stop from a file the bench
+    writes later (the run waits for it), and the state at the release is written for the settling
+    run while the pass goes on."""
+    import threading
+    import time
+    fb_last = 202.1e-9
+    t_stop = pll.hold_stop(T_HOLD, TREF)
+    fb0 = (fb_last - 25e-12) % T_FB
+    pll.wait_script(tmp_path / "wait.sh", "win.raw", tries=400, pause_s=0.05)
+    ctl = pll.release_control(t_stop=t_stop, tref=TREF, t_fb_nom=TREF, vdd=VDD, step=STEP,
+                              period_from=t_stop - 40e-9, window_file="win.raw", wait_script="wait.sh",
+                              state="rel_state", state_vectors=("v(fb)", "v(ref_in)"))
+    text = DECK.format(vdd=VDD, fb0=fb0, fbw=T_FB / 2 - 50e-12, tfb=T_FB, refw=TREF / 2 - 80e-12, tref=TREF,
+                       tmax=t_stop + 3 * TREF + 2e-6, ctl=ctl)
+    (tmp_path / "standin.sp").write_text(text)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on this machine: the release placement cannot be checked")
+    # the window arrives a second after the run starts, when the run waits at its stop
+    writer = threading.Timer(1.0, pll.write_window, (tmp_path / "win.raw", LENGTH))
+    t0 = time.time()
+    writer.start()
+    res = subprocess.run(["ngspice", "-b", "standin.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    writer.join()
+    out = res.stdout + res.stderr
+    assert res.returncode == 0, out[-2000:]
+    assert time.time() - t0 >= 1.0
+    rel = pll.release_figures(out)
+    w = read_wrdata(tmp_path / "out.txt", ["v(fb)", "v(ref_in)", "v(pfd_en)"])
+    # the run ends at the length read from the file
+    assert w["time"][-1] == pytest.approx(rel["t_rel"] + LENGTH, abs=10e-12)
+    # the state at the release: the same figures, and the vectors up to the release, no further
+    assert pll.release_figures((tmp_path / "rel_state.rel").read_text()) == rel
+    ws = read_wrdata(tmp_path / "rel_state.txt", ["v(fb)", "v(ref_in)"])
+    assert rel["t_rel"] <= ws["time"][-1] < rel["t_rel"] + 10e-12
+    n = ws["time"].size
+    assert np.allclose(ws["v(fb)"], w["v(fb)"][:n]) and np.allclose(ws["time"], w["time"][:n])
+    assert not (tmp_path / "rel_state.part.txt").exists() and not (tmp_path / "rel_state.rel.part").exists()
+
+
+def test_window_file_and_release_control_refuse_nonsense(tmp_path):
+    with pytest.raises(pll.BenchError):
+        pll.write_window(tmp_path / "w.raw", -1e-9)
+    with pytest.raises(pll.BenchError):
+        pll.write_window(tmp_path / "w.raw", float("nan"))
+    assert not (tmp_path / "w.raw").exists()
+    with pytest.raises(pll.BenchError):          # both a length and a window file
+        pll.release_control(t_stop=1e-7, tref=TREF, t_fb_nom=TREF, vdd=VDD, step=STEP, length=1e-8,
+                            window_file="w.raw", wait_script="w.sh")
+    with pytest.raises(pll.BenchError):          # neither
+        pll.release_control(t_stop=1e-7, tref=TREF, t_fb_nom=TREF, vdd=VDD, step=STEP)

@@ -199,3 +199,22 @@ def test_sampled_loop_refuses_no_crossing_and_bad_delay():
         params(t_loop=-1e-12)
     with pytest.raises(ModelError):
         params(t_loop=float("nan"))
+
+
+def test_closed_form_filter_is_the_matrix_exponential():
+    # simulate's filter (model.loop._Charge) against Filter (expm of the augmented system): the same
+    # vc, v1 and integral of vc after pieces of 1 ps to 20 ns, charging and discharging
+    from model.loop import _Charge
+    p = params()
+    flt, cf = Filter(p), _Charge(p)
+    for vc, v1, i, h in [(0.85, 0.80, 100e-6, 50e-12), (0.70, 0.72, -100e-6, 1e-12),
+                         (0.60, 0.61, 0.0, 20e-9), (1.10, 1.00, 2e-9, 6.4e-9)]:
+        x = flt.step(np.array([vc, v1, 0.0]), i, h)
+        vb, d, ivc = cf.step(*cf.split(vc, v1), i, h)
+        vc1, v11 = cf.join(vb, d)
+        assert vc1 == pytest.approx(x[0], abs=1e-12) and v11 == pytest.approx(x[1], abs=1e-12)
+        assert ivc == pytest.approx(x[2], rel=1e-9, abs=1e-22)
+    # a swapped C1 / C2 reads differently (the closed form keeps each capacitor's place)
+    q = _Charge(params(c1=0.67e-12, c2=9.95e-12))
+    vb, d, _ = q.step(*q.split(0.85, 0.80), 100e-6, 50e-12)
+    assert abs(q.join(vb, d)[0] - flt.step(np.array([0.85, 0.80, 0.0]), 100e-6, 50e-12)[0]) > 1e-3
