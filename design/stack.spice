@@ -1,7 +1,7 @@
 * stack: current-reuse core of ebepll. PMOS LC oscillator on top, two-stage ring divide-by-2 (ILFD,
 * quadrature outputs) below, both on one current.
 *
-*   vdda -> PMOS tail (1:226 mirror of i_vco) -> vt -> cross-coupled pfet_01v8_lvt pair -> tank_p/tank_n
+*   vdda -> PMOS tail (1:240 mirror of i_vco) -> vt -> cross-coupled pfet_01v8_lvt pair -> tank_p/tank_n
 *   -> coil (outside the cell: design/coil.spice) -> centre tap ctap -> ring loads -> ring pairs
 *   -> tail switches (gates AC-coupled to tank_p / tank_n) -> vss
 *
@@ -22,8 +22,10 @@
 *   va     : ~1.46 V from the bias block (its reference, buffered and filtered), group A's gates, no DC
 *   stup   : the bias block's start-up flag, high from en until its timer ends: bypasses the tail filter
 *            and switches in the 7 boost diodes
-*   ctap   : coil centre tap, ~0.72 V at tt; settles where the ring sinks the oscillator's current
-*   div_ip/in (stage 1, I) and div_qp/qn (stage 2, Q): 2.2-2.8 GHz, DC ~0.43 V at tt, ~0.87 Vppd
+*   ctap   : coil centre tap, ~0.75 V at tt; settles where the ring sinks the oscillator's current
+*   div_ip/in (stage 1, I) and div_qp/qn (stage 2, Q): 2.1-3.1 GHz, DC ~0.41 V at tt, ~1.0 Vppd
+*   (tt figures: benches/stack.sp, code 6 at 0.85 V, schematic, 2026-12-21: 4.99 GHz, 0.48 V a side,
+*   5.58 mA; the ring's outputs 0.6-1.0 Vppd over corners in the run-folder sweeps of the same date)
 .subckt stack vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
 
 *** tail current: PMOS mirror, 1 : 240, from i_vco, which rises with temperature (design/bias.spice;
@@ -34,12 +36,14 @@
 * mirrored current, 24/1 ~6 % (docs/notes/stack-tail-clm.md)
 * diode: 24 uA at ~0.6 V source-gate at tt (inside the bias block's 0.6-1.1 V compliance)
 XPD i_vco i_vco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* start-up (R11): while stup is high the bias block sinks 8x i_vco and 7 more diodes share it (their
-* sources switched to vdda), so the tail's ratio holds while ~190 uA slews the tail gate (~47 pF) in
-* ~0.2 us instead of ~1.5 us. The switch (pfet_01v8 w 10 l 0.15, ~20 mV at 0.17 mA) opens ~20 ns
-* after the filter's bypass, as the bias block's extra sink does
-XPDB i_vco i_vco dsw vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=7
-XSDB dsw stupbd vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* start-up (R11): while stup is high the bias block sinks 8x i_vco and 7 more copies of the diode share
+* it, so the tail's ratio holds while ~190 uA slews the tail gate (~30-47 pF) in ~0.2 us instead of
+* ~1.5 us. The copies' gates are on i_vco and their drains reach it through a switch (pfet_01v8 w 10 l
+* 0.15, gate stupbd), so the switch's drop only takes their Vds: switched at their sources instead, its
+* ~60 mV came off their Vsg and the main diode took 3x its share (docs/notes/stack-boost-diodes.md).
+* The switch opens ~15 ns after the filter's bypass, as the bias block's extra sink does
+XPDB dbd i_vco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=7
+XSDB dbd stupbd i_vco vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 * stupbd: stupb delayed ~15 ns (res_high_po 0.35 x 20 um, ~19 kOhm, into a 20 x 20 um MIM)
 XRSD stupb stupbd vss sky130_fd_pr__res_high_po_0p35 l=20
 XCSD stupbd vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -68,10 +72,15 @@ XINS stupb stup vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 XPT vt tg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=240
 
 *** oscillator core: cross-coupled pfet_01v8_lvt, bodies on the common source (no body effect on headroom)
-* W = 310 um at L = 0.35 um (6 uA/um): gm ~12.5 mS at 1.9 mA (tt); -gm/2 ~1.6x the tank's loss at tt
-* (coil Q = 11), ~1.2x at 125 C; each 100 um more adds ~0.2 pF a side, taken from the bank's range
-XM1 tank_p tank_n vt vt sky130_fd_pr__pfet_01v8_lvt w=290 l=0.35 nf=29 ad=43.5 as=43.5 pd=308.82 ps=308.82
-XM2 tank_n tank_p vt vt sky130_fd_pr__pfet_01v8_lvt w=290 l=0.35 nf=29 ad=43.5 as=43.5 pd=308.82 ps=308.82
+* W = 280 um at L = 0.35 um (~10 uA/um at 2.8 mA a side, tt). Start-up margin, -gm/2 over the tank's
+* loss on the lowest code that reaches 4.80 GHz (benches/stack_margin.sp at 1.35 V, schematic,
+* 2026-12-21): 1.75 at tt (code 10), 1.40 at ss, 125 C (code 8), 1.52 at ss, -40 C (code 14), 1.65 at
+* ff, 125 C (code 5). The pair's capacitance (~40 % of the tank's, scaled from the review's 45 % at
+* 310 um: an estimate) grows with its current and swing (-50 to -75 MHz/mA at 125 C): 310 um put the
+* band's top under 5.0 GHz at ff, 125 C with the larger tail, and the tail's current makes up the gm
+* (docs/notes/stack-fast-hot-band-top.md, stack-reach-slow-hot.md)
+XM1 tank_p tank_n vt vt sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
+XM2 tank_n tank_p vt vt sky130_fd_pr__pfet_01v8_lvt w=280 l=0.35 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 
 *** varactors: two groups, each AC-coupled to the tank through MIM, gates biased through res_high_po,
 * wells on vctrl (R3). Group B's gates sit at vvar (0.85 V from the bias block), group A's at va
@@ -82,11 +91,13 @@ XCVAP tank_p gap sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCVAN tank_n gan sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCVBP tank_p gbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCVBN tank_n gbn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* units of w = 3, l = 0.18 um: short gates for Q (~6 mid-step); 36 a side in group A (~77-207 fF),
-* 40 in group B, whose step sets the reach below vpreset: with 36 the low-frequency codes reached only
-* 78-79 MHz under their 0.85 V frequency at ff (docs/notes/stack-reach-low-codes.md)
-XVAP gap vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
-XVAN gan vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=36
+* units of w = 3, l = 0.18 um: short gates for Q (~6 mid-step), ~2.1-5.8 fF each. Group B (40 a side)
+* sets the reach below vpreset, group A (46 a side) the reach above it: with 36 each the low codes
+* reached only 78-79 MHz under their 0.85 V frequency at ff, and at ss, 125 C, where the swing (and
+* with it the pair's capacitance) grows toward high vctrl, only 69 MHz above it
+* (docs/notes/stack-reach-low-codes.md, stack-reach-slow-hot.md)
+XVAP gap vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=46
+XVAN gan vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=46
 XVBP gbp vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=40
 XVBN gbn vctrl vss sky130_fd_pr__cap_var_lvt w=3 l=0.18 m=40
 * gate bias: 8.1 kOhm (settles in ~10 ns), ~14 kOhm of loss a side seen from the tank
@@ -111,7 +122,7 @@ XIN3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 
 *** oscillator bank: per bit, MIM - differential switch - MIM across the tank; m = 2^N copies of the unit
 * unit MIM 4.9 x 4.9 um (51 fF a side): ~62 MHz a step near 5 GHz (15 steps, with the varactors'
-* +-100 MHz, cover 4.5-5.6 GHz at tt)
+* +-100 MHz, cover 4.43-5.49 GHz at tt: run-folder sweep, schematic, 2026-12-21)
 XCB0P tank_p d0p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XCB0N tank_n d0n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 * unit switch 20 um: Ron ~37 Ohm, Q ~34 at 5 GHz when closed (~20 at ss, 125 C); off, ~9 fF a side remain
@@ -189,8 +200,11 @@ XRG2N g2n ctap vss sky130_fd_pr__res_high_po_0p69 l=16
 
 *** ILFD bank copy: per stage and bit, MIM - differential switch - MIM across the stage's outputs
 * unit MIM 1.5 x 1.5 um (5.4 fF a side) and a 1 um switch; m = 2^N as in the oscillator's bank: the
-* ring's self-oscillation (no clock, tt) falls 2.66 -> 2.08 GHz from code 0 to 15 as the oscillator
-* falls 5.52 -> 4.57 GHz, its centre ~5-9 % below half the oscillator's frequency
+* ring's self-oscillation (no clock, tt; first sizing, 300 Ohm loads) falls 2.66 -> 2.08 GHz from code 0
+* to 15 as the oscillator falls 5.52 -> 4.57 GHz, its centre ~5-9 % below half the oscillator's
+* frequency. With the final sizing it divides by exactly 2 over 300 divided periods at 4.55-5.23 GHz,
+* ten ends of codes that cover 4.70-5.10 GHz at tt, slow and fast, each at -40 and 125 C (run-folder runs,
+* schematic, 2026-12-21)
 XCR10P div_ip r10p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XCR10N div_in r10n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XSR10 r10p b0 r10n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
