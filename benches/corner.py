@@ -8,12 +8,13 @@ $SIGNOFF_DIR and runs them, one ngspice process at a time, one thread each. Ever
 end with its outputs present and parsed; anything else raises BenchError.
 
 What it measures:
-- tuning (`staircase`): the stack on its bench circuit (benches/loop/stack_bench.inc: coil, bias,
+- tuning (`staircase`): the stack on its bench circuit (benches/stackrun.py: coil, bias,
   the output buffer into the converter's 200 fF, the hi CML divider and the Q phases' dummy, the
   band bits through the logic's kit buffers), one transient in which vctrl and the band code step
   through plateaus. Each plateau gives the tank's frequency once settled, its swing, the ILFD's
   plain 1:2 count and, on a plateau made long for it, R15's division check; each vctrl step gives
-  the capacitance on vctrl (the charge the vctrl source delivers on it, the tank oscillating).
+  the capacitance on vctrl (the charge the vctrl source delivers on it, the tank oscillating);
+  8 ps steps at most, each frequency corrected for the trapezoidal rule (stackrun.trap_frequency).
   `search_table` steps the code at vpreset, `sweep` steps vctrl on one code;
 - pump (`pump`): up and down currents, leakage and output capacitance at a control voltage;
 - detector (`static_offset`): the edge offset at which detector and pump deliver no net charge (the
@@ -69,6 +70,11 @@ TRIES = 3
 SWING_TOL = 0.02                 # a swing that moves by more than this over the window is not settled
 FREQ_TOL = 2e-4                  # nor a frequency whose window halves differ by more than this (1 MHz)
 FREQ_TOL_CODE = 4e-4             # on a code step (the search's table: 2 MHz, a tenth of a count)
+# the tuning transients' largest step: 25 a 5 GHz cycle (trap), half the steps of 4 ps; each window's
+# frequency is corrected for the trapezoidal rule's slowing on the window's own steps
+# (stackrun.trap_frequency: code 8 at 0.85 V, tt, 27 C, schematic, 2026-12-21: 4.87308 GHz raw and
+# 4.89760 corrected at 8 ps, 4.89750 corrected at 4 ps)
+T_STEP_TUNE = 8e-12
 
 
 class BenchError(RuntimeError):
@@ -291,7 +297,8 @@ def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = Non
             p.t0 = t
             t += p.length
         steps = [Step(p.code, p.v, p.length, p.length - p.window) for p in cur]
-        res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in cur))
+        res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in cur), tmax=T_STEP_TUNE,
+                           trap_correct=True)
         run.costs.append((res.wall_s, res.steps))
         if attempt == 0:
             where = list(range(len(plats)))

@@ -101,11 +101,36 @@ MATCH_BAND = 0.10            # the comparison window ends when the model stays w
 # bias it; the hold ends at the first instant after HOLD_MIN where the hold's reference is low.
 HOLD_MIN = 45e-9
 PERIOD_FROM = 20e-9
-PASS_MINUTES = 10.0          # the full form is chosen only if its transistor pass fits this (lower bound)
+# The transistor pass's step (benches/loop/loop.sp: .tran 4p, trap). The full form is chosen only if
+# its pass fits PASS_STEPS steps of PASS_STEP (a count, never seconds): 50 000 steps took 13-15 min at
+# the 16-18 ms a step of runs loop_tt4, loop_slow2 and loop_fast1 (2026-12-21, schematic), the
+# loop bench's share of a corner; the full form (release + 3 x the settling, ~1.9 us) is ~10 times that.
+PASS_STEP = 4e-12
+PASS_STEPS = 50_000
+TEN = 10                     # the two-run form's reference cycles on transistors after the release
+# The tuning transients run at 8 ps with their frequencies corrected to continuous time
+# (corner.T_STEP_TUNE); the transistor pass at 4 ps shows a tank at f as trap_shown(f, 4 ps), 0.13 %
+# slow at 5 GHz, so its lock point is placed where that shown frequency is 5.00 GHz.
 KV_NOMINAL = 200e6           # Hz/V, to place a fine sweep before it is measured
 SEARCH_FIRST = (6, 7)        # the codes the loop bench's search measures first (one bit apart)
 SEARCH_RUNS = 3              # transients of the search at most
 WINDOW_MAX = 2e-6            # the deck's .tran end: the window loaded at the stop must end before it
+
+
+def trap_shown(f: float, h: float) -> float:
+    """The frequency (Hz) that the trapezoidal rule at equal steps h (s) shows for an oscillation at f
+    (Hz): atan(pi f h) / (pi h), the inverse of stackrun.trap_frequency's equal-step form."""
+    if not (math.isfinite(f) and f > 0 and math.isfinite(h) and 0 < f * h < 0.25):
+        raise BenchError(f"trap_shown: f {f!r} Hz with steps of {h!r} s")
+    return math.atan(math.pi * f * h) / (math.pi * h)
+
+
+def trap_needed(f_shown: float, h: float) -> float:
+    """The oscillation frequency (Hz) that the trapezoidal rule at equal steps h shows as f_shown:
+    tan(pi f_shown h) / (pi h)."""
+    if not (math.isfinite(f_shown) and f_shown > 0 and math.isfinite(h) and 0 < f_shown * h < 0.25):
+        raise BenchError(f"trap_needed: f {f_shown!r} Hz with steps of {h!r} s")
+    return math.tan(math.pi * f_shown * h) / (math.pi * h)
 
 
 def gray(n: int = 16) -> list[int]:
@@ -446,6 +471,7 @@ def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, tstop
     w = read_wrdata(run.dir / "loop_settle.txt", ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.nz)", "v(lk)"])
     w["wall_s"] = time.time() - t0
     w["steps"] = corner.accepted_steps(out, deck.name)
+    w["shift"] = shift              # the pass's time = the settling run's + shift
     return w
 
 
@@ -458,11 +484,12 @@ def loop_bench(run: Run, fig) -> None:
         run.note(f"search: code {c} at vpreset {pre[c] / 1e9:.5f} GHz")
     fig("code_5g", code, f"tuning: the nearest of the codes bracketing 5.00 GHz at vpreset, "
         f"{'; '.join(names)} ({sch})")
-    lk = lock_sweep(run, code, pre[code], F_TARGET, f"fine_c{code}")
-    cost = run.costs[-1]                  # the sweep's transient: wall seconds and steps
-    s_per_step = cost[0] / cost[1]
+    # the pass at 4 ps shows the tank 0.13 % slow: its lock point is where that shown frequency is 5.00 GHz
+    f_pass = trap_needed(F_TARGET, PASS_STEP)
+    lk = lock_sweep(run, code, pre[code], f_pass, f"fine_c{code}")
     src = f"tuning: vctrl staircase steps_fine_c{code}.sp ({sch})"
-    fig("vctrl_5g_v", lk["v_lock"], src)
+    fig("vctrl_5g_v", lk["v_lock"], f"{src}, at {f_pass / 1e9:.5f} GHz (continuous time), which the "
+        f"transistor pass's {PASS_STEP * 1e12:.0f} ps steps show as 5.00 GHz")
     fig("kvco_mhz_per_v", lk["kvco"] / 1e6, f"local slope of the 50 mV sweep, {src}")
     fig("c_stack_pf", lk["c_stack"] * 1e12, f"charge of the vctrl source on the sweep's steps, {src}")
     # 2. the pump at the lock point and the filter; the static offset runs beside the pass's hold
@@ -471,10 +498,10 @@ def loop_bench(run: Run, fig) -> None:
     fig("icp_up_ua", pm_["up"] * 1e6, f"pump.sp ({sch})")
     fig("icp_dn_ua", pm_["dn"] * 1e6, f"pump.sp ({sch})")
     fig("i_leak_na", pm_["leak"] * 1e9, f"pump.sp, current into vctrl with up and down off ({sch})")
-    loop_pass(run, fig, lk, s_per_step)
+    loop_pass(run, fig, lk)
 
 
-def pass_length(run: Run, fig, lk: dict, s_per_step: float, t_stop: float) -> dict:
+def pass_length(run: Run, fig, lk: dict, t_stop: float) -> dict:
     """Step 2's detector and filter, then step 3: the model at the lock point, the window and the
     form, fixed before the release (run beside the pass's hold)."""
     sch = f"schematic, corner {run.corner}"
@@ -494,21 +521,19 @@ def pass_length(run: Run, fig, lk: dict, s_per_step: float, t_stop: float) -> di
     t_s = settling_time(tr.ref_edges, tr.fb_edges, 0.0)
     t_m = band_time(tr.ref_edges, tr.fb_edges, STEP_TARGET, MATCH_BAND)
     len_full = 3 * t_s + 10 * tref
-    # the window starts at the model's first reference edge inside its feedback train (up to two
-    # cycles after the release) and the transistors' last paired edge comes a cycle before the end;
-    # the window's last ten cycles are the count's, the power's and the frequency's on transistors
-    len_two = t_m + 4 * tref
-    full_min = (t_stop + tref + len_full) / 4e-12 * s_per_step / 60
-    two_run = full_min > PASS_MINUTES
+    # the two-run form: ten reference cycles after the release (the first reference edge comes within
+    # a cycle of it) and the one cycle that the last paired feedback edge needs
+    len_two = (TEN + 1) * tref
+    full_steps = (t_stop + tref + len_full) / PASS_STEP
+    two_run = full_steps > PASS_STEPS
     run.note(f"model: settling {t_s * 1e9:.0f} ns, within {MATCH_BAND:.0%} of the step after {t_m * 1e9:.0f} ns;"
-             f" full form {full_min:.1f} min at >= {s_per_step * 1e3:.2f} ms a step")
+             f" full form {full_steps:.0f} steps of {PASS_STEP * 1e12:.0f} ps (limit {PASS_STEPS})")
     fig("tstop_full_us", (t_stop + tref + len_full) * 1e6, "set before the release: release + 3 x the model's"
         " settling to 20 ppm + ten reference cycles (model, this run's blocks)")
     fig("match_window_ns", t_m * 1e9, f"set before the release: the model's phase error within {MATCH_BAND:.0%}"
         " of the step of its final value from then on (model, this run's blocks)")
     fig("two_run_form", 1.0 if two_run else 0.0, f"chosen before the release: the full form's transistor pass"
-        f" would take at least {full_min:.1f} min ({s_per_step * 1e3:.2f} ms a 4 ps step, the tuning"
-        f" transient's; limit {PASS_MINUTES:.0f} min)")
+        f" would take {full_steps:.0f} steps of {PASS_STEP * 1e12:.0f} ps (limit {PASS_STEPS})")
     return dict(blk=blk, p=p, t_m=t_m, len_full=len_full, two_run=two_run,
                 length=len_two if two_run else len_full)
 
@@ -516,7 +541,7 @@ def pass_length(run: Run, fig, lk: dict, s_per_step: float, t_stop: float) -> di
 PASS_SOLVERS = (".options klu", "")      # KLU first (~15 % faster a step, the same edges); the default if it fails
 
 
-def loop_pass(run: Run, fig, lk: dict, s_per_step: float) -> None:
+def loop_pass(run: Run, fig, lk: dict) -> None:
     """Steps 3-5 of the loop bench, two processes at once at most: the transistor pass starts at
     once; beside its hold, the static offset and the model set the window, which the pass reads at
     its stop; once the pass has written its state at the release, the settling run (two-run form)
@@ -538,7 +563,7 @@ def loop_pass(run: Run, fig, lk: dict, s_per_step: float) -> None:
     tmax = t_stop + 3 * tref + WINDOW_MAX
     pool = ThreadPoolExecutor(max_workers=1)      # the second process: offset and model, then settling
     try:
-        fut_len = pool.submit(pass_length, run, fig, lk, s_per_step, t_stop)
+        fut_len = pool.submit(pass_length, run, fig, lk, t_stop)
         plan = None
         for k, solver in enumerate(PASS_SOLVERS):
             deck = run.deck("loop.sp", "loop_main.sp", VCTRL0=f"{lk['v_lock']:.5f}", FREF=repr(F_REF),
@@ -587,21 +612,41 @@ def loop_pass(run: Run, fig, lk: dict, s_per_step: float) -> None:
                  f"{solver or 'default'}")
         fig("pass_ms_per_step", wall / nsteps * 1e3, f"transistor pass loop_main.sp, this run, "
             f"{'KLU' if solver else 'default solver'} ({sch})")
-        pass_figures(run, fig, lk, plan, w, rel, st_rel)
-        if plan["two_run"]:
-            ws = fut_settle.result()
-            run.note(f"settling run: {ws['wall_s']:.0f} s, {ws['steps']} steps")
-            rs = edges(ws, "v(ref_in)", half)
-            fs = edges(ws, "v(fb)", half)
-            try:
-                ppm_s = clock.freq_err_ppm(rs, fs, N_DIV, cycles=10)
-            except MeasureError as err:
-                run.note(f"settling run freq_err_ppm: {err}")
-                ppm_s = 1e6
-            fig("freq_err_ppm", ppm_s, "settling run loop_settle.sp of the two-run form (behavioural "
-                "oscillator and dividers fitted to this run, transistor pfd, lockdet, cpump, lpf, bias; "
-                f"{sch}), started from the pass's state at the release, last ten reference cycles of the"
-                " settled run")
+        cmp_ = pass_figures(run, fig, lk, plan, w, rel, st_rel)
+        tran = f"transistor loop loop_main.sp ({sch})"
+        if not plan["two_run"]:
+            fig("model_error_pct", cmp_["err"], f"model from loop_main.sp's state at the release against "
+                f"{tran}, over the {plan['t_m'] * 1e9:.0f} ns window set before the release (full form)")
+            return
+        ws = fut_settle.result()
+        run.note(f"settling run: {ws['wall_s']:.0f} s, {ws['steps']} steps")
+        settle = ("settling run loop_settle.sp of the two-run form (behavioural oscillator and dividers "
+                  "fitted to this run at this corner; transistor pfd, lockdet, cpump, lpf, bias; "
+                  f"{sch}), started from the pass's state at the release")
+        rs = edges(ws, "v(ref_in)", half) + ws["shift"]
+        fs = edges(ws, "v(fb)", half) + ws["shift"]
+        try:
+            ppm_s = clock.freq_err_ppm(rs, fs, N_DIV, cycles=10)
+        except MeasureError as err:
+            run.note(f"settling run freq_err_ppm: {err}")
+            ppm_s = 1e6
+        fig("freq_err_ppm", ppm_s, f"{settle}, last ten reference cycles of the settled run "
+            f"({(rs[-1] - rel['t_rel']) * 1e6:.2f} us after the release)")
+        # the model against the settling run over the whole comparison window
+        t_rel, t_m = rel["t_rel"], plan["t_m"]
+        r_s, e_s = phase_error_track(rs, fs)
+        keep = r_s > t_rel
+        r_s, e_s = r_s[keep], e_s[keep]
+        fig("settle_step_ps", float(e_s[0]) * 1e12, f"{settle}, first reference edge after the release")
+        rm, em = cmp_["rm"], cmp_["em"]
+        err_s = compare.model_error_pct(r_s, e_s, rm, em, cmp_["step"], float(rm[0]), float(rm[0]) + t_m)
+        fig("model_error_settle_pct", err_s, f"model from loop_main.sp's state at the release against the "
+            f"{settle}, over the {t_m * 1e9:.0f} ns window set before the release")
+        which, worst = compare.worst_of({"transistors": cmp_["err"], "settling": err_s})
+        fig("model_error_pct", worst, "the larger of model_error_tran_pct (the model against the transistor "
+            f"pass over the {TEN} reference cycles after the release) and model_error_settle_pct (against the "
+            f"settling run over the {t_m * 1e9:.0f} ns window): the {which} run's; {sch}")
+        np.savez(run.dir / "tracks_settle.npz", r=r_s, e=e_s)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
 
@@ -618,8 +663,14 @@ def read_release(run: Run, rel_txt: Path, rel_fig: Path, half: float) -> dict:
     return dict(rel=rel, st=st)
 
 
-def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel: dict) -> None:
-    """Step 5 on the transistor pass, whatever the loop did."""
+R15_SPAN = 102e-9            # R15's window (measure.divide: 100 ns at least) over the pass's end
+R15_FROM = 12e-9             # and not before the tank and the ring run (within ~10 ns of their kicks)
+
+
+def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel: dict) -> dict:
+    """Step 5 on the transistor pass, whatever the loop did: its figures, and the model's track and
+    its error against the pass (the ten cycles after the release in the two-run form, the window in
+    the full form), for loop_pass's judgement."""
     sch = f"schematic, corner {run.corner}"
     tref = 1 / F_REF
     half = run.vdd / 2
@@ -631,11 +682,12 @@ def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel
         raise BenchError(f"loop_main.sp ended at {t[-1] * 1e9:.1f} ns, before {rel['t_end'] * 1e9:.1f} ns")
     fig("hold_ns", t_rel * 1e9, f"{tran}: the release, {PERIOD_FROM * 1e9:.0f} ns after which the feedback's"
         f" period is read; stop at {hold_stop(HOLD_MIN, tref) * 1e9:.1f} ns")
-    # R15 at the lock: the ILFD over the whole main stretch from two reference cycles after the
-    # release (closed loop, the tank within a few MHz of 5.00 GHz)
+    # R15 near the lock point: the ILFD over the pass's last R15_SPAN (the hold's end, the release and
+    # the main stretch; the tank within a few MHz of 5.00 GHz throughout), from R15_FROM at the earliest
     vd = w["v(xtop.tank_p)"] - w["v(xtop.tank_n)"]
     vdiv = w["v(xtop.div_ip)"] - w["v(xtop.div_in)"]
-    a_, b_ = t_rel + 2 * tref, float(t[-1]) - 0.5e-9
+    b_ = float(t[-1]) - 0.5e-9
+    a_ = max(b_ - R15_SPAN, R15_FROM)
     try:
         dc = divide.check_waveforms(t, vd, vdiv, a_, b_)
         ok, pp, why = dc.locked, dc.phase_pp_deg, dc.reason
@@ -643,8 +695,8 @@ def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel
         ok, pp, why = False, float("nan"), str(err)
     if not ok:
         run.note(f"R15 over the main stretch: does not divide by exactly 2: {why}")
-    fig("r15_divides", 1.0 if ok else 0.0, f"{tran}, R15 (measure.divide) over the main stretch, "
-        f"{(b_ - a_) * 1e9:.0f} ns from two reference cycles after the release")
+    fig("r15_divides", 1.0 if ok else 0.0, f"{tran}, R15 (measure.divide) over "
+        f"{a_ * 1e9:.1f}-{b_ * 1e9:.1f} ns (the release at {t_rel * 1e9:.1f} ns)")
     fig("r15_phase_pp_deg", pp if ok and math.isfinite(pp) else 360.0, f"{tran}, R15's peak-to-peak phase"
         " over the same span (360 where it does not divide)")
     ref = edges(w, "v(ref_in)", half)
@@ -678,18 +730,27 @@ def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel
     dv = float(np.interp(t_rel + 5 * tref, t, w["v(vctrl)"]) - st["vc"])
     fig("correction_sign_ok", 1.0 if np.sign(dv) == np.sign(step) else 0.0,
         f"{tran}, vctrl's move over five cycles after the release against the step's sign")
-    err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), float(rm[0]) + t_m)
-    fig("model_error_pct", err, f"model from loop_main.sp's state at the release against {tran}, over the"
-        f" {t_m * 1e9:.0f} ns window set before the release")
+    if plan["two_run"]:
+        # the ten reference cycles after the release (those of the count), as far as the track is paired
+        w_to = min(float(rm[0]) + TEN * tref, float(rt[-1]))
+        if w_to - float(rm[0]) < (TEN - 1) * tref:
+            raise BenchError(f"the transistor track pairs only {(w_to - rm[0]) / tref:.1f} reference cycles "
+                             "after the release")
+        err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), w_to)
+        fig("model_error_tran_pct", err, f"model from loop_main.sp's state at the release against {tran}, "
+            f"over the {(w_to - rm[0]) * 1e9:.1f} ns after the release's first reference edge")
+    else:
+        err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), float(rm[0]) + t_m)
     lkv = w["v(lk)"][(t >= t_from) & (t <= t_to)]
     fig("lk_high_pct", 100.0 * float(np.mean(lkv > half)), f"{tran}, lk over the last ten reference cycles")
     np.savez(run.dir / "tracks.npz", rt=rt, et=et, rm=rm, em=em, t=t[::50], vc=w["v(vctrl)"][::50],
              tm=np.asarray(tr.t), vm=np.asarray(tr.vc), step=step, t_rel=t_rel)
     if not plan["two_run"]:
         fig("freq_err_ppm", ppm_t, f"{tran}, last ten reference cycles of the settled run (full form)")
-        return
-    fig("tran_freq_err_ppm", ppm_t, f"{tran}, last ten reference cycles (two-run form: the phase still"
-        " settling; the settled figure is the settling run's)")
+    else:
+        fig("tran_freq_err_ppm", ppm_t, f"{tran}, the ten reference cycles after the release (two-run form:"
+            " the phase still settling; the settled figure is the settling run's)")
+    return dict(err=err, rm=rm, em=em, step=step)
 
 
 # ---------------------------------------------------------------- the model bench

@@ -34,3 +34,21 @@ def model_error_pct(t_tr, e_tr, t_model, e_model, step, t_from, t_to) -> float:
         raise MeasureError(f"window [{a}, {b}] holds fewer than 2 transistor samples")
     diff = np.interp(tt[sel], tm, em) - et[sel]
     return float(100.0 * np.max(np.abs(diff)) / s)
+
+
+def worst_of(named: dict) -> tuple[str, float]:
+    """The largest of several named figures (the row is judged on the larger error): (name, value).
+    An empty set, or a value that is not a finite number, raises MeasureError."""
+    if not named:
+        raise MeasureError("no figure to judge")
+    vals = {}
+    for k, v in named.items():
+        try:
+            x = float(v)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{k}: {v!r} is not a number") from None
+        if not np.isfinite(x):
+            raise MeasureError(f"{k}: {v!r} is not finite")
+        vals[k] = x
+    k = max(vals, key=vals.get)
+    return k, vals[k]

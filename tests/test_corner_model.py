@@ -285,3 +285,26 @@ def test_state_at_takes_an_even_count_of_periods_and_their_mean_vctrl():
     assert st["vc_win"] > st["vc"]
     with pytest.raises(pll.BenchError):
         pll.state_at(w, 0.9, 30e-9)                # too few edges after 20 ns
+
+
+# ---- the trapezoidal rule's shown frequency (the 4 ps pass against the corrected 8 ps tuning)
+
+def test_trap_shown_and_needed_are_inverse_and_slow_by_the_bilinear_map():
+    import sys
+    sys.path.insert(0, str(pll.ROOT / "benches"))
+    import stackrun
+    f = 5.0e9
+    shown = pll.trap_shown(f, 4e-12)
+    # (w h)^2 / 12 slow: 0.13 % at 4 ps and 5 GHz (6.6 MHz), four times that at 8 ps
+    assert (f - shown) / f == pytest.approx((2 * np.pi * f * 4e-12) ** 2 / 12, rel=0.01)
+    assert 6.0e6 < f - shown < 7.0e6
+    assert (f - pll.trap_shown(f, 8e-12)) / (f - shown) == pytest.approx(4.0, rel=0.02)
+    assert pll.trap_needed(shown, 4e-12) == pytest.approx(f, rel=1e-12)
+    assert pll.trap_needed(5e9, 4e-12) > 5e9          # the pass needs a faster tank to show 5.00 GHz
+    # the same map as stackrun.trap_frequency on equal steps
+    assert stackrun.trap_frequency(shown, np.full(50, 4e-12)) == pytest.approx(f, rel=1e-9)
+    for bad in (float("nan"), -1.0, 0.0, 1e11):
+        with pytest.raises(pll.BenchError):
+            pll.trap_shown(bad, 4e-12)
+        with pytest.raises(pll.BenchError):
+            pll.trap_needed(bad, 4e-12)

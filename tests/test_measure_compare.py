@@ -117,3 +117,23 @@ def test_garbled_tracks_are_errors():
         model_error_pct(t[::-1], e, tm, e_fn(tm), STEP, t[0], t[-1])
     with pytest.raises(MeasureError):
         model_error_pct(t, e, tm, e_fn(tm)[:-1], STEP, t[0], t[-1])
+
+
+# ---- the row judged on the larger of two comparisons (the two-run form's ten cycles and window)
+
+def test_worst_of_picks_the_larger_in_either_order():
+    from measure.compare import worst_of
+    assert worst_of({"transistors": 7.5, "settling": 12.25}) == ("settling", 12.25)
+    assert worst_of({"settling": 12.25, "transistors": 7.5}) == ("settling", 12.25)
+    assert worst_of({"transistors": 18.0, "settling": 4.0}) == ("transistors", 18.0)
+    assert worst_of({"settling": 4.0, "transistors": 18.0}) == ("transistors", 18.0)
+
+
+def test_worst_of_refuses_missing_or_garbled_figures():
+    from measure.compare import worst_of
+    with pytest.raises(MeasureError):
+        worst_of({})
+    with pytest.raises(MeasureError):
+        worst_of({"transistors": 5.0, "settling": float("nan")})
+    with pytest.raises(MeasureError):
+        worst_of({"transistors": "n/a", "settling": 3.0})
