@@ -57,8 +57,13 @@ STEP_V = 0.05                    # fine sweep step (R3: <= 50 mV)
 # varactor gates' bias resistors; a code step only re-settles the tank. The window measured is
 # the plateau's end. A plateau found unsettled is run again twice as long (TRIES runs at most).
 T_FIRST, W_FIRST = 30e-9, 10e-9
-T_VSTEP, W_VSTEP = 25e-9, 10e-9
-T_VSTEP_BIG = 40e-9              # a step of more than 0.1 V (0.85 to 1.2 V drifted 0.8 MHz over 10 ns after 15 ns)
+# a 50 mV step, measured 10-15 ns after it: 0.30 MHz short of its final value at 10 ns and 0.16 at
+# 15 ns (docs/notes/vco-plateaus.md), the same lag on each step of a monotone sweep, so that Kvco (a
+# slope) keeps it out; 0.03 MHz between the window's halves against FREQ_TOL's 1 MHz
+T_VSTEP, W_VSTEP = 15e-9, 5e-9
+# a step of more than 0.1 V, measured 25-30 ns after it (0.85 to 1.2 V drifted 0.8 MHz over 10 ns
+# after 15 ns; the gates' ~9 ns recovery leaves ~0.2 MHz between the window's halves at 25 ns)
+T_VSTEP_BIG = 30e-9
 W_CSTEP = 5e-9                   # 25 tank periods: stackrun counts 20 edges as the least that oscillates
 # a code step re-settles the tank and the bank's switch drains (biased through ~29 kOhm): longer as
 # the highest bit that changes is larger (tt, schematic: a Gray-ordered staircase of 24 ns plateaus

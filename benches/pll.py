@@ -663,6 +663,35 @@ def read_release(run: Run, rel_txt: Path, rel_fig: Path, half: float) -> dict:
     return dict(rel=rel, st=st)
 
 
+def count_window(ref, tref: float, t_end: float, t_rel: float | None = None, n: int = TEN) -> tuple[float, float]:
+    """n reference cycles bounded half a cycle before their first and after their last edge (near
+    lock no feedback edge lies there, whatever the sign of the phase error): with t_rel, the n
+    edges after it (the first must lie at least half a cycle after t_rel); without, the last n
+    edges whose half cycle after ends by t_end. BenchError where the record does not hold them."""
+    r = np.asarray(ref, dtype=float)
+    if t_rel is not None:
+        after = r[r > t_rel]
+        if after.size == 0 or after[0] - tref / 2 < t_rel:
+            raise BenchError(f"no reference edge half a cycle after the release at {t_rel * 1e9:.3f} ns")
+        a = float(after[0]) - tref / 2
+    else:
+        ok = r[r + tref / 2 <= t_end]
+        if ok.size < n:
+            raise BenchError(f"{ok.size} reference edges in the record, {n} needed")
+        a = float(ok[-1]) - (n - 0.5) * tref
+    b = a + n * tref
+    if b > t_end or r[(r > a) & (r <= b)].size != n:
+        raise BenchError(f"the record (to {t_end * 1e9:.3f} ns) does not hold {n} reference cycles from "
+                         f"{a * 1e9:.3f} ns")
+    return a, b
+
+
+def fb_count(fb, a: float, b: float) -> int:
+    """Feedback edges in (a, b]."""
+    f = np.asarray(fb, dtype=float)
+    return int(np.count_nonzero((f > a) & (f <= b)))
+
+
 R15_SPAN = 102e-9            # R15's window (measure.divide: 100 ns at least) over the pass's end
 R15_FROM = 12e-9             # and not before the tank and the ring run (within ~10 ns of their kicks)
 
@@ -701,15 +730,19 @@ def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel
         " over the same span (360 where it does not divide)")
     ref = edges(w, "v(ref_in)", half)
     fb = edges(w, "v(fb)", half)
-    t_to = ref[ref <= t[-1]][-1]
-    t_from = t_to - 10 * tref
-    fig("fb_edges_last10", float(np.count_nonzero((fb > t_from) & (fb <= t_to))),
-        f"{tran}, feedback edges in the last ten reference cycles (10 is the right count)")
+    # the count's ten cycles: the ten after the release (two-run form) or the last ten (full form),
+    # bounded half a cycle from the reference edges, where no feedback edge lies near lock
+    t_from, t_to = count_window(ref, tref, float(t[-1]), t_rel if plan["two_run"] else None)
+    span = "the ten reference cycles after the release" if plan["two_run"] else "the last ten reference cycles"
+    span += f" ({t_from * 1e9:.1f}-{t_to * 1e9:.1f} ns, half a cycle from the reference edges)"
+    fig("fb_edges_last10", float(fb_count(fb, t_from, t_to)),
+        f"{tran}, feedback edges in {span} (10 is the right count)")
     i_tot = -(w["i(vdda)"] + w["i(vddd)"])
-    fig("power_mw", power.average_power_mw(t, i_tot, run.vdd, t_from, t_to),
-        f"{tran}, vdda + vddd over the last ten reference cycles")
+    fig("power_mw", power.average_power_mw(t, i_tot, run.vdd, t_from, t_to), f"{tran}, vdda + vddd over {span}")
     try:
-        ppm_t = clock.freq_err_ppm(ref, fb, N_DIV, cycles=10)
+        # the reference edges inside the window and the one after it; the feedback's from the window on
+        n_cyc = TEN - 1 if plan["two_run"] else TEN
+        ppm_t = clock.freq_err_ppm(ref[ref > t_from], fb[fb > t_from], N_DIV, cycles=n_cyc)
     except MeasureError as err:
         run.note(f"freq_err_ppm on transistors: {err}")       # a stopped feedback: a failing figure
         ppm_t = 1e6
@@ -720,7 +753,9 @@ def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel
     r_after = ref[ref > t_rel]
     tr = model_from(p, st, t_rel, float(r_after[0]), t_rel + t_m + 8 * tref)
     rt, et = phase_error_track(ref, fb)
-    rm, em = phase_error_track(tr.ref_edges, tr.fb_edges)
+    # the model's feedback train starts at the release; before it, the free-running train it was
+    # started from: its last edge pairs the first reference edge after the release, as on transistors
+    rm, em = phase_error_track(tr.ref_edges, np.concatenate([[st["last_fb"]], tr.fb_edges]))
     keep = rt > t_rel
     rt, et = rt[keep], et[keep]
     step = float(et[0])
@@ -731,25 +766,25 @@ def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel
     fig("correction_sign_ok", 1.0 if np.sign(dv) == np.sign(step) else 0.0,
         f"{tran}, vctrl's move over five cycles after the release against the step's sign")
     if plan["two_run"]:
-        # the ten reference cycles after the release (those of the count), as far as the track is paired
-        w_to = min(float(rm[0]) + TEN * tref, float(rt[-1]))
-        if w_to - float(rm[0]) < (TEN - 1) * tref:
-            raise BenchError(f"the transistor track pairs only {(w_to - rm[0]) / tref:.1f} reference cycles "
-                             "after the release")
-        err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), w_to)
+        # the ten reference edges of the count, each with its paired feedback edge
+        r_in = rt[(rt > t_from) & (rt <= t_to)]
+        if r_in.size != TEN or abs(float(rm[0]) - float(rt[0])) > 1e-12:
+            raise BenchError(f"{r_in.size} paired transistor edges in the ten cycles after the release, the "
+                             f"model's first at {rm[0] * 1e9:.3f} ns against {rt[0] * 1e9:.3f} ns")
+        err = compare.model_error_pct(rt, et, rm, em, step, float(r_in[0]), float(r_in[-1]))
         fig("model_error_tran_pct", err, f"model from loop_main.sp's state at the release against {tran}, "
-            f"over the {(w_to - rm[0]) * 1e9:.1f} ns after the release's first reference edge")
+            f"at the {TEN} reference edges of {span}")
     else:
         err = compare.model_error_pct(rt, et, rm, em, step, float(rm[0]), float(rm[0]) + t_m)
     lkv = w["v(lk)"][(t >= t_from) & (t <= t_to)]
-    fig("lk_high_pct", 100.0 * float(np.mean(lkv > half)), f"{tran}, lk over the last ten reference cycles")
+    fig("lk_high_pct", 100.0 * float(np.mean(lkv > half)), f"{tran}, lk over {span}")
     np.savez(run.dir / "tracks.npz", rt=rt, et=et, rm=rm, em=em, t=t[::50], vc=w["v(vctrl)"][::50],
              tm=np.asarray(tr.t), vm=np.asarray(tr.vc), step=step, t_rel=t_rel)
     if not plan["two_run"]:
         fig("freq_err_ppm", ppm_t, f"{tran}, last ten reference cycles of the settled run (full form)")
     else:
-        fig("tran_freq_err_ppm", ppm_t, f"{tran}, the ten reference cycles after the release (two-run form:"
-            " the phase still settling; the settled figure is the settling run's)")
+        fig("tran_freq_err_ppm", ppm_t, f"{tran}, the nine cycles between the ten paired feedback edges after"
+            " the release (two-run form: the phase still settling; the settled figure is the settling run's)")
     return dict(err=err, rm=rm, em=em, step=step)
 
 
