@@ -80,6 +80,11 @@ FREQ_TOL_CODE = 4e-4             # on a code step (the search's table: 2 MHz, a 
 # (stackrun.trap_frequency: code 8 at 0.85 V, tt, 27 C, schematic, 2026-12-21: 4.87308 GHz raw and
 # 4.89760 corrected at 8 ps, 4.89750 corrected at 4 ps)
 T_STEP_TUNE = 8e-12
+T_STEP_SAFE = 4e-12              # the step where a transient stopped twice at 8 ps runs again
+# At 8 ps, ngspice stopped ("timestep too small") on a stepped source's edge at 69, 80, 90 and 100 ns
+# (runs loop_tt, model_tt, 2026-12-21), each time on a whole ns, and ran with the edges moved by
+# fractions of a step (stackrun's retry): each plateau is longer than asked by this odd fraction of a ps
+BREAK_NUDGE = 1.618e-12
 
 
 class BenchError(RuntimeError):
@@ -300,10 +305,21 @@ def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = Non
         t = 0.0
         for p in cur:
             p.t0 = t
-            t += p.length
-        steps = [Step(p.code, p.v, p.length, p.length - p.window) for p in cur]
-        res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in cur), tmax=T_STEP_TUNE,
-                           trap_correct=True)
+            t += p.length + BREAK_NUDGE
+        # each plateau a little longer than asked (BREAK_NUDGE), so that the edges do not fall on
+        # whole ns (docs/notes/model-step-8ps.md); the window stays the plateau's last `window`
+        steps = [Step(p.code, p.v, p.length + BREAK_NUDGE, p.length - p.window + BREAK_NUDGE) for p in cur]
+        try:
+            res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in cur), tmax=T_STEP_TUNE,
+                               trap_correct=True)
+        except BenchError as err:
+            # ngspice stopped on a source's breakpoint twice (stackrun moves the edges once): the
+            # same transient at 4 ps, where the bench ran before without it (docs/notes/model-step-8ps.md)
+            if "timestep too small" not in str(err).lower():
+                raise
+            run.note(f"{name}: {err}; run again at {T_STEP_SAFE * 1e12:.0f} ps")
+            res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in cur), tmax=T_STEP_SAFE,
+                               trap_correct=True)
         run.costs.append((res.wall_s, res.steps))
         if attempt == 0:
             where = list(range(len(plats)))

@@ -446,32 +446,69 @@ def model_from(p: LoopParams, st: dict, t_rel: float, first_ref: float, t_end: f
     return simulate(p, s0, first_ref, t_end)
 
 
-def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, tstop: float) -> dict:
+SETTLE_PRE = 8e-9            # the settling run's time before the release (a feedback and a reference edge)
+SETTLE_VECTORS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.nz)", "v(lk)"]
+
+
+def grid_offset(edges, t0: float, period: float, t_from: float, t_to: float) -> float:
+    """The mean offset (s) of the edges inside [t_from, t_to] from the grid t0 + k period, each
+    wrapped into (-period / 2, period / 2]. BenchError where no edge lies inside, or where the
+    edges' offsets spread by more than a tenth of the period (not one grid)."""
+    e = np.asarray(edges, dtype=float)
+    e = e[(e >= t_from) & (e <= t_to)]
+    if e.size == 0:
+        raise BenchError(f"no edge in [{t_from * 1e9:.3f}, {t_to * 1e9:.3f}] ns to place against its grid")
+    d = (e - t0) / period
+    d = (d - np.ceil(d - 0.5)) * period
+    if np.ptp(d) > 0.1 * period:
+        raise BenchError(f"edge offsets {d * 1e12} ps from one grid spread too far")
+    return float(np.mean(d))
+
+
+def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, d_buf: float, tstop: float) -> dict:
     """The two-run form's settling run: behavioural oscillator and dividers, fitted to the tuning
     sweep (a quadratic about the lock point) and to the transistor loop's free-running frequency at
     the mean vctrl it ran at, from the transistors' state at the release (time shifted so that the
-    release falls at 2 ns)."""
+    release falls at SETTLE_PRE). The feedback's and the reference's edges are placed on the pass's
+    (its feedback edges last_fb + k t_fb; its reference source re-timed to ref_src, its buffer
+    d_buf after the source's edge): a first run of the deck to the release measures where the
+    behavioural feedback (its output's RC into the fb loads) and the deck's reference buffer put
+    them, and the second, the settling run, starts with those offsets taken out."""
     v, f = lk["v_tab"], lk["f_tab"]
     c2, c1, c0 = np.polyfit(v - lk["v_lock"], f, 2)
     dw = st["vc_win"] - lk["v_lock"]
     f0 = c0 + (st["f_free"] - (c0 + c1 * dw + c2 * dw ** 2))
     tref = 1 / F_REF
-    shift = t_rel - 2e-9
-    # the divided phase at the new t = 0 that puts its edges on the transistor loop's before the release
-    theta0 = -2 * np.pi * (((st["last_fb"] - shift) / st["t_fb"]) % 1.0)
-    ref_delay = (ref_src - shift) % tref
-    deck = run.deck("settle.sp", "loop_settle.sp", F0=f"{f0:.6e}", V0=f"{lk['v_lock']:.5f}",
-                    KV=f"{c1:.6e}", KV2=f"{c2:.6e}", VMIN=f"{v[0]:.4f}", VMAX=f"{v[-1]:.4f}",
-                    VC=f"{st['vc']:.6f}", V1=f"{st['v1']:.6f}", X0=f"{np.cos(theta0):.9f}",
-                    Y0=f"{np.sin(theta0):.9f}", FREF=repr(F_REF), REFDELAY=f"{ref_delay:.6e}",
-                    TREL=f"{t_rel - shift:.6e}", TSTOP=f"{tstop - shift:.6e}", OUT="loop_settle.txt",
-                    CSTACK=f"{lk['c_stack']:.6e}")
-    t0 = time.time()
-    out = run.ngspice(deck, minutes=60)
-    w = read_wrdata(run.dir / "loop_settle.txt", ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.nz)", "v(lk)"])
+    half = run.vdd / 2
+    shift = t_rel - SETTLE_PRE
+    fb0 = st["last_fb"] - shift                   # a feedback edge of the pass, in the settling run's time
+    ref0 = ref_src - shift + d_buf                # a reference edge (buffer output) of the pass, likewise
+    d_fb = d_ref = 0.0
+    for tag, t_end in (("_cal", SETTLE_PRE), ("", tstop - shift)):
+        # the divided phase at t = 0 that puts the feedback's edges on the pass's, less its delay
+        theta0 = -2 * np.pi * (((fb0 - d_fb) / st["t_fb"]) % 1.0)
+        deck = run.deck("settle.sp", f"loop_settle{tag}.sp", F0=f"{f0:.6e}", V0=f"{lk['v_lock']:.5f}",
+                        KV=f"{c1:.6e}", KV2=f"{c2:.6e}", VMIN=f"{v[0]:.4f}", VMAX=f"{v[-1]:.4f}",
+                        VC=f"{st['vc']:.6f}", V1=f"{st['v1']:.6f}", X0=f"{np.cos(theta0):.9f}",
+                        Y0=f"{np.sin(theta0):.9f}", FREF=repr(F_REF), REFDELAY=f"{(ref_src - shift - d_ref) % tref:.6e}",
+                        TREL=f"{SETTLE_PRE:.6e}", TSTOP=f"{t_end:.6e}", OUT=f"loop_settle{tag}.txt",
+                        CSTACK=f"{lk['c_stack']:.6e}")
+        t0 = time.time()
+        out = run.ngspice(deck, minutes=60)
+        w = read_wrdata(run.dir / f"loop_settle{tag}.txt", SETTLE_VECTORS)
+        fe = clock.crossings(w["time"], w["v(fb)"], half, "rise")
+        re_ = clock.crossings(w["time"], w["v(ref_in)"], half, "rise")
+        # the edges after the first ns (the initial conditions' settling) and before the release
+        e_fb = grid_offset(fe, fb0, st["t_fb"], 1e-9, SETTLE_PRE)
+        e_ref = grid_offset(re_, ref0, tref, 1e-9, SETTLE_PRE)
+        run.note(f"loop_settle{tag}: feedback {e_fb * 1e12:+.2f} ps, reference {e_ref * 1e12:+.2f} ps from the "
+                 f"pass's edges before the release (delays taken out: {d_fb * 1e12:.2f}, {d_ref * 1e12:.2f} ps)")
+        if tag:
+            d_fb, d_ref = e_fb, e_ref
     w["wall_s"] = time.time() - t0
     w["steps"] = corner.accepted_steps(out, deck.name)
     w["shift"] = shift              # the pass's time = the settling run's + shift
+    w["align_ps"] = (e_fb * 1e12, e_ref * 1e12)
     return w
 
 
@@ -583,7 +620,7 @@ def loop_pass(run: Run, fig, lk: dict) -> None:
                         if plan["two_run"]:
                             r_ = st_rel["rel"]
                             fut_settle = pool.submit(settle_run, run, lk, st_rel["st"], r_["t_rel"],
-                                                     r_["ref_src"], r_["t_rel"] + plan["len_full"])
+                                                     r_["ref_src"], r_["d_buf"], r_["t_rel"] + plan["len_full"])
                     time.sleep(0.5)
                 out = run.finish(sp, minutes=150, paused=True)
             except Exception as err:
@@ -620,35 +657,46 @@ def loop_pass(run: Run, fig, lk: dict) -> None:
             return
         ws = fut_settle.result()
         run.note(f"settling run: {ws['wall_s']:.0f} s, {ws['steps']} steps")
-        settle = ("settling run loop_settle.sp of the two-run form (behavioural oscillator and dividers "
-                  "fitted to this run at this corner; transistor pfd, lockdet, cpump, lpf, bias; "
-                  f"{sch}), started from the pass's state at the release")
-        rs = edges(ws, "v(ref_in)", half) + ws["shift"]
-        fs = edges(ws, "v(fb)", half) + ws["shift"]
-        try:
-            ppm_s = clock.freq_err_ppm(rs, fs, N_DIV, cycles=10)
-        except MeasureError as err:
-            run.note(f"settling run freq_err_ppm: {err}")
-            ppm_s = 1e6
-        fig("freq_err_ppm", ppm_s, f"{settle}, last ten reference cycles of the settled run "
-            f"({(rs[-1] - rel['t_rel']) * 1e6:.2f} us after the release)")
-        # the model against the settling run over the whole comparison window
-        t_rel, t_m = rel["t_rel"], plan["t_m"]
-        r_s, e_s = phase_error_track(rs, fs)
-        keep = r_s > t_rel
-        r_s, e_s = r_s[keep], e_s[keep]
-        fig("settle_step_ps", float(e_s[0]) * 1e12, f"{settle}, first reference edge after the release")
-        rm, em = cmp_["rm"], cmp_["em"]
-        err_s = compare.model_error_pct(r_s, e_s, rm, em, cmp_["step"], float(rm[0]), float(rm[0]) + t_m)
-        fig("model_error_settle_pct", err_s, f"model from loop_main.sp's state at the release against the "
-            f"{settle}, over the {t_m * 1e9:.0f} ns window set before the release")
-        which, worst = compare.worst_of({"transistors": cmp_["err"], "settling": err_s})
-        fig("model_error_pct", worst, "the larger of model_error_tran_pct (the model against the transistor "
-            f"pass over the {TEN} reference cycles after the release) and model_error_settle_pct (against the "
-            f"settling run over the {t_m * 1e9:.0f} ns window): the {which} run's; {sch}")
-        np.savez(run.dir / "tracks_settle.npz", r=r_s, e=e_s)
+        settle_figures(run, fig, plan, rel, cmp_, ws)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
+
+
+def settle_figures(run: Run, fig, plan: dict, rel: dict, cmp_: dict, ws: dict) -> None:
+    """The two-run form's figures from the settling run: freq_err_ppm, the model against it over
+    the window, and model_error_pct, the larger of that and the model against the transistors over
+    the ten cycles after the release (cmp_, from pass_figures)."""
+    sch = f"schematic, corner {run.corner}"
+    half = run.vdd / 2
+    settle = ("settling run loop_settle.sp of the two-run form (behavioural oscillator and dividers "
+              "fitted to this run at this corner; transistor pfd, lockdet, cpump, lpf, bias; "
+              f"{sch}), started from the pass's state at the release")
+    rs = edges(ws, "v(ref_in)", half) + ws["shift"]
+    fs = edges(ws, "v(fb)", half) + ws["shift"]
+    try:
+        ppm_s = clock.freq_err_ppm(rs, fs, N_DIV, cycles=10)
+    except MeasureError as err:
+        run.note(f"settling run freq_err_ppm: {err}")
+        ppm_s = 1e6
+    fig("freq_err_ppm", ppm_s, f"{settle}, last ten reference cycles of the settled run "
+        f"({(rs[-1] - rel['t_rel']) * 1e6:.2f} us after the release)")
+    # the model against the settling run over the whole comparison window
+    t_rel, t_m = rel["t_rel"], plan["t_m"]
+    r_s, e_s = phase_error_track(rs, fs)
+    keep = r_s > t_rel
+    r_s, e_s = r_s[keep], e_s[keep]
+    fig("settle_step_ps", float(e_s[0]) * 1e12, f"{settle}, first reference edge after the release")
+    fig("settle_align_ps", max(abs(x) for x in ws["align_ps"]), f"{settle}: the largest offset of its feedback "
+        "and reference edges before the release from the pass's, after the calibration run's delays were taken out")
+    rm, em = cmp_["rm"], cmp_["em"]
+    err_s = compare.model_error_pct(r_s, e_s, rm, em, cmp_["step"], float(rm[0]), float(rm[0]) + t_m)
+    fig("model_error_settle_pct", err_s, f"model from loop_main.sp's state at the release against the "
+        f"{settle}, over the {t_m * 1e9:.0f} ns window set before the release")
+    which, worst = compare.worst_of({"transistors": cmp_["err"], "settling": err_s})
+    fig("model_error_pct", worst, "the larger of model_error_tran_pct (the model against the transistor "
+        f"pass over the {TEN} reference cycles after the release) and model_error_settle_pct (against the "
+        f"settling run over the {t_m * 1e9:.0f} ns window): the {which} run's; {sch}")
+    np.savez(run.dir / "tracks_settle.npz", r=r_s, e=e_s)
 
 
 def read_release(run: Run, rel_txt: Path, rel_fig: Path, half: float) -> dict:

@@ -308,3 +308,104 @@ def test_trap_shown_and_needed_are_inverse_and_slow_by_the_bilinear_map():
             pll.trap_shown(bad, 4e-12)
         with pytest.raises(pll.BenchError):
             pll.trap_needed(bad, 4e-12)
+
+
+# ---- the tuning transient at 8 ps, run again at 4 ps where ngspice stops on a breakpoint
+
+class _Q:
+    """A measured plateau as stackrun gives it (settled, dividing)."""
+
+    def __init__(self, f):
+        from types import SimpleNamespace
+        self.oscillating, self.f_hz, self.swing_vpk, self.c_vctrl_f = True, f, 0.48, None
+        self.df_halves_hz, self.dswing_rel, self.divides = 0.0, 0.0, True
+        self.div = SimpleNamespace(ratio=2.0, r15=False, phase_pp_deg=None, reason="")
+
+
+def _fake_stackrun(monkeypatch, fail_at: dict):
+    import stackrun
+    from types import SimpleNamespace
+    calls = []
+
+    class FakeSR:
+        def __init__(self, run):
+            pass
+
+        def run_steps(self, steps, name, temp=None, r15=False, tmax=None, trap_correct=False):
+            calls.append((name, tmax, trap_correct))
+            msg = fail_at.get(tmax)
+            if msg:
+                raise pll.BenchError(msg)
+            return SimpleNamespace(wall_s=1.0, steps=100, plateaus=[_Q(5e9 - 6e7 * s.code) for s in steps])
+
+    monkeypatch.setattr(stackrun, "StackRun", FakeSR)
+    return calls
+
+
+class _Run:
+    costs: list = []
+
+    def note(self, text):
+        pass
+
+
+def test_staircase_runs_at_8ps_and_again_at_4ps_only_on_a_stopped_step(monkeypatch):
+    import corner
+    plats = corner.plateau_list([(6, 0.85), (7, 0.85)])
+    calls = _fake_stackrun(monkeypatch, {})
+    corner.staircase(_Run(), "t", plats)
+    assert calls == [("steps_t", 8e-12, True)]
+    assert plats[1].f == pytest.approx(5e9 - 7 * 6e7)
+    plats = corner.plateau_list([(6, 0.85), (7, 0.85)])
+    calls = _fake_stackrun(monkeypatch, {8e-12: "steps_t.sp: ngspice failed (exit 1): doAnalyses: TRAN:  "
+                                         "Timestep too small; time = 8e-08"})
+    corner.staircase(_Run(), "t", plats)
+    assert calls == [("steps_t", 8e-12, True), ("steps_t", 4e-12, True)]
+    # any other failure is raised, not run again
+    plats = corner.plateau_list([(6, 0.85), (7, 0.85)])
+    calls = _fake_stackrun(monkeypatch, {8e-12: "steps_t.sp: ngspice failed (exit 1): singular matrix"})
+    with pytest.raises(pll.BenchError, match="singular"):
+        corner.staircase(_Run(), "t", plats)
+    assert len(calls) == 1
+    # stopped at 4 ps too: raised
+    plats = corner.plateau_list([(6, 0.85), (7, 0.85)])
+    _fake_stackrun(monkeypatch, {8e-12: "Timestep too small", 4e-12: "Timestep too small"})
+    with pytest.raises(pll.BenchError):
+        corner.staircase(_Run(), "t", plats)
+
+
+# ---- the settling run's edges placed on the pass's, and the count's ten cycles
+
+def test_grid_offset_wraps_each_edge_onto_the_nearest_grid_point():
+    per = 6.4e-9
+    e = 1.3e-9 + np.arange(5) * per + 27e-12
+    assert pll.grid_offset(e, 1.3e-9 + 100 * per, per, 0, 1e-6) == pytest.approx(27e-12, abs=1e-16)
+    # early edges read negative, and a grid origin a period away changes nothing
+    assert pll.grid_offset(e - 54e-12, 1.3e-9 - per, per, 0, 1e-6) == pytest.approx(-27e-12, abs=1e-16)
+    # only the edges inside the window count
+    e2 = np.concatenate([e[:2] + 1.0e-9, e[2:]])
+    assert pll.grid_offset(e2, 1.3e-9, per, 2 * per, 1e-6) == pytest.approx(27e-12, abs=1e-16)
+    with pytest.raises(pll.BenchError):
+        pll.grid_offset(e, 1.3e-9, per, 1e-6, 2e-6)                  # no edge in the window
+    with pytest.raises(pll.BenchError):
+        pll.grid_offset(e2, 1.3e-9, per, 0, 1e-6)                     # two grids, not one
+
+
+def test_count_window_is_half_a_cycle_off_the_reference_edges():
+    tref = T_REF
+    ref = 58.5e-9 + np.arange(11) * tref
+    ref = np.concatenate([[32.16e-9, 38.56e-9, 44.96e-9], ref])       # the hold's edges before the release
+    a, b = pll.count_window(ref, tref, 123.6e-9, t_rel=53.2e-9)
+    assert a == pytest.approx(58.5e-9 - tref / 2) and b == pytest.approx(a + 10 * tref)
+    # a phase error crossing zero inside: fb late by 100 ps at the first edge, early by 7 ps at the
+    # eleventh; the half-cycle bounds count ten either way (bounds on the edges counted eleven)
+    fb = ref[3:] + np.linspace(100e-12, -7e-12, 11)
+    assert pll.fb_count(fb, a, b) == 10
+    assert pll.fb_count(fb, ref[3], ref[13]) == 11
+    # without a release: the last ten cycles whose half cycle after ends in the record
+    a2, b2 = pll.count_window(ref, tref, 123.6e-9)
+    assert b2 == pytest.approx(ref[-2] + tref / 2)
+    with pytest.raises(pll.BenchError):
+        pll.count_window(ref, tref, 110e-9, t_rel=53.2e-9)             # the record ends too soon
+    with pytest.raises(pll.BenchError):
+        pll.count_window(ref, tref, 123.6e-9, t_rel=56.0e-9)            # an edge too near the release

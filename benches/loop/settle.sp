@@ -1,10 +1,12 @@
 * settling run of the loop bench's two-run form: the loop of pll_top with the stack, its coil, the
 * output buffer and the whole divider chain replaced by the behavioural oscillator-and-divider
 * (design/behavioural/vcodiv_beh.spice), fitted to the same run's tuning sweep and to the transistor
-* loop's free-running frequency; bias, pfd, lockdet, cpump, lpf and the logic-clock divider are the
-* transistor cells, wired as in design/pll_top.spice. It starts from the transistor loop's state at
-* the release (filter voltages, feedback phase; the time shifted so that the release falls at 2 ns)
-* and runs to the end of the full form.
+* loop's free-running frequency; bias, pfd, lockdet, cpump, lpf, vwin and the logic-clock dividers are
+* the transistor cells, wired and loaded as in design/pll_top.spice. It starts from the transistor
+* loop's state at the release (filter voltages, feedback phase; the time shifted so that the release
+* falls at 8 ns) and runs to the end of the full form. A first run of the same deck to the release
+* only gives the behavioural feedback's and the reference buffer's delays, which the bench takes out
+* of the second run's starting phases (benches/pll.py, settle_run).
 * Filled in by benches/pll.py: @HEADER@ @NETLIST@ @F0@ @V0@ @KV@ @KV2@ @VMIN@ @VMAX@ @VC@ @V1@
 * @X0@ @Y0@ @FREF@ @REFDELAY@ @TREL@ @TSTOP@ @OUT@ @CSTACK@
 .include @HEADER@
@@ -35,10 +37,17 @@ Xrh i_div_hi i_div_hi 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 Xrl i_div_lo i_div_lo 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrb i_buf i_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the reference's wire as pll_top has it (~50 um)
+cw_ref_in ref_in 0 7.5f
 Xosc vctrl fb vddd 0 vcodiv_beh f0=@F0@ v0=@V0@ kv=@KV@ kv2=@KV2@ n=32 vmin=@VMIN@ vmax=@VMAX@
 cw_fb fb 0 22.5f
 Xtspc_fb vddd 0 fb fb_div2 tspc_div2
 Xtspc_ref vddd 0 ref_in clk_ref2 tspc_div2
+* the logic clocks' wires to the logic (~150 um each) and its inputs (~2 fF), as in pll_top and loop.sp
+cw_fb_div2 fb_div2 0 22.5f
+cw_clk_ref2 clk_ref2 0 22.5f
+c_logic_fb_div2 fb_div2 0 2f
+c_logic_clk_ref2 clk_ref2 0 2f
 Xpfd vddd 0 ref_in fb pfd_en_b up upb dn dnb pfd
 Xlockdet vddd 0 ref_in fb up dn lk lockdet
 Xcp vdda 0 i_cp up upb dn dnb preset_b vpreset t2_b t1_b t0_b vctrl cpump
@@ -46,7 +55,15 @@ cw_up up 0 4.5f
 cw_upb upb 0 4.5f
 cw_dn dn 0 4.5f
 cw_dnb dnb 0 4.5f
+cw_lk lk 0 22.5f
+c_logic_lk lk 0 2f
 Xlpf vctrl 0 lpf
+* the window comparator on vctrl, its outputs to the logic (~300 um each), as in pll_top
+Xvwin vdda 0 en_b vctrl vhi vlo vwin
+cw_vhi vhi 0 45f
+cw_vlo vlo 0 45f
+c_logic_vhi vhi 0 2f
+c_logic_vlo vlo 0 2f
 * the stack's capacitance on vctrl (varactor wells, the 150 um route), measured by the same run at the lock
 * point (benches/loop/stack_cv.sp): the behavioural oscillator has none of its own
 c_stack_load vctrl 0 @CSTACK@
