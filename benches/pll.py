@@ -16,30 +16,37 @@ Bench loop (architecture: "the transistor loop"), two ngspice processes at once 
     one transient, then, where 5.00 GHz lies outside them, the pair their frequency step predicts;
     the band falls monotonically with the code), then that code with vctrl stepped in 50 mV steps
     around the lock point (one transient); Kvco is the local slope at the lock point (R3) and the
-    capacitance on vctrl the charge the vctrl source delivers on the steps, the tank oscillating;
+    capacitance on vctrl the charge the vctrl source delivers on the steps, the tank oscillating.
+    The tuning runs at 8 ps steps with its frequencies corrected to continuous time; the lock point
+    is where the transistor pass's 4 ps steps show 5.00 GHz (trap_needed);
  2. pump currents, leakage and output capacitance at the lock point;
  3. the transistor pass (benches/loop/loop.sp, KLU; the default solver where KLU fails) starts at
     once, pfd_en low for the hold (45 ns: the oscillator and the dividers run within ~10 ns; the
-    feedback's period is read from 20 ns on, docs/notes/loop-hold-length.md). Beside the hold: the
-    filter's R1, C1, C2, the detector's reset time and the static offset at the lock point, then
-    the model started at the lock point with the 100 ps step: the settling time t_s to 20 ppm and
-    the comparison window t_m (the phase error within 10 % of the step of its final value from then
-    on; model_match's limit is 20 %). The full form runs the transistors to release + 3 t_s + ten
-    reference cycles; it is chosen only if its steps (4 ps at most) at the tuning transient's cost a
-    step (a lower bound) fit PASS_MINUTES; otherwise the two-run form: the transistors to release +
-    t_m + four reference cycles (the window's last ten cycles give the count, the power and the
-    frequency on transistors), and the settling run (behavioural oscillator and dividers fitted to
-    this run, benches/loop/settle.sp) from the release to the full form's end. The pass reads the
-    window at the hold's stop (it waits for it there), places the release on the feedback's measured
-    phase (release_control), writes its state at the release, and runs the main stretch; the
-    settling run starts from that state beside the rest of the pass;
- 4. figures, whatever the loop did: model_error_pct over the window, R15 over the main stretch,
-    the count and the correction's sign over the last ten reference cycles on transistors, power
-    there, freq_err_ppm from the settled run (the transistors in the full form, the settling run in
-    the two-run form), each with its run.
+    feedback's period is read from 20 ns on, over the four periods the hold's end leaves: see
+    HOLD_MIN). Beside the hold: the filter's R1, C1, C2, the detector's reset time and the static
+    offset at the lock point, then the model started at the lock point with the 100 ps step: the
+    settling time t_s to 20 ppm and the comparison window t_m (the phase error within 10 % of the
+    step of its final value from then on; model_match's limit is 20 %). The full form runs the
+    transistors to release + 3 t_s + ten reference cycles; it is chosen only if that pass fits
+    PASS_STEPS steps of 4 ps (a count, never seconds); otherwise the two-run form that the
+    specification's check allows: the transistors to release + eleven reference cycles (the ten
+    after the release and the one that the last paired feedback edge needs), and the settling run
+    (behavioural oscillator and dividers fitted to this run at this corner, transistor detector,
+    pump, filter, bias and vwin; benches/loop/settle.sp) from the release to the full form's end.
+    The pass reads its length at the hold's stop (it waits for it there), places the release on
+    the feedback's measured phase (release_control), writes its state at the release, and runs the
+    main stretch; the settling run starts from that state beside the rest of the pass (a first run
+    of its deck to the release places its edges on the pass's: settle_run);
+ 4. figures, whatever the loop did, each with its run: on transistors, over the ten cycles after
+    the release (count_window), the count of feedback edges, the correction's sign, power and lk,
+    and R15 over the pass's last 102 ns; freq_err_ppm from the settled run (the settling run in
+    the two-run form); model_error_pct, the larger of the model against the transistors over the
+    ten cycles (model_error_tran_pct) and against the settling run over the window t_m
+    (model_error_settle_pct); in the full form, the model against the transistors over t_m.
 
 Bench model (docs/notes/model-plant-tables.md, model-end-tables.md), its transients as jobs on two
-workers (run_jobs), each job starting once what it needs has ended:
+workers (run_jobs), each job starting once what it needs has ended; every stack transient at 8 ps
+steps with its frequencies corrected for the trapezoidal rule (benches/corner.py, staircase):
  1. at the corner's temperature, one transient: every code at vpreset (Gray order), then code 8
     across the window; from code 8's curve scaled by (f / f_8)^3 the codes that may lock each
     reference inside the tracking window 0.50-1.20 V; those swept over the 50 mV points around their
@@ -447,6 +454,7 @@ def model_from(p: LoopParams, st: dict, t_rel: float, first_ref: float, t_end: f
 
 
 SETTLE_PRE = 8e-9            # the settling run's time before the release (a feedback and a reference edge)
+SETTLE_CAL = 40e-9           # its calibration run: free-running (pfd_en low) over ~6 feedback periods
 SETTLE_VECTORS = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xlpf.nz)", "v(lk)"]
 
 
@@ -465,33 +473,54 @@ def grid_offset(edges, t0: float, period: float, t_from: float, t_to: float) -> 
     return float(np.mean(d))
 
 
+def grid_drift(edges, t0: float, period: float, t_from: float, t_to: float) -> tuple[float, float]:
+    """A free-running edge train against the grid t0 + k period: the line through the edges'
+    offsets from their nearest grid points against time, over [t_from, t_to]. Returns (its offset
+    at t = 0, the train's own period). BenchError with fewer than 3 edges, or offsets that leave
+    the line by more than 2 ps (not one free-running train)."""
+    e = np.asarray(edges, dtype=float)
+    e = e[(e >= t_from) & (e <= t_to)]
+    if e.size < 3:
+        raise BenchError(f"{e.size} edges in [{t_from * 1e9:.3f}, {t_to * 1e9:.3f}] ns: a period needs 3")
+    o = e - t0 - np.round((e - t0) / period) * period
+    s_, d = np.polyfit(e, o, 1)
+    if np.max(np.abs(o - (d + s_ * e))) > 2e-12:
+        raise BenchError(f"edge offsets {o * 1e12} ps do not lie on a line")
+    return float(d), float(period / (1 - s_))
+
+
 def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, d_buf: float, tstop: float) -> dict:
     """The two-run form's settling run: behavioural oscillator and dividers, fitted to the tuning
     sweep (a quadratic about the lock point) and to the transistor loop's free-running frequency at
     the mean vctrl it ran at, from the transistors' state at the release (time shifted so that the
-    release falls at SETTLE_PRE). The feedback's and the reference's edges are placed on the pass's
-    (its feedback edges last_fb + k t_fb; its reference source re-timed to ref_src, its buffer
-    d_buf after the source's edge): a first run of the deck to the release measures where the
-    behavioural feedback (its output's RC into the fb loads) and the deck's reference buffer put
-    them, and the second, the settling run, starts with those offsets taken out."""
+    release falls at SETTLE_PRE). Its feedback continues the pass's (edges last_fb + k t_fb), its
+    reference the pass's (the source re-timed to ref_src, the buffer d_buf after the source's
+    edge). A calibration run of the same deck, free-running (pfd_en low) for SETTLE_CAL, measures
+    the behavioural feedback's delay (its output's RC into the fb loads), its frequency (the
+    trapezoidal rule at up to 50 ps slows its divided phase) and the deck's reference buffer's
+    delay; the settling run starts with those taken out: its oscillator's phase, its f0, and its
+    reference source's delay."""
     v, f = lk["v_tab"], lk["f_tab"]
     c2, c1, c0 = np.polyfit(v - lk["v_lock"], f, 2)
     dw = st["vc_win"] - lk["v_lock"]
     f0 = c0 + (st["f_free"] - (c0 + c1 * dw + c2 * dw ** 2))
+    dv = st["vc"] - lk["v_lock"]
+    f_want = f0 + c1 * dv + c2 * dv ** 2          # what the fit asks at the release's vctrl (held in the calibration)
     tref = 1 / F_REF
     half = run.vdd / 2
     shift = t_rel - SETTLE_PRE
     fb0 = st["last_fb"] - shift                   # a feedback edge of the pass, in the settling run's time
     ref0 = ref_src - shift + d_buf                # a reference edge (buffer output) of the pass, likewise
-    d_fb = d_ref = 0.0
-    for tag, t_end in (("_cal", SETTLE_PRE), ("", tstop - shift)):
+    d_fb = d_ref = df0 = 0.0
+    for tag, t_rel_deck, t_end in (("_cal", SETTLE_CAL, SETTLE_CAL), ("", SETTLE_PRE, tstop - shift)):
         # the divided phase at t = 0 that puts the feedback's edges on the pass's, less its delay
         theta0 = -2 * np.pi * (((fb0 - d_fb) / st["t_fb"]) % 1.0)
-        deck = run.deck("settle.sp", f"loop_settle{tag}.sp", F0=f"{f0:.6e}", V0=f"{lk['v_lock']:.5f}",
+        deck = run.deck("settle.sp", f"loop_settle{tag}.sp", F0=f"{f0 + df0:.6e}", V0=f"{lk['v_lock']:.5f}",
                         KV=f"{c1:.6e}", KV2=f"{c2:.6e}", VMIN=f"{v[0]:.4f}", VMAX=f"{v[-1]:.4f}",
                         VC=f"{st['vc']:.6f}", V1=f"{st['v1']:.6f}", X0=f"{np.cos(theta0):.9f}",
-                        Y0=f"{np.sin(theta0):.9f}", FREF=repr(F_REF), REFDELAY=f"{(ref_src - shift - d_ref) % tref:.6e}",
-                        TREL=f"{SETTLE_PRE:.6e}", TSTOP=f"{t_end:.6e}", OUT=f"loop_settle{tag}.txt",
+                        Y0=f"{np.sin(theta0):.9f}", FREF=repr(F_REF),
+                        REFDELAY=f"{(ref_src - shift - d_ref) % tref:.6e}",
+                        TREL=f"{t_rel_deck:.6e}", TSTOP=f"{t_end:.6e}", OUT=f"loop_settle{tag}.txt",
                         CSTACK=f"{lk['c_stack']:.6e}")
         t0 = time.time()
         out = run.ngspice(deck, minutes=60)
@@ -501,14 +530,21 @@ def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, d_buf
         # the edges after the first ns (the initial conditions' settling) and before the release
         e_fb = grid_offset(fe, fb0, st["t_fb"], 1e-9, SETTLE_PRE)
         e_ref = grid_offset(re_, ref0, tref, 1e-9, SETTLE_PRE)
-        run.note(f"loop_settle{tag}: feedback {e_fb * 1e12:+.2f} ps, reference {e_ref * 1e12:+.2f} ps from the "
-                 f"pass's edges before the release (delays taken out: {d_fb * 1e12:.2f}, {d_ref * 1e12:.2f} ps)")
         if tag:
-            d_fb, d_ref = e_fb, e_ref
+            d_fb, t_act = grid_drift(fe, fb0, st["t_fb"], 1e-9, SETTLE_CAL)
+            d_ref = e_ref
+            df0 = f_want - N_DIV / t_act
+            run.note(f"loop_settle_cal: feedback {d_fb * 1e12:+.2f} ps at t = 0, {N_DIV / t_act / 1e9:.6f} GHz "
+                     f"against {f_want / 1e9:.6f} GHz asked; reference {e_ref * 1e12:+.2f} ps from the pass's")
+        else:
+            run.note(f"loop_settle: feedback {e_fb * 1e12:+.2f} ps, reference {e_ref * 1e12:+.2f} ps from the pass's "
+                     f"edges before the release (taken out: {d_fb * 1e12:.2f}, {d_ref * 1e12:.2f} ps, "
+                     f"f0 {df0 / 1e6:+.3f} MHz)")
     w["wall_s"] = time.time() - t0
     w["steps"] = corner.accepted_steps(out, deck.name)
     w["shift"] = shift              # the pass's time = the settling run's + shift
     w["align_ps"] = (e_fb * 1e12, e_ref * 1e12)
+    w["df0_hz"] = df0
     return w
 
 
@@ -688,8 +724,16 @@ def settle_figures(run: Run, fig, plan: dict, rel: dict, cmp_: dict, ws: dict) -
     fig("settle_step_ps", float(e_s[0]) * 1e12, f"{settle}, first reference edge after the release")
     fig("settle_align_ps", max(abs(x) for x in ws["align_ps"]), f"{settle}: the largest offset of its feedback "
         "and reference edges before the release from the pass's, after the calibration run's delays were taken out")
+    fig("settle_f0_cal_mhz", ws["df0_hz"] / 1e6, f"{settle}: the behavioural oscillator's f0 correction from its "
+        "calibration run (free-running at the release's vctrl against the frequency its fit asks there)")
     rm, em = cmp_["rm"], cmp_["em"]
-    err_s = compare.model_error_pct(r_s, e_s, rm, em, cmp_["step"], float(rm[0]), float(rm[0]) + t_m)
+    # from the first reference edge after the release (the same edge in both runs, their buffers'
+    # delays within a ps: settle_align_ps) over the window t_m
+    a_ = max(float(rm[0]), float(r_s[0]))
+    if abs(float(rm[0]) - float(r_s[0])) > 0.25 / F_REF:
+        raise BenchError(f"the settling run's first reference edge after the release ({r_s[0] * 1e9:.3f} ns) is "
+                         f"not the pass's ({rm[0] * 1e9:.3f} ns)")
+    err_s = compare.model_error_pct(r_s, e_s, rm, em, cmp_["step"], a_, a_ + t_m)
     fig("model_error_settle_pct", err_s, f"model from loop_main.sp's state at the release against the "
         f"{settle}, over the {t_m * 1e9:.0f} ns window set before the release")
     which, worst = compare.worst_of({"transistors": cmp_["err"], "settling": err_s})

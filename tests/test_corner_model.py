@@ -409,3 +409,25 @@ def test_count_window_is_half_a_cycle_off_the_reference_edges():
         pll.count_window(ref, tref, 110e-9, t_rel=53.2e-9)             # the record ends too soon
     with pytest.raises(pll.BenchError):
         pll.count_window(ref, tref, 123.6e-9, t_rel=56.0e-9)            # an edge too near the release
+
+
+def test_grid_drift_reads_the_delay_at_zero_and_the_trains_own_period():
+    per = 6.3951e-9
+    t_own = per * (1 + 420e-6)                     # a train 420 ppm slow
+    e = 29.9e-12 + 7.2e-9 - per + np.arange(8) * t_own     # its first edge 29.9 ps after the grid's
+    d, t_act = pll.grid_drift(e, 7.2e-9, per, 1e-9, 60e-9)
+    assert t_act == pytest.approx(t_own, rel=1e-9)
+    # the line's offset at t = 0: the first edge's 29.9 ps less the drift up to that edge
+    assert d == pytest.approx(29.9e-12 - e[0] * (t_own - per) / t_own, abs=1e-15)
+    # a fast train: the period shorter, the same delay read
+    e2 = 29.9e-12 + np.arange(8) * per * (1 - 300e-6)
+    d2, t2 = pll.grid_drift(e2, 0.0, per, 0, 60e-9)
+    t2_own = per * (1 - 300e-6)
+    assert t2 == pytest.approx(t2_own, rel=1e-9) and t2 < per
+    assert d2 == pytest.approx(29.9e-12 - e2[0] * (t2_own - per) / t2_own, abs=1e-15)
+    with pytest.raises(pll.BenchError):
+        pll.grid_drift(e[:2], 7.2e-9, per, 0, 60e-9)                   # two edges give no period
+    e3 = e.copy()
+    e3[4] += 10e-12
+    with pytest.raises(pll.BenchError):
+        pll.grid_drift(e3, 7.2e-9, per, 0, 60e-9)                      # not one free-running train
