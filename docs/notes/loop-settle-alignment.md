@@ -1,4 +1,4 @@
-# Loop bench: the settling run started 50 ps off the transistor pass's phase step
+# Loop bench: the settling run started 50 ps off the transistor pass's phase step, 1.4 MHz slow
 
 **Seen:** run loop_tt (tt, 27 C, commit 149764a, schematic). The settling run of the two-run form,
 started from the transistor pass's state at the release, saw the feedback 153.8 ps late at the first
@@ -20,3 +20,22 @@ oscillator's phase and its reference source's delay (`settle_run` in benches/pll
 offset is printed (`settle_align_ps`), and the model against the settling run is printed
 (`model_error_settle_pct`) beside the model against the transistors (`model_error_tran_pct`);
 model_error_pct is the larger.
+
+**Seen next:** run loop_tt_b (commit db5a2e7): the settling run's edges before the release lay
+within 1.9 ps of the pass's (the feedback's delay 29.9 ps and the reference's 0.9 ps taken out),
+its first phase error 100.7 ps against 103.1 ps on transistors, and still the model missed it by
+58.8 % over the window; its phase error fell more slowly than both the model's and the
+transistors' over the first ten cycles.
+
+**Cause:** the behavioural oscillator's divided phase, a quadrature pair integrated by the
+trapezoidal rule at up to 50 ps steps, runs slow: free-running for 40 ns at the release's vctrl it
+ran 5.002047 GHz where its fit asked 5.003431 GHz (-277 ppm; run loop_tt, commit 9c7cc70), so the
+free-running frequency that the pass and the model start from (5.00377 GHz, 755 ppm above lock)
+was short by a third in the settling run.
+
+**Fix:** the calibration run runs free (pfd_en low) for 40 ns; the line through its feedback
+edges' offsets from the pass's grid gives the delay at t = 0 and the train's own period
+(`grid_drift`), and the settling run starts with f0 raised by the shortfall (1.383 MHz at tt,
+printed as `settle_f0_cal_mhz`). Run loop_tt (commit 9c7cc70): edges within 2.8 ps of the pass's,
+the model against the settling run 36.0 % (58.8 % before), against the transistors 5.67 %; what
+remains is docs/notes/loop-settle-model-gap.md.

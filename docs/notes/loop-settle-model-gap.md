@@ -1,0 +1,25 @@
+# Loop bench: the settling run departs from the model and the transistors (model_match not met)
+
+**Seen:** run loop_tt (tt, 27 C, commit 9c7cc70, schematic; the two-run form). The model, started
+from the transistor pass's state at the release, matched the transistors within 5.67 % of the
+103 ps step at the ten reference edges after the release (`model_error_tran_pct`), and missed the
+settling run by 36.0 % over the 346 ns window (`model_error_settle_pct`): model_match is judged on
+the larger, 36.0 % against its 20 % limit. At the tenth edge after the release the phase error read
+-3.4 ps on transistors, -1.0 ps in the model and +17.8 ps in the settling run; the model then
+overshot to -63 ps where the settling run reached -32 ps; both settled at the same control voltage
+(0.8298 V and 0.8302 V at 200 ns) and the settling run's frequency error over its last ten cycles
+was 0.11 ppm. The settling run's edges before the release lay within 2.8 ps of the pass's and its
+oscillator ran at the asked frequency (docs/notes/loop-settle-alignment.md).
+
+**Cause (open):** the charge the settling run's pump delivered in each of its first cycles, read
+from its filter's voltages (C1 v1 + C_vctrl vctrl across each cycle, 0.844 pF on vctrl), was
+3.0-9.2 fC at phase errors of 42-100 ps and -0.8 fC at 31.6 ps, alternating from cycle to cycle;
+the detector and pump measured alone (pfd_offset.sp, same run) give about 100 uA per ps of phase
+from a zero at -17.0 ps, which is 6-12 fC there. The settling run's only differences on the
+detector's inputs are its feedback edge (the behavioural oscillator's 1 kOhm output into the fb
+wire, the detector, the lock detector and the logic-clock divider: a slower edge than the
+transistor tspc_div2's) and the bias block's loads (stand-in diodes for the stack and the dividers).
+Not yet separated: a run of the settling deck with the feedback through a kit buffer (the
+transistor divider's edge) would tell which.
+
+**Fix:** none yet. The figure stays open at 36.0 % (best), with both comparisons printed.
