@@ -39,7 +39,12 @@ Xrc i_c2c i_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 Xrb i_buf i_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the reference's wire as pll_top has it (~50 um)
 cw_ref_in ref_in 0 7.5f
-Xosc vctrl fb vddd 0 vcodiv_beh f0=@F0@ v0=@V0@ kv=@KV@ kv2=@KV2@ n=32 vmin=@VMIN@ vmax=@VMAX@
+Xosc vctrl fb_beh vddd 0 vcodiv_beh f0=@F0@ v0=@V0@ kv=@KV@ kv2=@KV2@ n=32 vmin=@VMIN@ vmax=@VMAX@
+* the divided clock reaches fb through a kit buffer, as the transistor divider's last stage drives it:
+* a real edge on the detector's input (the behavioural output's own 1 kOhm edge read 3-9 fC a cycle
+* where the detector gives 6-12 fC: docs/notes/loop-settle-model-gap.md); its delay is the
+* calibration run's to take out
+Xbfb fb_beh 0 0 vddd vddd fb sky130_fd_sc_hd__buf_2
 cw_fb fb 0 22.5f
 Xtspc_fb vddd 0 fb fb_div2 tspc_div2
 Xtspc_ref vddd 0 ref_in clk_ref2 tspc_div2
