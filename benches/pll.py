@@ -477,14 +477,15 @@ def grid_drift(edges, t0: float, period: float, t_from: float, t_to: float) -> t
     """A free-running edge train against the grid t0 + k period: the line through the edges'
     offsets from their nearest grid points against time, over [t_from, t_to]. Returns (its offset
     at t = 0, the train's own period). BenchError with fewer than 3 edges, or offsets that leave
-    the line by more than 2 ps (not one free-running train)."""
+    the line by more than 5 ps (not one free-running train; the feedback's periods alternate by a
+    few ps with the logic-clock divider's state)."""
     e = np.asarray(edges, dtype=float)
     e = e[(e >= t_from) & (e <= t_to)]
     if e.size < 3:
         raise BenchError(f"{e.size} edges in [{t_from * 1e9:.3f}, {t_to * 1e9:.3f}] ns: a period needs 3")
     o = e - t0 - np.round((e - t0) / period) * period
     s_, d = np.polyfit(e, o, 1)
-    if np.max(np.abs(o - (d + s_ * e))) > 2e-12:
+    if np.max(np.abs(o - (d + s_ * e))) > 5e-12:      # the fb's periods alternate by up to ~6 ps
         raise BenchError(f"edge offsets {o * 1e12} ps do not lie on a line")
     return float(d), float(period / (1 - s_))
 
@@ -504,8 +505,6 @@ def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, d_buf
     c2, c1, c0 = np.polyfit(v - lk["v_lock"], f, 2)
     dw = st["vc_win"] - lk["v_lock"]
     f0 = c0 + (st["f_free"] - (c0 + c1 * dw + c2 * dw ** 2))
-    dv = st["vc"] - lk["v_lock"]
-    f_want = f0 + c1 * dv + c2 * dv ** 2          # what the fit asks at the release's vctrl (held in the calibration)
     tref = 1 / F_REF
     half = run.vdd / 2
     shift = t_rel - SETTLE_PRE
@@ -533,6 +532,10 @@ def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, d_buf
         if tag:
             d_fb, t_act = grid_drift(fe, fb0, st["t_fb"], 1e-9, SETTLE_CAL)
             d_ref = e_ref
+            # what the fit asks at the calibration's mean vctrl (vctrl relaxes ~2 mV toward v1 there,
+            # the pump off: runs loop_tt, loop_slow)
+            dv = waveform.time_average(w["time"], w["v(vctrl)"], 1e-9, SETTLE_CAL) - lk["v_lock"]
+            f_want = f0 + c1 * dv + c2 * dv ** 2
             df0 = f_want - N_DIV / t_act
             run.note(f"loop_settle_cal: feedback {d_fb * 1e12:+.2f} ps at t = 0, {N_DIV / t_act / 1e9:.6f} GHz "
                      f"against {f_want / 1e9:.6f} GHz asked; reference {e_ref * 1e12:+.2f} ps from the pass's")
@@ -725,7 +728,7 @@ def settle_figures(run: Run, fig, plan: dict, rel: dict, cmp_: dict, ws: dict) -
     fig("settle_align_ps", max(abs(x) for x in ws["align_ps"]), f"{settle}: the largest offset of its feedback "
         "and reference edges before the release from the pass's, after the calibration run's delays were taken out")
     fig("settle_f0_cal_mhz", ws["df0_hz"] / 1e6, f"{settle}: the behavioural oscillator's f0 correction from its "
-        "calibration run (free-running at the release's vctrl against the frequency its fit asks there)")
+        "calibration run (free-running, against the frequency its fit asks at the run's mean vctrl)")
     rm, em = cmp_["rm"], cmp_["em"]
     # from the first reference edge after the release (the same edge in both runs, their buffers'
     # delays within a ps: settle_align_ps) over the window t_m
@@ -776,6 +779,20 @@ def count_window(ref, tref: float, t_end: float, t_rel: float | None = None, n: 
         raise BenchError(f"the record (to {t_end * 1e9:.3f} ns) does not hold {n} reference cycles from "
                          f"{a * 1e9:.3f} ns")
     return a, b
+
+
+def track_freq_ppm(r, e) -> float:
+    """The feedback's frequency error (ppm, positive fast) between the first and last of paired
+    edges: reference edges r and the phase errors e (feedback minus reference) at them; the
+    feedback's span is (r[-1] + e[-1]) - (r[0] + e[0]) for the reference's r[-1] - r[0]."""
+    r = np.asarray(r, dtype=float)
+    e = np.asarray(e, dtype=float)
+    if r.size < 2 or r.size != e.size or not (np.all(np.isfinite(r)) and np.all(np.isfinite(e))):
+        raise BenchError("a frequency needs two paired edges or more")
+    span_fb = (r[-1] + e[-1]) - (r[0] + e[0])
+    if not r[-1] > r[0] or not span_fb > 0:
+        raise BenchError("paired edges out of order")
+    return float(((r[-1] - r[0]) / span_fb - 1.0) * 1e6)
 
 
 def fb_count(fb, a: float, b: float) -> int:
@@ -831,13 +848,12 @@ def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel
         f"{tran}, feedback edges in {span} (10 is the right count)")
     i_tot = -(w["i(vdda)"] + w["i(vddd)"])
     fig("power_mw", power.average_power_mw(t, i_tot, run.vdd, t_from, t_to), f"{tran}, vdda + vddd over {span}")
-    try:
-        # the reference edges inside the window and the one after it; the feedback's from the window on
-        n_cyc = TEN - 1 if plan["two_run"] else TEN
-        ppm_t = clock.freq_err_ppm(ref[ref > t_from], fb[fb > t_from], N_DIV, cycles=n_cyc)
-    except MeasureError as err:
-        run.note(f"freq_err_ppm on transistors: {err}")       # a stopped feedback: a failing figure
-        ppm_t = 1e6
+    if not plan["two_run"]:
+        try:
+            ppm_t = clock.freq_err_ppm(ref, fb, N_DIV, cycles=TEN)
+        except MeasureError as err:
+            run.note(f"freq_err_ppm on transistors: {err}")       # a stopped feedback: a failing figure
+            ppm_t = 1e6
     # the release: the state measured on this pass, the model from it, and the comparison
     st = state_at(w, half, t_rel)
     if abs(st["f_free"] - st_rel["st"]["f_free"]) > 1.0 or abs(st["vc"] - st_rel["st"]["vc"]) > 1e-6:
@@ -864,6 +880,7 @@ def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel
             raise BenchError(f"{r_in.size} paired transistor edges in the ten cycles after the release, the "
                              f"model's first at {rm[0] * 1e9:.3f} ns against {rt[0] * 1e9:.3f} ns")
         err = compare.model_error_pct(rt, et, rm, em, step, float(r_in[0]), float(r_in[-1]))
+        ppm_t = track_freq_ppm(r_in, et[(rt > t_from) & (rt <= t_to)])
         fig("model_error_tran_pct", err, f"model from loop_main.sp's state at the release against {tran}, "
             f"at the {TEN} reference edges of {span}")
     else:
@@ -875,7 +892,7 @@ def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel
     if not plan["two_run"]:
         fig("freq_err_ppm", ppm_t, f"{tran}, last ten reference cycles of the settled run (full form)")
     else:
-        fig("tran_freq_err_ppm", ppm_t, f"{tran}, the nine cycles between the ten paired feedback edges after"
+        fig("tran_freq_err_ppm", ppm_t, f"{tran}, the nine cycles between the ten paired edges after"
             " the release (two-run form: the phase still settling; the settled figure is the settling run's)")
     return dict(err=err, rm=rm, em=em, step=step)
 

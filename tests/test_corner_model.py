@@ -428,6 +428,21 @@ def test_grid_drift_reads_the_delay_at_zero_and_the_trains_own_period():
     with pytest.raises(pll.BenchError):
         pll.grid_drift(e[:2], 7.2e-9, per, 0, 60e-9)                   # two edges give no period
     e3 = e.copy()
-    e3[4] += 10e-12
+    e3[4] += 12e-12
     with pytest.raises(pll.BenchError):
         pll.grid_drift(e3, 7.2e-9, per, 0, 60e-9)                      # not one free-running train
+
+
+def test_track_freq_ppm_from_paired_edges():
+    tref = T_REF
+    r = 58.5e-9 + np.arange(10) * tref
+    # the feedback 1000 ppm fast: each of its periods tref / 1.001, the phase error falling
+    fb = r[0] + 100e-12 + np.arange(10) * tref / 1.001
+    assert pll.track_freq_ppm(r, fb - r) == pytest.approx(1000.0, rel=1e-9)
+    slow = r[0] - 5e-12 + np.arange(10) * tref * 1.0005
+    assert pll.track_freq_ppm(r, slow - r) == pytest.approx(1e6 / 1.0005 - 1e6, rel=1e-9)
+    assert pll.track_freq_ppm(r, np.full(10, -17e-12)) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(pll.BenchError):
+        pll.track_freq_ppm(r[:1], [0.0])
+    with pytest.raises(pll.BenchError):
+        pll.track_freq_ppm(r, (fb - r)[:9])
