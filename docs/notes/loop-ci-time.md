@@ -1,71 +1,76 @@
 # Loop and model benches: the time a corner takes
 
-**Seen:** a clean-clone `.ci/run` took 109 minutes on an 8-core CI machine; the loop bench's main
-transistor pass (1.27 us at 4 ps steps, after a 0.2 us hold pass that it simulated again) took 74-76
-minutes at 14 ms a step there. Each tuning point was its own ngspice process (a start-up of 40 ns
-or more each), and the static-offset deck ran 16 cycles at 1 ps steps.
+**Seen:** the last CI run hit its 120-minute limit. On this machine (shared by 8-10 ngspice runs,
+2026-12-21, schematic) the loop bench took 48-61 min a corner, 33-41 min of it its transistor pass
+(hold, release and a 333-461 ns comparison window: ~120 000 steps of 4 ps at 16-18 ms a step; runs
+loop_tt4, loop_slow2, loop_fast1), and the model bench 44 min at tt (run model_tt4) and hit its
+time-out at slow. The budget is 22 core-minutes a corner for each bench (two processes at once
+count twice) and pytest under 60 s.
 
-**Cause:** work simulated twice (the hold), a comparison window (1 us) longer than the step's
-response needs, a frequency count (ten reference cycles) taken on transistors after the phase had
-settled, and tuning points bought one process at a time.
+**Cause:** the transistor pass carried the whole comparison window (the full form's choice was
+made from seconds a step); every stack transient ran at 4 ps; vctrl plateaus were 25 ns (40 ns for
+large steps) where the settling they wait for is mostly done in 15 ns (docs/notes/vco-plateaus.md);
+and at 8 ps ngspice stopped on whole-ns edges, each stopped try a partial run thrown away
+(docs/notes/model-step-8ps.md).
 
 **Fix:**
-- one transistor pass: the hold, the release placed on the feedback's phase and the main stretch
-  are one ngspice transient (stop, measure, alter, resume: `release_control` in benches/pll.py,
-  docs/notes/loop-hold-phase.md); the hold is 80 ns at least (the oscillator is kicked with 200 fC,
-  as benches/stackrun.py does, and runs within a few ns; the feedback's period is read over the
-  hold's last 60 ns);
-- the comparison window is set before the run from the model: until the model's phase error stays
-  within 10 % of the step of its final value (371 ns at tt against the old 1 us); the transistors run
-  to that window and four cycles, and the window's last ten cycles give the count, the power and the
-  frequency on transistors; the settled frequency error is the settling run's (behavioural
-  oscillator and dividers, transistor detector, pump, filter and bias), from the release to the full
-  form's end, at 50 ps steps at most (it had 20 ps);
-- the choice of the form is made before the run from a lower bound of the pass's cost: its 4 ps
-  steps at the tuning transient's cost a step, measured in the same run (the stack's bench circuit
-  is a part of the loop deck);
-- tuning is one transient a code staircase (benches/stackrun.py): the loop bench steps codes 4-11 at
-  vpreset in one run and then the lock code's vctrl in 50 mV steps in another, its point nearest the
-  lock held 100 ns for R15's check; the static offset runs 8 cycles at 2 ps steps and gives the reset
-  overlap and the pump's turn-on too (the reset deck is gone).
+- the loop bench in the two-run form that the specification's check allows: the transistor pass
+  is the hold (45 ns, as short as the feedback's period reading needs: four periods after 20 ns),
+  the release with its phase step and eleven reference cycles (the ten after the release and the
+  one that the last paired feedback edge needs): 31 200-31 600 steps of 4 ps. The count, the
+  correction's sign, power and lk come from those ten cycles on transistors
+  (docs/notes/loop-count-window.md); freq_err_ppm from the settling run (behavioural oscillator and
+  dividers fitted at the corner, transistor detector, pump, filter, bias and vwin, placed on the
+  pass's edges by a calibration run: docs/notes/loop-settle-alignment.md); model_error_pct the
+  larger of the model against the transistors over the ten cycles and against the settling run
+  over the window. The full form is chosen only if its pass fits PASS_STEPS (50 000) steps: a
+  count, never seconds (it would need ~458 000);
+- every tuning transient of both benches at 8 ps steps with the frequency of each window corrected
+  for the trapezoidal rule (benches/stackrun.py, trap_frequency); the loop bench's lock point is
+  placed where the 4 ps pass shows 5.00 GHz (0.13 % above it in continuous time, `trap_needed`);
+- vctrl plateaus of 15 ns measured over their last 5 ns (30 ns for a step of more than 0.1 V):
+  on code 6 at tt the sweep's points read 0.13-0.21 MHz below the 25 ns plateaus' (runs loop_tt_a
+  and loop_tt_b), the same on each point, Kvco 224.3 against 225.0 MHz/V and the step
+  capacitances within 1 %;
+- plateaus nudged off whole ns (1.618 ps each), and a transient that stops twice run again at 4 ps.
 
-**What it costs now** (this machine, shared with four other designers' runs, 8-10 ngspice processes
-on 8 cores, 2026-12-21, schematic; one ngspice process at a time in each bench):
+**What it costs now** (this machine, shared by 8-10 ngspice processes, 2026-12-21, schematic; at
+most two ngspice processes at once in each bench; "ngspice" is the sum over processes, the
+core-minutes):
 
-| step | loop bench, tt (run loop_tt4, commit 88cbe03) | steps | wall |
+| step | loop bench, tt (run loop_tt_c, commit 9c7cc70) | steps | wall |
 |---|---|---|---|
-| codes 4-11 at vpreset, one transient | 143 ns | 35 842 | 164 s |
-| code 7 in 50 mV steps, R15 plateau 100 ns | 230 ns | 57 574 | 235 s |
-| pump, filter | operating point, ac | - | 1 s |
-| static offset, reset, turn-on (8 cycles, 2 ps) | 53 ns | - | 131 s |
-| transistor pass: hold to 94 ns, release at 98 ns, window 371 ns | 495 ns | 124 682 | 2011 s (16.1 ms a step) |
-| settling run (behavioural oscillator and dividers), release to 1.95 us | 1.86 us | 42 572 | 320 s |
-| whole bench | | | 48.0 min |
+| codes 6, 7 at vpreset, one transient (8 ps) | 42 ns | 5 315 | 27 s |
+| code 6 in 50 mV steps, five points (8 ps) | 90 ns | 11 333 | 68 s |
+| pump, filter | operating point, ac | - | 2 s |
+| static offset, reset, turn-on (beside the pass's hold) | | - | 155 s |
+| transistor pass: hold to 49.6 ns, release at 53.2 ns, ten cycles (KLU) | 123.6 ns | 31 179 | 396 s (12.7 ms a step) |
+| settling run's calibration, free-running | 40 ns | - | 11 s |
+| settling run, release to 1.83 us (beside the pass) | 1.78 us | 40 734 | 315 s |
+| whole bench | | | 10.3 min wall, 16.2 min ngspice |
 
-The loop bench at slow (run loop_slow2, commit 1680866, the stack of 56030be): codes 4-11 179 s and
-two bank steps measured again 165 s, the lock code's sweep 257 s, two static-offset runs 294 s (the
-first started 70 ps off at slow), the transistor pass 2458 s (147 692 steps to 586 ns: the window is
-461 ns there, 16.6 ms a step), the settling run 291 s (46 684 steps): 61.1 min. At fast (run
-loop_fast1, commit c578c63): the transistor pass 2030 s (115 052 steps to 457 ns, window 333 ns, 17.6
-ms a step), the settling run 293 s: 51.5 min.
+The loop bench at slow (run loop_slow, 125 C; started at commit 9c7cc70 with the settling deck of
+commit 49a0c9b, the same code throughout): codes 6, 7 and then 5 (two transients, 51 s), code 5's
+sweep 65 s, static offset 174 s, the pass 470 s (31 633 steps, 14.9 ms a step), calibration 14 s,
+settling run 426 s: 12.9 min wall, 20.0 min ngspice.
 
-| step | model bench, tt (run model_tt4, commit 1513fdb) | steps | wall |
+| step | model bench, tt (run model_tt, commit 0d0c013) | steps | wall |
 |---|---|---|---|
-| 16 codes at vpreset and code 8 across the window, at 27 C | 431 ns | 107 914 | 464 s |
-| four lock codes in 50 mV steps, one transient | 415 ns | 103 884 | 470 s |
-| static offset; chain delay | | | 157 s; 114 s |
-| the same search-and-curve at -40 C; at 125 C (run twice whole: one unsettled bank step) | 431 ns; 431 + 478 ns | | 492 s; 430 + 440 s |
-| the controller's RTL around the plant: 2 cold starts, 4 temperature sweeps | | | ~3 min |
-| whole bench | | | 44.4 min |
+| 16 codes at vpreset and code 8 across the window, 27 C (8 ps) | 391 ns | 49 035 | 240 s (+33 s stopped try) |
+| codes 14, 12, 8, 4, 2 at vpreset and code 8 across the window, -40 C | 250 ns | 31 353 | 175 s (+49 s) |
+| the same at 125 C | 250 ns | 31 351 | 133 s (+68 s) |
+| codes 5, 6, 7 around 5.00 GHz, one transient | 180 ns | 22 601 | 94 s (+68 s) |
+| codes 9, 10, 11 around 4.80 GHz, one transient | 180 ns | 22 601 | 128 s (+66 s) |
+| pump at each lock point (5); filter | | | 7 s |
+| static offset; chain delay | | | 175 s; 87 s |
+| the controller's RTL around the plant: 2 cold starts, 4 temperature sweeps (two at once) | | | 69 s of processes |
+| whole bench | | | 12.4 min wall, 22.1 min ngspice (4.7 min of it stopped tries) |
 
-The transistor pass's steps are set by the design (4 ps at most, trap): 124 682 steps where the old
-bench ran 0.2 us + 1.27 us (~368 000 steps); its cost a step here was 16 ms with the machine full
-(5.2 ms in run A of the README, 27.5 min for 318 785 steps with few runs beside it; about 14 ms
-in the clean-clone CI run of commit 2391017). At 5 ms a step the loop bench would
-take about 21 minutes at tt and the model bench about 30 (its stack transients run at ~3-4 ms a
-step): both above the 15 minutes aimed at. What would cut further, not done: a shorter comparison
-window (10 % of the step is the least that separates a 20 % gap from the response's tail), the
-search at the range's ends from fewer codes (every code at vpreset is asked of the plant), and the
-chain and offset decks folded into the tuning transient. Since this table, a plateau found unsettled
-is measured again in a short transient of its own (commit 1680866), not the whole staircase (the
-125 C search above ran twice, 440 s more).
+The stopped tries were at whole-ns edges; the loop runs since the nudge (loop_tt_b, loop_tt_c,
+loop_slow: seven tuning transients) had none. Without them the model bench's ngspice time at tt is
+17.4 min, with the RTL's ~1.2 core-minutes ~19 core-minutes; the loop bench's 16.2 (tt) and 20.0
+(slow).
+
+**Not done / open:** the model bench at slow and fast and the loop bench at fast were not run in
+this form. model_match at tt is not met (docs/notes/loop-settle-model-gap.md). pytest: 244 cases
+in 24-29 s here.
