@@ -49,6 +49,10 @@ core-minutes):
 | settling run, release to 1.83 us (beside the pass) | 1.78 us | 40 734 | 315 s |
 | whole bench | | | 10.3 min wall, 16.2 min ngspice |
 
+The last run at tt (run loop_tt, commit 204bdc0, the settling deck's kit buffer on fb): tuning
+29 + 63 s, static offset 161 s, the pass 445 s (31 179 steps, 14.3 ms a step), calibration 10 s,
+settling run 406 s (40 238 steps): 12.0 min wall, 18.6 min ngspice.
+
 The loop bench at slow (run loop_slow, 125 C; started at commit 9c7cc70 with the settling deck of
 commit 49a0c9b, the same code throughout): codes 6, 7 and then 5 (two transients, 51 s), code 5's
 sweep 65 s, static offset 174 s, the pass 470 s (31 633 steps, 14.9 ms a step), calibration 14 s,
@@ -68,9 +72,9 @@ settling run 426 s: 12.9 min wall, 20.0 min ngspice.
 
 The stopped tries were at whole-ns edges; the loop runs since the nudge (loop_tt_b, loop_tt_c,
 loop_slow: seven tuning transients) had none. Without them the model bench's ngspice time at tt is
-17.4 min, with the RTL's ~1.2 core-minutes ~19 core-minutes; the loop bench's 16.2 (tt) and 20.0
-(slow).
+17.4 min, with the RTL's ~1.2 core-minutes ~19 core-minutes; the loop bench's 16.2-18.6 (tt) and
+20.0 (slow).
 
 **Not done / open:** the model bench at slow and fast and the loop bench at fast were not run in
-this form. model_match at tt is not met (docs/notes/loop-settle-model-gap.md). pytest: 244 cases
+this form. model_match at tt is not met: 21.6 % (docs/notes/loop-settle-model-gap.md). pytest: 244 cases
 in 24-29 s here.

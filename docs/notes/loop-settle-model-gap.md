@@ -1,4 +1,4 @@
-# Loop bench: the settling run departs from the model and the transistors (model_match not met)
+# Loop bench: the settling run departs from the model and the transistors (model_match not met at tt)
 
 **Seen:** run loop_tt (tt, 27 C, commit 9c7cc70, schematic; the two-run form). The model, started
 from the transistor pass's state at the release, matched the transistors within 5.67 % of the
@@ -22,4 +22,19 @@ transistor tspc_div2's) and the bias block's loads (stand-in diodes for the stac
 Not yet separated: a run of the settling deck with the feedback through a kit buffer (the
 transistor divider's edge) would tell which.
 
-**Fix:** none yet. The figure stays open at 36.0 % (best), with both comparisons printed.
+**Fix (part):** the settling deck's behavioural divided clock drives fb through a kit buffer
+(sky130_fd_sc_hd__buf_2), a real edge on the detector's input, its delay taken out by the
+calibration run (179 ps at tt), and the calibration's frequency is judged at its own mean vctrl
+(vctrl relaxes ~2 mV toward v1 there, the pump off; the behavioural oscillator then reads 39 ppm
+slow at tt, not 277). Run loop_slow (slow, 125 C, settling deck of commit 49a0c9b): the model
+against the settling run 11.1 %, against the transistors 6.5 %: met. Run loop_tt (tt, 27 C,
+commit 204bdc0): 21.6 % against the settling run (from 36.0 %), 5.67 % against the transistors;
+freq_err_ppm -1.17 ppm, power 22.68 mW.
+
+**Still open at tt:** at 60 ns after the release the settling run's phase error read +13.4 ps
+against -1.0 ps in the model and -3.4 ps on transistors (its phase still falls more slowly than
+both over the ten cycles they share); the largest gap, 22.3 ps of the 103.1 ps step, came at
+178 ns, where the model's overshoot reached -62.7 ps and the settling run's -41 ps. The settling
+run's vctrl also steps by several mV at about 0.28 and 0.8 us after its start at tt (0.37 and
+0.97 us at slow), where the model's does not (docs/img/lock_tt.png); what moves it is not yet
+found. The figure stays open at 21.6 % (best), with both comparisons printed.
