@@ -102,7 +102,7 @@ MATCH_BAND = 0.10            # the comparison window ends when the model stays w
 # The hold: the oscillator, kicked at 0.2 ns, and the divider chain run within ~10 ns; what settles
 # after that is vctrl (the tank's start moves the wells' charge, ~10 mV at tt, relaxing through R1
 # with ~20 ns) and, by less than 0.12 MHz after 33 ns, the oscillator's frequency at a given vctrl
-# (runs loop_tt4, loop_slow2, loop_fast1: docs/notes/loop-hold-length.md). The feedback's period is
+# (runs loop_tt4, loop_slow2, loop_fast1, schematic, 2026-12-21). The feedback's period is
 # read from PERIOD_FROM on (an even count of periods; the feedback's periods alternate by ~4 ps),
 # the model's tuning offset at the mean vctrl of the same span, so that vctrl's relaxation does not
 # bias it; the hold ends at the first instant after HOLD_MIN where the hold's reference is low.
