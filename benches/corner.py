@@ -82,7 +82,7 @@ FREQ_TOL_CODE = 4e-4             # on a code step (the search's table: 2 MHz, a 
 T_STEP_TUNE = 8e-12
 T_STEP_SAFE = 4e-12              # the step where a transient stopped twice at 8 ps runs again
 # At 8 ps, ngspice stopped ("timestep too small") on a stepped source's edge at 69, 80, 90 and 100 ns
-# (runs loop_tt, model_tt, 2026-12-21), each time on a whole ns, and ran with the edges moved by
+# (runs loop_tt_a, model_tt_a, 2026-12-21), each time on a whole ns, and ran with the edges moved by
 # fractions of a step (stackrun's retry): each plateau is longer than asked by this odd fraction of a ps
 BREAK_NUDGE = 1.618e-12
 

@@ -533,7 +533,7 @@ def settle_run(run: Run, lk: dict, st: dict, t_rel: float, ref_src: float, d_buf
             d_fb, t_act = grid_drift(fe, fb0, st["t_fb"], 1e-9, SETTLE_CAL)
             d_ref = e_ref
             # what the fit asks at the calibration's mean vctrl (vctrl relaxes ~2 mV toward v1 there,
-            # the pump off: runs loop_tt, loop_slow)
+            # the pump off: runs loop_tt_c, loop_slow)
             dv = waveform.time_average(w["time"], w["v(vctrl)"], 1e-9, SETTLE_CAL) - lk["v_lock"]
             f_want = f0 + c1 * dv + c2 * dv ** 2
             df0 = f_want - N_DIV / t_act

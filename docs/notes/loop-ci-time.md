@@ -58,7 +58,7 @@ commit 49a0c9b, the same code throughout): codes 6, 7 and then 5 (two transients
 sweep 65 s, static offset 174 s, the pass 470 s (31 633 steps, 14.9 ms a step), calibration 14 s,
 settling run 426 s: 12.9 min wall, 20.0 min ngspice.
 
-| step | model bench, tt (run model_tt, commit 0d0c013) | steps | wall |
+| step | model bench, tt (run model_tt_a, commit 0d0c013) | steps | wall |
 |---|---|---|---|
 | 16 codes at vpreset and code 8 across the window, 27 C (8 ps) | 391 ns | 49 035 | 240 s (+33 s stopped try) |
 | codes 14, 12, 8, 4, 2 at vpreset and code 8 across the window, -40 C | 250 ns | 31 353 | 175 s (+49 s) |

@@ -1,6 +1,6 @@
 # Loop bench: eleven feedback edges counted in ten cycles, and a model track one edge short
 
-**Seen:** run loop_tt (tt, 27 C, commit 149764a, schematic; the two-run form's transistor pass of ten
+**Seen:** run loop_tt_a (tt, 27 C, commit 149764a, schematic; the two-run form's transistor pass of ten
 reference cycles after the release) printed `fb_edges_last10 = 11` and stopped with "the transistor
 track pairs only 8.0 reference cycles after the release". The feedback was 103 ps late at the first
 reference edge after the release (58.500 ns) and 7 ps early at the eleventh (122.500 ns against
@@ -18,6 +18,6 @@ started a cycle late.
 **Fix:** the count, the power and lk are taken over ten reference cycles bounded half a cycle
 before the first and after the last reference edge (`count_window`, `fb_count` in benches/pll.py),
 where no feedback edge lies near lock whatever the phase error's sign: the same waveform counts 10
-(replayed on loop_tt's waveform, no new run). The model's track pairs the first reference edge with
+(replayed on loop_tt_a's waveform, no new run). The model's track pairs the first reference edge with
 the free-running feedback edge before the release (the edge the model was started from), so that the
 model and the transistors are compared at the same ten reference edges.

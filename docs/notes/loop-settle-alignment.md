@@ -1,10 +1,10 @@
 # Loop bench: the settling run started 50 ps off the transistor pass's phase step, 1.4 MHz slow
 
-**Seen:** run loop_tt (tt, 27 C, commit 149764a, schematic). The settling run of the two-run form,
+**Seen:** run loop_tt_a (tt, 27 C, commit 149764a, schematic). The settling run of the two-run form,
 started from the transistor pass's state at the release, saw the feedback 153.8 ps late at the first
 reference edge after the release; the transistor pass saw 103.1 ps. The model (started from the same
 state) matched the transistors within 5.7 % over the ten cycles after the release and missed the
-settling run by 55.9 % over the 346 ns comparison window (replayed on loop_tt's waveforms).
+settling run by 55.9 % over the 346 ns comparison window (replayed on loop_tt_a's waveforms).
 
 **Cause:** the settling run placed the behavioural divided oscillator's zero crossing on the pass's
 feedback edge, but its output reaches the fb net through 1 kOhm into the fb wire and the detector's,
@@ -29,13 +29,13 @@ transistors' over the first ten cycles.
 
 **Cause:** the behavioural oscillator's divided phase, a quadrature pair integrated by the
 trapezoidal rule at up to 50 ps steps, runs slow: free-running for 40 ns at the release's vctrl it
-ran 5.002047 GHz where its fit asked 5.003431 GHz (-277 ppm; run loop_tt, commit 9c7cc70), so the
+ran 5.002047 GHz where its fit asked 5.003431 GHz (-277 ppm; run loop_tt_c, commit 9c7cc70), so the
 free-running frequency that the pass and the model start from (5.00377 GHz, 755 ppm above lock)
 was short by a third in the settling run.
 
 **Fix:** the calibration run runs free (pfd_en low) for 40 ns; the line through its feedback
 edges' offsets from the pass's grid gives the delay at t = 0 and the train's own period
 (`grid_drift`), and the settling run starts with f0 raised by the shortfall (1.383 MHz at tt,
-printed as `settle_f0_cal_mhz`). Run loop_tt (commit 9c7cc70): edges within 2.8 ps of the pass's,
+printed as `settle_f0_cal_mhz`). Run loop_tt_c (commit 9c7cc70): edges within 2.8 ps of the pass's,
 the model against the settling run 36.0 % (58.8 % before), against the transistors 5.67 %; what
 remains is docs/notes/loop-settle-model-gap.md.

@@ -1,6 +1,6 @@
 # Loop bench: the settling run departs from the model and the transistors (model_match not met at tt)
 
-**Seen:** run loop_tt (tt, 27 C, commit 9c7cc70, schematic; the two-run form). The model, started
+**Seen:** run loop_tt_c (tt, 27 C, commit 9c7cc70, schematic; the two-run form). The model, started
 from the transistor pass's state at the release, matched the transistors within 5.67 % of the
 103 ps step at the ten reference edges after the release (`model_error_tran_pct`), and missed the
 settling run by 36.0 % over the 346 ns window (`model_error_settle_pct`): model_match is judged on

@@ -28,7 +28,7 @@ loop closes on between -40 and 125 C were 4-14 there) and up to 5.1 MHz at code 
 as additive bank capacitances from five codes instead (1/f^2 linear in the bits) missed by 10-20 MHz:
 the corner's own table stays measured code by code.
 
-**Seen again** (run model_tt, tt, commit 0d0c013, the redesigned stack merged from main, tuning at
+**Seen again** (run model_tt_a, tt, commit 0d0c013, the redesigned stack merged from main, tuning at
 8 ps with trap-corrected frequencies): the drift exponent fitted on codes 2 and 14 read 3.10 at
 -40 C and 3.35 at 125 C, and the derivation missed the measured codes 4 and 12 by +3.35 and
 +4.15 MHz at -40 C, +1.38 and +2.50 MHz at 125 C (`drift_err_*_mhz`), against 1.5 MHz at most on

@@ -2,10 +2,10 @@
 
 **Seen:** with the tuning staircases at 8 ps steps (benches/corner.py, commit 149764a and 0d0c013,
 schematic, 2026-12-21) ngspice stopped with "Timestep too small ... timestep = 1e-23" on the first
-try of steps_fine_c6 at 80 ns (run loop_tt), and of steps_search at 69 ns, steps_search_m40c at
-100 ns and steps_locks_150_1 at 90 ns (run model_tt): each time on a stepped source's edge at a
+try of steps_fine_c6 at 80 ns (run loop_tt_a), and of steps_search at 69 ns, steps_search_m40c at
+100 ns and steps_locks_150_1 at 90 ns (run model_tt_a): each time on a stepped source's edge at a
 whole ns. benches/stackrun.py runs such a transient once more with its edges moved by different
-fractions of a step, and each retry ran; the stopped tries cost 26-66 s each (loop_tt: 60 s of its
+fractions of a step, and each retry ran; the stopped tries cost 26-66 s each (loop_tt_a: 60 s of its
 161 s tuning sweep).
 
 **Cause:** every plateau length of the staircases is a whole ns, so every edge of the stepped code
