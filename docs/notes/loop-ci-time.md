@@ -70,10 +70,14 @@ settling run 426 s: 12.9 min wall, 20.0 min ngspice.
 | the controller's RTL around the plant: 2 cold starts, 4 temperature sweeps (two at once) | | | 69 s of processes |
 | whole bench | | | 12.4 min wall, 22.1 min ngspice (4.7 min of it stopped tries) |
 
-The stopped tries were at whole-ns edges; the loop runs since the nudge (loop_tt_b, loop_tt_c,
-loop_slow: seven tuning transients) had none. Without them the model bench's ngspice time at tt is
-17.4 min, with the RTL's ~1.2 core-minutes ~19 core-minutes; the loop bench's 16.2-18.6 (tt) and
-20.0 (slow).
+The stopped tries were at whole-ns edges. With the plateaus nudged off them (run model_tt, tt,
+commit 902b263, the same model path as 0d0c013 otherwise) the model bench ran without a stopped
+try: the 27 C search 274 s (49 048 steps), -40 C 175 s, 125 C 168 s (31 357 steps each), the lock
+sweeps 123 s and 116 s (22 607 steps each), pumps 6 s, static offset 152 s, chain 69 s, the RTL's
+six runs 65 s of processes: 9.8 min wall, 18.0 min ngspice, ~19.2 core-minutes with the RTL. Its
+figures: bw 2.220-2.605 MHz over the five lock points (codes 5, 6, 7 at 5.00 GHz, 9, 10 at
+4.80 GHz), pm_min 55.88 deg, lock_time 27.17 us, temp_hold 165 K (model, schematic tables). The
+loop bench took 16.2-18.6 core-minutes at tt and 20.0 at slow.
 
 **Not done / open:** the model bench at slow and fast and the loop bench at fast were not run in
 this form. model_match at tt is not met: 21.6 % (docs/notes/loop-settle-model-gap.md). pytest: 244 cases
