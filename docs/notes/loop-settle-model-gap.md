@@ -36,5 +36,5 @@ against -1.0 ps in the model and -3.4 ps on transistors (its phase still falls m
 both over the ten cycles they share); the largest gap, 22.3 ps of the 103.1 ps step, came at
 178 ns, where the model's overshoot reached -62.7 ps and the settling run's -41 ps. The settling
 run's vctrl also steps by several mV at about 0.28 and 0.8 us after its start at tt (0.37 and
-0.97 us at slow), where the model's does not (docs/img/lock_tt.png); what moves it is not yet
+0.97 us at slow), where the model's does not (benches/plot_lock.py on run loop_tt); what moves it is not yet
 found. The figure stays open at 21.6 % (best), with both comparisons printed.
