@@ -79,6 +79,12 @@ figures: bw 2.220-2.605 MHz over the five lock points (codes 5, 6, 7 at 5.00 GHz
 4.80 GHz), pm_min 55.88 deg, lock_time 27.17 us, temp_hold 165 K (model, schematic tables). The
 loop bench took 16.2-18.6 core-minutes at tt and 20.0 at slow.
 
-**Not done / open:** the model bench at slow and fast and the loop bench at fast were not run in
-this form. model_match at tt is not met: 21.6 % (docs/notes/loop-settle-model-gap.md). pytest: 244 cases
+The model bench at slow (run model_slow, 125 C, commit 4d73615): the 125 C search 220 s and four
+unsettled code steps measured again 110 s, -40 C 156 s and one plateau again 64 s, the lock sweeps
+118 s and 105 s with one plateau again 34 s, static offset 167 s, chain 75 s, the RTL 60 s of
+processes: 10.9 min wall, 18.6 min ngspice (~19.6 core-minutes with the RTL); the re-runs were of
+code steps at 125 C, not of the shortened vctrl plateaus. Its figures: bw 1.919-2.412 MHz, pm_min
+57.86 deg, lock_time 26.61 us, temp_hold 112.95 K, not met (docs/notes/model-temp-hold-slow.md).
+
+**Not done / open:** the model and loop benches at fast were not run in this form. model_match at tt is not met: 21.6 % (docs/notes/loop-settle-model-gap.md). pytest: 244 cases
 in 24-29 s here.
