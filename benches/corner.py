@@ -8,12 +8,13 @@ $SIGNOFF_DIR and runs them, one ngspice process at a time, one thread each. Ever
 end with its outputs present and parsed; anything else raises BenchError.
 
 What it measures:
-- tuning (`staircase`): the stack on its bench circuit (benches/loop/stack_bench.inc: coil, bias,
+- tuning (`staircase`): the stack on its bench circuit (benches/stackrun.py: coil, bias,
   the output buffer into the converter's 200 fF, the hi CML divider and the Q phases' dummy, the
   band bits through the logic's kit buffers), one transient in which vctrl and the band code step
   through plateaus. Each plateau gives the tank's frequency once settled, its swing, the ILFD's
   plain 1:2 count and, on a plateau made long for it, R15's division check; each vctrl step gives
-  the capacitance on vctrl (the charge the vctrl source delivers on it, the tank oscillating).
+  the capacitance on vctrl (the charge the vctrl source delivers on it, the tank oscillating);
+  8 ps steps at most, each frequency corrected for the trapezoidal rule (stackrun.trap_frequency).
   `search_table` steps the code at vpreset, `sweep` steps vctrl on one code;
 - pump (`pump`): up and down currents, leakage and output capacitance at a control voltage;
 - detector (`static_offset`): the edge offset at which detector and pump deliver no net charge (the
@@ -29,6 +30,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -55,8 +57,13 @@ STEP_V = 0.05                    # fine sweep step (R3: <= 50 mV)
 # varactor gates' bias resistors; a code step only re-settles the tank. The window measured is
 # the plateau's end. A plateau found unsettled is run again twice as long (TRIES runs at most).
 T_FIRST, W_FIRST = 30e-9, 10e-9
-T_VSTEP, W_VSTEP = 25e-9, 10e-9
-T_VSTEP_BIG = 40e-9              # a step of more than 0.1 V (0.85 to 1.2 V drifted 0.8 MHz over 10 ns after 15 ns)
+# a 50 mV step, measured 10-15 ns after it: 0.30 MHz short of its final value at 10 ns and 0.16 at
+# 15 ns (docs/notes/vco-plateaus.md), the same lag on each step of a monotone sweep, so that Kvco (a
+# slope) keeps it out; 0.03 MHz between the window's halves against FREQ_TOL's 1 MHz
+T_VSTEP, W_VSTEP = 15e-9, 5e-9
+# a step of more than 0.1 V, measured 25-30 ns after it (0.85 to 1.2 V drifted 0.8 MHz over 10 ns
+# after 15 ns; the gates' ~9 ns recovery leaves ~0.2 MHz between the window's halves at 25 ns)
+T_VSTEP_BIG = 30e-9
 W_CSTEP = 5e-9                   # 25 tank periods: stackrun counts 20 edges as the least that oscillates
 # a code step re-settles the tank and the bank's switch drains (biased through ~29 kOhm): longer as
 # the highest bit that changes is larger (tt, schematic: a Gray-ordered staircase of 24 ns plateaus
@@ -68,6 +75,16 @@ TRIES = 3
 SWING_TOL = 0.02                 # a swing that moves by more than this over the window is not settled
 FREQ_TOL = 2e-4                  # nor a frequency whose window halves differ by more than this (1 MHz)
 FREQ_TOL_CODE = 4e-4             # on a code step (the search's table: 2 MHz, a tenth of a count)
+# the tuning transients' largest step: 25 a 5 GHz cycle (trap), half the steps of 4 ps; each window's
+# frequency is corrected for the trapezoidal rule's slowing on the window's own steps
+# (stackrun.trap_frequency: code 8 at 0.85 V, tt, 27 C, schematic, 2026-12-21: 4.87308 GHz raw and
+# 4.89760 corrected at 8 ps, 4.89750 corrected at 4 ps)
+T_STEP_TUNE = 8e-12
+T_STEP_SAFE = 4e-12              # the step where a transient stopped twice at 8 ps runs again
+# At 8 ps, ngspice stopped ("timestep too small") on a stepped source's edge at 69, 80, 90 and 100 ns
+# (runs loop_tt_a, model_tt_a, 2026-12-21), each time on a whole ns, and ran with the edges moved by
+# fractions of a step (stackrun's retry): each plateau is longer than asked by this odd fraction of a ps
+BREAK_NUDGE = 1.618e-12
 
 
 class BenchError(RuntimeError):
@@ -101,12 +118,14 @@ class Run:
             "set ngbehavior=hsa\n"
             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
         self.log = open(self.dir / "pll.log", "a")
-        self.sim_s = 0.0            # wall seconds spent in ngspice
+        self.sim_s = 0.0            # wall seconds spent in ngspice (summed over processes)
         self.costs: list[tuple[float, int]] = []    # (wall s, accepted steps) of each staircase
+        self._lock = threading.Lock()
 
     def note(self, text: str) -> None:
-        self.log.write(text + "\n")
-        self.log.flush()
+        with self._lock:
+            self.log.write(text + "\n")
+            self.log.flush()
 
     def deck(self, template: str, name: str, **subs) -> Path:
         text = (DECKS / template).read_text()
@@ -124,16 +143,30 @@ class Run:
         """Run a deck in the run folder; its log must be free of errors. ``paused``: the deck stops
         and resumes its transient from its control section (`stop when`, `resume`), whose
         "pause requested" and "interrupted" lines are then expected."""
-        t0 = time.time()
+        return self.finish(self.start(deck), minutes=minutes, paused=paused)
+
+    def start(self, deck: Path) -> "Spice":
+        """Start ngspice on a deck in the run folder and return at once (finish() waits for it and
+        checks its log): a bench runs two processes at once at most."""
+        log = open(self.dir / (deck.stem + ".log"), "w")
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=log,
+                                stderr=subprocess.STDOUT, text=True)
+        return Spice(deck, proc, log, time.time())
+
+    def finish(self, sp: "Spice", minutes: float = 20, paused: bool = False) -> str:
         try:
-            res = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True,
-                                 text=True, timeout=minutes * 60)
+            sp.proc.wait(timeout=max(1.0, minutes * 60 - (time.time() - sp.t0)))
         except subprocess.TimeoutExpired as err:
-            raise BenchError(f"{deck.name}: ngspice timed out after {minutes} min") from err
-        out = res.stdout + res.stderr
-        (self.dir / (deck.stem + ".log")).write_text(out)
-        wall = time.time() - t0
-        self.sim_s += wall
+            sp.proc.kill()
+            sp.proc.wait()
+            raise BenchError(f"{sp.deck.name}: ngspice timed out after {minutes} min") from err
+        finally:
+            sp.log.close()
+        deck = sp.deck
+        out = (self.dir / (deck.stem + ".log")).read_text()
+        wall = time.time() - sp.t0
+        with self._lock:
+            self.sim_s += wall
         self.note(f"{deck.name}: {wall:.1f} s")
         # A model's behavioural source leaving its function's range on one Newton iterate of an
         # operating-point search (the kit's varactor: "out of range for cosh") is retried by ngspice
@@ -160,10 +193,28 @@ class Run:
         for l in out.splitlines():
             if excursion.match(l.strip()):
                 self.note(f"{deck.name}: {l.strip()} (a Newton iterate; retried by ngspice)")
-        if res.returncode != 0 or bad:
-            raise BenchError(f"{deck.name}: ngspice failed (exit {res.returncode}): "
-                             + "; ".join(bad[:3]))
+        rc = sp.proc.returncode
+        if rc != 0 or bad:
+            raise BenchError(f"{deck.name}: ngspice failed (exit {rc}): " + "; ".join(bad[:3]))
         return out
+
+
+@dataclass
+class Spice:
+    """An ngspice process started by Run.start."""
+
+    deck: Path
+    proc: subprocess.Popen
+    log: object
+    t0: float
+
+    def running(self) -> bool:
+        return self.proc.poll() is None
+
+    def kill(self) -> None:
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
 
 
 def echoed(out: str, name: str) -> float:
@@ -254,9 +305,21 @@ def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = Non
         t = 0.0
         for p in cur:
             p.t0 = t
-            t += p.length
-        steps = [Step(p.code, p.v, p.length, p.length - p.window) for p in cur]
-        res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in cur))
+            t += p.length + BREAK_NUDGE
+        # each plateau a little longer than asked (BREAK_NUDGE), so that the edges do not fall on
+        # whole ns (docs/notes/model-step-8ps.md); the window stays the plateau's last `window`
+        steps = [Step(p.code, p.v, p.length + BREAK_NUDGE, p.length - p.window + BREAK_NUDGE) for p in cur]
+        try:
+            res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in cur), tmax=T_STEP_TUNE,
+                               trap_correct=True)
+        except BenchError as err:
+            # ngspice stopped on a source's breakpoint twice (stackrun moves the edges once): the
+            # same transient at 4 ps, where the bench ran before without it (docs/notes/model-step-8ps.md)
+            if "timestep too small" not in str(err).lower():
+                raise
+            run.note(f"{name}: {err}; run again at {T_STEP_SAFE * 1e12:.0f} ps")
+            res = sr.run_steps(steps, name, temp=temp, r15=any(p.r15 for p in cur), tmax=T_STEP_SAFE,
+                               trap_correct=True)
         run.costs.append((res.wall_s, res.steps))
         if attempt == 0:
             where = list(range(len(plats)))
@@ -409,9 +472,15 @@ def pump(run: Run, v: float, tag: str = "") -> dict:
 
 
 OFFSET_TRIES = 3             # runs of the static-offset deck at most
-OFFSET_CYCLES = 8            # reference cycles in each,
-OFFSET_STEP = 12e-12         # OFFSET_STEP apart: about -54 to +30 ps
-OFFSET_START = -190e-12      # the feedback source's first edge against the reference's (tt: fb ~ -55 ps)
+OFFSET_CYCLES = 9            # reference cycles in each,
+OFFSET_STEP = 20e-12         # OFFSET_STEP apart: about -105 to +55 ps at tt
+# the feedback source's first edge against the reference's. The first cycle's edge offset read -55 ps
+# at tt, -19 ps at slow and -80 ps at fast from a start of -190 ps (runs loop_tt4, loop_slow2,
+# loop_fast1 of 2026-12-21, 12 ps steps): a start of -240 ps with 20 ps steps over 9 cycles spans
+# -105..+55 ps at tt, -69..+91 at slow and -130..+30 at fast, each with two cycles 30 ps early or
+# more, three within +-30 ps and one 10 ps late or more, so that one run serves at every corner (a
+# second run, 150-170 s at slow and fast, moved the start before; docs/notes/loop-bench-parallel.md)
+OFFSET_START = -240e-12
 
 
 def static_offset(run: Run, v_lock: float, icp: float, f_ref: float) -> dict:
@@ -515,7 +584,9 @@ def filter_elements(run: Run) -> tuple[float, float, float]:
 
 # ---------------------------------------------------------------- the divider chain's delay
 
-CHAIN_TSTOP, CHAIN_WINDOW = 60e-9, 20e-9
+# the tank and the ring start from the loop deck's kicks (200 fC into the tank, 2 fC into the ring at
+# 0.2, 4.2 and 8.2 ns: chain.sp), running within ~10 ns; the window is the run's last 20 ns
+CHAIN_TSTOP, CHAIN_WINDOW = 40e-9, 20e-9
 
 
 def chain_delay(run: Run, code: int, v: float) -> dict:

@@ -156,3 +156,293 @@ def test_retry_plan_runs_each_unsettled_plateau_after_its_predecessor_longer():
     # the first plateau (the start) again: no lead-in
     new0, where0 = corner.retry_plan(pl, [0])
     assert len(new0) == 1 and where0 == [0] and new0[0].length == corner.T_FIRST + (corner.T_FIRST - corner.W_FIRST)
+
+
+# ---- the loop bench's search: the codes that bracket 5.00 GHz
+
+def test_bracket_finds_the_measured_pair_around_the_target():
+    pre = {6: 5.010e9, 7: 4.952e9}
+    assert pll.bracket(pre, 5.0e9) == [6, 7]
+    # both above the target: no bracket yet (code 8 not measured)
+    assert pll.bracket({6: 5.096e9, 7: 5.033e9}, 5.0e9) is None
+    # beyond the band's ends, the end code when it is measured
+    assert pll.bracket({0: 4.95e9, 1: 4.90e9}, 5.0e9) == [0]
+    assert pll.bracket({14: 5.06e9, 15: 5.02e9}, 5.0e9) == [15]
+    # a pair of codes that are not neighbours does not bracket
+    assert pll.bracket({5: 5.06e9, 7: 4.95e9}, 5.0e9) is None
+
+
+def test_predict_bracket_from_the_measured_step():
+    # 63 MHz a code: 5.00 GHz lies 0.52 codes past code 7 (tt of run loop_tt4) -> codes 7, 8
+    assert pll.predict_bracket({6: 5.096e9, 7: 5.033e9}, 5.0e9) == [7, 8]
+    # the other side, 1.1 codes before code 6 (slow of run loop_slow2) -> codes 4, 5
+    assert pll.predict_bracket({6: 4.928e9, 7: 4.862e9}, 5.0e9) == [4, 5]
+    # the same pair given in the other order: the same answer
+    assert pll.predict_bracket({7: 4.862e9, 6: 4.928e9}, 5.0e9) == [4, 5]
+    # clipped to the band
+    assert pll.predict_bracket({0: 4.8e9, 1: 4.74e9}, 5.0e9) == [0, 1]
+    # a band that rises with the code is refused
+    with pytest.raises(pll.BenchError):
+        pll.predict_bracket({6: 4.90e9, 7: 4.96e9}, 5.0e9)
+
+
+# ---- the model bench's temperature ends: codes derived from the corner's table and the drift
+
+def _band(f_top, step_c):
+    return {c: f_top / np.sqrt(1 + step_c * c) for c in range(16)}
+
+
+def test_drift_table_follows_a_power_law_drift():
+    pre0 = _band(5.53e9, 0.0125)
+    k_true = 2.4
+    d8 = -172e6
+    true = {c: pre0[c] + d8 * (pre0[c] / pre0[8]) ** k_true for c in range(16)}
+    meas = {c: true[c] for c in (14, 12, 8, 4, 2)}
+    tab, k, err = pll.drift_table(pre0, meas)
+    assert k == pytest.approx(k_true, abs=1e-6)
+    assert set(err) == {4, 12} and max(abs(e) for e in err.values()) < 1.0
+    assert all(tab[c] == pytest.approx(true[c], abs=1.0) for c in range(16))
+    assert tab[4] == meas[4]                       # measured wins over derived
+    # a drift that is not a power law: the error on the check codes shows it (code 4 off by 5 MHz)
+    meas2 = dict(meas)
+    meas2[4] += 5e6
+    _, _, err2 = pll.drift_table(pre0, meas2)
+    assert err2[4] == pytest.approx(-5e6, abs=1e3) and abs(err2[12]) < 1.0
+
+
+def test_drift_table_refuses_mixed_signs_and_missing_codes():
+    pre0 = _band(5.53e9, 0.0125)
+    meas = {c: pre0[c] + 150e6 for c in (14, 12, 8, 4, 2)}
+    meas[14] = pre0[14] - 10e6
+    with pytest.raises(pll.BenchError):
+        pll.drift_table(pre0, meas)
+    with pytest.raises(pll.BenchError):
+        pll.drift_table(pre0, {c: pre0[c] + 150e6 for c in (8, 4, 2)})       # code 14 missing
+
+
+# ---- the model bench's jobs on two workers
+
+def test_run_jobs_respects_needs_and_order():
+    import threading
+    import time
+    seen, lock = [], threading.Lock()
+
+    def job(name, value, needs=(), pause=0.0):
+        def fn(r):
+            time.sleep(pause)
+            with lock:
+                seen.append(name)
+            return value + sum(r[n] for n in needs)      # a need's result is there when the job runs
+        return name, fn, needs
+
+    jobs = [job("a", 1, pause=0.05), job("b", 10, ("a",)), job("c", 100), job("d", 1000, ("b", "c"))]
+    res = pll.run_jobs(jobs, workers=2)
+    assert seen.index("b") > seen.index("a") and seen[-1] == "d"
+    assert res == {"a": 1, "b": 11, "c": 100, "d": 1111}
+    # a and c start at once on the two workers; c, the shorter, ends first
+    assert seen[:2] == ["c", "a"]
+    with pytest.raises(pll.BenchError):
+        pll.run_jobs([job("a", 1, ("z",))])                                     # an unknown need
+
+
+def test_run_jobs_raises_the_first_error():
+    def bad(r):
+        raise pll.BenchError("no lock point")
+    with pytest.raises(pll.BenchError, match="no lock point"):
+        pll.run_jobs([("a", bad, ()), ("b", lambda r: 1, ("a",))])
+
+
+# ---- the release state: the free-running frequency over an even count of periods
+
+def _hold_wave(t_rel, vdd=1.8):
+    """A feedback whose periods alternate 6.396 / 6.400 ns and a vctrl relaxing 10 mV with 20 ns."""
+    per = [6.396e-9, 6.400e-9]
+    e = [1.5e-9]
+    while e[-1] < t_rel + 10e-9:
+        e.append(e[-1] + per[len(e) % 2])
+    e = np.array(e)
+    t = np.arange(0, t_rel + 10e-9, 2e-12)
+    fb = np.zeros_like(t)
+    for x in e:
+        fb[(t >= x) & (t < x + 3.2e-9)] = vdd
+    vc = 0.69 + 0.01 * np.exp(-t / 20e-9)
+    return {"time": t, "v(fb)": fb, "v(vctrl)": vc, "v(xtop.xlpf.nz)": np.full_like(t, 0.69)}, e
+
+
+def test_state_at_takes_an_even_count_of_periods_and_their_mean_vctrl():
+    t_rel = 51.0e-9
+    w, e = _hold_wave(t_rel)
+    st = pll.state_at(w, 0.9, t_rel)
+    # edges after 20 ns and before the release: an even count of periods, so the mean period is the
+    # mean of the two alternating ones
+    assert st["n_periods"] % 2 == 0 and st["n_periods"] >= 4
+    assert st["t_fb"] == pytest.approx(6.398e-9, abs=0.02e-12)
+    assert st["f_free"] == pytest.approx(32 / 6.398e-9, rel=1e-5)
+    # vc_win: vctrl's mean over the span of those periods, above its value at the release (relaxing)
+    a, b = st["last_fb"] - st["n_periods"] * st["t_fb"], st["last_fb"]
+    exact = 0.69 + 0.01 * 20e-9 * (np.exp(-a / 20e-9) - np.exp(-b / 20e-9)) / (b - a)
+    assert st["vc_win"] == pytest.approx(exact, abs=2e-6)
+    assert st["vc_win"] > st["vc"]
+    with pytest.raises(pll.BenchError):
+        pll.state_at(w, 0.9, 30e-9)                # too few edges after 20 ns
+
+
+# ---- the trapezoidal rule's shown frequency (the 4 ps pass against the corrected 8 ps tuning)
+
+def test_trap_shown_and_needed_are_inverse_and_slow_by_the_bilinear_map():
+    import sys
+    sys.path.insert(0, str(pll.ROOT / "benches"))
+    import stackrun
+    f = 5.0e9
+    shown = pll.trap_shown(f, 4e-12)
+    # (w h)^2 / 12 slow: 0.13 % at 4 ps and 5 GHz (6.6 MHz), four times that at 8 ps
+    assert (f - shown) / f == pytest.approx((2 * np.pi * f * 4e-12) ** 2 / 12, rel=0.01)
+    assert 6.0e6 < f - shown < 7.0e6
+    assert (f - pll.trap_shown(f, 8e-12)) / (f - shown) == pytest.approx(4.0, rel=0.02)
+    assert pll.trap_needed(shown, 4e-12) == pytest.approx(f, rel=1e-12)
+    assert pll.trap_needed(5e9, 4e-12) > 5e9          # the pass needs a faster tank to show 5.00 GHz
+    # the same map as stackrun.trap_frequency on equal steps
+    assert stackrun.trap_frequency(shown, np.full(50, 4e-12)) == pytest.approx(f, rel=1e-9)
+    for bad in (float("nan"), -1.0, 0.0, 1e11):
+        with pytest.raises(pll.BenchError):
+            pll.trap_shown(bad, 4e-12)
+        with pytest.raises(pll.BenchError):
+            pll.trap_needed(bad, 4e-12)
+
+
+# ---- the tuning transient at 8 ps, run again at 4 ps where ngspice stops on a breakpoint
+
+class _Q:
+    """A measured plateau as stackrun gives it (settled, dividing)."""
+
+    def __init__(self, f):
+        from types import SimpleNamespace
+        self.oscillating, self.f_hz, self.swing_vpk, self.c_vctrl_f = True, f, 0.48, None
+        self.df_halves_hz, self.dswing_rel, self.divides = 0.0, 0.0, True
+        self.div = SimpleNamespace(ratio=2.0, r15=False, phase_pp_deg=None, reason="")
+
+
+def _fake_stackrun(monkeypatch, fail_at: dict):
+    import stackrun
+    from types import SimpleNamespace
+    calls = []
+
+    class FakeSR:
+        def __init__(self, run):
+            pass
+
+        def run_steps(self, steps, name, temp=None, r15=False, tmax=None, trap_correct=False):
+            calls.append((name, tmax, trap_correct))
+            msg = fail_at.get(tmax)
+            if msg:
+                raise pll.BenchError(msg)
+            return SimpleNamespace(wall_s=1.0, steps=100, plateaus=[_Q(5e9 - 6e7 * s.code) for s in steps])
+
+    monkeypatch.setattr(stackrun, "StackRun", FakeSR)
+    return calls
+
+
+class _Run:
+    costs: list = []
+
+    def note(self, text):
+        pass
+
+
+def test_staircase_runs_at_8ps_and_again_at_4ps_only_on_a_stopped_step(monkeypatch):
+    import corner
+    plats = corner.plateau_list([(6, 0.85), (7, 0.85)])
+    calls = _fake_stackrun(monkeypatch, {})
+    corner.staircase(_Run(), "t", plats)
+    assert calls == [("steps_t", 8e-12, True)]
+    assert plats[1].f == pytest.approx(5e9 - 7 * 6e7)
+    plats = corner.plateau_list([(6, 0.85), (7, 0.85)])
+    calls = _fake_stackrun(monkeypatch, {8e-12: "steps_t.sp: ngspice failed (exit 1): doAnalyses: TRAN:  "
+                                         "Timestep too small; time = 8e-08"})
+    corner.staircase(_Run(), "t", plats)
+    assert calls == [("steps_t", 8e-12, True), ("steps_t", 4e-12, True)]
+    # any other failure is raised, not run again
+    plats = corner.plateau_list([(6, 0.85), (7, 0.85)])
+    calls = _fake_stackrun(monkeypatch, {8e-12: "steps_t.sp: ngspice failed (exit 1): singular matrix"})
+    with pytest.raises(pll.BenchError, match="singular"):
+        corner.staircase(_Run(), "t", plats)
+    assert len(calls) == 1
+    # stopped at 4 ps too: raised
+    plats = corner.plateau_list([(6, 0.85), (7, 0.85)])
+    _fake_stackrun(monkeypatch, {8e-12: "Timestep too small", 4e-12: "Timestep too small"})
+    with pytest.raises(pll.BenchError):
+        corner.staircase(_Run(), "t", plats)
+
+
+# ---- the settling run's edges placed on the pass's, and the count's ten cycles
+
+def test_grid_offset_wraps_each_edge_onto_the_nearest_grid_point():
+    per = 6.4e-9
+    e = 1.3e-9 + np.arange(5) * per + 27e-12
+    assert pll.grid_offset(e, 1.3e-9 + 100 * per, per, 0, 1e-6) == pytest.approx(27e-12, abs=1e-16)
+    # early edges read negative, and a grid origin a period away changes nothing
+    assert pll.grid_offset(e - 54e-12, 1.3e-9 - per, per, 0, 1e-6) == pytest.approx(-27e-12, abs=1e-16)
+    # only the edges inside the window count
+    e2 = np.concatenate([e[:2] + 1.0e-9, e[2:]])
+    assert pll.grid_offset(e2, 1.3e-9, per, 2 * per, 1e-6) == pytest.approx(27e-12, abs=1e-16)
+    with pytest.raises(pll.BenchError):
+        pll.grid_offset(e, 1.3e-9, per, 1e-6, 2e-6)                  # no edge in the window
+    with pytest.raises(pll.BenchError):
+        pll.grid_offset(e2, 1.3e-9, per, 0, 1e-6)                     # two grids, not one
+
+
+def test_count_window_is_half_a_cycle_off_the_reference_edges():
+    tref = T_REF
+    ref = 58.5e-9 + np.arange(11) * tref
+    ref = np.concatenate([[32.16e-9, 38.56e-9, 44.96e-9], ref])       # the hold's edges before the release
+    a, b = pll.count_window(ref, tref, 123.6e-9, t_rel=53.2e-9)
+    assert a == pytest.approx(58.5e-9 - tref / 2) and b == pytest.approx(a + 10 * tref)
+    # a phase error crossing zero inside: fb late by 100 ps at the first edge, early by 7 ps at the
+    # eleventh; the half-cycle bounds count ten either way (bounds on the edges counted eleven)
+    fb = ref[3:] + np.linspace(100e-12, -7e-12, 11)
+    assert pll.fb_count(fb, a, b) == 10
+    assert pll.fb_count(fb, ref[3], ref[13]) == 11
+    # without a release: the last ten cycles whose half cycle after ends in the record
+    a2, b2 = pll.count_window(ref, tref, 123.6e-9)
+    assert b2 == pytest.approx(ref[-2] + tref / 2)
+    with pytest.raises(pll.BenchError):
+        pll.count_window(ref, tref, 110e-9, t_rel=53.2e-9)             # the record ends too soon
+    with pytest.raises(pll.BenchError):
+        pll.count_window(ref, tref, 123.6e-9, t_rel=56.0e-9)            # an edge too near the release
+
+
+def test_grid_drift_reads_the_delay_at_zero_and_the_trains_own_period():
+    per = 6.3951e-9
+    t_own = per * (1 + 420e-6)                     # a train 420 ppm slow
+    e = 29.9e-12 + 7.2e-9 - per + np.arange(8) * t_own     # its first edge 29.9 ps after the grid's
+    d, t_act = pll.grid_drift(e, 7.2e-9, per, 1e-9, 60e-9)
+    assert t_act == pytest.approx(t_own, rel=1e-9)
+    # the line's offset at t = 0: the first edge's 29.9 ps less the drift up to that edge
+    assert d == pytest.approx(29.9e-12 - e[0] * (t_own - per) / t_own, abs=1e-15)
+    # a fast train: the period shorter, the same delay read
+    e2 = 29.9e-12 + np.arange(8) * per * (1 - 300e-6)
+    d2, t2 = pll.grid_drift(e2, 0.0, per, 0, 60e-9)
+    t2_own = per * (1 - 300e-6)
+    assert t2 == pytest.approx(t2_own, rel=1e-9) and t2 < per
+    assert d2 == pytest.approx(29.9e-12 - e2[0] * (t2_own - per) / t2_own, abs=1e-15)
+    with pytest.raises(pll.BenchError):
+        pll.grid_drift(e[:2], 7.2e-9, per, 0, 60e-9)                   # two edges give no period
+    e3 = e.copy()
+    e3[4] += 12e-12
+    with pytest.raises(pll.BenchError):
+        pll.grid_drift(e3, 7.2e-9, per, 0, 60e-9)                      # not one free-running train
+
+
+def test_track_freq_ppm_from_paired_edges():
+    tref = T_REF
+    r = 58.5e-9 + np.arange(10) * tref
+    # the feedback 1000 ppm fast: each of its periods tref / 1.001, the phase error falling
+    fb = r[0] + 100e-12 + np.arange(10) * tref / 1.001
+    assert pll.track_freq_ppm(r, fb - r) == pytest.approx(1000.0, rel=1e-9)
+    slow = r[0] - 5e-12 + np.arange(10) * tref * 1.0005
+    assert pll.track_freq_ppm(r, slow - r) == pytest.approx(1e6 / 1.0005 - 1e6, rel=1e-9)
+    assert pll.track_freq_ppm(r, np.full(10, -17e-12)) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(pll.BenchError):
+        pll.track_freq_ppm(r[:1], [0.0])
+    with pytest.raises(pll.BenchError):
+        pll.track_freq_ppm(r, (fb - r)[:9])
