@@ -37,7 +37,7 @@ headroom: deps
 	$(SIGNOFF) sim signoff/ebepll.toml headroom --corner tt
 
 # probe decks of kit facts (docs/notes/kit-mult-ignored.md, lockdet's delay choice), run as they are
-# at tt with the kit's combined library (the decks name the kit's files as sky130A/...: a link in the run
+# at tt with the kit's combined library (the decks' .lib names the kit's models as sky130A/...: a link in the run
 # folder to $PDK_ROOT/sky130A resolves them; the sign-off tool gives its benches the corner's own)
 probes:
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "no SKY130 kit at PDK_ROOT=$(PDK_ROOT)"; exit 1; }

@@ -15,7 +15,7 @@
 * window). Noise: vvar's and va's output noise densities at 1 MHz (.noise).
 * The corner header (the signoff one, or the kit line below at tt) sets {vdd} and the temperature.
 .lib sky130A/libs.tech/combined/sky130.lib.spice tt
-.include sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include design/bias.spice
 .include design/lpf.spice
 

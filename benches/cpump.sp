@@ -2,7 +2,7 @@
 * charge into the lpf, preset settling and supply current (schematic, junction areas, wire loads from
 * the cell).
 .lib sky130A/libs.tech/combined/sky130.lib.spice tt
-.include sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include design/cpump.spice
 .include design/lpf.spice
 

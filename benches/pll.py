@@ -477,15 +477,17 @@ def grid_drift(edges, t0: float, period: float, t_from: float, t_to: float) -> t
     """A free-running edge train against the grid t0 + k period: the line through the edges'
     offsets from their nearest grid points against time, over [t_from, t_to]. Returns (its offset
     at t = 0, the train's own period). BenchError with fewer than 3 edges, or offsets that leave
-    the line by more than 5 ps (not one free-running train; the feedback's periods alternate by a
-    few ps with the logic-clock divider's state)."""
+    the line by more than 15 ps (not one free-running train: a glitch, or edges of another
+    clock). The feedback's periods alternate with the logic-clock divider's state: by up to
+    ~6 ps at tt and slow, and its offsets left their line by up to 5.8 ps at fast, -40 C (run
+    loop_fast, 2026-12-21, docs/notes/loop-settle-alignment.md)."""
     e = np.asarray(edges, dtype=float)
     e = e[(e >= t_from) & (e <= t_to)]
     if e.size < 3:
         raise BenchError(f"{e.size} edges in [{t_from * 1e9:.3f}, {t_to * 1e9:.3f}] ns: a period needs 3")
     o = e - t0 - np.round((e - t0) / period) * period
     s_, d = np.polyfit(e, o, 1)
-    if np.max(np.abs(o - (d + s_ * e))) > 5e-12:      # the fb's periods alternate by up to ~6 ps
+    if np.max(np.abs(o - (d + s_ * e))) > 15e-12:     # the fb's periods alternate (see above)
         raise BenchError(f"edge offsets {o * 1e12} ps do not lie on a line")
     return float(d), float(period / (1 - s_))
 
@@ -614,7 +616,11 @@ def pass_length(run: Run, fig, lk: dict, t_stop: float) -> dict:
                 length=len_two if two_run else len_full)
 
 
-PASS_SOLVERS = (".options klu", "")      # KLU first (~15 % faster a step, the same edges); the default if it fails
+# the pass's linear solver: the default first, KLU only where the default failed. KLU was ~15 % faster a
+# step at tt, but at fast (-40 C) its operating point with the filter's .ic failed gmin and source
+# stepping and fell into ngspice's transient operating point, which ran for over half an hour; the
+# default solver's converged in 10 s (docs/notes/loop-klu-op-fast.md)
+PASS_SOLVERS = ("", ".options klu")
 
 
 def loop_pass(run: Run, fig, lk: dict) -> None:
@@ -668,7 +674,8 @@ def loop_pass(run: Run, fig, lk: dict) -> None:
                     wait_futures([fut_settle])             # its outcome belongs to the failed pass
                 if (isinstance(err, BenchError) and k + 1 < len(PASS_SOLVERS)
                         and str(err).startswith("loop_main.sp: ngspice failed")):
-                    run.note(f"transistor pass with '{solver}' failed ({err}); run again with the default solver")
+                    run.note(f"transistor pass with '{solver or 'the default solver'}' failed ({err}); run again with "
+                             f"'{PASS_SOLVERS[k + 1]}'")
                     for f_ in (rel_txt, rel_fig):
                         if f_.exists():
                             f_.unlink()

@@ -13,7 +13,7 @@
 .param vdd=1.8
 .param coil_q=11
 .lib sky130A/libs.tech/combined/sky130.lib.spice tt
-.include sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include design/stack.spice
 .include design/bias.spice
 .include design/outbuf.spice

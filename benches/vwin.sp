@@ -30,7 +30,7 @@
 *   the quiet pass to the ripple pass
 .param vdd=1.8
 .lib sky130A/libs.tech/combined/sky130.lib.spice tt
-.include sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include design/vwin.spice
 
 Vdda vdda 0 {vdd}

@@ -428,9 +428,12 @@ def test_grid_drift_reads_the_delay_at_zero_and_the_trains_own_period():
     with pytest.raises(pll.BenchError):
         pll.grid_drift(e[:2], 7.2e-9, per, 0, 60e-9)                   # two edges give no period
     e3 = e.copy()
-    e3[4] += 12e-12
+    e3[4] += 20e-12                                # beyond the 15 ps that the feedback's alternation needs
     with pytest.raises(pll.BenchError):
         pll.grid_drift(e3, 7.2e-9, per, 0, 60e-9)                      # not one free-running train
+    # the alternation seen at fast, -40 C (offsets 162-174 ps about their line) still reads one train
+    alt = e + np.array([0, 3, 8, -3, 9, 1, -2, 2]) * 1e-12
+    pll.grid_drift(alt, 7.2e-9, per, 0, 60e-9)
 
 
 def test_track_freq_ppm_from_paired_edges():

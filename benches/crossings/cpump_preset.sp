@@ -9,7 +9,7 @@
 *   settle_ns_1p35: preset rising with vctrl at 1.35 V and vpreset at 0.85 V, to the last crossing of
 *     0.8585 V (1 %), pumps idle
 .lib sky130A/libs.tech/combined/sky130.lib.spice tt
-.include sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include design/cpump.spice
 .include design/lpf.spice
 

@@ -2,7 +2,7 @@
 * swing a side, which is the parameter vpk here rather than the fixed 0.35 V. The stack promises the
 * buffer >= 0.3 V peak a side (docs/blocks.md): the rows outbuf_floor_* of
 * benches/crossings/crossings.toml run it at that floor (vpk = 0.3) at every corner. Schematic.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/outbuf.spice
 
 .param fin=5e9

@@ -7,7 +7,7 @@
 * code 6 at vctrl 0.85 V, the loads, kicks and measures, is benches/stack.sp's. Schematic.
 .param vdd=1.8
 .param coil_q=11
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/stack.spice
 .include design/bias.spice
 .include design/coil.spice

@@ -47,7 +47,7 @@ Ikickr xtop.div_in xtop.div_ip pulse(0 0.1m 0.2n 5p 5p 20p 4n 3)
 * the filter starts charged to the control voltage for 5.00 GHz (both capacitors)
 .ic v(vctrl)=@VCTRL0@ v(xtop.xlpf.nz)=@VCTRL0@
 .options method=trap
-* the linear solver: KLU, or the default where KLU failed (benches/pll.py, PASS_SOLVERS)
+* the linear solver: the default, or KLU where the default failed (benches/pll.py, PASS_SOLVERS)
 @SOLVER@
 .tran 4p @TMAX@ 0 4p
 .control

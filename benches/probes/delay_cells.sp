@@ -2,7 +2,7 @@
 .lib sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .temp 27
-.include sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 Vdd vdd 0 {vdd}
 Vin a0 0 pulse(0 {vdd} 1n 80p 80p 3n 6.4n)
 Xb a0 0 0 vdd vdd a sky130_fd_sc_hd__buf_2

@@ -5,7 +5,7 @@ sampling clock of a multi-gigasample data converter. A 150–156.25 MHz referenc
 4.80–5.00 GHz, delivered by a CML buffer into the converter's 200 fF differential clock input. Its
 defining circuit is **current reuse**: the PMOS cross-coupled LC oscillator and its injection-locked
 divide-by-2 (a two-stage ring giving quadrature phases) are stacked on one bias current, so the two
-fastest blocks draw a single ~4 mA. Tuning is a varactor plus a 4-bit switched MIM bank, with a scaled
+fastest blocks draw a single ~5.6 mA at typical. Tuning is a varactor plus a 4-bit switched MIM bank, with a scaled
 copy of the bank on the divider so that its centre follows the code. The rest is a dynamic tri-state
 PFD, a current-steering charge pump, a second-order passive filter, CML and TSPC dividers, a phase lock
 detector and a self-biased V/R current reference. Circuits are hand-written SPICE on the kit's devices
@@ -26,11 +26,17 @@ measurements are Python (`model/`, `measure/`).
   └───┤tspc÷2│◄─┤tspc÷2│◄┤cml2cmos │◄┤cml ÷2 lo│◄┤ cml ÷2 hi│
       └──┬───┘  └──────┘ └─────────┘ └─────────┘ └──────────┘
    fb 156MHz ─► tspc÷2 ─► fb_div2        ref_in ─► tspc÷2 ─► clk_ref2 (logic clock)
- bias (self-biased V/R reference, res_high_po matched to R1): currents to every block, vpreset, vvar
+ bias (self-biased V/R reference, res_high_po matched to R1): currents to every block, vpreset, vvar, va, stup
+ vwin (window comparator on vctrl) ─► vhi, vlo ─┐
+ lk, fb_div2, clk_ref2 ─────────────────────────┴─► pll_ctrl (rtl/, SystemVerilog): en, band[3:0], preset,
+                                                    search, lock, loss-of-lock relock, drift tracking
 ```
 
 Cells (one file each in `design/`): `stack`, `cml_div2` (used twice, plus a dummy on the Q phases),
-`cml2cmos`, `tspc_div2` (four uses), `pfd`, `lockdet`, `cpump`, `lpf`, `bias`, `outbuf`. The coil's pi
+`cml2cmos`, `tspc_div2` (four uses), `pfd`, `lockdet`, `cpump`, `lpf`, `bias`, `outbuf`, `vwin`. The
+controller `pll_ctrl` is synthesisable SystemVerilog (`rtl/pll_ctrl.sv`): start-up sequencer, 4-bit
+binary band search with a fifth window on the neighbour, phase lock from `lockdet`, watchdogs, loss of
+lock with relock, registers, and the code steps that track temperature drift while locked. The coil's pi
 model (`design/coil.spice`) and the level above (`design/pll_top.spice`: cells, coil, inter-block wire
 loads, the logic's kit buffers) are included by the decks. Interfaces between the cells:
 `docs/blocks.md`. Design review findings and what closes them: `docs/design-review.md`. Bring-up
