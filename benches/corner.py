@@ -269,7 +269,7 @@ CHAIN_CELLS = dict(RLO="* i_div_lo feeds the lo CML divider of the deck", RC2C="
 
 def retry_plan(plats: list[Plateau], unsettled: list[int]) -> tuple[list[Plateau], list[int]]:
     """The transient that measures unsettled plateaus again: for each, the plateau before it (a
-    lead-in, at least T_FIRST and settled as the step into it asks; none where the plateau just
+    run-in, at least T_FIRST and settled as the step into it asks; none where the plateau just
     measured again is that one) and then it, with its settling part twice as long. Returns the new list and, for each unsettled plateau, its index in it."""
     out: list[Plateau] = []
     where = []

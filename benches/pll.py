@@ -475,20 +475,22 @@ def grid_offset(edges, t0: float, period: float, t_from: float, t_to: float) -> 
 
 def grid_drift(edges, t0: float, period: float, t_from: float, t_to: float) -> tuple[float, float]:
     """A free-running edge train against the grid t0 + k period: the line through the edges'
-    offsets from their nearest grid points against time, over [t_from, t_to]. Returns (its offset
-    at t = 0, the train's own period). BenchError with fewer than 3 edges, or offsets that leave
-    the line by more than 15 ps (not one free-running train: a glitch, or edges of another
-    clock). The feedback's periods alternate with the logic-clock divider's state: by up to
-    ~6 ps at tt and slow, and its offsets left their line by up to 5.8 ps at fast, -40 C (run
-    loop_fast, 2026-12-21, docs/notes/loop-settle-alignment.md)."""
+    offsets from their nearest grid points against time, over [t_from, t_to], fitted together with
+    an alternation (+a, -a on every other edge): the feedback's periods alternate with the state of
+    the logic-clock divider that it drives. Returns (the line's offset at t = 0, the train's own
+    period). BenchError with fewer than 4 edges, or offsets that leave the fit by more than 5 ps
+    (not one free-running train). At fast, -40 C the offsets (run loop_fast, 2026-12-21) left a
+    plain line by 5.8 ps and this fit by 4.2 ps (docs/notes/loop-settle-alignment.md)."""
     e = np.asarray(edges, dtype=float)
     e = e[(e >= t_from) & (e <= t_to)]
-    if e.size < 3:
-        raise BenchError(f"{e.size} edges in [{t_from * 1e9:.3f}, {t_to * 1e9:.3f}] ns: a period needs 3")
+    if e.size < 4:
+        raise BenchError(f"{e.size} edges in [{t_from * 1e9:.3f}, {t_to * 1e9:.3f}] ns: a period and the"
+                         " alternation need 4")
     o = e - t0 - np.round((e - t0) / period) * period
-    s_, d = np.polyfit(e, o, 1)
-    if np.max(np.abs(o - (d + s_ * e))) > 15e-12:     # the fb's periods alternate (see above)
-        raise BenchError(f"edge offsets {o * 1e12} ps do not lie on a line")
+    a_ = np.column_stack([np.ones(e.size), e, (-1.0) ** np.arange(e.size)])
+    (d, s_, _alt), *_ = np.linalg.lstsq(a_, o, rcond=None)
+    if np.max(np.abs(o - a_ @ np.array([d, s_, _alt]))) > 5e-12:
+        raise BenchError(f"edge offsets {o * 1e12} ps do not lie on a line (with an alternation)")
     return float(d), float(period / (1 - s_))
 
 

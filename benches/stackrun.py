@@ -17,7 +17,7 @@ transient (a second operating point in one session lands elsewhere: docs/notes/l
 The tank and the ring start from kicks in the first 10 ns (200 fC into the tank, so that it reaches
 its swing within a few ns even at slow, where a 1 fC kick took ~50 ns:
 docs/notes/loop-tune-slow-start.md; 2 fC into the ring at 0.2, 4.2 and 8.2 ns, which a noiseless
-symmetric ring needs: docs/notes/stack-noiseless-start.md); the first step is the lead-in.
+symmetric ring needs: docs/notes/stack-noiseless-start.md); the first step is the run-in.
 
 API (used by the vco, ilfd and startup benches, and by the model and loop benches):
 

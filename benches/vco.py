@@ -19,20 +19,20 @@ What it runs (schematic):
     sharing b3 b2 and one window end. Each starts from its operating point with b1 b0 closed
     (code 4g + 3), then opens b0, opens b1 and closes b0 again (codes 4g + 2, 4g, 4g + 1): no step
     moves bit 2 or 3, which settle over 30-40 ns (docs/notes/vco-code-steps.md). Plateaus: the
-    lead-in 17 ns, a b0 step 11 ns, a b1 step 16 ns, each measured over its last 4 ns; a plateau
+    run-in 17 ns, a b0 step 11 ns, a b1 step 16 ns, each measured over its last 4 ns; a plateau
     whose frequency moves more than 0.5 MHz between its window's halves is run again with twice
     the settling, once. A code that does not oscillate from its operating point at one end is run
     again from the other end, stepped there (an oscillating tank may hold where it cannot start).
  2. the 5.00 GHz lock point: of the codes whose band spans 5.00 GHz, the two whose 0.85 V
     frequency (interpolated between the ends) lies nearest it are measured at 0.85 V (one
     transient each); code_5g is the nearer. On it, five 50 mV points around the estimated lock
-    point in one staircase (a 17 ns lead-in, then 6 ns plateaus measured over their last 1.5 ns):
+    point in one staircase (a 17 ns run-in, then 6 ns plateaus measured over their last 1.5 ns):
     vctrl_5g_v (interpolated), Kvco (local slope, R3) and the capacitance on vctrl (the charge the
     vctrl source delivers on the step into the plateau nearest it, the tank oscillating).
- 3. at the lock point: one transient from its operating point (lead-in, then +-20 mV on vdda, vvar
+ 3. at the lock point: one transient from its operating point (run-in, then +-20 mV on vdda, vvar
     and va, +-0.2 mA into the tail's output, 12 ns plateaus measured over their last 3 ns: the
     tuning sensitivities), one at the other temperature end (drift; the bias stand-in from the
-    operating point at that temperature). The settled lead-in at the lock point, against the
+    operating point at that temperature). The settled run-in at the lock point, against the
     staircase's 5.00 GHz there, gives the staircase's lag.
  4. the start-up margin: -gm/2 over the tank's loss at the operating point (two AC runs,
     StackRun.startup_margin) on the lowest-frequency code that reaches 4.80 GHz, at 0.35, 0.85 and
@@ -56,7 +56,7 @@ Figures:
   startup_margin            -gm/2 over the tank's loss (above 1 the tank starts), least of the three
   code_5g, vctrl_5g_v, kvco_5g_mhz_per_v, c_vctrl_5g_pf, staircase_lag_mhz   the lock point (above)
   drift_mhz_per_k           (f at the other temperature end - f here) / (T_other - T_here), same
-                            code and vctrl, both settled lead-ins
+                            code and vctrl, both settled run-ins
   push_vdda_mhz_per_v, kvvar_mhz_per_v, kva_mhz_per_v, ktail_mhz_per_ma   the tuning sensitivities
                             (central differences; the tail's MHz/mA over the stack's own measured
                             supply-current change). The pushing is the stack's with its next
@@ -345,7 +345,7 @@ class VcoBench:
         for k, (val, s) in sens.items():
             fig(k, val, s)
         fig("staircase_lag_mhz", (F_LOCK - f_here) / 1e6, f"vco_lock_c{code5}'s 5.00 GHz at {vlock:.4f} V minus "
-            f"the settled lead-in of vco_sens there ({f_here / 1e9:.5f} GHz; {self.sch})")
+            f"the settled run-in of vco_sens there ({f_here / 1e9:.5f} GHz; {self.sch})")
         other = T_ENDS[1] if self.temp < 0.5 * sum(T_ENDS) else T_ENDS[0]
         pd = self.single(code5, vlock, "vco_drift", temp=other).plateaus[0]
         if not pd.oscillating:

@@ -146,14 +146,14 @@ def test_lock_from_ignores_coarse_window_points_beside_the_fine_ones():
 def test_retry_plan_runs_each_unsettled_plateau_after_its_predecessor_longer():
     pl = corner.plateau_list([(7, 0.85), (6, 0.85), (4, 0.85), (12, 0.85), (12, 1.2)])
     new, where = corner.retry_plan(pl, [2, 3])
-    # lead-ins: the plateau before each (6, then 4), each at least a start's length
-    # (plateau 2, measured again, is plateau 3's lead-in)
+    # run-ins: the plateau before each (6, then 4), each at least a start's length
+    # (plateau 2, measured again, is plateau 3's run-in)
     assert [(p.code, p.v) for p in new] == [(6, 0.85), (4, 0.85), (12, 0.85)]
     assert where == [1, 2]
     assert new[0].length >= corner.T_FIRST
     for k, w in zip([2, 3], where):
         assert new[w].length - new[w].window == pytest.approx(2 * (pl[k].length - pl[k].window))
-    # the first plateau (the start) again: no lead-in
+    # the first plateau (the start) again: no run-in
     new0, where0 = corner.retry_plan(pl, [0])
     assert len(new0) == 1 and where0 == [0] and new0[0].length == corner.T_FIRST + (corner.T_FIRST - corner.W_FIRST)
 
@@ -428,12 +428,15 @@ def test_grid_drift_reads_the_delay_at_zero_and_the_trains_own_period():
     with pytest.raises(pll.BenchError):
         pll.grid_drift(e[:2], 7.2e-9, per, 0, 60e-9)                   # two edges give no period
     e3 = e.copy()
-    e3[4] += 20e-12                                # beyond the 15 ps that the feedback's alternation needs
+    e3[4] += 12e-12
     with pytest.raises(pll.BenchError):
         pll.grid_drift(e3, 7.2e-9, per, 0, 60e-9)                      # not one free-running train
-    # the alternation seen at fast, -40 C (offsets 162-174 ps about their line) still reads one train
-    alt = e + np.array([0, 3, 8, -3, 9, 1, -2, 2]) * 1e-12
-    pll.grid_drift(alt, 7.2e-9, per, 0, 60e-9)
+    # periods alternating by 2 x 4 ps (the logic-clock divider's load) read the same delay and period
+    alt = e + 4e-12 * (-1.0) ** np.arange(e.size)
+    d3, t3 = pll.grid_drift(alt, 7.2e-9, per, 1e-9, 60e-9)
+    assert t3 == pytest.approx(t_own, rel=1e-6) and d3 == pytest.approx(d, abs=0.5e-12)
+    with pytest.raises(pll.BenchError):
+        pll.grid_drift(e[:3], 7.2e-9, per, 0, 60e-9)                   # three edges: no alternation
 
 
 def test_track_freq_ppm_from_paired_edges():

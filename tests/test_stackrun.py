@@ -134,7 +134,7 @@ def test_plateau_known_answers(tmp_path):
     assert p.divides and not p.div.r15
     assert p.i_ma["stack"] == pytest.approx(1.0) and p.i_ma["logic"] == pytest.approx(5.0)
     assert abs(p.df_halves_hz) < 1e3
-    # the lead-in has no step into it: no capacitance
+    # the run-in has no step into it: no capacitance
     p0 = sr._plateau(w, steps, [0.0, 30e-9], 0, r15=False)
     assert p0.c_vctrl_f is None
 

@@ -43,7 +43,8 @@ remains is docs/notes/loop-settle-model-gap.md.
 **At fast (added):** the loop bench at fast (`signoff sim ... loop --corner fast`, run loop_fast,
 2026-12-21, schematic) stopped after its transistor pass: "edge offsets [164.6 167.5 172.7 162.4
 174.2 166.3] ps do not lie on a line" in the settling run's calibration. The behavioural feedback's
-offsets alternate with the logic-clock divider's state and left their fitted line by 5.8 ps there,
-over the 5 ps bound set from tt and slow. The bound is now 15 ps (`grid_drift`), which still refuses
-an edge displaced by 20 ps (tests/test_corner_model.py); the calibration's delay is the line's, so
-the alternation averages out over its even count of edges.
+periods alternate with the state of the logic-clock divider it drives, and its offsets left a
+plain line by 5.8 ps there, over the 5 ps bound. The fit now carries the alternation (+a, -a on
+every other edge) beside the line (`grid_drift`): those offsets leave it by 4.2 ps, inside the same
+5 ps bound, and an edge displaced by 12 ps is still refused (tests/test_corner_model.py); the
+delay is the line's, between the two alternating sets.

@@ -5,7 +5,7 @@ bias block, tt and slow at both temperature ends, 2026-12-21), against a budget 
 CI runs it six times at once with the ilfd and startup benches, and the last CI run hit its limit.
 
 **Cause:** one transient a code and a control voltage (each with its own operating point and
-lead-in), 4 ps steps (50 a cycle) to keep the frequency within a few MHz, and the bias block's 79
+run-in), 4 ps steps (50 a cycle) to keep the frequency within a few MHz, and the bias block's 79
 transistors in every deck.
 
 **Fix:** one transient a group of four codes sharing b3 b2 at one window end (`stackrun.group_steps`,
