@@ -48,7 +48,8 @@ probes:
 clean:
 	rm -rf build
 
-# tuning curves of the stack, all 16 codes, at tt (outside the sign-off tool; about half an hour)
+# tuning curves of the stack, all 16 codes, at tt and both temperature ends (the vco bench: its window ends
+# on every code and the 50 mV staircase at the lock point; about 8 minutes)
 tuning: deps
 	$(PYTHON) benches/tuning.py build/tuning_tt tt
 	cp build/tuning_tt/tuning.png docs/img/tuning_tt.png

@@ -3,12 +3,14 @@
 control-voltage window at both temperature ends, and a PNG of them.
 
     python3 benches/tuning.py OUT_DIR [CORNER]     (CORNER: tt, slow or fast; default tt)
-    python3 benches/tuning.py --plot OUT_DIR [CORNER]   the plot alone, from a vco run already in OUT_DIR
+    python3 benches/tuning.py --plot OUT_DIR [CORNER] [RUN]   the plot alone, from a vco run already in
+                                                              OUT_DIR (a sign-off run's folder too), RUN naming it
 
 It runs `signoff sim signoff/ebepll.toml vco --corner CORNER --out OUT_DIR` (the vco bench at -40
 and 125 C: benches/vco.py, schematic), reads the tables the bench leaves in its run folders
-(vco_table.csv: every plateau, 50 mV steps on the codes that touch 4.70-5.10 GHz, one end point on
-the others) and writes OUT_DIR/tuning.png. It fails when the bench fails or a table is missing.
+(vco_table.csv: both ends of every code's window, and the 50 mV staircase at the 5.00 GHz lock point;
+the plot joins a code's points by straight lines, which claim nothing between them) and writes
+OUT_DIR/tuning.png. It fails when the bench fails or a table is missing.
 """
 
 from __future__ import annotations
@@ -34,7 +36,7 @@ def read_table(path: Path) -> dict[int, list[tuple[float, float]]]:
     return {c: sorted(v) for c, v in rows.items()}
 
 
-def main(out_dir: str, corner: str = "tt", run: bool = True) -> int:
+def main(out_dir: str, corner: str = "tt", run: bool = True, run_name: str = "this run") -> int:
     out = Path(out_dir)
     if run:
         res = subprocess.run(["signoff", "sim", "signoff/ebepll.toml", "vco", "--corner", corner, "--out",
@@ -60,7 +62,7 @@ def main(out_dir: str, corner: str = "tt", run: bool = True) -> int:
         ax.set_title(f"{corner}, {temp} C", fontsize=9)
     axes[0].set_ylabel("oscillator frequency (GHz)")
     axes[0].legend(title="code", fontsize=7, ncol=2)
-    fig.suptitle("ebepll stack tuning (schematic): vco bench, benches/vco.py", fontsize=9)
+    fig.suptitle(f"ebepll stack tuning (schematic): vco bench, benches/vco.py, {run_name}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "tuning.png", dpi=90)
     return 0
@@ -71,6 +73,6 @@ if __name__ == "__main__":
     plot_only = bool(args) and args[0] == "--plot"
     if plot_only:
         args = args[1:]
-    if len(args) not in (1, 2):
+    if len(args) not in (1, 2, 3) or (len(args) == 3 and not plot_only):
         sys.exit(__doc__)
-    sys.exit(main(*args, run=not plot_only))
+    sys.exit(main(*args[:2], run=not plot_only, run_name=args[2] if len(args) == 3 else "this run"))

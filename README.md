@@ -119,12 +119,16 @@ Two commands on a fresh machine (each installs the Python packages it imports, f
 `requirements.txt`):
 
 - `make lock` — the main job: runs the typical-corner transistor loop (bench `loop` at tt) and writes
-  the lock-transient plot `docs/img/lock_tt.png`.
+  the lock-transient plot `docs/img/lock_tt.png` (about 20 minutes).
 - `make check` — the tests: pytest (`tests/`), then `signoff run` on each configuration in `signoff/`,
   then prints `signoff/pending`. This is what CI runs (`.ci/run`).
 
 Other targets: `make model CORNER=slow` (block benches and the model at one corner), `make headroom`
-(bias currents, Icp·R1 and the stack's node voltages at tt), `make tuning` (tuning curves at tt).
+(bias currents, Icp·R1 and the stack's node voltages at tt), `make logic` (the controller's cocotb
+bench and reset test alone), `make results` (`docs/results.md` from the last whole sign-off run),
+`make crossings` (each block's shortest bench at the crossing corners, about half an hour, outside
+CI), `make tuning` (the tuning curves of all 16 codes at tt, both temperature ends, from the vco bench), `make probes`
+(the kit-fact probe decks).
 
 The project needs **`signoff`**, the machine's sign-off command (`signoff help`): it runs the benches
 at the typical, slow and fast corners and holds each figure to the specification's locked rows

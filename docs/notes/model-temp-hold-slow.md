@@ -9,10 +9,18 @@ whole 165 K; the cold starts locked in 26.61 us (150 MHz) and 25.74 us (156.25 M
 error on the check codes 0.82 and 1.06 MHz, docs/notes/model-end-tables.md); at tt (run model_tt)
 all four sweeps held 165 K.
 
-**Cause:** not yet found. The plant's tables at slow have two temperatures only (-40 and 125 C:
-the corner's own and the other end), so the plant interpolates the band between them; where the
-controller's window comparator (vwin) sees vctrl leave 0.50-1.20 V on the sweep, and which code it
-then steps to, is in the run folder's logic/hold_1.5625e+08_-40_125 log and was not read in this
-pass. A derivation error of 1 MHz is a twentieth of one count of the window and unlikely to be it.
+**Cause (read from the sign-off run of commit a50304a, 2026-12-21: the model bench's folder at slow,
+logic/hold_1.5625e+08_-40_125/api_temp_hold_answer.json; no new run):** the sweep from -40 C took
+four tracking steps of the band code; the detector's phase error reached 846 ps after one of them,
+and lk read unclean four times, which drops the controller's lock. That is the tracking step's phase
+hit of `logic-tracking-phase-hit.md`: the loop takes a code step as a frequency step of one band
+step, and its phase error peaks near step / sqrt(Kvco); at slow the band's steps near 5.00 GHz are
+likely larger at -40 C (the band spans 4.57-6.18 GHz there against 4.61-5.85 GHz at tt, the vco
+bench in the same run; the step at the lock point was not read) while the lock detector's clean
+window stays about +-0.9 ns. The other three sweeps at slow, and all four at tt and
+fast, held 165 K.
 
-**Fix:** none yet; the row stays open at slow with its best figure, 112.95 K.
+**Fix (not yet made):** the remedies of `logic-tracking-phase-hit.md`: a half-weight bank bit for
+tracking steps, a pump boost during a step, or a lock detector that tolerates the known step for a
+few cycles; each is a design change checked by the logic bench's step case and then temp_hold at
+every corner. The row stays open at slow with its best figure, 112.95 K.
