@@ -45,73 +45,151 @@ failures, each with its cause and fix: `docs/notes/`.
 ## Results
 
 Every figure here is a simulation of the schematic (hand-written SPICE on the kit's devices, with
-estimated wire loads); nothing is drawn or extracted yet. Each names its run.
+junction areas and estimated wire loads), or the model run on tables measured from it; nothing is
+drawn or extracted yet. Unless a figure names another run, it comes from **run S**: `.ci/run` on a
+clean clone of commit 0b0c2d3 with an empty HOME (2026-12-21), i.e. pytest and then `signoff run
+signoff/ebepll.toml`, whole, on 8 cores, in 35.5 minutes. Its every row, corner and printed figure is
+in [`docs/results.md`](docs/results.md), generated from that run by `benches/results.py` (`make
+results`). The verdict: **SIGNOFF OPEN (exit 0): 27 of 39 spec items passed, the logic fault caught, and every failing item in `signoff/pending`; it is not signed off**. Every row that is not met, and every part of the specification
+not built yet, stands in `signoff/pending` with its reason.
 
-**Lock at typical** (run A: `make lock`, i.e. `signoff sim signoff/ebepll.toml loop --corner tt`, on
-commit 7ea6911, 2026-12-20; schematic transistors, with the model started from the same release
-state):
+**The rows at every corner** (run S; at the vco, startup and ilfd rows the least and greatest over
+both temperature ends, −40 and 125 °C; bold: not met):
+
+| row (limit) | tt | slow | fast | from |
+|---|---|---|---|---|
+| bank_top (≥ 5 GHz) | 5.274 – 5.847 | 5.488 – 6.176 | 5.09 – 5.53 | vco |
+| bank_bottom (≤ 4.8 GHz) | 4.32 – 4.606 | 4.3 – 4.574 | 4.296 – 4.542 | vco |
+| bank_overlap (≥ 25 % of a step) | 228.4 – 249.9 | 157.5 – 185.4 | 329.2 – 330.6 | vco |
+| out_swing (≥ 0.5 Vppd) | 0.6813 – 0.7763 | 0.5846 – 0.6766 | 0.7948 – 0.9024 | vco |
+| osc_start (≤ 1000 ns) | 208 – 298 | 275 – 358 | 173 – 252 | startup |
+| ilfd_low (≤ 4.7 GHz) | 4.532 – 4.607 | 4.574 – 4.576 | 4.539 – 4.544 | ilfd |
+| ilfd_high (≥ 5.1 GHz) | 5.275 – 5.287 | 5.244 – 5.319 | **5.090** (125 °C) – 5.34 | ilfd |
+| bw_low (≥ 1.5 MHz) | 2.22 | 1.919 | 2.224 | model |
+| bw_high (≤ 4 MHz) | 2.605 | 2.412 | 2.763 | model |
+| phase_margin (≥ 50 deg) | 55.88 | 57.86 | 52.88 | model |
+| cold_lock (≤ 40 us) | 27.17 | 26.61 | 26.84 | model (RTL around the plant) |
+| lock_typ (≤ 20 ppm) | 1.173 | — | — | loop (settling run) |
+| lock_all (≤ 20 ppm) | 1.173 | -0.1093 | 7.55 | loop (settling run) |
+| model_match (≤ 20 %) | 15.29 | 10.48 | 13.13 | loop |
+| power (≤ 36 mW) | 22.68 | — | — | loop (transistors) |
+| power_stretch (≤ 24 mW) | 22.68 | — | — | loop (transistors) |
+| logic_bench (≤ 0 cases) | 0 | — | — | logic (RTL, model plant) |
+| logic_cases (≥ 10 cases) | 25 | — | — | logic (RTL, model plant) |
+| logic_reset (≤ 0 outputs) | 0 | — | — | logic (RTL, model plant) |
+| lockdet_fb_leads (≤ 0.1 share of cycles clean) | 3.976e-09 | 7.654e-09 | 2.91e-09 | lockdet |
+| lockdet_ref_leads (≤ 0.1 share of cycles clean) | 4.149e-07 | 8.805e-07 | 2.311e-07 | lockdet |
+| lockdet_aligned (≥ 0.9 share of cycles clean) | 1 | 1 | 1 | lockdet |
+| vwin_hi_rise (≥ 1.14 ≤ 1.26 V) | 1.209 | 1.193 | 1.203 | vwin |
+| vwin_hi_fall (≥ 1.14 ≤ 1.26 V) | 1.202 | 1.185 | 1.196 | vwin |
+| vwin_lo_fall (≥ 0.475 ≤ 0.525 V) | 0.5076 | 0.5009 | 0.5047 | vwin |
+| vwin_lo_rise (≥ 0.475 ≤ 0.525 V) | 0.4991 | 0.4919 | 0.4968 | vwin |
+| vwin_current (≤ 20 uA) | 5.579 | 4.772 | 6.479 | vwin |
+| vwin_chatter (≤ 0 edges) | 0 | 0 | 0 | vwin |
+| temp_hold (≥ 165 K) | 165 | **113** | 165 | model (RTL around the plant) |
+| tank_swing (≥ 0.3 V) | 0.3907 – 0.4255 | 0.3094 – 0.3234 | 0.4521 – 0.4927 | vco |
+
+At slow (ss, 1.71 V, 125 °C) the loop now locks: the stack's tail rises with temperature (5.6 mA at
+tt against 4.05 mA before; `docs/notes/stack-slow-swing.md`) and the tank swings ≥ 0.31 V at every
+corner and both ends. Two measured rows stay open: **temp_hold** at slow (calibrated at −40 °C with
+the 156.25 MHz reference, lock held only to about 73 °C: a tracking step's phase hit left lk unclean,
+`docs/notes/model-temp-hold-slow.md`), and **ilfd_high** at fast, 125 °C, where the oscillator's band
+itself ends at 5.090 GHz and every point tested divides (`docs/notes/ilfd-high-fast-hot.md`).
+model_match is met against both comparisons at every corner (the model against the transistors over
+the ten cycles after the release within 5.5–6.5 %, against the settling run within 10.5–15.3 %).
+
+**Lock at typical** (the loop bench at tt in run S; `make lock` runs the same bench alone and draws
+this plot):
 
 ![lock transient at tt](docs/img/lock_tt.png)
 
-| row (limit) | figure | tt, run A | made by |
+The loop bench runs the two-run form that the specification allows where the full transistor run
+would take over 30 minutes a corner: the full form's transistor pass would need ~420 000–460 000
+steps of 4 ps (about 1.9 h at 15 ms a step). Its transistor pass holds pfd_en low for 45 ns, releases
+the loop with a ~100 ps phase step, and runs ten reference cycles; the settling run (behavioural
+oscillator and dividers fitted to the same run's tuning and free-running frequency, transistor
+detector, pump, filter and bias) starts from the pass's state at the release and runs until the
+model has settled three times over (`docs/notes/loop-ci-time.md`).
+
+| loop bench, run S | tt | slow | fast |
 |---|---|---|---|
-| lock_typ (≤ 20 ppm) | `freq_err_ppm` | −4.23 ppm, met | transistor loop, last ten reference cycles at 1.266 µs |
-| model_match (≤ 20 %) | `model_error_pct` | 4.23 %, met | model against the transistor loop, first 1 µs after the release |
-| power (≤ 36 mW; 24 mW stretch) | `power_mw` | 19.58 mW, met | transistor loop, vdda + vddd in lock |
-| — | `fb_edges_last10`, `correction_sign_ok`, `lk_high_pct` | 10, 1, 100 % | transistor loop |
-| — | `settle_freq_err_ppm` | −0.01 ppm | settling run (behavioural oscillator and dividers fitted to run A; two-run form) |
-| — | code, vctrl at 5.00 GHz; Kvco | 7, 0.698 V; 210 MHz/V | tuning sweep in 50 mV steps |
-| — | Icp up / down; R1, C1, C2; Icp·R1 | 99.9 / 100.1 µA; 26.4 kΩ, 9.97 pF, 0.05 pF (0.77 pF on vctrl with the wells); 2.64 V | pump, filter decks |
-| — | static offset (fb − ref at zero pump charge) | −15.2 ps | `benches/loop/pfd_offset.sp` |
-| bw / margin at the 5.00 GHz lock point (model) | `bw_5g_mhz`, `pm_5g_deg` | 2.53 MHz, 59.9° | model from this run's block figures |
+| settling run: frequency error over its last ten cycles (ppm) (`freq_err_ppm`) | 1.17 | -0.109 | 7.55 |
+| model_match figure, the larger of the two below (%) (`model_error_pct`) | 15.3 | 10.5 | 13.1 |
+| model against the transistors, ten cycles after the release (%) (`model_error_tran_pct`) | 5.67 | 6.54 | 5.48 |
+| model against the settling run, the comparison window (%) (`model_error_settle_pct`) | 15.3 | 10.5 | 13.1 |
+| feedback edges in the ten cycles on transistors (`fb_edges_last10`) | 10 | 10 | 10 |
+| correction of the right sign (1: yes) (`correction_sign_ok`) | 1 | 1 | 1 |
+| lk high over the ten cycles (%) (`lk_high_pct`) | 100 | 100 | 100 |
+| power, vdda + vddd, ten cycles on transistors (mW) (`power_mw`) | 22.68 | 19.53 | 26.26 |
+| lock code (`code_5g`) | 6 | 5 | 7 |
+| vctrl at 5.00 GHz (V) (`vctrl_5g_v`) | 0.846 | 0.862 | 0.957 |
+| Kvco, local slope (MHz/V) (`kvco_mhz_per_v`) | 224.3 | 214.4 | 245.8 |
+| Icp up (µA) (`icp_up_ua`) | 99.9 | 84.4 | 117.1 |
+| Icp down (µA) (`icp_dn_ua`) | 100.5 | 84.6 | 118.6 |
+| static offset, fb − ref at zero charge (ps) (`t_offset_ps`) | -17.0 | -24.5 | -13.9 |
+| phase step at the release (ps) (`release_step_ps`) | 103.1 | 102.3 | 103.4 |
+| ILFD phase to the tank over the pass, peak to peak (°) (`r15_phase_pp_deg`) | 0.16 | 0.14 | 0.11 |
+| transistor pass, ms a 4 ps step (`pass_ms_per_step`) | 27.9 | 25.1 | 28.6 |
 
-The transistor deck ran 1.266 µs (release at 201.6 ns after a 0.2 µs hold, 97 ps phase step,
-27.5 min for 318 785 steps); the full form (release + 3 × the model's settling + ten reference
-cycles, 2.24 µs) would have taken 55 min, so the bench chose the two-run form before the run. The
-tuning curves of all 16 codes at tt: `docs/img/tuning_tt.png` (`make tuning`, schematic).
+**The oscillator at both temperature ends** (vco bench, run S; the 5.00 GHz lock point's figures;
+R12, R13):
 
-**Every corner** (run B: `.ci/run` on a clean clone of commit 2391017 with an empty HOME,
-2026-12-20, i.e. `make check`: pytest, then `signoff run signoff/ebepll.toml`, whole; schematic). The
-loop bench at each corner:
+| vco bench, run S | tt −40 | tt 125 | slow −40 | slow 125 | fast −40 | fast 125 |
+|---|---|---|---|---|---|---|
+| lock code (`code_5g`) | 10 | 3 | 10 | 5 | 7 | 0 |
+| vctrl at 5.00 GHz (V) (`vctrl_5g_v`) | 0.959 | 0.931 | 0.729 | 0.837 | 0.933 | 0.985 |
+| Kvco (MHz/V) (`kvco_5g_mhz_per_v`) | 231 | 212 | 214 | 205 | 232 | 230 |
+| drift to the other end (MHz/K) (`drift_mhz_per_k`) | -2.24 | -2.91 | -2.15 | -2.87 | -2.00 | -2.52 |
+| supply pushing (MHz/V) (`push_vdda_mhz_per_v`) | -98 | -144 | -67 | -211 | -94 | -89 |
+| sensitivity to vvar (MHz/V) (`kvvar_mhz_per_v`) | -33 | -29 | -61 | -23 | -69 | -53 |
+| sensitivity to va (MHz/V) (`kva_mhz_per_v`) | -86 | -75 | -33 | -65 | -63 | -76 |
+| sensitivity to the tail current (MHz/mA) (`ktail_mhz_per_ma`) | -87 | -58 | -36 | -56 | -82 | -47 |
+| start-up margin, −gm/2 over the tank loss (`startup_margin`) | 1.66 | 1.42 | 1.38 | 1.20 | 1.92 | 1.58 |
+| codes whose band touches 4.80–5.00 GHz (`codes_touching`) | 9 | 10 | 8 | 8 | 13 | 9 |
 
-| figure | tt | slow | fast |
+**The model at every lock point** (model bench, run S: every code at vpreset, 50 mV sweeps at each
+lock point of both references with the tank oscillating, the sampled loop L(z) with the measured
+divider and detector delays, design review R14; the cold start and the temperature sweep through the
+controller's RTL in Icarus around the plant):
+
+| model bench, run S | tt | slow | fast |
 |---|---|---|---|
-| `freq_err_ppm` (lock_typ at tt, lock_all at every corner: ≤ 20 ppm) | −4.23, met | no figure: the bench stops in its tuning | −3.62, met |
-| `model_error_pct` (model_match, ≤ 20 %) | 4.23, met | no figure | 6.89, met |
-| `power_mw` (power, ≤ 36 mW at tt) | 19.58, met | — | 24.54 (not judged there) |
-| `fb_edges_last10`, `correction_sign_ok`, `lk_high_pct` | 10, 1, 100 | — | 10, 1, 100 |
-| `settle_freq_err_ppm` (settling run) | −0.010 | — | −0.00004 |
-| code, vctrl at 5.00 GHz; Kvco (MHz/V) | 7, 0.698 V; 210.3 | — | 7, 0.816 V; 185.9 |
-| Icp up / down (µA); Icp·R1 (V) | 99.9 / 100.1; 2.643 | — | 117.2 / 118.3; 2.621 |
-| `t_offset_ps` (static offset) | −15.2 | — | −11.3 |
-| `bw_5g_mhz`, `pm_5g_deg` (model, 5.00 GHz lock point) | 2.53, 59.9 | — | 2.29, 57.1 |
-| `release_step_ps`, `f_free_ghz` | 97.3, 5.00109 | — | 97.7, 5.00277 |
+| least bandwidth (MHz) (`bw_min_mhz`) | 2.22 | 1.92 | 2.22 |
+| greatest bandwidth (MHz) (`bw_max_mhz`) | 2.61 | 2.41 | 2.76 |
+| least phase margin, sampled (°) (`pm_min_deg`) | 55.9 | 57.9 | 52.9 |
+| divider chain delay (ps) (`t_chain_ps`) | 684 | 874 | 544 |
+| cold start to lock, 156.25 and 150 MHz, the worse (µs) (`lock_time_us`) | 27.2 | 26.6 | 26.8 |
+| temperature span held, the lesser direction (K) (`temp_hold_k`) | 165 | 113 | 165 |
 
-At slow (ss, 1.71 V, 125 °C, coil Q 10) the bench prints `bench failed: code 8, vctrl 0.850 V: the
-ILFD divides by 2.501, not 2`: the tank there settles at 4.800 GHz with 0.265 V differential peak
-swing, too little to injection-lock the ring, so neither the model bench nor the loop runs at slow
-(`docs/notes/stack-slow-swing.md`). lock_all and model_match therefore stand open in
-`signoff/pending`. The lock detector's own rows (case S1) are met at tt, slow and fast in the same
-run: a feedback edge 1.5 ns early or late reads clean in under 1e-6 of cycles, aligned edges in all.
-Run B's verdict is SIGNOFF OPEN: 5 of 31 items passed (lock_typ, power, and the three lock detector
-rows; power_stretch is met too), and every other item stands in `signoff/pending`.
+**Bench wall minutes in run S** (each run shared the 8 cores with the rest of the sign-off run; from
+each run folder's start and end, `docs/results.md`):
 
-**Bias and headroom** (design review R2, R8; `signoff sim signoff/ebepll.toml bias|headroom
---corner C`, one bench at one corner, 2026-12-20, on the design files of commit 2391017; schematic):
+| bench | tt | slow | fast |
+|---|---|---|---|
+| ilfd | 8.7 / 9.2 | 6.8 / 7.5 | 8.3 / 17.9 |
+| logic | 0.9 | — | — |
+| loop | 17.9 | 18.0 | 20.6 |
+| model | 9.8 | 13.5 | 13.8 |
+| startup | 3.0 / 4.5 | 2.2 / 3.0 | 2.7 / 4.1 |
+| vco | 3.2 / 3.3 | 3.8 / 4.7 | 3.2 / 3.3 |
 
-| figure | tt | slow | fast | bench |
-|---|---|---|---|---|
-| i_cp from the V/R reference | 25.0 µA | 21.0 µA | 29.5 µA | bias |
-| R1 | 26.43 kΩ | 31.40 kΩ | 22.26 kΩ | bias |
-| Icp·R1 (Icp = 4 × i_cp) | 2.643 V | 2.644 V | 2.623 V | bias |
-| stack current (oscillator and ILFD, one current) | 4.05 mA | 3.36 mA | 4.86 mA | headroom |
-| outbuf / CML ÷2 hi / CML ÷2 lo / cml2cmos / cpump / bias | 4.31 / 1.15 / 0.61 / 0.17 / 0.30 / 0.20 mA | 3.57 / 0.95 / 0.51 / 0.14 / 0.26 / 0.16 mA | 5.14 / 1.36 / 0.73 / 0.21 / 0.34 / 0.23 mA | headroom |
-| stack tail Vds, ctap, ring sources | 0.51, 0.73, 0.134 V | 0.41, 0.77, 0.114 V | 0.63, 0.68, 0.116 V | headroom |
-| tank swing (tank_p, single-ended peak) | 0.36 V | 0.16 V | 0.46 V | headroom |
+**Bias and headroom** (design review R2, R8; `signoff sim signoff/ebepll.toml headroom --corner C
+[--at temp=-40]`, one bench at one corner, 2026-12-21, on the design files of commit 977cd1b;
+schematic):
 
-The reference's current follows the corner (−16 % at slow, +18 % at fast) while Icp·R1 holds within
-1 %, as R2 intends; the stack's current falls with it at slow, where the tank's swing is too small for
-the ILFD (`docs/notes/stack-slow-swing.md`).
+| figure | tt | slow (125 °C) | slow at −40 °C (R8) |
+|---|---|---|---|
+| stack current (oscillator and ILFD, one current) | 5.62 mA | 5.58 mA | 3.84 mA |
+| stack tail Vds, ctap, ring sources | 0.404, 0.754, 0.134 V | 0.249, 0.822, 0.142 V | 0.264, 0.776, 0.122 V |
+| tank swing (tank_p, single-ended peak) | 0.476 V | 0.363 V | 0.408 V |
+| Icp·R1 | 2.639 V | 2.650 V | 2.620 V |
+
+**Crossing corners** (`make crossings`, outside CI): each block's shortest bench at tt and at the four
+corners that cross the locked ones, in `docs/crossings.md` (generated; its runs are named there). Two
+misses are listed in `signoff/pending`: the bias bench gives no figure at ff, 1.89 V, −40 °C with
+res and cap high (vvar settles too slowly for its timer), and the ILFD's output DC sits at
+0.39 V at the fast-device crossings, under the 0.4 V that `docs/blocks.md` promises (it still
+divides by 2).
 
 ## Running it
 

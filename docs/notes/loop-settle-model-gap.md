@@ -38,3 +38,11 @@ both over the ten cycles they share); the largest gap, 22.3 ps of the 103.1 ps s
 run's vctrl also steps by several mV at about 0.28 and 0.8 us after its start at tt (0.37 and
 0.97 us at slow), where the model's does not (benches/plot_lock.py on run loop_tt); what moves it is not yet
 found. The figure stays open at 21.6 % (best), with both comparisons printed.
+
+**Update (the sign-off runs of commits 95fc749 and 0b0c2d3, clean clones, 2026-12-21, schematic):**
+with the settling run's calibration fitting the feedback's alternation (`grid_drift`,
+loop-settle-alignment.md), the model missed the settling run by 15.3 % at tt, 10.5 % at slow and
+13.1 % at fast over the comparison window, and the transistors by 5.7, 6.5 and 5.5 % over the ten
+cycles after the release: model_match is met at every corner. The remaining gap in the first cycles
+(the settling run's phase falling more slowly) and its vctrl steps near 0.28 and 0.8 us are not
+explained yet.
