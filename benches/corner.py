@@ -460,15 +460,24 @@ def lock_from(plats: list[Plateau], f_target: float) -> dict:
 # ---------------------------------------------------------------- pump, detector, filter
 
 def pump(run: Run, v: float, tag: str = "") -> dict:
-    """Pump currents at a control voltage: up, down, leakage into vctrl with both off (A), and the
-    pump's capacitance on vctrl (F)."""
+    """Pump currents at a control voltage: up, down, leakage into vctrl with both off (A), the
+    pump's capacitance on vctrl (F), and up and down with its boost high (up_boost, dn_boost:
+    each must lie within 1.6-2.4 times its normal value, as half the diode's units switched out
+    give twice the current)."""
     out = run.ngspice(run.deck("pump.sp", f"pump{tag}.sp", VCTRL=f"{v:.4f}"), minutes=10)
     off = echoed(out, "pump_i_off_a")
     up = echoed(out, "pump_i_upon_a") - off
     dn = off - echoed(out, "pump_i_dnon_a")
     if not (10e-6 < up < 1e-3 and 10e-6 < dn < 1e-3):
         raise BenchError(f"pump currents out of any sense: up {up:.3e} A, down {dn:.3e} A")
-    return dict(up=up, dn=dn, leak=off, c_out=echoed(out, "pump_c_out_f"))
+    off_b = echoed(out, "pump_i_off_boost_a")
+    up_b = echoed(out, "pump_i_upon_boost_a") - off_b
+    dn_b = off_b - echoed(out, "pump_i_dnon_boost_a")
+    for name, a, b in (("up", up, up_b), ("down", dn, dn_b)):
+        if not 1.6 < b / a < 2.4:
+            raise BenchError(f"pump{tag}: {name} current {b:.3e} A with boost against {a:.3e} A without: "
+                             "not the doubling the boost gives")
+    return dict(up=up, dn=dn, leak=off, c_out=echoed(out, "pump_c_out_f"), up_boost=up_b, dn_boost=dn_b)
 
 
 OFFSET_TRIES = 3             # runs of the static-offset deck at most
@@ -586,6 +595,52 @@ def filter_elements(run: Run) -> tuple[float, float, float]:
 
 # the tank and the ring start from the loop deck's kicks (200 fC into the tank, 2 fC into the ring at
 # 0.2, 4.2 and 8.2 ns: chain.sp), running within ~10 ns; the window is the run's last 20 ns
+LOCKDET_START = 0.4e-9       # the walks start this far from aligned edges (inside every window seen),
+LOCKDET_STEP = 20e-12        # move this much a cycle
+LOCKDET_CYCLES = 65          # for this many cycles: out to 1.68 ns, past the 1.5 ns that must read unclean
+
+
+def lockdet_window(run: Run, temp: float, f_ref: float) -> dict:
+    """The lock detector's clean window at one temperature, in the model's terms: two runs of
+    benches/loop/lockdet_window.sp (pfd and lockdet as transistors), the feedback's edge walked
+    LOCKDET_STEP a cycle from LOCKDET_START late (the reference leads: up is sampled) and from as
+    early (dn is sampled); each cycle's lk, read three quarters of a reference period after its
+    reference edge (after both samples, before the next cycle's), gives clean or not, and
+    measure.steps.clean_edge the edge. Returns late and early (s, magnitudes) and the window, the
+    smaller."""
+    tref = 1.0 / f_ref
+    half = run.vdd / 2
+    out = {}
+    for side, sign in (("late", 1.0), ("early", -1.0)):
+        name = f"lockdet_{side}_{temp:g}".replace("-", "m")
+        deck = run.deck("lockdet_window.sp", name + ".sp", TEMP=f"{temp:g}", FREF=repr(f_ref),
+                        DSTEP=f"{sign * LOCKDET_STEP * 1e12:.0f}p", FBSTART=f"{sign * LOCKDET_START:.4e}",
+                        NCYC=str(LOCKDET_CYCLES), OUT=name + ".txt")
+        log = run.ngspice(deck, minutes=15)
+        m = re.search(r"deck_temp = (\S+)", log)
+        if not m or abs(float(m.group(1)) - temp) > 1e-6:
+            raise BenchError(f"{name}: ngspice ran at {m.group(1) if m else 'an unread'} C, not {temp:g} C")
+        w = read_wrdata(run.dir / f"{name}.txt", ["v(ref)", "v(fb)", "v(lk)"])
+        t = w["time"]
+        r = clock.crossings(t, w["v(ref)"], half, "rise")
+        f = clock.crossings(t, w["v(fb)"], half, "rise")
+        offs, clean = [], []
+        for tr_ in r:
+            near = f[np.abs(f - tr_) < tref / 2]
+            t_read = tr_ + 0.75 * tref
+            if near.size != 1 or t_read > t[-1]:
+                continue
+            offs.append(float(near[0] - tr_))
+            clean.append(bool(np.interp(t_read, t, w["v(lk)"]) > half))
+        try:
+            out[side] = steps.clean_edge(offs, clean)
+        except MeasureError as err:
+            raise BenchError(f"{name}: {err}") from err
+        run.note(f"{name}: clean window's edge {out[side] * 1e12:.0f} ps ({len(offs)} cycles read, {temp:g} C)")
+    out["window"] = min(out["late"], out["early"])
+    return out
+
+
 CHAIN_TSTOP, CHAIN_WINDOW = 40e-9, 20e-9
 
 

@@ -45,12 +45,16 @@ Xbp pre_a 0 0 vddd vddd preset sky130_fd_sc_hd__buf_2
 Xb2 t2_a 0 0 vddd vddd t2 sky130_fd_sc_hd__buf_2
 Xb1 t1_a 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_2
 Xb0 t0_a 0 0 vddd vddd t0 sky130_fd_sc_hd__buf_2
+* boost low (the pump at its normal current), through a buffer as the logic drives it
+Vcbst cbst 0 dc 0
+Bbst bst_a 0 v = {vdd}*v(cbst)
+Xbbst bst_a 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
 * vpreset: stands in for bias's vpreset, a ~10 kOhm source (res_high_po, 0.69 x 21 um ~ 30 squares)
 Vvp vp_src 0 dc 0.85 pwl(0 0.85 1 0.85)
 XRvp vp_src vpreset 0 sky130_fd_pr__res_high_po_0p69 l=21
 
 * ---- device under test ----
-Xdut vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vc cpump
+Xdut vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vc boost cpump
 * ammeter: the pump's output current into the filter node
 Vam vc vl 0
 * load: the lpf, the stack's varactor wells (estimate until the stack's bench gives it) and the wire

@@ -50,8 +50,10 @@ Vpre preset 0 0
 Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 0
+* boost low: the pump at its normal current (design/cpump.spice)
+Vbst boost 0 0
 Vcpo cpo 0 0.85
-Xcp vcp 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 cpo cpump
+Xcp vcp 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 cpo boost cpump
 * the loop filter alone, for R1 from its admittance at 1 GHz (C1 and C2 nearly shorts there)
 Vr1 r1p 0 dc 0.85 ac 1
 Xlpf r1p 0 lpf

@@ -1158,6 +1158,11 @@ def model_bench(run: Run, fig) -> None:
             ("offset", j_offset, ("locks_156",)),
             ("chain", j_chain, ("locks_156",))]
     jobs += [(f"end_{etag(te)}", j_end(te), ()) for te in ends]
+
+    def j_lockdet(te):
+        return lambda r: corner.lockdet_window(run, te, F_REF)
+
+    jobs += [(f"lockdet_{etag(te)}", j_lockdet(te), ()) for te in [t0] + ends]
     res = run_jobs(jobs, workers=2)
 
     pre, shape = res["search"]
@@ -1232,7 +1237,22 @@ def model_bench(run: Run, fig) -> None:
         fig(f"drift_err_{tag}_mhz", max(abs(e) for e in derr.values()) / 1e6, "the derived frequency at "
             f"vpreset against the measured at codes {', '.join(str(c) for c in sorted(derr))} (largest "
             f"magnitude); {src}")
-    tables = plant_tables(run, blk, main, at)
+    # the lock detector's window at each temperature, in the model's terms: the plant samples up
+    # t_lockdet after the reference edge, and up ends t_rst after the feedback edge, so a window w
+    # is t_lockdet = w + t_rst
+    t_ld = {}
+    for te in [t0] + ends:
+        lw = res[f"lockdet_{etag(te)}"]
+        t_ld[te] = lw["window"] + blk["t_rst"]
+        for side in ("late", "early"):
+            fig(f"lockdet_{side}_{etag(te)}_ps", lw[side] * 1e12, f"lockdet_window.sp at {te:g} C, the feedback "
+                f"{side}: the widest offset read clean ({sch})")
+        fig(f"t_lockdet_{etag(te)}_ps", t_ld[te] * 1e12, f"the smaller edge plus t_rst, the plant's sampling delay "
+            f"at {te:g} C ({sch})")
+    for side, key in (("up", "up_boost"), ("dn", "dn_boost")):
+        fig(f"icp_{side}_boost_ua", main["pump"][key] * 1e6, f"pump.sp with the boost high, code {main['code']} "
+            f"at {main['v_lock']:.3f} V ({sch})")
+    tables = plant_tables(run, blk, main, at, t_ld)
     cold_and_hold(run, tables, fig)
 
 
@@ -1273,9 +1293,10 @@ def tuning_at(temp: float, pre: dict, sweeps: dict, c_shape: int, walked: set,
                  f" curve scaled by (f / f_{c_shape})^3")
 
 
-def plant_tables(run, blk, main, at: dict):
+def plant_tables(run, blk, main, at: dict, t_lockdet_at: dict):
     """The plant's tables (model/plant.py) at every temperature measured, written to
-    plant_tables.json in the run folder."""
+    plant_tables.json in the run folder; t_lockdet_at: lockdet's sampling delay in the plant's
+    terms at each temperature measured."""
     from model.plant import PlantTables  # noqa: PLC0415
     sch = f"schematic, corner {run.corner}"
     walked = walked_codes({t: a[0] for t, a in at.items()})
@@ -1287,8 +1308,12 @@ def plant_tables(run, blk, main, at: dict):
         corner=run.corner, icp_up=main["pump"]["up"], icp_dn=main["pump"]["dn"], t_rst=blk["t_rst"],
         r1=blk["r1"], c1=blk["c1"], c2=blk["c2"] + main["c_stack"] + main["pump"]["c_out"],
         i_leak=main["pump"]["leak"], t_offset=blk["t_offset"], tuning=tuning,
-        t_start=T_START_ASSUMED, tau_preset=TAU_PRESET_ASSUMED,
-        sources={"tuning": "; ".join(srcs) + f" ({sch})",
+        t_start=T_START_ASSUMED, tau_preset=TAU_PRESET_ASSUMED, t_lockdet_at=dict(t_lockdet_at),
+        icp_up_boost=main["pump"]["up_boost"], icp_dn_boost=main["pump"]["dn_boost"],
+        sources={"icp_boost": f"pump.sp with the pump's boost high, at the 5.00 GHz lock point ({sch})",
+                 "t_lockdet_at": f"lockdet_window.sp, the window's smaller edge plus t_rst, at "
+                                 f"{', '.join(f'{t:g}' for t in sorted(t_lockdet_at))} C ({sch})",
+                 "tuning": "; ".join(srcs) + f" ({sch})",
                  "icp_up": f"pump.sp at the 5.00 GHz lock point, code {main['code']} ({sch})",
                  "icp_dn": f"pump.sp at the 5.00 GHz lock point ({sch})",
                  "i_leak": f"pump.sp, up and down off ({sch})",

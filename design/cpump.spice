@@ -19,16 +19,31 @@
 * 40 ns after release: docs/notes/cpump-preset-release.md).
 * Trim t2..t0 (binary, code 4 = nominal): each bit low sinks 1, 2, 4 NMOS units (~1.6 % of Icp each)
 * from the up source, so each code step adds ~1.6 % to the up current, as in the first cut.
-* Ports: vdda vss i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl
-.subckt cpump vdda vss i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl
+* boost high (pll_ctrl, for a few microseconds after each drift-tracking step of the band code):
+* half of the i_cp diode's units are switched out, so every source of the cell (up, down, trim, the
+* dump buffer's tails) carries twice its current: Icp 200 uA. The loop's natural frequency rises by
+* sqrt(2) while it pulls in the code step, and the phase error the step leaves shrinks with it
+* (docs/notes/logic-tracking-phase-hit.md).
+* Ports: vdda vss i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl boost
+.subckt cpump vdda vss i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl boost
 
 * ---- NMOS line: i_cp into a 4-unit composite diode (25 uA), gate ~0.67 V at tt ----
 * bottom: nfet 8/2 per unit (area for matching: 8/2 um gave sigma(Idn) ~2 % in a 20-seed run)
-XMNdb ncd i_cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+XMNdb ncd i_cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
 * top: nfet_lvt 4/0.5 per unit, two 2 um fingers on one drain; the lower Vt leaves the bottom at
 * Vds ~0.09 V; small so that the down source's drain capacitance stays small (16/1 per unit delivered
 * 14.5 fC of a 200 ps down pulse against 17.6 fC, slow: docs/notes/cpump-direct-drive.md)
-XMNdt i_cp i_cp ncd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=4
+XMNdt i_cp i_cp ncd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2
+* the diode's other two units, through a switch that opens while boost is high: the two left carry all
+* of i_cp, so the gate rises to twice the units' current. The switch sits in the top device's drain,
+* whose gate is at i_cp: a ~10 mV drop there leaves the device saturated and its current unchanged.
+XMNdb2 ncd2 i_cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2
+XMNdt2 nsw i_cp ncd2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2
+* switch: nfet_lvt 2/0.15, gate at boostb (vdda in normal operation: Vgs ~1.1 V, ~1 kOhm)
+XMNsw i_cp boostb nsw vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* boostb: minimum inverter (static between steps)
+XMNib boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPib boostb boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leg into the PMOS diode: 4 units (25 uA), the same composite, drain at nbp (~0.66 V)
 XMNrb ncr i_cp vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
 XMNrt nbp i_cp ncr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=4

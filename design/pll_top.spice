@@ -1,14 +1,14 @@
 * pll_top: the level above the cells of ebepll. It instantiates every cell, the coil's model and the
 * inter-block wire loads. It is .include'd by decks and never listed as a cell.
-* Static control inputs (en, band b3..b0, preset, pfd_en, trim t2..t0) arrive through
+* Static control inputs (en, band b3..b0, preset, pfd_en, trim t2..t0, the pump's boost) arrive through
 * sky130_fd_sc_hd__buf_1 cells, as the synthesized logic drives them.
 * Wire loads cw_*: estimated route length from the floor plan at ~0.15 fF/um (metal 1-3):
 *   coil 250 x 250 um at the east edge, stack beside it (tank nets <= 30 um), outbuf north of the
 *   stack (<= 60 um), CML dividers west of the stack (<= 80 um), pfd, lockdet, cpump, lpf and bias
 *   in a row further west (<= 150 um), the logic at the west end.
-* Ports: vdda vddd vss ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 clk_out_p clk_out_n
+* Ports: vdda vddd vss ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 boost clk_out_p clk_out_n
 *        fb fb_div2 clk_ref2 lk vctrl vhi vlo
-.subckt pll_top vdda vddd vss ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 clk_out_p clk_out_n
+.subckt pll_top vdda vddd vss ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 boost clk_out_p clk_out_n
 + fb fb_div2 clk_ref2 lk vctrl vhi vlo
 
 * ---- control inputs through kit buffers (the logic's output drivers) ----
@@ -22,6 +22,7 @@ Xbpe pfd_en vss vss vddd vddd pfd_en_b sky130_fd_sc_hd__buf_1
 Xbt2 t2 vss vss vddd vddd t2_b sky130_fd_sc_hd__buf_1
 Xbt1 t1 vss vss vddd vddd t1_b sky130_fd_sc_hd__buf_1
 Xbt0 t0 vss vss vddd vddd t0_b sky130_fd_sc_hd__buf_1
+Xbbs boost vss vss vddd vddd boost_b sky130_fd_sc_hd__buf_1
 * logic at the west end: band bits run ~450 um to the stack, the others ~300 um to the pump row
 cw_b3 b3_b vss 68f
 cw_b2 b2_b vss 68f
@@ -33,6 +34,7 @@ cw_pfd_en pfd_en_b vss 45f
 cw_t2 t2_b vss 45f
 cw_t1 t1_b vss 45f
 cw_t0 t0_b vss 45f
+cw_boost boost_b vss 45f
 
 * ---- bias: currents to every block, vpreset, vvar, va and the start-up flag stup ----
 Xbias vdda vss en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup bias
@@ -92,7 +94,7 @@ cw_ref_in ref_in vss 7.5f
 * ---- detector, lock detector, pump, filter ----
 Xpfd vddd vss ref_in fb pfd_en_b up upb dn dnb pfd
 Xlockdet vddd vss ref_in fb up dn lk lockdet
-Xcp vdda vss i_cp up upb dn dnb preset_b vpreset t2_b t1_b t0_b vctrl cpump
+Xcp vdda vss i_cp up upb dn dnb preset_b vpreset t2_b t1_b t0_b vctrl boost_b cpump
 * pfd to pump ~30 um
 cw_up up vss 4.5f
 cw_upb upb vss 4.5f

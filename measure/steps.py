@@ -1,6 +1,7 @@
 """Measurements on stepped sources and edge chains: the charge a source delivers on a step (the
 capacitance it sees), the time centroid of a charge pulse (a turn-on delay), and the delay of a
-chain of edge-triggered stages.
+chain of edge-triggered stages, and the edge of a detector's clean window from a walk of edge
+offsets.
 
 Times in seconds, currents in amperes, charges in coulombs. Every failure raises MeasureError.
 """
@@ -86,3 +87,34 @@ def chain_delay(stages) -> tuple[float, list[float]]:
     if not ds:
         raise MeasureError("no stages")
     return float(sum(ds)), ds
+
+
+def clean_edge(offsets, clean, skip: int = 3) -> float:
+    """Edge of a detector's clean window from a walk: ``offsets`` are the cycles' edge offsets
+    (s), moving away from zero in one direction at one step a cycle, and ``clean`` whether each
+    cycle read clean. The first ``skip`` cycles (the detector's start) are left out; the rest must
+    begin clean and turn unclean once, never clean again: the edge is the midpoint between the last
+    clean offset and the first unclean one, returned as a magnitude."""
+    o = np.asarray(offsets, dtype=float)
+    c = np.asarray(clean)
+    if o.ndim != 1 or c.shape != o.shape:
+        raise MeasureError(f"{o.size} offsets and {c.size} clean readings")
+    if not np.all(np.isfinite(o)):
+        raise MeasureError("offsets must be finite")
+    if c.dtype != bool:
+        raise MeasureError("clean readings must be booleans")
+    o, c = np.abs(o[skip:]), c[skip:]
+    if o.size < 4:
+        raise MeasureError(f"{o.size} cycles after the first {skip}; need 4")
+    d = np.diff(o)
+    if np.any(d <= 0):
+        raise MeasureError("the offsets do not move away from zero every cycle")
+    if not c[0]:
+        raise MeasureError(f"the walk starts unclean at {o[0] * 1e12:.0f} ps: the window is narrower")
+    bad = np.nonzero(~c)[0]
+    if bad.size == 0:
+        raise MeasureError(f"every cycle up to {o[-1] * 1e12:.0f} ps reads clean: the window is wider")
+    k = int(bad[0])
+    if np.any(c[k:]):
+        raise MeasureError(f"clean again after the first unclean cycle at {o[k] * 1e12:.0f} ps")
+    return float(0.5 * (o[k - 1] + o[k]))

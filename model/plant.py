@@ -8,7 +8,8 @@ drives and reads around it:
               reference, or hold it high or low, and a later one bring it back (design review R6, S2)
   detector    tri-state, as model/loop.py: the reference acts t_offset after its edge and sets UP, a
               feedback edge sets DN, both set -> both cleared t_rst later; pfd_en low holds both off
-  pump        i = +Icp_up (UP) - Icp_dn (DN) + i_leak; cp_trim moves Icp_up by trim_step a step from
+  pump        i = +Icp_up (UP) - Icp_dn (DN) + i_leak, with the boosted currents icp_up_boost and
+              icp_dn_boost while the controller's boost is high; cp_trim moves Icp_up by trim_step a step from
               the nominal code 4; with en low (bias off) no current
   filter      C2 dvc/dt = i - (vc - v1)/R1, C1 dv1/dt = (vc - v1)/R1, solved exactly over each piece
               (the system of model.loop.Filter in closed form: the charge C1 v1 + C2 vc integrates i,
@@ -21,7 +22,8 @@ drives and reads around it:
               it runs t_start after en rises and stops when en falls
   dividers    a feedback edge every n_div oscillator cycles; fb_div2 toggles on each feedback edge,
               clk_ref2 on each reference edge
-  lockdet     up is sampled at the reference edge + t_lockdet, dn at the feedback edge + t_lockdet;
+  lockdet     up is sampled at the reference edge + t_lockdet, dn at the feedback edge + t_lockdet
+              (t_lockdet at the slot's temperature where the tables give it by temperature);
               lk = 1 only while both samples are low (design/lockdet.spice, case S1)
   vwin        vhi while vc > v_hi, vlo while vc < v_lo (the mean of vc over each reference cycle,
               2.5 mV of hysteresis); both low with en low
@@ -60,9 +62,12 @@ class PlantTables:
     tau_preset: float                                 # s, vctrl toward vpreset while preset is high
     v_preset: float = 0.85
     t_lockdet: float = 1.1e-9                         # lockdet's sampling delay (design/lockdet.spice)
+    t_lockdet_at: dict = field(default_factory=dict)  # {temp_C: s}, measured; when given, t_lockdet
+                                                      # at a temperature is interpolated from it
     v_hi: float = 1.20; v_lo: float = 0.50            # vwin thresholds (docs/blocks.md)
     v_window: tuple = (0.35, 1.35)                    # the pump's compliance: vctrl clamps here
     trim_step: float = 0.016                          # relative up-current change per trim step
+    icp_up_boost: float = 0.0; icp_dn_boost: float = 0.0   # A with the pump's boost high; 0: not measured
     n_div: int = 32
     sources: dict = field(default_factory=dict)       # figure name -> the run that made it
 
@@ -71,6 +76,10 @@ class PlantTables:
             val = getattr(self, name)
             if not isinstance(val, (int, float)) or not math.isfinite(val) or val <= 0:
                 raise PlantError(f"{name} must be positive and finite, got {val!r}")
+        for name in ("icp_up_boost", "icp_dn_boost"):
+            val = getattr(self, name)
+            if not isinstance(val, (int, float)) or not math.isfinite(val) or val < 0:
+                raise PlantError(f"{name} must be >= 0 and finite (0: not measured), got {val!r}")
         for name in ("t_rst", "t_start"):
             val = getattr(self, name)
             if not isinstance(val, (int, float)) or math.isnan(val) or val < 0:
@@ -85,6 +94,18 @@ class PlantTables:
                              f"{self.v_lo}, {self.v_hi}")
         if int(self.n_div) != self.n_div or self.n_div < 1:
             raise PlantError(f"n_div must be a positive integer, got {self.n_div!r}")
+        if not isinstance(self.t_lockdet_at, dict):
+            raise PlantError("t_lockdet_at must map temperatures to delays")
+        ld = {}
+        for temp, val in self.t_lockdet_at.items():
+            try:
+                t, v = float(temp), float(val)
+            except (TypeError, ValueError) as err:
+                raise PlantError(f"t_lockdet_at: {temp!r}: {val!r} is not a temperature and a delay") from err
+            if not (math.isfinite(t) and math.isfinite(v) and v > 0):
+                raise PlantError(f"t_lockdet_at: {temp!r}: {val!r} must be a finite temperature and a positive delay")
+            ld[t] = v
+        self.t_lockdet_at = dict(sorted(ld.items()))
         if not isinstance(self.tuning, dict) or not self.tuning:
             raise PlantError("tuning is empty")
         clean: dict = {}
@@ -150,6 +171,22 @@ class PlantTables:
             return cls(**d)
         except TypeError as err:
             raise PlantError(f"{path}: {err}") from err
+
+    # ------------------------------------------------------------ lock detector
+    def lockdet_delay(self, temp: float) -> float:
+        """lockdet's sampling delay at temp: t_lockdet, or linear between the two measured
+        temperatures of t_lockdet_at that bracket temp (never extrapolated)."""
+        if not self.t_lockdet_at:
+            return self.t_lockdet
+        ts = list(self.t_lockdet_at)
+        if not math.isfinite(temp) or temp < ts[0] - 1e-9 or temp > ts[-1] + 1e-9:
+            raise PlantError(f"temperature {temp} C outside the lock detector's {ts[0]}..{ts[-1]} C")
+        if len(ts) == 1:
+            return self.t_lockdet_at[ts[0]]
+        k = min(max(bisect.bisect_right(ts, temp) - 1, 0), len(ts) - 2)
+        ta, tb = ts[k], ts[k + 1]
+        w = min(max((temp - ta) / (tb - ta), 0.0), 1.0)
+        return (1.0 - w) * self.t_lockdet_at[ta] + w * self.t_lockdet_at[tb]
 
     # ------------------------------------------------------------ tuning
     @property
@@ -288,7 +325,7 @@ REF_MODES = ("run", "stop", "high", "low")
 class Plant:
     """The loop around the controller, one reference cycle a call.
 
-    `advance(en, band, preset, pfd_en, cp_trim)` takes the controller's outputs as they stand at
+    `advance(en, band, preset, pfd_en, cp_trim, boost)` takes the controller's outputs as they stand at
     the plant's time and runs the loop to the next reference edge (or, with the reference stopped, one
     nominal cycle); it returns the events for the controller, [(t, name, value)] in time order,
     name one of clk (clk_ref2), fb_clk (fb_div2), lk, vhi, vlo, each given only when it changes.
@@ -315,6 +352,7 @@ class Plant:
             if not (math.isfinite(f) and f > 0):
                 raise PlantError(f"reference frequency {f!r} at {t} s")
         self.temp = Profile(temp)
+        self.t_ld = tables.lockdet_delay(self.temp(0.0))   # lockdet's delay, kept at the slot's temperature
         self.t_start = tables.t_start if t_start is None else float(t_start)
         self.rng = random.Random(seed)
         # the filter's parameters as model.loop takes them, with the first code that has a curve
@@ -423,12 +461,13 @@ class Plant:
         heapq.heappush(self.evq, (t, self._n, kind, value))
 
     # ------------------------------------------------------------ one slot
-    def advance(self, en: int, band: int, preset: int, pfd_en: int, cp_trim: int) -> list:
+    def advance(self, en: int, band: int, preset: int, pfd_en: int, cp_trim: int, boost: int = 0) -> list:
         tb = self.tb
         out: list = []
         t = self.t
         en, preset, pfd_en = bool(en), bool(preset), bool(pfd_en)
         band, cp_trim = int(band), int(cp_trim)
+        self.t_ld = tb.lockdet_delay(self.temp(t))
         if en and not self.en:
             self.t_osc = t + self.t_start
         if not en and self.en:
@@ -458,8 +497,15 @@ class Plant:
             ta, w = tb_, 0.0
         tab_a = tb.table(band, ta)
         tab_b = tb.table(band, tb_) if w > 0.0 else tab_a
-        icp_up = tb.icp_up * (1.0 + tb.trim_step * (cp_trim - 4))
-        icp_dn, leak = tb.icp_dn, tb.i_leak
+        if boost:
+            if not (tb.icp_up_boost > 0 and tb.icp_dn_boost > 0):
+                raise PlantError("the controller raised the pump's boost, and these tables have no boosted currents")
+            icp_up = tb.icp_up_boost * (1.0 + tb.trim_step * (cp_trim - 4))
+            icp_dn = tb.icp_dn_boost
+        else:
+            icp_up = tb.icp_up * (1.0 + tb.trim_step * (cp_trim - 4))
+            icp_dn = tb.icp_dn
+        leak = tb.i_leak
         flt = self.flt
         vmin, vmax = self.vmin, self.vmax
         n_div = tb.n_div
@@ -603,7 +649,7 @@ class Plant:
         if self._act_for != te:
             self._push(te + max(self.tb.t_offset, 0.0), "act")
             self._act_for = te
-        self._push(te + self.tb.t_lockdet, "sample_u")
+        self._push(te + self.t_ld, "sample_u")
         self.t_nominal = 1.0 / self._seg_f(te)
         if self.keep_edges:
             self.ref_edges.append(te)
@@ -619,7 +665,7 @@ class Plant:
             self.t_dn = t
             if self.up and self.t_reset == math.inf:
                 self.t_reset = t + self.tb.t_rst
-        self._push(t + self.tb.t_lockdet, "sample_d")
+        self._push(t + self.t_ld, "sample_d")
         if self.keep_edges:
             self.fb_edges.append(t)
 

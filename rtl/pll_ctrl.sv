@@ -21,7 +21,8 @@
 //             (R5); LOL sticky; with auto_relock a new search from START, else ACQUIRE on the same
 //             code. Drift tracking (R12): vhi held TRK_HOLD cycles steps the code down by one (a
 //             higher band), vlo steps it up; TRK_HOLDOFF cycles between steps; at an end code the
-//             step is refused and BAND.track_end set
+//             step is refused and BAND.track_end set. Each step raises boost (the pump at twice
+//             its current) for TRK_BOOST cycles, while the loop pulls the step in
 //   6 FAIL    cal_fail = 1, loop open (preset = 1, pfd_en = 0) until restart or enable low
 //
 // Count (R4, R7): a free-running 12-bit Gray counter on fb_clk, through a two-flop synchroniser to
@@ -55,7 +56,8 @@ module pll_ctrl #(
     parameter int LOCK_N      = 64,    // consecutive clean cycles to lock
     parameter int WD_LIMIT    = 8,     // fb_clk cycles without a clk toggle: reference lost
     parameter int TRK_HOLD    = 32,    // clk cycles vhi (vlo) must hold for a tracking step
-    parameter int TRK_HOLDOFF = 256    // clk cycles after a step before the next one
+    parameter int TRK_HOLDOFF = 256,   // clk cycles after a step before the next one
+    parameter int TRK_BOOST   = 128    // clk cycles of the pump's boost from a step (1.6-1.7 us)
     // Tracking counts, from the plant (benches/logic/step_hit.py: model/plant.py alone on the
     // synthetic tt tables with Kvco 140-290 MHz/V and band steps 55-65 MHz; model, not silicon):
     // after a code step vctrl settles to 10 mV in 0.37-0.74 us and moves 0.2-0.4 V away from the
@@ -65,6 +67,12 @@ module pll_ctrl #(
     // -2.3 MHz/K), far above any die's heating. TRK_HOLD = 32 cycles (0.41-0.43 us) is 21 times the
     // time constant of the pump's kicks on vctrl (R1 C1 C2 / (C1 + C2) = 19 ns), so a pump pulse
     // never steps the code, and costs 8 mV of vctrl at the bench's fastest drift (3.8 MHz/us).
+    // A code step is a frequency step the loop answers with a phase error peaking near
+    // step / (wn e), wn ~ sqrt(Icp Kvco): at slow, -40 to 125 C, it reached the lock detector's clean
+    // window (846 ps, docs/notes/model-temp-hold-slow.md). Twice the pump's current while the step
+    // is pulled in takes the peak to ~530 ps there (model/plant.py on that run's tables, model). The
+    // peak comes 0.2-0.5 us after the step and vctrl settles within ~0.7 us at the normal current:
+    // TRK_BOOST = 128 cycles holds the boost past both, and ends it well inside the hold-off.
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -81,6 +89,7 @@ module pll_ctrl #(
     output logic       preset,
     output logic       pfd_en,
     output logic [2:0] cp_trim,
+    output logic       boost,
     output logic       lock,
     output logic       cal_fail
 );
@@ -303,6 +312,7 @@ module pll_ctrl #(
   logic [5:0]  trk_n;
   logic        trk_up;         // the request held: 1 vhi (code down), 0 vlo (code up)
   logic [9:0]  trk_off;
+  logic [7:0]  boost_n;        // boost cycles left
   logic        trk_end;
   logic [7:0]  err_r;
 
@@ -337,6 +347,8 @@ module pll_ctrl #(
       trk_n     <= '0;
       trk_up    <= 1'b0;
       trk_off   <= '0;
+      boost_n   <= '0;
+      boost     <= 1'b0;
       trk_end   <= 1'b0;
       err_r     <= '0;
     end else begin
@@ -352,6 +364,10 @@ module pll_ctrl #(
       if (wd_c)    rl_sticky  <= 1'b1;
       if (lose)    lol_sticky <= 1'b1;
       if (trk_off != '0) trk_off <= trk_off - 10'd1;
+      // boost only while the loop runs locked on a tracked code; anything else ends it at once
+      if (boost_n != '0) boost_n <= boost_n - 8'd1;
+      if (!(st == ST_LOOP && qual)) boost_n <= '0;
+      boost <= (boost_n != '0) && (st == ST_LOOP) && qual;
 
       if (!c_enable || restart) begin
         st       <= ST_RESET;
@@ -509,10 +525,10 @@ module pll_ctrl #(
                 trk_off <= 10'(TRK_HOLDOFF);
                 if (vhi_c) begin
                   if (code == 4'd0) trk_end <= 1'b1;
-                  else begin code <= code - 4'd1; trk_end <= 1'b0; end
+                  else begin code <= code - 4'd1; trk_end <= 1'b0; boost_n <= 8'(TRK_BOOST); end
                 end else begin
                   if (code == 4'd15) trk_end <= 1'b1;
-                  else begin code <= code + 4'd1; trk_end <= 1'b0; end
+                  else begin code <= code + 4'd1; trk_end <= 1'b0; boost_n <= 8'(TRK_BOOST); end
                 end
               end
             end

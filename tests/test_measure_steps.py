@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.steps import chain_delay, charge_centroid, stage_delay, step_charge
+from measure.steps import chain_delay, charge_centroid, clean_edge, stage_delay, step_charge
 
 
 def _rc_step(c=0.7e-12, tau=8e-9, dv=0.05, i_dc=3e-9, ripple=2e-3, f_rip=10e9, t_step=20e-9):
@@ -74,3 +74,40 @@ def test_chain_delay_sums_stages_and_refuses_an_ambiguous_one():
         stage_delay(hi, fb, 300e-12)
     with pytest.raises(MeasureError):
         stage_delay(tank, tank[:2] + 1e-12, 100e-12)
+
+
+def _walk(edge, start=0.4e-9, step=20e-12, n=40, sign=1.0, start_bad=2):
+    o = sign * (start + step * np.arange(n))
+    c = np.abs(o) < edge
+    c[:start_bad] = False          # the detector's first cycles read unclean
+    return o, c
+
+
+def test_clean_edge_known_answer_both_directions():
+    o, c = _walk(0.77e-9)
+    assert clean_edge(o, c) == pytest.approx(0.77e-9, abs=11e-12)
+    o, c = _walk(1.13e-9, sign=-1.0)
+    assert clean_edge(o, c) == pytest.approx(1.13e-9, abs=11e-12)
+    # a factor of two is seen
+    o, c = _walk(1.5e-9, n=70)
+    assert clean_edge(o, c) == pytest.approx(1.5e-9, abs=11e-12)
+
+
+def test_clean_edge_refuses_undecided_walks():
+    o, c = _walk(2.0e-9)                      # clean to the end: wider than the walk
+    with pytest.raises(MeasureError, match="wider"):
+        clean_edge(o, c)
+    o, c = _walk(0.41e-9)                     # unclean from the start
+    with pytest.raises(MeasureError, match="narrower"):
+        clean_edge(o, c)
+    o, c = _walk(0.8e-9)
+    c[30] = True                              # clean again past the edge
+    with pytest.raises(MeasureError, match="clean again"):
+        clean_edge(o, c)
+    o, c = _walk(0.8e-9)
+    with pytest.raises(MeasureError, match="booleans"):
+        clean_edge(o, c.astype(float))
+    with pytest.raises(MeasureError, match="move away"):
+        clean_edge(o[::-1], c[::-1])
+    with pytest.raises(MeasureError, match="offsets and"):
+        clean_edge(o[:-1], c)

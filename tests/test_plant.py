@@ -125,6 +125,38 @@ def test_json_round_trip(tmp_path):
     assert back.t_start == math.inf and back.tuning[125.0][4] == tb.tuning[125.0][4]
 
 
+def test_lockdet_delay_by_temperature(tmp_path):
+    """Measured delays interpolate linearly in temperature, are never extrapolated, survive the
+    file, and refuse garbled entries; without them t_lockdet serves everywhere."""
+    assert tables().lockdet_delay(80.0) == 1.1e-9
+    tb = tables(t_lockdet_at={125.0: 1.3e-9, "-40": 0.9e-9})
+    assert list(tb.t_lockdet_at) == [-40.0, 125.0]
+    assert tb.lockdet_delay(-40.0) == pytest.approx(0.9e-9)
+    assert tb.lockdet_delay(42.5) == pytest.approx(1.1e-9)
+    assert tb.lockdet_delay(125.0) == pytest.approx(1.3e-9)
+    with pytest.raises(PlantError, match="outside"):
+        tb.lockdet_delay(130.0)
+    path = tmp_path / "t.json"
+    tb.to_json(path)
+    assert PlantTables.from_json(path) == tb
+    for bad in ({27.0: 0.0}, {27.0: "x"}, {"warm": 1e-9}, [1e-9]):
+        with pytest.raises(PlantError):
+            tables(t_lockdet_at=bad)
+
+
+def test_lockdet_window_follows_the_temperature():
+    """A feedback edge 1.0 ns late reads unclean with a 1.1 ns delay (0.2 ns reset: 0.9 ns of
+    window) and clean where the measured delay at the plant's temperature is 1.3 ns."""
+    for at, lk in (({}, 0), ({-40.0: 1.3e-9, 125.0: 1.3e-9}, 1)):
+        tb = flat(t_lockdet_at=at)
+        p = Plant(tb, f_ref=F_REF, temp=27.0, vc0=0.85)
+        p.advance(1, 7, 0, 1, 4)
+        delay = (1.0e-9 - p.t) % (1 / F_REF) or 1 / F_REF
+        p.phi = 32 - delay * tb.freq(7, 0.85, 27.0)
+        run(p, 0.3e-6)
+        assert p.levels["lk"] == lk
+
+
 # ------------------------------------------------------------------ the loop
 
 def run(p, t_end, en=1, band=7, preset=0, pfd_en=1, trim=4):

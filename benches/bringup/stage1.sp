@@ -31,7 +31,9 @@ Vpre preset 0 0
 Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 0
-Xcp vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl cpump
+* boost low: the pump at its normal current (design/cpump.spice)
+Vbst boost 0 0
+Xcp vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl boost cpump
 Xlpf vctrl 0 lpf
 .ic v(vctrl)=0.85 v(xlpf.nz)=0.85 v(xosc.x)=1 v(xosc.y)=0
 .options method=trap

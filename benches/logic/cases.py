@@ -521,7 +521,7 @@ async def track_runs_out(dut):
 async def temp_sweep(dut, name: str, t_from: float, t_to: float, f_ref: float = 156.25e6):
     """Expected: calibrated at t_from, lock held while the temperature sweeps to t_to: lock never
     falls, no unclean lk sample, vctrl stays inside the window (0.36-1.34 V) and the tracking
-    steps the code (R12)."""
+    steps the code (R12), each step with the pump's boost for 128 clk cycles and no boost else."""
     b, ck, _ = await calibrated_lock(name, dut, f_ref, t_from)
     res = await sweep(b, t_from, t_to)
     ck.check(res["lock_low_us"] == 0, f"lock low for {res['lock_low_us']:.2f} us during the sweep")
@@ -529,6 +529,19 @@ async def temp_sweep(dut, name: str, t_from: float, t_to: float, f_ref: float = 
     ck.check(res["vc_min"] > b.tb.v_window[0] + 0.01 and res["vc_max"] < b.tb.v_window[1] - 0.01,
              f"vctrl {res['vc_min']:.3f}-{res['vc_max']:.3f} V during the sweep")
     ck.check(res["steps"] >= 3, f"only {res['steps']} tracking steps")
+    # each tracking step raises the pump's boost at once, for TRK_BOOST = 128 clk cycles (2 x 128
+    # reference cycles), and the boost is never high otherwise
+    t_lock = b.first("lock", 1)
+    steps_t = [t for t, _ in b.changes["band"] if t > t_lock]
+    rises = [t for t, v in b.changes["boost"] if v == 1]
+    falls = [t for t, v in b.changes["boost"] if v == 0 and t > t_lock]
+    t_boost = 2 * 128 / f_ref
+    ck.check(len(rises) == len(steps_t) and all(0 <= r - s < 4 / f_ref for r, s in zip(rises, steps_t)),
+             f"boost rose at {[round(r * 1e6, 3) for r in rises]} us, the code stepped at "
+             f"{[round(t * 1e6, 3) for t in steps_t]} us")
+    ck.check(len(falls) == len(rises) and all(abs(f - r - t_boost) < 2 / f_ref for r, f in zip(rises, falls)),
+             f"boost high for {[round((f - r) * 1e6, 3) for r, f in zip(rises, falls)]} us, not "
+             f"{t_boost * 1e6:.3f} us each")
     src = f"{name}: calibrated at {t_from:g} C, swept to {t_to:g} C at {SWEEP_RATE / 1e6:g} K/us (plant)"
     log_figure(f"{name}_held_k", res["held_k"], src + ", span with lock held and lk clean")
     log_figure(f"{name}_steps", res["steps"], src + ", tracking steps")

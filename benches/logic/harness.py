@@ -1,7 +1,7 @@
 """The controller (pll_ctrl, in Icarus under cocotb) closed around the plant (model/plant.py).
 
 `Bench` drives the RTL's inputs from the plant one reference cycle at a time: at each reference edge
-it reads the controller's outputs (en, band, preset, pfd_en, cp_trim) as they stand, advances the
+it reads the controller's outputs (en, band, preset, pfd_en, cp_trim, boost) as they stand, advances the
 plant to the next edge, and plays the plant's events (clk_ref2, fb_div2, lk, vhi, vlo) into the
 simulator at their times (1 ps resolution). Register accesses run on the falling edges of clk, so that
 the rising edge samples settled values. Everything it sees is recorded for the cases.
@@ -24,7 +24,7 @@ if str(ROOT) not in sys.path:
 
 from model.plant import Plant, PlantTables  # noqa: E402
 
-OUTPUTS = ("en", "band", "preset", "pfd_en", "cp_trim", "lock", "cal_fail")
+OUTPUTS = ("en", "band", "preset", "pfd_en", "cp_trim", "boost", "lock", "cal_fail")
 INPUTS = ("clk", "fb_clk", "lk", "vhi", "vlo")
 
 # register map (rtl/pll_ctrl.sv)
@@ -117,7 +117,7 @@ class Bench:
             o = self._read()
             if until is not None and until(self):
                 return
-            events = p.advance(o["en"], o["band"], o["preset"], o["pfd_en"], o["cp_trim"])
+            events = p.advance(o["en"], o["band"], o["preset"], o["pfd_en"], o["cp_trim"], o["boost"])
             self.slots += 1
             for t, name, val in events:
                 await self._to(t)

@@ -11,15 +11,15 @@ module reset_tb;
   logic [7:0] reg_wdata = 8'h00;
   logic       reg_we = 1'b0;
   wire  [7:0] reg_rdata;
-  wire        en, preset, pfd_en, lock, cal_fail;
+  wire        en, preset, pfd_en, boost, lock, cal_fail;
   wire  [3:0] band;
   wire  [2:0] cp_trim;
 
   pll_ctrl dut (.clk, .rst_n, .fb_clk, .lk, .vhi, .vlo, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-                .en, .band, .preset, .pfd_en, .cp_trim, .lock, .cal_fail);
+                .en, .band, .preset, .pfd_en, .cp_trim, .boost, .lock, .cal_fail);
 
-  localparam int NB = 20;
-  wire [NB-1:0] outs = {reg_rdata, en, band, preset, pfd_en, cp_trim, lock, cal_fail};
+  localparam int NB = 21;
+  wire [NB-1:0] outs = {reg_rdata, en, band, preset, pfd_en, cp_trim, boost, lock, cal_fail};
   string names [NB];
   logic [NB-1:0] bad = '0;
   int samples = 0;
@@ -27,11 +27,12 @@ module reset_tb;
 
   initial begin
     for (int i = 0; i < 8; i++) names[NB - 1 - i] = $sformatf("reg_rdata[%0d]", 7 - i);
-    names[11] = "en";
-    for (int i = 0; i < 4; i++) names[10 - i] = $sformatf("band[%0d]", 3 - i);
-    names[6] = "preset";
-    names[5] = "pfd_en";
-    for (int i = 0; i < 3; i++) names[4 - i] = $sformatf("cp_trim[%0d]", 2 - i);
+    names[12] = "en";
+    for (int i = 0; i < 4; i++) names[11 - i] = $sformatf("band[%0d]", 3 - i);
+    names[7] = "preset";
+    names[6] = "pfd_en";
+    for (int i = 0; i < 3; i++) names[5 - i] = $sformatf("cp_trim[%0d]", 2 - i);
+    names[2] = "boost";
     names[1] = "lock";
     names[0] = "cal_fail";
   end

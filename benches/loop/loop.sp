@@ -19,7 +19,7 @@ Vdrv vdrv 0 {vdd}
 Vref r0 0 pulse(0 {vdd} 0 80p 80p {tref/2-80p} {tref})
 Xbref r0 0 0 vdrv vdrv ref_in sky130_fd_sc_hd__buf_2
 * the logic's outputs, held as it holds them after its search: enabled, the band code, no preset,
-* trim at its nominal 100; pfd_en low until the release (its delay is set at the hold's end)
+* trim at its nominal 100, no boost; pfd_en low until the release (its delay is set at the hold's end)
 Ven en 0 {vdd}
 Vb3 b3 0 {@B3@*vdd}
 Vb2 b2 0 {@B2@*vdd}
@@ -30,7 +30,8 @@ Vpfden pfd_en 0 pulse(0 {vdd} 1 100p 100p 1 2)
 Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 0
-Xtop vdda vddd 0 ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 clk_out_p clk_out_n fb fb_div2 clk_ref2 lk vctrl vhi vlo pll_top
+Vbst boost 0 0
+Xtop vdda vddd 0 ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 boost clk_out_p clk_out_n fb fb_div2 clk_ref2 lk vctrl vhi vlo pll_top
 * loads: the converter's 200 fF differential clock input; the logic's inputs (kit flip-flop clocks
 * and data, about 2 fF each)
 c_conv_in clk_out_p clk_out_n 200f

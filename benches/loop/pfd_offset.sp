@@ -45,7 +45,9 @@ Vpre preset 0 0
 Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 0
-Xcp vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl cpump
+* boost low: the pump at its normal current (design/cpump.spice)
+Vbst boost 0 0
+Xcp vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl boost cpump
 Vctl vctrl 0 dc @VCTRL@
 * @TSTEP@ steps: 2 ps, and 1 ps again where ngspice stops on a clock edge at 2 ps ("timestep too
 * small", seen at tt on the 16-cycle deck of commit 7ea6911); 2 ps and 1 ps gave the same offset to

@@ -1,7 +1,7 @@
 * pump bench of the loop script: the pump's up and down currents at the lock point's control voltage,
 * from the bias block's own i_cp (bias and cpump as transistors), each switch pair held static. The
 * current into vctrl is the branch current of the source holding it (positive from + to - inside it):
-* up = i_upon - i_off, down = i_off - i_dnon.
+* up = i_upon - i_off, down = i_off - i_dnon; then the same with the pump's boost high.
 * Filled in by benches/pll.py: @HEADER@ @NETLIST@ @VCTRL@ @VDD@
 .include @HEADER@
 .include @NETLIST@
@@ -22,7 +22,9 @@ Vpre preset 0 0
 Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 0
-Xcp vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl cpump
+* boost low: the pump at its normal current (design/cpump.spice)
+Vbst boost 0 0
+Xcp vdda 0 i_cp up upb dn dnb preset vpreset t2 t1 t0 vctrl boost cpump
 Vctl vctrl 0 dc @VCTRL@ ac 1
 .control
 * each operating point is its own plot: echo its current at once (a vector does not outlive its plot)
@@ -45,5 +47,20 @@ alter Vdnb dc = 0
 op
 let i_dn = i(Vctl)
 echo "pump_i_dnon_a = $&i_dn"
+* boost high (design/cpump.spice): the same three points at twice the sources' current
+alter Vbst dc = @VDD@
+op
+let i_dnb = i(Vctl)
+echo "pump_i_dnon_boost_a = $&i_dnb"
+alter Vdn dc = 0
+alter Vdnb dc = @VDD@
+op
+let i_offb = i(Vctl)
+echo "pump_i_off_boost_a = $&i_offb"
+alter Vup dc = @VDD@
+alter Vupb dc = 0
+op
+let i_upb = i(Vctl)
+echo "pump_i_upon_boost_a = $&i_upb"
 .endc
 .end

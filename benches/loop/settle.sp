@@ -24,12 +24,15 @@ Vpfden pfd_en 0 pwl(0 0 @TREL@ 0 {@TREL@+100p} {vdd})
 Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 0
+* boost low: the pump at its normal current (design/cpump.spice)
+Vbst boost 0 0
 Xben en 0 0 vddd vddd en_b sky130_fd_sc_hd__buf_1
 Xbpr preset 0 0 vddd vddd preset_b sky130_fd_sc_hd__buf_1
 Xbpe pfd_en 0 0 vddd vddd pfd_en_b sky130_fd_sc_hd__buf_1
 Xbt2 t2 0 0 vddd vddd t2_b sky130_fd_sc_hd__buf_1
 Xbt1 t1 0 0 vddd vddd t1_b sky130_fd_sc_hd__buf_1
 Xbt0 t0 0 0 vddd vddd t0_b sky130_fd_sc_hd__buf_1
+Xbbst boost 0 0 vddd vddd boost_b sky130_fd_sc_hd__buf_1
 Xbias vdda 0 en_b i_vco i_div_hi i_div_lo i_c2c i_buf i_cp vpreset vvar va stup bias
 * the bias outputs of the replaced blocks into stand-ins of their receivers (diodes)
 Xrv i_vco i_vco vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -55,7 +58,7 @@ c_logic_fb_div2 fb_div2 0 2f
 c_logic_clk_ref2 clk_ref2 0 2f
 Xpfd vddd 0 ref_in fb pfd_en_b up upb dn dnb pfd
 Xlockdet vddd 0 ref_in fb up dn lk lockdet
-Xcp vdda 0 i_cp up upb dn dnb preset_b vpreset t2_b t1_b t0_b vctrl cpump
+Xcp vdda 0 i_cp up upb dn dnb preset_b vpreset t2_b t1_b t0_b vctrl boost_b cpump
 cw_up up 0 4.5f
 cw_upb upb 0 4.5f
 cw_dn dn 0 4.5f

@@ -12,6 +12,11 @@ Typed-in figures (README, "Lock at typical", schematic):
   PFD reset 208 ps (docs/notes/pfd-reset-width.md, benches/pfd.sp at tt)
   drift -2.3 MHz/K at the lock point (docs/notes/loop-temperature-tracking.md, stack bench at 27
   and 60 C)
+Typed in from hand runs of the model bench's decks at tt (working tree of 2026-12-21, schematic):
+  pump with its boost high: up 197.2 uA, down 198.0 uA near the lock point (benches/loop/pump.sp at
+  0.5 and 1.2 V: 197.8 / 197.1 and 195.8 / 200.1 uA, taken between them)
+  lock detector's clean window (benches/loop/lockdet_window.sp, the smaller side): 0.85 ns at -40 C,
+  0.77 ns at 27 C, 0.71 ns at 125 C; the plant's sampling delay is the window plus the PFD reset
 Assumed where no run gives a figure (said so in `sources`): pump leakage 0; oscillator start 1.0 us
 (the osc_start limit; the startup bench is not built); preset time constant 0.2 us (the preset
 switch settles from a rail in ~1.2-1.3 us: docs/notes/cpump-preset-release.md, about six time
@@ -48,7 +53,13 @@ def tables() -> PlantTables:
         corner="tt (synthetic)", icp_up=99.9e-6, icp_dn=100.1e-6, t_rst=208e-12,
         r1=26.4e3, c1=9.97e-12, c2=0.77e-12, i_leak=0.0, t_offset=-15.2e-12,
         tuning=tuning, t_start=1.0e-6, tau_preset=0.2e-6,
+        icp_up_boost=197.2e-6, icp_dn_boost=198.0e-6,
+        t_lockdet_at={t: w + 208e-12 for t, w in ((-40.0, 0.85e-9), (27.0, 0.77e-9), (125.0, 0.71e-9))},
         sources={
+            "icp_boost": "benches/loop/pump.sp with the boost high at tt, 0.5 and 1.2 V, hand runs of "
+                         "2026-12-21 (schematic), taken between them",
+            "t_lockdet_at": "benches/loop/lockdet_window.sp at tt, -40, 27 and 125 C, hand runs of "
+                            "2026-12-21 (schematic): the smaller edge plus the PFD reset",
             "tuning": src + ": code 7 at 5.00 GHz at 0.698 V, Kvco 210 MHz/V; band step 60 MHz "
                       "(architecture); drift -2.3 MHz/K (docs/notes/loop-temperature-tracking.md); "
                       "straight lines, made by tests/cases/logic/make_tables.py",

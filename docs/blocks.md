@@ -70,11 +70,15 @@ div_in div_qp div_qn`.
 | `fb` | last tspc_div2 → pfd `fb`, lockdet `fb`, tspc_div2 (fb_div2) | rail to rail |
 | `up/upb/dn/dnb` | pfd → cpump, lockdet | rail to rail; both pulse 150–300 ps per cycle in lock |
 | `vctrl` | cpump ↔ lpf ↔ stack (varactor wells) | 0.35–1.35 V window |
-| static bits `b3..b0`, `t2..t0`, `preset`, `pfd_en`, `en` | logic → blocks | 0 / vdd through sky130_fd_sc_hd__buf_1 (in `pll_top`) |
+| static bits `b3..b0`, `t2..t0`, `preset`, `pfd_en`, `en`, `boost` | logic → blocks | 0 / vdd through sky130_fd_sc_hd__buf_1 (in `pll_top`) |
 
 The PFD and the dividers act on rising edges. `pfd` with `en` low holds its reset (up = dn = 0).
 `cpump` with `preset` high ties `vctrl` to `vpreset` through a switch and steers the pump's current
-to its dump node. Trim `t2..t0` = 100 (4) is the nominal, balanced setting. In lock the feedback
+to its dump node. Trim `t2..t0` = 100 (4) is the nominal, balanced setting. `cpump` with `boost`
+high (its last port) switches out half of its `i_cp` diode, so that every source in it carries twice
+its current (Icp ≈ 200 µA: 1.95–1.99 times the normal up and down currents at 0.5 and 1.2 V at tt,
+slow and fast, hand runs of `benches/loop/pump.sp` of 2026-12-21, schematic); the controller raises
+it for 128 clock cycles after each drift-tracking step (docs/notes/logic-tracking-phase-hit.md). In lock the feedback
 edge sits a little ahead of the reference, where `pfd` and `cpump` deliver no net charge in a cycle
 (−15.2 ps at tt in `make lock` of commit 7ea6911, schematic; the loop bench measures it at each
 corner as `t_offset_ps`).
@@ -100,8 +104,8 @@ end of its window. `vwin` tells it where vctrl is.
   the loop takes up by moving vctrl 0.2–0.43 V (Kvco 140–290 MHz/V); 0.70 V between the thresholds
   lands the loop well inside the window after a step, with no step back.
 
-`pll_top` ports, in order: `vdda vddd vss ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 clk_out_p
-clk_out_n fb fb_div2 clk_ref2 lk vctrl vhi vlo`.
+`pll_top` ports, in order: `vdda vddd vss ref_in en b3 b2 b1 b0 preset pfd_en t2 t1 t0 boost
+clk_out_p clk_out_n fb fb_div2 clk_ref2 lk vctrl vhi vlo`.
 
 ## Loads in block benches
 
@@ -136,8 +140,9 @@ file. Its rules, besides the plan's sequencer, search, counter and registers:
   and checks that `lock` stays low until the new 64 clean cycles.
 - Ports: `clk` (clk_ref2), `rst_n`, `fb_clk` (fb_div2), `lk`, `vhi`, `vlo`, `reg_addr[3:0]`,
   `reg_wdata[7:0]`, `reg_we`, `reg_rdata[7:0]` (synchronous to `clk`), `en`, `band[3:0]`, `preset`,
-  `pfd_en`, `cp_trim[2:0]`, `lock`, `cal_fail`. Inputs from the analog side (`lk`, `vhi`, `vlo`) are
+  `pfd_en`, `cp_trim[2:0]`, `boost`, `lock`, `cal_fail`. Inputs from the analog side (`lk`, `vhi`, `vlo`) are
   synchronised; every output leaves through a flop.
 - Drift tracking (R12): in LOCKED, `vhi` held for a number of clock cycles steps the code down by
   one (a higher band: the frequency falls as the code rises), `vlo` steps it up; the next step waits
-  until the loop has settled. The phase hit of a step is measured in the model.
+  until the loop has settled. Each step raises `boost` (the pump at twice its current) for 128
+  clock cycles, which cuts the step's phase hit by about a third; the hit is measured in the model.

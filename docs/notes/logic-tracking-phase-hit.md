@@ -28,7 +28,8 @@ the low-gain end of design review R1's range (140 MHz/V) with a 65 MHz step, pas
 clean window. Nothing the controller drives changes it: the step is one LSB of a binary bank, cp_trim
 moves the up current by 1.6 % a code, and opening the loop during a step lets the phase run further.
 
-**Fix (not made; outside the controller):** any one of
+**Fix:** the second below was made (docs/notes/model-temp-hold-slow.md, attempt 2); the others were
+the choices:
 - a finer step for tracking: a half-weight bank bit (~30 MHz) stepped by the controller halves the
   hit (~0.47 ns at 140 MHz/V and 65 MHz);
 - a pump boost while stepping: twice Icp for ~2 us after a step raises wn by sqrt(2) (a mode input
@@ -40,3 +41,9 @@ moves the up current by 1.6 % a code, and opening the loop during a step lets th
 - keeping Kvco >= ~150 MHz/V or the band step <= 60 MHz at every lock point (the stack's design).
 The figure stays open until the corners' measured tables say where each lock point sits; the model
 bench's `temp_hold` row judges it with them.
+
+**Made:** the pump boost: `boost` from pll_ctrl for 128 clk cycles after each step, `cpump` at twice
+its current while it is high. On the synthetic tt tables (make logic, working tree of 2026-12-21,
+model) the sweeps' largest offsets read 389 ps (from -40 C) and 392 ps (from 125 C), each step with
+its boost (the temp_sweep cases check that the boost rises with each step, lasts 128 clk cycles and
+is never high otherwise). The wider window was tried and left (attempt 1 of the same note).

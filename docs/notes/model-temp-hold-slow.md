@@ -20,7 +20,35 @@ bench in the same run; the step at the lock point was not read) while the lock d
 window stays about +-0.9 ns. The other three sweeps at slow, and all four at tt and
 fast, held 165 K.
 
-**Fix (not yet made):** the remedies of `logic-tracking-phase-hit.md`: a half-weight bank bit for
-tracking steps, a pump boost during a step, or a lock detector that tolerates the known step for a
-few cycles; each is a design change checked by the logic bench's step case and then temp_hold at
-every corner. The row stays open at slow with its best figure, 112.95 K.
+**Attempt 1, a wider lock-detector window (not adopted):** lockdet's delay lengthened so that the
+clean window covers the hit. Hand runs of `benches/loop/lockdet_window.sp` at tt, ss and ff, each at
+-40 and 125 C (schematic, 2026-12-21; docs/notes/lockdet-window-model.md for the method), smaller
+edge of the window:
+
+| delay path | ff -40 | ff 125 | tt -40 | tt 125 | ss -40 | ss 125 |
+|---|---|---|---|---|---|---|
+| today: one RC, 30 um of res_high_po_0p35 into 5 x 5 um MIM | 0.71 | 0.65 | 0.85 | 0.71 | 1.11 | 0.71 |
+| one RC, 46 um | 0.95 | 0.83 | 1.09 | 0.85 | 1.39 | 0.81 |
+| one RC, 60 um | 1.11 | 0.93 | 1.25 | 0.93 | 1.57 | 0.83 |
+| two RCs, 16 um into 4 x 4 um each | 0.77 | 0.77 | 1.17 | 1.11 | 1.77 | 1.51 |
+| two RCs, 22 um into 3.5 x 3.5 um, 1.5x inverters | 0.69 | 0.69 | 1.03 | 0.99 | 1.55 | 1.33 |
+
+The window must stay under ~1.2 ns everywhere (a loop railed 0.3 % off walks through twice the
+window in fewer than the 64 clean cycles that assert lock: case S1) and under the 1.5 ns that row
+lockdet_fb_leads must read unclean, yet reach ~1.0 ns at ss between -40 and 125 C. The single RC
+falls by ~0.6 ns from -40 to 125 C at ss (its resistor and its unsettled steady state), the
+settled multi-stage paths spread 2x from ff to ss: no delay tried holds both bounds at every
+place, so lockdet was left as it is. What the runs did show is that the plant's window was too
+wide (lockdet-window-model.md): the model bench now measures it.
+
+**Attempt 2, the pump's boost during a step (made):** `pll_ctrl` raises a new output `boost` for
+128 clock cycles (1.6-1.7 us) at each tracking step; `cpump` switches out half of its i_cp diode
+while it is high, so every source carries twice its current (1.95-1.99x at 0.5 and 1.2 V at tt,
+slow and fast: hand runs of benches/loop/pump.sp, schematic, 2026-12-21), and the loop's natural
+frequency rises by sqrt(2) while it pulls the step in. On this run's slow tables (run of the model
+bench at slow, commit 4b76085, schematic tables) with the measured window (1.11 ns at -40 C,
+0.71 ns at 125 C) the controller's RTL around the plant gave: without boost 112.94 K (846 ps, 10
+unclean samples), with boost 165 K from -40 C (largest offset 529 ps, 0 unclean) and 165 K from
+125 C (543 ps, 0 unclean) (model, `benches/logic/api.py` temp_hold by hand). A larger R1 during the
+step instead (plant alone, same tables) held 165 K with 686 ps at 2x R1 and 646 ps at 3x: less
+margin than the pump's 2x, since it raises the damping but not the natural frequency.
