@@ -180,14 +180,13 @@ XRL1P ctap div_ip vss sky130_fd_pr__res_high_po_5p73 l=3
 XRL1N ctap div_in vss sky130_fd_pr__res_high_po_5p73 l=3
 XRL2P ctap div_qp vss sky130_fd_pr__res_high_po_5p73 l=3
 XRL2N ctap div_qn vss sky130_fd_pr__res_high_po_5p73 l=3
-*** injection: 12 x 12 um MIM (~0.29 pF) from each tank node to its two tail gates. The series pair is
-* fixed capacitance on the tank: 20 x 20 um (0.81 pF) left the band's top at 5.090 GHz at ff, 125 C;
-* 12 x 12 um gives 5.152 GHz there and 4.648 GHz at the bottom at tt, -40 C (was 4.606), and the tank
-* loses less into the gates' bias (least swing at ss, 125 C +12 mV); the ring still divides at
-* 4.6-5.9 GHz (run-folder decks of the vco bench's circuit, schematic, 2026-12-21;
-* docs/notes/ilfd-high-fast-hot.md, attempt 2)
-XCI1 tank_p t1g sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCI2 tank_n t2g sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+*** injection: 14 x 14 um MIM (~0.40 pF) from each tank node to its two tail gates (~0.2 pF): ~67 % of
+* the swing. The series pair is fixed capacitance on the tank: 20 x 20 um (0.81 pF, ~80 %) left the
+* band's top at 5.090 GHz at ff, 125 C; 12 x 12 um (~61 %) gave 5.152 GHz there, but at ff, 125 C the
+* ring then stayed in its symmetric state on codes 8-9 at 0.35 V (docs/notes/ilfd-high-fast-hot.md,
+* attempts 2 and 3; run-folder decks of the vco and ilfd benches' circuit, schematic, 2026-12-21)
+XCI1 tank_p t1g sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCI2 tank_n t2g sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * tail-gate bias at ctap: 8.1 kOhm (time constant ~8 ns), ~11 kOhm of loss a side seen from the tank
 XRI1 t1g ctap vss sky130_fd_pr__res_high_po_0p69 l=16
 XRI2 t2g ctap vss sky130_fd_pr__res_high_po_0p69 l=16
