@@ -24,8 +24,9 @@
 *            and switches in the 7 boost diodes
 *   ctap   : coil centre tap, ~0.75 V at tt; settles where the ring sinks the oscillator's current
 *   div_ip/in (stage 1, I) and div_qp/qn (stage 2, Q): 2.1-3.1 GHz, DC ~0.41 V at tt, ~1.0 Vppd
-*   (tt figures: benches/stack.sp, code 6 at 0.85 V, schematic, 2026-12-21: 4.99 GHz, 0.48 V a side,
-*   5.58 mA; the ring's outputs 0.6-1.0 Vppd over corners in the run-folder sweeps of the same date)
+*   (tt figures: benches/stack.sp, code 6 at 0.85 V, schematic, run stack_tt_c14, 2026-12-21: 5.02 GHz
+*   at its 4 ps steps, not trap-corrected, 0.48 V a side, 5.57 mA; the ring's outputs 0.6-1.0 Vppd
+*   over corners in the run-folder sweeps of the same date)
 .subckt stack vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
 
 *** tail current: PMOS mirror, 1 : 240, from i_vco, which rises with temperature (design/bias.spice;
@@ -122,7 +123,7 @@ XIN3 bb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 
 *** oscillator bank: per bit, MIM - differential switch - MIM across the tank; m = 2^N copies of the unit
 * unit MIM 4.9 x 4.9 um (51 fF a side): ~62 MHz a step near 5 GHz (15 steps, with the varactors'
-* +-100 MHz, cover 4.43-5.49 GHz at tt: run-folder sweep, schematic, 2026-12-21)
+* +-100 MHz, cover 4.48-5.58 GHz at tt, 27 C: vco bench, run vco_tt_27_c14, schematic, 2026-12-21)
 XCB0P tank_p d0p sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 XCB0N tank_n d0n sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9
 * unit switch 20 um: Ron ~37 Ohm, Q ~34 at 5 GHz when closed (~20 at ss, 125 C); off, ~9 fF a side remain
@@ -153,9 +154,9 @@ XCT ctap vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2
 *** ring ILFD: two clocked latches in a ring (stage 1 = I, stage 2 = Q; Q -> I crossed: the one inversion).
 * Each stage has an input pair on a tail switch driven by one tank side and a cross-coupled pair on a
 * switch driven by the other side (stage 1 tracks on tank_p, stage 2 on tank_n), so one stage tracks
-* while the other holds: tail injection that keeps the ring's state through the whole cycle (the stack
-* divides at every corner wherever the tank swings more than ~0.16 V a side). Tails go to vss; ctap feeds
-* the loads.
+* while the other holds: tail injection that keeps the ring's state through the whole cycle (with the
+* first 20 x 20 um injection capacitors the stack divided at every corner wherever the tank swung more
+* than ~0.16 V a side; not measured again at 14 x 14 um). Tails go to vss; ctap feeds the loads.
 * tail switches: 70 um each, Vds ~0.08 V at 2 mA when on; gates AC-coupled to the tank, biased at ctap
 XT1 s1 t1g vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XT1B s1b t2g vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
@@ -180,14 +181,17 @@ XRL1P ctap div_ip vss sky130_fd_pr__res_high_po_5p73 l=3
 XRL1N ctap div_in vss sky130_fd_pr__res_high_po_5p73 l=3
 XRL2P ctap div_qp vss sky130_fd_pr__res_high_po_5p73 l=3
 XRL2N ctap div_qn vss sky130_fd_pr__res_high_po_5p73 l=3
-*** injection: 14 x 14 um MIM (~0.40 pF) from each tank node to its two tail gates (~0.2 pF): ~67 % of
-* the swing. The series pair is fixed capacitance on the tank: 20 x 20 um (0.81 pF, ~80 %) left the
-* band's top at 5.090 GHz at ff, 125 C; 12 x 12 um (~61 %) gave 5.152 GHz there, but at ff, 125 C the
-* ring then stayed in its symmetric state on codes 8-9 at 0.35 V (docs/notes/ilfd-high-fast-hot.md,
-* attempts 2 and 3; run-folder decks of the vco and ilfd benches' circuit, schematic, 2026-12-21)
+*** injection: 14 x 14 um MIM (~0.40 pF) from each tank node to its two tail gates (~0.2 pF): the gates
+* see 68 % of the swing at tt (code 6, 0.85 V), 62 % at ff, 125 C (code 8, 0.35 V). The series pair is
+* fixed capacitance on the tank: 20 x 20 um (0.81 pF; 81 % and 78 %) left the band's top at 5.090 GHz
+* at ff, 125 C; 12 x 12 um (61 % and 55 %) gave 5.152 GHz there, but the ring then stayed in its
+* symmetric state on codes 8-9 at 0.35 V at ff, 125 C; 14 x 14 um: 5.130 GHz, every point divides
+* (vco and ilfd benches and run-folder decks of their circuit, schematic, 2026-12-21;
+* docs/notes/ilfd-high-fast-hot.md attempts 2 and 3, stack-ilfd-injection-weak.md)
 XCI1 tank_p t1g sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCI2 tank_n t2g sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* tail-gate bias at ctap: 8.1 kOhm (time constant ~8 ns), ~11 kOhm of loss a side seen from the tank
+* tail-gate bias at ctap: 8.1 kOhm (time constant ~5 ns with the 14 x 14 um coupling and the gates);
+* seen from the tank, ~8.1 kOhm over the coupling ratio squared, ~18 kOhm of loss a side (estimate)
 XRI1 t1g ctap vss sky130_fd_pr__res_high_po_0p69 l=16
 XRI2 t2g ctap vss sky130_fd_pr__res_high_po_0p69 l=16
 *** stage-to-stage AC coupling: 20 x 20 um MIM (0.81 pF) into ~0.14 pF of gates keeps ~85 % of the swing
@@ -206,9 +210,9 @@ XRG2N g2n ctap vss sky130_fd_pr__res_high_po_0p69 l=16
 * unit MIM 1.5 x 1.5 um (5.4 fF a side) and a 1 um switch; m = 2^N as in the oscillator's bank: the
 * ring's self-oscillation (no clock, tt; first sizing, 300 Ohm loads) falls 2.66 -> 2.08 GHz from code 0
 * to 15 as the oscillator falls 5.52 -> 4.57 GHz, its centre ~5-9 % below half the oscillator's
-* frequency. With the final sizing it divides by exactly 2 over 300 divided periods at 4.55-5.23 GHz,
-* ten ends of codes that cover 4.70-5.10 GHz at tt, slow and fast, each at -40 and 125 C (run-folder runs,
-* schematic, 2026-12-21)
+* frequency. With the 20 x 20 um injection it divided by exactly 2 over 300 divided periods at
+* 4.55-5.23 GHz, ten ends of codes that cover 4.70-5.10 GHz at tt, slow and fast, each at -40 and
+* 125 C (run-folder runs, schematic, 2026-12-21); at 14 x 14 um: the ilfd bench (signoff/ebepll.toml)
 XCR10P div_ip r10p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XCR10N div_in r10n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 XSR10 r10p b0 r10n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
