@@ -16,7 +16,7 @@ at 0.35 V) = 484 MHz against the 400 MHz that ilfd_high and ilfd_low need, so th
 the band upward plus whatever fixed capacitance comes off the tank. Two more limits bound the
 move: tank_swing at slow, 125 C (0.309 V against 0.3: code 9 at 0.35 V; code 10 at 0.35 V swings
 0.298 V and would count as soon as its 1.35 V end, 4.755 GHz, reached 4.80 GHz) and the drawn
-layout's wiring on the tank (about 1 % of frequency per 34 fF a side), which will take some of the
+layout's wiring on the tank (about 1 % of frequency per 34 fF a side with the 1.2 nH coil: an estimate), which will take some of the
 top back.
 
 ## Attempt 1: the pair 310 -> 290 -> 280 um
@@ -79,6 +79,13 @@ a run, schematic, 2026-12-21, design files of 84dab02:
 | `build/vco_tt_m40_c14` (vco, tt, -40 C) | f_bottom 4.6332 GHz, f_top 5.8929, tank_swing 0.425 V | 5.32 min |
 | `build/vco_slow_125_c14` (vco, slow, 125 C) | tank_swing 0.317 V, f_top 5.5275, f_bottom 4.3271, startup_margin 1.21 | 6.04 min |
 | `build/ilfd_fast_m40_c14` (ilfd, fast, -40 C) | f_high 5.3106 GHz, f_low 4.5697, 37 points, none failed, worst phase 0.80 deg pp | 15.91 min |
+| `build/ilfd_tt_m40_c14` (ilfd, tt, -40 C) | f_low 4.6340 GHz, f_high 5.3231, 27 points, none failed, worst phase 0.45 deg pp | 9.16 min |
+| `build/ilfd_slow_125_c14` (ilfd, slow, 125 C) | f_low 4.5479 GHz, f_high 5.2797, 27 points, none failed, worst phase 0.52 deg pp | 8.62 min |
+| `build/vco_slow_m40_c14` (vco, slow, -40 C) | tank_swing 0.3205 V on code 15 at 0.35 V, whose band now reaches 4.80 GHz (0.3234 on code 14 in the sign-off run of 0b0c2d3; code 14 now 0.328), f_bottom 4.6034, f_top 6.2267 | 4.71 min |
+| `build/startup_slow_m40_c14` (startup, slow, -40 C) | start_ns 274 (275 in the sign-off run of 0b0c2d3), divides from 258 ns | 4.67 min |
+| `build/startup_slow_125_c14` (startup, slow, 125 C) | start_ns 357 (358 in the sign-off run of 0b0c2d3) | 3.09 min |
+| `build/vco_fast_m40_c14` (vco, fast, -40 C) | f_top 5.5728 GHz, f_bottom 4.5683, tank_swing 0.497 V | 3.81 min |
+| `build/vco_tt_125_c14` (vco, tt, 125 C) | f_top 5.3136 GHz, f_bottom 4.3446, tank_swing 0.387 V (0.391 in the sign-off run of 0b0c2d3) | 3.47 min |
 
 The 5.00 GHz lock point at tt, 27 C (vco bench, schematic): before (commit 4b76085's design files, run
 `vco_tt_27_base`) code 6 at 0.822 V, Kvco 214.4 MHz/V, 0.479 V a side, band 4.452-5.540 GHz; after
@@ -86,7 +93,7 @@ The 5.00 GHz lock point at tt, 27 C (vco bench, schematic): before (commit 4b760
 4.478-5.581 GHz. At tt, -40 C: code 10 at 0.959 V, 231.4 MHz/V before (run `vco_tt_before`), code
 10 at 0.828 V, 220.8 MHz/V after. The loop's and the model's tables follow these.
 
-**Held:** ilfd_high at fast, 125 C 5.090 -> 5.130 GHz (+40 MHz), every point dividing; the bottom
+**Fix (held):** ilfd_high at fast, 125 C 5.090 -> 5.130 GHz (+40 MHz), every point dividing; the bottom
 at tt, -40 C 4.606 -> 4.633 GHz (ilfd_low's margin 67 MHz); the least swing at slow, 125 C up
 8 mV. The top's margin over 5.1 GHz, 30 MHz, is about 20 fF a side of wiring that the layout may
 add: the lower end of the 40-60 MHz aimed at. 12 x 12 um would have given 52 MHz, but the divider's
