@@ -16,8 +16,9 @@ at 0.35 V) = 484 MHz against the 400 MHz that ilfd_high and ilfd_low need, so th
 the band upward plus whatever fixed capacitance comes off the tank. Two more limits bound the
 move: tank_swing at slow, 125 C (0.309 V against 0.3: code 9 at 0.35 V; code 10 at 0.35 V swings
 0.298 V and would count as soon as its 1.35 V end, 4.755 GHz, reached 4.80 GHz) and the drawn
-layout's wiring on the tank (about 1 % of frequency per 34 fF a side with the 1.2 nH coil: an estimate), which will take some of the
-top back.
+layout's wiring on the tank (about 1 % of frequency per 34 fF a side with the 1.2 nH coil: an
+estimate), which will take some of the top back. The 0.309 V and 4.755 GHz are run-folder readings
+(table below) of the sign-off run's figure.
 
 ## Attempt 1: the pair 310 -> 290 -> 280 um
 
