@@ -17,8 +17,8 @@ the band upward plus whatever fixed capacitance comes off the tank. Two more lim
 move: tank_swing at slow, 125 C (0.309 V against 0.3: code 9 at 0.35 V; code 10 at 0.35 V swings
 0.298 V and would count as soon as its 1.35 V end, 4.755 GHz, reached 4.80 GHz) and the drawn
 layout's wiring on the tank (about 1 % of frequency per 34 fF a side with the 1.2 nH coil: an
-estimate), which will take some of the top back. The 0.309 V and 4.755 GHz are run-folder readings
-(table below) of the sign-off run's figure.
+estimate), which will take some of the top back. The 0.309 V is the sign-off run of 0b0c2d3's
+figure; the code 9 and code 10 readings are the run-folder decks of the table below.
 
 ## Attempt 1: the pair 310 -> 290 -> 280 um
 
