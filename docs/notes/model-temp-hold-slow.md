@@ -52,3 +52,11 @@ unclean samples), with boost 165 K from -40 C (largest offset 529 ps, 0 unclean)
 125 C (543 ps, 0 unclean) (model, `benches/logic/api.py` temp_hold by hand). A larger R1 during the
 step instead (plant alone, same tables) held 165 K with 686 ps at 2x R1 and 646 ps at 3x: less
 margin than the pump's 2x, since it raises the damping but not the natural frequency.
+
+**Model bench with attempt 2 (schematic tables, the working tree committed as 027ab58, before the
+stack's 14 x 14 um injection capacitors; 2026-12-21):** at slow, temp_hold 165 K in all four sweeps
+(largest offsets 529, 539 ps at 156.25 MHz and 511, 530 ps at 150 MHz, no unclean sample), the
+measured sampling delays 1366 ps at -40 C and 966 ps at 125 C, the boosted pump 166.2 / 167.5 uA; at
+tt 165 K in all four (415-430 ps), 993 ps at 27 C; at fast 165 K in all four (303-351 ps), 870 ps
+at -40 C and 810 ps at 125 C. The row is met there; the sign-off run judges it
+at every corner on the current stack.
