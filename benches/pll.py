@@ -879,9 +879,13 @@ def pass_figures(run: Run, fig, lk: dict, plan: dict, w: dict, rel: dict, st_rel
     fig("release_step_ps", step * 1e12, f"{tran}, first reference edge after the release")
     fig("f_free_ghz", st["f_free"] / 1e9, f"{tran}, feedback before the release x 32 ({st['n_periods']} periods"
         f" from {PERIOD_FROM * 1e9:.0f} ns)")
-    dv = float(np.interp(t_rel + 5 * tref, t, w["v(vctrl)"]) - st["vc"])
+    # vctrl's mean over the fifth reference cycle after the release against its mean before it: a
+    # point sample there can land on a pump pulse, which moves vctrl by tens of mV for a few tens of
+    # ps (docs/notes/loop-correction-sign.md)
+    dv = waveform.time_average(t, w["v(vctrl)"], t_rel + 4 * tref, t_rel + 5 * tref) - st["vc"]
     fig("correction_sign_ok", 1.0 if np.sign(dv) == np.sign(step) else 0.0,
-        f"{tran}, vctrl's move over five cycles after the release against the step's sign")
+        f"{tran}, vctrl's mean over the fifth cycle after the release less its mean before it, against "
+        "the step's sign")
     if plan["two_run"]:
         # the ten reference edges of the count, each with its paired feedback edge
         r_in = rt[(rt > t_from) & (rt <= t_to)]
