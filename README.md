@@ -46,132 +46,140 @@ failures, each with its cause and fix: `docs/notes/`.
 
 Every figure here is a simulation of the schematic (hand-written SPICE on the kit's devices, with
 junction areas and estimated wire loads), or the model run on tables measured from it; nothing is
-drawn or extracted yet. Unless a figure names another run, it comes from **run S**: `.ci/run` on a
-clean clone of commit 0b0c2d3 with an empty HOME (2026-12-21), i.e. pytest and then `signoff run
-signoff/ebepll.toml`, whole, on 8 cores, in 35.5 minutes. Its every row, corner and printed figure is
+drawn or extracted yet. Unless a figure names another run, it comes from **run T**: `.ci/run` on a
+clean clone of commit 7c3863f with an empty HOME (2026-12-21), i.e. pytest and then `signoff run
+signoff/ebepll.toml`, whole, on 8 cores, in 45.6 minutes. Its every row, corner and printed figure is
 in [`docs/results.md`](docs/results.md), generated from that run by `benches/results.py` (`make
-results`). The verdict: **SIGNOFF OPEN (exit 0): 27 of 39 spec items passed, the logic fault caught, and every failing item in `signoff/pending`; it is not signed off**. Every row that is not met, and every part of the specification
-not built yet, stands in `signoff/pending` with its reason.
+results`). The verdict: **SIGNOFF OPEN (exit 0): 29 of 39 spec items passed, the logic fault caught,
+and every failing item in `signoff/pending`; it is not signed off**. The ten items that fail are the
+rows whose benches are not built yet (osc_pn, ref_spur, ref_spur_mismatch, jitter and the six flow
+rows). Every part of the specification not built yet stands in `signoff/pending` with its reason.
 
-**The rows at every corner** (run S; at the vco, startup and ilfd rows the least and greatest over
-both temperature ends, −40 and 125 °C; bold: not met):
+**The rows at every corner** (run T; at the vco, startup and ilfd rows the least and greatest over
+both temperature ends, −40 and 125 °C):
 
 | row (limit) | tt | slow | fast | from |
 |---|---|---|---|---|
-| bank_top (≥ 5 GHz) | 5.274 – 5.847 | 5.488 – 6.176 | 5.09 – 5.53 | vco |
-| bank_bottom (≤ 4.8 GHz) | 4.32 – 4.606 | 4.3 – 4.574 | 4.296 – 4.542 | vco |
-| bank_overlap (≥ 25 % of a step) | 228.4 – 249.9 | 157.5 – 185.4 | 329.2 – 330.6 | vco |
-| out_swing (≥ 0.5 Vppd) | 0.6813 – 0.7763 | 0.5846 – 0.6766 | 0.7948 – 0.9024 | vco |
-| osc_start (≤ 1000 ns) | 208 – 298 | 275 – 358 | 173 – 252 | startup |
-| ilfd_low (≤ 4.7 GHz) | 4.532 – 4.607 | 4.574 – 4.576 | 4.539 – 4.544 | ilfd |
-| ilfd_high (≥ 5.1 GHz) | 5.275 – 5.287 | 5.244 – 5.319 | **5.090** (125 °C) – 5.34 | ilfd |
-| bw_low (≥ 1.5 MHz) | 2.22 | 1.919 | 2.224 | model |
-| bw_high (≤ 4 MHz) | 2.605 | 2.412 | 2.763 | model |
-| phase_margin (≥ 50 deg) | 55.88 | 57.86 | 52.88 | model |
-| cold_lock (≤ 40 us) | 27.17 | 26.61 | 26.84 | model (RTL around the plant) |
-| lock_typ (≤ 20 ppm) | 1.173 | — | — | loop (settling run) |
-| lock_all (≤ 20 ppm) | 1.173 | -0.1093 | 7.55 | loop (settling run) |
-| model_match (≤ 20 %) | 15.29 | 10.48 | 13.13 | loop |
-| power (≤ 36 mW) | 22.68 | — | — | loop (transistors) |
-| power_stretch (≤ 24 mW) | 22.68 | — | — | loop (transistors) |
-| logic_bench (≤ 0 cases) | 0 | — | — | logic (RTL, model plant) |
-| logic_cases (≥ 10 cases) | 25 | — | — | logic (RTL, model plant) |
-| logic_reset (≤ 0 outputs) | 0 | — | — | logic (RTL, model plant) |
+| bank_top (≥ 5 GHz) | 5.314 – 5.893 | 5.527 – 6.227 | 5.131 – 5.573 | vco |
+| bank_bottom (≤ 4.8 GHz) | 4.345 – 4.633 | 4.327 – 4.603 | 4.32 – 4.568 | vco |
+| bank_overlap (≥ 25 % of a step) | 226.2 – 248.6 | 154.5 – 184.1 | 328.2 – 330.9 | vco |
+| out_swing (≥ 0.5 Vppd) | 0.6794 – 0.7775 | 0.5875 – 0.683 | 0.7925 – 0.907 | vco |
+| osc_start (≤ 1000 ns) | 208 – 297 | 274 – 357 | 173 – 252 | startup |
+| ilfd_low (≤ 4.7 GHz) | 4.56 – 4.634 | 4.548 – 4.603 | 4.53 – 4.57 | ilfd |
+| ilfd_high (≥ 5.1 GHz) | 5.315 – 5.323 | 5.28 – 5.356 | 5.13 – 5.311 | ilfd |
+| bw_low (≥ 1.5 MHz) | 2.111 | 2.157 | 2.239 | model |
+| bw_high (≤ 4 MHz) | 2.722 | 2.49 | 2.879 | model |
+| phase_margin (≥ 50 deg) | 55.48 | 58.89 | 51.78 | model |
+| cold_lock (≤ 40 us) | 26.87 | 26.81 | 26.84 | model |
+| lock_typ (≤ 20 ppm) | -0.0801 | — | — | loop |
+| lock_all (≤ 20 ppm) | -0.0801 | -0.1511 | 11.16 | loop |
+| model_match (≤ 20 %) | 14.66 | 11.68 | 14.48 | loop |
+| power (≤ 36 mW) | 22.66 | — | — | loop |
+| power_stretch (≤ 24 mW) | 22.66 | — | — | loop |
+| logic_bench (≤ 0 cases) | 0 | — | — | logic |
+| logic_cases (≥ 10 cases) | 25 | — | — | logic |
+| logic_reset (≤ 0 outputs) | 0 | — | — | logic |
 | lockdet_fb_leads (≤ 0.1 share of cycles clean) | 3.976e-09 | 7.654e-09 | 2.91e-09 | lockdet |
 | lockdet_ref_leads (≤ 0.1 share of cycles clean) | 4.149e-07 | 8.805e-07 | 2.311e-07 | lockdet |
 | lockdet_aligned (≥ 0.9 share of cycles clean) | 1 | 1 | 1 | lockdet |
-| vwin_hi_rise (≥ 1.14 ≤ 1.26 V) | 1.209 | 1.193 | 1.203 | vwin |
-| vwin_hi_fall (≥ 1.14 ≤ 1.26 V) | 1.202 | 1.185 | 1.196 | vwin |
-| vwin_lo_fall (≥ 0.475 ≤ 0.525 V) | 0.5076 | 0.5009 | 0.5047 | vwin |
-| vwin_lo_rise (≥ 0.475 ≤ 0.525 V) | 0.4991 | 0.4919 | 0.4968 | vwin |
+| vwin_hi_rise (≥ 1.14 and ≤ 1.26 V) | 1.209 | 1.193 | 1.203 | vwin |
+| vwin_hi_fall (≥ 1.14 and ≤ 1.26 V) | 1.202 | 1.185 | 1.196 | vwin |
+| vwin_lo_fall (≥ 0.475 and ≤ 0.525 V) | 0.5076 | 0.5009 | 0.5047 | vwin |
+| vwin_lo_rise (≥ 0.475 and ≤ 0.525 V) | 0.4991 | 0.4919 | 0.4968 | vwin |
 | vwin_current (≤ 20 uA) | 5.579 | 4.772 | 6.479 | vwin |
 | vwin_chatter (≤ 0 edges) | 0 | 0 | 0 | vwin |
-| temp_hold (≥ 165 K) | 165 | **113** | 165 | model (RTL around the plant) |
-| tank_swing (≥ 0.3 V) | 0.3907 – 0.4255 | 0.3094 – 0.3234 | 0.4521 – 0.4927 | vco |
+| temp_hold (≥ 165 K) | 165 | 165 | 165 | model |
+| tank_swing (≥ 0.3 V) | 0.3871 – 0.4251 | 0.3171 – 0.3205 | 0.4543 – 0.4967 | vco |
 
-At slow (ss, 1.71 V, 125 °C) the loop now locks: the stack's tail rises with temperature (5.6 mA at
-tt against 4.05 mA before; `docs/notes/stack-slow-swing.md`) and the tank swings ≥ 0.31 V at every
-corner and both ends. Two measured rows stay open: **temp_hold** at slow (calibrated at −40 °C with
-the 156.25 MHz reference, lock held only to about 73 °C: a tracking step's phase hit left lk unclean,
-`docs/notes/model-temp-hold-slow.md`), and **ilfd_high** at fast, 125 °C, where the oscillator's band
-itself ends at 5.090 GHz and every point tested divides (`docs/notes/ilfd-high-fast-hot.md`).
-model_match is met against both comparisons at every corner (the model against the transistors over
-the ten cycles after the release within 5.5–6.5 %, against the settling run within 10.5–15.3 %).
+Every measured row is met at every corner and both temperature ends. Since run S (commit 0b0c2d3, the
+previous landing) two rows closed: **ilfd_high** at fast, 125 °C (5.090 → 5.130 GHz: the injection
+capacitors 20 × 20 → 14 × 14 µm, a smaller fixed share of the tank; `docs/notes/ilfd-high-fast-hot.md`,
+attempts 2 and 3) and **temp_hold** at slow (113 → 165 K: the pump at twice its current for 128 clock
+cycles after each drift-tracking step, so each step's phase hit stays inside the lock detector's
+clean window, which the model bench now measures at each temperature;
+`docs/notes/model-temp-hold-slow.md`, `docs/notes/lockdet-window-model.md`). The loop bench's
+`correction_sign_ok` read 0 at fast in run T from a point sample of vctrl on its ripple, on a loop that
+corrected the right way; the figure now takes a cycle's mean (`docs/notes/loop-correction-sign.md`).
 
-**Lock at typical** (the loop bench at tt in run S; `make lock` runs the same bench alone and draws
+**Lock at typical** (the loop bench at tt in run T; `make lock` runs the same bench alone and draws
 this plot):
 
 ![lock transient at tt](docs/img/lock_tt.png)
 
 The loop bench runs the two-run form that the specification allows where the full transistor run
-would take over 30 minutes a corner: the full form's transistor pass would need ~420 000–460 000
-steps of 4 ps (about 1.9 h at 15 ms a step). Its transistor pass holds pfd_en low for 45 ns, releases
+would take over 30 minutes a corner: the full form's transistor pass would need ~450 000–490 000
+steps of 4 ps (about 4 h at 30 ms a step). Its transistor pass holds pfd_en low for 45 ns, releases
 the loop with a ~100 ps phase step, and runs ten reference cycles; the settling run (behavioural
 oscillator and dividers fitted to the same run's tuning and free-running frequency, transistor
 detector, pump, filter and bias) starts from the pass's state at the release and runs until the
 model has settled three times over (`docs/notes/loop-ci-time.md`).
 
-| loop bench, run S | tt | slow | fast |
+| loop bench, run T | tt | slow | fast |
 |---|---|---|---|
-| settling run: frequency error over its last ten cycles (ppm) (`freq_err_ppm`) | 1.17 | -0.109 | 7.55 |
-| model_match figure, the larger of the two below (%) (`model_error_pct`) | 15.3 | 10.5 | 13.1 |
-| model against the transistors, ten cycles after the release (%) (`model_error_tran_pct`) | 5.67 | 6.54 | 5.48 |
-| model against the settling run, the comparison window (%) (`model_error_settle_pct`) | 15.3 | 10.5 | 13.1 |
+| settling run: frequency error over its last ten cycles (ppm) (`freq_err_ppm`) | -0.0801 | -0.151 | 11.2 |
+| model_match figure, the larger of the two below (%) (`model_error_pct`) | 14.7 | 11.7 | 14.5 |
+| model against the transistors, ten cycles after the release (%) (`model_error_tran_pct`) | 5.73 | 9.63 | 5.56 |
+| model against the settling run, the comparison window (%) (`model_error_settle_pct`) | 14.7 | 11.7 | 14.5 |
 | feedback edges in the ten cycles on transistors (`fb_edges_last10`) | 10 | 10 | 10 |
-| correction of the right sign (1: yes) (`correction_sign_ok`) | 1 | 1 | 1 |
+| correction of the right sign (1: yes) (`correction_sign_ok`) | 1 | 1 | 0 |
 | lk high over the ten cycles (%) (`lk_high_pct`) | 100 | 100 | 100 |
-| power, vdda + vddd, ten cycles on transistors (mW) (`power_mw`) | 22.68 | 19.53 | 26.26 |
-| lock code (`code_5g`) | 6 | 5 | 7 |
-| vctrl at 5.00 GHz (V) (`vctrl_5g_v`) | 0.846 | 0.862 | 0.957 |
-| Kvco, local slope (MHz/V) (`kvco_mhz_per_v`) | 224.3 | 214.4 | 245.8 |
-| Icp up (µA) (`icp_up_ua`) | 99.9 | 84.4 | 117.1 |
-| Icp down (µA) (`icp_dn_ua`) | 100.5 | 84.6 | 118.6 |
-| static offset, fb − ref at zero charge (ps) (`t_offset_ps`) | -17.0 | -24.5 | -13.9 |
-| phase step at the release (ps) (`release_step_ps`) | 103.1 | 102.3 | 103.4 |
-| ILFD phase to the tank over the pass, peak to peak (°) (`r15_phase_pp_deg`) | 0.16 | 0.14 | 0.11 |
-| transistor pass, ms a 4 ps step (`pass_ms_per_step`) | 27.9 | 25.1 | 28.6 |
+| power, vdda + vddd, ten cycles on transistors (mW) (`power_mw`) | 22.66 | 19.50 | 26.24 |
+| lock code (`code_5g`) | 7 | 6 | 7 |
+| vctrl at 5.00 GHz (V) (`vctrl_5g_v`) | 0.957 | 1.035 | 0.822 |
+| Kvco, local slope (MHz/V) (`kvco_mhz_per_v`) | 234.0 | 199.4 | 220.7 |
+| Icp up (µA) (`icp_up_ua`) | 99.8 | 84.1 | 117.2 |
+| Icp down (µA) (`icp_dn_ua`) | 100.7 | 84.7 | 118.3 |
+| static offset, fb − ref at zero charge (ps) (`t_offset_ps`) | -19.2 | -26.7 | -11.5 |
+| phase step at the release (ps) (`release_step_ps`) | 103.4 | 102.9 | 103.4 |
+| ILFD phase to the tank over the pass, peak to peak (°) (`r15_phase_pp_deg`) | 0.15 | 0.11 | 0.07 |
+| transistor pass, ms a 4 ps step (`pass_ms_per_step`) | 36.1 | 32.0 | 30.9 |
 
-**The oscillator at both temperature ends** (vco bench, run S; the 5.00 GHz lock point's figures;
+**The oscillator at both temperature ends** (vco bench, run T; the 5.00 GHz lock point's figures;
 R12, R13):
 
-| vco bench, run S | tt −40 | tt 125 | slow −40 | slow 125 | fast −40 | fast 125 |
+| vco bench, run T | tt -40 | tt 125 | slow -40 | slow 125 | fast -40 | fast 125 |
 |---|---|---|---|---|---|---|
-| lock code (`code_5g`) | 10 | 3 | 10 | 5 | 7 | 0 |
-| vctrl at 5.00 GHz (V) (`vctrl_5g_v`) | 0.959 | 0.931 | 0.729 | 0.837 | 0.933 | 0.985 |
-| Kvco (MHz/V) (`kvco_5g_mhz_per_v`) | 231 | 212 | 214 | 205 | 232 | 230 |
-| drift to the other end (MHz/K) (`drift_mhz_per_k`) | -2.24 | -2.91 | -2.15 | -2.87 | -2.00 | -2.52 |
-| supply pushing (MHz/V) (`push_vdda_mhz_per_v`) | -98 | -144 | -67 | -211 | -94 | -89 |
-| sensitivity to vvar (MHz/V) (`kvvar_mhz_per_v`) | -33 | -29 | -61 | -23 | -69 | -53 |
-| sensitivity to va (MHz/V) (`kva_mhz_per_v`) | -86 | -75 | -33 | -65 | -63 | -76 |
-| sensitivity to the tail current (MHz/mA) (`ktail_mhz_per_ma`) | -87 | -58 | -36 | -56 | -82 | -47 |
-| start-up margin, −gm/2 over the tank loss (`startup_margin`) | 1.66 | 1.42 | 1.38 | 1.20 | 1.92 | 1.58 |
-| codes whose band touches 4.80–5.00 GHz (`codes_touching`) | 9 | 10 | 8 | 8 | 13 | 9 |
+| lock code (`code_5g`) | 10 | 3 | 11 | 6 | 7 | 0 |
+| vctrl at 5.00 GHz (V) (`vctrl_5g_v`) | 0.828 | 0.776 | 0.899 | 1.003 | 0.795 | 0.820 |
+| Kvco (MHz/V) (`kvco_5g_mhz_per_v`) | 221 | 195 | 241 | 198 | 210 | 201 |
+| drift to the other end (MHz/K) (`drift_mhz_per_k`) | -2.20 | -2.86 | -2.15 | -2.85 | -1.96 | -2.46 |
+| supply pushing (MHz/V) (`push_vdda_mhz_per_v`) | -102 | -144 | -60 | -223 | -95 | -88 |
+| sensitivity to vvar (MHz/V) (`kvvar_mhz_per_v`) | -59 | -52 | -16 | -7 | -88 | -72 |
+| sensitivity to va (MHz/V) (`kva_mhz_per_v`) | -49 | -40 | -93 | -81 | -28 | -34 |
+| sensitivity to the tail current (MHz/mA) (`ktail_mhz_per_ma`) | -89 | -59 | -32 | -60 | -83 | -48 |
+| start-up margin, −gm/2 over the tank loss (`startup_margin`) | 1.67 | 1.41 | 1.38 | 1.21 | 1.95 | 1.58 |
+| codes whose band touches 4.80–5.00 GHz (`codes_touching`) | 9 | 11 | 7 | 9 | 12 | 10 |
 
-**The model at every lock point** (model bench, run S: every code at vpreset, 50 mV sweeps at each
+**The model at every lock point** (model bench, run T: every code at vpreset, 50 mV sweeps at each
 lock point of both references with the tank oscillating, the sampled loop L(z) with the measured
-divider and detector delays, design review R14; the cold start and the temperature sweep through the
-controller's RTL in Icarus around the plant):
+divider and detector delays, design review R14; the lock detector's clean window walked at each
+temperature; the cold start and the temperature sweep through the controller's RTL in Icarus around
+the plant):
 
-| model bench, run S | tt | slow | fast |
+| model bench, run T | tt | slow | fast |
 |---|---|---|---|
-| least bandwidth (MHz) (`bw_min_mhz`) | 2.22 | 1.92 | 2.22 |
-| greatest bandwidth (MHz) (`bw_max_mhz`) | 2.61 | 2.41 | 2.76 |
-| least phase margin, sampled (°) (`pm_min_deg`) | 55.9 | 57.9 | 52.9 |
-| divider chain delay (ps) (`t_chain_ps`) | 684 | 874 | 544 |
-| cold start to lock, 156.25 and 150 MHz, the worse (µs) (`lock_time_us`) | 27.2 | 26.6 | 26.8 |
-| temperature span held, the lesser direction (K) (`temp_hold_k`) | 165 | 113 | 165 |
+| least bandwidth (MHz) (`bw_min_mhz`) | 2.11 | 2.16 | 2.24 |
+| greatest bandwidth (MHz) (`bw_max_mhz`) | 2.72 | 2.49 | 2.88 |
+| least phase margin, sampled (°) (`pm_min_deg`) | 55.5 | 58.9 | 51.8 |
+| divider chain delay (ps) (`t_chain_ps`) | 684 | 874 | 543 |
+| cold start to lock, 156.25 and 150 MHz, the worse (µs) (`lock_time_us`) | 26.9 | 26.8 | 26.8 |
+| temperature span held, the lesser direction (K) (`temp_hold_k`) | 165 | 165 | 165 |
+| lock detector's sampling delay in the plant's terms at -40 C (ps) (`t_lockdet_m40c_ps`) | 1053 | 1366 | 870 |
+| the same at 125 C (ps) (`t_lockdet_125c_ps`) | 913 | 966 | 810 |
+| pump up current with the boost (µA) (`icp_up_boost_ua`) | 197.2 | 165.5 | 232.7 |
+| pump down current with the boost (µA) (`icp_dn_boost_ua`) | 199.9 | 167.8 | 235.5 |
 
-**Bench wall minutes in run S** (each run shared the 8 cores with the rest of the sign-off run; from
-each run folder's start and end, `docs/results.md`):
+**Bench wall minutes in run T** (each run shared the 8 cores with the rest of the sign-off run; from
+each run folder's start and end, `docs/results.md`; two numbers: −40 / 125 °C):
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| ilfd | 8.7 / 9.2 | 6.8 / 7.5 | 8.3 / 17.9 |
-| logic | 0.9 | — | — |
-| loop | 17.9 | 18.0 | 20.6 |
-| model | 9.8 | 13.5 | 13.8 |
-| startup | 3.0 / 4.5 | 2.2 / 3.0 | 2.7 / 4.1 |
-| vco | 3.2 / 3.3 | 3.8 / 4.7 | 3.2 / 3.3 |
+| ilfd | 12.3 / 15.4 | 9.5 / 12.2 | 22.2 / 15.5 |
+| logic | 2.2 | — | — |
+| loop | 23.2 | 22.0 | 22.3 |
+| model | 27.3 | 22.5 | 22.9 |
+| startup | 6.0 / 5.1 | 4.5 / 3.6 | 6.0 / 4.6 |
+| vco | 5.7 / 5.0 | 6.0 / 7.3 | 5.2 / 4.9 |
 
 **Bias and headroom** (design review R2, R8; `signoff sim signoff/ebepll.toml headroom --corner C
 [--at temp=-40]`, one bench at one corner, 2026-12-21, on the design files of commit 977cd1b;
