@@ -595,9 +595,13 @@ def filter_elements(run: Run) -> tuple[float, float, float]:
 
 # the tank and the ring start from the loop deck's kicks (200 fC into the tank, 2 fC into the ring at
 # 0.2, 4.2 and 8.2 ns: chain.sp), running within ~10 ns; the window is the run's last 20 ns
-LOCKDET_START = 0.4e-9       # the walks start this far from aligned edges (inside every window seen),
-LOCKDET_STEP = 20e-12        # move this much a cycle
-LOCKDET_CYCLES = 65          # for this many cycles: out to 1.68 ns, past the 1.5 ns that must read unclean
+# the walks start this far from aligned edges, move LOCKDET_STEP a cycle for LOCKDET_CYCLES cycles:
+# 0.56-1.48 ns once the detector's first three cycles are left out, around every window seen
+# (0.65-1.11 ns at tt, slow and fast, -40 and 125 C: docs/notes/lockdet-window-model.md); a window
+# outside that range stops the bench (measure.steps.clean_edge), it is never guessed
+LOCKDET_START = 0.5e-9
+LOCKDET_STEP = 20e-12
+LOCKDET_CYCLES = 50
 
 
 def lockdet_window(run: Run, temp: float, f_ref: float) -> dict:

@@ -1166,7 +1166,9 @@ def model_bench(run: Run, fig) -> None:
     def j_lockdet(te):
         return lambda r: corner.lockdet_window(run, te, F_REF)
 
-    jobs += [(f"lockdet_{etag(te)}", j_lockdet(te), ()) for te in [t0] + ends]
+    # at both ends of the range only: the plant interpolates between them (at tt the window read 0.85,
+    # 0.79 and 0.71 ns at -40, 27 and 125 C in the sign-off run of 7c3863f: linear within 5 ps)
+    jobs += [(f"lockdet_{etag(te)}", j_lockdet(te), ()) for te in TEMP_ENDS]
     res = run_jobs(jobs, workers=2)
 
     pre, shape = res["search"]
@@ -1245,7 +1247,7 @@ def model_bench(run: Run, fig) -> None:
     # t_lockdet after the reference edge, and up ends t_rst after the feedback edge, so a window w
     # is t_lockdet = w + t_rst
     t_ld = {}
-    for te in [t0] + ends:
+    for te in TEMP_ENDS:
         lw = res[f"lockdet_{etag(te)}"]
         t_ld[te] = lw["window"] + blk["t_rst"]
         for side in ("late", "early"):

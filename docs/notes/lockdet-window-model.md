@@ -24,3 +24,9 @@ benches/corner.py: the late and early walks at the corner's temperature and the 
 and gives the plant the smaller edge plus the measured reset as `t_lockdet_at`, interpolated in
 temperature; the synthetic tt tables of the logic bench carry the tt figures above. The temp_hold
 figures of earlier runs were judged with the wider window.
+
+**Cost:** in the sign-off run of 7c3863f (run T) the walks took 855 s of the model bench's 49.6 min of
+ngspice at tt (three temperatures, two sides, 65 cycles each at ~130-165 s a run on the shared
+cores), and the model bench 27.3 min of wall time against its 45 min limit. The walks now run at the
+range's two ends only (at tt the window read 0.85, 0.79 and 0.71 ns at -40, 27 and 125 C there:
+linear within 5 ps) and over 50 cycles (0.56-1.48 ns, around every window seen), about half the cost.
