@@ -46,16 +46,17 @@ failures, each with its cause and fix: `docs/notes/`.
 
 Every figure here is a simulation of the schematic (hand-written SPICE on the kit's devices, with
 junction areas and estimated wire loads), or the model run on tables measured from it; nothing is
-drawn or extracted yet. Unless a figure names another run, it comes from **run T**: `.ci/run` on a
-clean clone of commit 7c3863f with an empty HOME (2026-12-21), i.e. pytest and then `signoff run
-signoff/ebepll.toml`, whole, on 8 cores, in 45.6 minutes. Its every row, corner and printed figure is
+drawn or extracted yet. Unless a figure names another run, it comes from **run V**: `.ci/run` on a
+clean clone of commit 3a05882 with an empty HOME (2026-12-21), i.e. pytest and then `signoff run
+signoff/ebepll.toml`, whole, on 8 cores, in 45.4 minutes (run T, the same on commit 7c3863f before
+the two last changes below, gave the same rows in 45.6 minutes). Its every row, corner and printed figure is
 in [`docs/results.md`](docs/results.md), generated from that run by `benches/results.py` (`make
 results`). The verdict: **SIGNOFF OPEN (exit 0): 29 of 39 spec items passed, the logic fault caught,
 and every failing item in `signoff/pending`; it is not signed off**. The ten items that fail are the
 rows whose benches are not built yet (osc_pn, ref_spur, ref_spur_mismatch, jitter and the six flow
 rows). Every part of the specification not built yet stands in `signoff/pending` with its reason.
 
-**The rows at every corner** (run T; at the vco, startup and ilfd rows the least and greatest over
+**The rows at every corner** (run V; at the vco, startup and ilfd rows the least and greatest over
 both temperature ends, −40 and 125 °C):
 
 | row (limit) | tt | slow | fast | from |
@@ -99,10 +100,12 @@ cycles after each drift-tracking step, so each step's phase hit stays inside the
 clean window, which the model bench now measures at each temperature;
 `docs/notes/model-temp-hold-slow.md`, `docs/notes/lockdet-window-model.md`). The loop bench's
 `correction_sign_ok` read 0 at fast in run T from a point sample of vctrl on its ripple, on a loop that
-corrected the right way; the figure now takes a cycle's mean (`docs/notes/loop-correction-sign.md`).
+corrected the right way; the figure now takes a cycle's mean and reads 1 at every corner in run V
+(`docs/notes/loop-correction-sign.md`). After run T the lock detector's walks were also halved in cost
+(`docs/notes/lockdet-window-model.md`).
 
-**Lock at typical** (the loop bench at tt in run T; `make lock` runs the same bench alone and draws
-this plot):
+**Lock at typical** (the loop bench at tt in run T, whose loop figures at tt run V repeats; `make
+lock` runs the same bench alone and draws this plot):
 
 ![lock transient at tt](docs/img/lock_tt.png)
 
@@ -114,14 +117,14 @@ oscillator and dividers fitted to the same run's tuning and free-running frequen
 detector, pump, filter and bias) starts from the pass's state at the release and runs until the
 model has settled three times over (`docs/notes/loop-ci-time.md`).
 
-| loop bench, run T | tt | slow | fast |
+| loop bench, run V | tt | slow | fast |
 |---|---|---|---|
 | settling run: frequency error over its last ten cycles (ppm) (`freq_err_ppm`) | -0.0801 | -0.151 | 11.2 |
 | model_match figure, the larger of the two below (%) (`model_error_pct`) | 14.7 | 11.7 | 14.5 |
 | model against the transistors, ten cycles after the release (%) (`model_error_tran_pct`) | 5.73 | 9.63 | 5.56 |
 | model against the settling run, the comparison window (%) (`model_error_settle_pct`) | 14.7 | 11.7 | 14.5 |
 | feedback edges in the ten cycles on transistors (`fb_edges_last10`) | 10 | 10 | 10 |
-| correction of the right sign (1: yes) (`correction_sign_ok`) | 1 | 1 | 0 |
+| correction of the right sign (1: yes) (`correction_sign_ok`) | 1 | 1 | 1 |
 | lk high over the ten cycles (%) (`lk_high_pct`) | 100 | 100 | 100 |
 | power, vdda + vddd, ten cycles on transistors (mW) (`power_mw`) | 22.66 | 19.50 | 26.24 |
 | lock code (`code_5g`) | 7 | 6 | 7 |
@@ -132,12 +135,12 @@ model has settled three times over (`docs/notes/loop-ci-time.md`).
 | static offset, fb − ref at zero charge (ps) (`t_offset_ps`) | -19.2 | -26.7 | -11.5 |
 | phase step at the release (ps) (`release_step_ps`) | 103.4 | 102.9 | 103.4 |
 | ILFD phase to the tank over the pass, peak to peak (°) (`r15_phase_pp_deg`) | 0.15 | 0.11 | 0.07 |
-| transistor pass, ms a 4 ps step (`pass_ms_per_step`) | 36.1 | 32.0 | 30.9 |
+| transistor pass, ms a 4 ps step (`pass_ms_per_step`) | 34.4 | 30.4 | 28.8 |
 
-**The oscillator at both temperature ends** (vco bench, run T; the 5.00 GHz lock point's figures;
+**The oscillator at both temperature ends** (vco bench, run V; the 5.00 GHz lock point's figures;
 R12, R13):
 
-| vco bench, run T | tt -40 | tt 125 | slow -40 | slow 125 | fast -40 | fast 125 |
+| vco bench, run V | tt -40 | tt 125 | slow -40 | slow 125 | fast -40 | fast 125 |
 |---|---|---|---|---|---|---|
 | lock code (`code_5g`) | 10 | 3 | 11 | 6 | 7 | 0 |
 | vctrl at 5.00 GHz (V) (`vctrl_5g_v`) | 0.828 | 0.776 | 0.899 | 1.003 | 0.795 | 0.820 |
@@ -150,13 +153,13 @@ R12, R13):
 | start-up margin, −gm/2 over the tank loss (`startup_margin`) | 1.67 | 1.41 | 1.38 | 1.21 | 1.95 | 1.58 |
 | codes whose band touches 4.80–5.00 GHz (`codes_touching`) | 9 | 11 | 7 | 9 | 12 | 10 |
 
-**The model at every lock point** (model bench, run T: every code at vpreset, 50 mV sweeps at each
+**The model at every lock point** (model bench, run V: every code at vpreset, 50 mV sweeps at each
 lock point of both references with the tank oscillating, the sampled loop L(z) with the measured
 divider and detector delays, design review R14; the lock detector's clean window walked at each
 temperature; the cold start and the temperature sweep through the controller's RTL in Icarus around
 the plant):
 
-| model bench, run T | tt | slow | fast |
+| model bench, run V | tt | slow | fast |
 |---|---|---|---|
 | least bandwidth (MHz) (`bw_min_mhz`) | 2.11 | 2.16 | 2.24 |
 | greatest bandwidth (MHz) (`bw_max_mhz`) | 2.72 | 2.49 | 2.88 |
@@ -169,17 +172,17 @@ the plant):
 | pump up current with the boost (µA) (`icp_up_boost_ua`) | 197.2 | 165.5 | 232.7 |
 | pump down current with the boost (µA) (`icp_dn_boost_ua`) | 199.9 | 167.8 | 235.5 |
 
-**Bench wall minutes in run T** (each run shared the 8 cores with the rest of the sign-off run; from
+**Bench wall minutes in run V** (each run shared the 8 cores with the rest of the sign-off run; from
 each run folder's start and end, `docs/results.md`; two numbers: −40 / 125 °C):
 
 | bench | tt | slow | fast |
 |---|---|---|---|
-| ilfd | 12.3 / 15.4 | 9.5 / 12.2 | 22.2 / 15.5 |
-| logic | 2.2 | — | — |
-| loop | 23.2 | 22.0 | 22.3 |
-| model | 27.3 | 22.5 | 22.9 |
-| startup | 6.0 / 5.1 | 4.5 / 3.6 | 6.0 / 4.6 |
-| vco | 5.7 / 5.0 | 6.0 / 7.3 | 5.2 / 4.9 |
+| ilfd | 12.7 / 15.6 | 9.7 / 12.2 | 24.8 / 17.3 |
+| logic | 1.9 | — | — |
+| loop | 22.1 | 21.6 | 22.4 |
+| model | 24.1 | 21.2 | 20.9 |
+| startup | 5.6 / 4.6 | 5.3 / 3.9 | 6.8 / 5.0 |
+| vco | 5.3 / 4.4 | 5.7 / 6.8 | 4.5 / 4.5 |
 
 **Bias and headroom** (design review R2, R8; `signoff sim signoff/ebepll.toml headroom --corner C
 [--at temp=-40]`, one bench at one corner, 2026-12-21, on the design files of commit 977cd1b;

@@ -29,4 +29,5 @@ figures of earlier runs were judged with the wider window.
 ngspice at tt (three temperatures, two sides, 65 cycles each at ~130-165 s a run on the shared
 cores), and the model bench 27.3 min of wall time against its 45 min limit. The walks now run at the
 range's two ends only (at tt the window read 0.85, 0.79 and 0.71 ns at -40, 27 and 125 C there:
-linear within 5 ps) and over 50 cycles (0.56-1.48 ns, around every window seen), about half the cost.
+linear within 5 ps) and over 50 cycles (0.56-1.48 ns, around every window seen), about half the cost:
+in the sign-off run of 3a05882 (run V) the four walks took 90-125 s each and the model bench 20.9-24.1 min.
