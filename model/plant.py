@@ -51,6 +51,18 @@ class PlantError(ModelError):
     """The plant was given tables or a state it cannot use (an under-measured corner fails here)."""
 
 
+def _bracket(ts: list, temp: float, what: str) -> tuple:
+    """(t_a, t_b, w) with temp = (1 - w) t_a + w t_b between the two of the sorted temperatures ts
+    that bracket it; outside ts it raises (never extrapolated)."""
+    if not math.isfinite(temp) or temp < ts[0] - 1e-9 or temp > ts[-1] + 1e-9:
+        raise PlantError(f"temperature {temp} C outside {what} {ts[0]}..{ts[-1]} C (never extrapolated)")
+    if len(ts) == 1:
+        return ts[0], ts[0], 0.0
+    k = min(max(bisect.bisect_right(ts, temp) - 1, 0), len(ts) - 2)
+    ta, tb = ts[k], ts[k + 1]
+    return ta, tb, min(max((temp - ta) / (tb - ta), 0.0), 1.0)
+
+
 @dataclass
 class PlantTables:
     corner: str
@@ -178,14 +190,7 @@ class PlantTables:
         temperatures of t_lockdet_at that bracket temp (never extrapolated)."""
         if not self.t_lockdet_at:
             return self.t_lockdet
-        ts = list(self.t_lockdet_at)
-        if not math.isfinite(temp) or temp < ts[0] - 1e-9 or temp > ts[-1] + 1e-9:
-            raise PlantError(f"temperature {temp} C outside the lock detector's {ts[0]}..{ts[-1]} C")
-        if len(ts) == 1:
-            return self.t_lockdet_at[ts[0]]
-        k = min(max(bisect.bisect_right(ts, temp) - 1, 0), len(ts) - 2)
-        ta, tb = ts[k], ts[k + 1]
-        w = min(max((temp - ta) / (tb - ta), 0.0), 1.0)
+        ta, tb, w = _bracket(list(self.t_lockdet_at), temp, "the lock detector's")
         return (1.0 - w) * self.t_lockdet_at[ta] + w * self.t_lockdet_at[tb]
 
     # ------------------------------------------------------------ tuning
@@ -195,15 +200,7 @@ class PlantTables:
 
     def bracket(self, temp: float) -> tuple:
         """(t_a, t_b, w): temp = (1 - w) t_a + w t_b between the two tables that bracket it."""
-        ts = self.temps
-        if not math.isfinite(temp) or temp < ts[0] - 1e-9 or temp > ts[-1] + 1e-9:
-            raise PlantError(f"temperature {temp} C outside the tables' {ts[0]}..{ts[-1]} C "
-                             "(never extrapolated)")
-        if len(ts) == 1:
-            return ts[0], ts[0], 0.0
-        k = min(max(bisect.bisect_right(ts, temp) - 1, 0), len(ts) - 2)
-        ta, tb = ts[k], ts[k + 1]
-        return ta, tb, min(max((temp - ta) / (tb - ta), 0.0), 1.0)
+        return _bracket(self.temps, temp, "the tables'")
 
     def table(self, code: int, temp_table: float) -> tuple:
         codes = self.tuning[temp_table]

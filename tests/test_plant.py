@@ -157,6 +157,30 @@ def test_lockdet_window_follows_the_temperature():
         assert p.levels["lk"] == lk
 
 
+def test_boost_uses_the_boosted_currents():
+    """With boost high the pump delivers the boosted currents: from the same late feedback (0.1 ns,
+    held by flat tables) the filter takes twice the charge (C1 v1 + C2 vc) a cycle; boost on tables
+    without boosted currents raises."""
+    per_cycle = {}
+    for boost in (0, 1):
+        tb = flat(icp_up_boost=200e-6, icp_dn_boost=200e-6)
+        p = Plant(tb, f_ref=F_REF, temp=27.0, vc0=0.85)
+        p.advance(1, 7, 0, 1, 4)
+        delay = (0.1e-9 - p.t) % (1 / F_REF) or 1 / F_REF
+        p.phi = 32 - delay * tb.freq(7, 0.85, 27.0)
+        qs = []
+        while p.t < 0.05e-6:
+            p.advance(1, 7, 0, 1, 4, boost)
+            qs.append(tb.c1 * p.v1 + tb.c2 * p.vc)
+        per_cycle[boost] = (qs[-1] - qs[1]) / (len(qs) - 2)
+    # up for 0.1 ns + t_rst, down for t_rst: 10 fC a cycle at 100 uA, 20 fC at 200 uA
+    assert per_cycle[0] == pytest.approx(10e-15, rel=0.02)
+    assert per_cycle[1] == pytest.approx(20e-15, rel=0.02)
+    p = Plant(flat(), f_ref=F_REF, temp=27.0, vc0=0.85)
+    with pytest.raises(PlantError, match="boosted"):
+        p.advance(1, 7, 0, 1, 4, 1)
+
+
 # ------------------------------------------------------------------ the loop
 
 def run(p, t_end, en=1, band=7, preset=0, pfd_en=1, trim=4):

@@ -539,7 +539,10 @@ async def temp_sweep(dut, name: str, t_from: float, t_to: float, f_ref: float = 
     ck.check(len(rises) == len(steps_t) and all(0 <= r - s < 4 / f_ref for r, s in zip(rises, steps_t)),
              f"boost rose at {[round(r * 1e6, 3) for r in rises]} us, the code stepped at "
              f"{[round(t * 1e6, 3) for t in steps_t]} us")
-    ck.check(len(falls) == len(rises) and all(abs(f - r - t_boost) < 2 / f_ref for r, f in zip(rises, falls)),
+    # a boost still running when the record ends (a step in its last t_boost) has no fall yet
+    open_end = len(falls) == len(rises) - 1 and rises and b.t - rises[-1] < t_boost
+    ck.check((len(falls) == len(rises) or open_end)
+             and all(abs(f - r - t_boost) < 2 / f_ref for r, f in zip(rises, falls)),
              f"boost high for {[round((f - r) * 1e6, 3) for r, f in zip(rises, falls)]} us, not "
              f"{t_boost * 1e6:.3f} us each")
     src = f"{name}: calibrated at {t_from:g} C, swept to {t_to:g} C at {SWEEP_RATE / 1e6:g} K/us (plant)"
