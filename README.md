@@ -49,7 +49,8 @@ junction areas and estimated wire loads), or the model run on tables measured fr
 drawn or extracted yet. Unless a figure names another run, it comes from **run V**: `.ci/run` on a
 clean clone of commit 3a05882 with an empty HOME (2026-12-21), i.e. pytest and then `signoff run
 signoff/ebepll.toml`, whole, on 8 cores, in 45.4 minutes (run T, the same on commit 7c3863f before
-the two last changes below, gave the same rows in 45.6 minutes). Its every row, corner and printed figure is
+the two last changes below, gave the same rows in 45.6 minutes; run W, the same on commit c538974,
+which only reworked the plant's code and tests, gave the same rows in 47.9 minutes). Its every row, corner and printed figure is
 in [`docs/results.md`](docs/results.md), generated from that run by `benches/results.py` (`make
 results`). The verdict: **SIGNOFF OPEN (exit 0): 29 of 39 spec items passed, the logic fault caught,
 and every failing item in `signoff/pending`; it is not signed off**. The ten items that fail are the
