@@ -34,10 +34,10 @@ the trapezoidal rule: stackrun.trap_frequency; the ilfd bench's settling table a
     On each: the swing (least_peak below), R15 (measure.divide.check_divide: an exact 1:2 count and
     the phase to every second tank edge within 2 degrees), and the settling: a point whose divider
     phase moves by more than SETTLED_DEG between its window's first and last tenth, whose tank moves
-    by more than SETTLED_DF_HZ between the window's halves, or whose differential swing moves by more
-    than SETTLED_SWING between the window's first and last quarter, is run again once with twice the
-    settling; a point whose divider is still moving then does not divide (R15 asks for a settled
-    window).
+    by more than SETTLED_DF_HZ between the window's halves, or whose least peak (swing_drift) moves
+    by more than SETTLED_SWING_V between the window's first and last tenth, is run again once with
+    twice the settling; a point whose divider is still moving then does not divide (R15 asks for a
+    settled window), and one whose swing is still moving keeps its least peak over the window.
  3. a code that does not oscillate at 0.85 V has no frequency: it counts (and reads 0) when its
     neighbours bracket the range (the nearest oscillating codes on either side, the higher-frequency
     one at or above 4.70 GHz and the lower at or below 5.10 GHz; a side with no oscillating code is
@@ -93,13 +93,19 @@ TOUCH = (4.70e9, 5.10e9)
 START_CODE = 8
 TMAX = ilfd.TMAX                     # 16 ps: the divider's phase within 0.1 deg of 4 ps
 LEAD_S = ilfd.LEAD_S                 # 10 ns from the operating point
-CODE_SETTLE_S = ilfd.CODE_SETTLE_S   # 6-15 ns by the bank bit that moves (bits 0 and 1 in a group)
+# settling after a code step, by the bank bit that moves (bits 0 and 1 in a group): ilfd's table
+# (the divider's phase and the tank's frequency), but 12 ns after b0 closes, where the tank's upper
+# peak dips 11 mV 4-6 ns after the step and is within 1.2 mV at 10 ns, 0.6 mV at 12 ns (slow,
+# 125 C, codes 5 and 9, schematic, run sw_slow_125 of commit 01ee224, 2026-12-21): the least peak
+# over a window that began 6 ns after the step read 0.3358 V where the settled swing is 0.3444 V
+CODE_SETTLE_S = dict(ilfd.CODE_SETTLE_S)
+CODE_SETTLE_S[(0, "close")] = 12e-9
 VSTEP_SETTLE_S = ilfd.VSTEP_SETTLE_S  # unused here (vctrl is held at 0.85 V), group_steps asks for it
 WIN_S = ilfd.WIN_S                   # R15's 100 ns between the plateau's first and last tank edges
 SURVEY_WIN_S = 4e-9                  # 20 periods: a frequency, halves of 2 ns for the drift
 SETTLED_DEG = ilfd.SETTLED_DEG       # 0.5 deg: a quarter of R15's bound
 SETTLED_DF_HZ = ilfd.SETTLED_DF_HZ   # 1 MHz between the window's halves
-SETTLED_SWING = 0.01                 # differential swing, last quarter / first quarter - 1
+SETTLED_SWING_V = 2e-3               # least peak over the window's last tenth minus its first (swing_drift)
 # a surveyed frequency against the same code settled over 100 ns: within ~1 MHz (the survey's
 # settling, ilfd's table); the judgement runs every code within this of the range
 RUN_MARGIN_HZ = 15e6
@@ -132,6 +138,15 @@ def least_peak(t, v, edges, t_from: float, t_to: float) -> tuple[float, float, f
         dns.append(mean - lo)
     up, dn = float(min(ups)), float(min(dns))
     return min(up, dn), up, dn, float(mean)
+
+
+def swing_drift(t, v, edges, t_from: float, t_to: float, share: float = 0.1) -> float:
+    """Settling of a tank node's swing over a window: least_peak over the window's last `share`
+    minus least_peak over its first (V; a swing still growing reads positive). MeasureError as
+    least_peak, on either part."""
+    span = (float(t_to) - float(t_from)) * share
+    return (least_peak(t, v, edges, t_to - span, t_to)[0]
+            - least_peak(t, v, edges, t_from, t_from + span)[0])
 
 
 def code_counts(f_hz: float | None, f_above: float | None, f_below: float | None) -> bool:
@@ -357,8 +372,10 @@ class SwingBench:
             if p.oscillating:
                 if not p.div.r15:
                     raise pll.BenchError(f"{res.name}: code {c}: the window was not R15's")
-                sw = [least_peak(t, w[f"v({n})"], tank_e, p.t_from, p.t_to) for n in ("tank_p", "tank_n")]
-                rec.update(swing=min(s[0] for s in sw), sides=sw)
+                sides = [w[f"v({n})"] for n in ("tank_p", "tank_n")]
+                sw = [least_peak(t, v, tank_e, p.t_from, p.t_to) for v in sides]
+                drift = [swing_drift(t, v, tank_e, p.t_from, p.t_to) for v in sides]
+                rec.update(swing=min(s[0] for s in sw), sides=sw, drift=max(drift, key=abs))
             self.judged[c] = rec
         res.wave = None
 
@@ -371,11 +388,10 @@ class SwingBench:
     def judge_alone(self, c: int, tag: str) -> None:
         self.judge_result(self.transient([Step(c, V_MID, LEAD_S + WIN_S, LEAD_S)], f"swing_{tag}_c{c}"))
 
-    @staticmethod
-    def settled(p: stackrun.Plateau) -> bool:
-        """ilfd's settling judgement (divider phase, tank frequency) and the swing's."""
-        return (ilfd.IlfdBench.settled(p) and p.dswing_rel is not None
-                and abs(p.dswing_rel) <= SETTLED_SWING)
+    def settled(self, c: int) -> bool:
+        """ilfd's settling judgement (divider phase, tank frequency) and the swing's (swing_drift)."""
+        r = self.judged[c]
+        return ilfd.IlfdBench.settled(r["p"]) and abs(r["drift"]) <= SETTLED_SWING_V
 
     def judge(self) -> None:
         run, dead = self.candidates()
@@ -388,11 +404,11 @@ class SwingBench:
         for c in dead:
             if not (self.survey[c] is not None and self._survey_first(c)):
                 self.judge_alone(c, "dead")
-        moving = [c for c, r in self.judged.items() if r["p"].oscillating and not self.settled(r["p"])]
+        moving = [c for c, r in self.judged.items() if r["p"].oscillating and not self.settled(c)]
         for c in moving:
             p = self.judged[c]["p"]
             self.run.note(f"code {c}: phase drift {p.div.drift_deg:+.2f} deg, tank drift "
-                          f"{(p.df_halves_hz or 0) / 1e6:+.2f} MHz, swing drift {(p.dswing_rel or 0) * 100:+.2f} % "
+                          f"{(p.df_halves_hz or 0) / 1e6:+.2f} MHz, swing drift {self.judged[c]['drift'] * 1e3:+.2f} mV "
                           "over its window: run again with twice the settling")
             self.rerun.add(c)
         if moving:
@@ -457,7 +473,7 @@ class SwingBench:
             self.run.note(f"swing code {c} ({r['res']}): {f / 1e9:.5f} GHz, least peak {r['swing']:.4f} V (p +{pup:.4f}"
                           f"/-{pdn:.4f} about {pm:.4f} V, n +{nup:.4f}/-{ndn:.4f} about {nm:.4f} V; half pp "
                           f"{p.swing_vpk:.4f} V), {'divides' if ok else 'NOT: ' + why} (phase pp {p.div.phase_pp_deg:.3f} "
-                          f"deg, drift {p.div.drift_deg:+.3f} deg, swing drift {(p.dswing_rel or 0) * 100:+.2f} %): {value:.4f} V")
+                          f"deg, drift {p.div.drift_deg:+.3f} deg, swing drift {r['drift'] * 1e3:+.2f} mV): {value:.4f} V")
         least, worst = least_over_codes(values)
         codes = sorted(values)
         sim_ns = sum(r.plateaus[-1].t_to for r in self.runs) * 1e9

@@ -53,7 +53,8 @@ def test_least_peak_takes_the_smaller_side_about_the_mean():
     assert up == pytest.approx(0.35, abs=3e-3) and dn == pytest.approx(0.45, abs=3e-3)
     assert least == pytest.approx(0.35, abs=3e-3)
     # the other sign: the smaller side is below the mean
-    least, up, dn, mean = sw.least_peak(t, *tank(amp_p=0.40, h2=-0.05)[1:2], e, 2e-9, 18e-9)
+    _, vp2, _, _ = tank(amp_p=0.40, h2=-0.05)
+    least, up, dn, mean = sw.least_peak(t, vp2, e, 2e-9, 18e-9)
     assert up == pytest.approx(0.45, abs=3e-3) and dn == pytest.approx(0.35, abs=3e-3)
     assert least == pytest.approx(0.35, abs=3e-3)
 
@@ -167,3 +168,18 @@ def test_kit_root():
         sw.kit_root(".temp 27\n")
     with pytest.raises(stackrun.StackRunError):
         sw.kit_root(hdr + ".include /elsewhere/nokit/libs.tech/x.spice\n")
+
+
+def test_swing_drift():
+    t, vp, vn, e = tank(t_end=40e-9)
+    assert abs(sw.swing_drift(t, vp, e, 2e-9, 38e-9)) < 1e-3
+    # a swing growing from 0.39 to 0.41 V across the window reads about +20 mV (last tenth minus
+    # first), one falling reads about -20 mV: the sign tells which
+    ramp = 0.39 + 0.02 * (t - 2e-9) / 36e-9
+    grow = 0.75 + ramp * np.sin(2 * np.pi * F * t)
+    fall = 0.75 + (0.80 - ramp) * np.sin(2 * np.pi * F * t)
+    d = sw.swing_drift(t, grow, e, 2e-9, 38e-9)
+    assert 0.015 < d < 0.022
+    assert -0.022 < sw.swing_drift(t, fall, e, 2e-9, 38e-9) < -0.015
+    with pytest.raises(MeasureError):
+        sw.swing_drift(t, vp, e, 2e-9, 6e-9)              # a tenth of 4 ns holds no 3 periods
