@@ -46,8 +46,8 @@ the trapezoidal rule: stackrun.trap_frequency; the ilfd bench's settling table a
 
 Swing (least_peak): for tank_p and tank_n each, over the settled window cut into the tank's periods
 at the rising zero crossings of tank_p - tank_n, each period's maximum and minimum (the parabola
-through the extreme sample and its neighbours, stackrun.peak_values) about the side's mean over
-the whole periods; the least of every period's excursion above and below the mean, of both sides.
+through the extreme sample and its neighbours, stackrun.peak_values) about that period's mean; the
+least of every period's excursion above and below its mean, of both sides.
 A code's figure is that swing when its tank oscillates and its divider divides by exactly 2 and is
 settled, and 0 otherwise.
 
@@ -95,9 +95,10 @@ TMAX = ilfd.TMAX                     # 16 ps: the divider's phase within 0.1 deg
 LEAD_S = ilfd.LEAD_S                 # 10 ns from the operating point
 # settling after a code step, by the bank bit that moves (bits 0 and 1 in a group): ilfd's table
 # (the divider's phase and the tank's frequency), but 12 ns after b0 closes, where the tank's upper
-# peak dips 11 mV 4-6 ns after the step and is within 1.2 mV at 10 ns, 0.6 mV at 12 ns (slow,
-# 125 C, codes 5 and 9, schematic, run sw_slow_125 of commit 01ee224, 2026-12-21): the least peak
-# over a window that began 6 ns after the step read 0.3358 V where the settled swing is 0.3444 V
+# peak (about the window's mean) dips 11 mV 4-6 ns after the step and is within 1.2 mV at 10 ns,
+# 0.6 mV at 12 ns (slow, 125 C, codes 5 and 9, schematic, run sw_slow_125 of commit 01ee224,
+# 2026-12-21): the least peak over a window that began 6 ns after the step read 0.3358 V where the
+# settled swing is 0.3444 V
 CODE_SETTLE_S = dict(ilfd.CODE_SETTLE_S)
 CODE_SETTLE_S[(0, "close")] = 12e-9
 VSTEP_SETTLE_S = ilfd.VSTEP_SETTLE_S  # unused here (vctrl is held at 0.85 V), group_steps asks for it
@@ -118,10 +119,12 @@ def least_peak(t, v, edges, t_from: float, t_to: float) -> tuple[float, float, f
     """The least single-ended peak of a tank node about its mean over [t_from, t_to].
 
     edges: the tank's rising edges (s; the differential zero crossings). The window is cut into
-    the whole periods between the edges inside it; the mean is the time average over those periods;
-    each period's maximum and minimum are stackrun.peak_values'. Returns (least excursion of any
-    period above or below the mean, least above, least below, the mean) in V. MeasureError with
-    fewer than 3 whole periods, edges that do not increase, or a garbled waveform."""
+    the whole periods between the edges inside it; in each period, the excursions of its maximum
+    and minimum (stackrun.peak_values) about that period's own mean (its time average), so that the
+    node's DC settling (the centre tap's, a few mV over the first 20 ns from the operating point at
+    slow, -40 C) does not read as swing. Returns (least excursion of any period above or below its
+    mean, least above, least below, the mean over the whole periods) in V. MeasureError with fewer
+    than 3 whole periods, edges that do not increase, or a garbled waveform."""
     tt, vv = waveform.as_track(t, v, "tank node")
     e = waveform.finite_1d(edges, "tank edges")
     e = e[(e >= t_from) & (e <= t_to)]
@@ -130,14 +133,14 @@ def least_peak(t, v, edges, t_from: float, t_to: float) -> tuple[float, float, f
     waveform.increasing(e, "tank edges")
     if e[0] < tt[0] or e[-1] > tt[-1]:
         raise MeasureError("the tank's edges lie outside the record")
-    mean = waveform.time_average(tt, vv, float(e[0]), float(e[-1]))
     ups, dns = [], []
     for a, b in zip(e[:-1], e[1:]):
+        m = waveform.time_average(tt, vv, float(a), float(b))
         hi, lo = peak_values(tt, vv, float(a), float(b))
-        ups.append(hi - mean)
-        dns.append(mean - lo)
+        ups.append(hi - m)
+        dns.append(m - lo)
     up, dn = float(min(ups)), float(min(dns))
-    return min(up, dn), up, dn, float(mean)
+    return min(up, dn), up, dn, waveform.time_average(tt, vv, float(e[0]), float(e[-1]))
 
 
 def swing_drift(t, v, edges, t_from: float, t_to: float, share: float = 0.1) -> float:

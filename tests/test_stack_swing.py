@@ -60,11 +60,13 @@ def test_least_peak_takes_the_smaller_side_about_the_mean():
 
 
 def test_least_peak_one_short_period_sets_it():
+    # period 40's upper half lowered by 0.1 sin: its peak falls to 0.30 and its own mean by
+    # 0.1 / pi, so about that mean it reaches 0.30 + 0.1 / pi above and 0.40 - 0.1 / pi below
     t, vp, vn, e = tank(amp_p=0.40, dip=(40, 0.1))
     least, up, dn, _ = sw.least_peak(t, vp, e, 2e-9, 18e-9)
-    assert up == pytest.approx(0.30, abs=3e-3)
-    assert dn == pytest.approx(0.40, abs=3e-3)
-    assert least == pytest.approx(0.30, abs=3e-3)
+    assert up == pytest.approx(0.30 + 0.1 / math.pi, abs=3e-3)
+    assert dn == pytest.approx(0.40 - 0.1 / math.pi, abs=3e-3)
+    assert least == pytest.approx(0.30 + 0.1 / math.pi, abs=3e-3)
     # the dip outside the window does not count
     assert sw.least_peak(t, vp, e, 10e-9, 18e-9)[0] == pytest.approx(0.40, abs=3e-3)
 
@@ -183,3 +185,11 @@ def test_swing_drift():
     assert -0.022 < sw.swing_drift(t, fall, e, 2e-9, 38e-9) < -0.015
     with pytest.raises(MeasureError):
         sw.swing_drift(t, vp, e, 2e-9, 6e-9)              # a tenth of 4 ns holds no 3 periods
+
+
+def test_least_peak_a_drifting_mean_is_not_swing():
+    # the node's DC falls 20 mV across the window (a centre tap settling): each period's own mean
+    # follows it, the swing still reads 0.40 V; a mean over the whole window would read ~0.39
+    t, vp, vn, e = tank(amp_p=0.40)
+    drifting = vp - 0.02 * t / t[-1]
+    assert sw.least_peak(t, drifting, e, 2e-9, 18e-9)[0] == pytest.approx(0.40, abs=2e-3)
