@@ -56,15 +56,30 @@ Figures (schematic or extracted as $SIGNOFF_NETLIST gives the stack):
   worst_code             the code that sets it
   codes_judged, code_first, code_last   how many codes count, the lowest and highest code
   f_ghz_cNN, swing_vpk_cNN, divides_cNN (1/0), oscillates_cNN (1/0)   each code judged: its 0.85 V
-                         frequency (0 where it does not oscillate), its figure, its divider's R15
-                         verdict, whether it oscillates
+                         frequency (not printed where it does not oscillate), its figure, its
+                         divider's R15 verdict, whether it oscillates
   swing_half_pp_min_vpk  the same codes' least (max - min) / 2 over the window (stackrun's swing,
                          the vco bench's tank_swing), beside the row's figure
   worst_phase_pp_deg     the largest phase excursion of a judged divider that divides
   points_surveyed, points_rerun, sim_ns, wall_min   the survey's codes, the points run again, the
                          simulated time and the wall time
 
-Cost: see the docstring's end (COST) and signoff/stack.toml.
+Cost: the survey's 48-54 ns a group and R15's 100 ns a judged code, 5-8 codes a run: 765-1273
+simulated ns, 0.15-0.3 s a simulated ns (16 ps steps, the bias stood in for). Measured with
+`signoff sim signoff/stack.toml stack --schematic` at each corner and both temperature ends
+(commit 19466b0, 2026-12-21, this machine shared with other designers' runs, two of these runs at
+once; run folders build/sw_CORNER_TEMP):
+
+| run | codes judged | simulated ns | wall min | swing_min_vpk (code) |
+|-----|--------------|--------------|----------|----------------------|
+| tt, -40 C | 9-15 | 877.5 | 3.1 | 0.4345 (15) |
+| tt, 125 C | 2-8 | 1162.5 (one point run again) | 4.1 | 0.4029 (8) |
+| slow, -40 C | 10-15 | 765 | 2.6 | 0.3363 (15) |
+| slow, 125 C | 5-9 | 881.5 | 2.9 | 0.3439 (9) |
+| fast, -40 C | 6-13 | 1273 (one point run again) | 5.0 | 0.4961 (13) |
+| fast, 125 C | 0-6 | 1042 | 3.4 | 0.4571 (6) |
+
+Every judged code divided (R15) in these runs; schematic stack, no layout yet.
 """
 
 from __future__ import annotations
@@ -201,6 +216,20 @@ KIT_CELLS = ("sky130_fd_sc_hd__buf_1",)
 KIT_SC_NETLIST = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+def stack_view(netlist_text: str) -> str:
+    """What the sign-off tool gave as the stack: "schematic" when its subcircuit is design/stack.spice's
+    (element lines compared, comments and blank lines left out), else "extracted" (the drawn cell's
+    netlist: the configuration lists no other view). StackRunError when it has no stack."""
+    def lines(text):
+        body = subckt_text(text, "stack")
+        if body is None:
+            raise stackrun.StackRunError("no stack subcircuit")
+        return [" ".join(ln.split()).lower() for ln in body.replace("\n+", " ").splitlines()
+                if ln.strip() and not ln.lstrip().startswith("*")]
+    same = lines(netlist_text) == lines((ROOT / "design" / "stack.spice").read_text())
+    return "schematic" if same else "extracted"
+
+
 def kit_root(header_text: str) -> Path:
     """The kit's folder (the one holding libs.tech) from the corner header's model includes."""
     roots = {m.group(1) for m in re.finditer(r"^\.(?:include|lib)\s+\"?(\S+?)/libs\.tech/", header_text, re.M | re.I)}
@@ -245,7 +274,7 @@ class SwingBench:
         self.run.netlist = bench_netlist(self.run)
         self.sr = StackRun(self.run)
         self.temp = self.sr.run_temp()
-        self.view = f"corner {self.run.corner}, {self.temp:g} C, the stack as {self.tool_netlist.name} gives it"
+        self.view = f"{stack_view(self.tool_netlist.read_text())}, corner {self.run.corner}, {self.temp:g} C"
         self.t0 = time.time()
         self.runs: list[stackrun.Result] = []
         self.survey: dict[int, stackrun.Plateau] = {}
@@ -487,8 +516,9 @@ class SwingBench:
                 ("code_first", float(codes[0]), src),
                 ("code_last", float(codes[-1]), src)]
         for c, f, value, ok, osc in rows:
-            figs += [(f"f_ghz_c{c:02d}", (f or 0.0) / 1e9, f"code {c} at 0.85 V, trap-corrected ({'oscillates' if osc else 'no oscillation'})"),
-                     (f"swing_vpk_c{c:02d}", value, f"code {c}: least single-ended peak about the mean, 0 when it does not divide or oscillate"),
+            if osc:
+                figs.append((f"f_ghz_c{c:02d}", f / 1e9, f"code {c} at 0.85 V, trap-corrected"))
+            figs += [(f"swing_vpk_c{c:02d}", value, f"code {c}: least single-ended peak about the mean, 0 when it does not divide or oscillate"),
                      (f"divides_c{c:02d}", 1.0 if ok else 0.0, f"code {c}: R15 over 100 ns, settled"),
                      (f"oscillates_c{c:02d}", 1.0 if osc else 0.0, f"code {c} at 0.85 V")]
         if half_pp:

@@ -193,3 +193,13 @@ def test_least_peak_a_drifting_mean_is_not_swing():
     t, vp, vn, e = tank(amp_p=0.40)
     drifting = vp - 0.02 * t / t[-1]
     assert sw.least_peak(t, drifting, e, 2e-9, 18e-9)[0] == pytest.approx(0.40, abs=2e-3)
+
+
+def test_stack_view():
+    text = (ROOT / "design" / "stack.spice").read_text()
+    assert sw.stack_view(text) == "schematic"
+    # comments and spacing do not make another view; one more element does
+    assert sw.stack_view("* the tool's header\n" + text.replace(" w=", "  w=")) == "schematic"
+    assert sw.stack_view(text.replace(".ends stack", "C0 tank_p vss 1.2f\n.ends stack", 1)) == "extracted"
+    with pytest.raises(stackrun.StackRunError):
+        sw.stack_view(".subckt bias a b\n.ends\n")
