@@ -434,7 +434,10 @@ class SwingBench:
         for c in [c for c in run if not self.judged[c]["p"].oscillating and self.judged[c]["prev_dead"]]:
             self.judge_alone(c, "r15")
         for c in dead:
-            if not (self.survey[c] is not None and self._survey_first(c)):
+            if self._survey_first(c):
+                # its survey plateau started from the kick: that is its judgement
+                self.judged[c] = dict(p=self.survey[c], res="survey", first=True, prev_dead=False)
+            else:
                 self.judge_alone(c, "dead")
         moving = [c for c, r in self.judged.items() if r["p"].oscillating and not self.settled(c)]
         for c in moving:
@@ -464,6 +467,13 @@ class SwingBench:
     def main(self) -> int:
         self.walk()
         self.judge()
+        for name, value, s in self.figures():
+            print(f"{name} = {value:.6g}")
+            print(f"  made by: {s}")
+        return 0
+
+    def figures(self) -> list[tuple[str, float, str]]:
+        """The figures (name, value, the run that made it) from the survey and the judgement."""
         values, rows, failed = {}, [], []
         worst_pp = 0.0
         half_pp = []
@@ -518,7 +528,7 @@ class SwingBench:
         for c, f, value, ok, osc in rows:
             if osc:
                 figs.append((f"f_ghz_c{c:02d}", f / 1e9, f"code {c} at 0.85 V, trap-corrected"))
-            figs += [(f"swing_vpk_c{c:02d}", value, f"code {c}: least single-ended peak about the mean, 0 when it does not divide or oscillate"),
+            figs += [(f"swing_vpk_c{c:02d}", value, f"code {c}: least single-ended peak about each period's mean, 0 when it does not divide or oscillate"),
                      (f"divides_c{c:02d}", 1.0 if ok else 0.0, f"code {c}: R15 over 100 ns, settled"),
                      (f"oscillates_c{c:02d}", 1.0 if osc else 0.0, f"code {c} at 0.85 V")]
         if half_pp:
@@ -531,9 +541,7 @@ class SwingBench:
         for name, value, s in figs:
             if not math.isfinite(float(value)):
                 raise pll.BenchError(f"figure {name} is {value}")
-            print(f"{name} = {value:.6g}")
-            print(f"  made by: {s}")
-        return 0
+        return figs
 
 
 if __name__ == "__main__":

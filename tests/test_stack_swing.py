@@ -203,3 +203,125 @@ def test_stack_view():
     assert sw.stack_view(text.replace(".ends stack", "C0 tank_p vss 1.2f\n.ends stack", 1)) == "extracted"
     with pytest.raises(stackrun.StackRunError):
         sw.stack_view(".subckt bias a b\n.ends\n")
+
+
+# ---------------------------------------------------------------------- the walk and the figures,
+# on made-up plateaus (no ngspice): which codes are surveyed, run and judged, and what they read
+
+from types import SimpleNamespace as NS  # noqa: E402
+
+
+class FakeRun:
+    def __init__(self):
+        self.lines = []
+
+    def note(self, text):
+        self.lines.append(text)
+
+
+def plateau(code, f_ghz, locked=True, swing=0.4, drift_deg=0.0, df=0.0):
+    osc = f_ghz is not None
+    div = NS(locked=locked, reason="" if locked else "a slip", phase_pp_deg=0.3, drift_deg=drift_deg) if osc else None
+    return NS(step=NS(code=code), oscillating=osc, f_hz=f_ghz * G if osc else None, div=div,
+              df_halves_hz=df, swing_vpk=swing + 0.005)
+
+
+def bench(table):
+    """A SwingBench whose survey reads its frequencies from table ({code: GHz or None})."""
+    b = object.__new__(sw.SwingBench)
+    b.run, b.survey, b.judged, b.runs, b.rerun = FakeRun(), {}, {}, [], set()
+    b.view, b.t0, b.surveyed = "made-up plateaus", 0.0, []
+
+    def survey_codes(codes, name):
+        b.surveyed.append(list(codes))
+        for c in codes:
+            b.survey[c] = plateau(c, table[c])
+    b.survey_codes = survey_codes
+    return b
+
+
+LINE = {c: 5.31 - 0.06 * c for c in range(16)}        # 5.31 GHz at code 0, 60 MHz a code
+
+
+def test_walk_surveys_until_a_code_lies_outside_on_each_side():
+    b = bench(LINE)
+    b.walk()
+    assert sorted(b.surveyed[0]) == [8, 9, 10, 11]         # code 8's group
+    # code 8 lies inside: the walk goes to lower codes, group 1 whole (none predicted past
+    # 5.13 GHz), then group 0 from its near end to the first predicted past it (code 2, 5.19)
+    assert sorted(b.surveyed[1]) == [4, 5, 6, 7]
+    assert sorted(b.surveyed[2]) == [2, 3]
+    assert len(b.surveyed) == 3                            # code 11 (4.65 GHz) closed the other side
+    run, dead = b.candidates()
+    assert run == [4, 5, 6, 7, 8, 9, 10] and dead == []    # 5.07 ... 4.71 GHz; 5.13 and 4.65 outside
+
+
+def test_walk_surveys_every_code_when_the_bands_are_not_ordered():
+    t = dict(LINE)
+    t[9], t[10] = t[10], t[9]                             # codes 9 and 10 swapped: not ordered
+    b = bench(t)
+    b.walk()
+    assert sorted(b.survey) == list(range(16))
+
+
+def test_a_dead_code_counts_by_its_neighbours():
+    t = dict(LINE)
+    t[6] = None                                            # between 5.01 and 4.89 GHz: counts
+    t[2] = None                                            # between 5.25 and 5.13 GHz: does not
+    b = bench(t)
+    b.walk()
+    run, dead = b.candidates()
+    assert dead == [6]
+    assert 2 not in run and 6 not in run
+
+
+def judged(b, code, p, swing=0.4, drift=0.0):
+    b.judged[code] = dict(p=p, res="made-up", first=False, prev_dead=False, swing=swing, drift=drift,
+                          sides=[(swing, swing, swing + 0.01, 0.8)] * 2)
+
+
+def figs(b):
+    return {name: value for name, value, _ in b.figures()}
+
+
+def test_figures_least_over_the_codes_that_count():
+    b = bench(LINE)
+    for c, sv in ((5, 0.41), (6, 0.37), (7, 0.39)):
+        judged(b, c, plateau(c, LINE[c]), swing=sv)
+    judged(b, 11, plateau(11, LINE[11]), swing=0.30)        # 4.65 GHz: outside, not judged
+    f = figs(b)
+    assert f["swing_min_vpk"] == pytest.approx(0.37) and f["worst_code"] == 6
+    assert f["codes_judged"] == 3 and f["code_first"] == 5 and f["code_last"] == 7
+    assert f["f_ghz_c06"] == pytest.approx(4.95) and f["divides_c06"] == 1
+    assert "swing_vpk_c11" not in f
+    # the same codes entered in the other order read the same
+    b2 = bench(LINE)
+    for c, sv in ((7, 0.39), (6, 0.37), (5, 0.41)):
+        judged(b2, c, plateau(c, LINE[c]), swing=sv)
+    assert figs(b2)["swing_min_vpk"] == pytest.approx(0.37) and figs(b2)["worst_code"] == 6
+
+
+def test_figures_a_code_that_does_not_divide_or_oscillate_reads_0():
+    b = bench(LINE)
+    judged(b, 5, plateau(5, LINE[5]), swing=0.41)
+    judged(b, 6, plateau(6, None))                          # dead, neighbours 5.01 / 4.89 GHz
+    judged(b, 7, plateau(7, LINE[7], locked=False), swing=0.39)
+    f = figs(b)
+    assert f["swing_min_vpk"] == 0.0 and f["worst_code"] == 6
+    assert f["oscillates_c06"] == 0 and "f_ghz_c06" not in f and f["swing_vpk_c06"] == 0
+    assert f["divides_c07"] == 0 and f["swing_vpk_c07"] == 0 and f["oscillates_c07"] == 1
+    # a divider still moving after the second try does not divide either
+    b = bench(LINE)
+    judged(b, 5, plateau(5, LINE[5], drift_deg=1.5), swing=0.41)
+    assert figs(b)["swing_min_vpk"] == 0.0 and figs(b)["divides_c05"] == 0
+
+
+def test_figures_garbled():
+    b = bench(LINE)
+    with pytest.raises(MeasureError):
+        b.figures()                                        # nothing judged
+    b = bench(LINE)
+    b.survey[6] = plateau(6, LINE[6])                      # surveyed inside, never judged
+    judged(b, 5, plateau(5, LINE[5]))
+    with pytest.raises(sw.pll.BenchError):
+        b.figures()
