@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/ebepll.sim
 
-.PHONY: deps test check lock model headroom probes tuning clean logic results crossings
+.PHONY: deps test check lock model headroom probes tuning clean logic results crossings layout layout-png
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -18,9 +18,14 @@ test: deps
 
 # signoff's last line is the verdict; only SIGNOFF PASS is signed off. OPEN (exit 0) means every
 # failure stands in signoff/pending; FAIL or ERROR exits non-zero and fails this target.
-check: test
-	@for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || exit 1; done
-	@echo "== signoff/pending (figures not yet met, parts not yet built)"; cat signoff/pending
+# The configurations run side by side (the stack's alone is short), each into its own log, printed
+# whole when both have ended; either one's failure fails the target.
+check: test layout
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== $(SIGNOFF) run $$c (printed when it ends)"; \
+	  ( $(SIGNOFF) run $$c > build/check_$$n.log 2>&1; echo $$? > build/check_$$n.rc ) & done; wait; \
+	st=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== $(SIGNOFF) run $$c"; cat build/check_$$n.log; \
+	  rc=$$(cat build/check_$$n.rc 2>/dev/null || echo 1); echo "== exit $$rc"; [ "$$rc" = 0 ] || st=1; done; \
+	echo "== signoff/pending (figures not yet met, parts not yet built)"; cat signoff/pending; exit $$st
 
 # the typical-corner transistor loop (bench loop at tt), then the lock-transient plot
 lock: deps
@@ -47,6 +52,28 @@ probes:
 
 clean:
 	rm -rf build
+
+# the drawn stack: Magic runs layout/stack.tcl (the kit's device generators and the wires between
+# them) and writes build/layout/stack.gds; the sign-off tool's extraction (capacitance only) gives
+# build/extracted/stack.spice, whose parallel fingers layout/merge_fingers.py merges into
+# build/layout/stack_pex.spice, the netlist every bench simulates (signoff/ebepll.toml, stack.toml)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/stack_pex.spice
+
+build/layout/stack.gds: layout/stack.tcl
+	@test -f "$(MAGICRC)" || { echo "no Magic set-up for SKY130 at $(MAGICRC)"; exit 1; }
+	@mkdir -p build/layout && rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stack.tcl > magic.log 2>&1 < /dev/null
+	@grep -q '^stack drawn' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "layout/stack.tcl did not finish"; exit 1; }
+	@test -s $@ || { echo "no $@"; exit 1; }
+
+build/layout/stack_pex.spice: build/layout/stack.gds layout/merge_fingers.py design/stack.spice
+	$(SIGNOFF) extract -D stack_pex= signoff/ebepll.toml stack
+	$(PYTHON) layout/merge_fingers.py build/extracted/stack.spice $@
+
+# docs/img/stack_layout.png from the drawn stack (the klayout module of $$PYTHON_EXE)
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/stack.gds docs/img/stack_layout.png 1000 800
 
 # tuning curves of the stack, all 16 codes, at tt and both temperature ends (the vco bench: its window ends
 # on every code and the 50 mV staircase at the lock point; about 8 minutes)

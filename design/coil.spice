@@ -11,8 +11,13 @@
 *
 * coil_q is the corner's parameter (10 slow, 11 typical, 12 fast), set by the corner header; this file
 * gives it no default, since a .param inside the subcircuit would shadow the corner's value.
-.subckt coil a b ct lab=1.2n kc=0.5 f0=5e9
-* half inductance: Lab = 2*lh*(1+k) = 1.2 nH with k = 0.5 (centre-tapped octagon, estimate)
+.subckt coil a b ct lab=0.98n kc=0.5 f0=5e9
+* half inductance: Lab = 2*lh*(1+k) = 0.98 nH with k = 0.5 (centre-tapped octagon, estimate). It was
+* 1.2 nH for the schematic; the drawn, extracted stack holds ~0.27 pF more on each tank node and the
+* band fell ~9 % (code 6 at 0.85 V, tt: 5.033 GHz schematic, 4.583 GHz extracted, stack bench), so
+* the coil was re-centred for the extracted stack: 1.05 nH left the band's top under 5.0 GHz at fast,
+* 125 C; 0.98 nH puts it at 5.15 GHz there (vco bench, extracted, 2026-12-21:
+* docs/notes/stack-extracted-shift.md)
 .param lh={lab/(2*(1+kc))}
 * half of the series loss, so that wL/R over the whole coil is coil_q at 5 GHz (about 3.4 Ohm at Q = 11)
 .param rh={3.14159265*f0*lab/coil_q}

@@ -15,7 +15,7 @@
 * drains (high when the switch is open, low when it is closed), in both banks.
 *
 * Ports: vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
-*   i_vco  : the bias block sinks ~24 uA at tt (18-34 uA over corners and temperature, rising with
+*   i_vco  : the bias block sinks ~26 uA at tt (19-37 uA over corners and temperature, rising with
 *            temperature) from the PMOS diode here, ~8x that while stup is high
 *   vctrl  : 0.35-1.35 V window, varactor wells (plus ~1 fF/unit of well to substrate)
 *   vvar   : 0.85 V, varactor gates of group B through resistors only: no DC current
@@ -27,6 +27,10 @@
 *   (tt figures: benches/stack.sp, code 6 at 0.85 V, schematic, run stack_tt_c14, 2026-12-21: 5.02 GHz
 *   at its 4 ps steps, not trap-corrected, 0.48 V a side, 5.57 mA; the ring's outputs 0.6-1.0 Vppd
 *   over corners in the run-folder sweeps of the same date)
+* Drawn: layout/stack.tcl (Magic, the kit's device generators; `make layout`). This schematic is the
+* LVS reference; every bench that holds the stack simulates the extracted netlist
+* (build/layout/stack_pex.spice), so the cell carries no estimated wire loads of its own. What the
+* drawing moved: docs/notes/stack-extracted-shift.md.
 .subckt stack vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
 
 *** tail current: PMOS mirror, 1 : 240, from i_vco, which rises with temperature (design/bias.spice;
@@ -255,15 +259,4 @@ XRR22N r22n bb2 vss sky130_fd_pr__res_high_po_0p69 l=60
 XRR23P r23p bb3 vss sky130_fd_pr__res_high_po_0p69 l=60
 XRR23N r23n bb3 vss sky130_fd_pr__res_high_po_0p69 l=60
 
-*** wire loads inside the cell (0.15 fF/um, metal 1-3)
-* tank bus across the bank, varactors and injection capacitors, ~60 um a side
-cw_tank_p tank_p vss 9f
-cw_tank_n tank_n vss 9f
-* ctap from the coil's centre-tap pin to the ring's loads, ~40 um
-cw_ctap ctap vss 6f
-* ring outputs across the ILFD and its bank copy, ~30 um each
-cw_div_ip div_ip vss 4.5f
-cw_div_in div_in vss 4.5f
-cw_div_qp div_qp vss 4.5f
-cw_div_qn div_qn vss 4.5f
 .ends stack

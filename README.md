@@ -42,6 +42,32 @@ loads, the logic's kit buffers) are included by the decks. Interfaces between th
 `docs/blocks.md`. Design review findings and what closes them: `docs/design-review.md`. Bring-up
 failures, each with its cause and fix: `docs/notes/`.
 
+## Layout
+
+The stack (the oscillator with its bank, the ring divider with its bank copy, the tail and its
+filter) is drawn in Magic from the kit's device generators by one Tcl script, `layout/stack.tcl`:
+four sections (tail, core, bank, divider), each drawn in its own box, and a top level that places
+them and draws the tank bus, the supplies, the band bits and the pins. `make layout` writes
+`build/layout/stack.gds` and the netlist every bench simulates; `make layout-png` draws
+`docs/img/stack_layout.png` (the drawing itself, not a simulation). The coil stays a model outside
+the cell, on the pins `tank_p`, `tank_n` and `ctap` at its east side. Floor plan and the nets'
+capacitances: `docs/blocks.md`, "The drawn stack".
+
+![the drawn stack](docs/img/stack_layout.png)
+
+Sign-off of the drawing (`signoff run signoff/stack.toml`, the kind-analog configuration that
+includes the locked `signoff/stack.limits.toml`): **area 87 084 µm²** (295.1 × 295.1 µm,
+`stack.area_um2`) and **6004 fF of wiring capacitance** in all (`stack.wiring_fF`), of which
+266 / 271 fF sit on tank_p / tank_n and 89–90 fF on each divider output. netgen's LVS matches; the
+kit's KLayout deck finds no error; Magic's full rules flag only licon.16 on the varactor gates, which
+the kit's Magic tech file gives every cap_var_lvt its own generator draws (a 'tool:' row in
+`signoff/pending`, with the script's own check standing in). Extraction is capacitance only; Magic's
+932 devices are merged finger by finger into 234 (`layout/merge_fingers.py`: the same nets, widths,
+junctions and capacitors) so that the loop's transients stay affordable. A planted layout fault
+(`tests/faults/stack_bank_bits_reversed.patch`: the bank's band bits wired in reverse order in the
+top level) must fail the LVS. What the drawing moved, and the coil and tail current re-centred for it
+(the coil 1.2 → 0.98 nH, i_vco × 1.09): `docs/notes/stack-extracted-shift.md`.
+
 ## Results
 
 Every figure here is a simulation of the schematic (hand-written SPICE on the kit's devices, with

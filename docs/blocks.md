@@ -55,6 +55,55 @@ Ports of `bias`, in order: `vdda vss en i_vco i_div_hi i_div_lo i_c2c i_buf i_cp
 Ports of `stack`, in order: `vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip
 div_in div_qp div_qn`.
 
+## The drawn stack (`layout/stack.tcl`)
+
+The stack is drawn in Magic from the kit's device generators by one Tcl script (`make layout` runs it
+and writes `build/layout/stack.gds`; only the script and `docs/img/stack_layout.png` are committed).
+Four sections, each a procedure that draws inside its own box and returns its port rectangles, and a
+top level that places them and wires them:
+
+- **tail** (102.7 × 134.0 µm): the 1:240 mirror as five rows of 24/1 µm lvt fingers (50, 50, 40 + the
+  diode cell, 50, 50) with a dummy at each row end, the boost diodes and XPD among them, the 2500 µm
+  filter resistor as one 20-segment field, the start-up switches and both MIMs.
+- **core** (78.5 × 139.0 µm): the pair as four 14-finger halves A B B A, common-centroid, mirrored
+  about the section's vertical axis, one n-well tied to vt; p-side parts above the pair, their n-side
+  twins mirrored below; tank buses on metal4 with the coupling MIMs' top plates on them.
+- **bank** (110.0 × 56.2 µm): the 4-bit bank of whole 4.9 µm units (bit N: 2^N units a side, its
+  switch of 5 × 2^N fingers on the axis between its p and n groups), the bit inverters, the drain-bias
+  resistors and the two injection MIMs.
+- **ilfd** (133.1 × 110.1 µm): the two ring stages, each mirror-symmetric about its own axis, the
+  bank copy, the loads, the centre-tap MIM; the divider outputs leave on metal4 trunks to the south.
+- **top level**: the tank bus is two metal5 lanes in the east channel (tank_p west, tank_n east; the
+  sections' metal4 stubs run under them to via4), vss on metal5, vdda on metal4, the band bits on
+  metal3 rails in the south channel, ctap on metal5 under the bank to its pin. The coil is not drawn:
+  its pi model stays outside the cell, on the pins `tank_p`, `tank_n` (on the lanes) and `ctap`.
+
+Every port of `design/stack.spice` is labelled on metal in the top cell. Magic's extraction
+(capacitance only) has 932 devices; `layout/merge_fingers.py` merges the parallel fingers and units
+into 234 (the same nets, total widths, junctions and capacitors), and that netlist
+(`build/layout/stack_pex.spice`) is what every bench holding the stack simulates (the `stack` cell's
+`extracted` key in `signoff/ebepll.toml` and `signoff/stack.toml`).
+
+Sign-off figures of the drawing (`signoff run signoff/stack.toml --only drc,lvs,pex`, 2026-12-21, on
+this layout): **area 87 084 µm²** (295.1 × 295.1 µm, `stack.area_um2`) and **6004 fF of wiring
+capacitance** in all (`stack.wiring_fF`, the sum of the extracted capacitors, which include the kit
+cells' own plate and strip capacitances that the schematic's device models do not hold). LVS matches;
+Magic's full rules and the kit's KLayout deck find nothing but the licon.16 marks on the varactor gates
+that the kit's Magic tech file gives every cap_var_lvt (a 'tool:' row in `signoff/pending`; the
+script's own check stands in, docs/notes/layout-varactor-licon16.md). Extracted capacitance on the
+nets that set the band and the divider (each net's sum over its extracted capacitors, fF):
+
+| net | fF | largest parts |
+|---|---|---|
+| tank_p / tank_n | 266 / 271 | vt 68 (the pair's own strips), the coupling MIMs' plate overlap 38 + 38, tank_n–tank_p 33, bank bit 3's drain 25, vss 24–28, t1g/t2g 18 |
+| div_ip / div_in / div_qp / div_qn | 89 / 89 / 90 / 90 | the stage coupling MIM's plate 37, vss 15, the stage's tails 20 |
+| t1g / t2g | 70 / 69 | vss 31–32, the injection MIM's plate 18 |
+| ctap | 187 | vss 170 (the centre-tap MIM's plates) |
+| vt | 1557 | vdda 926 and tg 447 (the mirror's rows and straps), tank_p/n 68 each |
+
+The schematic carried 4.5–9 fF of estimated wire load on these nets; what the drawing moved, and how
+the band, the coil and the tail were re-centred for it, is in docs/notes/stack-extracted-shift.md.
+
 ## Signals
 
 | net | from → to | level |

@@ -1,0 +1,52 @@
+# The stack from schematic to extracted: what moved, and the re-centring
+
+All runs 2026-12-21, `signoff sim` of one bench at one corner on this machine; "extracted" is the
+drawn stack (layout/stack.tcl) through `make layout` (Magic's capacitance extraction, fingers merged),
+"schematic" is design/stack.spice without its old estimated wire loads (`--schematic`).
+
+## What the drawing moved (coil 1.2 nH, the tail current of the schematic)
+
+| at tt | schematic | extracted | bench, run |
+|---|---|---|---|
+| code 6 at vctrl 0.85 V, 27 C | 5.033 GHz | 4.583 GHz (-8.9 %) | stack (benches/stack.sp), st_s / st_x |
+| tank swing there | 0.485 V | 0.470 V | same |
+| ring output swing there | 1.006 Vppd | 0.958 Vppd | same |
+| the ILFD running free (tank-referred, code 6, 27 C) | 5.825 GHz | 4.437 GHz (0.76x) | ilfd_free, ifree_tt / ifree_x_tt |
+| band top / bottom at -40 C | 5.893 / 4.633 GHz | 5.163 / 4.315 GHz | vco, run V / vco_x_tt |
+| Kvco at the 5.00 GHz lock point, -40 C | 220.8 MHz/V (code 10) | 188.3 MHz/V (code 1) | same |
+| least tank swing of the codes in use, -40 C | 0.425 V | 0.465 V (other codes) | same |
+
+Cause: each tank node carries ~266-271 fF of extracted capacitance (docs/blocks.md, "The drawn
+stack"): the pair's own drain strips to vt (68 fF a side), the coupling MIMs' plate overlap, the pair's
+gate bars to the other tank node, the bank's drain lines, the injection caps' plates; the varactor
+gate nodes gain ~50 fF each, in series with their couplings. That is ~19 % more tank capacitance at
+the band's top and less at its bottom (the fixed part grew, the switched part did not): the band fell
+and its span shrank (5.893/4.633 = 1.272 became 1.197 at tt, -40 C). The ring ILFD's outputs carry
+~89 fF each (4.5 fF estimated before), so its free-running centre fell 24 %. At 125 C, tt, no code
+reached 4.80-5.00 GHz any more, and the vco bench stopped ("no adjacent pair among codes").
+
+## Re-centring: the attempts (vco bench, extracted, both temperature ends at each corner)
+
+f_top / f_bottom in GHz; the rows need f_top >= 5.0 (5.1 for ilfd_high) at 125 C and f_bottom <= 4.8
+(4.7 for ilfd_low) at -40 C, at every corner; tank_swing >= 0.3 V.
+
+1. **Coil 1.2 -> 1.05 nH** (vco_L105_*): tt -40 C 5.532/4.617, tt 125 C 5.125/4.376, slow -40 C
+   5.746/4.567 with tank_swing 0.2975 V, fast -40 C 5.320/4.580; fast 125 C: no code spans 5.00 GHz
+   (top under 5.0); slow 125 C: the bench stopped (codes 12-15 at 0.35 V still moving after twice
+   the settling). Short of span at fast and of swing at slow, -40 C.
+2. **Coil 0.98 nH, i_vco x 1.125** (vco_a2_*): tt 5.675/4.760 and 5.281/4.520, slow -40 C
+   5.897/4.726 (swing 0.317 V), fast 5.465/4.714 and 5.146/4.510; slow 125 C: the bench stopped at its
+   tail-current sensitivity (the stack's current moved 0.196 mA for the 0.2 mA the check needs: the
+   tail squeezed). Every band row met where measured; the bottom at -40 C (4.71-4.76 GHz) misses
+   ilfd_low's 4.7 GHz.
+3. **As 2, with the bank's unit MIM 4.9 -> 5.3 um** (a redrawn bank section; vco_a3_*): tt 5.658/4.629
+   and 5.266/4.408, slow -40 C 5.878/4.563 (swing 0.2998 V), fast 5.449/4.607 and 5.132/4.419: the
+   span is back (the bottom 2-3 % lower) but the swing at slow, -40 C falls under 0.3 V, and at slow,
+   125 C the low codes at 0.35 V barely oscillate (0.02-0.09 V) and the bench stops. With i_vco x 1.09
+   instead (vco_a4_*): the same frequencies within 10 MHz, slow -40 C swing 0.293 V, slow 125 C still
+   stopping. The ilfd bench at fast (ilfd_a4_fast) found the ring no longer divides below ~4.72 GHz
+   at 125 C (codes 10-11: its bank copy, not grown with the bank, leaves the ring too fast there).
+   Not adopted.
+
+Adopted: attempt 2's coil (0.98 nH) with i_vco x 1.09 (a smaller squeeze of the tail at slow,
+125 C than x 1.125) and the 4.9 um bank, whose copy in the divider stays matched.
