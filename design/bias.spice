@@ -8,7 +8,7 @@
 * Unit current u = Ib/3 ~ 3.2 uA: PMOS unit pfet_01v8_lvt w=4 l=4 (m = number of units; l 4 rather
 * than 2 halves the mirror's mismatch in the kit's tt_mm runs), NMOS unit nfet_01v8 w=2.4 l=2.
 * Outputs: i_div_hi, i_c2c, i_buf, i_cp source 8u (~25 uA) into NMOS diodes; i_div_lo sources 4u;
-* i_vco sinks 16u - 10c (c = VBE/Ra/2, ~26 uA at tt (x 1.09, below), rising with temperature) from a PMOS diode, 8x that
+* i_vco sinks 16u - 10c (c = VBE/Ra/2, ~27 uA at tt (x 1.11, below), rising with temperature) from a PMOS diode, 8x that
 * while stup is high. vvar and vpreset (both 0.85 V) are I*R taps on a res_high_po
 * string fed by 4u, each buffered by a unity-gain OTA; vvar is then low-passed (~18 kHz).
 * Start-up: a comparator releases the start-up pull-down on the mirror gate only once the string top
@@ -86,11 +86,11 @@ cw_nd nd vss 9f
 * ---- i_vco: a current that rises with temperature (the stack's tail, docs/notes/stack-slow-swing.md) ----
 * The oscillator's pair loses gm when hot while at -40 C its swing is set by the current alone, so the
 * stack wants ~1.4x more current at 125 C than at -40 C. i_vco = 16 u - 10 c, where u = Ib/3 (flat)
-* and c = Ic/2, Ic = VBE/Ra (falls ~1.8 mV/K): before the 1.09 scaling of XNv below, 24.2 uA at tt,
+* and c = Ic/2, Ic = VBE/Ra (falls ~1.8 mV/K): before the 1.11 scaling of XNv below, 24.2 uA at tt,
 * 27 C; 17.7 uA at ss, -40 C; 25.8 uA at ss, 125 C; 33.8 uA at ff, 125 C (operating points,
 * schematic, 2026-12-21; all ~1/R, ratios of like resistors). 16 - 9 left the stack short of swing
 * at ss, 125 C for the same tt current (docs/notes/stack-low-vctrl-swing.md). Built as a difference
-* at node ix, delivered by an NMOS diode there, then mirrored 1.09:1 to i_vco (8 units) and, while
+* at node ix, delivered by an NMOS diode there, then mirrored 1.11:1 to i_vco (8 units) and, while
 * stup is high, 7:1 more (56 units)
 * for the stack's start-up (the stack switches in 7 more diodes at the same time: same tail ratio).
 * Ic: a copy of the core's V/R loop: an OTA forces nc = na (VBE of Q1), a PMOS (gate pc) drives Rc.
@@ -129,15 +129,16 @@ XNnm ix nn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 p
 XMx ix pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 * the difference into an 8-unit NMOS diode (~3.3 uA a unit at tt)
 XNx ix ix vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38 m=8
-* i_vco sinks 8 units from the stack's PMOS diode, each 2.62 um wide against the diode's 2.4 um
-* (+9 %): the extracted stack needs a 0.98 nH coil, whose lower tank resistance left the tank at ss,
-* -40 C short of its 0.3 V swing on the original current (docs/notes/stack-extracted-shift.md); the
-* boost units below keep the 7:1 ratio
-XNv i_vco ix vss vss sky130_fd_pr__nfet_01v8 w=2.62 l=2 ad=0.76 as=0.76 pd=5.82 ps=5.82 m=8
+* i_vco sinks 8 units from the stack's PMOS diode, each 2.67 um wide against the diode's 2.4 um
+* (+11 %): the extracted stack needs a 0.98 nH coil, whose lower tank resistance left the tank at ss,
+* -40 C short of its 0.3 V swing on the original current and, at ss, 125 C, the bank's high codes
+* without oscillation (x 1.09: code 12 at 0.85 V did not oscillate); x 1.125 squeezed the tail there
+* (docs/notes/stack-extracted-shift.md); the boost units below keep the 7:1 ratio
+XNv i_vco ix vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 m=8
 * start-up boost: 56 more units while stup is high (7 x i_vco), switched at their drains (a switch at
 * their sources took ~25 mV of their Vgs and 13 % of their current); lvt w 10 l 0.15: ~0.1 V at 0.18 mA
 * (units as wide as XNv's)
-XNvb vb ix vss vss sky130_fd_pr__nfet_01v8 w=2.62 l=2 ad=0.76 as=0.76 pd=5.82 ps=5.82 m=56
+XNvb vb ix vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=2 ad=0.7743 as=0.7743 pd=5.92 ps=5.92 m=56
 XNvs i_vco stupd vb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * ---- voltage taps: 4 units into a res_high_po string (same width as Ra, so V = 4/3 Ib R is flat) ----

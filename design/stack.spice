@@ -15,7 +15,7 @@
 * drains (high when the switch is open, low when it is closed), in both banks.
 *
 * Ports: vdda vss i_vco vctrl vvar va stup b3 b2 b1 b0 tank_p tank_n ctap div_ip div_in div_qp div_qn
-*   i_vco  : the bias block sinks ~26 uA at tt (19-37 uA over corners and temperature, rising with
+*   i_vco  : the bias block sinks ~27 uA at tt (20-38 uA over corners and temperature, rising with
 *            temperature) from the PMOS diode here, ~8x that while stup is high
 *   vctrl  : 0.35-1.35 V window, varactor wells (plus ~1 fF/unit of well to substrate)
 *   vvar   : 0.85 V, varactor gates of group B through resistors only: no DC current

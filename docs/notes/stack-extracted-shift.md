@@ -48,5 +48,25 @@ f_top / f_bottom in GHz; the rows need f_top >= 5.0 (5.1 for ilfd_high) at 125 C
    at 125 C (codes 10-11: its bank copy, not grown with the bank, leaves the ring too fast there).
    Not adopted.
 
-Adopted: attempt 2's coil (0.98 nH) with i_vco x 1.09 (a smaller squeeze of the tail at slow,
-125 C than x 1.125) and the 4.9 um bank, whose copy in the divider stays matched.
+4. **Coil 0.98 nH, the 4.9 um bank, i_vco x 1.09** (a smaller squeeze of the tail than x 1.125):
+   slow -40 C 5.906/4.726 with tank_swing 0.310 V (vco_a5_slow); at slow, 125 C the low codes at
+   0.35 V barely oscillate again and the vco bench stops, and the model bench stops there too
+   ("code 12, vctrl 0.850 V: the tank does not oscillate", model_a5_slow). At tt everything else
+   holds (model_a5_tt, loop_a5_tt: bw 1.77-1.91 MHz, phase margin 52.3 deg, cold lock 26.7 us,
+   temp_hold 165 K, model_match 12.0 %, the loop locked at -0.11 ppm, 23.55 mW), and the ilfd bench at tt
+   (ilfd_a5_tt) divides 4.765-5.238 GHz at -40 C and 4.592-5.239 GHz at 125 C: ilfd_low misses at
+   -40 C, where the band's bottom (4.73-4.76 GHz) lies above 4.70 GHz. The stack bench at slow
+   (sw_a5_slow): 0.328 V at -40 C, 0.274 V at 125 C (code 11 at 4.74 GHz; codes 9-11, under 4.85 GHz,
+   all under 0.3 V).
+5. **As 4 with i_vco x 1.11** (vco_a6_slow125): at slow, 125 C every code oscillates again, but the
+   vco bench stops at its tail-current check (the stack's current moved 0.200 mA of the 0.4 mA put
+   into the tail's output: the tail at the edge of saturation).
+
+Adopted: 5 (coil 0.98 nH, i_vco x 1.11, the 4.9 um bank, whose copy in the divider stays matched).
+What stays open and why: the rows listed in signoff/pending against this note. The margin the
+schematic had at slow, 125 C (tank swing, the tail's headroom) and the span the band had over
+temperature are both gone after extraction: the tank's fixed capacitance (the pair's strips, the
+MIMs' plates) needs a smaller inductor, whose lower tank resistance needs more current than the
+tail's headroom at ss, 1.71 V, 125 C gives. A next step is the layout's fixed capacitance itself
+(the pair's drain strips next to its sources, the coupling MIMs' overlapping plates) or a pair and
+tail sized for the lower tank resistance.
