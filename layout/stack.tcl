@@ -1752,7 +1752,8 @@ drc catchup
 # kit's own generator draws (a single cap_var_lvt unit straight from the generator gives one): the
 # tech file counts the varactor as a tap but not as a contacted one (docs/notes/layout-varactor-licon16.md).
 # The sign-off lists that item as a tool row; this stands in for it: every licon.16 box must lie on a
-# varactor gate (checked on a flattened copy), and no other rule may have a box.
+# varactor gate (checked on a flattened copy), no other rule may have a box, and there must be at
+# least one box a varactor unit (else the full rules did not run).
 set l16 {}; set nother 0
 foreach {why boxes} [drc listall why] {
   if {[string match *licon.16* $why]} { lappend l16 {*}$boxes } else {
@@ -1772,7 +1773,14 @@ foreach b $l16 {
     puts "licon.16 off a varactor at [lmap v $b {expr {$v*0.005}}]"
   }
 }
-puts "magic_licon16_boxes = [llength $l16] (off a varactor gate: $off)"
+# the full rules must have run: each varactor unit of the schematic gives at least one licon.16 box
+set nvar 0
+set f [open [file join [file dirname [info script]] .. design stack.spice]]
+foreach ln [split [read $f] \n] {
+  if {[regexp {^X\S+\s.*sky130_fd_pr__cap_var_lvt\s.*\sm=(\d+)} $ln -> m]} { incr nvar $m }
+}
+close $f
+puts "magic_licon16_boxes = [llength $l16] (off a varactor gate: $off; varactor units in the schematic: $nvar)"
 puts "magic_other_errors = $nother"
-if {$off == 0 && $nother == 0} { puts "stack drawn" } else { puts "stack DRC not clean" }
+if {$nvar > 0 && [llength $l16] >= $nvar && $off == 0 && $nother == 0} { puts "stack drawn" } else { puts "stack DRC not clean" }
 quit -noprompt
