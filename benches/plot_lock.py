@@ -68,8 +68,8 @@ def main(run_dir: str, out: str, name: str = "") -> int:
     a2.set_ylabel("t_fb - t_ref (ps)")
     a2.set_xlabel("time (us)")
     a2.legend(fontsize=8, loc="best")
-    fig.suptitle(f"ebepll lock transient, corner {corner}{', ' + name if name else ''}:\nschematic "
-                 f"transistors (bench loop, benches/pll.py), model" + (", settling run" if settle else ""),
+    fig.suptitle(f"ebepll lock transient, corner {corner}{', ' + name if name else ''}:\ntransistors, "
+                 f"the stack extracted (bench loop, benches/pll.py), model" + (", settling run" if settle else ""),
                  fontsize=9)
     fig.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)

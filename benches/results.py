@@ -105,6 +105,8 @@ def main() -> int:
     commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
     stamp = datetime.fromtimestamp((run / "report.json").stat().st_mtime, timezone.utc)
+    # a drawn cell's extracted netlist is among the run's inputs (signoff/ebepll.toml's `extracted`)
+    extracted = sorted(k for k in report.get("inputs", {}) if k.endswith("_pex.spice"))
 
     lines = [
         "# Results of the sign-off run",
@@ -114,8 +116,11 @@ def main() -> int:
         "",
         f"- the checkout it was generated in: {commit}; the run's report written {stamp:%Y-%m-%d %H:%M} UTC",
         f"- verdict: {report['verdict']} (signoff {report['version']})",
-        f"- netlists: {', '.join(sorted(netlists))} (nothing here is extracted yet; rows marked "
-        "model come from the model bench)",
+        f"- netlists: {', '.join(sorted(netlists))}, as the sign-off tool labels its rows; "
+        + (f"the stack is drawn and every bench that holds it simulated its extracted netlist "
+           f"({', '.join(extracted)}) beside the other cells' schematics (the tool labels such a row "
+           f"schematic, after the other cells); " if extracted else "nothing here is extracted; ")
+        + "rows marked model come from the model bench",
         "- a row in signoff/pending is marked open; a blank cell is a place where the row is not judged",
         "",
         "| row | limit | " + " | ".join(wheres) + " | open |",

@@ -63,6 +63,13 @@ f_top / f_bottom in GHz; the rows need f_top >= 5.0 (5.1 for ilfd_high) at 125 C
    into the tail's output: the tail at the edge of saturation).
 
 Adopted: 5 (coil 0.98 nH, i_vco x 1.11, the 4.9 um bank, whose copy in the divider stays matched).
+Its sign-off run (run X, a clean clone of 385436c, 2026-12-21, 54.1 min) confirmed the above and
+found more: the model bench stops at slow (code 12 at vpreset does not start at 125 C) and at fast
+(the divider does not divide on code 14 at -40 C); at fast, 125 C the ring divides only above ~4.89
+GHz (ilfd_low 4.889, ilfd_high 4.9 GHz there), the startup bench's steady run finds it not dividing
+on code 8 (osc_start), and the stack bench reads 0 there (a judged code that does not divide). At
+tt every row holds but ilfd_low at -40 C (4.761 GHz); the loop locks on transistors at every corner
+(-3.89 / -1.30 / -2.27 ppm), model_match 15.1 / 9.9 / 11.6 %.
 What stays open and why: the rows listed in signoff/pending against this note. The margin the
 schematic had at slow, 125 C (tank swing, the tail's headroom) and the span the band had over
 temperature are both gone after extraction: the tank's fixed capacitance (the pair's strips, the
