@@ -93,3 +93,10 @@ results:
 # about half an hour): docs/crossings.md
 crossings: deps
 	$(PYTHON) benches/crossings/run.py
+
+# the controller through the kit's stock OpenROAD flow (sky130hd, flow/run.sh) and its routed database
+# read at the slow and the fast corner with the 5 % derate: the flow bench by hand, into build/flow
+# (about 6 minutes on 2 threads)
+.PHONY: flow
+flow: deps
+	$(PYTHON) benches/flow.py
