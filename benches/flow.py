@@ -31,6 +31,7 @@ from __future__ import annotations
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -289,6 +290,7 @@ def main(argv: list) -> int:
         run_name = str(run_dir)
     if not read_only:
         run_flow(run_dir)
+    shutil.rmtree(run_dir / "read", ignore_errors=True)     # no report of an earlier reading is read
     for corner in CORNERS:
         read_corner(run_dir, corner)
     check_final(run_dir)
