@@ -22,5 +22,5 @@ bound of one period to their first flop (`set_max_delay -ignore_clock_latency`),
 removal check. Run `build/flow_try2`: two hold buffers; worst setup at slow 0.78 ns, now on
 g2[11] → win_count[10] (the Gray-to-binary parity chain and a 12-bit ripple subtract of `fa_1`
 cells, 11.6 ns of logic at slow); worst hold at fast 0.087 ns (the removal check of the reset
-synchroniser's rc[1] on the flops it clears). The sign-off tool's run `build/flow_sim` gives the same
-figures.
+synchroniser's rc[1] on the flops it clears). The sign-off tool's runs `build/flow_sim` and `build/flow_sim2`
+(commit 7158da1) give the same figures.
