@@ -67,7 +67,11 @@ steps with its frequencies corrected for the trapezoidal rule (benches/corner.py
     (calibrated at one end, swept to the other, the least span held over both references and
     directions): the controller's RTL in Icarus under cocotb around the plant
     (benches/logic/api.py), two simulations at once, the start-up time assumed at the osc_start
-    row's 1000 ns limit.
+    row's 1000 ns limit;
+ 6. jitter_rms_ps and each source's share (model/jitter.py at the 5.00 GHz lock point, the sampled
+    loop of step 3): the pump's, the dividers' and the output buffer's block noise as jobs beside
+    steps 1-2, the free-running oscillator's (benches/oscnoise.py) last and alone
+    (benches/blocknoise.py).
 """
 
 from __future__ import annotations
@@ -87,6 +91,7 @@ for _p in (str(ROOT), str(ROOT / "benches")):
     if _p not in sys.path:
         sys.path.insert(0, _p)
 
+import blocknoise  # noqa: E402
 import corner  # noqa: E402
 from corner import BenchError, Run, bits, echoed  # noqa: E402,F401  (importable from here)
 from measure import MeasureError, clock, compare, divide, power, read_wrdata, waveform  # noqa: E402
@@ -1169,6 +1174,9 @@ def model_bench(run: Run, fig) -> None:
     # at both ends of the range only: the plant interpolates between them (at tt the window read 0.85,
     # 0.79 and 0.71 ns at -40, 27 and 125 C in the sign-off run of 7c3863f: linear within 5 ps)
     jobs += [(f"lockdet_{etag(te)}", j_lockdet(te), ()) for te in TEMP_ENDS]
+    # the jitter budget's block noise at the 5.00 GHz lock point (benches/blocknoise.py); the
+    # oscillator's last, alone
+    jobs += blocknoise.jobs(run, main_lock, [j[0] for j in jobs])
     res = run_jobs(jobs, workers=2)
 
     pre, shape = res["search"]
@@ -1260,6 +1268,8 @@ def model_bench(run: Run, fig) -> None:
             f"at {main['v_lock']:.3f} V ({sch})")
     tables = plant_tables(run, blk, main, at, t_ld)
     cold_and_hold(run, tables, fig)
+    # ---- the jitter budget (model/jitter.py) at the 5.00 GHz lock point
+    blocknoise.figures(run, fig, res, blk, main, loop_params(blk, main))
 
 
 def walked_codes(pres: dict) -> set:
