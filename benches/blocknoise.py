@@ -14,6 +14,11 @@ transient of one block:
               job `chain`), and for cml2cmos's inner nodes benches/loop/noise_c2c.sp, the cell driven
               by that run's lo-divider output; each where the next stage switches, on the edge that
               makes the feedback's rising edge
+  detector    benches/loop/noise_pfd.sp: the PFD's four output edges that set the pump's charge (up
+              and upb rising, dn and dnb falling), each output at its crossing with its inverter's
+              input held; the slews from the static-offset run's waveforms (corner.static_offset's
+              pfd_offset_<k>.txt, the job `offset`); counted with the dividers' edges, as the
+              comparison's timing noise
   buffer      benches/loop/noise_outbuf.sp: outbuf driven by a stand-in of the tank at the lock
               point's measured swing; its output's slew from the transient, its noise at the
               crossing from .noise
@@ -22,7 +27,7 @@ transient of one block:
 
 What they leave out (docs/notes/jitter-budget.md): the ILFD's own edges (an injection-locked ring, its
 phase held to the tank's within its locking range, not a white per-edge noise); the tspc_div2's
-dynamic inner nodes (no static operating point at their crossing); the PFD's own output edges.
+and the PFD's dynamic inner nodes (no static operating point at their crossing).
 
 `figures` puts them through the budget at the lock point (model/jitter.py, the sampled loop of the
 same run's blocks) and prints jitter_rms_ps and each source's share jitter_<source>_ps, each with
@@ -54,6 +59,7 @@ NOISE_F = (1e3, 1e11)        # the .noise sweeps' range (dec 10): the decks' own
 SLEW_SPREAD = 1.25           # the largest over the least slope of the edges read must stay below this
 SLEW_HALF = 2                # samples either side of a crossing in its slope's least-squares line
 STAGES = ("cml_hi", "cml_lo", "c2c_x", "c2c_y", "c2c_out", "tspc_1", "tspc_2")
+PFD_EDGES = ("pfd_up", "pfd_upb", "pfd_dn", "pfd_dnb")
 # the outbuf's transient: 30 ns at 2 ps, its last 10 ns read (its tail mirror's gate settles with ~10 ns)
 BUF_TSTOP, BUF_TSTART = 30e-9, 20e-9
 C2C_SKIP = 8e-9              # cml2cmos's replay: its gates' coupling settles (~20 ns to 0.3 %, ~5 ns RC)
@@ -212,6 +218,48 @@ def divider_edges(run: Run, code: int) -> dict:
     return res
 
 
+def last_attempt(run: Run, stem: str) -> Path:
+    """The file stem_<k>.txt of the highest attempt k in the run folder (corner.static_offset's)."""
+    got = []
+    for p in run.dir.glob(f"{stem}_*.txt"):
+        m = re.fullmatch(rf"{stem}_(\d+)\.txt", p.name)
+        if m:
+            got.append((int(m.group(1)), p))
+    if not got:
+        raise BenchError(f"no {stem}_<k>.txt in {run.dir}")
+    return max(got)[1]
+
+
+def pfd_edges(run: Run, v_lock: float) -> dict:
+    """The detector's four output edges that set the pump's charge, each one's per-edge timing noise
+    (s): noise_pfd.sp for the noise at each output's crossing, the static-offset run's waveforms
+    (corner.static_offset's pfd_offset_<k>.txt, the model bench's job `offset`) for the slews: up
+    rising and dn falling as read there; upb rising and dnb falling, which that run does not record,
+    as up falling and dn rising (each complement leaves through an inverter of the same size into
+    the same loads, design/pfd.spice)."""
+    half = run.vdd / 2
+    src = last_attempt(run, "pfd_offset")
+    w = read_wrdata(src, ["v(up)", "v(dn)"])
+    t = w["time"]
+    sl = {"pfd_up": slew(t, w["v(up)"], half, "rise"), "pfd_upb": slew(t, w["v(up)"], half, "fall"),
+          "pfd_dn": slew(t, w["v(dn)"], half, "fall"), "pfd_dnb": slew(t, w["v(dn)"], half, "rise")}
+    deck = run.deck("noise_pfd.sp", "noise_pfd.sp", VCTRL=f"{v_lock:.4f}", OUT="noise_pfd")
+    out = run.ngspice(deck, minutes=10)
+    res = {}
+    for name in PFD_EDGES:
+        v = echoed(out, f"{name}_v")
+        if abs(v - half) > 5e-3:
+            raise BenchError(f"noise_pfd.sp: {name} = {v:.4g} V, not at vdd/2")
+        f, s = read_spectrum(run.dir / f"noise_pfd_{name[4:]}.txt")
+        s_rate, n = sl[name]
+        sig = edge_sigma(f, s, s_rate)
+        res[name] = dict(sigma=sig, v_rms=sig * s_rate, slew=s_rate, edges=n, f=f, s=s)
+        run.note(f"edge noise {name}: {sig * s_rate * 1e3:.3f} mV rms at the crossing, slew {s_rate / 1e9:.2f} "
+                 f"V/ns over {n} edges: {sig * 1e15:.1f} fs an edge")
+    res["_meta"] = dict(src=src.name)
+    return res
+
+
 def buffer_edge(run: Run, swing: float, f_out: float) -> dict:
     """The output buffer's per-edge timing noise (s): noise_outbuf.sp."""
     deck = run.deck("noise_outbuf.sp", "noise_outbuf.sp", AMP=f"{swing:.4f}", FOUT=f"{f_out:.6e}",
@@ -277,6 +325,7 @@ def jobs(run: Run, main_lock, others: list) -> list:
         ("jit_pump", _kept(lambda r: pump_noise(run, main_lock(r)["v_lock"])), ("locks_156",)),
         ("jit_buf", _kept(lambda r: buffer_edge(run, lock_swing(r, main_lock(r)), f_out)), ("locks_156",)),
         ("jit_div", _kept(lambda r: divider_edges(run, main_lock(r)["code"])), ("locks_156", "chain")),
+        ("jit_pfd", _kept(lambda r: pfd_edges(run, main_lock(r)["v_lock"])), ("locks_156", "offset")),
     ]
     after = tuple(others) + tuple(j[0] for j in own)
     own.append(("jit_osc", _kept(lambda r: oscillator(run, main_lock(r)["code"], main_lock(r)["v_lock"])), after))
@@ -288,7 +337,7 @@ def jobs(run: Run, main_lock, others: list) -> list:
 def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
     """The budget at the 5.00 GHz lock point (p: model.LoopParams there, with the loop delay) from
     the jobs' results, and its figures."""
-    for name in ("jit_pump", "jit_div", "jit_buf", "jit_osc"):
+    for name in ("jit_pump", "jit_div", "jit_pfd", "jit_buf", "jit_osc"):
         if name not in res:
             raise BenchError(f"the jitter budget: job {name} did not run")
         if isinstance(res[name], Failed):
@@ -297,14 +346,16 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
     sch = f"schematic, corner {run.corner}"
     ext = f"{stack_view(run.netlist.read_text())} stack, other cells schematic, corner {run.corner}"
     f_out = p.n_div * p.f_ref
-    pump, div, buf, osc = res["jit_pump"], res["jit_div"], res["jit_buf"], res["jit_osc"]
-    meta = div["_meta"]
+    pump, buf, osc = res["jit_pump"], res["jit_buf"], res["jit_osc"]
+    div = {**res["jit_div"], **{k: v for k, v in res["jit_pfd"].items() if k != "_meta"}}
+    meta = res["jit_div"]["_meta"]
+    edges = STAGES + PFD_EDGES
     duty = (blk["t_rst"] + abs(blk["t_offset"])) * p.f_ref
     inp = BudgetInputs(p=p, kvco=main["kvco"], f_out=f_out, osc=osc,
                        pump_on=Density(pump["f"], pump["s"], "the pump's on-state noise"), duty=duty,
-                       sigma_edges={st: div[st]["sigma"] for st in STAGES}, temp_c=run.temp,
+                       sigma_edges={st: div[st]["sigma"] for st in edges}, temp_c=run.temp,
                        sigma_buf=buf["sigma"],
-                       edge_noise={st: (Density(div[st]["f"], div[st]["s"], st), div[st]["slew"]) for st in STAGES},
+                       edge_noise={st: (Density(div[st]["f"], div[st]["s"], st), div[st]["slew"]) for st in edges},
                        buf_noise=(Density(buf["f"], buf["s"], "outbuf"), buf["slew"]))
     try:
         b = budget(inp)
@@ -320,8 +371,9 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
                f"{', '.join(b.osc_terms)}), high-passed by the sampled loop",
         "pump": f"noise_pump.sp (up and dn both on at {main['v_lock']:.3f} V) x the duty {duty:.4f} ((t_rst + "
                 f"|t_offset|) / T from pfd_offset.sp), (2 pi / Icp)^2 N^2 |L/(1+L)|^2",
-        "div": f"noise_edges.sp (each stage's noise at its crossing) over its slew ({meta['chain']}, "
-               f"noise_c2c.sp), white an edge, (2 pi f_out)^2 |L/(1+L)|^2",
+        "div": f"noise_edges.sp and noise_pfd.sp (each divider stage's and the detector's four outputs' noise at "
+               f"its crossing) over its slew ({meta['chain']}, noise_c2c.sp, {res['jit_pfd']['_meta']['src']}), white "
+               f"an edge, (2 pi f_out)^2 |L/(1+L)|^2",
         "r1": f"4kTR1 at {run.temp:g} C, R1 {p.r1 / 1e3:.2f} kOhm (lpf_ac.sp), through the filter to vctrl, "
               f"Kvco, |1/(1+L)|^2",
         "buf": f"noise_outbuf.sp (its noise at its crossing over its slew), white an edge, unfiltered",
@@ -340,12 +392,17 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
     for f_at, tag in ((1e4, "10khz"), (1e6, "1mhz")):
         fig(f"jit_pump_in_{tag}_pa", math.sqrt(s_on(np.array([f_at]))[0]) * 1e12,
             f"the pump's on-state output noise current at {f_at:g} Hz, pA/sqrt(Hz) (noise_pump.sp; {sch})")
-    for st in STAGES:
+    for st in edges:
         d = div[st]
-        fig(f"jit_edge_{st}_fs", d["sigma"] * 1e15, f"{d['v_rms'] * 1e3:.3f} mV rms at its crossing (noise_edges.sp, "
-            f"1 kHz-100 GHz) over {d['slew'] / 1e9:.2f} V/ns ({d['edges']} edges; "
-            f"{'noise_c2c.sp on ' + meta['chain'] if st.startswith('c2c') else meta['chain']}) ({ext})")
-    fig("jit_edge_fb_fs", b.sigma_fb * 1e15, f"the stages' per-edge noise, root sum of squares ({ext})")
+        if st.startswith("pfd"):
+            where = f"noise_pfd.sp, 1 kHz-100 GHz) over {d['slew'] / 1e9:.2f} V/ns ({d['edges']} edges; " \
+                    f"{res['jit_pfd']['_meta']['src']}) ({sch}"
+        else:
+            where = f"noise_edges.sp, 1 kHz-100 GHz) over {d['slew'] / 1e9:.2f} V/ns ({d['edges']} edges; " \
+                    f"{'noise_c2c.sp on ' + meta['chain'] if st.startswith('c2c') else meta['chain']}) ({ext}"
+        fig(f"jit_edge_{st}_fs", d["sigma"] * 1e15, f"{d['v_rms'] * 1e3:.3f} mV rms at its crossing ({where})")
+    fig("jit_edge_fb_fs", b.sigma_fb * 1e15, f"the divider stages' and the detector's per-edge noise, root sum of "
+        f"squares: the timing noise of one reference cycle's comparison ({ext})")
     fig("jit_edge_buf_fs", buf["sigma"] * 1e15, f"noise_outbuf.sp: over {buf['slew'] / 1e9:.2f} V/ns, "
         f"{buf['vppd']:.3f} Vppd into 200 fF ({sch})")
     fm = np.array([1e6])

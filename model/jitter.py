@@ -25,8 +25,10 @@ S_phi the one-sided density of the output's phase (rad^2/Hz), f the offset:
               S_i(f) = sum_k |c_k|^2 S_on(|f - k f_ref|),  c_k = d sinc(k d)
               which is d S_on for white noise (Parseval: sum_k |c_k|^2 = d) and d^2 S_on for noise
               slower than the reference (the charge of one pulse is i_n t_on)
-  edges       each feedback edge late by a white timing error of variance sigma_fb^2 (the sum of
-              each stage's per-edge variance, sigma = noise voltage at the crossing / slew):
+  edges       each reference cycle's comparison late by a white timing error of variance
+              sigma_fb^2: the sum of the per-edge variances of the divider stages' edges that make
+              the feedback edge and of the detector's output edges that set the pump's charge
+              (sigma = noise voltage at the crossing / slew):
               S_t = 2 sigma_fb^2 / f_ref one-sided,  S(f) = (2 pi f_out)^2 S_t |H_lp|^2 / 2
   R1          S_v = 4 k T R1 in series with R1; the pump open (a current source), it reaches vctrl as
               v_c = v_n Z2 / (R1 + Z1 + Z2),  Z1 = 1 / (s C1),  Z2 = 1 / (s C2)
@@ -346,6 +348,13 @@ def budget(inp: BudgetInputs, f=None) -> Budget:
     f_out = _positive("f_out", inp.f_out)
     big_l, h_hp, h_lp = transfers(p, inp.kvco, f)
     names = osc_terms(inp.osc, inp.osc_excluded)
+    f0 = getattr(inp.osc, "f0_hz", None)
+    try:
+        f0 = float(f0)
+    except (TypeError, ValueError):
+        raise JitterError(f"the oscillator's noise names no carrier (f0_hz = {f0!r})") from None
+    if not math.isfinite(f0) or abs(f0 / f_out - 1) > 0.02:
+        raise JitterError(f"the oscillator's noise was measured at {f0!r} Hz, not at the output's {f_out:.6g} Hz")
     l_osc = np.asarray(inp.osc.l_ssb(f, names), dtype=float)
     if l_osc.shape != f.shape or not np.all(np.isfinite(l_osc)) or np.any(l_osc < 0):
         raise JitterError("the oscillator's L(f) is not a finite density over the band")

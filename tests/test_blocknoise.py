@@ -80,6 +80,15 @@ def test_chain_file_is_the_last_attempt(tmp_path):
     assert bn.chain_file(run, 8).name == "chain_c8_2.txt"
 
 
+def test_last_attempt_of_the_offset_run(tmp_path):
+    run = SimpleNamespace(dir=tmp_path)
+    with pytest.raises(BenchError):
+        bn.last_attempt(run, "pfd_offset")
+    for name in ("pfd_offset_1.txt", "pfd_offset_3.txt", "pfd_offset_2.txt", "pfd_offset_x.txt"):
+        (tmp_path / name).write_text("")
+    assert bn.last_attempt(run, "pfd_offset").name == "pfd_offset_3.txt"
+
+
 def test_clock_level_at_the_output_edge():
     # a 0.4 V-peak differential sinusoid clock; the output rises 60 degrees after the clock's rising
     # crossing: the clock is then at 0.4 sin(60 deg), 0.2 sin(60 deg) a pin
@@ -92,11 +101,11 @@ def test_clock_level_at_the_output_edge():
 
 def test_a_failed_job_fails_the_budget():
     run = SimpleNamespace(corner="tt", temp=27.0, dir=Path("."))
-    res = {"jit_pump": bn.Failed(BenchError("noise_pump.sp: ngspice failed")), "jit_div": {}, "jit_buf": {},
-           "jit_osc": None}
+    res = {"jit_pump": bn.Failed(BenchError("noise_pump.sp: ngspice failed")), "jit_div": {}, "jit_pfd": {},
+           "jit_buf": {}, "jit_osc": None}
     with pytest.raises(BenchError, match="noise_pump.sp"):
         bn.figures(run, print, res, {}, {}, None)
     with pytest.raises(BenchError, match="jit_osc"):
-        bn.figures(run, print, {"jit_pump": {}, "jit_div": {}, "jit_buf": {}}, {}, {}, None)
+        bn.figures(run, print, {"jit_pump": {}, "jit_div": {}, "jit_pfd": {}, "jit_buf": {}}, {}, {}, None)
     job = bn._kept(lambda r: bn.read_spectrum(CASES / "garbled.txt"))
     assert isinstance(job({}), bn.Failed)

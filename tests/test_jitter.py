@@ -332,6 +332,8 @@ def test_budget_shows_a_factor_of_2():
     dict(kvco=0.0),
     dict(temp_c=float("nan")),
     dict(f_out=0.0),
+    dict(osc=Osc(f0_hz=4.8e9, terms={"tank": (1.0, 0.0)})),
+    dict(osc=Osc(f0_hz=None, terms={"tank": (1.0, 0.0)})),
 ])
 def test_missing_or_garbled_inputs_fail(bad):
     with pytest.raises(JitterError):
