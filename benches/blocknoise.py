@@ -175,7 +175,8 @@ def divider_edges(run: Run, code: int) -> dict:
     t0 = t - t[0]
     c2c = run.deck("noise_c2c.sp", "noise_c2c.sp", PWLP=pwl_lines(t0, w["v(lq_p)"]),
                    PWLN=pwl_lines(t0, w["v(lq_n)"]), TSTOP=f"{t0[-1]:.6e}", OUT="noise_c2c.txt")
-    run.ngspice(c2c, minutes=10)
+    c2c_log = run.ngspice(c2c, minutes=10)
+    run.note(f"noise_c2c.sp: {corner.accepted_steps(c2c_log, 'noise_c2c.sp')} steps")
     wc = read_wrdata(run.dir / "noise_c2c.txt", ["v(xc2c.x)", "v(xc2c.y)", "v(c2c_out)"])
     deck = run.deck("noise_edges.sp", "noise_edges.sp", AG=f"{ag:.4f}", OUT="noise_edges")
     out = run.ngspice(deck, minutes=10)
@@ -265,6 +266,7 @@ def buffer_edge(run: Run, swing: float, f_out: float) -> dict:
     deck = run.deck("noise_outbuf.sp", "noise_outbuf.sp", AMP=f"{swing:.4f}", FOUT=f"{f_out:.6e}",
                     TSTOP=f"{BUF_TSTOP:.4e}", TSTART=f"{BUF_TSTART:.4e}", OUT="noise_outbuf")
     out = run.ngspice(deck, minutes=10)
+    run.note(f"noise_outbuf.sp: {corner.accepted_steps(out, 'noise_outbuf.sp')} steps")
     if abs(echoed(out, "outbuf_d_out_v")) > 1e-3:
         raise BenchError("noise_outbuf.sp: the output is not at its crossing in the operating point")
     w = read_wrdata(run.dir / "noise_outbuf_tran.txt", ["v(clk_out_p)", "v(clk_out_n)"])

@@ -29,6 +29,7 @@ cw_t1q t1q 0 3f
 set wr_vecnames
 set wr_singlescale
 tran 2p @TSTOP@ 0 2p
+rusage accept
 wrdata @OUT@ v(lq_p) v(lq_n) v(xc2c.x) v(xc2c.y) v(c2c_out)
 .endc
 .end

@@ -35,6 +35,7 @@ cw_outn clk_out_n 0 9f
 set wr_vecnames
 set wr_singlescale
 tran 2p @TSTOP@ @TSTART@ 2p
+rusage accept
 wrdata @OUT@_tran.txt v(clk_out_p) v(clk_out_n)
 op
 let d_out = v(clk_out_p) - v(clk_out_n)
