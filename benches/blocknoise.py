@@ -4,8 +4,9 @@ one ngspice process a job at a time, every deck an operating point and .noise (n
 transient of one block:
 
   pump        benches/loop/noise_pump.sp: the pump's output noise current into vctrl held at the
-              lock point, up and dn both on (the reset overlap's state); its duty is the measured
-              reset overlap t_rst plus the static offset |t_offset|, over the reference period
+              lock point, up and dn both on (the reset overlap's state), 1 kHz-20 GHz; its duty is
+              the measured reset overlap t_rst plus the static offset |t_offset|, over the
+              reference period
   dividers    benches/loop/noise_edges.sp: each stage after the ILFD (cml_div2 hi and lo, cml2cmos's
               x, y and out, tspc_div2 1 and 2) with its output at its crossing in the operating point
               and its input held, a .noise at its output; each noise voltage (the density's integral,
@@ -55,14 +56,15 @@ from measure import MeasureError, clock, read_wrdata  # noqa: E402
 from model.jitter import (SOURCES, Budget, BudgetInputs, Density, JitterError, budget,  # noqa: E402
                           edge_sigma)
 
-NOISE_F = (1e3, 1e11)        # the .noise sweeps' range (dec 10): the decks' own
 SLEW_SPREAD = 1.25           # the largest over the least slope of the edges read must stay below this
 SLEW_HALF = 2                # samples either side of a crossing in its slope's least-squares line
 STAGES = ("cml_hi", "cml_lo", "c2c_x", "c2c_y", "c2c_out", "tspc_1", "tspc_2")
 PFD_EDGES = ("pfd_up", "pfd_upb", "pfd_dn", "pfd_dnb")
 # the outbuf's transient: 30 ns at 2 ps, its last 10 ns read (its tail mirror's gate settles with ~10 ns)
 BUF_TSTOP, BUF_TSTART = 30e-9, 20e-9
-C2C_SKIP = 8e-9              # cml2cmos's replay: its gates' coupling settles (~20 ns to 0.3 %, ~5 ns RC)
+# cml2cmos's replay starts from an operating point at the replay's first input values: its gates'
+# coupling (75 fF into ~61 kOhm, 4.6 ns) settles from there before its edges are read
+C2C_SKIP = 8e-9
 
 
 # ---------------------------------------------------------------- reading
