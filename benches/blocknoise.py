@@ -32,7 +32,9 @@ and the PFD's dynamic inner nodes (no static operating point at their crossing).
 
 `figures` puts them through the budget at the lock point (model/jitter.py, the sampled loop of the
 same run's blocks) and prints jitter_rms_ps and each source's share jitter_<source>_ps, each with
-the runs that made its densities. Every one is a model estimate from block .noise: the transients
+the runs that made its densities. Where benches/oscnoise.py is not in the tree it prints the other
+shares and no jitter_rms_ps (the row then has no value, as signoff/pending says); any failed or
+garbled simulation stops the bench once the model bench's other figures are printed. Every one is a model estimate from block .noise: the transients
 here are noiseless and no jitter is read from them.
 """
 
@@ -282,12 +284,19 @@ def buffer_edge(run: Run, swing: float, f_out: float) -> dict:
     return dict(sigma=sig, slew=s_rate, vppd=vppd, f=f, s=s)
 
 
+class NoOscillator:
+    """benches/oscnoise.py is not in the tree: the budget gives the other shares and no total."""
+
+    def __init__(self, why: str):
+        self.why = why
+
+
 def oscillator(run: Run, code: int, v_ctrl: float):
-    """The free-running oscillator's phase noise at the lock point (benches/oscnoise.py)."""
-    try:
-        import oscnoise  # noqa: PLC0415  (the phase-noise bench's module)
-    except ImportError as err:
-        raise BenchError(f"benches/oscnoise.py (oscillator_noise) is not here: no oscillator term ({err})") from None
+    """The free-running oscillator's phase noise at the lock point (benches/oscnoise.py); a
+    NoOscillator where that module is not in the tree (any other failure raises)."""
+    if not (ROOT / "benches" / "oscnoise.py").is_file():
+        return NoOscillator("benches/oscnoise.py (the phase-noise bench's oscillator_noise) is not in the tree")
+    import oscnoise  # noqa: PLC0415  (the phase-noise bench's module)
     return oscnoise.oscillator_noise(run, code, v_ctrl, "jit_osc")
 
 
@@ -351,11 +360,12 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
     ext = f"{stack_view(run.netlist.read_text())} stack, other cells schematic, corner {run.corner}"
     f_out = p.n_div * p.f_ref
     pump, buf, osc = res["jit_pump"], res["jit_buf"], res["jit_osc"]
+    no_osc = osc.why if isinstance(osc, NoOscillator) else None
     div = {**res["jit_div"], **{k: v for k, v in res["jit_pfd"].items() if k != "_meta"}}
     meta = res["jit_div"]["_meta"]
     edges = STAGES + PFD_EDGES
     duty = (blk["t_rst"] + abs(blk["t_offset"])) * p.f_ref
-    inp = BudgetInputs(p=p, kvco=main["kvco"], f_out=f_out, osc=osc,
+    inp = BudgetInputs(p=p, kvco=main["kvco"], f_out=f_out, osc=None if no_osc else osc,
                        pump_on=Density(pump["f"], pump["s"], "the pump's on-state noise"), duty=duty,
                        sigma_edges={st: div[st]["sigma"] for st in edges}, temp_c=run.temp,
                        sigma_buf=buf["sigma"],
@@ -369,7 +379,7 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
           f"{main['kvco'] / 1e6:.0f} MHz/V, {p.c2 * 1e12:.3f} pF on vctrl, Icp {p.icp * 1e6:.1f} uA, loop delay "
           f"{p.t_loop * 1e12:.0f} ps)")
     est = "model estimate from block .noise (no transient noise; the reference taken as clean)"
-    osc_src = getattr(osc, "source", "?")
+    osc_src = no_osc or getattr(osc, "source", "?")
     srcs = {
         "osc": f"the free-running oscillator's L(f) (benches/oscnoise.py: {osc_src}; terms "
                f"{', '.join(b.osc_terms)}), high-passed by the sampled loop",
@@ -382,14 +392,21 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
               f"Kvco, |1/(1+L)|^2",
         "buf": f"noise_outbuf.sp (its noise at its crossing over its slew), white an edge, unfiltered",
     }
-    fig("jitter_rms_ps", b.total * 1e12, f"{est}: the root sum of squares of the shares below, 10 kHz-40 MHz, "
-        f"at {at} ({ext})")
+    if no_osc:
+        # no total and no oscillator's share: the row reads no value (signoff/pending says why)
+        print(f"jitter budget: no jitter_rms_ps: {no_osc}", file=sys.stderr)
+        run.note(f"jitter budget: no jitter_rms_ps: {no_osc}; the other shares printed")
+    else:
+        fig("jitter_rms_ps", b.total * 1e12, f"{est}: the root sum of squares of the shares below, 10 kHz-40 MHz, "
+            f"at {at} ({ext})")
     for name in SOURCES:
-        fig(f"jitter_{name}_ps", b.jitter[name] * 1e12, f"{est}: {srcs[name]} ({ext})")
-    fig("jitter_bound_ps", b.bound["total"] * 1e12, f"{est}, a bound: as jitter_rms_ps but the pump's on-state "
-        f"density times the duty ({b.bound['pump'] * 1e12:.3f} ps) and each edge's noise voltage read at its "
-        f"crossings, its slow part kept in band (dividers {b.bound['div'] * 1e12:.3f} ps, buffer's rising edges "
-        f"{b.bound['buf'] * 1e12:.3f} ps) ({ext})")
+        if name in b.jitter:
+            fig(f"jitter_{name}_ps", b.jitter[name] * 1e12, f"{est}: {srcs[name]} ({ext})")
+    if not no_osc:
+        fig("jitter_bound_ps", b.bound["total"] * 1e12, f"{est}, a bound: as jitter_rms_ps but the pump's on-state "
+            f"density times the duty ({b.bound['pump'] * 1e12:.3f} ps) and each edge's noise voltage read at its "
+            f"crossings, its slow part kept in band (dividers {b.bound['div'] * 1e12:.3f} ps, buffer's rising edges "
+            f"{b.bound['buf'] * 1e12:.3f} ps) ({ext})")
     fig("jit_duty", duty, f"the pump's on time over the reference period: t_rst {blk['t_rst'] * 1e12:.1f} ps + "
         f"|t_offset| {abs(blk['t_offset']) * 1e12:.1f} ps (pfd_offset.sp; {sch})")
     s_on = Density(pump["f"], pump["s"])
@@ -409,12 +426,13 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
         f"squares: the timing noise of one reference cycle's comparison ({ext})")
     fig("jit_edge_buf_fs", buf["sigma"] * 1e15, f"noise_outbuf.sp: over {buf['slew'] / 1e9:.2f} V/ns, "
         f"{buf['vppd']:.3f} Vppd into 200 fF ({sch})")
-    fm = np.array([1e6])
-    fig("jit_osc_l1mhz_dbc", float(10 * np.log10(osc.l_ssb(fm, b.osc_terms)[0])),
-        f"the free-running oscillator at 1 MHz, the terms counted ({osc_src})")
-    k1 = int(np.argmin(np.abs(b.f - 1e6)))
-    fig("jit_out_l1mhz_dbc", float(10 * np.log10(b.ssb_total()[k1])), f"{est}: the output's L at 1 MHz, every "
-        f"source ({ext})")
+    if not no_osc:
+        fm = np.array([1e6])
+        fig("jit_osc_l1mhz_dbc", float(10 * np.log10(osc.l_ssb(fm, b.osc_terms)[0])),
+            f"the free-running oscillator at 1 MHz, the terms counted ({osc_src})")
+        k1 = int(np.argmin(np.abs(b.f - 1e6)))
+        fig("jit_out_l1mhz_dbc", float(10 * np.log10(b.ssb_total()[k1])), f"{est}: the output's L at 1 MHz, every "
+            f"source ({ext})")
     write_table(run, b)
     plot(run, b, at)
     return b
@@ -423,9 +441,11 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
 def write_table(run: Run, b: Budget) -> None:
     """The output's L(f) by source, dBc/Hz, one decade-tenth a row: jitter_pn.txt in the run folder."""
     idx = np.unique(np.searchsorted(b.f, np.logspace(np.log10(b.f[0]), np.log10(b.f[-1]), 37)).clip(0, b.f.size - 1))
-    lines = ["offset_hz " + " ".join(SOURCES) + " total"]
+    names = [n for n in SOURCES if n in b.ssb]
+    whole = len(names) == len(SOURCES)
+    lines = ["offset_hz " + " ".join(names) + (" total" if whole else "")]
     for k in idx:
-        vals = [b.ssb[n][k] for n in SOURCES] + [b.ssb_total()[k]]
+        vals = [b.ssb[n][k] for n in names] + ([b.ssb_total()[k]] if whole else [])
         lines.append(f"{b.f[k]:.4e} " + " ".join(f"{10 * np.log10(v):.2f}" for v in vals))
     (run.dir / "jitter_pn.txt").write_text("\n".join(lines) + "\n")
 
@@ -438,8 +458,12 @@ def plot(run: Run, b: Budget, at: str) -> None:
     fig_, ax = plt.subplots(figsize=(7, 4.2), dpi=110)
     names = {"osc": "oscillator", "pump": "pump", "div": "dividers", "r1": "R1", "buf": "output buffer"}
     for n in SOURCES:
-        ax.semilogx(b.f, 10 * np.log10(b.ssb[n]), label=f"{names[n]}: {b.jitter[n] * 1e12:.3f} ps")
-    ax.semilogx(b.f, 10 * np.log10(b.ssb_total()), "k", lw=2, label=f"total: {b.total * 1e12:.3f} ps rms")
+        if n in b.ssb:
+            ax.semilogx(b.f, 10 * np.log10(b.ssb[n]), label=f"{names[n]}: {b.jitter[n] * 1e12:.3f} ps")
+    if all(n in b.ssb for n in SOURCES):
+        ax.semilogx(b.f, 10 * np.log10(b.ssb_total()), "k", lw=2, label=f"total: {b.total * 1e12:.3f} ps rms")
+    else:
+        ax.text(0.5, 0.95, "no oscillator's term: no total", transform=ax.transAxes, ha="center", fontsize=8)
     ax.set_xlabel("offset from 5.00 GHz (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.set_title(f"output phase noise by source, model estimate, corner {run.corner}", fontsize=9)

@@ -284,7 +284,7 @@ class BudgetInputs:
 
     p, kvco: the loop (model/loop.py) and the oscillator's local gain (Hz/V); f_out: the output;
     osc: the free-running oscillator's noise (an object with terms {name: (a2, a3)} and l_ssb(f,
-    names)); pump_on: the pump's on-state output noise current density (A^2/Hz); duty: its on time
+    names)), or None where it was not measured: the other shares are given, no total; pump_on: the pump's on-state output noise current density (A^2/Hz); duty: its on time
     over the reference period; sigma_edges: each divider stage's per-edge timing noise (s);
     temp_c: the corner's temperature (R1's); sigma_buf: the output buffer's per-edge timing noise."""
 
@@ -316,9 +316,15 @@ class Budget:
 
     @property
     def total(self) -> float:
+        """The root sum of squares of every source's share; JitterError where one is missing."""
+        missing = [n for n in SOURCES if n not in self.jitter]
+        if missing:
+            raise JitterError(f"no total: the shares of {', '.join(missing)} are missing")
         return math.sqrt(sum(v * v for v in self.jitter.values()))
 
     def ssb_total(self) -> np.ndarray:
+        if any(n not in self.ssb for n in SOURCES):
+            raise JitterError("no total: a source's phase noise is missing")
         return sum(self.ssb.values())
 
 
@@ -347,17 +353,19 @@ def budget(inp: BudgetInputs, f=None) -> Budget:
     p = inp.p
     f_out = _positive("f_out", inp.f_out)
     big_l, h_hp, h_lp = transfers(p, inp.kvco, f)
-    names = osc_terms(inp.osc, inp.osc_excluded)
-    f0 = getattr(inp.osc, "f0_hz", None)
-    try:
-        f0 = float(f0)
-    except (TypeError, ValueError):
-        raise JitterError(f"the oscillator's noise names no carrier (f0_hz = {f0!r})") from None
-    if not math.isfinite(f0) or abs(f0 / f_out - 1) > 0.02:
-        raise JitterError(f"the oscillator's noise was measured at {f0!r} Hz, not at the output's {f_out:.6g} Hz")
-    l_osc = np.asarray(inp.osc.l_ssb(f, names), dtype=float)
-    if l_osc.shape != f.shape or not np.all(np.isfinite(l_osc)) or np.any(l_osc < 0):
-        raise JitterError("the oscillator's L(f) is not a finite density over the band")
+    names: list = []
+    if inp.osc is not None:
+        names = osc_terms(inp.osc, inp.osc_excluded)
+        f0 = getattr(inp.osc, "f0_hz", None)
+        try:
+            f0 = float(f0)
+        except (TypeError, ValueError):
+            raise JitterError(f"the oscillator's noise names no carrier (f0_hz = {f0!r})") from None
+        if not math.isfinite(f0) or abs(f0 / f_out - 1) > 0.02:
+            raise JitterError(f"the oscillator's noise was measured at {f0!r} Hz, not at the output's {f_out:.6g} Hz")
+        l_osc = np.asarray(inp.osc.l_ssb(f, names), dtype=float)
+        if l_osc.shape != f.shape or not np.all(np.isfinite(l_osc)) or np.any(l_osc < 0):
+            raise JitterError("the oscillator's L(f) is not a finite density over the band")
     if not isinstance(inp.pump_on, Density):
         raise JitterError("the pump's on-state density is missing")
     if not inp.sigma_edges:
@@ -366,19 +374,22 @@ def budget(inp: BudgetInputs, f=None) -> Budget:
     for name, sig in inp.sigma_edges.items():
         var_fb += _non_negative(f"edge noise of {name}", sig) ** 2
     out = Budget(f=f, f_out=f_out, osc_terms=names, sigma_fb=math.sqrt(var_fb))
-    out.ssb["osc"] = osc_output(l_osc, h_hp)
+    if inp.osc is not None:
+        out.ssb["osc"] = osc_output(l_osc, h_hp)
     out.ssb["pump"] = pump_output(gated(inp.pump_on, inp.duty, p.f_ref, f), p.icp, p.n_div, h_lp)
     out.ssb["div"] = edges_output(out.sigma_fb, p.f_ref, f_out, h_lp)
     out.ssb["r1"] = r1_output(p.r1, inp.temp_c, p.c1, p.c2, inp.kvco, h_hp, f)
     out.ssb["buf"] = buffer_output(inp.sigma_buf, f_out, f)
     for name in SOURCES:
-        out.jitter[name] = rms_jitter(f, out.ssb[name], f_out)
+        if name in out.ssb:
+            out.jitter[name] = rms_jitter(f, out.ssb[name], f_out)
     if inp.edge_noise is not None and inp.buf_noise is not None:
         l_b = {"pump": pump_output(_positive("duty", inp.duty) * inp.pump_on(f), p.icp, p.n_div, h_lp),
                "div": sampled_edges_output(inp.edge_noise, p.f_ref, f_out, h_lp, f),
                "buf": sampled_edges_output({"buf": inp.buf_noise}, f_out, f_out, np.ones(f.size), f)}
         for name, l in l_b.items():
             out.bound[name] = rms_jitter(f, l, f_out)
-        rest = [out.jitter[n] for n in SOURCES if n not in l_b]
-        out.bound["total"] = math.sqrt(sum(v * v for v in list(out.bound.values()) + rest))
+        if inp.osc is not None:
+            rest = [out.jitter[n] for n in SOURCES if n not in l_b]
+            out.bound["total"] = math.sqrt(sum(v * v for v in list(out.bound.values()) + rest))
     return out

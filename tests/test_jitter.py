@@ -290,6 +290,18 @@ def test_budget_bounds():
     assert b.bound["total"] >= b.total * 0.999
 
 
+def test_budget_without_the_oscillator_gives_no_total():
+    a = budget(inputs())
+    b = budget(inputs(osc=None))
+    assert set(b.jitter) == {"pump", "div", "r1", "buf"}
+    for n in b.jitter:
+        assert b.jitter[n] == pytest.approx(a.jitter[n], rel=1e-12)
+    with pytest.raises(JitterError):
+        b.total
+    with pytest.raises(JitterError):
+        b.ssb_total()
+
+
 def test_budget_leaves_out_vctrl_and_vdda():
     assert OSC_EXCLUDED == ("vctrl", "vdda")
     a = budget(inputs())
