@@ -456,10 +456,12 @@ def plot(run: Run, b: Budget, at: str) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt  # noqa: PLC0415
     fig_, ax = plt.subplots(figsize=(7, 4.2), dpi=110)
-    names = {"osc": "oscillator", "pump": "pump", "div": "dividers", "r1": "R1", "buf": "output buffer"}
+    names = {"osc": "oscillator", "pump": "pump", "div": "dividers and PFD edges", "r1": "R1",
+             "buf": "output buffer"}
+    colours = {"osc": "C0", "pump": "C1", "div": "C2", "r1": "C3", "buf": "C4"}
     for n in SOURCES:
         if n in b.ssb:
-            ax.semilogx(b.f, 10 * np.log10(b.ssb[n]), label=f"{names[n]}: {b.jitter[n] * 1e12:.3f} ps")
+            ax.semilogx(b.f, 10 * np.log10(b.ssb[n]), colours[n], label=f"{names[n]}: {b.jitter[n] * 1e12:.3f} ps")
     if all(n in b.ssb for n in SOURCES):
         ax.semilogx(b.f, 10 * np.log10(b.ssb_total()), "k", lw=2, label=f"total: {b.total * 1e12:.3f} ps rms")
     else:
