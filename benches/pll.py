@@ -69,8 +69,8 @@ steps with its frequencies corrected for the trapezoidal rule (benches/corner.py
     (benches/logic/api.py), two simulations at once, the start-up time assumed at the osc_start
     row's 1000 ns limit;
  6. jitter_rms_ps and each source's share (model/jitter.py at the 5.00 GHz lock point, the sampled
-    loop of step 3): the pump's, the dividers' and the output buffer's block noise as jobs beside
-    steps 1-2, the free-running oscillator's (benches/oscnoise.py) last and alone
+    loop of step 3): the pump's, the detector's, the dividers' and the output buffer's block noise
+    as jobs beside steps 1-2, the free-running oscillator's (benches/oscnoise.py) last and alone
     (benches/blocknoise.py).
 """
 
