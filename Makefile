@@ -93,3 +93,10 @@ results:
 # about half an hour): docs/crossings.md
 crossings: deps
 	$(PYTHON) benches/crossings/run.py
+
+# the oscillator's phase noise at the slow corner (bench pn: an estimate from the ISF and .noise, with
+# each source's share) and its plot by source, docs/img/pn_slow.png (about 6 minutes)
+.PHONY: pn
+pn: deps
+	$(SIGNOFF) sim signoff/ebepll.toml pn --corner slow --out build/pn_slow
+	cp build/pn_slow/spec/pn/slow/pn.png docs/img/pn_slow.png
