@@ -14,8 +14,8 @@ its coil, bias and next-stage loads), at the run's corner and temperature, band 
 at v_ctrl by the bench's source. What runs (pll.run_jobs: two ngspice processes at once at most):
 
  1. the bias block's operating point (stand-in for the transients, StackRun.bias_op);
- 2. the ISF: two transients at 1 ps steps (200 a cycle), each a 20 ns run-in and then 24 charge
-    kicks of KICK_Q (10 fC, about 1.4 % of a tank node's charge swing at slow), 4 ns apart: tank_p
+ 2. the ISF: two transients at 1 ps steps (200 a cycle), each a 25 ns run-in and then 24 charge
+    kicks of KICK_Q (10 fC, about 1.4 % of a tank node's charge swing at slow), 5 ns apart: tank_p
     and vt in one, tank_n and ctap in the other, each node's kicks planned at spread phases, and
     two of them on each tank node again at twice the charge (the linearity check). Each kick's
     phase shift is read from the tank's rising zero crossings once the amplitude has relaxed
@@ -81,16 +81,18 @@ DECKS = ROOT / "benches" / "pn"
 # ---- the ISF transients
 KICK_Q = 10e-15              # C a kick: ~1.4 % of a tank node's q_max (2.06 pF x 0.35 V at slow)
 KICK_EDGE, KICK_FLAT = 2e-12, 2e-12   # trapezoid: the charge is I x (EDGE + FLAT)
-T_RUNIN = 20e-9              # before the first kick (the tank and its slow nodes settled: the
+T_RUNIN = 25e-9              # before the first kick (the tank and its slow nodes settled: the
                              # frequency moves < 3 kHz/ns by then at slow)
-GAP = 4e-9                   # from kick to kick
-RELAX = 2e-9                 # after a kick, left out of the phase fit (amplitude relaxed: the
-                             # shift read 2 and 4 ns after agreed within 1 % of the peak, slow)
+GAP = 5e-9                   # from kick to kick
+RELAX = 3e-9                 # after a kick, left out of the phase fit: the amplitude has relaxed
+                             # within 0.1 %, and a shift read 3 ns after moves < 1 % by 8 ns (at
+                             # tt a vt kick's shift still grew 1-2 % from 2 to 3 ns after it)
 LEAD = 3e-9                  # unkicked record before the first kick in the fit
 TAIL = 10e-9                 # after the last kick (its shift read again LATE after it)
 LATE = 8e-9
 TMAX_ISF = 1e-12             # 200 steps a cycle (phase)
-FIT_DEGREE = 5               # the unkicked oscillation's drift over the record (Legendre degree)
+FIT_DEGREE = 7               # the unkicked oscillation's drift over the record (Legendre degree:
+                             # 5 left 1.1 fs rms of residual at tt, 7 leaves 0.2-0.4 fs)
 # kicks a node and harmonics of its fitted ISF: (node, kicks, harmonics, phase offset in cycles)
 PLAN = {"a": [("tank_p", 12, 4, 0.0), ("vt", 10, 3, 0.05)],
         "b": [("tank_n", 12, 4, 0.0), ("ctap", 10, 3, 0.05)]}
