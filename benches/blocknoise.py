@@ -32,9 +32,8 @@ and the PFD's dynamic inner nodes (no static operating point at their crossing).
 
 `figures` puts them through the budget at the lock point (model/jitter.py, the sampled loop of the
 same run's blocks) and prints jitter_rms_ps and each source's share jitter_<source>_ps, each with
-the runs that made its densities. Where benches/oscnoise.py is not in the tree it prints the other
-shares and no jitter_rms_ps (the row then has no value, as signoff/pending says); any failed or
-garbled simulation stops the bench once the model bench's other figures are printed. Every one is a model estimate from block .noise: the transients
+the runs that made its densities; any failed or garbled simulation stops the bench once the model
+bench's other figures are printed. Every one is a model estimate from block .noise: the transients
 here are noiseless and no jitter is read from them.
 """
 
@@ -284,19 +283,10 @@ def buffer_edge(run: Run, swing: float, f_out: float) -> dict:
     return dict(sigma=sig, slew=s_rate, vppd=vppd, f=f, s=s)
 
 
-class NoOscillator:
-    """benches/oscnoise.py is not in the tree: the budget gives the other shares and no total."""
-
-    def __init__(self, why: str):
-        self.why = why
-
-
 def oscillator(run: Run, code: int, v_ctrl: float):
-    """The free-running oscillator's phase noise at the lock point (benches/oscnoise.py); a
-    NoOscillator where that module is not in the tree (any other failure raises)."""
-    if not (ROOT / "benches" / "oscnoise.py").is_file():
-        return NoOscillator("benches/oscnoise.py (the phase-noise bench's oscillator_noise) is not in the tree")
-    import oscnoise  # noqa: PLC0415  (the phase-noise bench's module)
+    """The free-running oscillator's phase noise at the lock point (benches/oscnoise.py, the pn
+    bench's estimate; two ngspice processes: the job runs alone, after the others)."""
+    import oscnoise  # noqa: PLC0415  (imports pll, which imports this module)
     return oscnoise.oscillator_noise(run, code, v_ctrl, "jit_osc")
 
 
@@ -360,12 +350,11 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
     ext = f"{stack_view(run.netlist.read_text())} stack, other cells schematic, corner {run.corner}"
     f_out = p.n_div * p.f_ref
     pump, buf, osc = res["jit_pump"], res["jit_buf"], res["jit_osc"]
-    no_osc = osc.why if isinstance(osc, NoOscillator) else None
     div = {**res["jit_div"], **{k: v for k, v in res["jit_pfd"].items() if k != "_meta"}}
     meta = res["jit_div"]["_meta"]
     edges = STAGES + PFD_EDGES
     duty = (blk["t_rst"] + abs(blk["t_offset"])) * p.f_ref
-    inp = BudgetInputs(p=p, kvco=main["kvco"], f_out=f_out, osc=None if no_osc else osc,
+    inp = BudgetInputs(p=p, kvco=main["kvco"], f_out=f_out, osc=osc,
                        pump_on=Density(pump["f"], pump["s"], "the pump's on-state noise"), duty=duty,
                        sigma_edges={st: div[st]["sigma"] for st in edges}, temp_c=run.temp,
                        sigma_buf=buf["sigma"],
@@ -379,7 +368,7 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
           f"{main['kvco'] / 1e6:.0f} MHz/V, {p.c2 * 1e12:.3f} pF on vctrl, Icp {p.icp * 1e6:.1f} uA, loop delay "
           f"{p.t_loop * 1e12:.0f} ps)")
     est = "model estimate from block .noise (no transient noise; the reference taken as clean)"
-    osc_src = no_osc or getattr(osc, "source", "?")
+    osc_src = osc.source
     srcs = {
         "osc": f"the free-running oscillator's L(f) (benches/oscnoise.py: {osc_src}; terms "
                f"{', '.join(b.osc_terms)}), high-passed by the sampled loop",
@@ -392,21 +381,15 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
               f"Kvco, |1/(1+L)|^2",
         "buf": f"noise_outbuf.sp (its noise at its crossing over its slew), white an edge, unfiltered",
     }
-    if no_osc:
-        # no total and no oscillator's share: the row reads no value (signoff/pending says why)
-        print(f"jitter budget: no jitter_rms_ps: {no_osc}", file=sys.stderr)
-        run.note(f"jitter budget: no jitter_rms_ps: {no_osc}; the other shares printed")
-    else:
-        fig("jitter_rms_ps", b.total * 1e12, f"{est}: the root sum of squares of the shares below, 10 kHz-40 MHz, "
-            f"at {at} ({ext})")
+    fig("jitter_rms_ps", b.total * 1e12, f"{est}: the root sum of squares of the shares below, 10 kHz-40 MHz, "
+        f"at {at} ({ext})")
     for name in SOURCES:
         if name in b.jitter:
             fig(f"jitter_{name}_ps", b.jitter[name] * 1e12, f"{est}: {srcs[name]} ({ext})")
-    if not no_osc:
-        fig("jitter_bound_ps", b.bound["total"] * 1e12, f"{est}, a bound: as jitter_rms_ps but the pump's on-state "
-            f"density times the duty ({b.bound['pump'] * 1e12:.3f} ps) and each edge's noise voltage read at its "
-            f"crossings, its slow part kept in band (dividers {b.bound['div'] * 1e12:.3f} ps, buffer's rising edges "
-            f"{b.bound['buf'] * 1e12:.3f} ps) ({ext})")
+    fig("jitter_bound_ps", b.bound["total"] * 1e12, f"{est}, a bound: as jitter_rms_ps but the pump's on-state "
+        f"density times the duty ({b.bound['pump'] * 1e12:.3f} ps) and each edge's noise voltage read at its "
+        f"crossings, its slow part kept in band (dividers {b.bound['div'] * 1e12:.3f} ps, buffer's rising edges "
+        f"{b.bound['buf'] * 1e12:.3f} ps) ({ext})")
     fig("jit_duty", duty, f"the pump's on time over the reference period: t_rst {blk['t_rst'] * 1e12:.1f} ps + "
         f"|t_offset| {abs(blk['t_offset']) * 1e12:.1f} ps (pfd_offset.sp; {sch})")
     s_on = Density(pump["f"], pump["s"])
@@ -426,13 +409,12 @@ def figures(run: Run, fig, res: dict, blk: dict, main: dict, p) -> Budget:
         f"squares: the timing noise of one reference cycle's comparison ({ext})")
     fig("jit_edge_buf_fs", buf["sigma"] * 1e15, f"noise_outbuf.sp: over {buf['slew'] / 1e9:.2f} V/ns, "
         f"{buf['vppd']:.3f} Vppd into 200 fF ({sch})")
-    if not no_osc:
-        fm = np.array([1e6])
-        fig("jit_osc_l1mhz_dbc", float(10 * np.log10(osc.l_ssb(fm, b.osc_terms)[0])),
-            f"the free-running oscillator at 1 MHz, the terms counted ({osc_src})")
-        k1 = int(np.argmin(np.abs(b.f - 1e6)))
-        fig("jit_out_l1mhz_dbc", float(10 * np.log10(b.ssb_total()[k1])), f"{est}: the output's L at 1 MHz, every "
-            f"source ({ext})")
+    fm = np.array([1e6])
+    fig("jit_osc_l1mhz_dbc", float(10 * np.log10(osc.l_ssb(fm, b.osc_terms)[0])),
+        f"the free-running oscillator at 1 MHz, the terms counted ({osc_src})")
+    k1 = int(np.argmin(np.abs(b.f - 1e6)))
+    fig("jit_out_l1mhz_dbc", float(10 * np.log10(b.ssb_total()[k1])), f"{est}: the output's L at 1 MHz, every "
+        f"source ({ext})")
     write_table(run, b)
     plot(run, b, at)
     return b

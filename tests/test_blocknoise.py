@@ -109,10 +109,3 @@ def test_a_failed_job_fails_the_budget():
         bn.figures(run, print, {"jit_pump": {}, "jit_div": {}, "jit_pfd": {}, "jit_buf": {}}, {}, {}, None)
     job = bn._kept(lambda r: bn.read_spectrum(CASES / "garbled.txt"))
     assert isinstance(job({}), bn.Failed)
-
-
-def test_no_oscillator_module_is_told_apart(tmp_path, monkeypatch):
-    # where benches/oscnoise.py is not in the tree the budget runs without its term (no total)
-    monkeypatch.setattr(bn, "ROOT", tmp_path)
-    got = bn.oscillator(SimpleNamespace(), 8, 0.98)
-    assert isinstance(got, bn.NoOscillator) and "oscnoise.py" in got.why
