@@ -1,0 +1,24 @@
+# Planted fault: the filter's C1 written with mult= (a fault that moves a row of the model)
+
+**The fault** (`tests/faults/lpf_c1_mult.patch`, a deliberate test bug): in `design/lpf.spice` C1
+is written `mult=6` where `m=6` was meant. The kit's MIM subcircuit takes `mult` only into its
+mismatch term, and ngspice builds a single copy (docs/notes/kit-mult-ignored.md). C1 is then one
+28.65 um square, not six. Its row is phase_margin (model bench).
+
+**Seen** (run fault_model_tt: `signoff sim signoff/ebepll.toml model --corner tt` on a patched copy,
+tt, 27 C, extracted stack, other cells schematic, commit 5616617 patched): the bench ran to its end
+in 6.3 min wall. lpf_ac.sp read C1 1.672 pF (9.966 pF clean, sign-off run Y); R1 26.43 kOhm and C2
+0.052 pF as before. With the zero at 1/(2 pi R1 C1) = 3.6 MHz, above the crossover, the sampled
+loop's margin at the four lock points was 15.7-17.4 deg (52.3-53.9 deg clean, run Y), and bw 2.11-2.31 MHz
+(1.72-1.94 MHz clean). Rows at tt: phase_margin missed (15.7 deg, at least 50); bw_low, bw_high,
+cold_lock (26.9 us) and temp_hold (165 K) still met.
+
+**The waveform behind it:** the model's phase error after a 200 ps step at code 8, 5.00 GHz, with
+this run's tables (replayed through benches/pll.py's step_response). It rings at ~2.3 MHz: down to
+-161 ps, back up to +64 ps, and within 20 ppm only after 1.93 us (settle_200ps_us). With C1 at
+9.97 pF it undershoots once to -68 ps and settles in 0.76 us (0.763 us in run Y).
+
+**At slow and fast** the model bench stops before its loop figures, patched or not (signoff/pending:
+phase_margin has no value there), so the fault's catch is at tt. A fault reruns its row at every
+corner: three model benches. In sign-off run Y the bench stopped after 7.8 min at slow and 8.7 min
+at fast.
