@@ -3,7 +3,7 @@
 **The fault** (`tests/faults/lpf_c1_mult.patch`, a deliberate test bug): in `design/lpf.spice` C1
 is written `mult=6` where `m=6` was meant. The kit's MIM subcircuit takes `mult` only into its
 mismatch term, and ngspice builds a single copy (docs/notes/kit-mult-ignored.md). C1 is then one
-28.65 um square, not six. Its row is phase_margin (model bench).
+28.65 um square, not six. Its row is phase_margin_typ (model bench, tt).
 
 **Seen** (run fault_model_tt: `signoff sim signoff/ebepll.toml model --corner tt` on a patched copy,
 tt, 27 C, extracted stack, other cells schematic, commit 5616617 patched): the bench ran to its end
@@ -18,7 +18,11 @@ this run's tables (replayed through benches/pll.py's step_response). It rings at
 -161 ps, back up to +64 ps, and within 20 ppm only after 1.93 us (settle_200ps_us). With C1 at
 9.97 pF it undershoots once to -68 ps and settles in 0.76 us (0.763 us in run Y).
 
-**At slow and fast** the model bench stops before its loop figures, patched or not (signoff/pending:
-phase_margin has no value there), so the fault's catch is at tt. A fault reruns its row at every
-corner: three model benches. In sign-off run Y the bench stopped after 7.8 min at slow and 8.7 min
-at fast.
+**Why phase_margin_typ, not phase_margin:** a fault reruns its row at every corner the row holds.
+At slow and fast the model bench stops before its loop figures, patched or not (signoff/pending:
+phase_margin has no value there). In the faults check of 2026-12-22 (`signoff run
+signoff/ebepll.toml --only faults`) the patched copy's phase_margin item read "error: 2 of 3 runs
+gave no value" (the bench's BenchError at slow), the 15.7 deg at tt not shown; the clean item is
+open for the same reason, and a crash is no catch. phase_margin_typ holds the same 50 deg at tt
+alone, as lock_typ does the loop's lock: met at 52.3 deg clean, missed at 15.7 deg under the fault.
+It costs one model bench at tt instead of three.
