@@ -73,7 +73,8 @@ class DivideCheck:
     phase_pp_deg: float        # peak-to-peak of that phase over the window (unwrapped)
     ratio: float               # tank edges per divided edge over the window (2 when dividing)
     reason: str                # why it is not locked ("" when locked)
-    drift_deg: float = float("nan")   # mean phase over the window's last tenth minus its first (settling)
+    drift_deg: float = float("nan")   # mean phase over the window's last tenth minus its first (settling);
+                                      # read only where the window counts 1:2 (nan elsewhere)
 
 
 def _tank_reference(tank_edges, t_from, t_to) -> np.ndarray:
@@ -133,17 +134,19 @@ def _check(tank_edges, div_edges, t_from, t_to, r15: bool, bound_deg: float) -> 
     # net whole divided cycles gained or lost: the excess's drift in units of two tank periods
     slips = int(np.round((e[-1] - e[0]) / 2.0))
     pp = float(180.0 * (e.max() - e.min()))
-    if r15:
-        drift = phase_drift(dv, e, a, b)
     ang = 2 * np.pi * np.mod(phi, 1.0)
     phase = float(0.5 * (np.degrees(np.angle(np.mean(np.exp(1j * ang)))) % 360.0))
     ratio = float((phi[-1] - phi[0]) / (dv.size - 1))
+    # the 1:2 count first: a point that does not count 1:2 does not divide, and its phase drift is
+    # left unread (nan), so that a bench never takes it for a point still settling and runs it again
     if n_tank != 2 * (dv.size - 1):
         return unlocked(f"{n_tank} tank edges for {dv.size - 1} divided periods (a 1:2 count needs "
                         f"{2 * (dv.size - 1)})", n_tank, slips, phase, pp, ratio)
     if gaps.max() > 2.5 or gaps.min() < 1.5:
         return unlocked(f"a divided period of {gaps.max() if gaps.max() > 2.5 else gaps.min():.3f} tank "
                         "periods", n_tank, slips, phase, pp, ratio)
+    if r15:
+        drift = phase_drift(dv, e, a, b)
     if r15 and pp > bound_deg:
         return unlocked(f"the phase to every second tank edge moves {pp:.2f} degrees peak to peak "
                         f"(bound {bound_deg:g})", n_tank, slips, phase, pp, ratio)

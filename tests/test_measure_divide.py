@@ -91,6 +91,9 @@ def test_beat_shorter_than_the_window_reads_unlocked():
     assert not r.locked
     assert abs(r.slips) >= 1
     assert "tank edges for" in r.reason
+    # the count is judged first: a point that does not count 1:2 has no drift read (a bench must
+    # not take it for one still settling and run it again)
+    assert math.isnan(r.drift_deg)
 
 
 def test_slow_beat_with_no_whole_slip_reads_unlocked():
@@ -100,6 +103,9 @@ def test_slow_beat_with_no_whole_slip_reads_unlocked():
     assert not r.locked and r.slips == 0
     assert r.phase_pp_deg > 2 * PHASE_BOUND_DEG
     assert "peak to peak" in r.reason
+    # it counts 1:2, so its drift is read: the creep toward the bottleneck, the bench's cue that the
+    # window may not be settled
+    assert math.isfinite(r.drift_deg) and abs(r.drift_deg) > 1.0
     # the plain count cannot see it: that is why a short plateau's count is not R15
     assert count_ratio(tank_edges(), d, A, B).locked
 
