@@ -4,7 +4,7 @@
 lock point (vctrl 0.956 V) the pump's static up current is 93.98 uA at trim code 4 against 106.13 uA
 down, -11.5 %; the trim's top code 7 reaches 98.79 uA, -6.9 % (trim_lock.sp). The trim search
 walked 4, 5, 6, 7 and stopped at the range's end: -93.6, -95.1, -96.8, -98.8 dBc. Sample 2 and
-the corners trim to within -1.0 ... -0.1 % at code 4 and choose code 3 by the spur. The
+the corners read -1.2 ... -0.1 % at code 4 and choose code 3 by the spur. The
 architecture's spur budget assumes an imbalance of at most 2 % after trim.
 
 **Cause:** the trim spans -7.1 ... +3.8 % of the down current in 1.6 % steps about code 4 (tt); the
