@@ -48,3 +48,43 @@ def test_missing_figures_or_log_stop_it(tmp_path, values, with_log):
     out = tmp_path / "results.md"
     assert generate(run, out).returncode != 0
     assert not out.exists()
+
+
+def _results_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("results", ROOT / "benches/results.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_datasheet_rows_take_values_then_printed_figures_and_mark_open():
+    res = _results_module()
+    rows = {"bank_top": {"name": "bank_top", "figure": "vco.f_top_ghz", "min": 5.0, "unit": "GHz",
+                         "at": {"temp": [-40, 125]}},
+            "power": {"name": "power", "figure": "loop.power_mw", "max": 36, "unit": "mW", "corners": ["tt"]}}
+    values = {"power": {"tt": "23.74"}}
+    # bank_top has no recorded value (its bench stopped at slow, 125 C): the printed figures stand in
+    figs = {"vco": {"f_top_ghz": {"tt temp=-40": "5.675", "tt temp=125": "5.284", "slow temp=-40": "5.895"}}}
+    out = res.datasheet_rows(rows, values, figs, {"bank_top"}, "SIGNOFF OPEN", "run Z", ["tt", "slow", "fast"])
+    bank = [ln for ln in out if ln.startswith("| bank_top |")][0]
+    assert "5.675 (-40 °C); 5.284 (125 °C)" in bank
+    assert "5.895 (-40 °C); no value (125 °C)" in bank
+    assert bank.rstrip().endswith("| open |")
+    assert "extracted stack" in bank and ">= 5 GHz" in bank
+    pw = [ln for ln in out if ln.startswith("| power |")][0]
+    assert "| 23.74 | — | — | met |" in pw
+    # a verdict that is not OPEN or PASS marks nothing met
+    out = res.datasheet_rows(rows, values, figs, set(), "SIGNOFF FAIL", "run Z", ["tt", "slow", "fast"])
+    assert [ln for ln in out if ln.startswith("| power |")][0].endswith("|  |")
+
+
+def test_datasheet_markers_must_be_there_once(tmp_path):
+    res = _results_module()
+    page = tmp_path / "datasheet.md"
+    page.write_text("# sheet\n" + res.BEGIN + "\nold\n" + res.END + "\ntail\n")
+    res.write_datasheet(page, [res.BEGIN, "new", res.END])
+    assert page.read_text() == "# sheet\n" + res.BEGIN + "\nnew\n" + res.END + "\ntail\n"
+    page.write_text("# sheet without markers\n")
+    with pytest.raises(SystemExit):
+        res.write_datasheet(page, [res.BEGIN, "new", res.END])

@@ -17,12 +17,12 @@ at the named corner only; "to come" means nothing has been run for it yet.
 | R7 | Start-up was timed, not observed, and every bench started from .ic. Fix: START leaves on a counted window; a power-up bench (osc_start). | `rtl/pll_ctrl.sv` (START leaves on a window within ±25 %, FAIL after 8); the logic bench's cases `osc_late` and `osc_dead` (model, commit 9f8aaba). The startup bench (osc_start at every corner and both temperature ends): see R11. |
 | R8 | No headroom for the ILFD at ss, 1.71 V, −40 °C. Fix: ring gates AC-coupled and biased at ctap. | `design/stack.spice` (AC-coupled ring gates biased at ctap); `make headroom` prints the stack's node voltages at tt. The slow corner at −40 °C comes with the corner work. |
 | R9 | The ILFD's centre follows the code, not the corner; its bench could pass on one good code. Fix: every code whose band touches 4.70–5.10 GHz, across its window, both temperatures. | The ilfd bench (`benches/ilfd.py`): every code whose band touches 4.70–5.10 GHz at both ends and the middle of its window, at tt, slow and fast and both temperature ends, each point judged by R15's check; in the sign-off run of 7c3863f (run T) every tested point divided, ilfd_low 4.53–4.63 GHz and ilfd_high 5.13–5.36 GHz over the six places; ilfd_high at fast, 125 °C (5.090 GHz in the run of 0b0c2d3, where the band ended) closed by smaller injection capacitors (`docs/notes/ilfd-high-fast-hot.md`). The loop bench's tuning points are checked by the same measure. |
-| R10 | The loop bench only stopped on success, and model_match compared different starts. Fix: tstop fixed before the run, figures at tstop, the release state measured and given to the model. | `benches/pll.py` (tstop = release + 3 × the model's settling time + ten reference cycles, set before the run; every figure printed at tstop; the model started from the measured release state: the filter's voltages as means over the last feedback period, the oscillator's frequency and the feedback's phase, and the loop's static offset from `benches/loop/pfd_offset.sp`, `docs/notes/loop-model-start.md`); `tests/test_measure_compare.py` reads a known 30 % difference as over 20 %. model_match at tt, slow and fast: README. The planted fault whose loop does not lock comes with the faults. |
+| R10 | The loop bench only stopped on success, and model_match compared different starts. Fix: tstop fixed before the run, figures at tstop, the release state measured and given to the model. | `benches/pll.py` (tstop = release + 3 × the model's settling time + ten reference cycles, set before the run; every figure printed at tstop; the model started from the measured release state: the filter's voltages as means over the last feedback period, the oscillator's frequency and the feedback's phase, and the loop's static offset from `benches/loop/pfd_offset.sp`, `docs/notes/loop-model-start.md`); `tests/test_measure_compare.py` reads a known 30 % difference as over 20 %. model_match at tt, slow and fast: README. The planted fault whose loop does not lock, `tests/faults/loop_fb_divider_clock.patch` (the feedback chain's second TSPC stage clocked from cml2cmos's output: a divide by 16), makes the loop bench print freq_err_ppm 999 538 at tstop, not a time-out (`signoff sim` run fault_loop_tt at tt on a patched copy, 6.4 min, extracted stack); its [[fault]] entry aims it at lock_typ. The rows `loop_count` and `loop_correction_sign` judge the transistor pass's own count and correction sign at every corner, which the settling run's own wiring of the detector and pump cannot see. |
 | S1 | `lockdet` sampled up OR dn at the reference only: a feedback edge that leads the reference is cleared by the reset that follows the reference, so a loop railed fast (vctrl at its low rail, 140 MHz reference) read clean in ~89 % of its beat and asserted lock. Fix: `fb` is a port of `lockdet`; up is sampled at the delayed reference, dn at the delayed feedback, lk only when both are low. | `design/lockdet.spice`; `benches/lockdet.sp`: a feedback edge 1.5 ns early reads unclean (`lk_fb_early_1500ps` ≈ 0) at tt, slow and fast, and the project's own row `lockdet_fb_leads` holds it. The plant of the logic bench models both samples as `lockdet` takes them (`model/plant.py`). |
 | S2 | After a lost reference returns, the sequencer was still in LOCKED: the first synchronised clock cleared the watchdog and `lock` rose with the oscillator far off, before any reacquisition. Fix: the watchdog clears the lock qualification asynchronously too, and a returning clock leaves LOCKED for reacquisition and 64 new clean cycles. | `rtl/pll_ctrl.sv`: the watchdog clears the lock flag and the qualification asynchronously; the logic bench's case `ref_returns`: lock rises 1.15 µs after the reference returns, after 64 new clean cycles (model, commit 9f8aaba). |
 | R11 | The stack's tail started too slowly for osc_start: its gate filter (28.8 kΩ into ~15–20 pF) and the 25 µA diode put 90 % of the swing 1.5–2 µs after the bias was up, and a bench that steps the supplies would pass falsely. Fix: bypass the tail filter and boost the diode while the bias block's `stup` is high; a bench that ramps the supplies with `en` and takes the time after which the swing stays ≥ 90 % of final. | `design/stack.spice` (bypass switch on `stup`), `design/bias.spice` (8 × i_vco into the diode while `stup` is high); the startup bench (`benches/startup.py`: supplies, `en` and vctrl ramped from 0, seeded noise, the final swing judged settled from the record and from a steady run): `start_ns` 173–357 ns at tt, slow and fast at −40 and 125 °C (the sign-off run of commit 7c3863f, run T, schematic: `docs/results.md`; `docs/notes/startup-tail-filter.md`, `startup-bench-cost.md`), against 1782 ns before the bypass. |
 | R12 | A locked loop lost lock after a few tens of kelvin of warming (−2.3 MHz/K at code 7, tt). Fix: track the drift while locked. | Tracking (`docs/notes/loop-temperature-tracking.md`): `vwin` flags vctrl near either end of its window and `rtl/pll_ctrl.sv` steps the code toward the middle while locked; the vco bench prints `drift_mhz_per_k` at the 5.00 GHz lock point at every corner and both ends; the project row `temp_hold` (model bench: calibrated at one end of −40..125 °C, swept to the other, the controller's RTL around the plant with the corner's tables at both ends) asks for the whole 165 K: held at tt, slow and fast in the sign-off run of 7c3863f (run T; 112.95 K at slow in the run of 0b0c2d3): each tracking step raises the pump's `boost` (twice Icp for 128 clock cycles) so that the step's phase hit (511–539 ps at slow, 303–430 ps at tt and fast, model bench runs of 2026-12-21) stays inside the lock detector's clean window, which the model bench now measures at each temperature (0.65–1.11 ns; `docs/notes/model-temp-hold-slow.md`, `docs/notes/logic-tracking-phase-hit.md`, `docs/notes/lockdet-window-model.md`); the logic bench's sweeps check the boost at each step; drift −1.96 to −2.86 MHz/K (run T: `docs/results.md`). |
-| R13 | `va` was a divider of vdda (~17 nV/√Hz at 1 MHz, ~125 MHz/V of supply pushing) and the tail filter added tail-current noise. Fix: `va` from the bias block's reference, buffered and filtered as `vvar`; the tail filter's corner well below 1 MHz. | `design/bias.spice` (`va` buffered from the reference string; its noise 2.5–4.1 nV/√Hz at 1 MHz at tt and the crossing corners, `docs/crossings.md`); the vco bench prints `push_vdda_mhz_per_v` and the tuning sensitivities `kvvar_mhz_per_v`, `kva_mhz_per_v`, `ktail_mhz_per_ma` at the 5.00 GHz lock point at every corner and both ends (`docs/results.md`). Their product with each node's `.noise` comes with the pn bench. |
+| R13 | `va` was a divider of vdda (~17 nV/√Hz at 1 MHz, ~125 MHz/V of supply pushing) and the tail filter added tail-current noise. Fix: `va` from the bias block's reference, buffered and filtered as `vvar`; the tail filter's corner well below 1 MHz. | `design/bias.spice` (`va` buffered from the reference string; its noise 2.5–4.1 nV/√Hz at 1 MHz at tt and the crossing corners, `docs/crossings.md`); the vco bench prints `push_vdda_mhz_per_v` and the tuning sensitivities `kvvar_mhz_per_v`, `kva_mhz_per_v`, `ktail_mhz_per_ma` at the 5.00 GHz lock point at every corner and both ends (`docs/results.md`). The pn bench (`benches/pn.py`, `benches/oscnoise.py`) adds each bias node's share, its sensitivity on 30 ns plateaus times its `.noise` density as loaded: at slow, 125 °C (run pn_slow, `make pn`, extracted stack, an estimate) vctrl −112.1, va −128.2, the tail −127.2, vvar −134.7 dBc/Hz at 1 MHz beside the tank's −114.9; vdda's −112.2 for an assumed 20 nV/√Hz on the supply, printed apart (`docs/img/pn_slow.png`). The vco bench's 12 ns plateaus read kvvar and kva 30–40 % low (`docs/notes/pn-sensitivity-plateaus.md`, listed in `signoff/pending`). |
 | R14 | Phase margin was the continuous-time G(s) (≈ 3° high), and C2 was taken at one point with the tank still. Fix: bandwidth and margin from the sampled loop with the measured delays; the capacitance on vctrl at each lock point with the tank oscillating. | `model/loop.py` (the sampled loop L(z) with the measured divider and detector delays); `tests/test_model.py::test_sampled_second_order_loop_known_answer` and the three tests after it (a known sampled second-order loop); the model bench prints `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` over every lock point of both references, each lock point's capacitance on vctrl from the vctrl source's step charge with the tank oscillating (`docs/notes/model-sampled-margin.md`). In the sign-off run of 7c3863f (run T): bandwidth 2.11–2.88 MHz, margin ≥ 51.8° over every lock point of both references at tt, slow and fast (`docs/results.md`). |
 | R15 | "Divides by exactly 2" was ±0.5 % over 12 ns, which a divider slipping every 100–300 ns passes. Fix: over ≥ 100 ns once settled, exactly one divided edge per two tank edges and a constant phase to every second tank edge. | `measure/divide.py` (`check_divide`); `tests/test_measure_divide.py` (a slow beat with no whole slip, one slip in 200 ns both ways, a constant frequency error, other ratios and a stopped divider read unlocked; too short a window raises); the ilfd bench (`benches/ilfd.py`) at both ends and the middle of every code whose band touches 4.70–5.10 GHz, and the loop bench's tuning, use it. In the sign-off run of 7c3863f (run T) every tested point divided at every corner and both ends; ilfd_high reads 5.130 GHz at fast, 125 °C, where the band's top now is (`docs/notes/ilfd-high-fast-hot.md`). |
 | R8 case | The ILFD's headroom at ss, 1.71 V, −40 °C had not been run. | `signoff sim signoff/ebepll.toml headroom --corner slow --at temp=-40` (schematic, 2026-12-21, commit 977cd1b's design files): stack current 3.84 mA, tail Vds 0.264 V, ctap 0.776 V, ring sources 0.122 V, tank 0.408 V single-ended peak (at tt: 5.62 mA, 0.404 V, 0.754 V, 0.134 V, 0.476 V; at slow, 125 °C: 5.58 mA, 0.249 V, 0.822 V, 0.142 V, 0.363 V). The ILFD's division there is the ilfd bench's at slow, −40 °C (`docs/results.md`). The tail's 0.25–0.26 V of Vds at slow is its least margin. |
