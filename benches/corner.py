@@ -127,12 +127,14 @@ class Run:
             self.log.write(text + "\n")
             self.log.flush()
 
-    def deck(self, template: str, name: str, **subs) -> Path:
-        text = (DECKS / template).read_text()
+    def deck(self, template: str, name: str, *, folder: Path = DECKS, **subs) -> Path:
+        """A deck template of `folder` (benches/loop/ by default) with its @KEYS@ filled, written to
+        the run folder; a key left unfilled outside a comment line raises."""
+        text = (folder / template).read_text()
         subs = {"HEADER": str(self.header), "NETLIST": str(self.netlist), "VDD": repr(self.vdd), **subs}
         for key, val in subs.items():
             text = text.replace(f"@{key}@", str(val))
-        left = re.findall(r"@[A-Z0-9]+@", "\n".join(l for l in text.splitlines() if not l.startswith("*")))
+        left = re.findall(r"@[A-Z0-9_]+@", "\n".join(l for l in text.splitlines() if not l.startswith("*")))
         if left:
             raise BenchError(f"{template}: unfilled {sorted(set(left))}")
         path = self.dir / name

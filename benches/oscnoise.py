@@ -238,20 +238,6 @@ def device_group(device: str, groups: dict) -> str:
 
 # ---------------------------------------------------------------------- decks
 
-def fill(template: str, run: corner.Run, name: str, **subs) -> Path:
-    """A deck of benches/pn/ with its @KEYS@ filled, written to the run folder."""
-    text = (DECKS / template).read_text()
-    subs = {"HEADER": str(run.header), "NETLIST": str(run.netlist), "VDD": repr(run.vdd), **subs}
-    for key, val in subs.items():
-        text = text.replace(f"@{key}@", str(val))
-    left = re.findall(r"@[A-Z0-9_]+@", "\n".join(l for l in text.splitlines() if not l.startswith("*")))
-    if left:
-        raise BenchError(f"{template}: unfilled {sorted(set(left))}")
-    path = run.dir / name
-    path.write_text(text)
-    return path
-
-
 def noise_freqs(f0: float) -> np.ndarray:
     """The phase decks' frequencies: F_LO, then F_LO + h (f0 - F_LO) for h = 1..N_HARM."""
     return F_LO + np.arange(N_HARM + 1) * (f0 - F_LO)
@@ -524,8 +510,9 @@ class Estimate:
         """Noise on vctrl from the filter's R1 and the pump with its switches off, the stack's wells
         as the capacitance measured on vctrl (benches/pn/vctrl_noise.sp)."""
         name = f"{self.tag}_vctrlnoise"
-        deck = fill("vctrl_noise.sp", self.run, name + ".sp", VCTRL=f"{self.v:.4f}", CWELL=f"{c_well:.6e}",
-                    F1=f"{min(F_BIAS):.6e}", F2=f"{max(F_BIAS):.6e}", OUT=name + ".txt", LHOLD=f"{L_HOLD:g}")
+        deck = self.run.deck("vctrl_noise.sp", name + ".sp", folder=DECKS, VCTRL=f"{self.v:.4f}",
+                             CWELL=f"{c_well:.6e}", F1=f"{min(F_BIAS):.6e}", F2=f"{max(F_BIAS):.6e}",
+                             OUT=name + ".txt", LHOLD=f"{L_HOLD:g}")
         out = self.run.ngspice(deck, minutes=10)
         try:
             freq, dens = isf.read_noise(self.run.dir / f"{name}.txt")
