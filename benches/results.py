@@ -16,8 +16,9 @@ place with neither reads "no value". The drawn stack's own configuration (build/
 its row. A row is marked open where signoff/pending lists it; the others are met only because the
 run's verdict (OPEN or PASS) says that every failing item is pending.
 
-    python3 benches/results.py [RUN_DIR] [OUT] [DATASHEET]
-        defaults: build/signoff/ebepll docs/results.md docs/datasheet.md
+    python3 benches/results.py [RUN_DIR] [OUT] [DATASHEET] [RUN_NAME]
+        defaults: build/signoff/ebepll docs/results.md docs/datasheet.md, the run named by its
+        report's time
 """
 
 from __future__ import annotations
@@ -58,14 +59,22 @@ def limit_text(r: dict) -> str:
 
 
 def place(w: str) -> str:
-    """One name for a place, whether a run folder's ("fast_temp_-40", "slow_temp_-40.0") or the
-    values' ("fast temp=-40")."""
+    """One name for a place, whether a run folder's ("fast_temp_-40", "slow_temp_-40.0",
+    "tt_sample_3") or the values' ("fast temp=-40", "tt sample 3")."""
+    if "sample" in w:
+        corner, _, k = w.replace("_sample_", " sample ").partition(" sample ")
+        return f"{corner} sample {int(k)}"
     corner, sep, t = w.replace(" temp=", "_temp_").partition("_temp_")
     return f"{corner} temp={float(t):g}" if sep else corner
 
 
 def where_key(w: str) -> tuple:
-    corner, sep, t = place(w).partition(" temp=")
+    p = place(w)
+    if " sample " in p:
+        corner, _, k = p.partition(" sample ")
+        c = ORDER.index(corner) if corner in ORDER else len(ORDER)
+        return (c, corner, 1e9 + int(k))
+    corner, sep, t = p.partition(" temp=")
     c = ORDER.index(corner) if corner in ORDER else len(ORDER)
     return (c, corner, float(t) if sep else -1e9)
 
@@ -118,12 +127,29 @@ def stack_rows() -> dict[str, dict]:
 
 
 def row_places(r: dict, corners: list[str]) -> list[str]:
-    """The places (corner, and temperature where the row sets `at`) where the row is judged."""
+    """The places (corner, and temperature where the row sets `at`, or mismatch sample) where the
+    row is judged; a row with samples is judged at the typical corner (or its own corners)."""
+    if r.get("samples"):
+        return [f"{c} sample {k}" for c in r.get("corners", corners[:1]) for k in range(1, int(r["samples"]) + 1)]
     cs = r.get("corners", corners)
     temps = (r.get("at") or {}).get("temp")
     if not temps:
         return list(cs)
     return [f"{c} temp={float(x):g}" for c in cs for x in temps]
+
+
+def sample_cell(r: dict, corner: str, vals: list) -> str:
+    """A mismatch row's cell: its worst sample (the larger where the row sets a max), the spread,
+    and how many samples gave no value."""
+    if not vals:
+        return "—"
+    got = [float(v) for v in vals if v is not None]
+    if not got:
+        return f"no value ({len(vals)} samples)"
+    worst = max(got) if "max" in r else min(got)
+    miss = len(vals) - len(got)
+    return (f"{worst:.4g} (worst of {len(vals)} samples; {min(got):.4g} to {max(got):.4g})"
+            + (f", {miss} with no value" if miss else ""))
 
 
 def datasheet_rows(rows: dict, values: dict, figs: dict, pending: set, verdict: str, run_name: str,
@@ -141,6 +167,10 @@ def datasheet_rows(rows: dict, values: dict, figs: dict, pending: set, verdict: 
         bench, _, fig = r["figure"].partition(".")
         cells = []
         for c in corners:
+            if r.get("samples"):
+                cells.append(sample_cell(r, c, [values.get(name, {}).get(w, figs.get(bench, {}).get(fig, {}).get(w))
+                                                for w in row_places(r, corners) if w.split(" ")[0] == c]))
+                continue
             parts = []
             for w in row_places(r, corners):
                 if place(w).split(" ")[0] != c:
@@ -176,6 +206,7 @@ def main() -> int:
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/ebepll"
     dest = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/results.md"
     sheet = Path(sys.argv[3]) if len(sys.argv) > 3 else ROOT / "docs/datasheet.md"
+    named = sys.argv[4] if len(sys.argv) > 4 else None   # the run's own name, e.g. "run Z: .ci/run on ..."
     report = json.loads((run / "report.json").read_text())
     with open(run / "spec/values.csv", newline="") as fh:
         values = list(csv.DictReader(fh))
@@ -260,7 +291,8 @@ def main() -> int:
         pend_all = pending | {ln.split()[0].split(":")[-1] for ln in (ROOT / "signoff/pending").read_text()
                               .splitlines() if ln.strip() and not ln.startswith("#")
                               and ln.split()[0].startswith("stack:spec:")}
-        run_name = f"the whole sign-off run whose report was written {stamp:%Y-%m-%d %H:%M} UTC (checkout {commit})"
+        run_name = named or (f"the whole sign-off run whose report was written {stamp:%Y-%m-%d %H:%M} UTC "
+                             f"(results generated in checkout {commit})")
         write_datasheet(sheet, datasheet_rows(all_rows, values_by, figs_all, pend_all, report["verdict"], run_name,
                                               list(ORDER)))
     return 0

@@ -7,7 +7,7 @@ control-voltage window at both temperature ends, and a PNG of them.
                                                               OUT_DIR (a sign-off run's folder too), RUN naming it
 
 It runs `signoff sim signoff/ebepll.toml vco --corner CORNER --out OUT_DIR` (the vco bench at -40
-and 125 C: benches/vco.py, schematic), reads the tables the bench leaves in its run folders
+and 125 C: benches/vco.py; the title names the stack's view the run simulated), reads the tables the bench leaves in its run folders
 (vco_table.csv: both ends of every code's window, and the 50 mV staircase at the 5.00 GHz lock point;
 the plot joins a code's points by straight lines, which claim nothing between them) and writes
 OUT_DIR/tuning.png. It fails when the bench fails or a table is missing.
@@ -62,7 +62,13 @@ def main(out_dir: str, corner: str = "tt", run: bool = True, run_name: str = "th
         ax.set_title(f"{corner}, {temp} C", fontsize=9)
     axes[0].set_ylabel("oscillator frequency (GHz)")
     axes[0].legend(title="code", fontsize=7, ncol=2)
-    fig.suptitle(f"ebepll stack tuning (schematic): vco bench, benches/vco.py, {run_name}", fontsize=9)
+    # the stack's view from the netlist the run simulated (cells.spice beside each run's table)
+    sys.path.insert(0, str(ROOT / "benches"))
+    from stack_swing import stack_view  # noqa: PLC0415
+    views = {stack_view((p.parent / "cells.spice").read_text()) for p in tables}
+    if len(views) != 1:
+        raise SystemExit(f"the two runs simulated different views of the stack: {sorted(views)}")
+    fig.suptitle(f"ebepll stack tuning ({views.pop()} stack): vco bench, benches/vco.py, {run_name}", fontsize=9)
     fig.tight_layout()
     fig.savefig(out / "tuning.png", dpi=90)
     return 0

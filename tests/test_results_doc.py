@@ -88,3 +88,17 @@ def test_datasheet_markers_must_be_there_once(tmp_path):
     page.write_text("# sheet without markers\n")
     with pytest.raises(SystemExit):
         res.write_datasheet(page, [res.BEGIN, "new", res.END])
+
+
+def test_a_mismatch_row_shows_its_worst_sample():
+    res = _results_module()
+    rows = {"ref_spur_mismatch": {"name": "ref_spur_mismatch", "figure": "spur.ref_spur_dbc", "max": -40,
+                                  "unit": "dBc", "samples": 3}}
+    # two samples recorded by the tool, the third only printed (run folder tt_sample_3)
+    values = {"ref_spur_mismatch": {"tt sample 1": "-98.8", "tt sample 2": "-108.6"}}
+    figs = {"spur": {"ref_spur_dbc": {res.place("tt_sample_3"): "-110.9"}}}
+    out = res.datasheet_rows(rows, values, figs, set(), "SIGNOFF OPEN", "run Z", ["tt", "slow", "fast"])
+    row = [ln for ln in out if ln.startswith("| ref_spur_mismatch |")][0]
+    # the worst against a max is the largest
+    assert "-98.8 (worst of 3 samples; -110.9 to -98.8)" in row
+    assert "| — | — | met |" in row

@@ -1,0 +1,270 @@
+# ebepll datasheet
+
+**ebepll** is a 5 GHz integer-N clock synthesizer IP for SKY130 at 1.8 V ± 5 %, −40 to 125 °C: the
+sampling clock of a multi-gigasample data converter. It multiplies a 150–156.25 MHz reference by 32 to
+4.80–5.00 GHz and drives a converter's 200 fF differential clock input through a CML buffer. Its
+oscillator (a PMOS cross-coupled LC pair on an external coil, varactor and 4-bit MIM bank) and the
+injection-locked divide-by-2 after it (a two-stage ring giving quadrature phases, with a scaled copy
+of the bank) are stacked on one bias current. A controller (`pll_ctrl`, synthesised for sky130hd)
+starts the oscillator, searches the band, closes the loop, watches lock and tracks the die's
+temperature drift by stepping the band while locked.
+
+Every figure below names the run that made it and what it rests on: **model** (the sampled z-domain
+loop on tables measured at the same corner), **schematic** (hand-written SPICE on the kit's devices,
+with junction areas and estimated wire loads), **extracted** (the drawn stack, `layout/stack.tcl`,
+extracted for capacitance), or an **estimate** from sensitivities and device noise (ngspice's devices
+are silent in a transient: phase noise and jitter are never read from a noiseless run). Corners: tt
+(1.80 V, 27 °C, coil Q 11), slow (ss, 1.71 V, 125 °C, resistors and capacitors high, Q 10), fast
+(ff, 1.89 V, −40 °C, low, Q 12); the oscillator's and divider's rows also at the other temperature
+end of each corner.
+
+**Status.** Not signed off: the last whole sign-off run (run Z: `.ci/run` on a clean clone of commit
+6cda74b, 2026-12-22) ended SIGNOFF OPEN, every failing item standing in `signoff/pending`. The drawn
+stack misses rows at slow, 125 °C and fast, 125 °C, and the model bench stops at slow and fast before
+its loop figures (so bandwidth, margin, cold lock, temperature hold and jitter have figures at tt
+only); the stack is to be redesigned for every corner and drawn again. Open rows are marked in the
+table below.
+
+## Pins
+
+The IP is two views that the integrator joins: the analog macro `pll_top` (SPICE, `design/pll_top.spice`,
+the coil's pi model beside it) and the controller `pll_ctrl` (SystemVerilog, `rtl/pll_ctrl.sv`).
+
+| pin | dir | of | function |
+|---|---|---|---|
+| `vdda` | supply | pll_top | 1.8 V ± 5 %: stack, pump, bias, output buffer |
+| `vddd` | supply | pll_top | 1.8 V ± 5 %: dividers, detector, lock detector, window comparator; the logic's supply |
+| `vss` | ground | both | |
+| `ref_in` | in | pll_top | reference, 150–156.25 MHz, rail to rail (a sky130_fd_sc_hd buffer's drive) |
+| `clk_out_p`, `clk_out_n` | out | pll_top | 4.80–5.00 GHz CML into the converter's 200 fF differential input, ≥ 0.5 Vppd |
+| `rst_n` | in | pll_ctrl | asynchronous reset, active low (released synchronously in each clock domain) |
+| `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_we` | in | pll_ctrl | register bus, synchronous to `clk_ref2` (reference ÷ 2) |
+| `reg_rdata[7:0]` | out | pll_ctrl | register read data, one cycle after the address |
+| `lock` | out | pll_ctrl | high while locked on phase (64 clean cycles in a row) |
+| `cal_fail` | out | pll_ctrl | calibration failed; STATUS gives the cause |
+
+Between the two views (joined by the integrator, each a rail-level signal): `pll_ctrl` drives `en`,
+`band[3:0]` (`b3..b0`), `preset`, `pfd_en`, `cp_trim[2:0]` (`t2..t0`) and `boost` into `pll_top`
+(through sky130_fd_sc_hd__buf_1 drivers, which `pll_top` models), and takes `clk_ref2` (its clock),
+`fb_div2` (its `fb_clk`: the output ÷ 64), `lk` (the lock detector's clean-cycle flag), `vhi` and `vlo`
+(the control voltage above 1.20 V or below 0.50 V) from it. `fb` and `vctrl` are observation pins of
+`pll_top`. Interfaces, levels and loads of every cell: `docs/blocks.md`.
+
+## Registers
+
+Synchronous to `clk_ref2`; a write takes effect at the clock edge where `reg_we` is high; reset values in
+brackets.
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0x0 | CTRL | RW | [0] enable (1), [1] auto_relock (1), [2] band override enable (0), [3] restart (write 1: back to RESET and a new start; reads 0), [4] tracking enable (1) |
+| 0x1 | BAND_OVR | RW | [3:0] the code used, without a search, while CTRL[2] is set (8) |
+| 0x2 | CP_TRIM | RW | [2:0] the pump's up/down balance trim (4, nominal); each code step adds ~1.6 % to the up current |
+| 0x3 | STATUS | R | [0] lock, [1] cal_fail, [2] cause of cal_fail (1 no clock, 0 no lock), [3] loss-of-lock sticky (write 1 to clear), [4] reference-lost sticky (W1C), [7:5] state (0 RESET, 1 START, 2 SEARCH, 3 CLOSE, 4 ACQUIRE, 5 LOCKED, 6 FAIL) |
+| 0x4 | BAND | R | [3:0] the code in use, [4] track_end (tracking ran out at an end code) |
+| 0x5 | ERR | R | [7:0] the last window's count error (count − 256), signed, saturated |
+| others | | R | 0 |
+
+## Operation
+
+After reset with CTRL.enable set: START raises `en` and `preset` (vctrl held at vpreset, 0.85 V) on
+band 8 and counts `fb_div2` against 256 `clk_ref2` cycles until a window counts within ±25 % (eight
+windows without one: FAIL, "no clock"); SEARCH is a 4-bit binary search, MSB first, plus a fifth window
+on the neighbour, keeping the smaller count error; CLOSE releases the preset and enables the detector;
+ACQUIRE waits for 64 consecutive clean lock-detector cycles with vctrl inside its window (20 µs
+without: FAIL, "no lock"); LOCKED raises `lock`. Loss of lock (4 unclean cycles in 16, or a window two
+counts off) sets the sticky bit and, with auto_relock, searches again. While locked, vctrl held near
+either end of its window steps the band by one (the pump at twice its current for 128 cycles while the
+step is pulled in). A reference that stops forces `lock` low and sets REF_LOST (a watchdog clocked by
+the feedback).
+
+## Rows of the specification at each corner
+
+<!-- rows: generated by benches/results.py from a whole sign-off run; do not edit by hand -->
+
+Figures from run Z (`.ci/run` on a clean clone of commit 6cda74b with an empty HOME, 2026-12-22, 51.2 min on 8 cores); the verdict of that run: OPEN. A row marked open stands in `signoff/pending` with its reason; the others are met at every place shown.
+
+| row | limit | from | tt | slow | fast | |
+|---|---|---|---|---|---|---|
+| bank_top | >= 5 GHz | extracted stack (vco bench) | 5.675 (-40 °C); 5.284 (125 °C) | 5.895 (-40 °C); no value (125 °C) | 5.467 (-40 °C); 5.15 (125 °C) | open |
+| bank_bottom | <= 4.8 GHz | extracted stack (vco bench) | 4.76 (-40 °C); 4.521 (125 °C) | 4.726 (-40 °C); no value (125 °C) | 4.715 (-40 °C); 4.513 (125 °C) | open |
+| bank_overlap | >= 25 % of a step | extracted stack (vco bench) | 253.1 (-40 °C); 209.2 (125 °C) | 189.5 (-40 °C); no value (125 °C) | 304.7 (-40 °C); 294.2 (125 °C) | open |
+| out_swing | >= 0.5 Vppd | extracted stack (vco bench) | 0.776 (-40 °C); 0.6747 (125 °C) | 0.676 (-40 °C); no value (125 °C) | 0.9059 (-40 °C); 0.7893 (125 °C) | open |
+| osc_start | <= 1000 ns | extracted stack (startup bench) | 211 (-40 °C); 303 (125 °C) | 287 (-40 °C); 366 (125 °C) | 175 (-40 °C); no value (125 °C) | open |
+| ilfd_low | <= 4.7 GHz | extracted stack (ilfd bench) | 4.761 (-40 °C); 4.59 (125 °C) | 4.727 (-40 °C); 4.568 (125 °C) | 4.717 (-40 °C); 4.889 (125 °C) | open |
+| ilfd_high | >= 5.1 GHz | extracted stack (ilfd bench) | 5.23 (-40 °C); 5.234 (125 °C) | 5.307 (-40 °C); 5.195 (125 °C) | 5.279 (-40 °C); 4.9 (125 °C) | open |
+| osc_pn | <= -110 dBc/Hz | estimate: ISF and .noise, extracted stack (pn bench) | — | -110.1 | — | met |
+| ref_spur | <= -40 dBc | pump, detector, filter, bias as transistors (schematic); Kvco on the extracted stack (spur bench) | -107.1 | -103.6 | -111.5 | met |
+| ref_spur_mismatch | <= -40 dBc | pump, detector, filter, bias as transistors (schematic); Kvco on the extracted stack (spur bench) | -98.8 (worst of 8 samples; -110.9 to -98.8) | — | — | met |
+| bw_low | >= 1.5 MHz | model, on tables from the extracted stack and schematic blocks (model bench) | 1.717 | no value | no value | open |
+| bw_high | <= 4 MHz | model, on tables from the extracted stack and schematic blocks (model bench) | 1.936 | no value | no value | open |
+| phase_margin | >= 50 deg | model, on tables from the extracted stack and schematic blocks (model bench) | 52.28 | no value | no value | open |
+| jitter | <= 1.5 ps rms | model, on tables from the extracted stack and schematic blocks (model bench) | 0.3584 | no value | no value | open |
+| jitter_stretch | <= 1.2 ps rms | model, on tables from the extracted stack and schematic blocks (model bench) | 0.3584 | no value | no value | stretch (met) |
+| cold_lock | <= 40 us | model, on tables from the extracted stack and schematic blocks (model bench) | 26.8 | no value | no value | open |
+| lock_typ | <= 20 ppm | transistors: extracted stack, other cells schematic (loop bench) | -3.889 | — | — | met |
+| lock_all | <= 20 ppm | transistors: extracted stack, other cells schematic (loop bench) | -3.889 | -1.301 | -2.275 | met |
+| model_match | <= 20 % | transistors: extracted stack, other cells schematic (loop bench) | 15.07 | 9.871 | 11.61 | met |
+| power | <= 36 mW | transistors: extracted stack, other cells schematic (loop bench) | 23.74 | — | — | met |
+| power_stretch | <= 24 mW | transistors: extracted stack, other cells schematic (loop bench) | 23.74 | — | — | stretch (met) |
+| logic_bench | <= 0 cases | RTL in Icarus (logic bench) | 0 | — | — | met |
+| logic_cases | >= 10 cases | RTL in Icarus (logic bench) | 25 | — | — | met |
+| logic_reset | <= 0 outputs | RTL in Icarus (logic bench) | 0 | — | — | met |
+| flow_setup_slow | >= 0 ns | routed layout, OpenROAD sky130hd (flow bench) | 0.78 | — | — | met |
+| flow_hold_slow | >= 0 ns | routed layout, OpenROAD sky130hd (flow bench) | 0.259 | — | — | met |
+| flow_setup_fast | >= 0 ns | routed layout, OpenROAD sky130hd (flow bench) | 6.441 | — | — | met |
+| flow_hold_fast | >= 0 ns | routed layout, OpenROAD sky130hd (flow bench) | 0.0873 | — | — | met |
+| flow_derate | >= 5 % | routed layout, OpenROAD sky130hd (flow bench) | 5 | — | — | met |
+| flow_route | <= 0 violations | routed layout, OpenROAD sky130hd (flow bench) | 0 | — | — | met |
+| loop_count | >= 10 and <= 10 edges | transistors: extracted stack, other cells schematic (loop bench) | 10 | 10 | 10 | met |
+| loop_correction_sign | >= 1 (1: the right sign) | transistors: extracted stack, other cells schematic (loop bench) | 1 | 1 | 1 | met |
+| lockdet_fb_leads | <= 0.1 share of cycles clean | schematic (lockdet bench) | 3.976e-09 | 7.654e-09 | 2.91e-09 | met |
+| lockdet_ref_leads | <= 0.1 share of cycles clean | schematic (lockdet bench) | 4.149e-07 | 8.805e-07 | 2.311e-07 | met |
+| lockdet_aligned | >= 0.9 share of cycles clean | schematic (lockdet bench) | 1 | 1 | 1 | met |
+| phase_margin_typ | >= 50 deg | model, on tables from the extracted stack and schematic blocks (model bench) | 52.28 | — | — | met |
+| vwin_hi_rise | >= 1.14 and <= 1.26 V | schematic (vwin bench) | 1.209 | 1.193 | 1.203 | met |
+| vwin_hi_fall | >= 1.14 and <= 1.26 V | schematic (vwin bench) | 1.202 | 1.185 | 1.196 | met |
+| vwin_lo_fall | >= 0.475 and <= 0.525 V | schematic (vwin bench) | 0.5076 | 0.5009 | 0.5047 | met |
+| vwin_lo_rise | >= 0.475 and <= 0.525 V | schematic (vwin bench) | 0.4991 | 0.4919 | 0.4968 | met |
+| vwin_current | <= 20 uA | schematic (vwin bench) | 5.579 | 4.772 | 6.479 | met |
+| vwin_chatter | <= 0 edges | schematic (vwin bench) | 0 | 0 | 0 | met |
+| temp_hold | >= 165 K | model, on tables from the extracted stack and schematic blocks (model bench) | 165 | no value | no value | open |
+| tank_swing | >= 0.3 V | extracted stack (vco bench) | 0.4414 (-40 °C); 0.3554 (125 °C) | 0.3184 (-40 °C); no value (125 °C) | 0.5067 (-40 °C); 0.4248 (125 °C) | open |
+| stack_swing | >= 0.3 V | extracted stack alone (stack bench, signoff/stack.toml) | 0.4504 (-40 °C); 0.3689 (125 °C) | 0.3361 (-40 °C); 0.2801 (125 °C) | 0.5074 (-40 °C); 0 (125 °C) | open |
+
+<!-- end of rows -->
+
+## Power by block
+
+Supply current of each block in lock at tt, 1.80 V, 27 °C (the headroom bench,
+`signoff sim signoff/ebepll.toml headroom --corner tt`, run ds_headroom_tt, 2026-12-22, on commit
+5616617's design files: extracted stack, other cells schematic; operating points with the tank
+oscillating where the deck runs it):
+
+| block | mA | mW |
+|---|---|---|
+| stack (oscillator and divide-by-2, one current) | 6.21 | 11.18 |
+| output buffer | 4.33 | 7.79 |
+| CML divider ÷2, high | 1.15 | 2.07 |
+| CML divider ÷2, low | 0.61 | 1.10 |
+| cml2cmos | 0.17 | 0.31 |
+| charge pump | 0.30 | 0.54 |
+| bias | 0.30 | 0.54 |
+| sum of the above | 12.97 | 23.35 |
+
+The TSPC dividers, detector, lock detector and window comparator draw the rest. The loop bench's
+transistor pass reads **23.74 mW** in all (run Z, tt: vdda + vddd over the ten reference cycles after
+the release) against the 36 mW row and the 24 mW stretch row.
+
+## Area
+
+| part | area | from |
+|---|---|---|
+| stack, drawn (oscillator core, both banks, divide-by-2, tail) | 87 084 µm² (295.1 × 295.1 µm) | `signoff run signoff/stack.toml` (`stack.area_um2`), the drawn cell |
+| coil (outside the drawn cell: a pi model) | about 250 × 250 µm | the plan's floor plan; not drawn |
+| `pll_ctrl`, placed and routed | 14 688 µm² of cells (1 377 cells) on a 174.7 × 174.7 µm die (30 504 µm²) | the flow bench in run Z (routed layout) |
+| the other analog cells | not drawn | |
+
+## Phase noise by source (oscillator, slow corner)
+
+The free-running oscillator at its 5.00 GHz lock point at slow (ss, 1.71 V, 125 °C; code 6, vctrl
+0.808 V, tank 0.345 V a side, stack 5.91 mA): an **estimate** from the impulse sensitivity function (48
+charge kicks on tank_p, tank_n, the tail node and the centre tap in two transients) and each device's
+`.noise` at 16 bias points of the cycle, plus each bias node's tuning sensitivity times its `.noise`
+density (design review R13). Run Z (the pn bench at slow in the sign-off run of commit 6cda74b;
+extracted stack, other cells schematic; `make pn` gave the same figures in run pn_slow):
+
+| source at 1 MHz | dBc/Hz |
+|---|---|
+| tank devices, white (pair −117.8, coil −120.2, ring −122.8, bank −130.6, varactor loss −136.8) | −114.9 |
+| vctrl: the loop filter's R1 and the pump off, the loop open (23.5 nV/√Hz × 149.7 MHz/V) | −112.1 |
+| tail current (38 pA/√Hz × −16.2 MHz/mA) | −127.2 |
+| va (8.6 nV/√Hz × −64.3 MHz/V) | −128.2 |
+| flicker through the ISF's mean | −132.1 |
+| vvar (8.9 nV/√Hz × −29.0 MHz/V) | −134.7 |
+| **total (`pn_1mhz_dbc`), limit −110** | **−110.1** |
+| vdda, not in the total: an assumed 20 nV/√Hz on the supply × −173 MHz/V of pushing | −112.2 |
+
+Without vctrl's share (which the closed loop shapes, and which the jitter budget counts as R1's and
+the pump's) the oscillator reads −114.4 dBc/Hz. The margin to the −110 row is under a decibel, smaller
+than the estimate's own uncertainty (`docs/notes/pn-slow-margin.md`). The supply's noise is the
+integrator's: 20 nV/√Hz at 1 MHz on vdda costs about as much as the whole tank.
+
+![phase noise by source at slow](img/pn_slow.png)
+
+## Jitter budget (10 kHz–40 MHz, reference clean)
+
+A **model estimate** from block `.noise` at the 5.00 GHz lock point, each source through its own transfer
+of the sampled loop (`model/jitter.py`; method and what it leaves out: `docs/notes/jitter-budget.md`).
+At tt, 27 °C (run Z: the model bench at tt in the sign-off run of commit 6cda74b; code 8, vctrl 0.984 V,
+Kvco 173 MHz/V, Icp 100 µA, 858 ps of loop delay; extracted stack, other cells schematic):
+
+| source | ps rms | plan |
+|---|---|---|
+| oscillator (free-running −115.3 dBc/Hz at 1 MHz without vctrl and vdda), high-passed by the loop | 0.081 | 0.25 |
+| charge pump in its on time | 0.209 | 0.5 |
+| dividers' and detector's edges | 0.260 | 0.4 |
+| filter resistor R1 | 0.097 | 0.2 |
+| output buffer | 0.038 | — |
+| **total (`jitter_rms_ps`), limit 1.5, stretch 1.2** | **0.358** | 0.75 |
+| bound: the pump's plain duty form and each edge read at its crossings | 0.679 | |
+
+![output phase noise by source at tt](img/jitter_pn_tt.png)
+
+At slow and fast the model bench stops before its loop figures (the extracted stack's misses), so the
+budget has no figure there yet.
+
+## Reference spur
+
+The spur bench holds the detector, pump, filter and bias (transistors, schematic) in steady lock at
+the 5.00 GHz lock point, vctrl free on the filter with the stack's capacitance on it, the feedback's
+offset where the pump's net charge a cycle is zero, CP_TRIM searched in each run; the ripple's
+harmonics at the reference times Kvco measured on the extracted stack give the spur (narrowband FM,
+the largest of n = 1..3). Run Z (the spur bench in the sign-off run of commit 6cda74b: three corners
+and eight fixed-seed mismatch samples at tt, each trimmed on its own):
+
+| | tt | slow | fast | tt, 8 mismatch samples |
+|---|---|---|---|---|
+| reference spur (dBc), limit −40 | −107.1 | −103.6 | −111.5 | −110.9 to −98.8 (sample 1) |
+| CP_TRIM chosen | 3 | 3 | 3 | 3 to 7 (7, the trim's end, in samples 1 and 5) |
+| Kvco at the lock point (MHz/V) | 174.6 | 148.9 | 178.0 | 126.2 to 176.1 |
+| tone at f_ref / 2 (dBc) | −89.5 | −89.7 | −89.7 | −92.3 to −90.1 |
+
+The tone at half the reference comes from the logic-clock dividers loading `ref_in` and `fb` on
+alternate cycles. Under mismatch the trim may not reach the plan's 2 % balance (sample 1 ends at
+its last code, 7) and Kvco falls below the plan's 140 MHz/V floor in three samples where the lock
+point moves to a flatter part of the curve; both are listed in `signoff/pending`.
+
+## The controller's layout
+
+`pll_ctrl` through the kit's stock OpenROAD flow (sky130hd) by one script, `flow/run.sh` (`make flow`;
+8.1 min on two threads in run Z); the flow bench reads the routed database one corner at a time with a
+5 % derate early and late (run Z, routed layout, OpenRCX parasitics):
+
+| | slow (ss, 100 °C, 1.60 V, max RC) | fast (ff, −40 °C, 1.95 V, min RC) |
+|---|---|---|
+| setup slack (ns) | 0.780 | 6.441 |
+| hold slack (ns) | 0.259 | 0.087 |
+
+No detailed-route, DRC or antenna violation. Clocks are timed at 12.8 ns (`clk_ref2`) and 10.8 ns
+(`fb_div2`: the band's top, 5.895 GHz, ÷ 64). The slow Liberty is at 1.60 V, below the product's
+1.71 V; the `lk` input's edge (1.44 ns at slow) is near the library's 1.5 ns limit for the assumed route
+from the lock detector.
+
+## Plots
+
+Tuning curves at tt, both temperature ends (the vco bench in run Z, extracted stack; `benches/tuning.py
+--plot` on that run's folder):
+
+![tuning curves](img/tuning_tt.png)
+
+Lock transient at tt (the loop bench's transistor pass and settling run in run Z, extracted stack;
+`benches/plot_lock.py` on that run's folder; `make lock` runs the same bench alone). The settling run's
+phase settles at −36 ps while the model's static offset is −20 ps, with a step near 0.45 µs (design
+review R21, to be mended):
+
+![lock at tt](img/lock_tt.png)
+
+The drawn stack (`make layout-png`, the drawing itself):
+
+![the drawn stack](img/stack_layout.png)
