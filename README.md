@@ -86,7 +86,12 @@ by `benches/results.py`), the pinout and registers, power by block, area, the ph
 and spur figures by source, and the plots; every printed figure of the loop configuration is in
 [`docs/results.md`](docs/results.md) (`make results`). After run Z only docs, `benches/results.py`
 (the datasheet's table), `benches/tuning.py`'s plot title, the pending reasons and one refactor of
-`benches/oscnoise.py` (its deck filler now `Run.deck`) changed: see the closing run below.
+`benches/oscnoise.py` (its deck filler now `Run.deck`; the pn bench at slow gave the same figures
+after it, run pn_refactor) changed. **The release bars** (`signoff run signoff/ebepll.toml
+--release`, by hand on the same clone after run Z): SIGNOFF FAIL, as a release must while anything
+is open: 14 of the configuration's 42 spec items stand open (bank_top, bank_bottom, bank_overlap,
+out_swing, tank_swing, osc_start, ilfd_low, ilfd_high, bw_low, bw_high, phase_margin, cold_lock,
+temp_hold, jitter), every one of them in `signoff/pending`; the faults check passed there too.
 
 **Built since the stack was drawn** (each in run Z):
 
