@@ -91,7 +91,10 @@ after it, run pn_refactor) changed. **The release bars** (`signoff run signoff/e
 --release`, by hand on the same clone after run Z): SIGNOFF FAIL, as a release must while anything
 is open: 14 of the configuration's 42 spec items stand open (bank_top, bank_bottom, bank_overlap,
 out_swing, tank_swing, osc_start, ilfd_low, ilfd_high, bw_low, bw_high, phase_margin, cold_lock,
-temp_hold, jitter), every one of them in `signoff/pending`; the faults check passed there too.
+temp_hold, jitter), every one of them in `signoff/pending`; the faults check passed there too. **The closing run** (run AA: `.ci/run` on a clean clone of commit 5390d75, the last before this
+paragraph, with an empty HOME, 2026-12-22): **47.0 minutes** on 8 cores, SIGNOFF OPEN (exit 0) for
+both configurations, the same 28 of 42 spec items met as in run Z with the same figures (pn −110.071
+dBc/Hz, jitter 0.358 ps, lock −3.89 / −1.30 / −2.27 ppm), faults 3 of 3 and 1 of 1 caught.
 
 **Built since the stack was drawn** (each in run Z):
 
