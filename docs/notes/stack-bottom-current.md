@@ -19,10 +19,11 @@ oscillation, the stack's bench circuit of run Z, 2026-12-22):**
 - The pair's sources go straight to vdda; a switch there cost 48 mV at ss, 125 °C (pfet_01v8 w 400).
 - The current is defined at the bottom by one nfet_01v8 source under the four tail switches: 200
   units of 20/1 µm, mirrored 1:200 from i_vco through a pfet copy and an nfet diode. Its gate is
-  filtered by 14 MΩ of res_xhigh_po plus its own ~34 pF of gate, with the bypass and boost while
-  stup is high, as today.
+  filtered by about 7 MΩ of res_xhigh_po_0p35 (5 × 250 µm, from the sheet resistance: an estimate)
+  into a 1.27 pF MIM plus the source's own gate (~34 pF, estimated from its area, not
+  simulated), with the bypass and boost while stup is high, as today.
 - The ring's gates and the tail switches' gates are biased at ctap + Δ from a divider between vdda
-  and ctap (43 k / 8.1 k, Δ ≈ 0.16 of the pair's Vsg, more at −40 °C where it is needed), in place
+  and ctap (~45 k / 8.1 k of res_high_po_0p69, Δ ≈ 0.16 of the pair's Vsg, more at −40 °C where it is needed), in place
   of ctap itself.
 - Ring loads are 196 Ω (R16).
 
@@ -39,15 +40,20 @@ The least spare is 58 mV, on the current source at ss, −40 °C. Without the ct
 −19 mV there: the source sat in triode and carried 4.45 mA. Any form that uses only ctap loses at
 the cold end, where the pair's and the ring's thresholds are highest.
 
-**Not yet done.** None of this is in `design/stack.spice` or the drawing. Two 25 ns transients of the trial (schematic, no wiring loads, so their frequencies are not the
-drawn stack's):
+**Transients.** Two 25 ns transients of the trial (schematic, no wiring loads, so their frequencies
+are not the drawn stack's; each line below is from the last 10 ns; the swing's envelope over the
+2 ns windows ending at 8, 16 and 24 ns agrees within 2 mV, with no step):
 - ff, 1.89 V, 125 °C, code 8, vctrl 0.35 V (R16's failing case): 5.17 GHz, 0.303 V peak a side,
   6.37 mA, the ring dividing 52:26 with 0.57 Vppd; the source's drain stays at 0.63 V or above.
 - ss, 1.71 V, −40 °C, code 12: 0.53 V peak, 6.26 mA, 0.94 Vppd on the ring. Its count was 53:27 in
   the last 10 ns, which was not looked into; the source's drain's least value is 0.208 V.
 
-The ss, 125 °C transient did not run. Also open: the new current
-source's noise (its gm is ~0.1 S, about 3.6 dB more drain noise than today's PMOS tail), supply
+The ss, 125 °C transient did not run.
+
+**Not yet done.** None of this is in `design/stack.spice` or the drawing. The scratch deck and
+netlist that made these figures are not in the project; the figures are to be made again by the
+project's benches once the schematic holds the trial. Also open: the new current
+source's noise (its gm is ~0.1 S by hand, about 3.6 dB more drain noise than today's PMOS tail: an estimate), supply
 pushing with the pair on vdda, and the bench changes the new node needs (the tail-current step and
 the pn bench's tail node move from vt to the source's drain). The three recorded attempts that the
 stack rows need start from this trial.
