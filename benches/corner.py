@@ -288,7 +288,8 @@ def retry_plan(plats: list[Plateau], unsettled: list[int]) -> tuple[list[Plateau
     return out, where
 
 
-def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = None) -> list[Plateau]:
+def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = None,
+              need_divide: bool = True) -> list[Plateau]:
     """Run one tuning transient through the plateaus on the stack's transient runner
     (benches/stackrun.py: the stack's bench circuit, one operating point, the code and vctrl stepped
     inside the run) and take each plateau's figures. ``temp``: the deck sets this temperature itself
@@ -297,7 +298,9 @@ def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = Non
     by more than SWING_TOL) are measured again in a shorter transient of their own, each after the
     plateau before it and with its settling twice as long (retry_plan; TRIES runs at most). The ILFD
     must divide by 2 on every plateau: R15's check (measure.divide) on a plateau asked for it, the
-    plain 1:2 count on the others."""
+    plain 1:2 count on the others. need_divide=False (the chain bench alone, which judges the
+    dividers downstream) keeps a settled plateau on which the ILFD does not divide, its ratio and
+    frequency recorded and the reason in its notes, instead of raising."""
     from stackrun import StackRun, Step  # noqa: PLC0415  (stackrun imports pll, which imports this)
     sr = StackRun(run)
     todo = list(range(len(plats)))
@@ -340,8 +343,13 @@ def staircase(run: Run, tag: str, plats: list[Plateau], temp: float | None = Non
                 unsettled.append(k)
                 continue
             if not q.divides:
-                raise BenchError(f"code {p.code}, vctrl {p.v:.3f} V: the ILFD does not divide by exactly 2 "
-                                 f"({'R15' if q.div.r15 else 'plain 1:2 count'}): {q.div.reason}")
+                msg = (f"code {p.code}, vctrl {p.v:.3f} V: the ILFD does not divide by exactly 2 "
+                       f"({'R15' if q.div.r15 else 'plain 1:2 count'}): {q.div.reason}")
+                if need_divide:
+                    raise BenchError(msg)
+                p.notes.append(msg)
+                run.note(f"{name}: {msg}; kept (need_divide off), tank edges per divided edge {p.ratio:.4f}")
+                continue
             if p.r15:
                 if not q.div.r15:
                     raise BenchError(f"{name}: code {p.code}, vctrl {p.v:.3f} V: R15's window was not reached")
@@ -380,13 +388,14 @@ def plateau_list(points: list[tuple[int, float]]) -> list[Plateau]:
 
 
 def search_table(run: Run, codes, tag: str, temp: float | None = None, v: float = V_PRESET,
-                 then: list[float] = ()) -> tuple[dict, list[Plateau]]:
+                 then: list[float] = (), need_divide: bool = True) -> tuple[dict, list[Plateau]]:
     """Frequency (Hz) of each code at control voltage v (vpreset by default): one transient with
     the code stepped; ``then``: control voltages the last code visits afterwards in the same run (a
-    curve across the window). Returns the table and the last code's plateaus (its curve)."""
+    curve across the window). Returns the table and the last code's plateaus (its curve).
+    need_divide: as staircase's."""
     codes = list(codes)
     plats = plateau_list([(c, v) for c in codes] + [(codes[-1], x) for x in then])
-    staircase(run, tag, plats, temp)
+    staircase(run, tag, plats, temp, need_divide=need_divide)
     last = [p for p in plats if p.code == codes[-1]]
     return {p.code: p.f for p in plats[:len(codes)]}, last
 
@@ -404,9 +413,10 @@ def multi_sweep(run: Run, curves: list[tuple[int, list[float]]], tag: str,
 
 
 def sweep(run: Run, code: int, vlist, tag: str, temp: float | None = None,
-          r15_at: float | None = None) -> list[Plateau]:
+          r15_at: float | None = None, need_divide: bool = True) -> list[Plateau]:
     """One code with vctrl stepped through vlist (in that order): one transient. The plateau at
-    r15_at (one of vlist) is lengthened for R15's check and comes first, after the start."""
+    r15_at (one of vlist) is lengthened for R15's check and comes first, after the start.
+    need_divide: as staircase's."""
     vlist = [round(float(v), 4) for v in vlist]
     if r15_at is not None:
         r15_at = round(float(r15_at), 4)
@@ -421,7 +431,7 @@ def sweep(run: Run, code: int, vlist, tag: str, temp: float | None = None,
                                  T_R15 if r15_at is not None else W_FIRST, r15=r15_at is not None))
         else:
             plats.append(Plateau(code, v, T_VSTEP, W_VSTEP))
-    return staircase(run, tag, plats, temp)
+    return staircase(run, tag, plats, temp, need_divide=need_divide)
 
 
 def grid(lo: float = V_WINDOW[0], hi: float = V_WINDOW[1], step: float = STEP_V) -> list[float]:

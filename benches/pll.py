@@ -324,18 +324,19 @@ def predict_bracket(pre: dict, f_target: float) -> list[int]:
     return [lo, lo + 1]
 
 
-def find_lock_code(run: Run) -> tuple[int, dict, list[str]]:
+def find_lock_code(run: Run, need_divide: bool = True) -> tuple[int, dict, list[str]]:
     """The code nearest F_TARGET at vpreset, from as few codes as bracket it: SEARCH_FIRST in one
     transient, then the pair the measured step predicts (its codes not yet measured, one transient),
     until a measured pair brackets the target (SEARCH_RUNS transients at most). The band falls
-    monotonically with the code, so the nearer of the bracketing pair is the nearest code of all."""
+    monotonically with the code, so the nearer of the bracketing pair is the nearest code of all.
+    need_divide=False: a plateau whose ILFD does not divide is kept (corner.staircase)."""
     pre: dict = {}
     todo = list(SEARCH_FIRST)
     names = []
     for k in range(SEARCH_RUNS):
         codes = [c for c in gray() if c in todo and c not in pre]
         tag = "search" if k == 0 else f"search_{k + 1}"
-        pre.update(corner.search_table(run, codes, tag)[0])
+        pre.update(corner.search_table(run, codes, tag, need_divide=need_divide)[0])
         names.append(f"steps_{tag}.sp (codes {', '.join(str(c) for c in codes)})")
         br = bracket(pre, F_TARGET)
         if br is not None:
@@ -346,14 +347,16 @@ def find_lock_code(run: Run) -> tuple[int, dict, list[str]]:
 
 
 def lock_sweep(run: Run, code: int, f_pre: float, f_target: float, tag: str, r15: bool = False,
-               temp: float | None = None) -> dict:
+               temp: float | None = None, need_divide: bool = True) -> dict:
     """A 50 mV sweep of one code around the control voltage at f_target (placed from its frequency
     at vpreset and a nominal Kvco, then measured): five points, extended by one more transient on
-    the side where the target is not reached (the window's ends allowing)."""
+    the side where the target is not reached (the window's ends allowing). need_divide=False: a
+    plateau whose ILFD does not divide is kept (corner.staircase)."""
     v_est = min(max(V_PRESET + (f_target - f_pre) / KV_NOMINAL, corner.V_WINDOW[0]), corner.V_WINDOW[1])
     pts = corner.fine_points(v_est, 2)
     centre = min(pts, key=lambda v: abs(v - v_est))
-    plats = corner.sweep(run, code, pts, tag, temp=temp, r15_at=centre if r15 else None)
+    plats = corner.sweep(run, code, pts, tag, temp=temp, r15_at=centre if r15 else None,
+                         need_divide=need_divide)
     f = [p.f for p in plats]
     if not min(f) <= f_target <= max(f):
         g = corner.grid()
@@ -363,7 +366,8 @@ def lock_sweep(run: Run, code: int, f_pre: float, f_target: float, tag: str, r15
         more = [v for v in g if v > vs[-1]][:3] if up else [v for v in g if v < vs[0]][-3:]
         if not more:
             raise BenchError(f"code {code}: {f_target / 1e9:.3f} GHz lies beyond the window")
-        plats = plats + corner.sweep(run, code, more if up else more[::-1], tag + "_x", temp=temp)
+        plats = plats + corner.sweep(run, code, more if up else more[::-1], tag + "_x", temp=temp,
+                                     need_divide=need_divide)
     try:
         lk = corner.lock_from(plats, f_target)
     except MeasureError as err:
