@@ -22,11 +22,11 @@
 *   va     : ~1.46 V from the bias block (its reference, buffered and filtered), group A's gates, no DC
 *   stup   : the bias block's start-up flag, high from en until its timer ends: bypasses the tail filter
 *            and switches in the 7 boost diodes
-*   ctap   : coil centre tap, ~0.75 V at tt; settles where the ring sinks the oscillator's current
-*   div_ip/in (stage 1, I) and div_qp/qn (stage 2, Q): 2.1-3.1 GHz, DC ~0.41 V at tt, ~1.0 Vppd
-*   (tt figures: benches/stack.sp, code 6 at 0.85 V, schematic, run stack_tt_c14, 2026-12-21: 5.02 GHz
-*   at its 4 ps steps, not trap-corrected, 0.48 V a side, 5.57 mA; the ring's outputs 0.6-1.0 Vppd
-*   over corners in the run-folder sweeps of the same date)
+*   ctap   : coil centre tap, ~0.80 V at tt; settles where the ring sinks the oscillator's current
+*   div_ip/in (stage 1, I) and div_qp/qn (stage 2, Q): 2.1-3.1 GHz, DC 0.45-0.64 V over the corners
+*   (0.54 V at tt), 0.60-0.67 Vppd (div_ip - div_in) on every code at 0.85 V at ff, 1.89 V, 125 C and
+*   at ss, 1.71 V, -40 C (extracted stack: operating points and chain transients,
+*   docs/notes/ring-load-drop-fast-hot.md)
 * Drawn: layout/stack.tcl (Magic, the kit's device generators; `make layout`). This schematic is the
 * LVS reference; every bench that holds the stack simulates the extracted netlist
 * (build/layout/stack_pex.spice), so the cell carries no estimated wire loads of its own. What the
@@ -178,13 +178,16 @@ XI2A div_qn g2p s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=8.7 as=8.
 XI2B div_qp g2n s2 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 XL2A div_qn g1n s2b vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 XL2B div_qp g1p s2b vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-* loads to ctap: ~245 Ohm (res_high_po 5.73 x 3 um), ~0.3 V drop at ~1.3 mA a side (tt); 300 Ohm
-* (5.73 x 4 um) left the input pairs ~0.16 V of Vds at ff, 125 C with ~7.6 mA in the stack, and the ring
-* stopped dividing there (docs/notes/stack-ilfd-fast-hot-current.md)
-XRL1P ctap div_ip vss sky130_fd_pr__res_high_po_5p73 l=3
-XRL1N ctap div_in vss sky130_fd_pr__res_high_po_5p73 l=3
-XRL2P ctap div_qp vss sky130_fd_pr__res_high_po_5p73 l=3
-XRL2N ctap div_qn vss sky130_fd_pr__res_high_po_5p73 l=3
+* loads to ctap: ~173 Ohm (res_high_po 5.73 x 1.8 um). Each carries about a quarter of the stack's
+* current, which is largest at ff, 1.89 V, 125 C (9.0 mA): there the drop is 0.35 V and the pairs keep
+* ~0.32 V of Vds; 0.26 V at tt (6.1 mA). 245 Ohm (5.73 x 3 um) dropped 0.49 V there: the pairs sat at
+* 0.21 V of Vds against ~0.19 V of Vdsat, the ring swung 0.19 Vppd and the CML divider stopped
+* following it (operating points and chain transients of the extracted stack, 2026-12-23:
+* docs/notes/ring-load-drop-fast-hot.md; 300 Ohm before: stack-ilfd-fast-hot-current.md)
+XRL1P ctap div_ip vss sky130_fd_pr__res_high_po_5p73 l=1.8
+XRL1N ctap div_in vss sky130_fd_pr__res_high_po_5p73 l=1.8
+XRL2P ctap div_qp vss sky130_fd_pr__res_high_po_5p73 l=1.8
+XRL2N ctap div_qn vss sky130_fd_pr__res_high_po_5p73 l=1.8
 *** injection: 14 x 14 um MIM (~0.40 pF) from each tank node to its two tail gates (~0.2 pF): the gates
 * see 68 % of the swing at tt (code 6, 0.85 V), 62 % at ff, 125 C (code 8, 0.35 V). The series pair is
 * fixed capacitance on the tank: 20 x 20 um (0.81 pF; 81 % and 78 %) left the band's top at 5.090 GHz

@@ -1222,7 +1222,11 @@ proc ilfd_stage {k X oy} {
   set yT [expr {$c + 51.3}]   ;# tails
   set yI [expr {$c + 63.4}]   ;# input pair
   set yL [expr {$c + 80.7}]   ;# cross-coupled pair
-  set yLd [expr {$c + 91.2}]  ;# loads
+  set yLd [expr {$c + 91.2}]  ;# loads (centre)
+  # the loads' length (design/stack.spice XRL*) and how far each end sits inside where a 3 um
+  # piece's ends were, so that the contacts, straps and ring ties below follow the length
+  set lLd 1.8
+  set dLd [expr {(3.0 - $lLd) / 2.0}]
   set yCT [expr {$c + 113.5}] ;# centre-tap MIM and the gate-bias resistors
   set yCC [expr {$c + 72.3}]  ;# coupling MIMs, centred on the gate channel
   set yR [expr {$oy + 16.2}]   ;# bank-copy resistors, under the bank-copy MIM columns
@@ -1291,7 +1295,7 @@ proc ilfd_stage {k X oy} {
     # ring bottom (m1) down across the gate tracks to the local vss track; ring top joined to the loads' ring
     ilfd_RS m1 $X $s -2.63 [expr {$yvt-0.1}] -2.37 [expr {$yL - 5.7}]
     v1 [ilfd_x $X $s -2.5] $yvt
-    ilfd_RS m1 $X $s -5.5 [expr {$yL + 5.7}] -1.7 [expr {$yLd - 3.95}]
+    ilfd_RS m1 $X $s -5.5 [expr {$yL + 5.7}] -1.7 [expr {$yLd - 3.95 + $dLd}]
 
     # local vss track joined to the tails' source spines by an m1 riser beside the pairs
     ilfd_RS m1 $X $s -7.4 [expr {$c+48.8}] -7.0 [expr {$yvt+0.18}]
@@ -1341,17 +1345,17 @@ proc ilfd_stage {k X oy} {
 
     # loads: bottom end of each 5p73 piece (div) to the trunk; top end up to the ctap bus
     # (1.3 mA a load: ten via1s, two via2/via3 pairs into the trunk; five stacks at the top end)
-    foreach u {-1.0 -2.1 -3.2 -4.3 -5.4} { foreach dy {-2.9 -2.1} { v1 [ilfd_x $X $s $u] [expr {$yLd+$dy}] } }
-    ilfd_RS m2 $X $s -8.15 [expr {$yLd-3.2}] -0.8 [expr {$yLd-1.8}]
-    foreach dy {-2.9 -2.1} { v2 [ilfd_x $X $s -8.0] [expr {$yLd+$dy}]; ilfd_v3 [ilfd_x $X $s -8.0] [expr {$yLd+$dy}] }
+    foreach u {-1.0 -2.1 -3.2 -4.3 -5.4} { foreach dy {-2.9 -2.1} { v1 [ilfd_x $X $s $u] [expr {$yLd+$dy+$dLd}] } }
+    ilfd_RS m2 $X $s -8.15 [expr {$yLd-3.2+$dLd}] -0.8 [expr {$yLd-1.8+$dLd}]
+    foreach dy {-2.9 -2.1} { v2 [ilfd_x $X $s -8.0] [expr {$yLd+$dy+$dLd}]; ilfd_v3 [ilfd_x $X $s -8.0] [expr {$yLd+$dy+$dLd}] }
     foreach u {-1.0 -2.1 -3.2 -4.3 -5.4} {
-      v1 [ilfd_x $X $s $u] [expr {$yLd+3.0}]
-      ilfd_RS m2 $X $s [expr {$u-0.14}] [expr {$yLd+2.8}] [expr {$u+0.14}] [expr {$c+96.4}]
+      v1 [ilfd_x $X $s $u] [expr {$yLd+3.0-$dLd}]
+      ilfd_RS m2 $X $s [expr {$u-0.14}] [expr {$yLd+2.8-$dLd}] [expr {$u+0.14}] [expr {$c+96.4}]
       v2 [ilfd_x $X $s $u] [expr {$c+96.2}]; ilfd_v3 [ilfd_x $X $s $u] [expr {$c+96.2}]
     }
 
     # div trunk (m4, 1 um): pairs and load down past the tails and the bank to the south edge
-    ilfd_RS m4 $X $s -8.5 $oy -7.5 [expr {$yLd-1.8}]
+    ilfd_RS m4 $X $s -8.5 $oy -7.5 [expr {$yLd-1.8+$dLd}]
 
     # ---- bank copy, p columns west (bottom-plate strip inner), n columns mirrored ----
     # columns: j = 0 bit 0 (1 unit), 1 bit 1 (2), 2 bit 2 (4), 3 and 4 bit 3 (4 + 4), pitch 4.56
@@ -1421,8 +1425,8 @@ proc ilfd_stage {k X oy} {
   # nine via3s onto the trunk for the stage's ~2.8 mA
   foreach xx {-0.8 0.0 0.8} { foreach yy {46.95 47.65 48.35} { ilfd_v3 [expr {$X+$xx}] [expr {$c+$yy}] } }
 
-  # loads: two 5p73 l 3 pieces in one guard ring (p west, n east), ring on m1 on top and bottom
-  ilfd_place XRL${k}_pair sky130_fd_pr__res_high_po_5p73 $X $yLd 0 l 3 nx 2 viagt 100 viagb 100
+  # loads: two 5p73 pieces of length lLd in one guard ring (p west, n east), ring on m1 on top and bottom
+  ilfd_place XRL${k}_pair sky130_fd_pr__res_high_po_5p73 $X $yLd 0 l $lLd nx 2 viagt 100 viagb 100
   # centre-tap MIM (one of XCT's two units), top plate to the ctap bus, bottom plate (vss)
   # down to the loads' ring (the ring ties of the upper part of the stage)
   ilfd_place XCT_$k sky130_fd_pr__cap_mim_m3_1 $X $yCT 0 w 25 l 25
@@ -1433,7 +1437,7 @@ proc ilfd_stage {k X oy} {
   ilfd_v3 $X [expr {$c+94.5}]; ilfd_v3 $X [expr {$c+95.1}]
   R m4 [expr {$X-0.75}] [expr {$c+48.0}] [expr {$X+0.75}] [expr {$c+95.35}]
   v2 $X [expr {$c+95.75}]; v1 $X [expr {$c+95.75}]
-  R m1 [expr {$X-0.13}] [expr {$yLd+3.95}] [expr {$X+0.13}] [expr {$c+95.8}]
+  R m1 [expr {$X-0.13}] [expr {$yLd+3.95-$dLd}] [expr {$X+0.13}] [expr {$c+95.8}]
 
 
   # switch stack on the axis: bit 0 one 1-um finger centred; bits 1..3 two devices of 2^(N-1)
