@@ -7,7 +7,7 @@
 * Every output is a mirror of Ib, so I ~ 1/R_high_po and Icp*R1 is a ratio of like resistors times Vflat.
 * Unit current u = Ib/3 ~ 3.2 uA: PMOS unit pfet_01v8_lvt w=4 l=4 (m = number of units; l 4 rather
 * than 2 halves the mirror's mismatch in the kit's tt_mm runs), NMOS unit nfet_01v8 w=2.4 l=2.
-* Outputs: i_div_hi, i_c2c, i_buf, i_cp source 8u (~25 uA) into NMOS diodes; i_div_lo sources 4u;
+* Outputs: i_div_hi, i_c2c, i_buf source 8u (~25 uA) and i_cp 10u (~31 uA) into NMOS diodes; i_div_lo sources 4u;
 * i_vco sinks 16u - 10c (c = VBE/Ra/2, ~27 uA at tt (x 1.11, below), rising with temperature) from a PMOS diode, 8x that
 * while stup is high. vvar and vpreset (both 0.85 V) are I*R taps on a res_high_po
 * string fed by 4u, each buffered by a unity-gain OTA; vvar is then low-passed (~18 kHz).
@@ -75,7 +75,8 @@ cw_pg pg vss 15f
 XMdh i_div_hi pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 XMc2 i_c2c pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 XMbf i_buf pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-XMcp i_cp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+* i_cp: 10 units (~31 uA), 1.25x the others: the pump runs at the 1.25x impedance level (design/lpf.spice)
+XMcp i_cp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 * 4 units (12.5 uA): the second cml_div2 runs at half current
 XMdl i_div_lo pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 * NMOS reference: 4 units into a 4-unit NMOS diode (nd ~0.75 V)

@@ -24,7 +24,11 @@ def make_run(tmp: Path, values: str, with_log: bool = True) -> Path:
 
 
 def generate(run: Path, out: Path):
-    return subprocess.run([sys.executable, str(ROOT / "benches/results.py"), str(run), str(out)],
+    """results.py on a made-up run, its datasheet a copy beside `out`: the project's
+    docs/datasheet.md is never the target of a test."""
+    sheet = out.parent / "datasheet.md"
+    sheet.write_text((ROOT / "docs/datasheet.md").read_text())
+    return subprocess.run([sys.executable, str(ROOT / "benches/results.py"), str(run), str(out), str(sheet)],
                           capture_output=True, text=True)
 
 

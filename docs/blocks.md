@@ -37,7 +37,7 @@ serves both dividers), ratiometric to res_high_po (I = V_bg / R).
 | `i_div_lo` | sources 12.5 µA | NMOS diode in the second `cml_div2` (same cell) | 0.6 mA (×48) |
 | `i_c2c` | sources 25 µA | NMOS diode in `cml2cmos` | 0.3 mA |
 | `i_buf` | sources 25 µA | NMOS diode in `outbuf` | ≤ 5 mA |
-| `i_cp` | sources 25 µA | NMOS diode in `cpump` | Icp = 100 µA up and down |
+| `i_cp` | sources 31 µA | NMOS diode in `cpump` | Icp = 125 µA up and down |
 
 Compliance: an NMOS diode input sits at 0.5–1.0 V, a PMOS diode input at vdd − (0.6…1.1 V). `bias`
 also gives three voltages and a start-up flag (`va` and `stup` below); two voltages: `vpreset` (0.85 V nominal, the control voltage at which the search presets the
