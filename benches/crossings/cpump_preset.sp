@@ -18,8 +18,8 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 * mid-rail reference for edge timing
 Bmid vmid 0 v = {vdd}/2
-* i_cp: stands in for bias's i_cp output (25 uA sourced into the pump's NMOS diode)
-Iicp vdda i_cp dc 25u
+* i_cp: stands in for bias's i_cp output (31.25 uA sourced into the pump's NMOS diode)
+Iicp vdda i_cp dc 31.25u
 
 * ---- logic stimuli: 0/1 control sources scaled to the rail, each through a kit cell ----
 * up/upb and dn/dnb: complementary pairs, each phase from its own inv_2 (as a pfd's output stage).
