@@ -107,6 +107,7 @@ BENCH_SOURCE = {
     "vco": "extracted stack (vco bench)",
     "ilfd": "extracted stack (ilfd bench)",
     "startup": "extracted stack (startup bench)",
+    "chain": "transistors: extracted stack, the divider chain and bias schematic (chain bench)",
     "stack": "extracted stack alone (stack bench, signoff/stack.toml)",
     "pn": "estimate: ISF and .noise, extracted stack (pn bench)",
     "spur": "pump, detector, filter, bias as transistors (schematic); Kvco on the extracted stack (spur bench)",

@@ -125,8 +125,9 @@ The PFD and the dividers act on rising edges. `pfd` with `en` low holds its rese
 `cpump` with `preset` high ties `vctrl` to `vpreset` through a switch and steers the pump's current
 to its dump node. Trim `t2..t0` = 100 (4) is the nominal, balanced setting. `cpump` with `boost`
 high (its last port) switches out half of its `i_cp` diode, so that every source in it carries twice
-its current (Icp ≈ 200 µA: 1.95–1.99 times the normal up and down currents at 0.5 and 1.2 V at tt,
-slow and fast, hand runs of `benches/loop/pump.sp` of 2026-12-21, schematic); the controller raises
+its current (Icp ≈ 250 µA: 244.9 and 249.2 µA up and down at tt in run AD's model bench, 1.97 and 1.98
+times the normal; 1.95–1.99 times at 0.5 and 1.2 V at tt, slow and fast in hand runs of
+`benches/loop/pump.sp` of 2026-12-21 at the first cut's 100 µA, schematic); the controller raises
 it for 128 clock cycles after each drift-tracking step (docs/notes/logic-tracking-phase-hit.md). In lock the feedback
 edge sits a little ahead of the reference, where `pfd` and `cpump` deliver no net charge in a cycle
 (−15.2 ps at tt in `make lock` of commit 7ea6911, schematic; the loop bench measures it at each

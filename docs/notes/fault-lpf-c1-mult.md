@@ -3,7 +3,15 @@
 **The fault** (`tests/faults/lpf_c1_mult.patch`, a deliberate test bug): in `design/lpf.spice` C1
 is written `mult=6` where `m=6` was meant. The kit's MIM subcircuit takes `mult` only into its
 mismatch term, and ngspice builds a single copy (docs/notes/kit-mult-ignored.md). C1 is then one
-28.65 um square, not six. Its row is phase_margin_typ (model bench, tt).
+31.95 um square, not six (28.65 um before the filter's 1.25x impedance level:
+docs/notes/pn-slow-r1-scaling.md). Its row is phase_margin_typ (model bench, tt).
+
+**Re-cut for the scaled filter** (2026-12-23): the sign-off run of a948bbe (run AD) reported the
+patch as not applying (its context was the 28.65 um line), an error and no catch. The patch was cut
+again against the 31.95 um line; on a patched copy of that commit (run fault_model_tt2, `signoff sim
+signoff/ebepll.toml model --corner tt`, 10.9 min wall) lpf_ac.sp read C1 2.073 pF (12.38 pF clean)
+and the margin fell to 16.6 deg (53.5 clean, run AD): phase_margin_typ missed. The runs below are
+the first cut's.
 
 **Seen** (run fault_model_tt: `signoff sim signoff/ebepll.toml model --corner tt` on a patched copy,
 tt, 27 C, extracted stack, other cells schematic, commit 5616617 patched): the bench ran to its end
